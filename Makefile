@@ -1,0 +1,46 @@
+# wharfclock: build, simulate and sign off.
+#   make lock   the main job: the loop run at the typical corner, writing docs/plots/lock_tt.png
+#   make test   the tests, then signoff run whole on each configuration in signoff/
+# One target a bench runs it at the typical corner (CORNER=ss or ff for the others).
+
+CONFIG  ?= signoff/pll.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+SIM      = signoff sim $(CONFIG)
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider behavioural timing loop-whole
+
+lock:
+	$(SIM) loop --corner tt
+	cp build/signoff/pll.sim.loop/spec/loop/tt/lock.png docs/plots/lock_tt.png
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: pending
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "signoff/pending: what is not met or not built yet"
+	@sed 's/^/  /' signoff/pending
+
+loop vco pfdcp shaper divider:
+	$(SIM) $@ --corner $(CORNER)
+
+# The first closed loop on stand-ins, then with each transistor block swapped in (standalone, tt).
+BEHAVIOURAL ?= pfd,cp,bias,lpf,vhold,vco,shaper,outbuf,divider
+behavioural:
+	$(PYTHON) benches/loop.py --standalone build/behavioural/$(subst $(comma),_,$(BEHAVIOURAL)) --behavioural $(BEHAVIOURAL)
+
+comma := ,
+
+# DR9: time 0.5 us of the whole transistor deck at tt.
+timing:
+	$(PYTHON) benches/loop.py --standalone build/timing --timing
+
+# DR9: the whole loop on transistors from the 5 ns step (about an hour a corner); results go to docs/timing.md.
+loop-whole:
+	LOOP_WHOLE=1 $(SIM) loop --corner $(CORNER)

@@ -1,0 +1,83 @@
+* divider: highest input frequency that divclk + 5 x div2 + retime divide by 32 correctly (DR1)
+* The input is a full-swing clock from a pulse source through a kit-device inverter (real edges);
+* div is loaded by the PFD's input inverter (0.5/1 um, kit devices). Each frequency is a separate
+* transient; div must show two successive periods of 32 input periods (within 1 %) after settling.
+* Sweep: 200 MHz (below band 0's bottom at ss) to 6 GHz (DR1 asks 0.9 / 1.25 / 1.7 GHz at ss / tt / ff).
+* Prints div_fmax_mhz (top of the run of correct frequencies from the lowest correct one; the sweep's
+* top when everything divides) and div_fmin_mhz (lowest frequency of the sweep divided correctly).
+.include ../spice/divclk.spice
+.include ../spice/div2.spice
+.include ../spice/retime.spice
+.include ../spice/divider.spice
+
+.param fin=640e6
+.param tedge={0.08/fin}
+vdd vdd 0 {vdd}
+vsrc src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+* drive stage: a kit inverter from the pulse source, like the shaper's output stage (2/4 um)
+XDN in src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP in src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwin in 0 5f
+Xdut in div vdd 0 divider
+* load: the PFD's input inverter
+XLN pfdin div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLP pfdin div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwl pfdin 0 2f
+.options method=trap
+
+.control
+set fmin = 0
+set fmax = 0
+set inrun = 1
+foreach f 200 300 400 600 800 1000 1250 1500 1750 2000 2500 3000 3500 4000 5000 6000
+  alterparam fin = {$f*1e6}
+  reset
+  let tstep = 1/($f*1e6)/50
+  let tstop = 32*5.5/($f*1e6)
+  set tsteps = "$&tstep"
+  set tstops = "$&tstop"
+  tran $tsteps $tstops
+  let vh = mean(v(vdd))/2
+  set vhs = "$&vh"
+  linearize v(div)
+  let b = v(div) gt $vhs
+  let n = length(b)
+  set nm1 = "$&n"
+  let n = n - 1
+  set nm1 = "$&n"
+  let n = n - 1
+  set nm2 = "$&n"
+  let rr = (b[1,$nm1] - b[0,$nm2]) gt 0.5
+  let nrise = mean(rr)*length(rr)
+  let ok = 0
+  if nrise ge 5
+    meas tran ta when v(div)=$vhs rise=3 > /dev/null
+    meas tran tb when v(div)=$vhs rise=4 > /dev/null
+    meas tran tc when v(div)=$vhs rise=5 > /dev/null
+    let e1 = abs((tb - ta)*$f*1e6/32 - 1)
+    let e2 = abs((tc - tb)*$f*1e6/32 - 1)
+    if e1 lt 0.01
+      if e2 lt 0.01
+        let ok = 1
+      end
+    end
+  end
+  echo divider sweep: $f MHz, $&nrise rising edges of div, correct $&ok
+  if ok eq 1
+    if $fmin eq 0
+      set fmin = $f
+    end
+    if $inrun eq 1
+      set fmax = $f
+    end
+  else
+    if $fmin gt 0
+      set inrun = 0
+    end
+  end
+  destroy all
+end
+echo div_fmax_mhz = $fmax
+echo div_fmin_mhz = $fmin
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Models and waveform measurements for the wharfclock PLL."""

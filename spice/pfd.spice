@@ -1,0 +1,71 @@
+* pfd: tri-state phase-frequency detector, two TSPC flops with D = 1 and a delayed AND reset.
+* ref and div pass matched two-inverter input buffers; up/dn are active high. pfd_en = 0 holds both
+* flops reset (up = dn = 0). Reset: rst = (up AND dn, delayed by 2 inverters) OR NOT pfd_en,
+* long enough for both pump currents to reach 90 % before the pulses end (against the dead zone).
+* Flop (clk = buffered input): stage 1 node a precharges high while clk and rst are low and is
+* pulled low by rst; stage 2 node b = NAND(a, clk) (static), q = NOT b. Keepers make a static while
+* clk is high: an NMOS pair (b, clk) holds a low after reset, a weak PMOS (b) holds a high.
+* Logic widths are 6 x a minimum-size design (keepers excepted): the delay mismatch of the ref/div
+* and up/dn paths sets the offset's sigma (pfdcp, 10 mismatch samples at tt: 13.7 ps at 1 x, 5.0 at 3 x,
+* 3.0 at 6 x).
+* The reset delay is 2 inverters at L = 0.15 (scaled like the rest): reset pulse ~230 ps at tt.
+.subckt pfd ref div pfd_en up dn vdd vss
+* matched input buffers (identical for ref and div)
+XIR1n refb ref vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ input inverter, small input load
+XIR1p refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ input inverter, small input load
+XIR2n clkr refb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ drives the flop clock (4 gates)
+XIR2p clkr refb vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ drives the flop clock (4 gates)
+XID1n divb div vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ input inverter, same as ref
+XID1p divb div vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ input inverter, same as ref
+XID2n clkd divb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ same as ref
+XID2p clkd divb vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ same as ref
+* flop U: clk clkr -> up
+XMU1 xU rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ precharge a: series with clk
+XMU2 aU clkr xU vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ precharge a while clk low
+XMU3 aU rst vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ reset pulls a low (beats the weak high hold)
+XMU4 aU bU kU vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper low (weak)
+XMU5 kU clkr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper low, only while clk high
+XMU6 aU bU vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper high (weak): holds a while b low
+XMU7 bU clkr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ NAND(a,clk): b high while clk low
+XMU8 bU aU vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ NAND(a,clk): b high while a low (after reset)
+XMU9 bU aU yU vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND pull-down, a
+XMU10 yU clkr vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND pull-down, clk: evaluates at the rising edge
+XMU11 up bU vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ output inverter: drives cp_drv and the reset NAND
+XMU12 up bU vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ output inverter
+CwaU aU vss 1f  $ local
+CwbU bU vss 1f  $ local
+Cwup up vss 3f  $ to cp_drv and reset NAND
+* flop D: clk clkd -> dn
+XMD1 xD rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ precharge a: series with clk
+XMD2 aD clkd xD vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ precharge a while clk low
+XMD3 aD rst vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ reset pulls a low (beats the weak high hold)
+XMD4 aD bD kD vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper low (weak)
+XMD5 kD clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper low, only while clk high
+XMD6 aD bD vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper high (weak): holds a while b low
+XMD7 bD clkd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ NAND(a,clk): b high while clk low
+XMD8 bD aD vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ NAND(a,clk): b high while a low (after reset)
+XMD9 bD aD yD vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND pull-down, a
+XMD10 yD clkd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND pull-down, clk: evaluates at the rising edge
+XMD11 dn bD vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ output inverter: drives cp_drv and the reset NAND
+XMD12 dn bD vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ output inverter
+CwaD aD vss 1f  $ local
+CwbD bD vss 1f  $ local
+Cwdn dn vss 3f  $ to cp_drv and reset NAND
+* reset: NAND(up, dn) -> delay -> NAND(.., pfd_en) = rst
+XRN1 nd up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
+XRN2 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
+XRN3 nd up r1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
+XRN4 r1 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
+XDL1n dl1 nd vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage: sets the reset pulse width
+XDL1p dl1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage: sets the reset pulse width
+Cwdl1 dl1 vss 2f  $ local
+XDL2n ndd dl1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage: sets the reset pulse width
+XDL2p ndd dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage: sets the reset pulse width
+Cwndd ndd vss 2f  $ local
+XRE1 rst ndd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ NAND(ndd, pfd_en): rst = (up.dn) + /pfd_en
+XRE2 rst pfd_en vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ pfd_en = 0 holds rst high
+XRE3 rst ndd r2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ NAND
+XRE4 r2 pfd_en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ NAND
+Cwnd nd vss 2f  $ local
+Cwrst rst vss 4f  $ reset line to both flops
+.ends pfd

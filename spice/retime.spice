@@ -1,0 +1,39 @@
+* retime: TSPC flop on the /32 ripple output, clocked by divclk's output, so div's edge comes
+* from the 640 MHz clock and not from the ripple chain.
+* Sampling edge: RISING. The /32 ripple output d changes Tr after the rising clk edge that launched it:
+* Tr = 0.65-0.68 ns at ff (1.89 V, -40 C) and 1.09-1.15 ns at ss (1.71 V, 125 C), alike at 600 and
+* 680 MHz (scratch transients of the divider parent; clk period 1.47-1.67 ns). The flop (with its
+* local clock buffer) flips from new to old data for a d edge between +4..+88 ps after clk's rising
+* edge at ff and +26..+190 ps at ss (d edge swept against clk in 20-50 ps steps). Worst margins, rising
+* edge: setup >= 1.47 - 1.15 + 0.03 = 0.35 ns at ss, 680 MHz; hold >= 0.65 - 0.09 = 0.56 ns at ff. The
+* falling edge (T/2 = 0.74 ns at 680 MHz) would come only about 60 ps after d changes at ff.
+.subckt retime d clk q vdd vss
+* local clock buffer (two small inverters): isolates the flop's clock load and delays sampling by
+* about 60-100 ps, which moves the sampling point away from the ss ripple edge (setup) toward the
+* ff ripple edge, where there is more room (hold)
+XMNC1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small: the delay is wanted
+XMPC1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 x Wn
+XMNC2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the flop's four clocked devices (about 5 fF)
+XMPC2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 x Wn
+* stage 1: x1 = not d while clk is low
+XMP1 a1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two-PMOS stack, 2 x Wn
+XMP2 x1 ck a1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stacked with MP1
+XMN1 x1 d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small: x1 carries a few fF
+* stage 2: precharge while clk is low, x2 = d after the rising edge
+XMP3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge within half a 680 MHz cycle at ss
+XMN2 x2 x1 a2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two-NMOS stack
+XMN3 a2 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clocked foot
+* stage 3: x3 = not x2 while clk is high, held while it is low
+XMP4 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ balanced against the NMOS stack
+XMN4 x3 x2 a3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two-NMOS stack
+XMN5 a3 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clocked foot
+* output inverter: q = d as sampled
+XMN6 q x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the PFD's input inverter (0.5/1 um) and its wire
+XMP6 q x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 x Wn
+Cwckb ckb vss 0.5f  $ local
+Cwck ck vss 1f  $ local clock
+Cwx1 x1 vss 0.5f  $ local
+Cwx2 x2 vss 0.5f  $ local
+Cwx3 x3 vss 0.5f  $ local
+Cwq q vss 10f  $ route to the PFD
+.ends retime
