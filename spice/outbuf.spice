@@ -1,8 +1,10 @@
 * outbuf: tapered inverter chain (taper 3, then 3.3) from the shaper's output to clk_out, 0.5 pF,
 * edges <= 150 ps. Four stages keep clk_out in phase with its input; P/N of 2 keeps the switching
 * points near vdd/2, and the alternating stages cancel most of the rise/fall difference, so the
-* chain adds little duty error. Scratch run, shaper from a ring-like drive at 640 MHz: 10-90 %
-* edges 112/77 ps at tt, 132/101 ps at ss; 1.64 mW at tt. Single-finger devices here; the drawn
+* chain adds little duty error. Scratch runs (sign-off corner headers), shaper driven by pulses
+* (0.75 V to vdd, 250 ps edges, 640 MHz): 10-90 % edges rise/fall 112/77 ps at tt, 132/101 ps at ss,
+* 94/57 ps at ff;
+* 1.64 mW at tt (1.50 ss, 1.78 ff). Single-finger devices here; the drawn
 * block will split the wide ones into fingers.
 .subckt outbuf in out vdd vss
 XMN1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ first stage: small load on the shaper

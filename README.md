@@ -20,32 +20,35 @@ limits are locked in signoff/pll.limits.toml.
 
 ## Results
 
-Every figure below is from the schematic (ngspice with the kit's models, first-cut blocks), from
-`signoff sim signoff/pll.toml BENCH --corner ...` runs of the benches named; the loop bench's figures
-each name the run of benches/loop.py that made them (its docstring: search, preset, open, inlock on
-the whole transistor deck; settle with the pump side on transistors and the oscillator path fitted
-at the corner, since a whole transistor loop takes 50-60 minutes a corner, docs/timing.md). The
-model rows are not built yet. The last CI run's figures replace these where it gives them (see the
-section's last line).
+Every figure below is from the schematic (ngspice with the kit's models, first-cut blocks; no block
+is drawn yet), from the CI run of `bash .ci/run` in a fresh clone on 2026-12-20 (`signoff run
+signoff/pll.toml`, verdict SIGNOFF OPEN, 3045 s). The loop bench's figures each name the run of
+benches/loop.py that made them (its docstring): search, preset, open and inlock on the whole
+transistor deck; settle with the pump side (pfd, cp, bias, lpf, vhold) on transistors and the
+oscillator path a stand-in fitted to the transistor runs at the same corner, because a whole
+transistor loop takes 50 to 60 minutes a corner (docs/timing.md). Random jitter and the other model
+rows are not built yet.
 
 | row | figure | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|---|
 | band_low | lowest band at the window's low end | ≤ 600 MHz | 395.9 | 341.8 | 488.2 | vco |
 | band_high | highest band at the window's high end | ≥ 680 MHz | 1032.0 | 835.7 | 1320.4 | vco |
 | band_overlap | least adjacent overlap | ≥ 25 % | 32.9 | 30.8 | 30.8 | vco |
-| (Kv) | Kv below / above Vmid in the lock band | ±15 % over Vmid ± 0.3 V (DR2) | 240 / 215 | 133 / 123 | 376 / 326 MHz/V | vco |
-| (window) | pump window where the currents differ ≤ 5 % | contains 0.5-1.2 V | 0.20-1.50 | 0.23-1.35 | 0.20-1.61 V | pfdcp |
+| (Kv) | Kv below / above Vmid in the lock band, MHz/V | ±15 % over Vmid ± 0.3 V (DR2) | 240 / 215 | 133 / 123 | 376 / 326 | vco |
+| (window) | pump window (currents within 5 %), V; band rows use its ends clipped to 0.5-1.2 | contains 0.5-1.2 V | 0.20-1.50 | 0.23-1.35 | 0.20-1.61 | vco, pfdcp |
 | spe_mismatch | σ of the PFD-pump offset, 30 samples | ≤ 10 ps | 4.71 | 3.41 | 5.20 | pfdcp |
-| duty | duty at 0.5 pF, mean ± 3σ of 30 samples | 45-55 % | 47.1-52.5 | 45.9-51.8 | 48.3-53.1 (by hand) | shaper |
-| locked_tt, locked | largest phase error, last 20 cycles | ≤ 100 ps | 18.6 | 11.0 | 6.4 | loop, run settle |
-| locked_tt_freq, locked_freq | output frequency over 20 cycles in lock | 639.8-640.2 MHz | 639.969 | 639.986 | 639.953 | loop, run inlock |
-| spe_loop | static phase error at the PFD inputs | ±30 ps | 12.7 | 11.0 | 5.6 | loop, run settle |
-| power | whole IP with its 0.5 pF load, in lock | ≤ 36 mW | 5.68 | 5.83 | 5.81 mW | loop, run inlock |
+| duty | duty at 0.5 pF, mean − 3σ .. mean + 3σ of 30 samples | 45-55 % | 47.1-52.5 | 45.9-51.8 | 48.1-53.3 | shaper |
+| locked_tt, locked | largest phase error, last 20 of 160 cycles after the 5 ns step | ≤ 100 ps | 8.0 | 11.0 | 5.0 | loop, run settle |
+| spe_loop | static phase error at the PFD inputs (mean of the same 20) | ±30 ps | 8.0 | 11.0 | 5.0 | loop, run settle |
+| (goal) | static phase error \|spe_loop\| + 3 σ | ≤ 30 ps (stretch 15) | | | 26.6 (worst corners) | goals |
+| locked_tt_freq, locked_freq | output frequency, 20 cycles started in lock | 639.8-640.2 MHz | 639.969 | 639.986 | 639.953 | loop, run inlock |
+| (open run) | the deck's own frequency from its preset, pfd_en = 0 (DR8) | | 639.919 | 639.954 | 639.851 MHz | loop, run open |
+| power | whole IP from its supply with its 0.5 pF load, in lock | ≤ 36 mW (tt) | 5.68 | 5.83 | 5.81 mW | loop, run inlock |
 | crossover, phase_margin, lock_time, ref_spur, jitter, model_agreement | | | not built yet | | | model |
+| logic, logic_reset, flow rows | | | not built yet | | | logic, flow |
 
-The ss settling figures come from a settling run of 160 reference cycles (tt and ff: 80, the
-bench's first length; at ss 80 cycles left the tail 22 ps from settled, so the bench now runs 160).
-The duty at ff is from 30 samples run by hand with the same deck and seeds 1-30.
+docs/plots/lock_tt.png (from that CI run, loop bench at tt, run settle) shows vctrl and the phase
+error at the PFD inputs from the 5 ns step. What is not met or not built stands in signoff/pending.
 
 ## Sign-off
 

@@ -25,7 +25,8 @@ over the 30 minutes a corner that the specification allows, so the loop bench sp
 the specification says (benches/loop.py, its docstring names each run): the transistor runs (band
 search, preset, open run, 20 reference cycles started in lock) and a settling run whose oscillator
 path is a stand-in fitted at the same corner to those transistor runs. Each figure that the bench
-prints names its run. The whole run stays a make target: `make loop-whole CORNER=tt`.
+prints names its run. The whole run stays a make target: `make loop-whole CORNER=tt`. Its results are not recorded yet: a
+first run at tt was stopped after its search and preset to leave the machine to a CI run.
 
 ## Loop bench run times (first cut of every block, `signoff sim signoff/pll.toml loop`)
 
@@ -37,5 +38,12 @@ With 5 to 7 other single-thread ngspice runs on the machine; wall seconds of eac
 | ss | 68, 72, 86, 99, 72 s | 89, 68 s | 508 s | 572 s | 293 s | about 1930 s |
 | ff | 138, 184 s | 122, 148 s | 941 s | 978 s | 216 s | about 2730 s |
 
-The settling run now runs 160 reference cycles (8.19 µs: 554 s at ss), after 80 left the slow tail
-at ss 22 ps from settled. The closing note of each CI run gives the bench's time at each corner.
+The settling run now runs 160 reference cycles (8.19 µs), after 80 left the slow tail at ss 22 ps
+from settled. In the CI run of `bash .ci/run` in a fresh clone (2026-12-20, all benches side by
+side on 8 cores, 3045 s in all) the loop bench took:
+
+| corner | search | preset | open | inlock | settle (160 cycles) | whole bench |
+|---|---|---|---|---|---|---|
+| tt | 163, 144, 128 s | 140, 125 s | 798 s | 595 s | 437 s | 2544 s |
+| ss | 129, 125, 122, 113, 123 s | 124, 156 s | 651 s | 538 s | 450 s | 2544 s |
+| ff | 257, 221 s | 172, 271 s | 1032 s | 709 s | 365 s | 3038 s |

@@ -1,0 +1,266 @@
+# Design failures
+
+Each note: symptom, cause, fix. Figures come from schematic simulations (ngspice, the kit's models) of
+the blocks in spice/ and of the benches named; tt unless a corner is named. One section a block group.
+
+## Design failures: the closed loop and its bench (schematic, ngspice)
+
+### Behavioural first loop: stand-ins swapped for transistors one at a time
+Each row is `make behavioural BEHAVIOURAL=...` (benches/loop.py --standalone, tt, whole closed run
+of 100 reference cycles from the 5 ns step), with the blocks as they stood at the time of the run
+(first cuts still moving). Stand-ins: benches/behavioural/.
+
+| stand-ins | on transistors | lock_err_ps | spe_ps | fout_mhz | closed run |
+|---|---|---|---|---|---|
+| pfd, cp, bias, lpf, vhold, vco, shaper, outbuf, divider | none | 12.76 | 8.67 | 640.0018 | 48 s |
+| pfd, cp, vco, shaper, outbuf, divider | lpf, vhold, bias | 12.97 | 10.02 | 640.0040 | 150 s |
+| cp, vco, shaper, outbuf, divider | + pfd | 11.09 | 9.83 | 640.0014 | 384 s |
+| vco, shaper, outbuf, divider | + cp (cp_drv, cp_core, cp_ugb) | 12.09 | 9.96 | 640.0023 | 925 s |
+
+Each swap locked; none failed. The stand-in loop confirmed Icp = 100 µA, Kv = 157 MHz/V and the
+planned filter: the 5 ns step settled to 100 ps in about 2 µs, as the linear loop of architecture
+section 3 predicts (2.0 µs). The last swap, the oscillator path, goes straight into the loop bench
+(all blocks on transistors) and is recorded in the README's results and docs/timing.md.
+
+### Whole transistor loop too slow for one run a corner
+- Symptom: 0.5 µs of the whole deck took 237.5 s at tt; a whole loop from the 5 ns step (about
+  6.5 µs) would take 50-60 minutes a corner (docs/timing.md).
+- Cause: 313 BSIM4 devices at about 7 ms a time point, 35 time points a ns (50 steps a 640 MHz cycle);
+  reltol = 1e-4 doubled it with rejected steps.
+- Fix: reltol left at ngspice's default (1e-3; the step is held by the 50-a-cycle limit), and the
+  specification's split for runs over 30 minutes: transistor runs for band search, preset, open run
+  and 20 cycles in lock; the settling run with the oscillator path fitted at the corner.
+
+### Settling deck: two sources with one name
+- Symptom: the settling run stopped at once: "rb0 b0 0 1e9 ... device already exists".
+- Cause: the band bits' terminations in the settling deck reused the names of the bench's band-bit
+  resistors.
+- Fix: named rterm0..2.
+
+### Run started in lock began 1 µs late
+- Symptom: the run started in lock simulated 2.07 µs for 20 reference cycles.
+- Cause: its reference was placed after the open run's last /32 edge, so it idled through the open run
+  again.
+- Fix: the reference follows the third /32 edge; 20 cycles in lock take 1.13 µs.
+
+### Filter designed for the planned Kv, oscillator gain 1.5 times that
+- Symptom: the oscillator's Kv in the lock band at tt is 216-242 MHz/V (benches/vco.sp), against the
+  157 MHz/V the filter was derived from: loop gain 1.46 times nominal, past the 1.35 budget.
+- Cause: the ring's f(I) is steeper than planned.
+- Fix: the filter redesigned from the measured Kv (230 MHz/V) and Icp (97.8 µA) at tt: R 7.63 kΩ,
+  C1 103.7 pF, C2 6.9 pF (spice/lpf.spice). Kv still spreads from 123 (ss) to 380 MHz/V (ff), which
+  the crossover and phase margin rows (model, not built yet) will judge.
+
+## Design failures: PFD, charge pump, bias, loop filter (schematic, ngspice, first cut)
+
+Each entry: symptom, cause, fix. Figures are from schematic simulations (ngspice, SKY130 models) of
+the blocks in spice/ and of benches/pfdcp.sp; tt unless a corner is named.
+
+### cp_core: cascode bias with a zero-current state
+- Symptom: with an ideal 10 uA into iref, the pump delivered 2.3 uA at tt (ss and ff were right);
+  the PMOS cascode gate pcas sat at 1.33 V and the reference branch's cascode was off.
+- Cause: the first wide-swing bias took pcas from a diode branch fed by the NMOS mirror, whose gate
+  came from a branch that needed pcas: a loop with a second (off) operating point.
+- Fix: self-biased wide-swing cascodes: each reference branch carries its own res_high_po (RP, RN)
+  between the unit's gate and the cascode's gate; no extra branch, no second state.
+
+### bias: beta multiplier wired to the wrong node
+- Symptom: 2.2 uA out, no current in RB, start-up transistor still on.
+- Cause: MN2's drain went to a floating net instead of the PMOS diode.
+- Fix: MN2 drain on the PMOS diode (pb). Then 10.3 / 10.4 / 10.8 uA at tt / ss / ff, and start-up
+  on 1 ns and 100 us supply ramps and on en cycling at 1.71 and 1.89 V.
+
+### cp_core: switch drop closes the window at ss
+- Symptom: |Iup - Idn| <= 2 % only up to 1.09-1.10 V at ss (1.71 V, 125 C).
+- Cause: S1 (pfet_01v8 W=3 L=0.15) dropped 0.21 V at 100 uA with out = 1.2 V, pushing the PMOS
+  cascode into triode.
+- Fix: wider switches; later pfet_01v8_lvt L=0.35 W=14 (lower Vth). The 2 % window at ss now
+  reaches above 1.2 V (ideal 10 uA reference).
+
+### cp_drv: net charge of 1.76 fC (17 ps) at zero skew
+- Symptom: equal 250 ps up and dn pulses gave -1.76 fC a cycle (17 ps of static phase error).
+- Cause: the switches break before they make, so the charge on out is set by the instants S2 turns
+  off and S1 turns off (S4 and S3 for dn); the result depends on the mean delay of the
+  pass-gate chain against the four-inverter chain of both drivers, which differed by ~9 ps.
+- Fix: the pass gate's size balances the two chains' mean delays (net charge 0.06 fC at tt).
+
+### pfdcp bench: DC sweep falls back to gmin stepping at every point
+- Symptom: under signoff (ngbehavior=hsa), each point of the DC window sweep needed gmin stepping;
+  with mismatch the sweep took 3.5 min and the window figures came out meaningless.
+- Cause: cp_ugb (two-stage, unity feedback) does not converge by plain Newton in hs mode.
+- Fix: the window is a quasi-static transient: out ramped 0.2 -> 1.7 V in 1.5 us (C dV/dt of the
+  output node ~0.1 % of Icp). The bench went from minutes to ~30 s.
+
+### pfdcp bench: window from two pump instances
+- Symptom: under mismatch, |Iup - Idn| was 24 % at 0.85 V.
+- Cause: Iup came from one pump and Idn from another, each with its own bias instance: their bias
+  currents differ by mismatch.
+- Fix: one pump instance, run twice (up on, then dn on).
+
+### Offset sigma over mismatch 11-14 ps
+- Symptom: pfdcp.offset_ps over 10 mismatch samples at tt: sigma 11.1 ps (first cut), 13.7 ps
+  after the pump's own fixes.
+- Cause, by elimination (10 samples each): pump current mismatch (1.2 % x ~300 ps, 3.6 ps with
+  L = 4 units), threshold mismatch of minimum-length steering switches (pump alone 6.2 ps with
+  L = 0.15 switches, 3.7 ps with L = 0.35/0.5), and above all the PFD's minimum-size logic (13.7 ps
+  at 1 x, 5.0 ps at 3 x, 3.0 ps at 6 x). The idle buffer's offset matters little (2 mV -> 0.9 ps).
+- Fix: PFD and cp_drv at 6 x, current units L = 8, switches L = 0.35 (PMOS lvt) / 0.5 (NMOS).
+- Result (pfdcp, own runs of the deck with the kit's mismatch on, seeds 1-30 at tt, 1-10 at ss
+  and ff): sigma 3.32 ps at tt (mean -1.32 ps), 3.61 ps at ss, 2.69 ps at ff; limit 10 ps. The
+  signoff run of the 30 samples at each corner has not been made yet.
+
+### cp_ugb: idle does not settle within the reset pulse (open)
+- Symptom: a 20 fC kick on idle (100 uA for 200 ps) moves it by ~11 mV and it takes ~10 ns to
+  recover; the budget asks for settling within the reset pulse (~230 ps).
+- Cause: 0.3 mW cannot buy a GHz buffer; idle is held mostly by its 1.8 pF capacitor.
+- Status: open. In lock idle only sees the switches' charge and the pulse mismatch (idle stays
+  within 0.847-0.852 V in pfdcp at zero skew), and 2 mV of idle error moves the offset by ~0.9 ps.
+
+## Oscillator (vco_stage, vco_vi, vhold, vco, bench vco): design failures
+
+Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130 models).
+
+### V-to-I dead at vctrl = 0.5 V with 1.8 V devices
+- Symptom: a source-degenerated nfet_01v8_lvt, or a degenerated lvt pair (vctrl against vmid), gives
+  no current, or a current far from linear, below about 0.65 V.
+- Cause: nfet_01v8_lvt needs Vgs ~0.57-0.59 V at 20 uA (w/l = 10/1) at tt, ss and ff alike, so the
+  source (and any tail below it) sits at ~0 V when vctrl = 0.5 V. A PMOS pair has the opposite
+  problem: its tail needs ~1.8 V at vctrl = 1.2 V, above the 1.71 V supply at ss.
+- Fix: native nfet_03v3_nvt (Vgs 0.11-0.14 V at 20 uA over tt/ss/ff, L between 0.5 and 0.9 um, the
+  range its models cover) as a follower degenerated by res_high_po. With its body effect (body = vss)
+  dI/dvctrl falls by ~7 % from 0.5 to 1.2 V.
+
+### Ring saturating in frequency at high tail current
+- Symptom: first cut (pfet_01v8 loads) reached only 720 MHz in band 7; frequency rose 1.8x for
+  2.2x the current; the tail node sat at 0.06 V.
+- Cause: pfet_01v8's |Vth| ~1 V puts the load's low level, and so the crossing point of the
+  outputs, at ~0.7 V; the pair's common source then leaves the tail devices no headroom, and the
+  legs do not deliver their current.
+- Fix: pfet_01v8_lvt loads (w 30 diode, 20 cross, l 0.35), nfet_01v8_lvt pair w 15 l 0.3: the
+  crossing point is ~1.1-1.3 V and the ring spans 0.4-1.05 GHz at tt.
+
+### Band 7 short of 1.03 GHz, then band 0 above 420 MHz
+- Symptom: leg unit 9 gave band 7 at 1.2 V = 1001 MHz at tt (read through /32); leg unit 10 with a
+  base of 6 units put band 0 at 0.5 V at 431 MHz (ring nodes).
+- Cause: the ring's frequency grows less than linearly with current, so the top band needs a
+  larger current ratio than a linear law suggests; the base leg and the tail share band 0's floor.
+- Fix: leg unit 10 (10/20/40), base 4, tail 20 units: band 0 ~408 MHz, band 7 ~1053 MHz at the
+  ring nodes at tt, with the least overlap (band 0/1) at ~33 %.
+
+### Bench: a present /32 edge counted as missing
+- Symptom: one point (band 2, 1.2 V) printed no frequency although three div edges followed the
+  start-up.
+- Cause: the edge count was mean(x)*length(x) = 2.9999999, tested with `ge 3`.
+- Fix: test the count with `gt 2.5`.
+
+### Bench: power figure never measured
+- Symptom: `&pv: no such variable` at every point.
+- Cause: `meas ... to=<tstop>` with tstop printed to 6 digits fell just past the end of the run; and
+  the `op` at the start read v(vmid), which `.save` had left out.
+- Fix: measure the average from 20 ns to the end without `to`; save v(vmid).
+
+### DC operating point of the ring fragile at ff and at -40 C
+- Symptom: a plain `op` of vco (ring + vco_vi), with or without vhold, shaper and divider, fails
+  dynamic gmin, true gmin and source stepping at ff (-40 C), also at tt with -40 C, and falls back
+  to ngspice's transient op (fast for the oscillator alone, minutes with the divider). With the
+  ring's initial condition on outp/outn, the transient's own operating point converges at tt, ss
+  and ff (at ff after true gmin stepping). The ring alone with ideal gate voltages converges at once.
+- Cause: not found in full; the symmetric DC point of four regenerative stages fed from mirror
+  diodes that start from zero current is badly conditioned (a 1e12 ohm shunt on every node, the
+  `rshunt` option, makes it converge at once). Nodesets on the ring and bias nodes did not help.
+- Fix (for now): the bench does no separate `op`; it reads vmid from the first transient, which
+  starts from `.ic v(outp)=0.9 vdd, v(outn)=0.55 vdd`. Decks that instantiate vco should give the
+  same initial condition.
+
+### Oscillator gain at the lock band spreads about 3x over corners
+- Symptom: Kv in the band nearest 640 MHz at vmid, read through /32: tt 216-242 MHz/V (band 1),
+  ss 123-134 (band 3), ff 329-380 (band 0).
+- Cause: the control current's slope goes as 1/R (about +-20 % over the res corners, the wrong
+  way at ss and ff for the ring), and the ring's df/dI at 640 MHz is larger when it is fast (ff
+  needs less current for 640 MHz, in the steep low-current part of its curve).
+- Not fixed in the first cut. A cure is a control current proportional to the band's current
+  (tail and legs both scaled by vctrl), which makes Kv ~ f x const at the lock point.
+
+## Failures: output path and divider (shaper, outbuf, divclk, div2, retime, divider)
+
+### Shaper duty 54 % with one self-biased amplifier
+- Symptom: one Bazes amplifier (NMOS and PMOS pairs on inp/inn, tails gated by its own node) and
+  two inverters gave 54.4 % at clk_out at tt (53.6-54.1 % at ss and ff), from a symmetric
+  differential drive with the ring's swing (0.75 V to vdd, 250 ps edges, 640 MHz) in a scratch deck.
+  Widening the PMOS pair (standard Vt) made it worse (56 %); an lvt PMOS pair brought it to 52.6 %.
+- Cause: the single-ended output rises through the PMOS pair and falls through the NMOS pair; at the
+  ring's high common mode (about 1.25 V) these differ in strength, so the output's rising and falling
+  delays differ, and the difference is the duty error. The self-bias node swings 0.4-1.0 V within a
+  cycle, so the tails do not hold the two halves equal.
+- Fix: two identical amplifiers with swapped inputs, one inverter each, and cross-coupled inverters
+  of equal strength between the two paths: each output edge is the mean of a rising and a falling
+  path. 50.3 % tt, 50.0 % ss, 50.9 % ff on the same drive; 50.65 % at tt on the ring (benches/shaper.sp
+  run in a scratch copy with the tt models).
+
+### pfet_01v8_lvt at L = 0.15 um
+- Symptom: ngspice stopped on the subcircuit line ('Error on line ...', no model).
+- Cause: the kit's pfet_01v8_lvt starts at L = 0.35 um.
+- Fix: the shaper's lvt PMOS are L = 0.35 um.
+
+### Measures in a .control loop print figures
+- Symptom: every `meas` in a .control loop prints `name = value`, and the sign-off reads every such
+  line as a figure; a measure that finds no crossing prints an error that reads as a failed measure.
+- Cause: ngspice's meas command prints its result.
+- Fix: the benches send loop measures to /dev/null, count the crossings first (linearize, compare,
+  difference) and measure only crossings that exist; only the figures are echoed.
+
+### Duty measured negative
+- Symptom: duty of -40 % in the first measure.
+- Cause: `meas ... rise=1 td=t0` with t0 the time of a rising crossing skips that crossing, so rise k
+  and fall k were one period apart.
+- Fix: td = t0 - 50 ps.
+
+### Shaper bench's band search stuck or oscillating
+- Symptom: at ff the search went band 0 (584 MHz) -> band 1 (727 MHz) -> band 0 -> ..., and the vctrl
+  step was taken from band 1's frequency while band 0 was kept, so vctrl clipped at 0.5 V and the
+  final run had too few clk_out periods in its window: no figure. A string test on the search's
+  phase (`if $phase eq 'band'`) never held, so the search repeated the first run.
+- Cause: bands at ff are about 143 MHz apart at vmid, twice the step assumed; the vctrl step used the
+  last frequency, not the kept band's; ngspice's `if` compares numbers.
+- Fix: the search keeps the band nearest 640 MHz and its frequency, stops when a band repeats, then
+  takes two vctrl steps (200 MHz/V, then the Kv just measured) from the kept band's frequency; the
+  phase is a number. ff: band 0, 1.08 V, 641.3 MHz.
+
+### Duty spread over mismatch with the real ring
+- Symptom: benches/shaper.sp at tt over 30 mismatch samples (first shaper with two amplifiers):
+  duty 49.4-53.2 %, sigma 0.91 %, mean + 3 sigma 53.6 %; the plan's budget is 3 sigma <= 1.5 %.
+  Scratch runs with a sine drive like the ring gave 52.0 +- 0.65 % at ff.
+- Cause: the ring swings only 0.65-0.7 V below vdd (common mode 1.35 V at ss to 1.55 V at ff, read
+  in the bench's own runs), not from 0.6-0.9 V as planned; the crossing slope is about 2.7 V/ns, so
+  20 mV of input offset moves the duty by about 1 %. Per node in the scratch runs: the amplifiers'
+  differential crossing carried sigma 0.45-0.65 %, the conversion of oa/ob to ya/yb about as much,
+  and a systematic +1.5 % at ff came from ya's unequal rise and fall.
+- Fix (partial): NMOS pairs 2 x 0.3 um (from 1 x 0.15), P/N = 3 in the blend stage: 50.7 +- 0.73 %
+  at ff in the scratch runs. Wider PMOS pairs (12 x 0.5 um) made it worse (slower edges); a second
+  amplifier stage or larger blend inverters helped a little at 0.32-0.44 mW (budget 0.3 mW).
+
+### Scratch runs without the sign-off's ngspice settings
+- Symptom: a sample of benches/shaper.sp rerun by hand gave 50.2 % and 584 MHz where the sign-off's
+  run of the same deck and seed gave 53.2 % and 627 MHz.
+- Cause: the sign-off runs ngspice with its own start-up file (ngbehavior=hsa among others); the
+  scratch folder had only num_threads=1.
+- Fix: scratch runs use the sign-off's start-up file and its corner headers (the kit's .lib
+  sections keep typical resistors at ss and ff; the corners here take high and low).
+
+### Shaper bench hung at ff
+- Symptom: two of 30 mismatch samples at ff ran for over 25 minutes (killed) in the bench's first
+  `op`: dynamic gmin, true gmin and source stepping all failed, then ngspice's transient fallback
+  crawled.
+- Cause: the ring's symmetric DC point (and the shaper's cross-coupled pair) at -40 C with mismatch;
+  the .ic on the ring's outputs applies to transients only.
+- Fix: no `op`; the band search starts at vhold's nominal Vmid (17/36 of vdd) and every transient
+  starts from the .ic. Both samples then ran in under a minute (51.4 and 49.4 %), and a full ff run
+  of 30 samples completed.
+
+### Duty spread: what is left
+- After the two changes above, 12 tt samples rerun node by node: ring crossings sigma 0.26 %, the
+  amplifiers' differential crossing 0.5 %, the ya/yb crossing 0.96 %, clk_out 1.05 %. The path
+  inverters read oa and ob against their own thresholds while oa and ob move slowly. Not fixed yet:
+  a second differential stage (two more Bazes amplifiers on oa/ob) before the blend gave
+  51.0 +- 0.52 % at ff and 50.1 +- 0.66 % at tt in scratch runs with a sine drive (0.32 mW at ff),
+  not yet run with the ring.
