@@ -118,12 +118,9 @@ def drives(c, *, band, hold, pfd_en_at, ref_at):
 
 def deck(files, c, *, title, band, t_stop, hold, save, vctrl=None, pfd_en_at=None, ref_at=None, fit=None):
     """One deck: the whole pll, or with fit (fa0, fa1, fa2, tdiv) the settling deck with the fitted oscillator."""
-    lines = [f"* wharfclock loop run: {title}"]
-    if fit is None:
-        lines += [f'.include "{path}"' for path in files]
-    else:
-        stand_ins = [STAND_INS / "osc_fit.spice", STAND_INS / "pll_settle.spice"]
-        lines += [f'.include "{path}"' for path in [*files[:2], files[2], *stand_ins]]  # header, cells, cp
+    if fit is not None:  # header, cells and cp, then the fitted oscillator path and its pll
+        files = [*files[:3], STAND_INS / "osc_fit.spice", STAND_INS / "pll_settle.spice"]
+    lines = [f"* wharfclock loop run: {title}", *(f'.include "{path}"' for path in files)]
     lines += drives(c, band=band, hold=hold, pfd_en_at=pfd_en_at, ref_at=ref_at)
     ics = []
     if fit is None:
@@ -131,14 +128,12 @@ def deck(files, c, *, title, band, t_stop, hold, save, vctrl=None, pfd_en_at=Non
                   "* the load: the back end's clock tree and the serializer",
                   "cload clk_out 0 0.5p"]
         ics = [f"v({KICK_NODES[0]})={c['vdd']:g}", f"v({KICK_NODES[1]})=0.5"] if KICK_NODES else []
-        node = "xpll.vctrl"
     else:
         fa0, fa1, fa2, tdiv = fit
         lines += [f"xpll ref_in div en pfd_en hold vdd 0 pll_settle fa0={fa0:.9e} fa1={fa1:.9e} fa2={fa2:.9e} tdiv={tdiv:.4e}",
                   "* the band bits have no load in the settling deck", "rterm0 b0 0 1e9", "rterm1 b1 0 1e9", "rterm2 b2 0 1e9"]
-        node = "xpll.vctrl"
     if vctrl is not None:
-        ics.append(f"v({node})={vctrl:.6f}")
+        ics.append(f"v(xpll.vctrl)={vctrl:.6f}")
     lines += [".ic " + " ".join(ics)] * bool(ics) + [".options method=trap"]
     step = 1 / F_TARGET / STEPS_A_CYCLE
     lines += [".control", f"save {' '.join(save)}", f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}",
