@@ -174,11 +174,17 @@ def rising(waves, name, vdd, start=0.0):
     return edges[edges >= start]
 
 
-def div_frequency(waves, vdd, start):
-    edges = rising(waves, "v(div)", vdd, start)
-    if len(edges) < 2:
-        raise RunFailed(f"the /32 output gave {len(edges)} rising edges after {start * 1e9:.0f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), edges
+def div_edges(waves, vdd, needed, run):
+    """The /32 output's rising edges after the start-up; fewer than needed fails the run."""
+    edges = rising(waves, "v(div)", vdd, T_START)
+    if len(edges) < needed:
+        raise RunFailed(f"{run}: the /32 output gave {len(edges)} rising edges after {T_START * 1e9:.0f} ns, {needed} needed")
+    return edges
+
+
+def rate(edges):
+    """Edges a second over a run of consecutive edges."""
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def band_frequency(files, c, folder, band, hold, vctrl=None):
@@ -187,11 +193,7 @@ def band_frequency(files, c, folder, band, hold, vctrl=None):
     tag = f"band{band}" + ("_hold" if hold else f"_v{vctrl:.3f}")
     waves, _ = simulate(folder, tag, deck(files, c, title=tag, band=band, t_stop=t_stop, hold=hold, vctrl=vctrl,
                                           save=["v(div)"]), ["v(div)"])
-    f_div, edges = div_frequency(waves, c["vdd"], T_START)
-    edges = edges[-(BAND_PERIODS + 1):]
-    if len(edges) < BAND_PERIODS + 1:
-        raise RunFailed(f"{tag}: {len(edges)} /32 edges, {BAND_PERIODS + 1} needed")
-    return N_DIV * BAND_PERIODS / (edges[-1] - edges[0])
+    return N_DIV * rate(div_edges(waves, c["vdd"], BAND_PERIODS + 1, tag)[-(BAND_PERIODS + 1):])
 
 
 def pick_band(counts):
@@ -246,11 +248,8 @@ def open_run(files, c, folder, band, v640):
     t_stop = T_START + (OPEN_CYCLES + 2.2) * T_REF
     waves, _ = simulate(folder, "open", deck(files, c, title="open loop from the preset", band=band, t_stop=t_stop,
                                              hold=0, vctrl=v640, save=["v(div)"]), ["v(div)"])
-    _, edges = div_frequency(waves, c["vdd"], T_START)
-    if len(edges) < OPEN_CYCLES + 1:
-        raise RunFailed(f"the open run gave {len(edges)} /32 edges, {OPEN_CYCLES + 1} needed")
-    edges = edges[: OPEN_CYCLES + 1]
-    return N_DIV * OPEN_CYCLES / (edges[-1] - edges[0]), edges
+    edges = div_edges(waves, c["vdd"], OPEN_CYCLES + 1, "open")[: OPEN_CYCLES + 1]
+    return N_DIV * rate(edges), edges
 
 
 def closing(edges, late):
@@ -299,8 +298,7 @@ def settle_run(files, c, folder, band, vlock, fit, tdiv, whole):
     waves, _ = simulate(folder, f"{name}_open", deck(files, c, title=f"{name}: open, for the /32 edges", band=band,
                                                        t_stop=t_pre, hold=0, vctrl=vlock, fit=model, save=["v(div)"]),
                         ["v(div)"])
-    _, edges = div_frequency(waves, vdd, T_START)
-    pfd_en_at, ref_at = closing(edges[:3], REF_LATE)
+    pfd_en_at, ref_at = closing(div_edges(waves, vdd, 3, f"{name}_open")[:3], REF_LATE)
     t_stop = ref_at + (SETTLE_CYCLES + 0.6) * T_REF
     save = ["v(ref_in)", "v(div)", "v(xpll.vctrl)"]
     waves, seconds = simulate(folder, name, deck(files, c, title=f"{name}: closed, reference 5 ns late", band=band,
