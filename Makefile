@@ -1,5 +1,5 @@
 # wharfclock: build, simulate and sign off.
-#   make lock   the main job: the loop run at the typical corner, writing docs/plots/lock_tt.png
+#   make lock   the main job: the loop run at the typical corner, writing doc/plots/lock_tt.png
 #   make test   the tests, then signoff run whole on each configuration in signoff/
 # One target a bench runs it at the typical corner (CORNER=ss or ff for the others).
 
@@ -13,7 +13,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 lock:
 	$(SIM) loop --corner tt
-	cp build/signoff/pll.sim.loop/spec/loop/tt/lock.png docs/plots/lock_tt.png
+	cp build/signoff/pll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 
 test: pytest signoff
 
@@ -41,6 +41,6 @@ comma := ,
 timing:
 	$(PYTHON) benches/loop.py --standalone build/timing --timing
 
-# DR9: the whole loop on transistors from the 5 ns step (about an hour a corner); results go to docs/timing.md.
+# DR9: the whole loop on transistors from the 5 ns step (about an hour a corner); results go to doc/timing.md.
 loop-whole:
 	LOOP_WHOLE=1 $(SIM) loop --corner $(CORNER)

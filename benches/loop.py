@@ -1,6 +1,6 @@
 """Closed-loop runs of the PLL at one corner (bench "loop", architecture section 6; DR8, DR9).
 
-The whole transistor deck costs about 455 s for each microsecond simulated at tt (docs/timing.md),
+The whole transistor deck costs about 455 s for each microsecond simulated at tt (doc/timing.md),
 so a whole closed loop from a 5 ns step would take about an hour a corner. As the specification
 allows past 30 minutes a corner, the bench splits it (DR9), and each printed figure names its run:
 
@@ -21,7 +21,7 @@ allows past 30 minutes a corner, the bench splits it (DR9), and each printed fig
    SETTLE_CYCLES reference cycles; lock_err_ps and spe_ps over the last 20.
 
 `--whole` (or LOOP_WHOLE=1 in the environment) runs step 5 on the whole transistor deck instead
-(make loop-whole CORNER=...: about an hour a corner; its results are recorded in docs/timing.md). `--standalone FOLDER` runs outside signoff at
+(make loop-whole CORNER=...: about an hour a corner; its results are recorded in doc/timing.md). `--standalone FOLDER` runs outside signoff at
 tt with its own header; `--behavioural pfd,cp,...` then swaps in stand-ins from
 benches/behavioural/ (never in a signed-off run). Any ngspice failure or missing measurement exits
 non-zero.

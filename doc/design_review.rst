@@ -3,7 +3,7 @@ Second review of the plan: cases and where they stand
 
 Cases found by reading the plan and the specification (nothing was simulated for the finding).
 Each is restated briefly here with what the project does about it. The first review's findings and
-their tests are in docs/review.md.
+their tests are in doc/review.md.
 
 1. A correct band search can land vctrl beyond the vmon trip points
 ---------------------------------------------------------------------
@@ -12,7 +12,7 @@ Kv 10 % under average below Vmid a die whose 640 MHz lies midway between two ban
 0.535 V, below a fixed 0.55 V trip point, so vlo reports loss of lock and a recalibration picks the
 same band for ever. The same holds mirrored at 1.89 V.
 
-Rule carried into the vmon description (docs/blocks.md): vmon's thresholds are taken from Vmid's own
+Rule carried into the vmon description (doc/blocks.md): vmon's thresholds are taken from Vmid's own
 res_high_po divider, so they move with VDD, and the band step is chosen so that the worst landing
 (half a step at the lowest Kv, Kv curvature, count error of ±1, comparator offset and a drift
 allowance) stays inside them at 1.71 and 1.89 V. State: not built yet (vmon and the logic); listed
@@ -40,7 +40,7 @@ vmon's low trip point just when clk_ref samples vlo. If vlo/vhi count throughout
 acquisitions are aborted; if only after locked = 1, a loop railed before its first lock is never
 declared lost, and TRACK has no time-out.
 
-Rule carried into the logic description (docs/blocks.md): on entering TRACK, vlo, vhi and D are
+Rule carried into the logic description (doc/blocks.md): on entering TRACK, vlo, vhi and D are
 ignored for a fixed acquisition time of at least 15 µs plus the four lock windows (counted in
 reference cycles); if locked is still 0 at its end, that is loss of lock. State: not built yet
 (logic); listed in signoff/pending under ``logic``.
@@ -50,7 +50,7 @@ reference cycles); if locked is still 0 at its end, that is loss of lock. State:
 The back end that would write CTRL.enable is clocked by this PLL, so an enable that resets to 0
 never starts the chip.
 
-Rule carried into the register description (docs/blocks.md): CTRL.enable resets to 1, force_band
+Rule carried into the register description (doc/blocks.md): CTRL.enable resets to 1, force_band
 to 0, and SETTLE, LOCK_CFG and CAL_TOL reset to working values; the logic's bench gets a case that
 reaches lock after reset with no register write. State: not built yet (logic); listed in
 signoff/pending under ``logic``.

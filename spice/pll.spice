@@ -8,7 +8,7 @@
 *   pfd_en  closes the loop (logic: pfd_en); 0 holds the PFD in reset
 *   hold    ties vctrl to Vmid during band search (logic: hold)
 *   b0..b2  band code (logic: band[2:0])
-* vlo and vhi (vmon) are not built yet: see docs/blocks.md.
+* vlo and vhi (vmon) are not built yet: see doc/blocks.md.
 .subckt pll ref_in clk_out div en pfd_en hold b0 b1 b2 vdd vss
 xpfd  ref_in div pfd_en up dn vdd vss pfd
 xcp   up dn vctrl iref iugb vdd vss cp

@@ -15,7 +15,7 @@ ref_in ─► pfd ─up/dn─► cp (2 × cp_drv, cp_core, cp_ugb) ─► vctrl 
            │                          bias                    vhold (Vmid, hold)                    └─► divider (divclk, 5 × div2, retime) ─► div
 ```
 
-Blocks, ports and the rules still to build: docs/blocks.md. Requirements: the specification, whose
+Blocks, ports and the rules still to build: doc/blocks.md. Requirements: the specification, whose
 limits are locked in signoff/pll.limits.toml.
 
 ## Results
@@ -26,7 +26,7 @@ signoff/pll.toml`, verdict SIGNOFF OPEN, 3045 s). The loop bench's figures each 
 benches/loop.py that made them (its docstring): search, preset, open and inlock on the whole
 transistor deck; settle with the pump side (pfd, cp, bias, lpf, vhold) on transistors and the
 oscillator path a stand-in fitted to the transistor runs at the same corner, because a whole
-transistor loop takes 50 to 60 minutes a corner (docs/timing.md). Random jitter and the other model
+transistor loop takes 50 to 60 minutes a corner (doc/timing.md). Random jitter and the other model
 rows are not built yet.
 
 | row | figure | limit | tt | ss | ff | bench, run |
@@ -47,7 +47,7 @@ rows are not built yet.
 | crossover, phase_margin, lock_time, ref_spur, jitter, model_agreement | | | not built yet | | | model |
 | logic, logic_reset, flow rows | | | not built yet | | | logic, flow |
 
-docs/plots/lock_tt.png (from that CI run, loop bench at tt, run settle) shows vctrl and the phase
+doc/plots/lock_tt.png (from that CI run, loop bench at tt, run settle) shows vctrl and the phase
 error at the PFD inputs from the 5 ns step. What is not met or not built stands in signoff/pending.
 
 ## Sign-off
@@ -62,14 +62,14 @@ prints on every run.
 
 On a fresh machine two commands do all set-up:
 
-    make lock     # the main job: the loop run at the typical corner, writes docs/plots/lock_tt.png
+    make lock     # the main job: the loop run at the typical corner, writes doc/plots/lock_tt.png
     make test     # the tests (pytest), then `signoff run` whole on each configuration in signoff/
 
 `bash .ci/run` installs the Python packages (requirements.txt) and runs `make test`. One target a
 bench runs it at one corner while designing: `make vco`, `make pfdcp`, `make shaper`, `make
 divider`, `make loop` (CORNER=ss or ff for the others); `make behavioural BEHAVIOURAL=pfd,cp,...`
 closes the loop with stand-ins from benches/behavioural/; `make timing` times 0.5 µs of the whole
-deck (docs/timing.md).
+deck (doc/timing.md).
 
 ## Layout of the repository
 
@@ -81,4 +81,4 @@ deck (docs/timing.md).
 | model/ | waveform measurements (measure.py) |
 | tests/ | pytest; tests/cases/ holds inputs the project wrote |
 | signoff/ | the configuration, the locked limits, the pending list |
-| docs/ | blocks, review table, failures, timing, plots; doc/design_review.rst: second review |
+| doc/ | blocks, the review table (design_review.rst), failures, timing, plots |

@@ -12,9 +12,9 @@ says plainly that it is not built yet. A second review's cases are in doc/design
 | DR4 | band rows could pass where the product can't reach | band figures read as 32 × the /32 output (a missing edge leaves the figure unprinted, which fails the row); benches/vco.sp measures the pump's window in its own deck and evaluates the bands at its ends clipped to 0.5–1.2 V (win_low_v, win_high_v); benches/pfdcp.sp prints window_low_v and window_high_v | built; rows band_low, band_high, band_overlap met at tt, ss, ff |
 | DR5 | temperature drift after calibration | make target calibrating at −40 °C and running at 125 °C; vmon; logic case vlo/vhi | not built yet (vmon, logic) |
 | DR6 | lock detector blind to small errors and slow slips | logic cases of 0.5, 2, 5 % and a slip | not built yet (logic) |
-| DR7 | handshake into a clock that can stop; dead bias | logic cases; bias start-up on en 0→1 at 1.71 and 1.89 V | bias start-up on 1 ns and 100 µs supply ramps and on en cycling at 1.71 and 1.89 V, scratch runs at the ss and ff corners (docs/failures.md, pump section; not a committed bench, not run at tt process with those supplies); logic not built yet |
+| DR7 | handshake into a clock that can stop; dead bias | logic cases; bias start-up on en 0→1 at 1.71 and 1.89 V | bias start-up on 1 ns and 100 µs supply ramps and on en cycling at 1.71 and 1.89 V, scratch runs at the ss and ff corners (doc/failures.md, pump section; not a committed bench, not run at tt process with those supplies); logic not built yet |
 | DR8 | model agreement swamped by preset frequency error | the loop bench runs the deck open for 20 reference cycles to measure its own frequency (fdeck_mhz, run open) and moves the preset along the fitted f(vctrl) to 640 MHz before closing the loop | open run built; model comparison not built yet (model) |
-| DR9 | whole transistor loop may exceed 30 minutes a corner | `make timing`: 0.5 µs of the whole transistor deck at tt took 237.5 s (docs/timing.md): a whole loop would take 50–60 minutes a corner, so the loop bench uses the specification's split (transistor runs open, search, preset and in lock; settling run with the oscillator path fitted at the corner), each figure naming its run; `make loop-whole` runs the whole loop on transistors | built |
+| DR9 | whole transistor loop may exceed 30 minutes a corner | `make timing`: 0.5 µs of the whole transistor deck at tt took 237.5 s (doc/timing.md): a whole loop would take 50–60 minutes a corner, so the loop bench uses the specification's split (transistor runs open, search, preset and in lock; settling run with the oscillator path fitted at the corner), each figure naming its run; `make loop-whole` runs the whole loop on transistors | built |
 | DR10 | VCO jitter budget; bias noise missing | model jitter by source at tt and ss | not built yet (model) |
 | DR11 | shaper bias port, divclk cell, duty on a partial load | shaper is self-biased (no bias port); leaf divclk drives div2 and retime; benches/shaper.sp runs the ring at 640 MHz and loads the shaper with outbuf + 0.5 pF and divclk + the divider | built; row duty met at tt, ss, ff over 30 samples |
 | DR12 | ripple figure and reset-pulse window | benches/pfdcp.sp prints reset_ps: 236 / 304 / 176 ps at tt / ss / ff (`signoff sim ... pfdcp --samples 0`, schematic) | built; ss is 4 ps over the ≈150–300 ps guide; whether both pump currents reach 90 % within the pulse is not judged by a run yet |

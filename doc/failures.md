@@ -20,11 +20,11 @@ of 100 reference cycles from the 5 ns step), with the blocks as they stood at th
 Each swap locked; none failed. The stand-in loop confirmed Icp = 100 µA, Kv = 157 MHz/V and the
 planned filter: the 5 ns step settled to 100 ps in about 2 µs, as the linear loop of architecture
 section 3 predicts (2.0 µs). The last swap, the oscillator path, goes straight into the loop bench
-(all blocks on transistors) and is recorded in the README's results and docs/timing.md.
+(all blocks on transistors) and is recorded in the README's results and doc/timing.md.
 
 ### Whole transistor loop too slow for one run a corner
 - Symptom: 0.5 µs of the whole deck took 237.5 s at tt; a whole loop from the 5 ns step (about
-  6.5 µs) would take 50-60 minutes a corner (docs/timing.md).
+  6.5 µs) would take 50-60 minutes a corner (doc/timing.md).
 - Cause: 313 BSIM4 devices at about 7 ms a time point, 35 time points a ns (50 steps a 640 MHz cycle);
   reltol = 1e-4 doubled it with rejected steps.
 - Fix: reltol left at ngspice's default (1e-3; the step is held by the 50-a-cycle limit), and the
