@@ -9,7 +9,8 @@ PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider behavioural timing loop-whole
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider behavioural timing loop-whole \
+        logic logic-reset logic-synth logic-bands
 
 lock:
 	$(SIM) loop --corner tt
@@ -44,3 +45,18 @@ timing:
 # DR9: the whole loop on transistors from the 5 ns step (about an hour a corner); results go to doc/timing.md.
 loop-whole:
 	LOOP_WHOLE=1 $(SIM) loop --corner $(CORNER)
+
+# The control logic: its testbench and reset test (Icarus), a synthesis check, and the testbench
+# plant's band tables regenerated from the vco bench at the three corners (about 7 minutes each).
+logic:
+	$(SIM) logic --corner tt
+
+logic-reset:
+	$(SIM) logic_reset --corner tt
+
+logic-synth:
+	yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; check -assert; stat"
+
+logic-bands:
+	for corner in tt ss ff; do $(SIM) vco --corner $$corner > benches/logic/vco_$$corner.txt || exit 1; done
+	$(PYTHON) benches/logic/bands.py benches/logic/plant.toml -o benches/logic/bands.svh

@@ -1,0 +1,204 @@
+"""Band tables and loop parameters for the logic's testbench plant (bands.svh)."""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+BANDS = 8
+FIGURE = re.compile(r"\b([A-Za-z_]\w*)\s*=\s*([^\s,]+)")
+
+
+class FigureError(ValueError):
+    pass
+
+
+def read_figures(text, source):
+    """Every `name = number` (or name=number, ...) in a bench's printed output."""
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise FigureError(f"{source}: {name} = {value} is not a number") from None
+        if not math.isfinite(number):
+            raise FigureError(f"{source}: {name} = {value} is not finite")
+        if name in figures and figures[name] != number:
+            raise FigureError(f"{source}: {name} printed twice with different values")
+        figures[name] = number
+    return figures
+
+
+def need(figures, name, source):
+    if name not in figures:
+        raise FigureError(f"{source}: no {name}")
+    return figures[name]
+
+
+def corner_table(figures, source, kv_curvature, kv_step_v):
+    low_v = need(figures, "win_low_v", source)
+    high_v = need(figures, "win_high_v", source)
+    if not 0.0 < low_v < high_v:
+        raise FigureError(f"{source}: window {low_v} .. {high_v} V")
+    low_hz, high_hz = [], []
+    for b in range(BANDS):
+        low = need(figures, f"f{b}_lo_mhz", source) * 1e6
+        high = need(figures, f"f{b}_hi_mhz", source) * 1e6
+        if not 0.0 < low < high:
+            raise FigureError(f"{source}: band {b} runs {low / 1e6} .. {high / 1e6} MHz")
+        if b and (low <= low_hz[-1] or high <= high_hz[-1]):
+            raise FigureError(f"{source}: band {b} is not above band {b - 1}")
+        low_hz.append(low)
+        high_hz.append(high)
+
+    if kv_curvature == "measured":
+        kv_low = need(figures, "kv_low_mhz_per_v", source)
+        kv_high = need(figures, "kv_high_mhz_per_v", source)
+        if kv_low <= 0.0 or kv_high <= 0.0:
+            raise FigureError(f"{source}: Kv {kv_low}, {kv_high} MHz/V")
+        curvature = (kv_high - kv_low) / (kv_step_v * (kv_high + kv_low))
+    else:
+        curvature = float(kv_curvature)
+
+    # relative curvature times each band's mean slope, so that f'' scales with the band's Kv
+    curve = [curvature * (h - l) / (high_v - low_v) for l, h in zip(low_hz, high_hz)]
+    for b in range(BANDS):
+        slope = (high_hz[b] - low_hz[b]) / (high_v - low_v)
+        if slope - abs(curve[b]) * (high_v - low_v) <= 0.0:
+            raise FigureError(f"{source}: band {b} is not monotonic with curvature {curvature:.3f}/V")
+    return {"low_v": low_v, "high_v": high_v, "low_hz": low_hz, "high_hz": high_hz,
+            "curve": curve, "curvature": curvature,
+            "band_vmid": figures.get("band_vmid"), "f_vmid_hz": figures.get("f_vmid_mhz", 0.0) * 1e6}
+
+
+def band_hz(table, b, v):
+    """f(band, vctrl) as the plant computes it (plant.sv, band_hz)."""
+    low, high = table["low_v"], table["high_v"]
+    slope = (table["high_hz"][b] - table["low_hz"][b]) / (high - low)
+    curve = table["curve"][b]
+    if v < low:
+        return table["low_hz"][b] + (slope - curve * (high - low)) * (v - low)
+    if v > high:
+        return table["high_hz"][b] + (slope + curve * (high - low)) * (v - high)
+    return table["low_hz"][b] + slope * (v - low) + curve * (v - low) * (v - high)
+
+
+def corner_vdd(limits_path):
+    limits = tomllib.loads(Path(limits_path).read_text())
+    return {corner["name"]: float(corner["vdd"]) for corner in limits["corner"]}
+
+
+def build(config_path, root):
+    config = tomllib.loads(Path(config_path).read_text())
+    vdd = corner_vdd(root / config.get("limits", "signoff/pll.limits.toml"))
+    loop, hold, vmon = config["loop"], config["hold"], config["vmon"]
+    corners = []
+    for name, figure_file in config["figures"].items():
+        if name not in vdd:
+            raise FigureError(f"{config_path}: corner {name} is not in the locked limits")
+        path = root / figure_file
+        if not path.is_file():
+            raise FigureError(f"{path}: missing")
+        table = corner_table(read_figures(path.read_text(), figure_file), figure_file,
+                             loop["kv_curvature"], loop["kv_step_v"])
+        table.update(name=name, vdd=vdd[name], source=figure_file)
+        vmid = hold["vmid_share"] * vdd[name]
+        if table["band_vmid"] is not None and table["f_vmid_hz"] > 0.0:
+            model = band_hz(table, int(table["band_vmid"]), vmid)
+            table["vmid_error_pct"] = 100.0 * (model - table["f_vmid_hz"]) / table["f_vmid_hz"]
+            if abs(table["vmid_error_pct"]) > 3.0:
+                raise FigureError(f"{figure_file}: curve misses f_vmid by {table['vmid_error_pct']:.1f} %")
+        corners.append(table)
+    if not corners:
+        raise FigureError(f"{config_path}: no corners")
+    for key in ("icp_ua", "r_kohm", "c1_pf", "c2_pf"):
+        if not loop[key] > 0.0:
+            raise FigureError(f"{config_path}: loop.{key} must be positive")
+    return config, corners
+
+
+def sv_real(value):
+    text = f"{value:.9g}"
+    return text if "e" in text or "." in text else text + ".0"
+
+
+def render(config, corners, command):
+    loop, hold, vmon = config["loop"], config["hold"], config["vmon"]
+    simulation, ring, pfd = config["simulation"], config["ring"], config["pfd"]
+    sources = ", ".join(f"{t['source']} ({t['name']})" for t in corners)
+    lines = [
+        f"// generated by `{command}`; do not edit.",
+        f"// band figures: the vco bench's printed output (signoff sim signoff/pll.toml vco, schematic) in {sources}",
+    ]
+    for t in corners:
+        if "vmid_error_pct" in t:
+            lines.append(f"// {t['name']}: curve at vmid in band {int(t['band_vmid'])} is "
+                         f"{t['vmid_error_pct']:+.2f} % from the bench's f_vmid_mhz")
+    n = len(corners)
+    lines += [
+        "",
+        f"localparam int  CORNERS = {n};",
+        f"localparam real ICP_A = {sv_real(loop['icp_ua'] * 1e-6)};",
+        f"localparam real CONTROL_THRESHOLD_V = {sv_real(loop['control_threshold_v'])};",
+        f"localparam real PUMP_HEADROOM_V = {sv_real(loop['pump_headroom_v'])};",
+        f"localparam real LOOP_R = {sv_real(loop['r_kohm'] * 1e3)};",
+        f"localparam real LOOP_C1 = {sv_real(loop['c1_pf'] * 1e-12)};",
+        f"localparam real LOOP_C2 = {sv_real(loop['c2_pf'] * 1e-12)};",
+        f"localparam real VMID_SHARE = {sv_real(hold['vmid_share'])};",
+        f"localparam real HOLD_TAU_S = {sv_real(hold['tau_us'] * 1e-6)};",
+        f"localparam real VMON_LOW_SHARE = {sv_real(vmon['low_share'])};",
+        f"localparam real VMON_HIGH_SHARE = {sv_real(vmon['high_share'])};",
+        f"localparam real VMON_HYSTERESIS_V = {sv_real(vmon['hysteresis_mv'] * 1e-3)};",
+        f"localparam real VMON_DELAY_S = {sv_real(vmon['delay_ns'] * 1e-9)};",
+        f"localparam real START_DELAY_S = {sv_real(ring['start_delay_us'] * 1e-6)};",
+        f"localparam real PFD_RESET_S = {sv_real(pfd['reset_ps'] * 1e-12)};",
+        f"localparam real REF_PERIOD_S = {sv_real(simulation['ref_period_ns'] * 1e-9)};",
+        f"localparam real PUMP_STEP_S = {sv_real(simulation['pump_step_ns'] * 1e-9)};",
+        f"localparam real MOVING_STEP_S = {sv_real(simulation['moving_step_ns'] * 1e-9)};",
+        f"localparam real IDLE_STEP_S = {sv_real(simulation['idle_step_ns'] * 1e-9)};",
+        "",
+        f"string corner_name [0:{n - 1}];",
+        f"real   corner_vdd [0:{n - 1}];",
+        f"real   window_low_v [0:{n - 1}];",
+        f"real   window_high_v [0:{n - 1}];",
+        f"real   band_low_hz [0:{n - 1}][0:{BANDS - 1}];",
+        f"real   band_high_hz [0:{n - 1}][0:{BANDS - 1}];",
+        f"real   band_curve [0:{n - 1}][0:{BANDS - 1}];",
+        "",
+        "task automatic load_bands();",
+    ]
+    for c, t in enumerate(corners):
+        lines += [
+            f"  corner_name[{c}] = \"{t['name']}\";",
+            f"  corner_vdd[{c}] = {sv_real(t['vdd'])};",
+            f"  window_low_v[{c}] = {sv_real(t['low_v'])};",
+            f"  window_high_v[{c}] = {sv_real(t['high_v'])};",
+        ]
+        for b in range(BANDS):
+            lines.append(f"  band_low_hz[{c}][{b}] = {sv_real(t['low_hz'][b])}; "
+                         f"band_high_hz[{c}][{b}] = {sv_real(t['high_hz'][b])}; "
+                         f"band_curve[{c}][{b}] = {sv_real(t['curve'][b])};")
+    lines += ["endtask", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", help="the generator's inputs (benches/logic/plant.toml)")
+    parser.add_argument("-o", "--output", required=True, help="the include to write")
+    parser.add_argument("--root", default=".", help="the project's root")
+    args = parser.parse_args(argv)
+    command = "python3 benches/logic/bands.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    try:
+        config, corners = build(args.config, Path(args.root))
+    except (FigureError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"bands.py: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(render(config, corners, command))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,747 @@
+`timescale 1ns / 1ps
+
+module pll_ctrl_tb;
+
+  localparam logic [3:0] ADDR_CTRL       = 4'd0;
+  localparam logic [3:0] ADDR_BAND_SET   = 4'd1;
+  localparam logic [3:0] ADDR_STATUS     = 4'd2;
+  localparam logic [3:0] ADDR_COUNT_LOW  = 4'd3;
+  localparam logic [3:0] ADDR_COUNT_HIGH = 4'd4;
+  localparam logic [3:0] ADDR_SETTLE     = 4'd5;
+  localparam logic [3:0] ADDR_LOCK_CFG   = 4'd6;
+  localparam logic [3:0] ADDR_CAL_TOL    = 4'd7;
+
+  // reset values and what follows from them, in reference cycles
+  localparam int SETTLE_CYCLES      = 800;
+  localparam int ACQUISITION_CYCLES = 448;
+  localparam int COUNT_CYCLES       = 256;
+  localparam int OFF_CYCLES         = 32;
+  localparam int SEARCH_CYCLES      = OFF_CYCLES + SETTLE_CYCLES + 8 * (SETTLE_CYCLES + COUNT_CYCLES);
+  localparam int COUNT_FLOOR        = 64;
+  localparam int COUNT_MARGIN       = 4;
+  localparam real F_TARGET          = 640e6;
+
+  logic       clk_ref = 1'b0;
+  logic       rst_n;
+  logic [3:0] reg_addr = ADDR_STATUS;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic       en, pfd_en, hold, locked, cal_done, cal_fail, clk_div, vlo, vhi;
+  logic [2:0] band;
+
+  pll_ctrl dut (
+    .clk_ref, .rst_n, .clk_div, .vlo, .vhi, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .en, .pfd_en, .hold, .band, .locked, .cal_done, .cal_fail
+  );
+
+  pll_plant plant (.clk_ref, .en, .pfd_en, .hold, .band, .clk_div, .vlo, .vhi);
+
+  always #25 clk_ref = !clk_ref;
+
+  // events since the case began, seen at the ports (reg_addr rests on STATUS)
+  int  searches, en_falls, lock_rises, lock_falls, fail_rises, track_entries, track_exits;
+  int  vlo_cycles, vhi_cycles, band_changes_in_track;
+  real t_track, t_track_exit, t_lock_rise, t_lock_fall;
+  real vctrl_at_fall;
+  bit  vlo_at_fall, vhi_at_fall;
+  bit  searching_last;
+  logic [2:0] band_last;
+
+  task automatic clear_events();
+    searches = 0;
+    en_falls = 0;
+    lock_rises = 0;
+    lock_falls = 0;
+    fail_rises = 0;
+    track_entries = 0;
+    track_exits = 0;
+    vlo_cycles = 0;
+    vhi_cycles = 0;
+    band_changes_in_track = 0;
+    t_track = -1.0;
+    t_track_exit = -1.0;
+    t_lock_rise = -1.0;
+    t_lock_fall = -1.0;
+  endtask
+
+  always @(posedge clk_ref) begin
+    if (reg_addr == ADDR_STATUS && reg_rdata[3] === 1'b1 && !searching_last) searches++;
+    if (reg_addr == ADDR_STATUS) searching_last = reg_rdata[3] === 1'b1;
+    if (vlo === 1'b1) vlo_cycles++;
+    if (vhi === 1'b1) vhi_cycles++;
+    if (pfd_en === 1'b1 && band !== band_last) band_changes_in_track++;
+    band_last = band;
+  end
+
+  always @(negedge en) en_falls++;
+  always @(posedge locked) begin lock_rises++; t_lock_rise = $realtime; end
+  always @(negedge locked) begin
+    lock_falls++;
+    t_lock_fall = $realtime;
+    vctrl_at_fall = plant.vctrl;
+    vlo_at_fall = vlo === 1'b1;
+    vhi_at_fall = vhi === 1'b1;
+  end
+  always @(posedge cal_fail) fail_rises++;
+  always @(posedge pfd_en) begin track_entries++; t_track = $realtime; end
+  always @(negedge pfd_en) begin track_exits++; t_track_exit = $realtime; end
+
+  // register bus, driven away from the sampling edge
+  task automatic write_register(logic [3:0] address, logic [7:0] data);
+    @(negedge clk_ref);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge clk_ref);
+    reg_we = 1'b0;
+    reg_addr = ADDR_STATUS;
+  endtask
+
+  task automatic read_register(logic [3:0] address, output logic [7:0] data);
+    @(negedge clk_ref);
+    reg_addr = address;
+    #1 data = reg_rdata;
+    reg_addr = ADDR_STATUS;
+  endtask
+
+  // cases
+  string case_name;
+  real   t_release;
+  int    failures = 0;
+  int    cases = 0;
+
+  task automatic begin_case(string name, int corner);
+    case_name = name;
+    rst_n = 1'b0;
+    reg_we = 1'b0;
+    reg_addr = ADDR_STATUS;
+    #200;
+    plant.corner = corner;
+    plant.restart();
+    clear_events();
+    searching_last = 1'b0;
+    band_last = band;
+    #213 rst_n = 1'b1;
+    t_release = $realtime;
+  endtask
+
+  task automatic end_case(bit pass, string detail);
+    cases++;
+    if (!pass) failures++;
+    $display("case %s: %s (%s)", case_name, pass ? "pass" : "FAIL", detail);
+  endtask
+
+  function automatic real us();
+    return $realtime * 1e-3;
+  endfunction
+
+  task automatic run_us(real time_us);
+    #(time_us * 1e3);
+  endtask
+
+  task automatic wait_lock(int max_cycles, output bit seen);
+    seen = 1'b0;
+    for (int i = 0; i < max_cycles && !seen; i++) begin
+      @(posedge clk_ref);
+      seen = locked === 1'b1;
+    end
+  endtask
+
+  task automatic wait_unlock(int max_cycles, output bit seen);
+    seen = 1'b0;
+    for (int i = 0; i < max_cycles && !seen; i++) begin
+      @(posedge clk_ref);
+      seen = locked !== 1'b1;
+    end
+  endtask
+
+  task automatic wait_fail(int max_cycles, output bit seen);
+    seen = 1'b0;
+    for (int i = 0; i < max_cycles && !seen; i++) begin
+      @(posedge clk_ref);
+      seen = cal_fail === 1'b1;
+    end
+  endtask
+
+  task automatic wait_searches(int count, int max_cycles, output bit seen);
+    seen = 1'b0;
+    for (int i = 0; i < max_cycles && !seen; i++) begin
+      @(posedge clk_ref);
+      seen = searches >= count;
+    end
+  endtask
+
+  // the band the search must pick, by its rule, from the plant's own curves at vmid
+  function automatic real search_hz(int b);
+    real f;
+    f = plant.band_hz(b, plant.vmid()) * plant.ring_scale;
+    return f > plant.drop_above_hz ? 0.5 * f : f;
+  endfunction
+
+  function automatic real search_count(int b);
+    return search_hz(b) / 32.0 * COUNT_CYCLES * 50e-9;
+  endfunction
+
+  // -1: the search must fail; bands_ok marks the bands that a count off by one could give
+  task automatic expected_band(output int expected, output logic [7:0] bands_ok);
+    real count, previous;
+    bands_ok = 8'd0;
+    expected = -1;
+    previous = -1.0;
+    for (int b = 0; b < 8 && expected < 0; b++) begin
+      count = search_count(b);
+      if (previous >= COUNT_FLOOR && count <= previous + COUNT_MARGIN)
+        break;
+      if (count > 256.0) begin
+        if (b == 0 || previous < COUNT_FLOOR) begin
+          expected = b;
+        end else if (256.0 - previous <= count - 256.0) begin
+          expected = b - 1;
+          if ((count - 256.0) - (256.0 - previous) < 3.0) bands_ok[b] = 1'b1;
+        end else begin
+          expected = b;
+          if ((256.0 - previous) - (count - 256.0) < 3.0) bands_ok[b - 1] = 1'b1;
+        end
+        bands_ok[expected] = 1'b1;
+      end
+      previous = count;
+    end
+  endtask
+
+  // a healthy lock: locked held, band by the rule, the plant's phase error small, vctrl inside vmon
+  task automatic check_lock(input logic [7:0] bands_ok, input int hold_cycles, output bit pass,
+                            output string detail);
+    int div_start, ref_start, falls_start;
+    pass = 1'b1;
+    detail = "";
+    if (locked !== 1'b1) begin
+      pass = 1'b0;
+      detail = "locked is 0";
+      return;
+    end
+    if (!bands_ok[band]) begin
+      pass = 1'b0;
+      $sformat(detail, "band %0d, expected mask %b", band, bands_ok);
+    end
+    falls_start = lock_falls;
+    repeat (hold_cycles / 2) @(posedge clk_ref);
+    plant.phase_error_max = 0.0;
+    div_start = plant.div_rises;
+    ref_start = plant.ref_rises;
+    repeat (hold_cycles / 2) @(posedge clk_ref);
+    if (lock_falls != falls_start || locked !== 1'b1) begin
+      pass = 1'b0;
+      $sformat(detail, "%s locked fell in lock", detail);
+    end
+    if (plant.phase_error_max > 0.2e-9) begin
+      pass = 1'b0;
+      $sformat(detail, "%s phase error %.3f ns", detail, plant.phase_error_max * 1e9);
+    end
+    if (plant.div_rises - div_start - (plant.ref_rises - ref_start) > 1 ||
+        plant.div_rises - div_start - (plant.ref_rises - ref_start) < -1) begin
+      pass = 1'b0;
+      $sformat(detail, "%s %0d div against %0d ref edges", detail, plant.div_rises - div_start,
+               plant.ref_rises - ref_start);
+    end
+    if (vlo !== 1'b0 || vhi !== 1'b0) begin
+      pass = 1'b0;
+      $sformat(detail, "%s vctrl %.3f V at a window end", detail, plant.vctrl);
+    end
+    if (cal_fail !== 1'b0) begin
+      pass = 1'b0;
+      $sformat(detail, "%s cal_fail", detail);
+    end
+    if (pass)
+      $sformat(detail, "band %0d, vctrl %.3f V, phase error below %.1f ps over %0d cycles", band,
+               plant.vctrl, plant.phase_error_max * 1e12, hold_cycles);
+  endtask
+
+  // S4: from reset with no register write
+  task automatic case_reset_lock(int corner);
+    logic [7:0] bands_ok;
+    int expected;
+    bit seen, pass;
+    string detail;
+    begin_case({"lock_after_reset_", plant.corner_name[corner]}, corner);
+    expected_band(expected, bands_ok);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen || expected < 0) begin
+      end_case(1'b0, $sformatf("no lock by %.1f us, expected band %0d", us(), expected));
+      return;
+    end
+    check_lock(bands_ok, 4000, pass, detail);
+    pass = pass && cal_done === 1'b1 && searches == 1 && en_falls == 0;
+    end_case(pass, $sformatf("%s; locked %.1f us after reset, %.1f us after the search, %0d search",
+                             detail, (t_lock_rise - t_release) * 1e-3, (t_lock_rise - t_track) * 1e-3,
+                             searches));
+  endtask
+
+  // register reset values, read and write, enable off and on
+  task automatic case_registers();
+    logic [7:0] value;
+    bit pass, seen;
+    string detail;
+    logic [7:0] reset_values [0:15];
+    pass = 1'b1;
+    detail = "";
+    begin_case("registers", 0);
+    reset_values = '{8'h03, 8'h00, 8'h00, 8'h00, 8'h00, 8'd100, 8'h53, 8'h44,
+                     8'h00, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00};
+    for (int a = 0; a < 16; a++) begin
+      read_register(4'(a), value);
+      if (value !== reset_values[a]) begin
+        pass = 1'b0;
+        $sformat(detail, "%s reg %0d reads %h after reset;", detail, a, value);
+      end
+    end
+    for (int a = 5; a <= 7; a++) begin
+      write_register(4'(a), 8'h5a + 8'(a));
+      read_register(4'(a), value);
+      if (value !== 8'h5a + 8'(a)) begin
+        pass = 1'b0;
+        $sformat(detail, "%s reg %0d reads %h after a write;", detail, a, value);
+      end
+      write_register(4'(a), reset_values[a]);
+    end
+    write_register(ADDR_BAND_SET, 8'hfd);
+    read_register(ADDR_BAND_SET, value);
+    if (value !== 8'h05) begin
+      pass = 1'b0;
+      $sformat(detail, "%s BAND_SET reads %h;", detail, value);
+    end
+    write_register(ADDR_BAND_SET, 8'h00);
+    write_register(ADDR_STATUS, 8'hff);
+    read_register(ADDR_STATUS, value);
+    if (value[2:0] !== 3'b000) begin
+      pass = 1'b0;
+      $sformat(detail, "%s STATUS took a write (%h);", detail, value);
+    end
+
+    // enable off: en falls and stays low
+    run_us(100.0);
+    write_register(ADDR_CTRL, 8'h02);
+    repeat (3) @(posedge clk_ref);
+    if (en !== 1'b0) begin
+      pass = 1'b0;
+      $sformat(detail, "%s en still %b after enable = 0;", detail, en);
+    end
+    for (int i = 0; i < 4000; i++) begin
+      @(posedge clk_ref);
+      if (en !== 1'b0 && pass) begin
+        pass = 1'b0;
+        $sformat(detail, "%s en rose with enable = 0;", detail);
+      end
+    end
+    write_register(ADDR_CTRL, 8'h03);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      pass = 1'b0;
+      $sformat(detail, "%s no lock after enable = 1;", detail);
+    end
+    read_register(ADDR_STATUS, value);
+    if (value !== {1'b0, band, 1'b0, 1'b0, 1'b1, 1'b1}) begin
+      pass = 1'b0;
+      $sformat(detail, "%s STATUS %h in lock;", detail, value);
+    end
+    read_register(ADDR_COUNT_HIGH, value);
+    if (value[6:4] != band && value[6:4] != band + 3'd1) begin
+      pass = 1'b0;
+      $sformat(detail, "%s last count's band %0d with band %0d;", detail, value[6:4], band);
+    end
+    if (pass) detail = "reset values, read and write, STATUS read-only, enable off and on";
+    end_case(pass, detail);
+  endtask
+
+  // V5: every band below 640 MHz; cal_fail sticks in TRACK until a register write
+  task automatic case_unreachable(int corner);
+    bit seen, pass;
+    string detail;
+    logic [2:0] failed_band;
+    begin_case({"calibration_cannot_succeed_", plant.corner_name[corner]}, corner);
+    plant.ring_scale = 0.5;
+    wait_fail(3 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, $sformatf("no cal_fail by %.1f us", us()));
+      return;
+    end
+    repeat (4) @(posedge clk_ref);
+    failed_band = band;
+    pass = searches == 2 && en_falls == 1 && band == 3'd7 && pfd_en === 1'b1 && hold === 1'b0 &&
+           en === 1'b1 && cal_done === 1'b0;
+    detail = $sformatf("cal_fail %.1f us after reset, after %0d searches and %0d en cycle, band %0d",
+                       us() - t_release * 1e-3, searches, en_falls, band);
+
+    // stable: nothing moves for 2 ms
+    clear_events();
+    run_us(2000.0);
+    if (searches != 0 || en_falls != 0 || track_exits != 0 || band !== failed_band ||
+        cal_fail !== 1'b1 || locked !== 1'b0) begin
+      pass = 1'b0;
+      detail = $sformatf("%s; then %0d searches, %0d en falls, %0d exits from TRACK, band %0d, cal_fail %b",
+                         detail, searches, en_falls, track_exits, band, cal_fail);
+    end else begin
+      detail = {detail, "; no search, en cycle or band change in the next 2 ms"};
+    end
+
+    // a register write releases it
+    write_register(ADDR_SETTLE, 8'd100);
+    wait_searches(1, 2000, seen);
+    if (!seen || cal_fail !== 1'b0) begin
+      pass = 1'b0;
+      detail = {detail, "; a register write did not start a new search"};
+    end else begin
+      detail = {detail, "; a register write cleared cal_fail and searched again"};
+    end
+    end_case(pass, detail);
+  endtask
+
+  // DR7: no divider edge at all
+  task automatic case_dead_oscillator();
+    bit seen, pass;
+    begin_case("dead_oscillator", 0);
+    plant.ring_dead = 1;
+    wait_fail(3 * SEARCH_CYCLES, seen);
+    repeat (4) @(posedge clk_ref);
+    pass = seen && searches == 2 && en_falls == 1 && pfd_en === 1'b1 && locked === 1'b0;
+    end_case(pass, $sformatf("cal_fail %b %.1f us after reset, after %0d searches and %0d en cycle, band %0d",
+                             cal_fail, us() - t_release * 1e-3, searches, en_falls, band));
+  endtask
+
+  // DR7: a bias that fails to start on the first en is restarted by the retry through OFF
+  task automatic case_bias_retry();
+    logic [7:0] bands_ok;
+    int expected;
+    bit seen, pass;
+    string detail;
+    begin_case("bias_start_retry", 0);
+    plant.failed_starts = 1;
+    expected_band(expected, bands_ok);
+    wait_lock(3 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, $sformatf("no lock by %.1f us", us()));
+      return;
+    end
+    check_lock(bands_ok, 1000, pass, detail);
+    pass = pass && searches == 2 && en_falls == 1 && cal_fail === 1'b0;
+    end_case(pass, $sformatf("%s; %0d searches, %0d en cycle", detail, searches, en_falls));
+  endtask
+
+  // DR7: clk_div stops in TRACK
+  task automatic case_divider_stops();
+    bit seen, pass;
+    real t_stop;
+    int fall_cycles;
+    begin_case("clk_div_stops_in_track", 0);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, "no lock before the divider stopped");
+      return;
+    end
+    run_us(50.0);
+    @(negedge clk_ref);
+    t_stop = $realtime;
+    plant.divider_stopped = 1;
+    wait_unlock(100, seen);
+    fall_cycles = int'(($realtime - t_stop) / 50.0);
+    wait_fail(3 * SEARCH_CYCLES, pass);
+    pass = pass && seen && fall_cycles <= 5 && searches == 3;
+    end_case(pass, $sformatf("locked fell %0d cycles after the stop; cal_fail %b %.1f us after the stop, after %0d searches",
+                             fall_cycles, cal_fail, ($realtime - t_stop) * 1e-3, searches));
+  endtask
+
+  // DR5: a drift of the ring walks vctrl; at a window end (flag "vhi" or "vlo") lock is lost and a
+  // new search finds a band that holds; with flag "none" vctrl stays inside and lock holds
+  task automatic case_drift(string name, int corner, real scale_end, real ramp_us, string flag);
+    int first_band;
+    bit seen, pass, flag_at_fall;
+    real v_at_fall;
+    string detail;
+    begin_case(name, corner);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, "no first lock");
+      return;
+    end
+    run_us(30.0);
+    first_band = band;
+    plant.advance();
+    plant.scale_end = scale_end;
+    plant.scale_rate = (scale_end - 1.0) / (ramp_us * 1e-6);
+    if (flag == "none") begin
+      while (plant.scale_rate != 0.0) @(posedge clk_ref);
+      run_us(30.0);
+      check_lock(8'hff, 2000, pass, detail);
+      pass = pass && lock_falls == 0 && searches == 1;
+      end_case(pass, $sformatf("ring %+.0f %% over %.0f us: %0d loss of lock, %0d search; %s",
+                               100.0 * (scale_end - 1.0), ramp_us, lock_falls, searches, detail));
+      return;
+    end
+    wait_unlock(int'(ramp_us * 40.0), seen);
+    if (!seen) begin
+      end_case(1'b0, $sformatf("locked held through the drift, vctrl %.3f V", plant.vctrl));
+      return;
+    end
+    flag_at_fall = flag == "vhi" ? vhi_at_fall : vlo_at_fall;
+    v_at_fall = vctrl_at_fall;
+    wait_searches(2, 2 * SETTLE_CYCLES, pass);
+    while (plant.scale_rate != 0.0) @(posedge clk_ref);
+    if (locked !== 1'b1) wait_lock(2 * SEARCH_CYCLES, seen);
+    run_us(30.0);
+    check_lock(8'hff, 2000, seen, detail);
+    pass = pass && seen && flag_at_fall && band != first_band;
+    end_case(pass, $sformatf("ring %+.0f %% over %.0f us: lock lost at vctrl %.3f V with %s = %b; band %0d, then %s; %0d searches",
+                             100.0 * (scale_end - 1.0), ramp_us, v_at_fall, flag, flag_at_fall,
+                             first_band, detail, searches));
+  endtask
+
+  // S3: a loop railed before its first lock is left alone for the whole acquisition time
+  task automatic case_rail_before_lock();
+    bit seen, pass;
+    real track_us;
+    begin_case("rail_before_first_lock", 0);
+    plant.scale_on_track = 0.8;
+    wait_searches(1, SEARCH_CYCLES, seen);
+    @(negedge pfd_en);
+    #1 track_us = (t_track_exit - t_track) * 1e-3;
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    pass = seen && vhi_cycles > 0 && lock_rises == 1 &&
+           track_us >= ACQUISITION_CYCLES * 0.05 && track_us <= (ACQUISITION_CYCLES + 3) * 0.05;
+    end_case(pass, $sformatf("vhi high %0d cycles, TRACK left after %.2f us (acquisition %.1f us), then locked %b in band %0d after %0d searches",
+                             vhi_cycles, track_us, ACQUISITION_CYCLES * 0.05, locked, band, searches));
+  endtask
+
+  // S3: the first comparison a deep DN that takes vctrl below vlo; acquisition goes on to lock
+  task automatic case_deep_first_dn();
+    logic [7:0] bands_ok;
+    int expected;
+    bit seen, pass;
+    string detail;
+    begin_case("deep_first_dn", 0);
+    plant.rephase_on_track = 1;
+    expected_band(expected, bands_ok);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, "no lock");
+      return;
+    end
+    check_lock(bands_ok, 1000, pass, detail);
+    pass = pass && vlo_cycles > 0 && searches == 1 && track_exits == 0;
+    end_case(pass, $sformatf("vlo high %0d cycles in acquisition; locked %.1f us into TRACK; %s",
+                             vlo_cycles, (t_lock_rise - t_track) * 1e-3, detail));
+  endtask
+
+  // DR6: a steady frequency error with the loop open, vctrl still
+  task automatic case_frequency_error(real error_pct);
+    bit seen, pass;
+    real t_open, bound_us;
+    begin_case($sformatf("frequency_error_%.1f_pct", error_pct), 0);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, "no lock");
+      return;
+    end
+    run_us(30.0);
+    vlo_cycles = 0;
+    vhi_cycles = 0;
+    t_open = $realtime;
+    plant.advance();
+    plant.pump_open = 1;
+    plant.fixed_hz = F_TARGET * (1.0 + error_pct / 100.0);
+    bound_us = 2.0 / (error_pct / 100.0 * 20.0) + 1.0;
+    wait_unlock(int'(bound_us * 20.0), seen);
+    pass = seen && vlo_cycles == 0 && vhi_cycles == 0;
+    end_case(pass, $sformatf("locked fell %.2f us after the error (bound %.1f us), vlo and vhi quiet",
+                             ($realtime - t_open) * 1e-3, bound_us));
+  endtask
+
+  // DR6: one slipped cycle, loop open at exactly 640 MHz so that nothing else moves D
+  task automatic case_single_slip();
+    bit seen, pass;
+    real t_slip;
+    begin_case("single_slip", 0);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, "no lock");
+      return;
+    end
+    run_us(30.0);
+    plant.advance();
+    plant.pump_open = 1;
+    plant.fixed_hz = F_TARGET;
+    // a quarter of a divider period later, away from the reference edge, the count reads cleanly
+    plant.phase_left = plant.phase_left + 4.0;
+    run_us(100.0);
+    if (locked !== 1'b1 || lock_falls != 0) begin
+      end_case(1'b0, "locked fell with the loop open and no slip");
+      return;
+    end
+    plant.advance();
+    plant.fixed_hz = F_TARGET * 1.05;
+    t_slip = $realtime;
+    run_us(1.0);
+    plant.advance();
+    plant.fixed_hz = F_TARGET;
+    if (locked === 1'b1)
+      wait_unlock(100, seen);
+    else
+      seen = 1'b1;
+    if (seen)
+      end_case(1'b1, $sformatf("locked held 100 us open, fell %.2f us after the slip began (1 us at +5 %%: one cycle of div)",
+                               (t_lock_fall - t_slip) * 1e-3));
+    else
+      end_case(1'b0, "locked held after one slipped cycle");
+  endtask
+
+  // DR1: the divider's first stage skips above drop_hz
+  task automatic case_divider_drops(string name, int corner, real drop_hz, bit expect_lock);
+    logic [7:0] bands_ok;
+    int expected;
+    bit seen, pass;
+    string detail;
+    begin_case(name, corner);
+    plant.drop_above_hz = drop_hz;
+    expected_band(expected, bands_ok);
+    if (expect_lock) begin
+      wait_lock(2 * SEARCH_CYCLES, seen);
+      if (!seen) begin
+        end_case(1'b0, "no lock");
+        return;
+      end
+      check_lock(bands_ok, 1000, pass, detail);
+      pass = pass && expected >= 0 && searches == 1;
+      end_case(pass, $sformatf("skips above %.0f MHz: %s", drop_hz * 1e-6, detail));
+    end else begin
+      wait_fail(3 * SEARCH_CYCLES, seen);
+      repeat (4) @(posedge clk_ref);
+      pass = seen && expected < 0 && cal_done === 1'b0 && searches == 2;
+      end_case(pass, $sformatf("skips above %.0f MHz: count not above the band below, cal_fail %b after %0d searches, band %0d",
+                               drop_hz * 1e-6, cal_fail, searches, band));
+    end
+  endtask
+
+  // DR7: rst_n asserted while the search counts
+  task automatic case_reset_mid_search();
+    logic [7:0] bands_ok, status;
+    int expected;
+    bit seen, pass, quiet;
+    string detail;
+    begin_case("rst_n_mid_search", 0);
+    expected_band(expected, bands_ok);
+    while (!(searches == 1 && band == 3'd1)) @(posedge clk_ref);
+    run_us(3.0);
+    #13 rst_n = 1'b0;
+    #1 quiet = en === 1'b0 && hold === 1'b1 && pfd_en === 1'b0 && band === 3'd0 &&
+               locked === 1'b0 && cal_done === 1'b0 && cal_fail === 1'b0;
+    status = reg_rdata;
+    run_us(3.0);
+    rst_n = 1'b1;
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, "no lock after the reset");
+      return;
+    end
+    check_lock(bands_ok, 1000, pass, detail);
+    pass = pass && quiet && status === 8'h00 && searches == 2;
+    end_case(pass, $sformatf("outputs at reset values 1 ns after rst_n fell (%b); %s after %0d searches",
+                             quiet, detail, searches));
+  endtask
+
+  // force_band: no search; a band that can't reach 640 MHz is kept, never searched away
+  task automatic case_force_band();
+    logic [7:0] bands_ok;
+    int expected;
+    bit seen, pass;
+    string detail;
+    begin_case("force_band", 0);
+    expected_band(expected, bands_ok);
+    run_us(1.0);
+    write_register(ADDR_BAND_SET, 8'(expected));
+    write_register(ADDR_CTRL, 8'h07);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, "no lock in the forced band");
+      return;
+    end
+    check_lock(bands_ok, 1000, pass, detail);
+    pass = pass && searches == 0;
+    write_register(ADDR_BAND_SET, 8'd7);
+    clear_events();
+    run_us(1000.0);
+    pass = pass && searches == 0 && lock_rises == 0 && band == 3'd7 && track_entries >= 2;
+    end_case(pass, $sformatf("%s; band 7 forced: %0d searches, %0d entries into TRACK in 1 ms, locked %b",
+                             detail, searches, track_entries, locked));
+  endtask
+
+  // auto_recal = 0: loss of lock leaves the band alone and the detector locks again
+  task automatic case_no_auto_recal();
+    bit seen, pass;
+    int first_band;
+    begin_case("auto_recal_off", 0);
+    run_us(1.0);
+    write_register(ADDR_CTRL, 8'h01);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) begin
+      end_case(1'b0, "no lock");
+      return;
+    end
+    run_us(30.0);
+    first_band = band;
+    plant.scale_end = 0.9;
+    plant.scale_rate = -0.1 / 100e-6;
+    wait_unlock(4000, seen);
+    pass = seen;
+    run_us(100.0);
+    plant.scale_end = 1.0;
+    plant.scale_rate = 0.1 / 100e-6;
+    wait_lock(4000, seen);
+    pass = pass && seen && searches == 1 && band == first_band && lock_falls == 1;
+    end_case(pass, $sformatf("lost at vctrl window end, stayed in band %0d, locked again %b, %0d search",
+                             band, locked, searches));
+  endtask
+
+  // +only=NAME runs one case
+  string only = "";
+
+  function automatic bit wanted(string name);
+    return only == "" || only == name;
+  endfunction
+
+  initial begin
+    void'($value$plusargs("only=%s", only));
+    if (wanted("registers")) case_registers();
+    if (wanted("lock_after_reset_tt")) case_reset_lock(0);
+    if (wanted("lock_after_reset_ss")) case_reset_lock(1);
+    if (wanted("lock_after_reset_ff")) case_reset_lock(2);
+    if (wanted("calibration_cannot_succeed_tt")) case_unreachable(0);
+    if (wanted("calibration_cannot_succeed_ss")) case_unreachable(1);
+    if (wanted("dead_oscillator")) case_dead_oscillator();
+    if (wanted("bias_start_retry")) case_bias_retry();
+    if (wanted("clk_div_stops_in_track")) case_divider_stops();
+    if (wanted("recalibration_from_vhi")) case_drift("recalibration_from_vhi", 0, 0.92, 100.0, "vhi");
+    if (wanted("recalibration_from_vlo")) case_drift("recalibration_from_vlo", 0, 1.18, 100.0, "vlo");
+    if (wanted("warm_up_ss")) case_drift("warm_up_ss", 1, 0.92, 600.0, "vhi");
+    if (wanted("cool_down_ss")) case_drift("cool_down_ss", 1, 1.08, 600.0, "vlo");
+    if (wanted("warm_up_ff")) case_drift("warm_up_ff", 2, 0.92, 600.0, "none");
+    if (wanted("rail_before_first_lock")) case_rail_before_lock();
+    if (wanted("deep_first_dn")) case_deep_first_dn();
+    if (wanted("frequency_error_0.5_pct")) case_frequency_error(0.5);
+    if (wanted("frequency_error_2.0_pct")) case_frequency_error(2.0);
+    if (wanted("frequency_error_5.0_pct")) case_frequency_error(5.0);
+    if (wanted("single_slip")) case_single_slip();
+    if (wanted("divider_skips_above_search_ff")) case_divider_drops("divider_skips_above_search_ff", 2, 1.1e9, 1'b1);
+    if (wanted("divider_skips_in_search")) case_divider_drops("divider_skips_in_search", 0, 650e6, 1'b0);
+    if (wanted("rst_n_mid_search")) case_reset_mid_search();
+    if (wanted("force_band")) case_force_band();
+    if (wanted("auto_recal_off")) case_no_auto_recal();
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+  initial begin
+    #500ms;
+    $fatal(1, "testbench did not finish in 500 ms of simulated time (case %s)", case_name);
+  end
+
+endmodule
