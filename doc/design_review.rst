@@ -42,8 +42,9 @@ declared lost, and TRACK has no time-out.
 
 Rule carried into the logic description (doc/blocks.md): on entering TRACK, vlo, vhi and D are
 ignored for a fixed acquisition time of at least 15 µs plus the four lock windows (counted in
-reference cycles); if locked is still 0 at its end, that is loss of lock. State: not built yet
-(logic); listed in signoff/pending under ``logic``.
+reference cycles); if locked is still 0 at its end, that is loss of lock. State: built in
+rtl/pll_ctrl.sv (448 cycles, 22.4 µs, with the reset values); the logic bench's cases
+rail_before_first_lock and deep_first_dn pass.
 
 4. The enable bit has no stated reset value
 -------------------------------------------
@@ -52,5 +53,5 @@ never starts the chip.
 
 Rule carried into the register description (doc/blocks.md): CTRL.enable resets to 1, force_band
 to 0, and SETTLE, LOCK_CFG and CAL_TOL reset to working values; the logic's bench gets a case that
-reaches lock after reset with no register write. State: not built yet (logic); listed in
-signoff/pending under ``logic``.
+reaches lock after reset with no register write. State: built in rtl/pll_ctrl.sv (register table
+in doc/blocks.md); the logic bench's cases lock_after_reset_tt, _ss and _ff pass.

@@ -56,8 +56,8 @@ module pll_ctrl (
   assign reset_n = reset_sync[1];
 
   // divided clock domain: one gray counter on each edge, nothing else
-  // Both take rst_n directly so that no clk_div edge is ever waited for. Their release needs no
-  // synchroniser because at the first edge only bit 0 differs from its reset value.
+  // both take rst_n directly so that no clk_div edge is ever waited for; their release needs no
+  // synchroniser because at the first edge only bit 0 differs from its reset value
   logic [3:0] gray_rise, gray_fall;
 
   always_ff @(posedge clk_div or negedge rst_n)
@@ -134,7 +134,7 @@ module pll_ctrl (
       endcase
     end
 
-  // A write to CTRL or BAND_SET, or any write after a failed calibration, starts again from OFF.
+  // a write to CTRL or BAND_SET, or any write after a failed calibration, starts again from OFF
   assign restart = reg_we && (reg_addr == ADDR_CTRL || reg_addr == ADDR_BAND_SET || cal_fail);
 
   state_t      state, state_next;

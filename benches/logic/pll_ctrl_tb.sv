@@ -253,11 +253,11 @@ module pll_ctrl_tb;
       $sformat(detail, "%s cal_fail", detail);
     end
     if (pass)
-      $sformat(detail, "band %0d, vctrl %.3f V, phase error below %.1f ps over %0d cycles", band,
-               plant.vctrl, plant.phase_error_max * 1e12, hold_cycles);
+      $sformat(detail, "band %0d, vctrl %.3f V, phase error at most %.2f ps over the last %0d cycles", band,
+               plant.vctrl, plant.phase_error_max * 1e12, hold_cycles / 2);
   endtask
 
-  // S4: from reset with no register write
+  // from reset with no register write
   task automatic case_reset_lock(int corner);
     logic [7:0] bands_ok;
     int expected;
@@ -353,7 +353,7 @@ module pll_ctrl_tb;
     end_case(pass, detail);
   endtask
 
-  // V5: every band below 640 MHz; cal_fail sticks in TRACK until a register write
+  // every band below 640 MHz; cal_fail sticks in TRACK until a register write
   task automatic case_unreachable(int corner);
     bit seen, pass;
     string detail;
@@ -396,7 +396,7 @@ module pll_ctrl_tb;
     end_case(pass, detail);
   endtask
 
-  // DR7: no divider edge at all
+  // no divider edge at all
   task automatic case_dead_oscillator();
     bit seen, pass;
     begin_case("dead_oscillator", 0);
@@ -408,7 +408,7 @@ module pll_ctrl_tb;
                              cal_fail, us() - t_release * 1e-3, searches, en_falls, band));
   endtask
 
-  // DR7: a bias that fails to start on the first en is restarted by the retry through OFF
+  // a bias that fails to start on the first en is restarted by the retry through OFF
   task automatic case_bias_retry();
     logic [7:0] bands_ok;
     int expected;
@@ -427,7 +427,7 @@ module pll_ctrl_tb;
     end_case(pass, $sformatf("%s; %0d searches, %0d en cycle", detail, searches, en_falls));
   endtask
 
-  // DR7: clk_div stops in TRACK
+  // clk_div stops in TRACK
   task automatic case_divider_stops();
     bit seen, pass;
     real t_stop;
@@ -450,7 +450,7 @@ module pll_ctrl_tb;
                              fall_cycles, cal_fail, ($realtime - t_stop) * 1e-3, searches));
   endtask
 
-  // DR5: a drift of the ring walks vctrl; at a window end (flag "vhi" or "vlo") lock is lost and a
+  // a drift of the ring walks vctrl; at a window end (flag "vhi" or "vlo") lock is lost and a
   // new search finds a band that holds; with flag "none" vctrl stays inside and lock holds
   task automatic case_drift(string name, int corner, real scale_end, real ramp_us, string flag);
     int first_band;
@@ -495,7 +495,7 @@ module pll_ctrl_tb;
                              first_band, detail, searches));
   endtask
 
-  // S3: a loop railed before its first lock is left alone for the whole acquisition time
+  // a loop railed before its first lock is left alone for the whole acquisition time
   task automatic case_rail_before_lock();
     bit seen, pass;
     real track_us;
@@ -511,7 +511,7 @@ module pll_ctrl_tb;
                              vhi_cycles, track_us, ACQUISITION_CYCLES * 0.05, locked, band, searches));
   endtask
 
-  // S3: the first comparison a deep DN that takes vctrl below vlo; acquisition goes on to lock
+  // the first comparison a deep DN that takes vctrl below vlo; acquisition goes on to lock
   task automatic case_deep_first_dn();
     logic [7:0] bands_ok;
     int expected;
@@ -531,7 +531,7 @@ module pll_ctrl_tb;
                              vlo_cycles, (t_lock_rise - t_track) * 1e-3, detail));
   endtask
 
-  // DR6: a steady frequency error with the loop open, vctrl still
+  // a steady frequency error with the loop open, vctrl still
   task automatic case_frequency_error(real error_pct);
     bit seen, pass;
     real t_open, bound_us;
@@ -555,7 +555,7 @@ module pll_ctrl_tb;
                              ($realtime - t_open) * 1e-3, bound_us));
   endtask
 
-  // DR6: one slipped cycle, loop open at exactly 640 MHz so that nothing else moves D
+  // one slipped cycle, loop open at exactly 640 MHz so that nothing else moves D
   task automatic case_single_slip();
     bit seen, pass;
     real t_slip;
@@ -593,7 +593,7 @@ module pll_ctrl_tb;
       end_case(1'b0, "locked held after one slipped cycle");
   endtask
 
-  // DR1: the divider's first stage skips above drop_hz
+  // the divider's first stage skips above drop_hz
   task automatic case_divider_drops(string name, int corner, real drop_hz, bit expect_lock);
     logic [7:0] bands_ok;
     int expected;
@@ -620,7 +620,7 @@ module pll_ctrl_tb;
     end
   endtask
 
-  // DR7: rst_n asserted while the search counts
+  // rst_n asserted while the search counts
   task automatic case_reset_mid_search();
     logic [7:0] bands_ok, status;
     int expected;

@@ -45,10 +45,46 @@ rows are not built yet.
 | (open run) | the deck's own frequency from its preset, pfd_en = 0 (DR8) | | 639.919 | 639.954 | 639.851 MHz | loop, run open |
 | power | whole IP from its supply with its 0.5 pF load, in lock | ≤ 36 mW (tt) | 5.68 | 5.83 | 5.81 mW | loop, run inlock |
 | crossover, phase_margin, lock_time, ref_spur, jitter, model_agreement | | | not built yet | | | model |
-| logic, logic_reset, flow rows | | | not built yet | | | logic, flow |
+| logic_failures, logic_cases | failed checks and cases of the logic's testbench (one run, no process corner; tt, ss and ff band tables inside) | 0; ≥ 5 | 0; 25 | | | logic, own run (below) |
+| logic_reset, logic_reset_checked | output bits unknown after reset; bits checked | 0; ≥ 8 | 0; 17 | | | logic_reset, own run (below) |
+| flow rows | | | not built yet | | | flow |
 
 doc/plots/lock_tt.png (from that CI run, loop bench at tt, run settle) shows vctrl and the phase
 error at the PFD inputs from the 5 ns step. What is not met or not built stands in signoff/pending.
+
+### Control logic
+
+The logic rows come from `signoff sim signoff/pll.toml logic --corner tt` and `... logic_reset
+--corner tt` on this branch, not from the CI run above. The testbench runs rtl/pll_ctrl.sv in Icarus
+against a plant built from the model's equations (phase domain, doc/blocks.md), whose band tables
+are the first-cut ring's from the vco bench (schematic, tt, ss and ff) and whose filter and pump are
+the present ones (Icp 100 µA, R 7.63 kΩ, C1 103.7 pF, C2 6.9 pF). No case uses transistors.
+
+| case | table | result |
+|---|---|---|
+| registers | tt | reset values, read and write, STATUS read-only, enable off and on |
+| lock_after_reset_tt, _ss, _ff (no register write) | tt, ss, ff | locked in band 1, 3, 0 at vctrl 0.925, 0.823, 0.885 V, 6.8, 7.0, 6.4 µs after the search; locked held 200 µs, phase error at most 1 ps (the time step) |
+| calibration_cannot_succeed_tt, _ss (ring at half speed) | tt, ss | two searches with one en cycle, cal_fail 849 µs after reset in band 7; no search, en cycle or band change in the next 2 ms; a register write searched again |
+| dead_oscillator | tt | two searches, cal_fail 849 µs after reset |
+| bias_start_retry (no ring on the first en) | tt | locked in band 1 after the retry through OFF |
+| clk_div_stops_in_track | tt | locked fell 5 cycles after the stop; cal_fail after the next two searches |
+| recalibration_from_vhi, _vlo (ring −8 %, +18 % in 100 µs) | tt | lost at vctrl 1.148, 0.550 V with vhi, vlo; locked again in band 2, 0 |
+| warm_up_ss, cool_down_ss (ring −8 %, +8 % in 600 µs) | ss | lost at vctrl 1.092, 0.523 V with vhi, vlo; locked again in band 4, 2 |
+| warm_up_ff (ring −8 % in 600 µs) | ff | vctrl walked from 0.885 to 1.050 V, inside the window; no loss of lock |
+| rail_before_first_lock (ring −20 % at TRACK) | tt | vhi high from the start; TRACK left after 22.40 µs (acquisition 22.4 µs); locked in band 3 |
+| deep_first_dn (first edge div, 45 ns of DN) | tt | vlo high 4 cycles in the acquisition; locked 6.8 µs into TRACK, no recalibration |
+| frequency_error_0.5, 2.0, 5.0_pct (loop open) | tt | locked fell 5.20, 1.45, 0.70 µs after the error; vlo and vhi quiet |
+| single_slip (loop open at 640 MHz, one cycle of div gained in 1 µs) | tt | locked held 100 µs open, fell 0.75 µs after the slip began |
+| divider_skips_above_search_ff (÷64 above 1.1 GHz) | ff | band 0 and lock; the search never reached the skipping bands |
+| divider_skips_in_search (÷64 above 650 MHz) | tt | band 2's count below band 1's: two searches, cal_fail, band 1 |
+| rst_n_mid_search | tt | outputs at reset values 1 ns after rst_n fell; locked in band 1 after the release |
+| force_band | tt | band 1 and lock with no search; band 7 forced: no search in 1 ms, 16 entries into TRACK |
+| auto_recal_off | tt | lost at vhi, stayed in band 1 with no search, locked again when the drift was taken back |
+
+The reset test found no output bit unknown of 17 checked. The planted fault
+(tests/faults/logic_slip_unseen.patch), applied to a copy and run there, gave failures = 1
+(single_slip). Synthesis (`make logic-synth`, yosys with read_slang) gives 170 flip-flops and no
+latch.
 
 ## Sign-off
 
@@ -69,7 +105,9 @@ On a fresh machine two commands do all set-up:
 bench runs it at one corner while designing: `make vco`, `make pfdcp`, `make shaper`, `make
 divider`, `make loop` (CORNER=ss or ff for the others); `make behavioural BEHAVIOURAL=pfd,cp,...`
 closes the loop with stand-ins from benches/behavioural/; `make timing` times 0.5 µs of the whole
-deck (doc/timing.md).
+deck (doc/timing.md). `make logic` and `make logic-reset` run the logic's testbench and reset
+test, `make logic-synth` synthesises rtl/pll_ctrl.sv, and `make logic-bands` reruns the vco bench
+at tt, ss and ff and regenerates the testbench plant's band tables (benches/logic/bands.svh).
 
 ## Layout of the repository
 
@@ -78,6 +116,8 @@ deck (doc/timing.md).
 | spice/ | one block a file; parents cp, vco, divider, pll wire the leaves |
 | benches/ | ngspice decks (vco, pfdcp, shaper, divider) and the loop bench (loop.py) |
 | benches/behavioural/ | stand-ins for the first closed loop; never in a signed-off bench |
+| benches/logic/ | the logic's testbench, plant, reset test and band-table generator |
+| rtl/ | the control logic (pll_ctrl.sv) |
 | model/ | waveform measurements (measure.py) |
 | tests/ | pytest; tests/cases/ holds inputs the project wrote |
 | signoff/ | the configuration, the locked limits, the pending list |

@@ -264,3 +264,44 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   a second differential stage (two more Bazes amplifiers on oa/ob) before the blend gave
   51.0 +- 0.52 % at ff and 50.1 +- 0.66 % at tt in scratch runs with a sine drive (0.32 mW at ff),
   not yet run with the ring.
+
+## Design failures: control logic (pll_ctrl) and its testbench
+
+Figures come from the logic's testbench (benches/logic/pll_ctrl_tb.sv in Icarus, with the plant of
+benches/logic/plant.sv and the band tables of the first-cut ring from the vco bench, schematic).
+
+### Lock detector never locked again after a loss from vmon
+- Symptom: with auto_recal = 0, lock lost at vhi, the drift taken back and vhi low again, locked
+  stayed 0 for good although D was steady.
+- Cause: the count of steady cycles saturated at 511 and the test for 4 windows added 1 to it in 9
+  bits, which wrapped to 0.
+- Fix: the count is compared with the window length less 1, and cleared whenever vlo or vhi is high
+  outside the acquisition time, so that 4 clean windows follow a loss.
+
+### A single slipped cycle could keep locked
+- Symptom: with D counted on rising edges only, a slip moves D by 1, inside the ±1 that the sampling
+  of an edge coinciding with clk_ref needs, so one slipped cycle left locked at 1.
+- Cause: a difference of rising edges cannot tell a slip from the sampling uncertainty.
+- Fix: a second Gray counter on clk_div's falling edge; D counts both edges of both clocks, so a slip
+  moves it by 2. The detector tracks the spread of D since the capture, so a capture taken on either
+  side of the sampling uncertainty still sees the slip.
+
+### Gray counter unknown for the whole testbench run
+- Symptom: every search count was x and no case locked.
+- Cause: rst_n was declared with the value 0, which gives no falling edge, so the counter on clk_div
+  was never reset (the counter on the falling edge was, by clk_div's first edge from x).
+- Fix: the testbenches start rst_n unknown and drive it low, which is a falling edge. The reset test
+  also starts clk_div unknown.
+
+### Plant too slow at 2 ns steps
+- Symptom: 25.7 s of run time for 0.93 ms of simulated time (one case).
+- Cause: the ring's phase was integrated by the trapezoid rule in steps of 2 ns throughout.
+- Fix: the filter update also gives the exact mean of vctrl over each interval, so the plant steps
+  from one divider edge to the next, and only while the pump drives or vctrl moves by more than
+  10 mV between its nodes are the steps short (2 or 10 ns). The whole bench runs in about 3 minutes.
+
+### Drift cases read vctrl after vhold had pulled it back
+- Symptom: a recalibration from vhi was reported at vctrl 1.089 V with vhi = 0.
+- Cause: the bench read the flags one cycle after locked fell, when hold had already pulled vctrl
+  towards Vmid (C2 moves through the switch and R with a time constant of about 40 ns).
+- Fix: vctrl, vlo and vhi are recorded at the falling edge of locked.
