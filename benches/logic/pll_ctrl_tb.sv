@@ -40,7 +40,7 @@ module pll_ctrl_tb;
   always #25 clk_ref = !clk_ref;
 
   // events since the case began, seen at the ports (reg_addr rests on STATUS)
-  int  searches, en_falls, lock_rises, lock_falls, fail_rises, track_entries, track_exits;
+  int  searches, en_falls, lock_rises, lock_falls, track_entries, track_exits;
   int  vlo_cycles, vhi_cycles, band_changes_in_track;
   real t_track, t_track_exit, t_lock_rise, t_lock_fall;
   real vctrl_at_fall;
@@ -53,7 +53,6 @@ module pll_ctrl_tb;
     en_falls = 0;
     lock_rises = 0;
     lock_falls = 0;
-    fail_rises = 0;
     track_entries = 0;
     track_exits = 0;
     vlo_cycles = 0;
@@ -83,7 +82,6 @@ module pll_ctrl_tb;
     vlo_at_fall = vlo === 1'b1;
     vhi_at_fall = vhi === 1'b1;
   end
-  always @(posedge cal_fail) fail_rises++;
   always @(posedge pfd_en) begin track_entries++; t_track = $realtime; end
   always @(negedge pfd_en) begin track_exits++; t_track_exit = $realtime; end
 
@@ -375,8 +373,8 @@ module pll_ctrl_tb;
     // stable: nothing moves for 2 ms
     clear_events();
     run_us(2000.0);
-    if (searches != 0 || en_falls != 0 || track_exits != 0 || band !== failed_band ||
-        cal_fail !== 1'b1 || locked !== 1'b0) begin
+    if (searches != 0 || en_falls != 0 || track_exits != 0 || band_changes_in_track != 0 ||
+        band !== failed_band || cal_fail !== 1'b1 || locked !== 1'b0) begin
       pass = 1'b0;
       detail = $sformatf("%s; then %0d searches, %0d en falls, %0d exits from TRACK, band %0d, cal_fail %b",
                          detail, searches, en_falls, track_exits, band, cal_fail);
