@@ -330,10 +330,16 @@ module pll_ctrl (
       if (state == TRACK) begin
         if (acquisition_over)
           acquiring <= 1'b0;
+        // the spread starts again when lock is declared, so that the pull-in's last step before
+        // it is not taken for a move
         if (moved) begin
           deviation      <= 7'sd0;
           deviation_low  <= 7'sd0;
           deviation_high <= 7'sd0;
+        end else if (lock_next && !locked) begin
+          deviation      <= deviation_next;
+          deviation_low  <= deviation_next;
+          deviation_high <= deviation_next;
         end else begin
           deviation      <= deviation_next;
           deviation_low  <= low_next;

@@ -38,7 +38,7 @@ module pll_plant (
   real t_ref_rise, phase_error, phase_error_max;
   int  ref_rises, div_rises;
 
-  event pfd_reset;
+  event pfd_reset, wake;
 
   assign #(VMON_DELAY_S * 1e9) vlo = below_low;
   assign #(VMON_DELAY_S * 1e9) vhi = above_high;
@@ -163,6 +163,7 @@ module pll_plant (
         running = 1;
       t_last = now;
     end
+    -> wake;
 
     // vmon
     if (vctrl < VMON_LOW_SHARE * vdd()) below_low = 1;
@@ -241,7 +242,8 @@ module pll_plant (
   end
 
   // ring and /32 divider: step to the next divider edge, in short steps while the pump drives
-  // or vctrl moves fast, so that f(vctrl) stays close to straight over a step
+  // or vctrl moves fast, so that f(vctrl) stays close to straight over a step; every other
+  // update of the plant wakes the step early, because it may move the next edge
   initial begin
     real rate, step;
     #0;
@@ -257,7 +259,11 @@ module pll_plant (
         step = phase_left / rate;
       if (step < 1e-12)
         step = 1e-12;
-      #(step * 1e9);
+      fork
+        #(step * 1e9);
+        @(wake);
+      join_any
+      disable fork;
       advance();
       if (phase_left <= 0.5e-12 * rate) begin
         phase_left = phase_left + 16.0;

@@ -509,15 +509,24 @@ module pll_ctrl_tb;
                              vhi_cycles, track_us, ACQUISITION_CYCLES * 0.05, locked, band, searches));
   endtask
 
-  // the first comparison a deep DN that takes vctrl below vlo; acquisition goes on to lock
+  // the first comparison a deep DN, the ring scaled so that the picked band locks 30 mV inside
+  // vlo's release point: the pull-in takes vctrl below vlo whatever the filter, and acquisition
+  // goes on to lock
   task automatic case_deep_first_dn();
     logic [7:0] bands_ok;
-    int expected;
+    int expected, landing_band;
+    real landing_v;
     bit seen, pass;
     string detail;
     begin_case("deep_first_dn", 0);
-    plant.rephase_on_track = 1;
+    landing_v = plant.VMON_LOW_SHARE * plant.vdd() + plant.VMON_HYSTERESIS_V + 0.03;
+    expected_band(landing_band, bands_ok);
+    for (int i = 0; i < 3; i++) begin
+      plant.ring_scale = F_TARGET / plant.band_hz(landing_band, landing_v);
+      expected_band(landing_band, bands_ok);
+    end
     expected_band(expected, bands_ok);
+    plant.rephase_on_track = 1;
     wait_lock(2 * SEARCH_CYCLES, seen);
     if (!seen) begin
       end_case(1'b0, "no lock");
