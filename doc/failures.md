@@ -298,10 +298,26 @@ benches/logic/plant.sv and the band tables of the first-cut ring from the vco be
 - Cause: the ring's phase was integrated by the trapezoid rule in steps of 2 ns throughout.
 - Fix: the filter update also gives the exact mean of vctrl over each interval, so the plant steps
   from one divider edge to the next, and only while the pump drives or vctrl moves by more than
-  10 mV between its nodes are the steps short (2 or 10 ns). The whole bench runs in about 3 minutes.
+  10 mV between its nodes are the steps short (2 or 10 ns). The whole bench runs in 3 to 5 minutes.
 
 ### Drift cases read vctrl after vhold had pulled it back
 - Symptom: a recalibration from vhi was reported at vctrl 1.089 V with vhi = 0.
 - Cause: the bench read the flags one cycle after locked fell, when hold had already pulled vctrl
   towards Vmid (C2 moves through the switch and R with a time constant of about 40 ns).
 - Fix: vctrl, vlo and vhi are recorded at the falling edge of locked.
+
+### Lock declared, then dropped by the pull-in's last step
+- Symptom: with the ring scaled so that the loop lands 30 mV inside vlo's release point (case
+  deep_first_dn), locked rose 6.4 µs into TRACK and fell 0.65 µs later, in lock.
+- Cause: D had stepped by 1 at the end of the pull-in, inside the 4 windows. That value stayed in the
+  spread, and the sampling of the coinciding div edge then gave the other side, a spread of 2.
+- Fix: the spread starts again from the present D when lock is declared.
+
+### Deep first DN too shallow for vlo with a larger C2
+- Symptom: with a filter and pump of the size expected after the redesign (C2 12.7 pF, C1 190 pF,
+  R 4 kΩ, Icp 80 µA following the control current; a scratch run, not committed), case deep_first_dn
+  saw vlo low throughout and failed, since it requires vlo to have been high.
+- Cause: 45 ns of DN from Vmid moved vctrl by only 0.16 V there (0.85 to 0.69 V), short of vlo.
+- Fix: the case scales the ring so that the picked band locks 30 mV inside vlo's release point;
+  the pull-in then crosses vlo with either filter (17 cycles with the larger one).
+
