@@ -89,7 +89,8 @@ The lock detector works on D, the edges of clk_div less the edges of clk_ref sin
 capture, with both edges of each clock counted. One slipped cycle of div therefore moves D by 2,
 while the sampling of an edge that coincides with clk_ref moves it by 1 at most. The detector keeps
 the lowest and highest D since the capture. A spread of 2 or more is a move, which recaptures
-(D = 0). locked is set after 4 windows of 32 cycles without a move, and the spread then starts
+(D = 0). locked is set after 4 windows of 32 cycles without a move (and, once the acquisition time
+is over, with vlo and vhi low), and the spread then starts
 again from the present D, so that the last step of the pull-in is not later taken for a move. Once
 locked, a move, vlo or vhi is loss of lock.
 
