@@ -92,6 +92,16 @@ module pll_plant (
     return g > 0.0 ? ICP_A * g : 0.0;
   endfunction
 
+  // the pump's current fades to 0 over the last 0.1 V before PUMP_HEADROOM_V from either rail
+  function automatic real pump_current();
+    real current, room;
+    current = (pfd_now && !pump_open) ? pump_a() * (real'(up) - real'(dn)) : 0.0;
+    room = (current > 0.0 ? vdd() - vctrl : vctrl) - PUMP_HEADROOM_V;
+    if (room < 0.1)
+      current = room > 0.0 ? current * room / 0.1 : 0.0;
+    return current;
+  endfunction
+
   // exact update of the filter over dt with a constant pump current; mean_v is vctrl's mean
   task automatic filter_step(real dt, real current, output real mean_v);
     real g, gh, a11, a12, a21, a22, trace, det, root, l1, l2, e1, e2, x1, x2, target;
@@ -145,9 +155,7 @@ module pll_plant (
     now = $realtime * 1e-9;
     dt = now - t_last;
     if (dt > 0.0) begin
-      current = (pfd_now && !pump_open) ? pump_a() * (real'(up) - real'(dn)) : 0.0;
-      if ((current > 0.0 && vctrl > vdd() - PUMP_HEADROOM_V) || (current < 0.0 && vctrl < PUMP_HEADROOM_V))
-        current = 0.0;
+      current = pump_current();
       filter_step(dt, current, mean_v);
       mean_scale = ring_scale;
       if (scale_rate != 0.0) begin
@@ -249,7 +257,7 @@ module pll_plant (
     #0;
     forever begin
       rate = counted_hz(vctrl, ring_scale);
-      if (up != dn)
+      if (pump_current() > 0.01 * ICP_A || pump_current() < -0.01 * ICP_A)
         step = PUMP_STEP_S;
       else if (vctrl - vzero > 0.01 || vzero - vctrl > 0.01)
         step = MOVING_STEP_S;

@@ -370,16 +370,16 @@ module pll_ctrl_tb;
     detail = $sformatf("cal_fail %.1f us after reset, after %0d searches and %0d en cycle, band %0d",
                        us() - t_release * 1e-3, searches, en_falls, band);
 
-    // stable: nothing moves for 2 ms
+    // nothing moves for 1 ms; without a sticky cal_fail a search would start 63 us into TRACK
     clear_events();
-    run_us(2000.0);
+    run_us(1000.0);
     if (searches != 0 || en_falls != 0 || track_exits != 0 || band_changes_in_track != 0 ||
         band !== failed_band || cal_fail !== 1'b1 || locked !== 1'b0) begin
       pass = 1'b0;
       detail = $sformatf("%s; then %0d searches, %0d en falls, %0d exits from TRACK, band %0d, cal_fail %b",
                          detail, searches, en_falls, track_exits, band, cal_fail);
     end else begin
-      detail = {detail, "; no search, en cycle or band change in the next 2 ms"};
+      detail = {detail, "; no search, en cycle or band change in the next 1 ms"};
     end
 
     // a register write releases it

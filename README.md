@@ -64,7 +64,7 @@ the present ones (Icp 100 µA, R 7.63 kΩ, C1 103.7 pF, C2 6.9 pF). No case uses
 |---|---|---|
 | registers | tt | reset values, read and write, STATUS read-only, enable off and on |
 | lock_after_reset_tt, _ss, _ff (no register write) | tt, ss, ff | locked in band 1, 3, 0 at vctrl 0.925, 0.823, 0.885 V, 6.8, 7.0, 6.4 µs after the search; locked held 200 µs, phase error at most 1 ps (the time step) |
-| calibration_cannot_succeed_tt, _ss (ring at half speed) | tt, ss | two searches with one en cycle, cal_fail 849 µs after reset in band 7; no search, en cycle or band change in the next 2 ms; a register write searched again |
+| calibration_cannot_succeed_tt, _ss (ring at half speed) | tt, ss | two searches with one en cycle, cal_fail 849 µs after reset in band 7; no search, en cycle or band change in the next 1 ms; a register write searched again |
 | dead_oscillator | tt | two searches, cal_fail 849 µs after reset |
 | bias_start_retry (no ring on the first en) | tt | locked in band 1 after the retry through OFF |
 | clk_div_stops_in_track | tt | locked fell 5 cycles after the stop; cal_fail after the next two searches |
@@ -72,7 +72,7 @@ the present ones (Icp 100 µA, R 7.63 kΩ, C1 103.7 pF, C2 6.9 pF). No case uses
 | warm_up_ss, cool_down_ss (ring −8 %, +8 % in 600 µs) | ss | lost at vctrl 1.092, 0.523 V with vhi, vlo; locked again in band 4, 2 |
 | warm_up_ff (ring −8 % in 600 µs) | ff | vctrl walked from 0.885 to 1.050 V, inside the window; no loss of lock |
 | rail_before_first_lock (ring −20 % at TRACK) | tt | vhi high from the start; TRACK left after 22.40 µs (acquisition 22.4 µs); locked in band 3 |
-| deep_first_dn (first edge div, 45 ns of DN; ring ×1.51 so that band 0 lands at 0.591 V, 30 mV inside vlo's release) | tt | vlo high 5 cycles in the acquisition; locked 6.4 µs into TRACK, no recalibration |
+| deep_first_dn (first edge div, 45 ns of DN; ring ×1.51 so that band 0 lands at 0.591 V, 30 mV inside vlo's release) | tt | vlo high 6 cycles in the acquisition; locked 6.4 µs into TRACK, no recalibration |
 | frequency_error_0.5, 2.0, 5.0_pct (loop open) | tt | locked fell 5.20, 1.45, 0.70 µs after the error; vlo and vhi quiet |
 | single_slip (loop open at 640 MHz, one cycle of div gained in 1 µs) | tt | locked held 100 µs open, fell 0.75 µs after the slip began |
 | divider_skips_above_search_ff (÷64 above 1.1 GHz) | ff | band 0 and lock; the search never reached the skipping bands |

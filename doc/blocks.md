@@ -131,7 +131,8 @@ benches/logic/pll_ctrl_tb.sv closes the loop around pll_ctrl with a plant in Sys
 (benches/logic/plant.sv). The plant holds a tri-state PFD with a 200 ps reset delay on clk_ref and
 div, a pump of Icp into the series R–C1 with shunt C2, updated exactly between events, the ring's
 phase integrated from f(band, vctrl) over the exact mean of vctrl in each interval, and a /32
-divider whose edges fall at the computed times. vhold pulls vctrl to Vmid (17/36 of VDD) with a
+divider whose edges fall at the computed times. The pump's current fades to zero between 0.3 and
+0.2 V from either rail. vhold pulls vctrl to Vmid (17/36 of VDD) with a
 2 µs time constant while hold is 1. vmon compares vctrl with 0.306 and 0.639 of VDD, with 10 mV of
 hysteresis and 5 ns of delay. The ring starts 5 µs after en rises. The bench can open the loop,
 set the ring's frequency, drift it, stop or slow the divider, and fail the bias's start.
