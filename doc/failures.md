@@ -298,7 +298,7 @@ benches/logic/plant.sv and the band tables of the first-cut ring from the vco be
 - Cause: the ring's phase was integrated by the trapezoid rule in steps of 2 ns throughout.
 - Fix: the filter update also gives the exact mean of vctrl over each interval, so the plant steps
   from one divider edge to the next, and only while the pump drives or vctrl moves by more than
-  10 mV between its nodes are the steps short (2 or 10 ns). The whole bench runs in 3 to 5 minutes.
+  10 mV between its nodes are the steps short (2 or 10 ns). The whole bench runs in 2 to 5 minutes.
 
 ### Drift cases read vctrl after vhold had pulled it back
 - Symptom: a recalibration from vhi was reported at vctrl 1.089 V with vhi = 0.
