@@ -1,0 +1,567 @@
+"""Block measurements for the phase-domain model, simulated at the bench's corner.
+
+Every deck includes the corner's header and cell netlist and the parents it needs; instance lines
+and inner net names come from model/cells.py. Each result is simulated here, at this corner, in
+this run folder: nothing is read from another bench or an earlier run.
+"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model import cells, phase, spice
+from model.measure import crossings
+
+ROOT = Path(__file__).resolve().parents[1]
+
+F_REF = 20e6
+N_DIV = 32
+F_TARGET = N_DIV * F_REF
+COUNT_CYCLES = 256              # reference cycles of the logic's count
+EDGE = 100e-12                  # rise and fall of the bench's logic drives
+R_SOURCE = 200                  # the reference's source impedance
+R_CONTROL = 1e3                 # the logic's drive of en, hold and band bits
+STEPS_A_CYCLE = 50              # trap steps a 640 MHz cycle, for frequency
+ISF_STEPS_A_CYCLE = 100         # and for the kicks, whose phase shifts are a few ps
+NOISE_FREQUENCIES = "dec 4 1e3 1e8"
+THRESHOLDS = (0.306, 0.639)     # vmon's trip points as fractions of VDD
+
+# control voltages of the lock band's curve, as fractions of VDD (Vmid is measured in the search)
+CURVE_POINTS = (0.35, 0.22, 0.60, 0.72)
+BAND_SETTLE = 5e-9
+CONTROL_SETTLE = 12e-9
+START = 20e-9                   # the ring's start-up before any point
+EDGE_WAIT = 120e-9              # longest wait for a /32 edge: 16 cycles at 130 MHz
+ISF_START = 30e-9               # and before the unperturbed cycles of the kick run
+
+KICK_CHARGE = 0.5e-15           # about 1 % of a ring node's swing charge
+KICK_WIDTH = 10e-12             # half-width of the triangular kick
+KICK_PHASES = 16                # kicks in each mode, one a phase step
+KICK_SPACING = 2                # cycles from one kick to the next
+KICK_LEAD = 12                  # unperturbed cycles before the first kick
+NOISE_PHASES = 16               # bias points over the cycle for .noise
+
+PUMP_RAMP = (0.25, 1.55)        # the pump output's quasi-static ramp, V
+PUMP_RAMP_TIME = 1e-6
+
+
+class MeasurementFailed(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Bench:
+    """Where and with what the decks run: the folder, the corner, and the files every deck includes."""
+    folder: Path
+    corner: Corner
+    includes: list
+
+    def deck(self, title, lines, control):
+        text = [f"* {title}", *(f'.include "{path}"' for path in self.includes), *lines]
+        if control:
+            text += [".control", *control, ".endc"]
+        return "\n".join(text + [".end"]) + "\n"
+
+
+def drive(name, net, level, resistance=R_CONTROL):
+    """A logic level through the driver's resistance."""
+    return [f"v{name} {name}src 0 {level:.6g}", f"r{name} {name}src {net} {resistance:g}"]
+
+
+def pick_band(counts):
+    """The logic's rule on the counts so far (band 0 upward): the chosen band once a count passes 256, else None.
+
+    A count not above the band below's ends the search as a failure. Past band 7 the top band stays.
+    """
+    if len(counts) > 1 and counts[-1] <= counts[-2]:
+        raise MeasurementFailed(f"band {len(counts) - 1} counts {counts[-1]:.1f}, not above band {len(counts) - 2}'s {counts[-2]:.1f}")
+    if counts[-1] > COUNT_CYCLES:
+        band = len(counts) - 1
+        return band if band == 0 or counts[-1] - COUNT_CYCLES < COUNT_CYCLES - counts[-2] else band - 1
+    return 7 if len(counts) == 8 else None
+
+
+def count(frequency):
+    """/32 edges in the logic's 256 reference cycles."""
+    return frequency / N_DIV * COUNT_CYCLES / F_REF
+
+
+# pump
+
+def pump_currents(bench):
+    """Up current, then down current, while the held output ramps through the window."""
+    vdd = bench.corner.vdd
+    low, high = PUMP_RAMP
+    t1, t2 = 100e-9, 100e-9 + PUMP_RAMP_TIME
+    t3, t4 = t2 + 50e-9, t2 + 100e-9
+    t5 = t4 + PUMP_RAMP_TIME
+    lines = [f"vdd vdd 0 {vdd}", *drive("en", "en", vdd),
+             f"vup upsrc 0 pwl(0 {vdd} {t3:.4e} {vdd} {t3 + EDGE:.4e} 0)", "rup upsrc up 500",
+             f"vdn dnsrc 0 pwl(0 0 {t3:.4e} 0 {t3 + EDGE:.4e} {vdd})", "rdn dnsrc dn 500",
+             f"vw w 0 pwl(0 {low} {t1:.4e} {low} {t2:.4e} {high} {t4:.4e} {high} {t5:.4e} {low})",
+             "vmeter w out 0", *cells.PUMP, ".options method=trap"]
+    control = ["save v(w) i(vmeter)", f"tran 2n {t5:.4e} 0 5n", "wrdata pump.txt v(w) i(vmeter)"]
+    spice.run(bench.folder, "pump", bench.deck("pump currents over the window", lines, control))
+    data = np.loadtxt(bench.folder / "pump.txt", ndmin=2)
+    t, w, into = data[:, 0], data[:, 1], data[:, 3]
+    rising = (t > t1 + 20e-9) & (t < t2)
+    falling = (t > t4 + 20e-9) & (t < t5)
+    if rising.sum() < 100 or falling.sum() < 100:
+        raise MeasurementFailed("pump: too few points on the ramps")
+    order = np.argsort(w[falling])
+    up = phase.Sampled(w[rising], -into[rising], "Iup(v)")
+    down = phase.Sampled(w[falling][order], into[falling][order], "Idn(v)")
+    mid = np.mean(PUMP_RAMP)
+    if not (up(mid) > 0 and down(mid) > 0):
+        raise MeasurementFailed(f"pump: Iup {up(mid):.3e} A and Idn {down(mid):.3e} A at {mid:.2f} V must both be positive")
+    return up, down
+
+
+def pump_noise(bench, v_lock):
+    """Noise current of the pump in its on state (up and dn both on), output held at v_lock."""
+    vdd = bench.corner.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vup up 0 {vdd}", f"vdn dn 0 {vdd}",
+             f"vw w 0 dc {v_lock:.6f} ac 1", "vmeter w out 0", "hsense sense 0 vmeter 1", *cells.PUMP,
+             ".options sparse"]
+    control = ["set filetype=ascii", f"noise v(sense) vw {NOISE_FREQUENCIES} 1", "setplot noise1",
+               "write pump_noise.raw"]
+    spice.run(bench.folder, "pump_noise", bench.deck("pump noise in its on state", lines, control))
+    frequency, total, _ = noise_spectra(bench.folder / "pump_noise.raw", ("xcp.", "xbias."))
+    return frequency, total
+
+
+# detector and pump in lock
+
+@dataclass
+class Lock:
+    reset: float             # time both up and dn are high
+    times: np.ndarray        # one reference cycle of the pump's current into the filter
+    current: np.ndarray
+    edge: float              # the reference edge within that cycle
+    charge: float            # the net charge of that cycle
+
+
+def lock_ripple(bench, v_lock):
+    """Reference and /32 edges together at 20 MHz into the detector, pump and filter held near v_lock."""
+    vdd = bench.corner.vdd
+    t_ref = 1 / F_REF
+    first = 5e-9
+    cycles = 2
+    pulse = f"pulse(0 {vdd} {first - EDGE / 2:.4e} {EDGE:g} {EDGE:g} {t_ref / 2 - EDGE:.4e} {t_ref:g})"
+    lines = [f"vdd vdd 0 {vdd}", *drive("en", "en", vdd), *drive("pe", "pfd_en", vdd),
+             f"vref refsrc 0 {pulse}", f"rref refsrc ref {R_SOURCE}",
+             f"vdiv divsrc 0 {pulse}", f"rdiv divsrc div {R_SOURCE}",
+             *cells.LOCK, "vmeter out vctrl 0",
+             ".ic " + " ".join(f"v({net})={v_lock:.6f}" for net in ("vctrl", cells.FILTER_C1)),
+             ".options method=trap"]
+    stop = first + (cycles - 0.25) * t_ref
+    control = ["save v(up) v(dn) i(vmeter)", f"tran 5p {stop:.4e} 0 20p", "wrdata lock.txt v(up) v(dn) i(vmeter)"]
+    spice.run(bench.folder, "lock", bench.deck("detector and pump in lock", lines, control))
+    data = np.loadtxt(bench.folder / "lock.txt", ndmin=2)
+    t, up, down, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    edge = first + (cycles - 1) * t_ref
+    start, end = edge - t_ref / 4, edge + 3 * t_ref / 4
+    inside = (t > start) & (t < end)
+    times = np.r_[start, t[inside], end]
+    samples = np.r_[np.interp(start, t, current), current[inside], np.interp(end, t, current)]
+    both = _high_together(t, up, down, vdd / 2, edge - 1e-9, edge + 5e-9)
+    return Lock(both, times, samples, edge, float(np.trapezoid(samples, times)))
+
+
+def _high_together(t, a, b, level, start, stop):
+    """How long a and b are both above level in [start, stop]."""
+    grid = np.linspace(start, stop, 200001)
+    together = (np.interp(grid, t, a) > level) & (np.interp(grid, t, b) > level)
+    width = together.sum() * (grid[1] - grid[0])
+    if width <= 0:
+        raise MeasurementFailed("lock: up and dn are never high together: no reset pulse")
+    return float(width)
+
+
+# filter
+
+def filter_values(bench):
+    """R, C1 and C2 fitted to the filter's simulated impedance from 1 kHz to 100 MHz."""
+    lines = ["iin 0 vctrl dc 0 ac 1", *cells.FILTER]
+    control = ["ac dec 10 1e3 1e8", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))", "wrdata filter.txt zr zi"]
+    spice.run(bench.folder, "filter", bench.deck("filter impedance", lines, control))
+    data = np.loadtxt(bench.folder / "filter.txt", ndmin=2)
+    return fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 3])
+
+
+def fit_filter(f, z):
+    """The filter whose impedance best matches z(f), in relative complex error; a poor fit fails."""
+    f = np.asarray(f, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if f.ndim != 1 or f.shape != z.shape or f.size < 5 or not np.all(np.isfinite(z)) or np.any(f <= 0):
+        raise MeasurementFailed("filter: the impedance needs five or more finite points at positive frequencies")
+    s = 2j * np.pi * f
+    ctot = abs(1 / (s[0] * z[0]))
+    c2 = abs(1 / (s[-1] * z[-1]))
+    if not ctot > c2 > 0:
+        raise MeasurementFailed(f"filter: {ctot:.3e} F at low and {c2:.3e} F at high frequency is no R-C1 || C2")
+    guess = np.log([1 / (2 * np.pi * np.sqrt(f[0] * f[-1]) * (ctot - c2)), ctot - c2, c2])
+
+    def error(x):
+        model = phase.Filter(*np.exp(x)).z(s)
+        relative = (model - z) / np.abs(z)
+        return np.r_[relative.real, relative.imag]
+
+    result = least_squares(error, guess, x_scale=1.0)
+    fitted = phase.Filter(*np.exp(result.x))
+    worst = float(np.max(np.abs(fitted.z(s) - z) / np.abs(z)))
+    if worst > 0.02:
+        raise MeasurementFailed(f"filter: the R-C1 || C2 fit misses the impedance by {100 * worst:.1f} %")
+    return fitted
+
+
+# oscillator bands
+
+@dataclass
+class Bands:
+    vmid: float
+    search: list = field(default_factory=list)      # f at Vmid, band 0 upward, as far as the search went
+    chosen: int = -1
+    at_vmid: dict = field(default_factory=dict)     # band -> f at Vmid for the chosen band and its neighbours
+    curve: list = field(default_factory=list)       # (vctrl, f) of the chosen band
+
+
+def oscillator_lines(bench, band, vctrl, hold=0):
+    vdd = bench.corner.vdd
+    lines = [f"vdd vdd 0 {vdd}", *drive("en", "en", vdd), *drive("hold", "hold", vdd * hold)]
+    for k in range(3):
+        lines += drive(f"b{k}", f"b{k}", vdd * ((band >> k) & 1))
+    lines += [f"vctl ctlsrc 0 {vctrl:.6f}", f"rctl ctlsrc vctrl {R_CONTROL:g}"]
+    return lines
+
+
+def ring_start(vdd, nets=None):
+    return ".ic " + " ".join(f"v({net})={level * vdd:.4f}" for net, level in (nets or cells.RING_START).items())
+
+
+class Oscillator:
+    """The oscillator path in one transient, stopped and changed between points."""
+
+    def __init__(self, bench):
+        vdd = bench.corner.vdd
+        self.vdd = vdd
+        lines = [*oscillator_lines(bench, 0, cells.VMID_RATIO * vdd), *cells.OSCILLATOR, ring_start(vdd),
+                 ".options method=trap", ".save v(div) v(vmid)"]
+        self.session = spice.Session(bench.folder, "bands", bench.deck("oscillator bands through the /32 output", lines, []))
+        step = 1 / F_TARGET / STEPS_A_CYCLE
+        self.session.command(f"stop when time > {START:.4e}\ntran {step:.4e} 20u 0 {step:.4e}")
+
+    def now(self):
+        return self.session.value("time[length(time)-1]")
+
+    def set(self, band=None, vctrl=None):
+        if band is not None:
+            for k in range(3):
+                self.session.command(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1):.6g}")
+        if vctrl is not None:
+            self.session.command(f"alter vctl dc = {vctrl:.6f}")
+
+    def frequency(self, settle):
+        """f from one /32 period (three edges of div) after the settling time: 32 output cycles."""
+        start = self.now() + settle
+        self.session.until(f"time > {start:.6e}", start + 1e-9)
+        first = int(self.session.value("length(time)")) - 1
+        level = self.vdd / 2
+        for _ in range(3):
+            high = self.session.value("v(div)[length(v(div))-1]") > level
+            limit = self.now() + EDGE_WAIT
+            if not self.session.until(f"v(div) {'<' if high else '>'} {level:.6f}", limit):
+                raise MeasurementFailed(f"bands: no /32 edge within {EDGE_WAIT * 1e9:.0f} ns at {limit:.4e} s")
+        t, waves, _ = self.session.vectors(["v(div)"], first)
+        edges = crossings(t, waves["v(div)"], level, "both")
+        if len(edges) < 3:
+            raise MeasurementFailed(f"bands: {len(edges)} /32 edges where three were waited for")
+        return N_DIV / (edges[-1] - edges[-3])
+
+    def close(self):
+        self.session.close()
+
+
+def bands(bench):
+    """The logic's search at Vmid, the neighbours of the chosen band, and the chosen band's f(vctrl)."""
+    vdd = bench.corner.vdd
+    oscillator = Oscillator(bench)
+    try:
+        vmid = oscillator.session.value("v(vmid)[0]")
+        result = Bands(vmid)
+        oscillator.set(vctrl=vmid)
+        counts = []
+        for band in range(8):
+            oscillator.set(band=band)
+            result.search.append(oscillator.frequency(BAND_SETTLE))
+            counts.append(count(result.search[-1]))
+            print(f"# band {band} at Vmid ({vmid:.4f} V): {result.search[-1] / 1e6:.3f} MHz, count {counts[-1]:.2f}")
+            chosen = pick_band(counts)
+            if chosen is not None:
+                break
+        result.chosen = chosen
+        result.at_vmid = {band: f for band, f in enumerate(result.search) if abs(band - chosen) <= 1}
+        if chosen + 1 not in result.at_vmid and chosen < 7:
+            oscillator.set(band=chosen + 1)
+            result.at_vmid[chosen + 1] = oscillator.frequency(BAND_SETTLE)
+            print(f"# band {chosen + 1} at Vmid: {result.at_vmid[chosen + 1] / 1e6:.3f} MHz")
+        oscillator.set(band=chosen)
+        result.curve.append((vmid, result.search[chosen]))
+        for fraction in CURVE_POINTS:
+            oscillator.set(vctrl=fraction * vdd)
+            result.curve.append((fraction * vdd, oscillator.frequency(CONTROL_SETTLE)))
+            print(f"# band {chosen} at {fraction * vdd:.4f} V: {result.curve[-1][1] / 1e6:.3f} MHz")
+    finally:
+        oscillator.close()
+    return result
+
+
+# impulse sensitivity
+
+@dataclass
+class Sensitivity:
+    f_osc: float
+    phases: np.ndarray       # kick phases, cycles from the rising crossing of outp - outn
+    isf: np.ndarray          # (2, kicks a mode): rad/C, differential then common mode
+    bias: np.ndarray         # (NOISE_PHASES, ring nets): node voltages at the bias phases
+
+
+def kick_times(t_first, period):
+    """Kick centres: differential and common-mode kicks alternate, each mode stepping through the phases."""
+    times = {"dm": [], "cm": []}
+    for j in range(2 * KICK_PHASES):
+        mode = "dm" if j % 2 == 0 else "cm"
+        times[mode].append(t_first + j * KICK_SPACING * period + (j // 2) / KICK_PHASES * period)
+    return times
+
+
+def triangle(times, charge, width):
+    points = ["0 0"]
+    for centre in times:
+        points += [f"{centre - width:.6e} 0", f"{centre:.6e} {charge / width:.6e}", f"{centre + width:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def impulse_sensitivity(bench, band, v_lock):
+    """Phase shift per injected charge at the ring's first output pair, from kicks in one transient."""
+    vdd = bench.corner.vdd
+    period = 1 / F_TARGET
+    t_first = ISF_START + KICK_LEAD * period
+    kicks = kick_times(t_first, period)
+    outp, outn = cells.RING_NETS[:2]
+    lines = [*oscillator_lines(bench, band, v_lock), *cells.ISF,
+             f"ikdm {outn} {outp} {triangle(kicks['dm'], KICK_CHARGE, KICK_WIDTH)}",
+             f"ikcmp 0 {outp} {triangle(kicks['cm'], KICK_CHARGE, KICK_WIDTH)}",
+             f"ikcmn 0 {outn} {triangle(kicks['cm'], KICK_CHARGE, KICK_WIDTH)}",
+             ring_start(vdd), ".options method=trap"]
+    stop = t_first + 2 * KICK_PHASES * KICK_SPACING * period + 2 * period
+    step = period / ISF_STEPS_A_CYCLE
+    probes = " ".join(f"v({net})" for net in cells.RING_NETS)
+    control = [f"save {probes}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata isf.txt {probes}"]
+    spice.run(bench.folder, "isf", bench.deck("ring impulse sensitivity from charge kicks", lines, control))
+    data = np.loadtxt(bench.folder / "isf.txt", ndmin=2)
+    t = data[:, 0]
+    nodes = data[:, 1::2]
+    return sensitivity_from_kicks(t, nodes, kicks, KICK_CHARGE, t_first)
+
+
+def sensitivity_from_kicks(t, nodes, kicks, charge, t_first):
+    """The impulse sensitivity from the crossings of the first output pair around each kick.
+
+    The period comes from the unperturbed cycles before the first kick; each kick's phase shift is the
+    change of the crossings' offset from that period between the crossing before it and the one a
+    cycle or more after it, the last before the next kick. A crossing that comes early is a phase advance.
+    """
+    difference = nodes[:, 0] - nodes[:, 1]
+    rises = crossings(t, difference, 0.0, "rise")
+    lead = rises[(rises > ISF_START) & (rises < t_first - 0.1 / F_TARGET)]
+    if len(lead) < 6:
+        raise MeasurementFailed(f"isf: {len(lead)} unperturbed cycles before the kicks, 6 needed")
+    period = np.polyfit(np.arange(len(lead)), lead, 1)[0]
+    offset = lambda c: c - lead[0] - np.round((c - lead[0]) / period) * period
+    everything = sorted([(centre, 0) for centre in kicks["dm"]] + [(centre, 1) for centre in kicks["cm"]])
+    phases = [[], []]
+    shifts = [[], []]
+    for j, (centre, mode) in enumerate(everything):
+        following = everything[j + 1][0] if j + 1 < len(everything) else centre + KICK_SPACING * period
+        before = rises[rises < centre - KICK_WIDTH]
+        after = rises[(rises > centre + period / 2) & (rises < following - KICK_WIDTH)]
+        if len(before) == 0 or len(after) == 0:
+            raise MeasurementFailed(f"isf: no crossing around the kick at {centre:.4e} s")
+        phases[mode].append(((centre - before[-1]) / period) % 1)
+        shifts[mode].append(-2 * np.pi * (offset(after[-1]) - offset(before[-1])) / period / charge)
+    # bias points: the ring nets over the last unperturbed cycle
+    start = lead[-2]
+    grid = start + np.arange(NOISE_PHASES) / NOISE_PHASES * period
+    bias = np.array([np.interp(grid, t, nodes[:, k]) for k in range(nodes.shape[1])]).T
+    return Sensitivity(1 / period, np.array(phases), np.array(shifts), bias)
+
+
+def fourier_fit(x, y, harmonics, at):
+    """Periodic least-squares fit (period 1) of samples y(x), evaluated at the points at."""
+    basis = lambda u: np.column_stack([np.ones_like(u)] + [g(2 * np.pi * k * u) for k in range(1, harmonics + 1)
+                                                          for g in (np.cos, np.sin)])
+    coefficients, *_ = np.linalg.lstsq(basis(np.asarray(x, dtype=float)), np.asarray(y, dtype=float), rcond=None)
+    return basis(np.asarray(at, dtype=float)) @ coefficients
+
+
+# noise at the cycle's bias points
+
+DEVICE_TOTAL = re.compile(r"^onoise\.m\.(.+)\.msky130_[a-z0-9_]+$|^onoise_r\.(.+)\.r(?:body|head)$")
+
+
+def noise_spectra(path, prefixes):
+    """Frequencies, the total output noise (squared) and each device's (squared) under the prefixes.
+
+    The devices' contributions must add up (in power) to the total, so that none is missed.
+    """
+    name, vectors = spice.read_raw(path)
+    if name != "Noise Spectral Density Curves" or "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise MeasurementFailed(f"{path}: not a noise spectrum ({name!r})")
+    total = vectors["onoise_spectrum"] ** 2
+    devices = {}
+    for vector, values in vectors.items():
+        match = DEVICE_TOTAL.match(vector)
+        if match:
+            device = match.group(1) or match.group(2)
+            devices[device] = devices.get(device, 0) + values ** 2
+    if not devices or np.max(np.abs(sum(devices.values()) / total - 1)) > 0.01:
+        raise MeasurementFailed(f"{path}: the devices' contributions do not add up to the total")
+    selected = {path_: spectrum for path_, spectrum in devices.items() if path_.startswith(prefixes)}
+    if not selected:
+        raise MeasurementFailed(f"{path}: no device under {prefixes}")
+    return vectors["frequency"], total, selected
+
+
+@dataclass
+class RingNoise:
+    frequency: np.ndarray
+    devices: list            # ring device paths
+    spectra: np.ndarray      # (devices, modes, phases, frequencies), A^2/Hz
+    control: dict            # net -> (gain from vctrl, {device: V^2/Hz})
+    gm: dict                 # net -> total gm of the ring devices it gates
+
+
+def ring_noise(bench, band, v_lock, bias):
+    """.noise with the ring nets held at each bias point; then the tail bias nets' noise and gain."""
+    vdd = bench.corner.vdd
+    outp, outn = cells.RING_NETS[:2]
+    lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vhold hold 0 0",
+             *(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):g}" for k in range(3)),
+             f"vctl vctrl 0 dc {v_lock:.6f} ac 1", *cells.RING,
+             *(f"vforce{k} {net} 0 {bias[0, k]:.6f}" for k, net in enumerate(cells.RING_NETS)),
+             "hdma dm dmx vforce0 0.5", "hdmb dmx 0 vforce1 -0.5",
+             "hcma cm cmx vforce0 0.5", "hcmb cmx 0 vforce1 0.5", ".options sparse"]
+    control = ["set filetype=ascii"]
+    plot = 0
+    for m in range(len(bias)):
+        control += [f"alter vforce{k} dc = {bias[m, k]:.6f}" for k in range(len(cells.RING_NETS))]
+        for mode in ("dm", "cm"):
+            plot += 1
+            control += [f"noise v({mode}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
+                        f"write ring_{mode}_{m}.raw"]
+    for net in cells.TAIL_NETS:
+        plot += 1
+        control += [f"noise v({net}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
+                    f"write tail_{net}.raw", "let gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])",
+                    f"print gain"]
+    control += ["op", *(f"print {parameter}" for parameters in cells.TAIL_NETS.values() for parameter in parameters)]
+    log = spice.run(bench.folder, "ringnoise", bench.deck("ring noise at the cycle's bias points", lines, control))
+    spectra = {}
+    frequency = None
+    for m in range(len(bias)):
+        for j, mode in enumerate(("dm", "cm")):
+            frequency, _, devices = noise_spectra(bench.folder / f"ring_{mode}_{m}.raw", cells.RING_DEVICES)
+            for device, spectrum in devices.items():
+                spectra.setdefault(device, np.zeros((2, len(bias), frequency.size)))[j, m] = spectrum
+    gains = [float(value) for value in re.findall(r"^gain\s*=\s*(\S+)", log, flags=re.MULTILINE)]
+    if len(gains) != len(cells.TAIL_NETS):
+        raise MeasurementFailed(f"ringnoise: {len(gains)} tail-net gains printed, {len(cells.TAIL_NETS)} expected")
+    control_noise = {}
+    gm = {}
+    for (net, parameters), gain in zip(cells.TAIL_NETS.items(), gains):
+        _, _, devices = noise_spectra(bench.folder / f"tail_{net}.raw", cells.CONTROL_DEVICES)
+        control_noise[net] = (gain, devices)
+        gm[net] = sum(spice.printed(log, parameter) for parameter in parameters)
+    names = sorted(spectra)
+    return RingNoise(frequency, names, np.array([spectra[name] for name in names]), control_noise, gm)
+
+
+# divider: the retimer's switching nodes
+
+@dataclass
+class Switching:
+    nodes: list
+    frequency: np.ndarray
+    spectra: np.ndarray      # (nodes, frequencies): noise current at each node's crossing, A^2/Hz
+    current: np.ndarray      # the node's charging current at its crossing
+    window: np.ndarray       # VDD over the node's slew at its crossing
+
+
+def divider_edges(bench, f_osc):
+    """The divider clocked at f_osc; each node of the clock-to-/32 path at its crossing in a rising /32 edge."""
+    vdd = bench.corner.vdd
+    period = 1 / f_osc
+    edge = 0.15 * period
+    lines = [f"vdd vdd 0 {vdd}",
+             f"vin insrc 0 pulse(0 {vdd} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.6e})",
+             "rin insrc in 1k", *cells.DIVIDER, ".options method=trap"]
+    held = ["in", *cells.DIVIDER_PATH, *cells.DIVIDER_HELD]
+    probes = " ".join(f"v({net})" for net in held)
+    stop = 1.3 * N_DIV * period
+    step = period / STEPS_A_CYCLE
+    control = [f"save {probes}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata divider.txt {probes}"]
+    spice.run(bench.folder, "divider", bench.deck("divider clocked at the lock frequency", lines, control))
+    data = np.loadtxt(bench.folder / "divider.txt", ndmin=2)
+    t, waves = data[:, 0], data[:, 1::2]
+    output = held.index(cells.DIVIDER_PATH[-1])
+    rises = crossings(t, waves[:, output], vdd / 2, "rise")
+    if len(rises) == 0:
+        raise MeasurementFailed("divider: no rising /32 edge")
+    states, slews = [], []
+    for node in cells.DIVIDER_PATH:
+        k = held.index(node)
+        times = crossings(t, waves[:, k], vdd / 2, "both")
+        near = times[(times <= rises[-1] + 1e-12) & (times > rises[-1] - 3 * period)]
+        if len(near) == 0:
+            raise MeasurementFailed(f"divider: {node} does not switch before the /32 edge")
+        moment = near[-1]
+        states.append([float(np.interp(moment, t, waves[:, j])) for j in range(len(held))])
+        slope = np.gradient(waves[:, k], t)
+        slews.append(abs(float(np.interp(moment, t, slope))))
+    return held, np.array(states), np.array(slews)
+
+
+def divider_noise(bench, f_osc):
+    """Noise current and charging current at each switching node, all nodes held at its crossing."""
+    vdd = bench.corner.vdd
+    held, states, slews = divider_edges(bench, f_osc)
+    lines = [f"vdd vdd 0 {vdd}", *cells.DIVIDER,
+             *(f"vhold{j} {net} 0 dc {states[0, j]:.6f}" + " ac 1" * (j == 0) for j, net in enumerate(held)),
+             *(f"hsense{j} sense{j} 0 vhold{j} 1" for j in range(len(held))), ".options sparse"]
+    control = ["set filetype=ascii"]
+    for k, node in enumerate(cells.DIVIDER_PATH):
+        j = held.index(node)
+        control += [f"alter vhold{i} dc = {states[k, i]:.6f}" for i in range(len(held))]
+        control += ["op", f"print i(vhold{j})", f"noise v(sense{j}) vhold0 {NOISE_FREQUENCIES} 1",
+                    f"setplot noise{2 * k + 1}", f"write divider_{k}.raw"]
+    log = spice.run(bench.folder, "dividernoise", bench.deck("divider noise at its switching points", lines, control))
+    currents = [float(value) for value in re.findall(r"^i\(vhold\d+\)\s*=\s*(\S+)", log, flags=re.MULTILINE)]
+    if len(currents) != len(cells.DIVIDER_PATH):
+        raise MeasurementFailed(f"dividernoise: {len(currents)} node currents printed, {len(cells.DIVIDER_PATH)} expected")
+    spectra = []
+    frequency = None
+    for k in range(len(cells.DIVIDER_PATH)):
+        frequency, total, _ = noise_spectra(bench.folder / f"divider_{k}.raw", ("xdiv.",))
+        spectra.append(total)
+    return Switching(cells.DIVIDER_PATH, frequency, np.array(spectra), np.array(currents), vdd / slews)

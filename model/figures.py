@@ -1,0 +1,247 @@
+"""The model's figures at one corner, from the block measurements of model/blocks.py."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import blocks, cells, phase
+from model.blocks import F_REF, F_TARGET, N_DIV, MeasurementFailed
+from model.measure import pair_edges, phase_errors
+
+LOCK_TOLERANCE = 100e-12        # phase error that counts as locked
+LOCK_CYCLES = 400               # reference cycles of each landing run (20 us)
+LOCK_HELD = 50                  # cycles at the end of a landing run that must all be locked
+LANDING_PHASES = 8              # initial /32 phases of the landing runs, over one reference cycle
+AGREEMENT_CYCLES = 60
+CURVE_DEGREE = 3
+
+
+@dataclass
+class Measured:
+    corner: blocks.Corner
+    lpf: phase.Filter
+    pump: phase.Pump
+    bands: blocks.Bands
+    oscillator: phase.Curve
+    v_lock: float
+    lock: blocks.Lock
+    pump_noise: tuple
+    sensitivity: blocks.Sensitivity
+    ring: blocks.RingNoise
+    switching: blocks.Switching
+
+
+def measure(bench):
+    """Every block measurement the model takes, in one run folder at the bench's corner."""
+    lpf = blocks.filter_values(bench)
+    up, down = blocks.pump_currents(bench)
+    bands = blocks.bands(bench)
+    volts, freqs = np.array(bands.curve).T
+    oscillator = phase.Curve(volts, freqs, CURVE_DEGREE, f"f(vctrl) of band {bands.chosen}")
+    if oscillator.residual > 5e-4 * F_TARGET:
+        raise MeasurementFailed(f"f(vctrl) of band {bands.chosen}: the fit misses a point by {oscillator.residual / 1e6:.3f} MHz")
+    v_lock = oscillator.solve(F_TARGET)
+    lock = blocks.lock_ripple(bench, v_lock)
+    pump = phase.Pump(up, down, lock.reset)
+    pump_noise = blocks.pump_noise(bench, v_lock)
+    sensitivity = blocks.impulse_sensitivity(bench, bands.chosen, v_lock)
+    ring = blocks.ring_noise(bench, bands.chosen, v_lock, sensitivity.bias)
+    switching = blocks.divider_noise(bench, F_TARGET)
+    return Measured(bench.corner, lpf, pump, bands, oscillator, v_lock, lock, pump_noise, sensitivity, ring, switching)
+
+
+def loop_at(measured, v):
+    return phase.Loop(float(measured.pump.icp(v)), float(measured.oscillator.slope(v)), measured.lpf, N_DIV, F_REF)
+
+
+def points(measured):
+    """The lock point and vmon's thresholds, where the loop is judged."""
+    vdd = measured.corner.vdd
+    low, high = blocks.THRESHOLDS
+    return [("lock point", measured.v_lock), (f"vlo: vmon's low threshold, {low} VDD", low * vdd),
+            (f"vhi: vmon's high threshold, {high} VDD", high * vdd)]
+
+
+def steps(measured):
+    """The band steps at Vmid below and above the chosen band (the one present stands for a missing one)."""
+    at = measured.bands.at_vmid
+    chosen = measured.bands.chosen
+    below = at[chosen] - at[chosen - 1] if chosen - 1 in at else None
+    above = at[chosen + 1] - at[chosen] if chosen + 1 in at else None
+    if below is None and above is None:
+        raise MeasurementFailed("no neighbouring band measured at Vmid")
+    return below if below is not None else above, above if above is not None else below
+
+
+def landings(measured):
+    """The worst landings after a correct search: band c half a step below or above 640 MHz at Vmid.
+
+    Returns (name, frequency offset of the curve, the vctrl where it locks) for each.
+    """
+    below, above = steps(measured)
+    f_mid = measured.bands.at_vmid[measured.bands.chosen]
+    result = []
+    for name, f_at_vmid in (("low", F_TARGET + below / 2), ("high", F_TARGET - above / 2)):
+        offset = f_at_vmid - f_mid
+        result.append((name, offset, measured.oscillator.solve(F_TARGET - offset)))
+    return result
+
+
+def lock_time(measured):
+    """Worst time from the end of search to within 100 ps, over both landings and the initial phases.
+
+    Returns it, whether every run ended within 100 ps, and the span of vctrl over the runs.
+    """
+    worst = 0.0
+    held = True
+    span = [np.inf, -np.inf]
+    vmid = measured.bands.vmid
+    for name, offset, _ in landings(measured):
+        oscillator = measured.oscillator.shifted(offset)
+        for k in range(LANDING_PHASES):
+            refs, divs, _, (low, high) = phase.lock_transient(measured.pump, oscillator, measured.lpf, vmid,
+                                                              k / LANDING_PHASES / F_REF, LOCK_CYCLES, N_DIV, F_REF)
+            span = [min(span[0], low), max(span[1], high)]
+            time = phase.lock_time(refs, divs, LOCK_TOLERANCE, LOCK_HELD)
+            if time is None:
+                held = False
+                time = refs[-1]
+            worst = max(worst, time)
+    return worst, held, span
+
+
+def spur(measured):
+    """Spur from the pump's current in lock: the measured cycle, and the pulse of the static skew that
+    cancels its net charge in the loop."""
+    lock = measured.lock
+    loop = loop_at(measured, measured.v_lock)
+    period = 1 / F_REF
+    first = phase.fundamental(lock.times, lock.current, period)
+    icp = float(measured.pump.icp(measured.v_lock))
+    skew = phase.pulse_fundamental(-np.sign(lock.charge) * icp, lock.edge, abs(lock.charge) / icp, lock.times[0], period)
+    return phase.spur(loop, first + skew)
+
+
+def interpolate_spectrum(f_sampled, spectrum, f):
+    """A spectrum sampled at a few frequencies, interpolated in log-log."""
+    spectrum = np.maximum(np.asarray(spectrum, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(f), np.log(f_sampled), np.log(spectrum)))
+
+
+def noise(measured, f):
+    """Output phase noise (rad^2/Hz at f) by source, and the ring's free-running phase noise."""
+    loop = loop_at(measured, measured.v_lock)
+    sensitivity, ring = measured.sensitivity, measured.ring
+
+    # ring devices through the impulse sensitivity at the bias phases
+    at = np.arange(blocks.NOISE_PHASES) / blocks.NOISE_PHASES
+    isf = np.array([blocks.fourier_fit(sensitivity.phases[mode], sensitivity.isf[mode], 4, at) for mode in range(2)])
+    white, flicker = phase.white_flicker(ring.frequency, ring.spectra)
+    free_ring = phase.ring_phase_noise(f, sensitivity.f_osc, isf, white, flicker, cells.STAGES)
+
+    # control path as tail modulation: the first net follows vctrl, the others are referred to it by gm
+    nets = list(ring.control)
+    gain_first = ring.control[nets[0]][0]
+    free_control = np.zeros_like(f)
+    for net in nets:
+        spectrum = sum(interpolate_spectrum(ring.frequency, s, f) for s in ring.control[net][1].values())
+        kv_net = loop.kv / gain_first * ring.gm[net] / ring.gm[nets[0]]
+        free_control += phase.control_phase_noise(f, kv_net, 1.0, spectrum)
+
+    # pump in its on state: white noise scales with the on-time duty, its flicker with the duty squared
+    duty = measured.pump.reset * F_REF
+    pump_f, pump_total = measured.pump_noise
+    pump_white, pump_flicker = phase.white_flicker(pump_f, pump_total)
+    pump_current = duty * pump_white + duty ** 2 * pump_flicker / f
+
+    # retimer's switching nodes
+    switching = measured.switching
+    node_white, node_flicker = phase.white_flicker(switching.frequency, switching.spectra)
+    edge = phase.edge_jitter_spectrum(f, F_REF, node_white, node_flicker, switching.window, switching.current)
+
+    sources = {
+        "vco": free_ring * np.abs(phase.ntf_vco(loop, f)) ** 2,
+        "control": free_control * np.abs(phase.ntf_vco(loop, f)) ** 2,
+        "pump": pump_current * np.abs(phase.ntf_pump(loop, f)) ** 2,
+        "resistor": phase.resistor_noise(measured.lpf.r, measured.corner.temp) * np.abs(phase.ntf_resistor(loop, f)) ** 2,
+        "divider": (2 * np.pi * F_REF) ** 2 * edge * np.abs(phase.ntf_divider(loop, f)) ** 2,
+    }
+    return sources, free_ring + free_control
+
+
+def model_error(measured, band, v_open, f_open, v_start, errors):
+    """Model against a transistor run of the loop bench: 100 max |e_tr - e_model| / |e_tr[0]| over 60 cycles.
+
+    The model starts from the run's preset v_start with its oscillator curve moved to the open run's
+    measured frequency f_open at v_open, and its first /32 edge where the run's was.
+    """
+    if band != measured.bands.chosen:
+        raise MeasurementFailed(f"the loop run chose band {band}, the model's search band {measured.bands.chosen}")
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < AGREEMENT_CYCLES or not np.all(np.isfinite(errors[:AGREEMENT_CYCLES])) or errors[0] == 0:
+        raise MeasurementFailed(f"the transistor run gives {errors.size} phase errors; {AGREEMENT_CYCLES} finite ones from a step are needed")
+    oscillator = measured.oscillator.shifted(f_open - float(measured.oscillator(v_open)))
+    refs, divs, _, _ = phase.lock_transient(measured.pump, oscillator, measured.lpf, v_start, errors[0],
+                                            AGREEMENT_CYCLES + 1, N_DIV, F_REF)
+    model = phase_errors(refs, divs)
+    if model.size < AGREEMENT_CYCLES:
+        raise MeasurementFailed(f"the model paired {model.size} edges, {AGREEMENT_CYCLES} needed")
+    return float(100 * np.max(np.abs(errors[:AGREEMENT_CYCLES] - model[:AGREEMENT_CYCLES])) / abs(errors[0]))
+
+
+def evaluate(measured):
+    """The printed figures, in order: (name, value, comment)."""
+    vdd = measured.corner.vdd
+    rows = []
+    judged = points(measured)
+    for name, v in judged:
+        loop = loop_at(measured, v)
+        rows.append(("crossover_mhz", phase.crossover(loop) / 1e6,
+                     f"{name}, vctrl {v:.3f} V: Icp {loop.icp * 1e6:.1f} uA, Kv {loop.kv / 1e6:.1f} MHz/V"))
+    for name, v in judged:
+        rows.append(("phase_margin_deg", phase.phase_margin(loop_at(measured, v)),
+                     f"{name}, vctrl {v:.3f} V, sampling delay included"))
+    worst, held, span = lock_time(measured)
+    curve = measured.oscillator
+    rows.append(("lock_time_us", worst * 1e6,
+                 "worst of the two landings half a band step off and 8 initial phases, to within 100 ps"
+                 + ("" if held else "; NOT within 100 ps by the end of the run, so this is a lower bound")
+                 + f"; vctrl spans {span[0]:.3f} to {span[1]:.3f} V"
+                 + ("" if curve.low <= span[0] and span[1] <= curve.high else
+                    f", f(vctrl) continued along its end slopes beyond the measured {curve.low:.3f} to {curve.high:.3f} V")))
+    spur_dbc, ripple = spur(measured)
+    rows.append(("ref_spur_dbc", spur_dbc, f"pump current in lock (run lock) through the filter: {ripple * 1e6:.2f} uV at 20 MHz"))
+    f = phase.band()
+    sources, _ = noise(measured, f)
+    rj = phase.jitter(F_TARGET, f, sources)
+    rows.append(("rj_ps", rj["total"] * 1e12, "estimate from device noise (.noise and impulse sensitivity), rms over 10 kHz to 10 MHz"))
+    for name in sources:
+        rows.append((f"rj_{name}_ps", rj[name] * 1e12, "estimate from device noise"))
+    low, high = blocks.THRESHOLDS
+    for name, _, v in landings(measured):
+        threshold = low if name == "low" else high
+        rows.append((f"landing_{name}_v", v, f"half a band step {name}; vmon trips at {threshold} VDD = {threshold * vdd:.3f} V"))
+    return rows
+
+
+def parameters(measured):
+    """The measured parameters the figures rest on, for the log: (name, value, comment)."""
+    vdd = measured.corner.vdd
+    lpf = measured.lpf
+    loop = loop_at(measured, measured.v_lock)
+    below, above = steps(measured)
+    return [
+        ("band", measured.bands.chosen, "the logic's rule at Vmid (run bands)"),
+        ("vmid_v", measured.bands.vmid, "run bands"),
+        ("vlock_v", measured.v_lock, f"f(vctrl) of the band = 640 MHz (run bands, cubic through {len(measured.bands.curve)} points)"),
+        ("kv_lock_mhz_per_v", loop.kv / 1e6, "run bands"),
+        ("icp_lock_ua", loop.icp * 1e6, "run pump"),
+        ("step_below_mhz", below / 1e6, "band step at Vmid, run bands"),
+        ("step_above_mhz", above / 1e6, "band step at Vmid, run bands"),
+        ("r_kohm", lpf.r / 1e3, "run filter"),
+        ("c1_pf", lpf.c1 * 1e12, "run filter"),
+        ("c2_pf", lpf.c2 * 1e12, "run filter"),
+        ("reset_ps", measured.lock.reset * 1e12, "run lock"),
+        ("lock_charge_fc", measured.lock.charge * 1e15, "net charge a cycle at zero skew, run lock"),
+        ("f_kicked_mhz", measured.sensitivity.f_osc / 1e6, "run isf"),
+    ]

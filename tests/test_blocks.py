@@ -1,0 +1,165 @@
+"""Known answers for the block measurements' arithmetic (model/blocks.py) and the model's figures."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks, figures, phase, spice
+
+CASES = Path(__file__).parent / "cases"
+F_OSC = 640e6
+PERIOD = 1 / F_OSC
+
+
+def test_count_of_640_mhz_is_256():
+    assert blocks.count(640e6) == pytest.approx(256)
+    assert blocks.count(600e6) == pytest.approx(240)
+
+
+def test_fit_filter_recovers_r_c1_c2():
+    f = np.geomspace(1e3, 1e8, 51)
+    known = phase.Filter(7.63e3, 103.7e-12, 6.9e-12)
+    fitted = blocks.fit_filter(f, known.z(2j * math.pi * f))
+    assert (fitted.r, fitted.c1, fitted.c2) == pytest.approx((known.r, known.c1, known.c2), rel=1e-6)
+
+
+def test_fit_filter_rejects_what_is_no_such_filter():
+    f = np.geomspace(1e3, 1e8, 51)
+    s = 2j * math.pi * f
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.fit_filter(f, 1 / (s * 100e-12))                         # a capacitor alone
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.fit_filter(f, 7e3 + 1 / (s * 100e-12) + 2e3 / (1 + s * 2e3 * 1e-12))   # another network
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.fit_filter(f, np.full(f.size, np.nan))
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.fit_filter(f[:3], 1 / (s[:3] * 100e-12))
+
+
+def ring_waves(kicks, isf, lead=12, tail=3):
+    """A differential ring output whose phase jumps by isf(x) q just after each kick at phase x."""
+    t = np.arange(0, blocks.ISF_START + (lead + 2 * len(kicks) * 2 + tail) * PERIOD, PERIOD / 200)
+    theta = 2 * math.pi * F_OSC * t
+    for centre, jump in kicks:
+        theta += np.where(t > centre + 5e-12, jump, 0.0)
+    outp = 0.9 + 0.3 * np.sin(theta)
+    outn = 0.9 - 0.3 * np.sin(theta)
+    return t, np.column_stack([outp, outn])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_impulse_sensitivity_from_known_phase_jumps(sign):
+    t_first = blocks.ISF_START + blocks.KICK_LEAD * PERIOD
+    kicks = blocks.kick_times(t_first, PERIOD)
+    charge = 1e-15
+    shape = {"dm": lambda x: sign * 1.4e13 * np.sin(2 * math.pi * x),
+             "cm": lambda x: 3e12 * np.cos(4 * math.pi * x)}
+    jumps = []
+    advance = 0.0
+    for centre, mode in sorted([(c, "dm") for c in kicks["dm"]] + [(c, "cm") for c in kicks["cm"]]):
+        x = (centre * F_OSC + advance / (2 * math.pi)) % 1     # rising crossings of sin(theta) at theta = 0
+        jumps.append((centre, shape[mode](x) * charge))
+        advance += jumps[-1][1]
+    t, nodes = ring_waves(jumps, None)
+    found = blocks.sensitivity_from_kicks(t, nodes, kicks, charge, t_first)
+    assert found.f_osc == pytest.approx(F_OSC, rel=1e-6)
+    for mode, name in enumerate(("dm", "cm")):
+        expected = shape[name](found.phases[mode])
+        assert found.isf[mode] == pytest.approx(expected, abs=0.01 * 1.4e13)
+    assert found.bias.shape == (blocks.NOISE_PHASES, 2)
+    # the bias points start at the rising crossing of outp - outn
+    assert found.bias[0, 0] == pytest.approx(0.9, abs=1e-3)
+    assert found.bias[blocks.NOISE_PHASES // 4, 0] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_impulse_sensitivity_needs_unperturbed_cycles():
+    t_first = blocks.ISF_START + 3 * PERIOD
+    kicks = blocks.kick_times(t_first, PERIOD)
+    t, nodes = ring_waves([], None, lead=3)
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.sensitivity_from_kicks(t, nodes, kicks, 1e-15, t_first)
+
+
+def test_fourier_fit_of_a_trigonometric_polynomial():
+    x = np.arange(16) / 16
+    y = 1 + 2 * np.sin(2 * math.pi * x) - 0.5 * np.cos(6 * math.pi * x)
+    at = np.array([0.03, 0.41, 0.77])
+    assert blocks.fourier_fit(x, y, 4, at) == pytest.approx(1 + 2 * np.sin(2 * math.pi * at) - 0.5 * np.cos(6 * math.pi * at))
+
+
+def test_noise_spectra_of_an_ngspice_noise_run():
+    """tests/cases/noise_nmos.txt: ngspice -b noise_nmos.sp, an nmos with a res_high_po load."""
+    f, total, devices = blocks.noise_spectra(CASES / "noise_nmos.txt", ("xm1", "xr1"))
+    assert f == pytest.approx([1e3, 1e4, 1e5, 1e6])
+    assert sorted(devices) == ["xm1", "xr1"]
+    assert sum(devices.values()) == pytest.approx(total, rel=1e-6)
+    # flicker: the transistor's noise falls with frequency, the resistor's does not
+    assert devices["xm1"][0] > 10 * devices["xm1"][-1]
+    assert devices["xr1"][0] == pytest.approx(devices["xr1"][-1], rel=1e-3)
+    _, _, only = blocks.noise_spectra(CASES / "noise_nmos.txt", ("xr1",))
+    assert list(only) == ["xr1"]
+
+
+@pytest.mark.parametrize("name, error", [
+    ("noise_truncated.txt", spice.SimulationFailed),
+    ("noise_complex.txt", spice.SimulationFailed),
+    ("noise_unknown_device.txt", blocks.MeasurementFailed),
+    ("no_such_file.txt", FileNotFoundError),
+])
+def test_noise_spectra_reject_garbled_files(name, error):
+    with pytest.raises(error):
+        blocks.noise_spectra(CASES / name, ("xm1", "xr1"))
+
+
+def test_noise_spectra_need_a_device_under_the_prefixes():
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.noise_spectra(CASES / "noise_nmos.txt", ("xvco.",))
+
+
+def measured_stand_in(f_mid=624e6, steps=(120e6, 90e6), chosen=1):
+    """Measured parameters of known value, for the figures (no simulation)."""
+    volts = np.linspace(0.4, 1.3, 5)
+    kv = 230e6
+    curve = phase.Curve(volts, f_mid + kv * (volts - 0.85), 3, "f")
+    pump_volts = np.linspace(0.25, 1.55, 14)
+    pump = phase.Pump(phase.Sampled(pump_volts, np.full(14, 100e-6), "up"),
+                      phase.Sampled(pump_volts, np.full(14, 100e-6), "dn"), 230e-12)
+    bands = blocks.Bands(0.85, [], chosen, {chosen - 1: f_mid - steps[0], chosen: f_mid, chosen + 1: f_mid + steps[1]},
+                         [])
+    return figures.Measured(blocks.Corner("tt", 1.8, 27), phase.Filter(7.63e3, 103.7e-12, 6.9e-12), pump, bands,
+                            curve, curve.solve(640e6), None, None, None, None, None)
+
+
+def test_landings_half_a_step_each_way():
+    measured = measured_stand_in()
+    (low, low_offset, v_low), (high, high_offset, v_high) = figures.landings(measured)
+    assert (low, high) == ("low", "high")
+    # band 1 at Vmid half the lower step (60 MHz) above 640 MHz must settle 60 MHz / Kv below Vmid
+    assert v_low == pytest.approx(0.85 - 60e6 / 230e6, abs=1e-6)
+    assert v_high == pytest.approx(0.85 + 45e6 / 230e6, abs=1e-6)
+    swapped = measured_stand_in(steps=(90e6, 120e6))
+    assert figures.landings(swapped)[0][2] == pytest.approx(0.85 - 45e6 / 230e6, abs=1e-6)
+
+
+def test_lock_time_of_the_worst_landing():
+    measured = measured_stand_in()
+    worst, held, span = figures.lock_time(measured)
+    assert held
+    assert 1e-6 < worst < 15e-6
+    assert span[0] < 0.85 - 60e6 / 230e6 < 0.85 < span[1]
+
+
+def test_model_against_a_run_of_itself_agrees():
+    measured = measured_stand_in()
+    v = measured.v_lock
+    refs, divs, _, _ = phase.lock_transient(measured.pump, measured.oscillator, measured.lpf, v, -5e-9, 80)
+    errors = divs[: len(refs)] - refs
+    assert figures.model_error(measured, 1, v, 640e6, v, errors) == pytest.approx(0, abs=1e-6)
+    # the same run with the oscillator 1 MHz off at the preset: the model disagrees
+    assert figures.model_error(measured, 1, v, 641e6, v, errors) > 5
+    with pytest.raises(blocks.MeasurementFailed):
+        figures.model_error(measured, 2, v, 640e6, v, errors)
+    with pytest.raises(blocks.MeasurementFailed):
+        figures.model_error(measured, 1, v, 640e6, v, errors[:30])
