@@ -40,7 +40,7 @@ ISF_START = 30e-9               # and before the unperturbed cycles of the kick 
 KICK_CHARGE = 0.5e-15           # about 1 % of a ring node's swing charge
 KICK_WIDTH = 10e-12             # half-width of the triangular kick
 KICK_PHASES = 16                # kicks in each mode, one a phase step
-KICK_SPACING = 2                # cycles from one kick to the next
+KICK_SPACING = 3                # cycles from one kick to the next
 KICK_LEAD = 12                  # unperturbed cycles before the first kick
 NOISE_PHASES = 16               # bias points over the cycle for .noise
 
@@ -164,8 +164,10 @@ def lock_ripple(bench, v_lock):
              *cells.LOCK, "vmeter out vctrl 0",
              ".ic " + " ".join(f"v({net})={v_lock:.6f}" for net in ("vctrl", cells.FILTER_C1)),
              ".options method=trap"]
-    stop = first + (cycles - 0.25) * t_ref
-    control = ["save v(up) v(dn) i(vmeter)", f"tran 5p {stop:.4e} 0 20p", "wrdata lock.txt v(up) v(dn) i(vmeter)"]
+    # the stop is kept off the drives' 10 ps grid: ending on it, the last step shrank to nothing at ss
+    # and ngspice stopped with "Timestep too small"
+    stop = first + (cycles - 0.25) * t_ref + 1.234e-9
+    control = ["save v(up) v(dn) i(vmeter)", f"tran 5p {stop:.6e} 0 20p", "wrdata lock.txt v(up) v(dn) i(vmeter)"]
     spice.run(bench.folder, "lock", bench.deck("detector and pump in lock", lines, control))
     data = np.loadtxt(bench.folder / "lock.txt", ndmin=2)
     t, up, down, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
@@ -250,29 +252,32 @@ def ring_start(vdd, nets=None):
 
 
 class Oscillator:
-    """The oscillator path in one transient, stopped and changed between points."""
+    """The oscillator path in one band, in one transient from its own operating point, stopped and
+    changed between control voltages.
 
-    def __init__(self, bench):
+    Each band starts from its own operating point because a band switch inside a transient draws
+    charge from the legs' gate filter in vco_vi (6.6 us), which then carries the switch into every
+    later point: 0.8 % of frequency at ss.
+    """
+
+    def __init__(self, bench, band):
         vdd = bench.corner.vdd
         self.vdd = vdd
-        lines = [*oscillator_lines(bench, 0, cells.VMID_RATIO * vdd), *cells.OSCILLATOR, ring_start(vdd),
+        self.band = band
+        lines = [*oscillator_lines(bench, band, cells.VMID_RATIO * vdd), *cells.OSCILLATOR, ring_start(vdd),
                  ".options method=trap", ".save v(div) v(vmid)"]
-        self.session = spice.Session(bench.folder, "bands", bench.deck("oscillator bands through the /32 output", lines, []))
+        self.session = spice.Session(bench.folder, f"band{band}",
+                                     bench.deck(f"oscillator band {band} through the /32 output", lines, []))
         step = 1 / F_TARGET / STEPS_A_CYCLE
         self.session.command(f"stop when time > {START:.4e}\ntran {step:.4e} 20u 0 {step:.4e}")
+        self.vmid = self.session.value("v(vmid)[0]")
 
     def now(self):
         return self.session.value("time[length(time)-1]")
 
-    def set(self, band=None, vctrl=None):
-        if band is not None:
-            for k in range(3):
-                self.session.command(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1):.6g}")
-        if vctrl is not None:
-            self.session.command(f"alter vctl dc = {vctrl:.6f}")
-
-    def frequency(self, settle):
-        """f from one /32 period (three edges of div) after the settling time: 32 output cycles."""
+    def frequency(self, vctrl, settle):
+        """f at vctrl from one /32 period (three edges of div) after the settling time: 32 output cycles."""
+        self.session.command(f"alter vctl dc = {vctrl:.6f}")
         start = self.now() + settle
         self.session.until(f"time > {start:.6e}", start + 1e-9)
         first = int(self.session.value("length(time)")) - 1
@@ -281,48 +286,53 @@ class Oscillator:
             high = self.session.value("v(div)[length(v(div))-1]") > level
             limit = self.now() + EDGE_WAIT
             if not self.session.until(f"v(div) {'<' if high else '>'} {level:.6f}", limit):
-                raise MeasurementFailed(f"bands: no /32 edge within {EDGE_WAIT * 1e9:.0f} ns at {limit:.4e} s")
+                raise MeasurementFailed(f"band {self.band}: no /32 edge within {EDGE_WAIT * 1e9:.0f} ns at {limit:.4e} s")
         t, waves, _ = self.session.vectors(["v(div)"], first)
         edges = crossings(t, waves["v(div)"], level, "both")
         if len(edges) < 3:
-            raise MeasurementFailed(f"bands: {len(edges)} /32 edges where three were waited for")
-        return N_DIV / (edges[-1] - edges[-3])
+            raise MeasurementFailed(f"band {self.band}: {len(edges)} /32 edges where three were waited for")
+        f = N_DIV / (edges[-1] - edges[-3])
+        print(f"# band {self.band} at {vctrl:.4f} V: {f / 1e6:.3f} MHz")
+        return f
 
     def close(self):
         self.session.close()
 
 
 def bands(bench):
-    """The logic's search at Vmid, the neighbours of the chosen band, and the chosen band's f(vctrl)."""
+    """The logic's search at Vmid, the neighbours of the chosen band, and the chosen band's f(vctrl).
+
+    The band before the last one searched stays open, paused, in case the rule picks it.
+    """
     vdd = bench.corner.vdd
-    oscillator = Oscillator(bench)
+    open_bands = {}
     try:
-        vmid = oscillator.session.value("v(vmid)[0]")
-        result = Bands(vmid)
-        oscillator.set(vctrl=vmid)
         counts = []
         for band in range(8):
-            oscillator.set(band=band)
-            result.search.append(oscillator.frequency(BAND_SETTLE))
+            open_bands[band] = Oscillator(bench, band)
+            vmid = open_bands[band].vmid
+            if band == 0:
+                result = Bands(vmid)
+            result.search.append(open_bands[band].frequency(vmid, BAND_SETTLE))
             counts.append(count(result.search[-1]))
-            print(f"# band {band} at Vmid ({vmid:.4f} V): {result.search[-1] / 1e6:.3f} MHz, count {counts[-1]:.2f}")
+            print(f"# band {band}: count {counts[-1]:.2f} at Vmid")
             chosen = pick_band(counts)
+            for done in [key for key in open_bands if key < band - 1 or (chosen is not None and key != chosen)]:
+                open_bands.pop(done).close()
             if chosen is not None:
                 break
         result.chosen = chosen
         result.at_vmid = {band: f for band, f in enumerate(result.search) if abs(band - chosen) <= 1}
-        if chosen + 1 not in result.at_vmid and chosen < 7:
-            oscillator.set(band=chosen + 1)
-            result.at_vmid[chosen + 1] = oscillator.frequency(BAND_SETTLE)
-            print(f"# band {chosen + 1} at Vmid: {result.at_vmid[chosen + 1] / 1e6:.3f} MHz")
-        oscillator.set(band=chosen)
         result.curve.append((vmid, result.search[chosen]))
         for fraction in CURVE_POINTS:
-            oscillator.set(vctrl=fraction * vdd)
-            result.curve.append((fraction * vdd, oscillator.frequency(CONTROL_SETTLE)))
-            print(f"# band {chosen} at {fraction * vdd:.4f} V: {result.curve[-1][1] / 1e6:.3f} MHz")
+            result.curve.append((fraction * vdd, open_bands[chosen].frequency(fraction * vdd, CONTROL_SETTLE)))
+        open_bands.pop(chosen).close()
+        if chosen + 1 not in result.at_vmid and chosen < 7:
+            open_bands[chosen + 1] = Oscillator(bench, chosen + 1)
+            result.at_vmid[chosen + 1] = open_bands[chosen + 1].frequency(vmid, BAND_SETTLE)
     finally:
-        oscillator.close()
+        for oscillator in open_bands.values():
+            oscillator.close()
     return result
 
 
@@ -337,11 +347,13 @@ class Sensitivity:
 
 
 def kick_times(t_first, period):
-    """Kick centres: differential and common-mode kicks alternate, each mode stepping through the phases."""
+    """Kick centres: differential and common-mode kicks alternate, each mode's phase stepping by 17/32
+    of a cycle, so that the phases spread over the cycle even when the ring runs a percent off period."""
     times = {"dm": [], "cm": []}
     for j in range(2 * KICK_PHASES):
         mode = "dm" if j % 2 == 0 else "cm"
-        times[mode].append(t_first + j * KICK_SPACING * period + (j // 2) / KICK_PHASES * period)
+        phase = ((j // 2) * 17 / 32 + (j % 2) / 64) % 1
+        times[mode].append(t_first + j * KICK_SPACING * period + phase * period)
     return times
 
 
@@ -364,7 +376,7 @@ def impulse_sensitivity(bench, band, v_lock):
              f"ikcmp 0 {outp} {triangle(kicks['cm'], KICK_CHARGE, KICK_WIDTH)}",
              f"ikcmn 0 {outn} {triangle(kicks['cm'], KICK_CHARGE, KICK_WIDTH)}",
              ring_start(vdd), ".options method=trap"]
-    stop = t_first + 2 * KICK_PHASES * KICK_SPACING * period + 2 * period
+    stop = t_first + 2 * KICK_PHASES * KICK_SPACING * period + 3 * period
     step = period / ISF_STEPS_A_CYCLE
     probes = " ".join(f"v({net})" for net in cells.RING_NETS)
     control = [f"save {probes}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata isf.txt {probes}"]
@@ -378,9 +390,9 @@ def impulse_sensitivity(bench, band, v_lock):
 def sensitivity_from_kicks(t, nodes, kicks, charge, t_first):
     """The impulse sensitivity from the crossings of the first output pair around each kick.
 
-    The period comes from the unperturbed cycles before the first kick; each kick's phase shift is the
-    change of the crossings' offset from that period between the crossing before it and the one a
-    cycle or more after it, the last before the next kick. A crossing that comes early is a phase advance.
+    The period comes from the unperturbed cycles before the first kick. Between kicks, the crossings
+    from a cycle after one kick up to the next keep one offset from that period; each kick's phase
+    shift is the change of the mean offset across it. A crossing that comes early is a phase advance.
     """
     difference = nodes[:, 0] - nodes[:, 1]
     rises = crossings(t, difference, 0.0, "rise")
@@ -392,14 +404,16 @@ def sensitivity_from_kicks(t, nodes, kicks, charge, t_first):
     everything = sorted([(centre, 0) for centre in kicks["dm"]] + [(centre, 1) for centre in kicks["cm"]])
     phases = [[], []]
     shifts = [[], []]
+    settled = np.mean(offset(lead))
     for j, (centre, mode) in enumerate(everything):
         following = everything[j + 1][0] if j + 1 < len(everything) else centre + KICK_SPACING * period
         before = rises[rises < centre - KICK_WIDTH]
-        after = rises[(rises > centre + period / 2) & (rises < following - KICK_WIDTH)]
+        after = rises[(rises > centre + period) & (rises < following - KICK_WIDTH)]
         if len(before) == 0 or len(after) == 0:
-            raise MeasurementFailed(f"isf: no crossing around the kick at {centre:.4e} s")
+            raise MeasurementFailed(f"isf: no settled crossing around the kick at {centre:.4e} s")
         phases[mode].append(((centre - before[-1]) / period) % 1)
-        shifts[mode].append(-2 * np.pi * (offset(after[-1]) - offset(before[-1])) / period / charge)
+        shifts[mode].append(-2 * np.pi * (np.mean(offset(after)) - settled) / period / charge)
+        settled = np.mean(offset(after))
     # bias points: the ring nets over the last unperturbed cycle
     start = lead[-2]
     grid = start + np.arange(NOISE_PHASES) / NOISE_PHASES * period
@@ -435,6 +449,9 @@ def noise_spectra(path, prefixes):
         if match:
             device = match.group(1) or match.group(2)
             devices[device] = devices.get(device, 0) + values ** 2
+    used = [vectors["frequency"], total, *devices.values()]
+    if not all(np.all(np.isfinite(values)) for values in used):
+        raise MeasurementFailed(f"{path}: NaN or infinity in the frequencies, the total or a device's noise")
     if not devices or np.max(np.abs(sum(devices.values()) / total - 1)) > 0.01:
         raise MeasurementFailed(f"{path}: the devices' contributions do not add up to the total")
     selected = {path_: spectrum for path_, spectrum in devices.items() if path_.startswith(prefixes)}

@@ -236,8 +236,10 @@ def parameters(measured):
         ("vlock_v", measured.v_lock, f"f(vctrl) of the band = 640 MHz (run bands, cubic through {len(measured.bands.curve)} points)"),
         ("kv_lock_mhz_per_v", loop.kv / 1e6, "run bands"),
         ("icp_lock_ua", loop.icp * 1e6, "run pump"),
-        ("step_below_mhz", below / 1e6, "band step at Vmid, run bands"),
-        ("step_above_mhz", above / 1e6, "band step at Vmid, run bands"),
+        ("step_below_mhz", below / 1e6, "band step at Vmid, run bands"
+         + ("; no band below, the step above stands for it" if measured.bands.chosen - 1 not in measured.bands.at_vmid else "")),
+        ("step_above_mhz", above / 1e6, "band step at Vmid, run bands"
+         + ("; no band above, the step below stands for it" if measured.bands.chosen + 1 not in measured.bands.at_vmid else "")),
         ("r_kohm", lpf.r / 1e3, "run filter"),
         ("c1_pf", lpf.c1 * 1e12, "run filter"),
         ("c2_pf", lpf.c2 * 1e12, "run filter"),

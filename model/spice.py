@@ -137,7 +137,11 @@ class Session:
 
 
 def read_raw(path):
-    """An ngspice ASCII raw file of one real plot: its name and a dict of vectors."""
+    """An ngspice ASCII raw file of one real plot: its name and a dict of vectors.
+
+    Values may be NaN: the kit's flicker model gives NaN for a device at zero current, in that
+    device's flicker vector alone, so each caller checks the vectors it uses.
+    """
     lines = Path(path).read_text().splitlines()
     header = {}
     k = 0
@@ -165,6 +169,4 @@ def read_raw(path):
         raise SimulationFailed(f"{path}: non-numeric values") from None
     if not np.array_equal(values[:, 0], np.arange(points)):
         raise SimulationFailed(f"{path}: point indices out of order")
-    if not np.all(np.isfinite(values)):
-        raise SimulationFailed(f"{path}: NaN or infinity in the values")
     return header.get("Plotname", ""), {name: values[:, j + 1] for j, name in enumerate(names)}

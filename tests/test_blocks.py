@@ -106,11 +106,20 @@ def test_noise_spectra_of_an_ngspice_noise_run():
     ("noise_truncated.txt", spice.SimulationFailed),
     ("noise_complex.txt", spice.SimulationFailed),
     ("noise_unknown_device.txt", blocks.MeasurementFailed),
+    ("noise_nan_device.txt", blocks.MeasurementFailed),
     ("no_such_file.txt", FileNotFoundError),
 ])
 def test_noise_spectra_reject_garbled_files(name, error):
     with pytest.raises(error):
         blocks.noise_spectra(CASES / name, ("xm1", "xr1"))
+
+
+def test_noise_spectra_take_a_nan_in_a_part_of_a_device():
+    """The kit's flicker model gives NaN for a device at zero current, in its flicker part alone."""
+    f, total, devices = blocks.noise_spectra(CASES / "noise_nan_part.txt", ("xm1", "xr1"))
+    expected = blocks.noise_spectra(CASES / "noise_nmos.txt", ("xm1", "xr1"))
+    assert total == pytest.approx(expected[1])
+    assert devices["xm1"] == pytest.approx(expected[2]["xm1"])
 
 
 def test_noise_spectra_need_a_device_under_the_prefixes():
