@@ -9,7 +9,7 @@ PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider behavioural timing loop-whole
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model phase-noise behavioural timing loop-whole
 
 lock:
 	$(SIM) loop --corner tt
@@ -27,8 +27,13 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@sed 's/^/  /' signoff/pending
 
-loop vco pfdcp shaper divider:
+loop vco pfdcp shaper divider model:
 	$(SIM) $@ --corner $(CORNER)
+
+# Output phase noise by source at tt from a model bench run; the plot's title names the run.
+phase-noise:
+	$(SIM) model --corner tt
+	cp build/signoff/pll.sim.model/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
 
 # The first closed loop on stand-ins, then with each transistor block swapped in (standalone, tt).
 BEHAVIOURAL ?= pfd,cp,bias,lpf,vhold,vco,shaper,outbuf,divider

@@ -83,6 +83,8 @@ def model_bench(files, c, folder):
         print(f"# {name} = {value:.6g}  ({comment})")
     for name, value, comment in figures.evaluate(measured):
         print(f"{name} = {value:.4f}  $ model: {comment}")
+    print("# devices that add most jitter (model, estimate from device noise): "
+          + ", ".join(f"{device} {seconds * 1e12:.2f} ps" for device, seconds in figures.breakdown(measured)))
     plot_phase_noise(folder, measured, c)
     return measured
 
@@ -105,8 +107,8 @@ def plot_phase_noise(folder, measured, c):
     axis.set_ylim(-170, -60)
     axis.legend(fontsize=7, ncol=2)
     run = os.path.relpath(folder, ROOT)
-    axis.set_title(f"output phase noise by source at {c['name']}: model, estimate from device noise\n"
-                   f"model bench, run {run}", fontsize=8)
+    axis.set_title(f"output phase noise by source at {c['name']}: model on the schematic blocks,\n"
+                   f"estimate from device noise; model bench, run {run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(folder / "phase_noise.png", dpi=90)
     plt.close(fig)

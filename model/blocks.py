@@ -27,7 +27,6 @@ R_CONTROL = 1e3                 # the logic's drive of en, hold and band bits
 STEPS_A_CYCLE = 50              # trap steps a 640 MHz cycle, for frequency
 ISF_STEPS_A_CYCLE = 100         # and for the kicks, whose phase shifts are a few ps
 NOISE_FREQUENCIES = "dec 4 1e3 1e8"
-THRESHOLDS = (0.306, 0.639)     # vmon's trip points as fractions of VDD
 
 # control voltages of the lock band's curve, as fractions of VDD (Vmid is measured in the search)
 CURVE_POINTS = (0.35, 0.22, 0.60, 0.72)
@@ -136,7 +135,7 @@ def pump_noise(bench, v_lock):
     control = ["set filetype=ascii", f"noise v(sense) vw {NOISE_FREQUENCIES} 1", "setplot noise1",
                "write pump_noise.raw"]
     spice.run(bench.folder, "pump_noise", bench.deck("pump noise in its on state", lines, control))
-    frequency, total, _ = noise_spectra(bench.folder / "pump_noise.raw", ("xcp.", "xbias."))
+    frequency, total, _ = noise_spectra(bench.folder / "pump_noise.raw", cells.PUMP_DEVICES)
     return frequency, total
 
 
@@ -579,6 +578,6 @@ def divider_noise(bench, f_osc):
     spectra = []
     frequency = None
     for k in range(len(cells.DIVIDER_PATH)):
-        frequency, total, _ = noise_spectra(bench.folder / f"divider_{k}.raw", ("xdiv.",))
+        frequency, total, _ = noise_spectra(bench.folder / f"divider_{k}.raw", cells.DIVIDER_DEVICES)
         spectra.append(total)
     return Switching(cells.DIVIDER_PATH, frequency, np.array(spectra), np.array(currents), vdd / slews)

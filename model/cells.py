@@ -9,12 +9,15 @@ LEAVES = ["pfd", "cp_drv", "cp_core", "cp_ugb", "lpf", "vhold", "bias", "vco_vi"
 PARENTS = ["cp", "vco", "divider", "pll"]
 
 VMID_RATIO = 17 / 36        # vhold's tap: 17 of 36 equal units
+THRESHOLDS = (0.306, 0.639) # vmon's trip points, taps of the same string, as fractions of VDD
 
 # pump with its reference; out is both the pump's output and the control voltage it follows
 PUMP = ["xbias en iref iugb vdd 0 bias",
         "xcp up dn out iref iugb vdd 0 cp"]
 
 # detector, pump and filter in lock; the bench's meter joins out to vctrl
+PUMP_DEVICES = ("xcp.", "xbias.")
+
 LOCK = ["xpfd ref div pfd_en up dn vdd 0 pfd",
         *PUMP,
         "xlpf vctrl 0 lpf"]
@@ -67,6 +70,7 @@ TAIL_NETS = {
 DIVIDER = ["xdiv in div vdd 0 divider", *DIV_LOAD]
 DIVIDER_PATH = ["xdiv.xclk.mid", "xdiv.ck", "xdiv.xrt.ckb", "xdiv.xrt.ck", "xdiv.xrt.x3", "div"]
 DIVIDER_HELD = ["xdiv.xrt.x1", "xdiv.xrt.x2", "xdiv.d5"]
+DIVIDER_DEVICES = ("xdiv.",)
 
 # the whole pll and its inner nets, for the loop bench
 PLL = "xpll ref_in clk_out div en pfd_en hold b0 b1 b2 vdd 0 pll"

@@ -57,7 +57,7 @@ def loop_at(measured, v):
 def points(measured):
     """The lock point and vmon's thresholds, where the loop is judged."""
     vdd = measured.corner.vdd
-    low, high = blocks.THRESHOLDS
+    low, high = cells.THRESHOLDS
     return [("lock point", measured.v_lock), (f"vlo: vmon's low threshold, {low} VDD", low * vdd),
             (f"vhi: vmon's high threshold, {high} VDD", high * vdd)]
 
@@ -128,25 +128,39 @@ def interpolate_spectrum(f_sampled, spectrum, f):
     return np.exp(np.interp(np.log(f), np.log(f_sampled), np.log(spectrum)))
 
 
-def noise(measured, f):
-    """Output phase noise (rad^2/Hz at f) by source, and the ring's free-running phase noise."""
+def noise(measured, f, by_device=False):
+    """Output phase noise (rad^2/Hz at f) by source, and the oscillator's free-running phase noise.
+
+    With by_device, also the output phase noise of each device of the ring (summed over the stages,
+    by its name in the stage) and of the control path.
+    """
     loop = loop_at(measured, measured.v_lock)
     sensitivity, ring = measured.sensitivity, measured.ring
+    high_pass = np.abs(phase.ntf_vco(loop, f)) ** 2
 
     # ring devices through the impulse sensitivity at the bias phases
     at = np.arange(blocks.NOISE_PHASES) / blocks.NOISE_PHASES
     isf = np.array([blocks.fourier_fit(sensitivity.phases[mode], sensitivity.isf[mode], 4, at) for mode in range(2)])
     white, flicker = phase.white_flicker(ring.frequency, ring.spectra)
     free_ring = phase.ring_phase_noise(f, sensitivity.f_osc, isf, white, flicker, cells.STAGES)
+    devices = {}
+    if by_device:
+        for k, name in enumerate(ring.devices):
+            role = name.split(".")[-1]
+            one = phase.ring_phase_noise(f, sensitivity.f_osc, isf, white[k:k + 1], flicker[k:k + 1], cells.STAGES)
+            devices[f"ring {role}"] = devices.get(f"ring {role}", 0) + one * high_pass
 
     # control path as tail modulation: the first net follows vctrl, the others are referred to it by gm
     nets = list(ring.control)
     gain_first = ring.control[nets[0]][0]
     free_control = np.zeros_like(f)
     for net in nets:
-        spectrum = sum(interpolate_spectrum(ring.frequency, s, f) for s in ring.control[net][1].values())
         kv_net = loop.kv / gain_first * ring.gm[net] / ring.gm[nets[0]]
-        free_control += phase.control_phase_noise(f, kv_net, 1.0, spectrum)
+        for device, sampled in ring.control[net][1].items():
+            one = phase.control_phase_noise(f, kv_net, 1.0, interpolate_spectrum(ring.frequency, sampled, f))
+            free_control += one
+            if by_device:
+                devices[device] = devices.get(device, 0) + one * high_pass
 
     # pump in its on state: white noise scales with the on-time duty, its flicker with the duty squared
     duty = measured.pump.reset * F_REF
@@ -160,13 +174,24 @@ def noise(measured, f):
     edge = phase.edge_jitter_spectrum(f, F_REF, node_white, node_flicker, switching.window, switching.current)
 
     sources = {
-        "vco": free_ring * np.abs(phase.ntf_vco(loop, f)) ** 2,
-        "control": free_control * np.abs(phase.ntf_vco(loop, f)) ** 2,
+        "vco": free_ring * high_pass,
+        "control": free_control * high_pass,
         "pump": pump_current * np.abs(phase.ntf_pump(loop, f)) ** 2,
         "resistor": phase.resistor_noise(measured.lpf.r, measured.corner.temp) * np.abs(phase.ntf_resistor(loop, f)) ** 2,
         "divider": (2 * np.pi * F_REF) ** 2 * edge * np.abs(phase.ntf_divider(loop, f)) ** 2,
     }
+    if by_device:
+        return sources, free_ring + free_control, devices
     return sources, free_ring + free_control
+
+
+def breakdown(measured, count=8):
+    """The devices of the ring and of the control path that add most jitter: (device, seconds rms)."""
+    f = phase.band()
+    _, _, devices = noise(measured, f, by_device=True)
+    jitter = phase.jitter(F_TARGET, f, devices)
+    jitter.pop("total")
+    return sorted(jitter.items(), key=lambda item: -item[1])[:count]
 
 
 def model_error(measured, band, v_open, f_open, v_start, errors):
@@ -217,7 +242,7 @@ def evaluate(measured):
     rows.append(("rj_ps", rj["total"] * 1e12, "estimate from device noise (.noise and impulse sensitivity), rms over 10 kHz to 10 MHz"))
     for name in sources:
         rows.append((f"rj_{name}_ps", rj[name] * 1e12, "estimate from device noise"))
-    low, high = blocks.THRESHOLDS
+    low, high = cells.THRESHOLDS
     for name, _, v in landings(measured):
         threshold = low if name == "low" else high
         rows.append((f"landing_{name}_v", v, f"half a band step {name}; vmon trips at {threshold} VDD = {threshold * vdd:.3f} V"))
