@@ -16,7 +16,11 @@ Rule carried into the vmon description (doc/blocks.md): vmon's thresholds are ta
 res_high_po divider, so they move with VDD, and the band step is chosen so that the worst landing
 (half a step at the lowest Kv, Kv curvature, count error of ±1, comparator offset and a drift
 allowance) stays inside them at 1.71 and 1.89 V. State: not built yet (vmon and the logic); listed
-in signoff/pending under ``vmon``.
+in signoff/pending under ``vmon``. The model bench prints the worst landing after a correct search
+(half a band step off, along the measured f(vctrl) of the band) against the trip points 0.306 and
+0.639 VDD (schematic blocks): 0.599-1.060 V inside 0.551-1.150 V at tt, 0.589-1.004 V inside
+0.523-1.093 V at ss (1.71 V) and 0.679-1.137 V inside 0.578-1.208 V at ff (1.89 V). The count error,
+comparator offset and drift allowance are not in that figure.
 
 2. Band rows are measured at fixed 0.5 and 1.2 V even if the pump cannot hold that window
 -------------------------------------------------------------------------------------------

@@ -26,8 +26,8 @@ signoff/pll.toml`, verdict SIGNOFF OPEN, 3045 s). The loop bench's figures each 
 benches/loop.py that made them (its docstring): search, preset, open and inlock on the whole
 transistor deck; settle with the pump side (pfd, cp, bias, lpf, vhold) on transistors and the
 oscillator path a stand-in fitted to the transistor runs at the same corner, because a whole
-transistor loop takes 50 to 60 minutes a corner (doc/timing.md). Random jitter and the other model
-rows are not built yet.
+transistor loop takes 50 to 60 minutes a corner (doc/timing.md). The model rows come from later
+runs of the model bench, listed below the table.
 
 | row | figure | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|---|
@@ -44,8 +44,36 @@ rows are not built yet.
 | locked_tt_freq, locked_freq | output frequency, 20 cycles started in lock | 639.8-640.2 MHz | 639.969 | 639.986 | 639.953 | loop, run inlock |
 | (open run) | the deck's own frequency from its preset, pfd_en = 0 (DR8) | | 639.919 | 639.954 | 639.851 MHz | loop, run open |
 | power | whole IP from its supply with its 0.5 pF load, in lock | ≤ 36 mW (tt) | 5.68 | 5.83 | 5.81 mW | loop, run inlock |
-| crossover, phase_margin, lock_time, ref_spur, jitter, model_agreement | | | not built yet | | | model |
+| crossover | open-loop crossover at the lock point / vmon's low / high threshold | 0.5-1.25 MHz | 0.764 / 0.887 / 0.697 | 0.546 / 0.590 / 0.503 | 1.047 / 1.238 / 0.893 | model |
+| phase_margin | phase margin with the sampling delay, same three points | ≥ 45° | 55.0 / 53.9 / 55.4 | 56.9 / 56.6 / 57.0 | 52.5 / 50.6 / 53.4 | model |
+| lock_time | end of search to within 100 ps, worst landing and initial phase | ≤ 15 µs | 3.75 | 4.70 | 2.80 | model |
+| ref_spur | reference spur from the pump's current in lock | ≤ −35 dBc | −93.0 | −92.6 | −82.0 | model |
+| jitter, jitter_slow | random jitter 10 kHz-10 MHz, estimate from device noise | ≤ 15 ps (tt; ss stretch) | 9.17 | 8.91 | 9.85 | model |
+| (by source) | oscillator ring / control path / pump / filter R / divider, ps | | 7.23 / 5.47 / 0.98 / 0.92 / 0.15 | 7.62 / 4.45 / 0.94 / 0.78 / 0.15 | 7.44 / 6.29 / 0.98 / 1.05 / 0.17 | model |
+| (landing) | worst landing, half a band step off, against vmon's trip points (V) | inside 0.306-0.639 VDD | 0.599-1.060 in 0.551-1.150 | 0.589-1.004 in 0.523-1.093 | 0.679-1.137 in 0.578-1.208 | model |
+| model_agreement | | ≤ 20 % | not run yet | | | loop |
 | logic, logic_reset, flow rows | | | not built yet | | | logic, flow |
+
+The model rows are from `signoff sim signoff/pll.toml model --corner tt` (and ss, ff): the model
+bench (benches/loop.py --model) on the schematic blocks, which measures at the corner the pump's
+currents over the window, the reset pulse and the pump's current in lock, the filter's R, C1 and
+C2, the lock band's f(vctrl) through the /32 output with the band picked by the logic's rule, the
+ring's impulse sensitivity from 32 charge kicks, and .noise at the cycle's bias points. Its
+parameters (measured in the same runs):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| band picked at Vmid | 1 | 3 | 0 |
+| vctrl at 640 MHz, V | 0.927 | 0.830 | 0.884 |
+| Kv at the lock point, MHz/V | 218.0 | 126.0 | 349.3 |
+| Icp at the lock point, µA | 97.9 | 100.8 | 100.3 |
+| R, C1, C2 (kΩ, pF, pF) | 7.62, 103.7, 6.90 | 9.12, 116.3, 7.74 | 6.37, 91.7, 6.11 |
+| reset pulse, ps | 235 | 304 | 175 |
+| band step below / above at Vmid, MHz | 120.4 / 90.7 | 57.5 / 48.1 | none / 158.4 |
+
+doc/plots/phase_noise_tt.png (`make phase-noise`, model bench at tt) shows the output phase noise
+by source, an estimate from device noise. The largest single contributors at every corner are
+vco_vi's tail reference diode and the ring's tail devices.
 
 doc/plots/lock_tt.png (from that CI run, loop bench at tt, run settle) shows vctrl and the phase
 error at the PFD inputs from the 5 ns step. What is not met or not built stands in signoff/pending.
@@ -67,7 +95,8 @@ On a fresh machine two commands do all set-up:
 
 `bash .ci/run` installs the Python packages (requirements.txt) and runs `make test`. One target a
 bench runs it at one corner while designing: `make vco`, `make pfdcp`, `make shaper`, `make
-divider`, `make loop` (CORNER=ss or ff for the others); `make behavioural BEHAVIOURAL=pfd,cp,...`
+divider`, `make model`, `make loop` (CORNER=ss or ff for the others); `make phase-noise` redraws
+doc/plots/phase_noise_tt.png from a model run at tt; `make behavioural BEHAVIOURAL=pfd,cp,...`
 closes the loop with stand-ins from benches/behavioural/; `make timing` times 0.5 µs of the whole
 deck (doc/timing.md).
 
@@ -76,9 +105,9 @@ deck (doc/timing.md).
 | folder | what |
 |---|---|
 | spice/ | one block a file; parents cp, vco, divider, pll wire the leaves |
-| benches/ | ngspice decks (vco, pfdcp, shaper, divider) and the loop bench (loop.py) |
+| benches/ | ngspice decks (vco, pfdcp, shaper, divider) and the model and loop benches (loop.py) |
 | benches/behavioural/ | stand-ins for the first closed loop; never in a signed-off bench |
-| model/ | waveform measurements (measure.py) |
+| model/ | the phase-domain model (phase.py), its block measurements (blocks.py, with the cells' instance lines in cells.py), the figures (figures.py), ngspice runs (spice.py) and waveform measurements (measure.py) |
 | tests/ | pytest; tests/cases/ holds inputs the project wrote |
 | signoff/ | the configuration, the locked limits, the pending list |
 | doc/ | blocks, the review table (design_review.rst), failures, timing, plots |

@@ -264,3 +264,49 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   a second differential stage (two more Bazes amplifiers on oa/ob) before the blend gave
   51.0 +- 0.52 % at ff and 50.1 +- 0.66 % at tt in scratch runs with a sine drive (0.32 mW at ff),
   not yet run with the ring.
+
+## Design failures: the phase-domain model and its bench
+
+Each entry: symptom, cause, fix. Figures are from the model bench (`signoff sim signoff/pll.toml
+model`, schematic blocks) unless a scratch run is named.
+
+### Band frequencies read high when the band steps inside one transient
+- Symptom: band 3 at Vmid read 642.1 MHz at ss when the bands were stepped 0, 1, 2, 3 in one
+  transient, and 637.1 MHz in a transient that started in band 3; every later point of that run
+  was about 5 MHz high.
+- Cause: switching a leg on moves its devices from triode to saturation, which draws charge from
+  the legs' gate line nleg; vco_vi filters nleg through 95 kΩ and 70 pF (6.6 µs), so the error lasts
+  for microseconds. The logic waits SETTLE after each band change for this reason.
+- Fix: each band runs from its own operating point, and only vctrl steps within a run (a step
+  and its return moved band 3 by 0.05 MHz).
+
+### Impulse sensitivity from kicks bunched on part of the cycle
+- Symptom: rj_vco_ps 29.2 at ss against 7.3 at tt; the common-mode sensitivity showed a lobe ten
+  times the typical corner's.
+- Cause: the kicks were placed at the nominal 640 MHz period while the kicked ring ran at 636 MHz,
+  so each pair of kicks crept 0.024 of a cycle back and the 16 phases covered 0.6 of the cycle; the
+  Fourier fit then filled the rest.
+- Fix: each mode's phase steps by 17/32 of a cycle from kick to kick, which spreads the phases over
+  the cycle for any period within a few percent, and the phases are measured, not assumed. ss then
+  gave rj_vco_ps 7.6.
+
+### Lock deck stopped with "Timestep too small" at its last point
+- Symptom: at ss, ngspice aborted at exactly the stop time with a step of 2.5e-23 s.
+- Cause: the stop fell on the 10 ps grid of the drives' edges and the last step shrank to nothing.
+- Fix: the stop is placed off that grid.
+
+### NaN in a .noise run at ff
+- Symptom: pump_noise.raw at ff held -nan.
+- Cause: the kit's flicker model gives NaN for a device at zero current (cp_drv's output NMOS at
+  Vds = 0 with both switches on), in that device's flicker vector alone; its total and the output
+  total stay finite.
+- Fix: the reader checks the frequencies, the output total and each device's total, and the
+  devices must still add up to the total.
+
+### Landing runs leave the measured f(vctrl)
+- Symptom: the lock-time runs stopped with vctrl outside the measured 0.49 to 1.21 V at tt.
+- Cause: while a long up or dn pulse flows, vctrl on C2 sits up to Icp·R·C1/Ctot (0.7 V) away from
+  C1's voltage, so it swings far beyond the landing point during acquisition.
+- Fix: the lock band is measured from 0.22 to 0.72 VDD, and beyond that f(vctrl) continues along
+  its end slopes in the event-driven run; lock_time_us prints the span of vctrl and says when the
+  continuation was used.

@@ -47,3 +47,19 @@ side on 8 cores, 3045 s in all) the loop bench took:
 | tt | 163, 144, 128 s | 140, 125 s | 798 s | 595 s | 437 s | 2544 s |
 | ss | 129, 125, 122, 113, 123 s | 124, 156 s | 651 s | 538 s | 450 s | 2544 s |
 | ff | 257, 221 s | 172, 271 s | 1032 s | 709 s | 365 s | 3038 s |
+
+## Model bench run times
+
+`signoff sim signoff/pll.toml model --corner X` on the schematic blocks, one ngspice run at a time,
+with 4 to 6 other single-thread runs on the machine. Wall seconds of each part of the block
+measurements and of the whole command; CPU seconds as `/usr/bin/time` reports them for the
+command and its ngspice runs.
+
+| corner | bands searched | bands and curve | isf | lock | ringnoise | others | whole, wall | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0-2 | 102 s | 33 s | 10 s | 8 s | 12 s | 175 s | 170 s |
+| ss | 0-4 | 159 s | 21 s | 9 s | 7 s | 12 s | 218 s | 213 s |
+| ff | 0-1 | 128 s | 21 s | 8 s | 6 s | 15 s | 189 s | 186 s |
+
+The bands dominate: each band starts from its own operating point and needs a /32 period after the
+ring's start-up (about 90 ns at 50 steps a cycle), and the lock band adds four control voltages.
