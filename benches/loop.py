@@ -36,7 +36,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import blocks, cells, figures, measure, phase, spice  # noqa: E402
+from model import blocks, cells, figures, measure, spice  # noqa: E402
 from model.blocks import MeasurementFailed as RunFailed, pick_band  # noqa: E402,F401
 
 LEAVES = cells.LEAVES

@@ -15,8 +15,6 @@ from scipy.optimize import least_squares
 from model import cells, phase, spice
 from model.measure import crossings
 
-ROOT = Path(__file__).resolve().parents[1]
-
 F_REF = 20e6
 N_DIV = 32
 F_TARGET = N_DIV * F_REF
@@ -237,17 +235,18 @@ class Bands:
     curve: list = field(default_factory=list)       # (vctrl, f) of the chosen band
 
 
-def oscillator_lines(bench, band, vctrl, hold=0):
+def oscillator_lines(bench, band, vctrl):
+    """Supply, the logic's levels (hold low) and vctrl from a source, for the oscillator path in a band."""
     vdd = bench.corner.vdd
-    lines = [f"vdd vdd 0 {vdd}", *drive("en", "en", vdd), *drive("hold", "hold", vdd * hold)]
+    lines = [f"vdd vdd 0 {vdd}", *drive("en", "en", vdd), *drive("hold", "hold", 0)]
     for k in range(3):
         lines += drive(f"b{k}", f"b{k}", vdd * ((band >> k) & 1))
     lines += [f"vctl ctlsrc 0 {vctrl:.6f}", f"rctl ctlsrc vctrl {R_CONTROL:g}"]
     return lines
 
 
-def ring_start(vdd, nets=None):
-    return ".ic " + " ".join(f"v({net})={level * vdd:.4f}" for net, level in (nets or cells.RING_START).items())
+def ring_start(vdd):
+    return ".ic " + " ".join(f"v({net})={level * vdd:.4f}" for net, level in cells.RING_START.items())
 
 
 class Oscillator:
@@ -490,7 +489,7 @@ def ring_noise(bench, band, v_lock, bias):
         plot += 1
         control += [f"noise v({net}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
                     f"write tail_{net}.raw", "let gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])",
-                    f"print gain"]
+                    "print gain"]
     control += ["op", *(f"print {parameter}" for parameters in cells.TAIL_NETS.values() for parameter in parameters)]
     log = spice.run(bench.folder, "ringnoise", bench.deck("ring noise at the cycle's bias points", lines, control))
     spectra = {}

@@ -6,7 +6,7 @@ import numpy as np
 
 from model import blocks, cells, phase
 from model.blocks import F_REF, F_TARGET, N_DIV, MeasurementFailed
-from model.measure import pair_edges, phase_errors
+from model.measure import phase_errors
 
 LOCK_TOLERANCE = 100e-12        # phase error that counts as locked
 LOCK_CYCLES = 400               # reference cycles of each landing run (20 us)
@@ -251,7 +251,6 @@ def evaluate(measured):
 
 def parameters(measured):
     """The measured parameters the figures rest on, for the log: (name, value, comment)."""
-    vdd = measured.corner.vdd
     lpf = measured.lpf
     loop = loop_at(measured, measured.v_lock)
     below, above = steps(measured)
