@@ -1,6 +1,6 @@
 * pll: wharfclock top level, 20 MHz x 32 = 640 MHz charge-pump PLL (wiring only; the benches
 * include the leaves and the parents cp, vco and divider).
-* Ports: ref_in clk_out div en pfd_en hold b0 b1 b2 vdd vss
+* Ports: ref_in clk_out div en pfd_en hold b0 b1 b2 vlo vhi vdd vss
 *   ref_in  20 MHz reference (from the crystal buffer)
 *   clk_out 640 MHz output, drives the back end and the serializer (0.5 pF)
 *   div     /32 feedback clock, also read by the control logic (clk_div)
@@ -8,13 +8,14 @@
 *   pfd_en  closes the loop (logic: pfd_en); 0 holds the PFD in reset
 *   hold    ties vctrl to Vmid during band search (logic: hold)
 *   b0..b2  band code (logic: band[2:0])
-* vlo and vhi (vmon) are not built yet: see doc/blocks.md.
-.subckt pll ref_in clk_out div en pfd_en hold b0 b1 b2 vdd vss
+*   vlo vhi vctrl below tlo, above thi (logic: vlo, vhi)
+.subckt pll ref_in clk_out div en pfd_en hold b0 b1 b2 vlo vhi vdd vss
 xpfd  ref_in div pfd_en up dn vdd vss pfd
 xcp   up dn vctrl iref iugb vdd vss cp
 xbias en iref iugb vdd vss bias
 xlpf  vctrl vss lpf
-xhold hold vctrl vmid vdd vss vhold
+xhold hold vctrl vmid tlo thi vdd vss vhold
+xvmon vctrl tlo thi vlo vhi vdd vss vmon
 xvco  vctrl vmid en b0 b1 b2 vop von vdd vss vco
 xsh   vop von ck vdd vss shaper
 xob   ck clk_out vdd vss outbuf
