@@ -1,7 +1,7 @@
 * vhold: Vmid divider, window taps for vmon, hold switch onto vctrl
 .subckt vhold hold vctrl vmid tlo thi vdd vss
 * 36 equal units, taps at 23/36 (thi), 17/36 (vmid) and 11/36 (tlo) of vdd
-XR1 vdd t1 vss sky130_fd_pr__res_high_po w=1.41 l=2  $ w = 1.41 halves the unit to ~0.73 kohm: hold settles onto a 250 pF filter in ~20 us
+XR1 vdd t1 vss sky130_fd_pr__res_high_po w=1.41 l=2  $ w = 1.41 halves the unit to ~0.73 kohm, so hold settles onto a 250 pF filter well inside SETTLE
 XR2 t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 XR3 t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=2
 XR4 t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=2

@@ -264,3 +264,43 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   a second differential stage (two more Bazes amplifiers on oa/ob) before the blend gave
   51.0 +- 0.52 % at ff and 50.1 +- 0.66 % at tt in scratch runs with a sine drive (0.32 mW at ff),
   not yet run with the ring.
+
+## Window monitor (vhold, vmon, bench vmon): design failures
+
+### Hold too slow onto a 250 pF filter
+- Symptom: with hold = 1 from vctrl = 0 V onto a 250 pF filter (R 3.4 kohm, C1 234 pF, C2 15.6 pF,
+  R C1 = 0.8 us as the zero at 0.2 MHz needs), the first-cut vhold (36 units of w = 0.69 l = 2,
+  switch nfet_01v8 w = 2 and pfet_01v8 w = 4 at l = 0.5) settled with a time constant of 5.6 us at
+  tt and 7.0 us at ss 125 C 1.71 V with high R, so vctrl came within 1 mV of vmid only after 36 and
+  44 us. SETTLE is 40 us. These are scratch decks with ideal capacitors for the filter.
+- Cause: the time constant is R C1 plus (divider Thevenin + switch) x Ctot. The divider's Thevenin
+  at 17/36 is about 13 kohm and the switch near vmid is weak at 1.71 V (the NMOS has body effect,
+  the standard-Vt PMOS is almost off at 0.85 V), so 250 pF gives 4 to 6 us on top of R C1.
+- Fix: units of w = 1.41 l = 2 (about 0.73 kohm, half the string's resistance, twice its current)
+  and an lvt switch (w = 4 and 8). Same scratch decks: 3.2 us and 20 us to 1 mV at ss 125 C. The
+  bench vmon with the filter redrawn for 250 pF in the kit's devices (res_high_po w = 1.41 l = 13.55,
+  C1 129 and C2 7 MIM units, a scratch copy of lpf) gives 2.0 to 3.8 us and 13 to 24 us to 1 mV
+  over the three corners and four crossings, the slowest at ss. The lvt switch leaks about 34 pA
+  into vctrl at 125 C (junctions; the standard-Vt switch of w = 8 and 16 leaked 35 pA). The string
+  now draws about 0.12 mW at tt.
+
+### Hysteresis three times too large
+- Symptom: with a hysteresis current of a quarter of the tail, the vmon bench at tt gave 56 mV (lo)
+  and 42 mV (hi).
+- Cause: the pairs run in moderate inversion at 1 uA a side (the lvt PMOS pair more so), where gm/I
+  is well below the weak-inversion value that the quarter was chosen from.
+- Fix: pairs of w = 16 (from 8) and hysteresis currents of about 12 % (lo, w = 0.5 l = 6) and 16 %
+  (hi, w = 0.7 l = 5) of the tail: 12 to 16 mV at every corner, crossing and supply.
+
+### Bench: trip points moved by the comparators' delay
+- Symptom: on a ramp of 5 mV/us the assert points read 2.1 mV below tlo and 5.2 mV above thi at tt.
+  Slowing the ramp to 1 and 0.5 mV/us moved them to -0.37 / +0.93 and -0.40 / +0.55 mV.
+- Cause: the first stage drove second-stage devices of l = 4 with about 0.25 pF of gate at 1 uA, so
+  the comparators needed close to a microsecond of overdrive to switch. The ramp moved that far.
+- Fix: second-stage devices of w = 2 l = 1 (hi) and w = 1 l = 1 (lo), still ratioed to their loads,
+  and a ramp of 1 mV/us with a step of 0.25 mV.
+
+### Bench: second dc sweep rejected
+- Symptom: `Bad syntax! in .dc vleakh 0.005`, the leakage sweep of vhold aborted.
+- Cause: the sweep limits were vectors of the previous plot, and the first dc sweep made a new plot.
+- Fix: the limits are set as shell variables before either sweep.
