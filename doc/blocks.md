@@ -40,7 +40,7 @@ hi while vctrl is above thi (NMOS pair). Each has a mirror-loaded first stage, a
 stage that trips at the balanced pair, and an inverter that drives the logic's synchroniser. The
 hysteresis is one-sided, so each output asserts at its tap and releases about 14 mV inside the
 window: a small current is added to the first stage's output while the output is asserted. The
-bias is internal, a xhigh_po resistor from vdd into an NMOS diode (about 2 uA), so vmon needs no
+bias is internal, an xhigh_po resistor from vdd into an NMOS diode (about 2 uA), so vmon needs no
 bias port and starts with the supply. vmon has no enable and draws its current whenever vdd is up.
 
 The bench benches/vmon.sp ramps vctrl at 1 mV/us from 0.25 to 0.75 of vdd and back, through
