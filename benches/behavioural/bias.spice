@@ -1,6 +1,5 @@
 * Behavioural stand-in for bias: its ports closed by resistors (the behavioural cp needs no bias).
-.subckt bias en iout_cp iout_ugb vdd vss
-R1 iout_cp vss 1e9
+.subckt bias en iout_ugb vdd vss
 R2 iout_ugb vss 1e9
 R3 en vss 1e9
 .ends bias
