@@ -1,16 +1,4 @@
-pfdcp: PFD and charge pump - offset of zero net charge, pump window, reset pulse, pump current
-* Cells: bias, pfd, cp (two cp_drv, cp_core, cp_ugb) and lpf on vctrl.
-* Transient part: ref and div at 20 MHz from pulse sources through 500 ohm, 150 ps edges; div
-* is skewed by tskew (div - ref, positive = div lags). vctrl is held at 0.85 V by the bench
-* source vvc, whose current integrated over one reference cycle is the pump's net charge.
-* Runs at tskew = -20, 0, +20 ps; offset_ps interpolates the skew of zero net charge
-* (positive when div must lag ref); reset_ps is the time up and dn are both high at zero skew.
-* Window part: a second pump with its own bias, run twice: up held on with dn off, then dn held
-* on with up off; its output is ramped from 0.2 to 1.7 V in 1.5 us (a quasi-static sweep: the
-* output node's C dV/dt is ~0.1 % of Icp; a transient because the DC sweep falls back to gmin
-* stepping at every point). The clocks are stopped during these runs.
-* The window is the range around 0.85 V where |Iup - Idn| <= 5 % of Icp (Icp = mean of Iup and
-* Idn at 0.85 V, printed as icp_ua); a window that reaches an end of the ramp prints that end.
+pfdcp: PFD and charge pump on the oscillator's reference, offset, pointwise window, reset pulse
 .include ../spice/bias.spice
 .include ../spice/pfd.spice
 .include ../spice/cp_drv.spice
@@ -18,57 +6,78 @@ pfdcp: PFD and charge pump - offset of zero net charge, pump window, reset pulse
 .include ../spice/cp_ugb.spice
 .include ../spice/cp.spice
 .include ../spice/lpf.spice
-.param tskew=0 tclk=5n
+.include ../spice/vco_vi.spice
+
+.csparam vddp={vdd}
+
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vpe pfd_en 0 {vdd}
-* clocks: 20 MHz, edges at 5 ns; the measured cycle is 2-52 ns (from the settled operating point)
-vref refs 0 pulse(0 {vdd} {tclk} 150p 150p 24.85n 50n)
+ven ens 0 {vdd}
+ren ens en 1k
+vpe pes 0 {vdd}
+rpe pes pfd_en 1k
+
+* 20 MHz clocks through 500 ohm with 150 ps edges; .control moves their edges
+vref refs 0 pulse(0 {vdd} 1n 150p 150p 24.85n 50n)
 rref refs ref 500
-vdiv divs 0 pulse(0 {vdd} {tclk+tskew} 150p 150p 24.85n 50n)
+vdiv divs 0 pulse(0 {vdd} 1n 150p 150p 24.85n 50n)
 rdiv divs div 500
-xbias en iref iugb vdd 0 bias
+
+xbias en iugb vdd 0 bias
 xpfd ref div pfd_en up dn vdd 0 pfd
 xcp up dn vctrl iref iugb vdd 0 cp
 xlpf vctrl 0 lpf
-vvc vctrl 0 0.85
-* window pump: up and dn held by ua, da (1 = on) through 500 ohm; output at vw through the meter vma
-.param ua=1 da=0
-vupa upa 0 {ua*vdd}
-vdna dna 0 {da*vdd}
-rupa upa upa1 500
-rdna dna dna1 500
-xbiasa en irefa iugba vdd 0 bias
-xcpa upa1 dna1 outa irefa iugba vdd 0 cp
-vw w 0 pwl(0 0.2 100n 0.2 1.6u 1.7)
-vma w outa 0
-.options method=trap
+xvi vctrl en ntail iref vdd 0 vco_vi
+
+* ntail loaded as by the ring's four stages in band 0: tails into the diode loads, band legs off
+XLT ltl ntail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 m=96 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD ltl ltl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 m=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XLL 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 m=196 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vctrl held by the meter source: its charge a cycle is the pump's net charge
+vvc vctrl 0 {0.472*vdd}
+
+* xmu damps the trapezoidal ringing of the meter's current
+.options method=trap reltol=1e-4 xmu=0.45
+
 .control
-* ---- window and pump current: clocks stopped, outputs ramped 0.2 -> 1.7 V from 0.1 to 1.6 us
-alterparam tclk = 1e-5
-* up on, dn off
-alterparam ua = 1
-alterparam da = 0
-reset
-tran 1n 1.6u 0 5n
-linearize v(w) i(vma)
-let iu = -i(vma)
-set iuplot = "$curplot"
-* dn on, up off
-alterparam ua = 0
-alterparam da = 1
-reset
-tran 1n 1.6u 0 5n
-linearize v(w) i(vma)
-let id = i(vma)
-let iu = {$iuplot}.iu
-let vv = v(w)
-* 1 ns grid: v(w) = 0.85 V at 750 ns
-let k85 = 750
-let icp = (iu[k85] + id[k85]) / 2
-let dd = abs(iu - id) / icp * 100
-let kmin = 100
-let k = k85
+let vh = vddp / 2
+let vmid = 0.472 * vddp
+let vlo = 0.31 * vddp
+let vhi = 0.64 * vddp
+set vdds = "$&vddp"
+set vhs = "$&vh"
+set vmids = "$&vmid"
+
+* window: up held high (ref edge only), then dn held high (div edge only); the held clock stays
+* high because the detector's output falls with its clock when no reset comes. vctrl ramps slowly
+* from 0.3 to 1.4 V, so that the reference follows it and the filter draws under 0.1 % of Icp.
+alter @vvc[pwl] = [ 0 0.3 20n 0.3 10.02m 1.4 ]
+alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
+alter @vdiv[pulse] = [ 0 $vdds 1 150p 150p 1 2 ]
+tran 10u 10.02m 0 50u
+linearize v(vctrl) i(vvc)
+let iu = i(vvc)
+set upplot = "$curplot"
+alter @vref[pulse] = [ 0 $vdds 1 150p 150p 1 2 ]
+alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
+tran 10u 10.02m 0 50u
+linearize v(vctrl) i(vvc)
+let id = -i(vvc)
+let iu = {$upplot}.iu
+let vv = v(vctrl)
+
+* the first point precedes the held pulse, so both currents are zero there
+let icpv = (iu + id) / 2
+let dd = abs(iu - id) / (abs(icpv) + 1e-12) * 100
+
+* grid of 1.1 mV from 0.3 V; the window grows outward from vmid while |Iup - Idn| <= 5 % of Icp
+let dv = (1.4 - 0.3) / 1000
+let kmid = floor((vmid - 0.3) / dv + 0.5)
+let klo = floor((vlo - 0.3) / dv + 0.5)
+let khi = floor((vhi - 0.3) / dv + 0.5)
+let kmin = 1
+let kmax = length(vv) - 1
+let k = kmid
 while k > kmin
   if dd[k - 1] > 5
     break
@@ -77,10 +86,9 @@ while k > kmin
 end
 let wlo = vv[k]
 if k > kmin
-  let wlo = vv[k] - (5 - dd[k]) / (dd[k - 1] - dd[k]) * 0.001
+  let wlo = vv[k] - (5 - dd[k]) / (dd[k - 1] - dd[k]) * dv
 end
-let k = k85
-let kmax = length(vv) - 1
+let k = kmid
 while k < kmax
   if dd[k + 1] > 5
     break
@@ -89,65 +97,126 @@ while k < kmax
 end
 let whi = vv[k]
 if k < kmax
-  let whi = vv[k] + (5 - dd[k]) / (dd[k + 1] - dd[k]) * 0.001
+  let whi = vv[k] + (5 - dd[k]) / (dd[k + 1] - dd[k]) * dv
 end
+
+* largest |Iup - Idn| over 0.5-1.2 V
+let k = floor((0.5 - 0.3) / dv + 0.5)
+let k12 = floor((1.2 - 0.3) / dv + 0.5)
+let dmax = 0
+while k le k12
+  if dd[k] > dmax
+    let dmax = dd[k]
+  end
+  let k = k + 1
+end
+
+let iupmid = iu[kmid]
+let idnmid = id[kmid]
 set wlo = "$&wlo"
 set whi = "$&whi"
-set icp = "$&icp"
-alterparam tclk = 5e-9
-alterparam da = 0
-* ---- transient: net charge over the cycle 2-52 ns at three skews (div - ref)
-* skew -20 ps
-alterparam tskew = -20e-12
-reset
-tran 2p 52n 2n 20p
-linearize v(up) v(dn) i(vvc)
-let qtmp = mean(i(vvc)) * 50e-9
-set q0 = "$&qtmp"
-setplot tran1
-let q0 = $q0
-* skew 0 (also the reset pulse)
-alterparam tskew = 0
-reset
-tran 2p 52n 2n 20p
-linearize v(up) v(dn) i(vvc)
-let qtmp = mean(i(vvc)) * 50e-9
-let both = (v(up) gt 0.9) and (v(dn) gt 0.9)
-let rtmp = mean(both) * 50e-9
+set dmax = "$&dmax"
+set iupmid = "$&iupmid"
+set idnmid = "$&idnmid"
+let icptmp = icpv[klo]
+set icplo = "$&icptmp"
+let icptmp = icpv[kmid]
+set icpmid = "$&icptmp"
+let icptmp = icpv[khi]
+set icphi = "$&icptmp"
+set winok = 0
+if dd[kmid] le 5
+  set winok = 1
+end
+
+* net charge a cycle with vctrl at vmid: dn leading by 500 ps, both together, up leading by 500 ps
+alter @vvc[pwl] = [ 0 $vmids 1 $vmids ]
+alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
+alter @vdiv[pulse] = [ 0 $vdds 0.5n 150p 150p 24.85n 50n ]
+tran 1p 3.5n 0 50p
+let qtmp = integ(i(vvc))
+let qtmp = qtmp[length(qtmp) - 1]
+set qa = "$&qtmp"
+meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
+meas tran tup when v(up)=$vhs rise=1 > /dev/null
+let idl = -i(vvc)
+let ith = 0.9 * $idnmid
+meas tran tdn90 when idl=$&ith rise=last from=$&tdn to=$&tup > /dev/null
+let rtmp = tdn90 - tdn
+set risedn = "$&rtmp"
+
+alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
+tran 1p 3.5n 0 50p
+let qtmp = integ(i(vvc))
+let qtmp = qtmp[length(qtmp) - 1]
+set qb = "$&qtmp"
+meas tran tup when v(up)=$vhs rise=1 > /dev/null
+meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
+meas tran tupf when v(up)=$vhs fall=1 > /dev/null
+meas tran tdnf when v(dn)=$vhs fall=1 > /dev/null
+let tbeg = tup
+if tdn > tup
+  let tbeg = tdn
+end
+let tend = tupf
+if tdnf < tupf
+  let tend = tdnf
+end
+let rtmp = tend - tbeg
 set rst = "$&rtmp"
-set q1 = "$&qtmp"
-setplot tran1
-let q1 = $q1
-* skew +20 ps
-alterparam tskew = 20e-12
-reset
-tran 2p 52n 2n 20p
-linearize v(up) v(dn) i(vvc)
-let qtmp = mean(i(vvc)) * 50e-9
-set q2 = "$&qtmp"
-setplot tran1
-let q2 = $q2
-let rst = $rst
-let wlo = $wlo
-let whi = $whi
-let icp = $icp
-* zero crossing of the net charge against skew: interpolate in the bracketing pair
-let s0 = -20e-12 - q0 * 40e-12 / (q2 - q0)
+
+alter @vdiv[pulse] = [ 0 $vdds 1.5n 150p 150p 24.85n 50n ]
+tran 1p 3.5n 0 50p
+let qtmp = integ(i(vvc))
+let qtmp = qtmp[length(qtmp) - 1]
+set qc = "$&qtmp"
+meas tran tup when v(up)=$vhs rise=1 > /dev/null
+meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
+let iul = i(vvc)
+let ith = 0.9 * $iupmid
+meas tran tup90 when iul=$&ith rise=last from=$&tup to=$&tdn > /dev/null
+let rtmp = tup90 - tup
+set riseup = "$&rtmp"
+
+* skew of zero net charge (div - ref), interpolated in the bracketing pair
+let q0 = $qa
+let q1 = $qb
+let q2 = $qc
+let s0 = -500e-12 - q0 * 1000e-12 / (q2 - q0)
 if q0 * q1 <= 0
-  let s0 = -20e-12 - q0 * 20e-12 / (q1 - q0)
+  let s0 = -500e-12 - q0 * 500e-12 / (q1 - q0)
 end
 if q1 * q2 < 0
-  let s0 = 0 - q1 * 20e-12 / (q2 - q1)
+  let s0 = 0 - q1 * 500e-12 / (q2 - q1)
 end
 let offset_ps = s0 * 1e12
-let window_low_v = wlo
-let window_high_v = whi
-let reset_ps = rst * 1e12
-let icp_ua = icp * 1e6
+let reset_ps = $rst * 1e12
+let rise90_up_ps = $riseup * 1e12
+let rise90_dn_ps = $risedn * 1e12
+let reset_margin_ps = reset_ps - rise90_up_ps
+if rise90_dn_ps > rise90_up_ps
+  let reset_margin_ps = reset_ps - rise90_dn_ps
+end
+let icp_vlo_ua = $icplo * 1e6
+let icp_ua = $icpmid * 1e6
+let icp_vhi_ua = $icphi * 1e6
+let updn_mismatch_pct = $dmax
 print offset_ps
-print window_low_v
-print window_high_v
 print reset_ps
+print rise90_up_ps
+print rise90_dn_ps
+print reset_margin_ps
+print icp_vlo_ua
 print icp_ua
+print icp_vhi_ua
+print updn_mismatch_pct
+if $winok gt 0
+  let window_low_v = $wlo
+  let window_high_v = $whi
+  print window_low_v
+  print window_high_v
+else
+  echo pfdcp: no window, since |Iup - Idn| exceeds 5 % of Icp at vmid
+end
 .endc
 .end

@@ -1,38 +1,34 @@
-* cp_core: charge-pump core. Cascoded PMOS source and cascoded NMOS sink, always on, steered by
-* S1-S4: the source current goes to out while up (S1) and to idle otherwise (S2); the sink current
-* comes from out while dn (S3) and from idle otherwise (S4). Icp = 100 uA = 10 x the bias current.
-* iref: the foot of the PMOS reference branch (through RP, about vdd - 0.83 V at tt); the bias block
-*   sinks its 10 uA reference (bias.iout_cp) out of this node.
-* upp/upn: up and its complement from one cp_drv; dnp/dnn: dn and its complement from the other.
-* Every current source is a 10 uA unit (PMOS lvt W=80 L=8, NMOS W=32 L=8: large area for matching,
-* sigma(Iup - Idn) ~0.6 % of Icp, and output resistance); the outputs are m=10 of the same unit, so
-* Iup/Iref and Idn/Iref are set by unit counts with the drains held at equal Vds by cascode units
-* (PMOS lvt W=10, NMOS W=4, L=0.5: small, to keep the switched nodes src/snk light).
+* cp_core: cascoded source and sink, always on, steered by S1-S4 to out or to idle
+* vco_vi sinks the reference out of iref, and it follows vctrl (4-14 uA over the window and the corners).
+* The cascodes are self-biased through RP and RN, so each unit's headroom grows with its current:
+* the units sit lowest at the window's low end and the reference cascodes at its high end.
+* The reference settles in about 0.5 us after a step of vctrl, the sink's copy about 0.15 us after the source.
 .subckt cp_core upp upn dnp dnn out idle iref vdd vss
-* reference branch: the bias sinks 10 uA out of iref through RP (self-biased wide-swing cascode):
-* the unit's gate pg sits at the top of RP, the cascode gate pcas = iref at its bottom, so the
-* unit's Vsd is about Iref*RP (~0.25 V), above its Vdsat at every corner.
-XMP1 p1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ PMOS unit: 10 uA, long L for matching
-XMP1C pg iref p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ PMOS cascode unit
-XRP pg iref vss sky130_fd_pr__res_high_po w=0.69 l=32  $ RP ~15.3 kohm: Iref*RP sets the units' Vsd
-* branch 2: PMOS copy into the NMOS reference (self-biased the same way through RN)
-XMP2 p2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ PMOS unit copy, 10 uA
-XMP2C ncas iref p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ PMOS cascode unit
-XRN ncas nb vss sky130_fd_pr__res_high_po w=0.69 l=32  $ RN = RP: the sink units' Vds is about Iref*RN
-XMN2C nb ncas n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS cascode unit
-XMN2 n2 nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ NMOS unit: 10 uA reference of the sink
-* output source (up) and sink (dn): 10 units each, 100 uA
-XMPO ps pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 m=10 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 10 PMOS units: Iup = 100 uA
-XMPOC src iref ps vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 PMOS cascode units
-XMNOC snk ncas ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 NMOS cascode units
-XMNO ns nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 m=10 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 10 NMOS units: Idn = 100 uA
-* steering switches: L above minimum (PMOS lvt 0.35, NMOS 0.5) so that their threshold mismatch moves
-* the switching instants little (pump alone, 10 samples at tt: offset sigma 6.2 ps at L = 0.15, 3.7 ps now); W for < 50 mV drop at
-* 100 uA at the window ends at ss (PMOS lvt for its lower Vth at out = 1.2 V, vdd = 1.71 V)
-XS1 out upn src vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ S1: source to out while up (upn low)
+
+* source reference: iref is the cascode gate, pg the units' gate
+XMP1 p1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ PMOS unit: large area for matching; W/L 20 keeps Vdsat low at 14 uA
+XMP1C pg iref p1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS cascode unit; standard Vt leaves it headroom at ff 125 C
+XRP pg iref vss sky130_fd_pr__res_high_po w=0.69 l=28  $ RP: with XMP1C's lower Vsg, sets the units' Vsd at the window's ends
+
+* sink reference: a copy of the source unit through RN into the NMOS reference
+XMP2 p2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ PMOS unit
+XMP2C ncas iref p2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS cascode unit
+XRN ncas nb vss sky130_fd_pr__res_high_po w=0.69 l=68  $ RN: balances the NMOS unit at 4 uA against XMN2C at 14 uA
+XMN2C nb ncas n2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS cascode unit; low Vt adds Vds to the unit below it
+XMN2 n2 nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ NMOS unit: large area for matching
+
+* outputs: ten units each, Icp = 10 x I_iref
+XMPO ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 m=10 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 10 PMOS units
+XMPOC src iref ps vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 PMOS cascode units; W no larger than headroom needs, since src carries the idle buffer's offset into out
+XMNOC snk ncas ns vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 NMOS cascode units
+XMNO ns nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 m=10 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 10 NMOS units
+
+* steering switches: L above minimum so that their threshold mismatch moves the switching instants little
+XS1 out upn src vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ S1: source to out while up; lvt for its drop at out = 1.2 V, vdd = 1.71 V
 XS2 idle upp src vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ S2: source to idle while not up
 XS3 out dnp snk vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ S3: sink from out while dn
 XS4 idle dnn snk vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ S4: sink from idle while not dn
+
 * estimated wire loads
 Cwsrc src vss 5f  $ cascode drain to two switches
 Cwsnk snk vss 5f  $ cascode drain to two switches
@@ -41,4 +37,5 @@ Cwidle idle vss 5f  $ idle to the buffer
 Cwpg pg vss 5f  $ mirror gate line across the units
 Cwpcas iref vss 5f  $ cascode gate line across the units
 Cwnb nb vss 5f  $ mirror gate line across the units
+Cwncas ncas vss 5f  $ cascode gate line across the units
 .ends cp_core

@@ -1,9 +1,8 @@
-* Behavioural stand-in for cp: Icp out of vctrl's node while up, into it while dn (100 uA).
+* Behavioural stand-in for cp: 10 x the reference current that the oscillator sinks out of iref,
+* out of vctrl's node while up, into it while dn.
 .subckt cp up dn vctrl iref iugb vdd vss
-.param icp=100u
-Bcp vss vctrl I = icp*(min(max(v(up,vss)/1.8,0),1) - min(max(v(dn,vss)/1.8,0),1))
-Rleak vctrl vss 1e12
-* the bias currents land in resistors where the pump's PMOS diodes would take them
 Rref vdd iref 20k
 Rugb vdd iugb 20k
+Bcp vss vctrl I = 10*v(vdd,iref)/20k*(min(max(v(up,vss)/1.8,0),1) - min(max(v(dn,vss)/1.8,0),1))
+Rleak vctrl vss 1e12
 .ends cp
