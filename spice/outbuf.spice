@@ -1,11 +1,6 @@
-* outbuf: tapered inverter chain (taper 3, then 3.3) from the shaper's output to clk_out, 0.5 pF,
-* edges <= 150 ps. Four stages keep clk_out in phase with its input; P/N of 2 keeps the switching
-* points near vdd/2, and the alternating stages cancel most of the rise/fall difference, so the
-* chain adds little duty error. Scratch runs (sign-off corner headers), shaper driven by pulses
-* (0.75 V to vdd, 250 ps edges, 640 MHz): 10-90 % edges rise/fall 112/77 ps at tt, 132/101 ps at ss,
-* 94/57 ps at ff;
-* 1.64 mW at tt (1.50 ss, 1.78 ff). Single-finger devices here; the drawn
-* block will split the wide ones into fingers.
+* outbuf: tapered inverter chain from the shaper's output to clk_out and its 0.5 pF
+* Four stages keep clk_out in phase with the shaper, and alternate stages cancel most of the
+* rise/fall difference. The wide devices are single fingers here; the drawn block splits them.
 .subckt outbuf in out vdd vss
 XMN1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ first stage: small load on the shaper
 XMP1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 x Wn

@@ -1,18 +1,7 @@
-* shaper: self-biased complementary differential to single-ended converter (no bias port, DR11).
-* Two Bazes amplifiers (NMOS and PMOS input pairs on the same inputs, both tails gated by the
-* amplifier's own half-circuit node, so each centres itself on the ring's common mode), the second
-* with its inputs swapped. Each amplifier's output rises and falls at different speeds; the two
-* complementary paths, one inverter each, are blended by cross-coupled inverters, so that each
-* output edge is the mean of a rising and a falling path: the duty follows the ring's zero
-* crossings, not the amplifier's slew asymmetry. out is in phase with inp.
-* The ring swings about 0.65-0.7 V below vdd (common mode 1.35 V at ss to 1.55 V at ff): the NMOS
-* pair does most of the work, so its area (2 x 0.3 um) sets most of the offset, i.e. the duty's
-* spread over mismatch (about 1 % of duty per 20 mV at the ring's crossing slope).
-* benches/shaper.sp (signoff sim, schematic, 30 mismatch samples each): duty at clk_out
-* tt 49.8 +- 0.90 % (mean -+ 3 sigma 47.1..52.5), ss 48.9 +- 0.97 % (46.0..51.8), ff 50.7 +- 0.87 %
-* (48.1..53.3); this cell 0.29 mW at tt on the ring (0.26 ss, 0.33 ff). Most of the spread comes in
-* at the path inverters reading oa/ob (12 tt samples rerun by node: ring crossings sigma 0.26 %,
-* amplifiers' differential crossing 0.5 %, ya/yb crossing 0.96 %, clk_out 1.05 %).
+* shaper: self-biased complementary differential to single-ended converter, out in phase with inp
+* Each output edge is the mean of a rising and a falling path (two amplifiers with swapped inputs,
+* blended by cross-coupled inverters as strong as the path inverters), so the duty follows the ring's
+* crossings only while the blend stays balanced. The NMOS pairs' area sets most of the duty's spread.
 .subckt shaper inp inn out vdd vss
 * amplifier A: oa follows inp
 XMNA1 vba inp nta vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS pair: the ring's high common mode favours it; 0.6 um2 against offset

@@ -15,15 +15,15 @@ XM5 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd
 XM6 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ matched to XM5
 
 * always-on tail
-XMT tl ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 24 units: band 0 reaches 640 MHz at ff with vctrl below vmid
+XMT tl ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=24 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 24 units: band 0 meets 640 MHz at ff, 1.89 V, -40 C below vmid
 
 * switched legs 1x, 2x, 4x
 XS0 tl b0 l0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch, 15 mV at its leg's largest current
-XL0 l0 ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=7 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 7 units: the step of band 0 is 1.29 of its current
+XL0 l0 ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 9 units: band 0 to 1 is the largest step, 1.38 in current, whose half-step landing keeps 60 mV from vmon's trip points
 XS1 tl b1 l1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 x XS0
-XL1 l1 ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 14 units
+XL1 l1 ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=18 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 18 units
 XS2 tl b2 l2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 x XS0
-XL2 l2 ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=28 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 28 units
+XL2 l2 ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=36 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 36 units: band 7 reaches 640 MHz at ss, -40 C, 1.71 V
 
 Cwp outp vss 4f  $ to the next stage and the shaper
 Cwn outn vss 4f  $ to the next stage and the shaper
