@@ -113,11 +113,15 @@ end
 
 let iupmid = iu[kmid]
 let idnmid = id[kmid]
+let iuplo = iu[klo]
+let idnlo = id[klo]
 set wlo = "$&wlo"
 set whi = "$&whi"
 set dmax = "$&dmax"
 set iupmid = "$&iupmid"
 set idnmid = "$&idnmid"
+set iuplo = "$&iuplo"
+set idnlo = "$&idnlo"
 let icptmp = icpv[klo]
 set icplo = "$&icptmp"
 let icptmp = icpv[kmid]
@@ -129,27 +133,13 @@ if dd[kmid] le 5
   set winok = 1
 end
 
-* net charge a cycle with vctrl at vmid: dn leading by 500 ps, both together, up leading by 500 ps
+* net charge a cycle with vctrl at vmid, both edges together
 alter @vvc[pwl] = [ 0 $vmids 1 $vmids ]
 alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
-alter @vdiv[pulse] = [ 0 $vdds 0.5n 150p 150p 24.85n 50n ]
-tran 1p 3.5n 0 50p
-let qtmp = integ(i(vvc))
-let qtmp = qtmp[length(qtmp) - 1]
-set qa = "$&qtmp"
-meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
-meas tran tup when v(up)=$vhs rise=1 > /dev/null
-let idl = -i(vvc)
-let ith = 0.9 * $idnmid
-meas tran tdn90 when idl=$&ith rise=last from=$&tdn to=$&tup > /dev/null
-let rtmp = tdn90 - tdn
-set risedn = "$&rtmp"
-
 alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
 tran 1p 3.5n 0 50p
 let qtmp = integ(i(vvc))
-let qtmp = qtmp[length(qtmp) - 1]
-set qb = "$&qtmp"
+let q0 = qtmp[length(qtmp) - 1]
 meas tran tup when v(up)=$vhs rise=1 > /dev/null
 meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
 meas tran tupf when v(up)=$vhs fall=1 > /dev/null
@@ -165,31 +155,38 @@ end
 let rtmp = tend - tbeg
 set rst = "$&rtmp"
 
+* the lead's extra time is spent at the leading current's plateau, so the net charge grows
+* as Iup * skew when up leads and as Idn * skew when dn leads
+let s0 = -q0 / $iupmid
+if q0 > 0
+  let s0 = -q0 / $idnmid
+end
+set s0 = "$&s0"
+
+* each current alone for 500 ps with vctrl at vlo, where Icp is lowest: time to 90 % of its value
+set vlos = "$&vlo"
+alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]
+alter @vdiv[pulse] = [ 0 $vdds 0.5n 150p 150p 24.85n 50n ]
+tran 1p 2.5n 0 50p
+meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
+meas tran tup when v(up)=$vhs rise=1 > /dev/null
+let idl = -i(vvc)
+let ith = 0.9 * $idnlo
+meas tran tdn90 when idl=$&ith rise=last from=$&tdn to=$&tup > /dev/null
+let rtmp = tdn90 - tdn
+set risedn = "$&rtmp"
+
 alter @vdiv[pulse] = [ 0 $vdds 1.5n 150p 150p 24.85n 50n ]
-tran 1p 3.5n 0 50p
-let qtmp = integ(i(vvc))
-let qtmp = qtmp[length(qtmp) - 1]
-set qc = "$&qtmp"
+tran 1p 2.5n 0 50p
 meas tran tup when v(up)=$vhs rise=1 > /dev/null
 meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
 let iul = i(vvc)
-let ith = 0.9 * $iupmid
+let ith = 0.9 * $iuplo
 meas tran tup90 when iul=$&ith rise=last from=$&tup to=$&tdn > /dev/null
 let rtmp = tup90 - tup
 set riseup = "$&rtmp"
 
-* skew of zero net charge (div - ref), interpolated in the bracketing pair
-let q0 = $qa
-let q1 = $qb
-let q2 = $qc
-let s0 = -500e-12 - q0 * 1000e-12 / (q2 - q0)
-if q0 * q1 <= 0
-  let s0 = -500e-12 - q0 * 500e-12 / (q1 - q0)
-end
-if q1 * q2 < 0
-  let s0 = 0 - q1 * 500e-12 / (q2 - q1)
-end
-let offset_ps = s0 * 1e12
+let offset_ps = $s0 * 1e12
 let reset_ps = $rst * 1e12
 let rise90_up_ps = $riseup * 1e12
 let rise90_dn_ps = $risedn * 1e12

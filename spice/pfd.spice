@@ -1,14 +1,8 @@
-* pfd: tri-state phase-frequency detector, two TSPC flops with D = 1 and a delayed AND reset.
-* ref and div pass matched two-inverter input buffers; up/dn are active high. pfd_en = 0 holds both
-* flops reset (up = dn = 0). Reset: rst = (up AND dn, delayed by 2 inverters) OR NOT pfd_en,
-* long enough for both pump currents to reach 90 % before the pulses end (against the dead zone).
-* Flop (clk = buffered input): stage 1 node a precharges high while clk and rst are low and is
-* pulled low by rst; stage 2 node b = NAND(a, clk) (static), q = NOT b. Keepers make a static while
-* clk is high: an NMOS pair (b, clk) holds a low after reset, a weak PMOS (b) holds a high.
-* Logic widths are 6 x a minimum-size design (keepers excepted): the delay mismatch of the ref/div
-* and up/dn paths sets the offset's sigma (pfdcp, 10 mismatch samples at tt: 13.7 ps at 1 x, 5.0 at 3 x,
-* 3.0 at 6 x).
-* The reset delay is 2 inverters at L = 0.15 (scaled like the rest): reset pulse ~230 ps at tt.
+* pfd: tri-state phase-frequency detector, two TSPC flops with D = 1 and a delayed AND reset
+* An output with no reset yet falls with its own clock (b is a static NAND of a and clk), so the detector
+* is linear only while the leading clock is high: half a period each way at 50 % duty.
+* pfd_en = 0 holds both flops reset.
+* The logic is 6 x a minimum design because the ref/div and up/dn path mismatch sets the offset's sigma.
 .subckt pfd ref div pfd_en up dn vdd vss
 * matched input buffers (identical for ref and div)
 XIR1n refb ref vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ input inverter, small input load
@@ -56,11 +50,17 @@ XRN1 nd up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 XRN2 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
 XRN3 nd up r1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
 XRN4 r1 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
-XDL1n dl1 nd vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage: sets the reset pulse width
-XDL1p dl1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage: sets the reset pulse width
+XDL1n dl1 nd vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay: the pulse must outlast both pump currents' rise to 90 % at vlo
+XDL1p dl1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
 Cwdl1 dl1 vss 2f  $ local
-XDL2n ndd dl1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage: sets the reset pulse width
-XDL2p ndd dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage: sets the reset pulse width
+XDL3n dl2 dl1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage; L trims the pulse
+XDL3p dl2 dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
+Cwdl2 dl2 vss 2f  $ local
+XDL4n dl3 dl2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage
+XDL4p dl3 dl2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
+Cwdl3 dl3 vss 2f  $ local
+XDL2n ndd dl3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage
+XDL2p ndd dl3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
 Cwndd ndd vss 2f  $ local
 XRE1 rst ndd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ NAND(ndd, pfd_en): rst = (up.dn) + /pfd_en
 XRE2 rst pfd_en vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ pfd_en = 0 holds rst high
