@@ -1,6 +1,6 @@
-* cp: charge pump, wiring only: two cp_drv (up, dn), cp_core and the idle buffer cp_ugb.
-* iref, iugb: the bias block's sinks (bias.iout_cp, bias.iout_ugb, 10 uA each, pulled out of this block).
-* The loop filter is not inside: the pll parent connects lpf to vctrl.
+* cp: charge pump, wiring only: two cp_drv, cp_core and the idle buffer cp_ugb
+* vco_vi sinks the pump's reference out of iref and the bias block sinks the buffer's out of iugb; the
+* loop filter is outside, on vctrl.
 .subckt cp up dn vctrl iref iugb vdd vss
 xdrvu up upp upn vdd vss cp_drv
 xdrvd dn dnp dnn vdd vss cp_drv

@@ -2,7 +2,8 @@
 * vco_vi sinks the reference out of iref, and it follows vctrl (4-14 uA over the window and the corners).
 * The cascodes are self-biased through RP and RN, so each unit's headroom grows with its current:
 * the units sit lowest at the window's low end and the reference cascodes at its high end.
-* The reference settles in about 0.5 us after a step of vctrl, the sink's copy about 0.15 us after the source.
+* The units' large gates make the reference lag vctrl by a few hundred ns, the sink's copy more than the
+* source's, so Iup and Idn differ while vctrl moves fast: benches must ramp vctrl slowly.
 .subckt cp_core upp upn dnp dnn out idle iref vdd vss
 
 * source reference: iref is the cascode gate, pg the units' gate

@@ -1,12 +1,8 @@
-* cp_drv: single-to-differential switch driver for the pump. outp = in through four inverters;
-* outn = NOT in through a transmission gate and three inverters (the gate matches the first
-* inverter's delay; its size balances the pump's net charge at zero skew). Sizes grow along both
-* chains (x1.5 a stage, from 2.52/5.04 um) to the switch gates; large for delay matching, since the
-* chains' delay mismatch enters the pump offset directly. The third inverter of the true chain
-* and the second inverter of the complement chain (both at depth three) are cross-coupled by an
-* inverter pair about their size, which pulls the two edges together so that outp and
-* outn cross near mid-supply at the same time (published form: "A phase-locked loop design for
-* high-speed readout circuits" (translated title), Laser & Infrared 2025 no. 3, section 3.2).
+* cp_drv: single-to-differential switch driver, four inverters against a pass gate and three inverters
+* The chains' delay mismatch enters the pump's offset directly, so the sizes are large and the pass gate's
+* size balances the pump's net charge at zero skew. The third stages are cross-coupled so that outp and
+* outn cross near mid-supply together (published form: "A phase-locked loop design for high-speed readout
+* circuits" (translated title), Laser & Infrared 2025 no. 3, section 3.2).
 .subckt cp_drv in outp outn vdd vss
 * true chain
 XP1n p1 in vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ stage 1
