@@ -36,7 +36,7 @@ XLL 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=252 ad=0.87 as=0.87 pd=6.58 
 * vctrl held by the meter source: its charge a cycle is the pump's net charge
 vvc vctrl 0 {0.472*vdd}
 
-* xmu damps the trapezoidal ringing of the meter's current
+* xmu damps the trapezoidal ringing of the meter's current; the charge runs need reltol 1e-4
 .options method=trap reltol=1e-4 xmu=0.45
 
 .control
@@ -51,16 +51,17 @@ set vmids = "$&vmid"
 * window: up held high (ref edge only), then dn held high (div edge only); the held clock stays
 * high because the detector's output falls with its clock when no reset comes. vctrl ramps slowly
 * from 0.3 to 1.4 V, so that the reference follows it and the filter draws under 0.1 % of Icp.
+option reltol=1e-3
 alter @vvc[pwl] = [ 0 0.3 20n 0.3 10.02m 1.4 ]
 alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
 alter @vdiv[pulse] = [ 0 $vdds 1 150p 150p 1 2 ]
-tran 10u 10.02m 0 50u
+tran 10u 10.02m 0 100u
 linearize v(vctrl) i(vvc)
 let iu = i(vvc)
 set upplot = "$curplot"
 alter @vref[pulse] = [ 0 $vdds 1 150p 150p 1 2 ]
 alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
-tran 10u 10.02m 0 50u
+tran 10u 10.02m 0 100u
 linearize v(vctrl) i(vvc)
 let id = -i(vvc)
 let iu = {$upplot}.iu
@@ -134,6 +135,7 @@ if dd[kmid] le 5
 end
 
 * net charge a cycle with vctrl at vmid, both edges together
+option reltol=1e-4
 alter @vvc[pwl] = [ 0 $vmids 1 $vmids ]
 alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
 alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]

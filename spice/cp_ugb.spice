@@ -7,15 +7,15 @@ XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20
 XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ tail 10 uA
 
 * first stage
-XM1 a out tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ input, feedback side: weak inversion reaches 1.25 V at 1.71 V; area for offset
-XM2 b inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ input, vctrl side
-XM3 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ mirror diode: area for offset; lvt for headroom at inp = 0.45 V
-XM4 b a vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ mirror, first-stage output b
+XM1 a out tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ input, feedback side: weak inversion reaches 1.25 V at 1.71 V; area for offset
+XM2 b inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ input, vctrl side
+XM3 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror diode: area for offset; lvt for headroom at inp = 0.45 V
+XM4 b a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror, first-stage output b
 
 * second stage
 XM5 out b vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the mirror's current density, for low systematic offset
 XM6 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 120 uA: sources the sink's current into idle while up is on
-XCC b out sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ Miller capacitor, about 0.8 pF: the larger mirror's pole needs it
+XCC b out sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ Miller capacitor, about 1 pF: the large mirror's pole needs it
 XCO out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF on idle: absorbs the switches' charge
 
 * estimated wire loads
