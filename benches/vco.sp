@@ -1,52 +1,6 @@
-* vco: oscillator bands read through the /32 output (DR1, DR3, DR4)
-* The ring (vco = 4 vco_stage + vco_vi) drives the shaper; the shaper drives outbuf with 0.5 pF and the
-* divider (divclk, 5 div2, retime); every frequency is 32 x the frequency of the divider's output, so
-* a divider that skips or stalls gives a wrong or missing figure. vctrl comes from a source through
-* 10.9 kohm (the loop filter's R); vmid comes from vhold with hold = 0 (hold switch off); band bits
-* and en come from sources through 1 kohm. The ring's own supply is a separate source (same vdd) so
-* that the power of ring + vco_vi can be read.
-* For every band (0..7) at the window's low and high ends, and in the band nearest 640 MHz at vmid,
-* vmid - 0.25 V and vmid + 0.25 V, one transient each: 15 ns of start-up, then one period of div,
-* whose length must be 32 +- 0.3 ring periods (the ring's own period measured over 24 cycles inside
-* it): the figure is 32 / (div period). A point whose div edges are missing, or whose div period is
-* not 32 ring periods (a divider that skips or double-counts), prints no figure, and every figure
-* built on it is left unprinted as well. Each transient's length is set from a lower bound on its
-* frequency taken from the points already measured (bands are swept upward, low end first), so a
-* band that is slower than the one below, or a high end slower than the low end, runs out of edges
-* and leaves its figures unprinted. The band for vmid is chosen on the straight line between each
-* band's two ends, then measured at vmid.
-* Prints:
-*   band_low_mhz        band 0 at the window's low end
-*   band_high_mhz       band 7 at the window's high end
-*   overlap_pct         least over the 7 adjacent pairs of (f(b, hi) - f(b+1, lo)) over the narrower
-*                       band's span, a band's span being f(b, hi) - f(b, lo)
-*   band_vmid           the band nearest 640 MHz at vctrl = vmid (as held by vhold)
-*   f_vmid_mhz          that band's frequency at vmid
-*   kv_low_mhz_per_v    Kv in that band over vmid-0.25 .. vmid
-*   kv_high_mhz_per_v   Kv in that band over vmid .. vmid+0.25
-*   vco_power_mw        power of ring + vco_vi in that band at vmid
-*   fB_lo_mhz, fB_hi_mhz   each band B at the window's low and high ends
-*   win_low_v, win_high_v  the window ends at which the bands were judged (clipped, see below)
-*
-* Window ends: the band rows are judged at the ends of the control window that the pump holds, so
-* this deck measures that window itself first (a band end outside it would overstate band_high and
-* the overlap). A pump of its own (bias + cp, own supply and enable, up and dn held through 500 ohm,
-* its output on node w held by the ramp source vw through the meter vma, not the oscillator's vctrl)
-* is run twice with the ring stopped (en = 0): up on with dn off, then dn on with up off, its output
-* ramped from 0.2 to 1.7 V in 1.5 us, exactly as in the pump bench (pfdcp), so that the two benches
-* agree: the window is the range around 0.85 V where |Iup - Idn| <= 5 % of Icp (Icp = mean of Iup
-* and Idn at 0.85 V). Its ends are clipped to vlo_win .. vhi_win (0.5 .. 1.2 V): the bands are
-* evaluated at max(vlo_win, window low) and min(vhi_win, window high). If the window measurement
-* fails, or the window does not reach across 0.85 V, no band figure is printed. The pump is then
-* held with up and dn off for the oscillator runs.
-.param vlo_win=0.5 vhi_win=1.2
-.csparam vlo_win={vlo_win}
-.csparam vhi_win={vhi_win}
-.csparam vddp={vdd}
-
+* vco: oscillator bands read through the /32 output, judged at the pump's window (DR1, DR3, DR4, S2)
 .include ../spice/vco_stage.spice
 .include ../spice/vco_vi.spice
-.include ../spice/vhold.spice
 .include ../spice/vco.spice
 .include ../spice/shaper.spice
 .include ../spice/outbuf.spice
@@ -60,277 +14,355 @@
 .include ../spice/cp_ugb.spice
 .include ../spice/cp.spice
 
+* bench settings, changed between runs by alterparam
+.param envco={vdd} vcv=0.85 b0v=0 b1v=0 b2v=0 icp={vdd/2} icn={vdd/2}
+.param upv=0 dnv=0 wstart=0.85 wend=0.85
+.csparam vddp={vdd}
+
 vdd vdd 0 {vdd}
-* ring + vco_vi supply, read for the power figure
+* the ring and vco_vi on their own supply, for their power
 vddv vddv 0 {vdd}
-* control voltage through the loop filter's R
-vcs vcs 0 {vlo_win}
-rcs vcs vctrl 10.9k
-* hold = 0, en = 1, band bits: logic levels through 1 kohm
-vhs hs 0 0
-rhs hs hold 1k
-ven ens 0 {vdd}
+
+* the logic's levels through 1 kohm
+ven ens 0 {envco}
 ren ens en 1k
-vb0 b0s 0 0
+vb0 b0s 0 {b0v}
 rb0 b0s b0 1k
-vb1 b1s 0 0
+vb1 b1s 0 {b1v}
 rb1 b1s b1 1k
-vb2 b2s 0 0
+vb2 b2s 0 {b2v}
 rb2 b2s b2 1k
 Cwb0 b0 0 5f
 Cwb1 b1 0 5f
 Cwb2 b2 0 5f
 
-Xhold hold vctrl vmid vdd 0 vhold
-Xvco vctrl vmid en b0 b1 b2 outp outn vddv 0 vco
-Xsh outp outn sh vdd 0 shaper
-Xob sh clk vdd 0 outbuf
-Cload clk 0 0.5p
-Xdiv sh div vdd 0 divider
-* div is loaded by the PFD's input inverter
-XLN pfdin div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLP pfdin div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* oscillator, shaper, outbuf with its 0.5 pF, divider with the pfd's input inverter on div
+vvc vctrl 0 {vcv}
+xvco vctrl en b0 b1 b2 irefp outp outn vddv 0 vco
+xsh outp outn sh vdd 0 shaper
+xob sh clk vdd 0 outbuf
+cload clk 0 0.5p
+xdiv sh div vdd 0 divider
+xln pfdin div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlp pfdin div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwl pfdin 0 2f
-* window pump: own supply and enable; up and dn (both off here, set in .control) through 500 ohm;
-* output at w, held by the ramp vw (0.2 V, then 0.2 -> 1.7 V from 0.1 to 1.6 us) through the meter vma
-vddcp vddcp 0 {vdd}
-vcpen cpen 0 {vdd}
-vupa upa 0 0
-vdna dna 0 0
-rupa upa upa1 500
-rdna dna dna1 500
-xbiasa cpen irefa iugba vddcp 0 bias
-xcpa upa1 dna1 outa irefa iugba vddcp 0 cp
-vw w 0 pwl(0 0.2 100n 0.2 1.6u 1.7)
-vma w outa 0
-* start-up: the ring's DC point is symmetric; this initial condition is released at t = 0
-.ic v(outp)={0.9*vdd} v(outn)={0.55*vdd}
+
+* the pump, its reference from a second vco_vi whose vctrl is the pump's output w, held by vw; the
+* oscillator's own iref sink pulls from the same reference node, as in the pll
+vpe pes 0 {vdd}
+rpe pes pen 1k
+vup ups 0 {upv}
+rup ups up 500
+vdn dns 0 {dnv}
+rdn dns dn 500
+xbias pen iugb vdd 0 bias
+xcp up dn w irefp iugb vdd 0 cp
+xvia w pen ntaila irefw vdd 0 vco_vi
+vmi irefp irefw 0
+vw w 0 pwl(0 {wstart} 20n {wstart} 10.02m {wend})
+
+* one ring stage pulled 1 mV apart from the DC point; the values come from the run's own op
+.ic v(xvco.p2)={icp} v(xvco.n2)={icn}
 .options method=trap
-.save v(div) i(vddv) v(vmid) v(outp) v(outn) v(w) i(vma)
 
 .control
-* ---- one point: band $b, vctrl $vcv, lower bound on its frequency $fbs (Hz); sets fv (MHz, 0 if
-* missing) and pv (ring + vco_vi power, mW). Written out for each use below (ngspice has no procedures).
-* (no separate op: vmid is read from the first oscillator transient, whose start has the ring's
-* initial condition)
-let vh = vddp/2
-set vhs = "$&vh"
 let vdv = vddp
 set vdds = "$&vdv"
-let vl = vlo_win
-let vhw = vhi_win
-set vclo = "$&vl"
-set vchi = "$&vhw"
-* ---- the pump's window (as in pfdcp): ring stopped, pump output ramped 0.2 -> 1.7 V from 0.1 to
-* 1.6 us, once with up on and dn off, once with dn on and up off; winok = 1 only if both runs give
-* the full 1 ns grid, Icp > 0 and the window reaches across 0.85 V
+let vh = vddp/2
+set vhs = "$&vh"
+let vmid = 0.472*vddp
+let vlo = 0.31*vddp
+let vhi = 0.64*vddp
+set vmids = "$&vmid"
+set vlos = "$&vlo"
+set vhis = "$&vhi"
+
+* ---- the pump's window, ring off: up held on, then dn held on, w ramped from 0.3 to 1.4 V over 10 ms so
+* that the reference follows it; pointwise, |Iup - Idn| <= 5 % of their mean
 set winok = 0
-* up on, dn off
+alterparam envco = 0
+alterparam wstart = 0.3
+alterparam wend = 1.4
+alterparam upv = $vdds
+alterparam dnv = 0
 reset
-alter ven dc = 0
-alter vupa dc = $vdds
-alter vdna dc = 0
-tran 1n 1.6u 0 5n
-linearize v(w) i(vma)
-let iu = -i(vma)
-set iuplot = "$curplot"
-* dn on, up off
+tran 10u 10.02m 0 20u
+linearize v(w) i(vw) i(vmi)
+let iu = i(vw)
+let irf = i(vmi)
+set upplot = "$curplot"
+alterparam upv = 0
+alterparam dnv = $vdds
 reset
-alter ven dc = 0
-alter vupa dc = 0
-alter vdna dc = $vdds
-tran 1n 1.6u 0 5n
-linearize v(w) i(vma)
-let id = i(vma)
-let iu = {$iuplot}.iu
+tran 10u 10.02m 0 20u
+linearize v(w) i(vw)
+let id = -i(vw)
+let iu = {$upplot}.iu
+let irf = {$upplot}.irf
 let vv = v(w)
-* 1 ns grid: v(w) = 0.85 V at 750 ns
-let k85 = 750
-let icp = (iu[k85] + id[k85]) / 2
-let dd = abs(iu - id) / icp * 100
-let kmin = 100
-let k = k85
-while k > kmin
-  if dd[k - 1] > 5
+let dd = abs(iu - id)/abs((iu + id)/2)*100
+
+* 1.1 mV grid from 0.3 V; outward from vmid while dd <= 5 %
+let n = length(vv)
+let dv = 1.1/1000
+let kmid = floor((vmid - 0.3)/dv + 0.5)
+let k = kmid
+while k gt 1
+  if dd[k - 1] gt 5
     break
   end
   let k = k - 1
 end
 let wlo = vv[k]
-if k > kmin
-  let wlo = vv[k] - (5 - dd[k]) / (dd[k - 1] - dd[k]) * 0.001
-end
-let k = k85
-let kmax = length(vv) - 1
-while k < kmax
-  if dd[k + 1] > 5
+let k = kmid
+while k lt n - 2
+  if dd[k + 1] gt 5
     break
   end
   let k = k + 1
 end
 let whi = vv[k]
-if k < kmax
-  let whi = vv[k] + (5 - dd[k]) / (dd[k + 1] - dd[k]) * 0.001
-end
-* clip to vlo_win .. vhi_win
+
+* reference current at vlo, vmid and vhi
+let klo = floor((vlo - 0.3)/dv + 0.5)
+let khi = floor((vhi - 0.3)/dv + 0.5)
+let irlo = irf[klo]*1e6
+let irmid = irf[kmid]*1e6
+let irhi = irf[khi]*1e6
+
+* bands are judged at the window's ends clipped to 0.5 .. 1.2 V
 let vl = wlo
-if vl lt $vclo
-  let vl = $vclo
+if vl lt 0.5
+  let vl = 0.5
 end
-let vhw = whi
-if vhw gt $vchi
-  let vhw = $vchi
+let vu = whi
+if vu gt 1.2
+  let vu = 1.2
 end
-if length(vv) eq 1601
-  if length(iu) eq 1601
-    if length(id) eq 1601
-      if icp gt 0
-        if dd[k85] le 5
-          if vhw gt vl
-            set winok = 1
-          end
-        end
+if n eq 1003
+  if dd[kmid] le 5
+    if iu[kmid] gt 0
+      if vu gt vl
+        set winok = 1
       end
     end
   end
 end
 if $winok gt 0
-  echo vco window: pump window $&wlo .. $&whi V, Icp $&icp A, bands judged at $&vl .. $&vhw V
-  set vlos = "$&vl"
-  set vhis = "$&vhw"
+  echo vco window: pump window $&wlo .. $&whi V, bands judged at $&vl .. $&vu V
+  echo iref_vlo_ua = $&irlo
+  echo iref_vmid_ua = $&irmid
+  echo iref_vhi_ua = $&irhi
+  set wlos = "$&vl"
+  set whis = "$&vu"
 else
-  echo vco window: no pump window across 0.85 V (or its measurement failed): no band figures
+  echo vco window: no pump window across vmid (or its measurement failed): no band figures
 end
-* restore the oscillator runs' state: ring on, pump's up and dn off
-alter ven dc = $vdds
-alter vupa dc = 0
-alter vdna dc = 0
+setplot const
 destroy all
-* ---- the bands, only at a measured window (winok = 1)
+alterparam envco = $vdds
+alterparam upv = 0
+alterparam dnv = 0
+alterparam wstart = 0.85
+alterparam wend = 0.85
+
+* ---- points 0-15: band k/2 at the window's low (k even) and high end; 16-17: the band nearest
+* 640 MHz at vmid by the straight line between its ends, and its neighbour towards 640 MHz;
+* 18-19: the nearer of those two at vlo and vhi. Each run starts from the DC point with one stage
+* 1 mV apart, and is long enough for two /32 edges after 10 ns at a fixed lower bound on the
+* point's frequency, fl = 200 MHz (1 + 0.11 band) (vctrl/0.5 V)^0.75, a fifth under ss at -40 C,
+* 1.71 V, in steps of 1/(104 fl), 40 or more a cycle.
 if $winok gt 0
-  * results, band-major: f(b, lo) f(b, hi); 0 marks a missing point
   set flist = ( )
   set plist = ( )
-  * first lower bound: band 0 at the low end, 0.7 x its typical 400 MHz
-  set fbs = 280e6
-  foreach b 0 1 2 3 4 5 6 7
-    foreach vsel 0 1
-      if $vsel eq 0
-        set vcv = $vlos
-      else
-        set vcv = $vhis
+  set lock = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+    let kk = $k
+    if kk lt 16
+      let bb = floor(kk/2)
+      let vc = $wlos
+      if kk - 2*bb gt 0.5
+        let vc = $whis
       end
-      reset
-      let bb = $b
-      let bit0 = bb - 2*floor(bb/2)
-      let bit1 = floor(bb/2) - 2*floor(bb/4)
-      let bit2 = floor(bb/4)
-      let vb0v = $vdds*bit0
-      let vb1v = $vdds*bit1
-      let vb2v = $vdds*bit2
-      alter vb0 dc = $&vb0v
-      alter vb1 dc = $&vb1v
-      alter vb2 dc = $&vb2v
-      alter vcs dc = $vcv
-      let fb = $fbs
-      let tmax = 1/(50*1.6*fb)
-      let tstop = 15e-9 + 2.05*32/fb
-      set tmaxs = "$&tmax"
-      set tstops = "$&tstop"
-      tran $tmaxs $tstops 0 $tmaxs
-      meas tran ivco avg i(vddv) from=15n > /dev/null
-      let pv = -ivco*$vdds*1e3
-      set tranplot = "$curplot"
-      linearize v(div)
-      let bt = v(div) gt $vhs
-      let gtd = time gt 15e-9
-      let n = length(bt)
-      let n1 = n - 1
-      let n2 = n - 2
-      set n1s = "$&n1"
-      set n2s = "$&n2"
-      let rr = (bt[1,$n1s] - bt[0,$n2s]) gt 0.5
-      let rg = rr * gtd[1,$n1s]
-      let nrise = mean(rg)*length(rg)
-      set nrises = "$&nrise"
+    end
+    if kk eq 16
+      let bb = $bc
+      let vc = $vmids
+    end
+    if kk eq 17
+      let bb = $bn
+      let vc = $vmids
+    end
+    if kk eq 18
+      let bb = $lock
+      let vc = $vlos
+    end
+    if kk eq 19
+      let bb = $lock
+      let vc = $vhis
+    end
+    let v0 = $vdds*(bb - 2*floor(bb/2))
+    let v1 = $vdds*(floor(bb/2) - 2*floor(bb/4))
+    let v2 = $vdds*floor(bb/4)
+    let fl = 200e6*(1 + 0.11*bb)*(vc/0.5)^0.75
+    let tstop = 10e-9 + 2.1*16/fl
+    let tmax = 1/(104*fl)
+    set bbs = "$&bb"
+    set vcs = "$&vc"
+    set tstops = "$&tstop"
+    set tmaxs = "$&tmax"
+    alterparam b0v = $&v0
+    alterparam b1v = $&v1
+    alterparam b2v = $&v2
+    alterparam vcv = $vcs
+    reset
+    op
+    let vp = v(xvco.p2) + 0.5e-3
+    let vn = v(xvco.n2) - 0.5e-3
+    alterparam icp = $&vp
+    alterparam icn = $&vn
+    reset
+    tran $tmaxs $tstops 0 $tmaxs
+    set tranplot = "$curplot"
+    meas tran ivco avg i(vddv) from=10n > /dev/null
+    let pw = -ivco*$vdds*1e3
+    set pws = "$&pw"
+
+    * two edges of div after 10 ns, 16 ring periods apart (the /32 output's half period), with
+    * the ring's own period taken over the 12 cycles after the first of them
+    linearize v(div)
+    let bt = v(div) gt $vhs
+    let gt10 = time gt 10e-9
+    let n = length(bt)
+    let n1 = n - 1
+    let n2 = n - 2
+    set n1s = "$&n1"
+    set n2s = "$&n2"
+    let cr = abs(bt[1,$n1s] - bt[0,$n2s]) gt 0.5
+    let ncr = floor(mean(cr*gt10[1,$n1s])*length(cr) + 0.5)
+    set ncrs = "$&ncr"
+    setplot $tranplot
+    let fv = 0
+    if $ncrs ge 2
+      meas tran ta when v(div)=$vhs cross=1 td=10n > /dev/null
+      meas tran tb when v(div)=$vhs cross=2 td=10n > /dev/null
+      set tas = "$&ta"
+      let tbv = tb
+      set tbs = "$&tbv"
+      linearize v(outp) v(outn)
+      let dr = v(outp) - v(outn)
+      let rb = dr gt 0
+      let aft = time gt $tas
+      let m = length(rb)
+      let m1 = m - 1
+      let m2 = m - 2
+      set m1s = "$&m1"
+      set m2s = "$&m2"
+      let rr = (rb[1,$m1s] - rb[0,$m2s]) gt 0.5
+      let nrr = floor(mean(rr*aft[1,$m1s])*length(rr) + 0.5)
+      set nrrs = "$&nrr"
       setplot $tranplot
-      if $b eq 0
-        if $vsel eq 0
-          let vm = v(vmid)[0]
-          set vms = "$&vm"
+      if $nrrs ge 13
+        meas tran ra when v(outp)=v(outn) rise=1 td=$tas > /dev/null
+        meas tran rb when v(outp)=v(outn) rise=13 td=$tas > /dev/null
+        let ratio = ($tbs - $tas)/((rb - ra)/12)
+        if abs(ratio - 16) lt 0.3
+          let fv = 16/($tbs - $tas)/1e6
         end
       end
-      let fv = 0
-      if $nrises gt 1.5
-        meas tran ta when v(div)=$vhs rise=1 td=15n > /dev/null
-        meas tran tb when v(div)=$vhs rise=2 td=15n > /dev/null
-        set tas = "$&ta"
-        meas tran tra when v(outp)=v(outn) rise=2 td=$tas > /dev/null
-        meas tran trb when v(outp)=v(outn) rise=26 td=$tas > /dev/null
-        let ratio = (tb - ta)/((trb - tra)/24)
-        if abs(ratio - 32) lt 0.3
-          let fv = 32/(tb - ta)/1e6
+    end
+    set fvs = "$&fv"
+    echo vco point $k: band $bbs vctrl $vcs V: $fvs MHz, $pws mW, $ncrs div edges, $tstops s
+    setplot const
+    destroy all
+
+    * record; after point 15 choose the two bands for vmid, after point 17 the lock band
+    if $k lt 16
+      set flist = ( $flist $fvs )
+    end
+    if $k eq 15
+      let f = vector(16)
+      let j = 0
+      while j lt 16
+        let j1 = j + 1
+        set j1s = "$&j1"
+        let f[j] = $flist[$j1s]
+        let j = j + 1
+      end
+      let bc = 0
+      let dbest = 1e9
+      let j = 0
+      while j lt 8
+        let fi = f[2*j] + (f[2*j+1] - f[2*j])*($vmids - $wlos)/($whis - $wlos)
+        if abs(fi - 640) lt dbest
+          let dbest = abs(fi - 640)
+          let bc = j
+          let fc = fi
+        end
+        let j = j + 1
+      end
+      let bn = bc + 1
+      if fc gt 640
+        let bn = bc - 1
+      end
+      if bn lt 0
+        let bn = 1
+      end
+      if bn gt 7
+        let bn = 6
+      end
+      set bc = "$&bc"
+      set bn = "$&bn"
+    end
+    if $k eq 16
+      set fvc = $fvs
+      set pvc = $pws
+    end
+    if $k eq 17
+      set lock = $bc
+      set fmid = $fvc
+      set pmid = $pvc
+      let d16 = abs($fvc - 640)
+      let d17 = abs($fvs - 640)
+      if $fvc le 0
+        let d16 = 1e9
+      end
+      if $fvs gt 0
+        if d17 lt d16
+          set lock = $bn
+          set fmid = $fvs
+          set pmid = $pws
         end
       end
-      echo vco sweep: band $b vctrl $vcv V: $&fv MHz from $nrises div edges, $tstops s simulated
-      set flist = ( $flist "$&fv" )
-      set plist = ( $plist "$&pv" )
-      * next lower bound: the high end from this band's low end plus 0.6 x the span of the band below;
-      * the next band's low end from this band's low end plus 0.6 x the last step
-      let nf = 0
-      let fcur = fv*1e6
-      if $vsel eq 0
-        set flo_cur = "$&fcur"
-        if $b gt 0
-          let nf = fcur + 0.6*($fspan_prev)
-        else
-          let nf = fcur*1.05
-        end
-      else
-        let sp = fcur - $flo_cur
-        set fspan_prev = "$&sp"
-        if $b gt 0
-          let nf = $flo_cur + 0.6*($flo_cur - $flo_prev)
-        else
-          let nf = $flo_cur*1.05
-        end
-        set flo_prev = "$flo_cur"
-      end
-      if nf lt 280e6
-        let nf = 280e6
-      end
-      set fbs = "$&nf"
-      destroy all
+    end
+    if $k eq 18
+      set fvlo = $fvs
+    end
+    if $k eq 19
+      set fvhi = $fvs
     end
   end
-  * ---- figures from the 16 band-end points
+
+  * ---- figures from the band ends
   let f = vector(16)
-  let p = vector(16)
-  let k = 0
-  while k lt 16
-    let k1 = k + 1
-    set k1s = "$&k1"
-    let f[k] = $flist[$k1s]
-    let p[k] = $plist[$k1s]
-    let k = k + 1
-  end
   let allok = 1
-  let k = 0
-  while k lt 16
-    if f[k] le 0
+  let j = 0
+  while j lt 16
+    let j1 = j + 1
+    set j1s = "$&j1"
+    let f[j] = $flist[$j1s]
+    if f[j] le 0
       let allok = 0
     end
-    let k = k + 1
+    let j = j + 1
   end
   foreach b 0 1 2 3 4 5 6 7
-    let i0 = 2*$b
-    let i1 = 2*$b + 1
-    if f[i0] gt 0
-      let x = f[i0]
+    let x = f[2*$b]
+    if x gt 0
       echo f{$b}_lo_mhz = $&x
     end
-    if f[i1] gt 0
-      let x = f[i1]
+    let x = f[2*$b + 1]
+    if x gt 0
       echo f{$b}_hi_mhz = $&x
     end
   end
@@ -344,125 +376,72 @@ if $winok gt 0
   end
   if allok gt 0
     let ovmin = 1e9
-    let jb = 0
-    while jb lt 7
-      let span0 = f[2*jb+1] - f[2*jb]
-      let span1 = f[2*jb+3] - f[2*jb+2]
+    let j = 0
+    while j lt 7
+      let span0 = f[2*j+1] - f[2*j]
+      let span1 = f[2*j+3] - f[2*j+2]
       let spn = span0
       if span1 lt span0
         let spn = span1
       end
-      let ov = 100*(f[2*jb+1] - f[2*jb+2])/spn
+      let ov = 100*(f[2*j+1] - f[2*j+2])/spn
       if ov lt ovmin
         let ovmin = ov
       end
-      let jb = jb + 1
+      let j = j + 1
     end
     echo overlap_pct = $&ovmin
-    * ---- the band nearest 640 MHz at vmid, from the band ends (linear between them)
-    let bsel = 0
-    let dbest = 1e9
-    let jb = 0
-    while jb lt 8
-      let fi = f[2*jb] + (f[2*jb+1] - f[2*jb])*($vms - $vlos)/($vhis - $vlos)
-      let d = abs(fi - 640)
-      if d lt dbest
-        let dbest = d
-        let bsel = jb
-      end
-      let jb = jb + 1
-    end
-    let flob = f[2*bsel]*1e6
-    let fhib = f[2*bsel+1]*1e6
-    set flobs = "$&flob"
-    set fhibs = "$&fhib"
-    let bit0 = bsel - 2*floor(bsel/2)
-    let bit1 = floor(bsel/2) - 2*floor(bsel/4)
-    let bit2 = floor(bsel/4)
-    let vb0v = $vdds*bit0
-    let vb1v = $vdds*bit1
-    let vb2v = $vdds*bit2
-    set vb0s = "$&vb0v"
-    set vb1s = "$&vb1v"
-    set vb2s = "$&vb2v"
-    set bsels = "$&bsel"
-    * ---- three points in that band: vmid, vmid - 0.25 V, vmid + 0.25 V
-    set klist = ( )
-    set kplist = ( )
-    foreach dv 0 -0.25 0.25
-      let vk = $vms + $dv
-      set vcv = "$&vk"
-      * lower bound: 0.97 x the straight line between the band's ends (f(vctrl) bends downward)
-      let fbk = 0.97*($flobs + ($fhibs - $flobs)*(vk - $vlos)/($vhis - $vlos))
-      if fbk lt 280e6
-        let fbk = 280e6
-      end
-      set fbs = "$&fbk"
-      reset
-      alter vb0 dc = $vb0s
-      alter vb1 dc = $vb1s
-      alter vb2 dc = $vb2s
-      alter vcs dc = $vcv
-      let fb = $fbs
-      let tmax = 1/(50*1.6*fb)
-      let tstop = 15e-9 + 2.05*32/fb
-      set tmaxs = "$&tmax"
-      set tstops = "$&tstop"
-      tran $tmaxs $tstops 0 $tmaxs
-      meas tran ivco avg i(vddv) from=15n > /dev/null
-      let pv = -ivco*$vdds*1e3
-      set tranplot = "$curplot"
-      linearize v(div)
-      let bt = v(div) gt $vhs
-      let gtd = time gt 15e-9
-      let n = length(bt)
-      let n1 = n - 1
-      let n2 = n - 2
-      set n1s = "$&n1"
-      set n2s = "$&n2"
-      let rr = (bt[1,$n1s] - bt[0,$n2s]) gt 0.5
-      let rg = rr * gtd[1,$n1s]
-      let nrise = mean(rg)*length(rg)
-      set nrises = "$&nrise"
-      setplot $tranplot
-      let fv = 0
-      if $nrises gt 1.5
-        meas tran ta when v(div)=$vhs rise=1 td=15n > /dev/null
-        meas tran tb when v(div)=$vhs rise=2 td=15n > /dev/null
-        set tas = "$&ta"
-        meas tran tra when v(outp)=v(outn) rise=2 td=$tas > /dev/null
-        meas tran trb when v(outp)=v(outn) rise=26 td=$tas > /dev/null
-        let ratio = (tb - ta)/((trb - tra)/24)
-        if abs(ratio - 32) lt 0.3
-          let fv = 32/(tb - ta)/1e6
+  end
+
+  * ---- the lock band at vlo, vmid and vhi; Kv from the quadratic through each point and the
+  * two nearest others (the window's end where it lies 20 mV or more beyond vlo or vhi)
+  if $fmid gt 0
+    echo band_vmid = $lock
+    echo f_vmid_mhz = $fmid
+    echo vco_power_mw = $pmid
+    if $fvlo gt 0
+      if $fvhi gt 0
+        let lb = $lock
+        let x1 = $vlos
+        let x2 = $vmids
+        let x3 = $vhis
+        let y1 = $fvlo
+        let y2 = $fmid
+        let y3 = $fvhi
+        let d12 = (y2 - y1)/(x2 - x1)
+        let d23 = (y3 - y2)/(x3 - x2)
+        let d13 = (y3 - y1)/(x3 - x1)
+        let kvm = d12 + d23 - d13
+        let kvl = d12 + d13 - d23
+        let kvh = d23 + d13 - d12
+        let x0 = $wlos
+        let y0 = f[2*lb]
+        if x1 - x0 ge 0.02
+          if y0 gt 0
+            let d01 = (y1 - y0)/(x1 - x0)
+            let d02 = (y2 - y0)/(x2 - x0)
+            let kvl = d01 + d12 - d02
+          end
         end
-      end
-      echo vco sweep: band $bsels vctrl $vcv V: $&fv MHz from $nrises div edges, $tstops s simulated
-      set klist = ( $klist "$&fv" )
-      set kplist = ( $kplist "$&pv" )
-      destroy all
-    end
-    let fm = $klist[1]
-    let fkl = $klist[2]
-    let fkh = $klist[3]
-    let pm = $kplist[1]
-    let bsel = $bsels
-    if fm gt 0
-      echo band_vmid = $&bsel
-      echo f_vmid_mhz = $&fm
-      echo vco_power_mw = $&pm
-      if fkl gt 0
-        let kvl = (fm - fkl)/0.25
-        echo kv_low_mhz_per_v = $&kvl
-      end
-      if fkh gt 0
-        let kvh = (fkh - fm)/0.25
-        echo kv_high_mhz_per_v = $&kvh
+        let x4 = $whis
+        let y4 = f[2*lb + 1]
+        if x4 - x3 ge 0.02
+          if y4 gt 0
+            let d34 = (y4 - y3)/(x4 - x3)
+            let d24 = (y4 - y2)/(x4 - x2)
+            let kvh = d23 + d34 - d24
+          end
+        end
+        echo f_vlo_mhz = $fvlo
+        echo f_vhi_mhz = $fvhi
+        echo kv_vlo_mhz_per_v = $&kvl
+        echo kv_vmid_mhz_per_v = $&kvm
+        echo kv_vhi_mhz_per_v = $&kvh
       end
     end
   end
-  echo win_low_v = $vlos
-  echo win_high_v = $vhis
+  echo win_low_v = $wlos
+  echo win_high_v = $whis
 end
 .endc
 .end
