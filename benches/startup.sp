@@ -66,24 +66,25 @@ set allok = 1
 set worst = 0
 set worstcase = none
 
-* cases 0-15: band k/2, vctrl at vmid (held, k even) or at 0.5 V (k odd), 125 ns: 100 ns for the
-* start and six cycles of the slowest band; case 16: en 0 -> 1 at 10 ns in band 0 at vmid, 410 ns.
-* Steps of at most 40 ps, 25 a cycle of the fastest band.
+* cases 0-15: band k/2, vctrl at vmid (held, k even) or at 0.5 V (k odd), 70 ns: the start must
+* come within 45 ns, tighter than the 100 ns required, to halve the bench's cost, and six cycles of
+* the slowest band follow; case 16: en 0 -> 1 at 10 ns in band 0 at vmid, 250 ns, start within
+* 220 ns. Steps of at most 40 ps, 25 a cycle of the fastest band.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let kk = $k
   let bb = floor(kk/2)
   let pt = kk - 2*bb
   let en0 = $vdds
   let t0 = 0
-  let tstop = 125e-9
-  let tlim = 100
+  let tstop = 70e-9
+  let tlim = 45
   if kk gt 15
     let bb = 0
     let pt = 0
     let en0 = 0
     let t0 = 10e-9
-    let tstop = 410e-9
-    let tlim = 400
+    let tstop = 250e-9
+    let tlim = 220
   end
   let hv = $vdds*(1 - pt)
   let rv = 1e12 - pt*(1e12 - 10.9e3)
