@@ -181,6 +181,57 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
 - Not fixed in the first cut. A cure is a control current proportional to the band's current
   (tail and legs both scaled by vctrl), which makes Kv ~ f x const at the lock point.
 
+### Proportional ring hysteretic at low current
+- Symptom: with every tail leg on vctrl (no fixed share), the ring at tt gave about 105 MHz at
+  153 µA a stage (vctrl 0.5 V) against 433 MHz at 167 µA (vctrl 0.85 V); the outputs sat at a rail
+  for several nanoseconds each half cycle (scratch transients of four stages on vco_vi).
+- Cause: in weak inversion the diode and cross-coupled loads of width Wd and Wc give a stage gain of
+  (Wd + Wc)/(Wd - Wc), 5 at Wc = 2/3 Wd; past a small input the load cannot absorb the pair's
+  current and the stage saturates, so the ring relaxes instead of ringing. The old fixed leg share
+  kept the current above this region; proportional control takes band 0 at 0.5 V down to about
+  100 µA.
+- Fix: cross-coupled loads at 0.43 of the diode (gain 2.5 in weak inversion).
+
+### Ring frequency flat or falling with current at ss, -40 °C, 1.71 V
+- Symptom: with the cross-coupled loads at 1/3 of the diode, f stayed at 455-465 MHz from 145 to
+  218 µA a stage at ss -40 °C 1.71 V, and at 1/6 it fell from 860 to 680 MHz as the current rose
+  from 214 to 568 µA; tt, ss and ff were monotonic.
+- Cause: the pfet loads' threshold (about 0.55 V cold at ss) makes the full-switching swing
+  |Vtp| + Vov, about 0.8 V; with weak cross-coupling the ring passes from small-signal ringing to
+  full switching inside the band range, and the growing swing eats the added current.
+- Fix: 0.43 keeps the ring in full switching from the lowest band current, monotonic at every
+  corner and crossing (f rises from 200 MHz at 51 µA to 740 MHz at 717 µA at ss -40 °C).
+
+### Control path pole at 5.6 MHz
+- Symptom: an AC run from vctrl to the ring's supply current (band 7, every leg on ntail) showed
+  a pole at 5.6 MHz at ss (7.4 tt, 9.4 ff), 8.8 ° of phase at 0.8 MHz.
+- Cause: ntail drives the gates of 8 + 4 x 87 tail units; at w = 4, l = 2 that is about 20 pF on
+  the diode's transconductance.
+- Fix: tail unit w = 3, l = 1.5 (same W/L): 9.3 MHz at ss, 12 tt, 15 ff. The pole stays in the
+  loop's path (vctrl to ring current) and the model must carry it.
+
+### Band map from a full-rail kick 3 % off
+- Symptom: scratch band maps started from v(p2) = vdd, v(n2) = 0.6 vdd read band 2 at 0.85 V at
+  654 MHz where the bench started from the DC point reads 675 MHz.
+- Cause: the kick couples into ntail, whose time constant (about 16 ns) is longer than the 18 ns
+  measured, so the tail currents were still moving.
+- Fix: every bench starts the ring from its DC point with one stage 1 mV apart; even so the
+  frequency creeps up by about 1.4 % with the same time constant after the start (ntail settles to
+  the oscillating tail nodes), which the vco bench's figures carry at about half that size.
+
+### Start-up bench: fast bands reported as not starting
+- Symptom: bands 5 to 7 at vmid printed "does not start" at tt, though the ring started in 1.3 ns.
+- Cause: the full-swing cycles were kept in a vector of 100; above about 800 MHz a 125 ns run has
+  more, and the overflow was read as no start.
+- Fix: room for 400 cycles.
+
+### Conditional netlist sections with the kit's models
+- Symptom: `.if (win == 1)` around the window pump, to leave it out of the band runs, stopped
+  ngspice with "Undefined parameter [rrdl]" in the kit's resistor models.
+- Cause: not found; any `.if` in a deck with the kit's model files gives it, while the same
+  construct without the kit works and follows alterparam and reset.
+- Fix: none; the vco bench keeps the pump in every run, which costs about 40 % of each band run.
+
 ## Failures: output path and divider (shaper, outbuf, divclk, div2, retime, divider)
 
 ### Shaper duty 54 % with one self-biased amplifier
