@@ -169,9 +169,9 @@ alterparam wend = 0.85
 * ---- points 0-15: band k/2 at the window's low (k even) and high end; 16-17: the band nearest
 * 640 MHz at vmid by the straight line between its ends, and its neighbour towards 640 MHz;
 * 18-19: the nearer of those two at vlo and vhi. Each run starts from the DC point with one stage
-* 1 mV apart, and is long enough for two /32 edges after 10 ns at a fixed lower bound on the
-* point's frequency, fl = 200 MHz (1 + 0.11 band) (vctrl/0.5 V)^0.75, a fifth under ss at -40 C,
-* 1.71 V, in steps of 1/(104 fl), 40 or more a cycle.
+* 1 mV apart and lasts 3 ns and 76 cycles at a fixed lower bound on the point's frequency,
+* fl = 200 MHz (1 + 0.11 band) (vctrl/0.5 V)^0.75, a fifth under ss at -40 C, 1.71 V; steps of
+* 1/(104 fl), 40 or more a cycle.
 if $winok gt 0
   set flist = ( )
   set plist = ( )
@@ -205,7 +205,7 @@ if $winok gt 0
     let v1 = $vdds*(floor(bb/2) - 2*floor(bb/4))
     let v2 = $vdds*floor(bb/4)
     let fl = 200e6*(1 + 0.11*bb)*(vc/0.5)^0.75
-    let tstop = 10e-9 + 2.1*16/fl
+    let tstop = 3e-9 + 76/fl
     let tmax = 1/(104*fl)
     set bbs = "$&bb"
     set vcs = "$&vc"
@@ -224,28 +224,29 @@ if $winok gt 0
     reset
     tran $tmaxs $tstops 0 $tmaxs
     set tranplot = "$curplot"
-    meas tran ivco avg i(vddv) from=10n > /dev/null
+    meas tran ivco avg i(vddv) from=3n > /dev/null
     let pw = -ivco*$vdds*1e3
     set pws = "$&pw"
 
-    * two edges of div after 10 ns, 16 ring periods apart (the /32 output's half period), with
-    * the ring's own period taken over the 12 cycles after the first of them
+    * div's crossings counted from the start: the first follows the DC point's state and the next
+    * one or two come from the divider's own settling, so the period is read from the third
+    * crossing to the fifth (32 ring periods whichever edge leads: rise and fall may split 15/17),
+    * with the ring's period over the 24 cycles after the third
     linearize v(div)
     let bt = v(div) gt $vhs
-    let gt10 = time gt 10e-9
     let n = length(bt)
     let n1 = n - 1
     let n2 = n - 2
     set n1s = "$&n1"
     set n2s = "$&n2"
     let cr = abs(bt[1,$n1s] - bt[0,$n2s]) gt 0.5
-    let ncr = floor(mean(cr*gt10[1,$n1s])*length(cr) + 0.5)
+    let ncr = floor(mean(cr)*length(cr) + 0.5)
     set ncrs = "$&ncr"
     setplot $tranplot
     let fv = 0
-    if $ncrs ge 2
-      meas tran ta when v(div)=$vhs cross=1 td=10n > /dev/null
-      meas tran tb when v(div)=$vhs cross=2 td=10n > /dev/null
+    if $ncrs ge 5
+      meas tran ta when v(div)=$vhs cross=3 > /dev/null
+      meas tran tb when v(div)=$vhs cross=5 > /dev/null
       set tas = "$&ta"
       let tbv = tb
       set tbs = "$&tbv"
@@ -262,12 +263,12 @@ if $winok gt 0
       let nrr = floor(mean(rr*aft[1,$m1s])*length(rr) + 0.5)
       set nrrs = "$&nrr"
       setplot $tranplot
-      if $nrrs ge 13
+      if $nrrs ge 25
         meas tran ra when v(outp)=v(outn) rise=1 td=$tas > /dev/null
-        meas tran rb when v(outp)=v(outn) rise=13 td=$tas > /dev/null
-        let ratio = ($tbs - $tas)/((rb - ra)/12)
-        if abs(ratio - 16) lt 0.3
-          let fv = 16/($tbs - $tas)/1e6
+        meas tran rb when v(outp)=v(outn) rise=25 td=$tas > /dev/null
+        let ratio = ($tbs - $tas)/((rb - ra)/24)
+        if abs(ratio - 32) lt 0.3
+          let fv = 32/($tbs - $tas)/1e6
         end
       end
     end
