@@ -1,6 +1,6 @@
-* Behavioural stand-in for lpf: ideal R-C1 in shunt with C2 at the planned values (architecture, section 3).
+* Behavioural stand-in for lpf: ideal R-C1 in shunt with C2 at the values of spice/lpf.spice at tt.
 .subckt lpf vctrl vss
-R1 vctrl nz 10.9k
-C1 nz vss 73p
-C2 vctrl vss 4.9p
+R1 vctrl nz 4.466k
+C1 nz vss 178.2p
+C2 vctrl vss 11.27p
 .ends lpf

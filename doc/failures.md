@@ -116,6 +116,69 @@ the blocks in spice/ and of benches/pfdcp.sp; tt unless a corner is named.
 - Status: open. In lock idle only sees the switches' charge and the pulse mismatch (idle stays
   within 0.847-0.852 V in pfdcp at zero skew), and 2 mV of idle error moves the offset by ~0.9 ps.
 
+## Design failures: the pump on the oscillator's reference (schematic, ngspice)
+
+The pump's reference became vco_vi's g/8, so it follows vctrl. Figures are from scratch DC sweeps
+with vco_vi as the reference and the idle node tied to out, and from benches/pfdcp.sp through
+`signoff sim`, tt unless a corner is named.
+
+### cp_core: units in triode over a 4-14 uA reference
+- Symptom: with the first cut's sizes the NMOS units sat below Vdsat at every corner (Vds 32-84 mV
+  against 95-176 mV at vctrl = 0.5 V), |Iup - Idn| reached 3.6 % at 4 uA, and at ff 125 C 1.71 V the
+  PMOS output cascode was 61 mV into triode at vctrl = 1.2 V.
+- Cause: the self-biased cascode sets a unit's Vds to Vgs(unit) - Vgs(cascode) + I_ref R, and the
+  NMOS cascode (standard Vt, L = 0.5) had the larger Vgs, so the unit's Vds was about I_ref RN alone;
+  RP's drop, which grows with the current, squeezed the PMOS output cascode at the window's top,
+  where the current is highest.
+- Fix: lvt NMOS cascodes with RN = 68 um of w = 0.69; standard-Vt PMOS units (W 120, L 6) and
+  cascodes (W 20), whose larger Vsg leaves room for both the unit and the reference cascode, with
+  RP = 28 um. Every unit and cascode is at least 42 mV above Vdsat over 0.5-1.2 V at tt, ss, ff and
+  the four crossings, and |Iup - Idn| stays within 0.1 % with the idle node ideal.
+
+### pfdcp bench: window ramp faster than the reference
+- Symptom: with the 1.5 us ramp the pointwise window was meaningless (|Iup - Idn| of 20-46 % on a
+  10 us ramp).
+- Cause: the reference lags vctrl (63 % after 0.26-0.42 us for the source, 0.11-0.17 us more for
+  the sink's copy, a step of vctrl at tt, ss and ff), and the filter on vctrl draws C dV/dt from the
+  holding source in both runs, which reads as a difference of the two currents.
+- Fix: a 10 ms ramp from 0.3 to 1.4 V (the filter draws about 20 nA); the run keeps its step count,
+  so its cost did not change.
+
+### pfdcp bench: a held pulse that would not hold
+- Symptom: the first window run on the new deck ran for over 12 minutes.
+- Cause: up was held by a ref edge with no div edge, but the detector's output falls with its clock
+  when no reset comes (pfd's b is a static NAND of a and clk), so up toggled every 25 ns over a 10 ms
+  ramp.
+- Fix: the held clock stays high for the whole ramp. The same property limits the detector's linear
+  range to the time its leading clock is high (half a period at 50 % duty); not changed.
+
+### pfdcp bench: net charge depending on the time step
+- Symptom: the zero-skew charge moved by up to 0.5 fC (about 5 ps) with the maximum step (2-50 ps),
+  and the first run's skew of -20 ps gave a charge of the wrong sign.
+- Cause: the holding source's current rang from step to step under the trapezoidal rule (about
+  200 uA between points), so sampling it on a linear grid gave wrong charges; with reltol 1e-3 the
+  switching edges were also too coarse.
+- Fix: the charge is integ() over the simulator's own points, with reltol 1e-4 and xmu = 0.45 against
+  the ringing; the offset is the zero-skew charge over the plateau current of the side that must lead.
+
+### Offset sigma 5.3 ps on the new reference
+- Symptom: pfdcp.offset_ps over 30 samples at tt: sigma 5.27 ps (today's design at 100 uA:
+  3.3-5.2 ps), with Icp 82 uA at vmid.
+- Cause: the idle buffer's offset (2.2 mV sigma, 30 seeds of cp_ugb alone) is charge shared onto out
+  at each switching through src and snk: 2.4 ps a mV with the wide (W 40) PMOS cascodes first
+  chosen. With an ideal buffer the sigma is 1.5 ps (20 seeds).
+- Fix: PMOS cascodes W 20; cp_ugb input pair 160/2 and mirror 8/8 with a 1 pF Miller capacitor
+  (offset sigma 1.0 mV; a 10 mV step settles to 1 mV in 25-32 ns with 15-18 % overshoot at tt, ss and
+  ff 125 C 1.71 V). Sigma 3.63 ps at tt and 4.80 ps at ss (the latter before the buffer's last step).
+
+### Reset pulse shorter than the sink's rise at vlo
+- Symptom: with vctrl at vlo, where Icp is lowest, dn's current reached 90 % 197-322 ps after dn's
+  edge, 4-31 ps after the reset pulse had ended, at every corner and crossing.
+- Cause: the sink settles slowly after S3's charge kick at its smallest current, and the pulse was
+  two inverters long.
+- Fix: two more delay inverters at L = 0.18: the reset pulse is 227-394 ps and outlasts both rises
+  by 28-84 ps at tt, ss, ff and the four crossings.
+
 ## Oscillator (vco_stage, vco_vi, vhold, vco, bench vco): design failures
 
 Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130 models).
