@@ -8,7 +8,7 @@ to change or was added, the reason stands here.
 |---|---|---|---|
 | pfd | ref div pfd_en up dn vdd vss | leaf | TSPC tri-state PFD, delayed reset |
 | cp_drv | in outp outn vdd vss | leaf | single-to-differential driver, cross-coupled |
-| cp_core | upp upn dnp dnn out idle iref vdd vss | leaf | steered cascoded source and sink; **changed:** the reference sunk out of iref is vco_vi's g/8, not the bias block's 10 µA, so Icp = 10 I_iref follows vctrl (about 40–135 µA over the window, corners and crossings) and the loop gain no longer depends on the corner |
+| cp_core | upp upn dnp dnn out idle iref vdd vss | leaf | steered cascoded source and sink; **changed:** the reference sunk out of iref is vco_vi's g/8, not the bias block's 10 µA, so Icp = 10 I_iref follows vctrl (about 40–135 µA over the window, corners and crossings) and the loop gain moves with the corner only through the ring's d ln f / d ln I |
 | cp_ugb | inp out ibias vdd vss | leaf | unity-gain buffer, idle held at vctrl |
 | lpf | vctrl vss | leaf | R-C1 in shunt with C2; R is vco_vi's resistor unit (w = 1.41), so Icp·R·Kv does not move with the resistor corner |
 | vhold | hold vctrl vmid vdd vss | leaf | Vmid divider, TG onto vctrl while hold |
