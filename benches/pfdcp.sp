@@ -51,17 +51,24 @@ set vmids = "$&vmid"
 * window: up held high (ref edge only), then dn held high (div edge only); the held clock stays
 * high because the detector's output falls with its clock when no reset comes. vctrl ramps slowly
 * from 0.3 to 1.4 V, so that the reference follows it and the filter draws under 0.1 % of Icp.
+* Steps longer than 50 us let a rejected step land the held flop in its other state, so the
+* held output is checked and the run prints nothing if it fell.
 option reltol=1e-3
+alter @vvc[dc] = 0.3
 alter @vvc[pwl] = [ 0 0.3 20n 0.3 10.02m 1.4 ]
 alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
 alter @vdiv[pulse] = [ 0 $vdds 1 150p 150p 1 2 ]
-tran 10u 10.02m 0 100u
+tran 10u 10.02m 0 50u
+meas tran holdu min v(up) from=10n to=10.02m > /dev/null
+set holdu = "$&holdu"
 linearize v(vctrl) i(vvc)
 let iu = i(vvc)
 set upplot = "$curplot"
 alter @vref[pulse] = [ 0 $vdds 1 150p 150p 1 2 ]
 alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
-tran 10u 10.02m 0 100u
+tran 10u 10.02m 0 50u
+meas tran holdd min v(dn) from=10n to=10.02m > /dev/null
+set holdd = "$&holdd"
 linearize v(vctrl) i(vvc)
 let id = -i(vvc)
 let iu = {$upplot}.iu
@@ -136,6 +143,7 @@ end
 
 * net charge a cycle with vctrl at vmid, both edges together
 option reltol=1e-4
+alter @vvc[dc] = $vmids
 alter @vvc[pwl] = [ 0 $vmids 1 $vmids ]
 alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
 alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
@@ -167,6 +175,7 @@ set s0 = "$&s0"
 
 * each current alone for 500 ps with vctrl at vlo, where Icp is lowest: time to 90 % of its value
 set vlos = "$&vlo"
+alter @vvc[dc] = $vlos
 alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]
 alter @vdiv[pulse] = [ 0 $vdds 0.5n 150p 150p 24.85n 50n ]
 tran 1p 2.5n 0 50p
@@ -200,22 +209,32 @@ let icp_vlo_ua = $icplo * 1e6
 let icp_ua = $icpmid * 1e6
 let icp_vhi_ua = $icphi * 1e6
 let updn_mismatch_pct = $dmax
-print offset_ps
-print reset_ps
-print rise90_up_ps
-print rise90_dn_ps
-print reset_margin_ps
-print icp_vlo_ua
-print icp_ua
-print icp_vhi_ua
-print updn_mismatch_pct
-if $winok gt 0
-  let window_low_v = $wlo
-  let window_high_v = $whi
-  print window_low_v
-  print window_high_v
+set held = 0
+if $holdu gt $vhs
+  if $holdd gt $vhs
+    set held = 1
+  end
+end
+if $held gt 0
+  print offset_ps
+  print reset_ps
+  print rise90_up_ps
+  print rise90_dn_ps
+  print reset_margin_ps
+  print icp_vlo_ua
+  print icp_ua
+  print icp_vhi_ua
+  print updn_mismatch_pct
+  if $winok gt 0
+    let window_low_v = $wlo
+    let window_high_v = $whi
+    print window_low_v
+    print window_high_v
+  else
+    echo pfdcp: no window, since |Iup - Idn| exceeds 5 % of Icp at vmid
+  end
 else
-  echo pfdcp: no window, since |Iup - Idn| exceeds 5 % of Icp at vmid
+  echo pfdcp: a held output fell during the window ramp, so no figure is printed
 end
 .endc
 .end
