@@ -123,9 +123,9 @@ with vco_vi as the reference and the idle node tied to out, and from benches/pfd
 `signoff sim`, tt unless a corner is named.
 
 ### cp_core: units in triode over a 4-14 uA reference
-- Symptom: with the first cut's sizes the NMOS units sat below Vdsat at every corner (Vds 32-84 mV
-  against 95-176 mV at vctrl = 0.5 V), |Iup - Idn| reached 3.6 % at 4 uA, and at ff 125 C 1.71 V the
-  PMOS output cascode was 61 mV into triode at vctrl = 1.2 V.
+- Symptom: with the first cut's sizes the NMOS units sat below Vdsat at every corner (Vds 34-81 mV
+  against 92-178 mV at vctrl = 0.5 V), |Iup - Idn| reached 1.5 % (3.6 % with a fixed 4 uA
+  reference), and at vctrl = 1.2 V the PMOS output cascode was 79 mV into triode at ff 125 C 1.71 V.
 - Cause: the self-biased cascode sets a unit's Vds to Vgs(unit) - Vgs(cascode) + I_ref R, and the
   NMOS cascode (standard Vt, L = 0.5) had the larger Vgs, so the unit's Vds was about I_ref RN alone;
   RP's drop, which grows with the current, squeezed the PMOS output cascode at the window's top,
@@ -133,7 +133,7 @@ with vco_vi as the reference and the idle node tied to out, and from benches/pfd
 - Fix: lvt NMOS cascodes with RN = 68 um of w = 0.69; standard-Vt PMOS units (W 120, L 6) and
   cascodes (W 20), whose larger Vsg leaves room for both the unit and the reference cascode, with
   RP = 28 um. Every unit and cascode is at least 42 mV above Vdsat over 0.5-1.2 V at tt, ss, ff and
-  the four crossings, and |Iup - Idn| stays within 0.1 % with the idle node ideal.
+  the four crossings, and |Iup - Idn| stays within 0.09 % with the idle node ideal.
 
 ### pfdcp bench: window ramp faster than the reference
 - Symptom: with the 1.5 us ramp the pointwise window was meaningless (|Iup - Idn| of 20-46 % on a
@@ -152,9 +152,16 @@ with vco_vi as the reference and the idle node tied to out, and from benches/pfd
 - Fix: the held clock stays high for the whole ramp. The same property limits the detector's linear
   range to the time its leading clock is high (half a period at 50 % duty); not changed.
 
+### pfdcp bench: held output lost on a long step
+- Symptom: in 3 of 30 mismatch samples at tt the window printed Icp of 0 and the offset came out at
+  -12 ns.
+- Cause: with steps of up to 100 us on the 10 ms ramp, a rejected step was retried from a point where
+  the held flop (a latch of node a and the static NAND b) converged to its other state, and up fell.
+- Fix: steps of at most 50 us, and the bench prints nothing if a held output falls during its ramp.
+
 ### pfdcp bench: net charge depending on the time step
-- Symptom: the zero-skew charge moved by up to 0.5 fC (about 5 ps) with the maximum step (2-50 ps),
-  and the first run's skew of -20 ps gave a charge of the wrong sign.
+- Symptom: the zero-skew charge moved by up to 0.2 fC (about 2.5 ps) with the maximum step (2-50 ps)
+  and the way it was integrated.
 - Cause: the holding source's current rang from step to step under the trapezoidal rule (about
   200 uA between points), so sampling it on a linear grid gave wrong charges; with reltol 1e-3 the
   switching edges were also too coarse.
@@ -162,14 +169,14 @@ with vco_vi as the reference and the idle node tied to out, and from benches/pfd
   the ringing; the offset is the zero-skew charge over the plateau current of the side that must lead.
 
 ### Offset sigma 5.3 ps on the new reference
-- Symptom: pfdcp.offset_ps over 30 samples at tt: sigma 5.27 ps (today's design at 100 uA:
-  3.3-5.2 ps), with Icp 82 uA at vmid.
+- Symptom: pfdcp.offset_ps over 30 samples at tt: sigma 5.27 ps (the first cut at 100 uA: 3.3 ps),
+  with Icp 82 uA at vmid.
 - Cause: the idle buffer's offset (2.2 mV sigma, 30 seeds of cp_ugb alone) is charge shared onto out
   at each switching through src and snk: 2.4 ps a mV with the wide (W 40) PMOS cascodes first
-  chosen. With an ideal buffer the sigma is 1.5 ps (20 seeds).
+  chosen. With an ideal buffer in its place the sigma is 1.5 ps (20 seeds).
 - Fix: PMOS cascodes W 20; cp_ugb input pair 160/2 and mirror 8/8 with a 1 pF Miller capacitor
   (offset sigma 1.0 mV; a 10 mV step settles to 1 mV in 25-32 ns with 15-18 % overshoot at tt, ss and
-  ff 125 C 1.71 V). Sigma 3.63 ps at tt and 4.80 ps at ss (the latter before the buffer's last step).
+  ff 125 C 1.71 V). Sigma over 30 samples: 3.69 ps at tt, 4.52 ps at ss, 3.07 ps at ff.
 
 ### Reset pulse shorter than the sink's rise at vlo
 - Symptom: with vctrl at vlo, where Icp is lowest, dn's current reached 90 % 197-322 ps after dn's
@@ -279,8 +286,18 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
 - Cause: the kick couples into ntail, whose time constant (about 16 ns) is longer than the 18 ns
   measured, so the tail currents were still moving.
 - Fix: every bench starts the ring from its DC point with one stage 1 mV apart; even so the
-  frequency creeps up by about 1.4 % with the same time constant after the start (ntail settles to
-  the oscillating tail nodes), which the vco bench's figures carry at about half that size.
+  frequency falls by about 1.4 % with the same time constant after the start (ntail settles to
+  the oscillating tail nodes), so the vco bench reads its period only after the divider has
+  settled, 30 or more cycles in.
+
+### vco bench: /32 half period 14 or 17 ring periods
+- Symptom: band 0 at 0.5 V at ff and band 7 at 1.2 V at ss printed no frequency: the first two
+  crossings of div after 10 ns were 14 and 17 ring periods apart, against 16.
+- Cause: from the DC point the TSPC stages start with floating nodes half-way, so the divider
+  miscounts over its first one or two output edges; and in steady state the retimed rise and fall
+  of div may land 15 and 17 ring periods apart when the ripple's two delays straddle a clock edge.
+- Fix: the period is read over a whole /32 period, from div's third crossing to its fifth, which
+  costs 76 cycles a point at the bound instead of 34.
 
 ### Start-up bench: fast bands reported as not starting
 - Symptom: bands 5 to 7 at vmid printed "does not start" at tt, though the ring started in 1.3 ns.
