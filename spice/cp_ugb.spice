@@ -1,6 +1,6 @@
 * cp_ugb: unity-gain buffer holding the pump's idle node at vctrl (inp = vctrl, out = idle)
-* Its offset is charge shared onto out at every switching of the pump, about 2 ps of skew a mV, so
-* the input pair and mirror are sized for offset first. The bias block sinks 10 uA out of ibias.
+* Its offset is charge shared onto out at every switching of the pump and so becomes static phase
+* error: the input pair and mirror are sized for offset first. The bias block sinks its current out of ibias.
 .subckt cp_ugb inp out ibias vdd vss
 * bias
 XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ diode for the bias block's 10 uA
