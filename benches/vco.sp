@@ -169,7 +169,8 @@ alterparam wend = 0.85
 * ---- points 0-15: band k/2 at the window's low (k even) and high end; 16-17: the band nearest
 * 640 MHz at vmid by the straight line between its ends, and its neighbour towards 640 MHz;
 * 18-19: the nearer of those two at vlo and vhi. Each run starts from the DC point with one stage
-* 1 mV apart and lasts 3 ns and 76 cycles at a fixed lower bound on the point's frequency,
+* 1 mV apart and lasts until div's fifth crossing, or at most 3 ns and 76 cycles at a fixed lower
+* bound on the point's frequency,
 * fl = 200 MHz (1 + 0.11 band) (vctrl/0.5 V)^0.75, a fifth under ss at -40 C, 1.71 V; steps of
 * 1/(104 fl), 40 or more a cycle.
 if $winok gt 0
@@ -222,8 +223,27 @@ if $winok gt 0
     alterparam icp = $&vp
     alterparam icn = $&vn
     reset
+    stop when time > 2e-10
     tran $tmaxs $tstops 0 $tmaxs
     set tranplot = "$curplot"
+
+    * the run ends at the fixed bound, or at div's fifth crossing once the period can be read
+    let ncrs = 0
+    while ncrs lt 5
+      delete all
+      let tnow = time[length(time) - 1]
+      if tnow ge $tstops - 1e-12
+        break
+      end
+      if v(div)[length(time) - 1] gt $vhs
+        stop when v(div) < $vhs
+      else
+        stop when v(div) > $vhs
+      end
+      resume
+      let ncrs = ncrs + 1
+    end
+    delete all
     meas tran ivco avg i(vddv) from=3n > /dev/null
     let pw = -ivco*$vdds*1e3
     set pws = "$&pw"
@@ -282,7 +302,7 @@ if $winok gt 0
       set flist = ( $flist $fvs )
     end
     if $k eq 15
-      let f = vector(16)
+      let f = vector(16)*0
       let j = 0
       while j lt 16
         let j1 = j + 1
@@ -345,7 +365,7 @@ if $winok gt 0
   end
 
   * ---- figures from the band ends
-  let f = vector(16)
+  let f = vector(16)*0
   let allok = 1
   let j = 0
   while j lt 16
