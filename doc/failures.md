@@ -116,6 +116,76 @@ the blocks in spice/ and of benches/pfdcp.sp; tt unless a corner is named.
 - Status: open. In lock idle only sees the switches' charge and the pulse mismatch (idle stays
   within 0.847-0.852 V in pfdcp at zero skew), and 2 mV of idle error moves the offset by ~0.9 ps.
 
+## Design failures: the pump on the oscillator's reference (schematic, ngspice)
+
+The pump's reference became vco_vi's g/8, so it follows vctrl. Figures are from scratch DC sweeps
+with vco_vi as the reference and the idle node tied to out, and from benches/pfdcp.sp through
+`signoff sim`, tt unless a corner is named.
+
+### cp_core: units in triode over a 4-14 uA reference
+- Symptom: with the first cut's sizes the NMOS units sat below Vdsat at every corner (Vds 34-81 mV
+  against 92-178 mV at vctrl = 0.5 V), |Iup - Idn| reached 1.5 % (3.6 % with a fixed 4 uA
+  reference), and at vctrl = 1.2 V the PMOS output cascode was 79 mV into triode at ff 125 C 1.71 V.
+- Cause: the self-biased cascode sets a unit's Vds to Vgs(unit) - Vgs(cascode) + I_ref R, and the
+  NMOS cascode (standard Vt, L = 0.5) had the larger Vgs, so the unit's Vds was about I_ref RN alone;
+  RP's drop, which grows with the current, squeezed the PMOS output cascode at the window's top,
+  where the current is highest.
+- Fix: lvt NMOS cascodes with RN = 68 um of w = 0.69; standard-Vt PMOS units (W 120, L 6) and
+  cascodes (W 20), whose larger Vsg leaves room for both the unit and the reference cascode, with
+  RP = 28 um. Every unit and cascode is at least 42 mV above Vdsat over 0.5-1.2 V at tt, ss, ff and
+  the four crossings, and |Iup - Idn| stays within 0.09 % with the idle node ideal.
+
+### pfdcp bench: window ramp faster than the reference
+- Symptom: with the 1.5 us ramp the pointwise window was meaningless (|Iup - Idn| of 20-46 % on a
+  10 us ramp).
+- Cause: the reference lags vctrl (63 % after 0.26-0.42 us for the source, 0.11-0.17 us more for
+  the sink's copy, a step of vctrl at tt, ss and ff), and the filter on vctrl draws C dV/dt from the
+  holding source in both runs, which reads as a difference of the two currents.
+- Fix: a 10 ms ramp from 0.3 to 1.4 V (the filter draws about 20 nA); the run keeps its step count,
+  so its cost did not change.
+
+### pfdcp bench: a held pulse that would not hold
+- Symptom: the first window run on the new deck ran for over 12 minutes.
+- Cause: up was held by a ref edge with no div edge, but the detector's output falls with its clock
+  when no reset comes (pfd's b is a static NAND of a and clk), so up toggled every 25 ns over a 10 ms
+  ramp.
+- Fix: the held clock stays high for the whole ramp. The same property limits the detector's linear
+  range to the time its leading clock is high (half a period at 50 % duty); not changed.
+
+### pfdcp bench: held output lost on a long step
+- Symptom: in 3 of 30 mismatch samples at tt the window printed Icp of 0 and the offset came out at
+  -12 ns.
+- Cause: with steps of up to 100 us on the 10 ms ramp, a rejected step was retried from a point where
+  the held flop (a latch of node a and the static NAND b) converged to its other state, and up fell.
+- Fix: steps of at most 50 us, and the bench prints nothing if a held output falls during its ramp.
+
+### pfdcp bench: net charge depending on the time step
+- Symptom: the zero-skew charge moved by up to 0.2 fC (about 2.5 ps) with the maximum step (2-50 ps)
+  and the way it was integrated.
+- Cause: the holding source's current rang from step to step under the trapezoidal rule (about
+  200 uA between points), so sampling it on a linear grid gave wrong charges; with reltol 1e-3 the
+  switching edges were also too coarse.
+- Fix: the charge is integ() over the simulator's own points, with reltol 1e-4 and xmu = 0.45 against
+  the ringing; the offset is the zero-skew charge over the plateau current of the side that must lead.
+
+### Offset sigma 5.3 ps on the new reference
+- Symptom: pfdcp.offset_ps over 30 samples at tt: sigma 5.27 ps (the first cut at 100 uA: 3.3 ps),
+  with Icp 82 uA at vmid.
+- Cause: the idle buffer's offset (2.2 mV sigma, 30 seeds of cp_ugb alone) is charge shared onto out
+  at each switching through src and snk: 2.4 ps a mV with the wide (W 40) PMOS cascodes first
+  chosen. With an ideal buffer in its place the sigma is 1.5 ps (20 seeds).
+- Fix: PMOS cascodes W 20; cp_ugb input pair 160/2 and mirror 8/8 with a 1 pF Miller capacitor
+  (offset sigma 1.0 mV; a 10 mV step settles to 1 mV in 25-32 ns with 15-18 % overshoot at tt, ss and
+  ff 125 C 1.71 V). Sigma over 30 samples: 3.69 ps at tt, 4.52 ps at ss, 3.07 ps at ff.
+
+### Reset pulse shorter than the sink's rise at vlo
+- Symptom: with vctrl at vlo, where Icp is lowest, dn's current reached 90 % 197-322 ps after dn's
+  edge, 4-31 ps after the reset pulse had ended, at every corner and crossing.
+- Cause: the sink settles slowly after S3's charge kick at its smallest current, and the pulse was
+  two inverters long.
+- Fix: two more delay inverters at L = 0.18: the reset pulse is 227-394 ps and outlasts both rises
+  by 28-84 ps at tt, ss, ff and the four crossings.
+
 ## Oscillator (vco_stage, vco_vi, vhold, vco, bench vco): design failures
 
 Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130 models).
@@ -180,6 +250,67 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   needs less current for 640 MHz, in the steep low-current part of its curve).
 - Not fixed in the first cut. A cure is a control current proportional to the band's current
   (tail and legs both scaled by vctrl), which makes Kv ~ f x const at the lock point.
+
+### Proportional ring hysteretic at low current
+- Symptom: with every tail leg on vctrl (no fixed share), the ring at tt gave about 105 MHz at
+  153 µA a stage (vctrl 0.5 V) against 433 MHz at 167 µA (vctrl 0.85 V); the outputs sat at a rail
+  for several nanoseconds each half cycle (scratch transients of four stages on vco_vi).
+- Cause: in weak inversion the diode and cross-coupled loads of width Wd and Wc give a stage gain of
+  (Wd + Wc)/(Wd - Wc), 5 at Wc = 2/3 Wd; past a small input the load cannot absorb the pair's
+  current and the stage saturates, so the ring relaxes instead of ringing. The old fixed leg share
+  kept the current above this region; proportional control takes band 0 at 0.5 V down to about
+  100 µA.
+- Fix: cross-coupled loads at 0.43 of the diode (gain 2.5 in weak inversion).
+
+### Ring frequency flat or falling with current at ss, -40 °C, 1.71 V
+- Symptom: with the cross-coupled loads at 1/3 of the diode, f stayed at 455-465 MHz from 145 to
+  218 µA a stage at ss -40 °C 1.71 V, and at 1/6 it fell from 860 to 680 MHz as the current rose
+  from 214 to 568 µA; tt, ss and ff were monotonic.
+- Cause: the pfet loads' threshold (about 0.55 V cold at ss) makes the full-switching swing
+  |Vtp| + Vov, about 0.8 V; with weak cross-coupling the ring passes from small-signal ringing to
+  full switching inside the band range, and the growing swing eats the added current.
+- Fix: 0.43 keeps the ring in full switching from the lowest band current, monotonic at every
+  corner and crossing (f rises from 200 MHz at 51 µA to 740 MHz at 717 µA at ss -40 °C).
+
+### Control path pole at 5.6 MHz
+- Symptom: an AC run from vctrl to the ring's supply current (band 7, every leg on ntail) showed
+  a pole at 5.6 MHz at ss (7.4 tt, 9.4 ff), 8.8 ° of phase at 0.8 MHz.
+- Cause: ntail drives the gates of 8 + 4 x 87 tail units; at w = 4, l = 2 that is about 20 pF on
+  the diode's transconductance.
+- Fix: tail unit w = 3, l = 1.5 (same W/L): 9.3 MHz at ss, 12 tt, 15 ff. The pole stays in the
+  loop's path (vctrl to ring current) and the model must carry it.
+
+### Band map from a full-rail kick 3 % off
+- Symptom: scratch band maps started from v(p2) = vdd, v(n2) = 0.6 vdd read band 2 at 0.85 V at
+  654 MHz where the bench started from the DC point reads 675 MHz.
+- Cause: the kick couples into ntail, whose time constant (about 16 ns) is longer than the 18 ns
+  measured, so the tail currents were still moving.
+- Fix: every bench starts the ring from its DC point with one stage 1 mV apart; even so the
+  frequency falls by about 1.4 % with the same time constant after the start (ntail settles to
+  the oscillating tail nodes), so the vco bench reads its period only after the divider has
+  settled, 30 or more cycles in.
+
+### vco bench: /32 half period 14 or 17 ring periods
+- Symptom: band 0 at 0.5 V at ff and band 7 at 1.2 V at ss printed no frequency: the first two
+  crossings of div after 10 ns were 14 and 17 ring periods apart, against 16.
+- Cause: from the DC point the TSPC stages start with floating nodes half-way, so the divider
+  miscounts over its first one or two output edges; and in steady state the retimed rise and fall
+  of div may land 15 and 17 ring periods apart when the ripple's two delays straddle a clock edge.
+- Fix: the period is read over a whole /32 period, from div's third crossing to its fifth, which
+  costs 76 cycles a point at the bound instead of 34.
+
+### Start-up bench: fast bands reported as not starting
+- Symptom: bands 5 to 7 at vmid printed "does not start" at tt, though the ring started in 1.3 ns.
+- Cause: the full-swing cycles were kept in a vector of 100; above about 800 MHz a 125 ns run has
+  more, and the overflow was read as no start.
+- Fix: room for 400 cycles.
+
+### Conditional netlist sections with the kit's models
+- Symptom: `.if (win == 1)` around the window pump, to leave it out of the band runs, stopped
+  ngspice with "Undefined parameter [rrdl]" in the kit's resistor models.
+- Cause: not found; any `.if` in a deck with the kit's model files gives it, while the same
+  construct without the kit works and follows alterparam and reset.
+- Fix: none; the vco bench keeps the pump in every run, which costs about 40 % of each band run.
 
 ## Failures: output path and divider (shaper, outbuf, divclk, div2, retime, divider)
 
