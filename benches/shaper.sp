@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 * the shaper's own supply, for its power
 vdds vdds 0 {vdd}
 
-* the logic's levels through 1 kohm, vctrl through the filter's R
+* the logic's levels through 1 kohm, vctrl from a source through 10 kohm
 ven ens 0 {vdd}
 ren ens en 1k
 vb0 b0s 0 {b0v}
@@ -30,7 +30,7 @@ Cwb0 b0 0 5f
 Cwb1 b1 0 5f
 Cwb2 b2 0 5f
 vcs vcs 0 {vcv}
-rcs vcs vctrl 10.9k
+rcs vcs vctrl 10k
 
 * ring, iref into a diode like the pump's reference unit; shaper loaded by outbuf with its 0.5 pF
 * and by the divider, whose div drives the pfd's input inverter

@@ -32,7 +32,7 @@ Cwb0 b0 0 5f
 Cwb1 b1 0 5f
 Cwb2 b2 0 5f
 
-* vctrl: vhold while hold = 1 (rvc open), else the window's low end through the filter's R
+* vctrl: vhold while hold = 1 (rvc open), else the window's low end through 10 kohm
 vcs vcs 0 {vcv}
 rcs vcs vctrl {rvc}
 
@@ -87,7 +87,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let tlim = 220
   end
   let hv = $vdds*(1 - pt)
-  let rv = 1e12 - pt*(1e12 - 10.9e3)
+  let rv = 1e12 - pt*(1e12 - 10e3)
   let v0 = $vdds*(bb - 2*floor(bb/2))
   let v1 = $vdds*(floor(bb/2) - 2*floor(bb/4))
   let v2 = $vdds*floor(bb/4)
