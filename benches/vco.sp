@@ -169,7 +169,7 @@ alterparam wend = 0.85
 * ---- points 0-15: band k/2 at the window's low (k even) and high end; 16-17: the band nearest
 * 640 MHz at vmid by the straight line between its ends, and its neighbour towards 640 MHz;
 * 18-19: the nearer of those two at vlo and vhi. Each run starts from the DC point with one stage
-* 1 mV apart and lasts until div's fifth crossing, or at most 3 ns and 76 cycles at a fixed lower
+* 1 mV apart and lasts until its /32 period is read, or at most 3 ns and 92 cycles at a fixed lower
 * bound on the point's frequency,
 * fl = 200 MHz (1 + 0.11 band) (vctrl/0.5 V)^0.75, a fifth under ss at -40 C, 1.71 V; steps of
 * 1/(104 fl), 40 or more a cycle.
@@ -206,7 +206,7 @@ if $winok gt 0
     let v1 = $vdds*(floor(bb/2) - 2*floor(bb/4))
     let v2 = $vdds*floor(bb/4)
     let fl = 200e6*(1 + 0.11*bb)*(vc/0.5)^0.75
-    let tstop = 3e-9 + 76/fl
+    let tstop = 3e-9 + 92/fl
     let tmax = 1/(104*fl)
     set bbs = "$&bb"
     set vcs = "$&vc"
@@ -227,71 +227,57 @@ if $winok gt 0
     tran $tmaxs $tstops 0 $tmaxs
     set tranplot = "$curplot"
 
-    * the run ends at the fixed bound, or at div's fifth crossing once the period can be read
-    let ncrs = 0
-    while ncrs lt 5
+    * stop at each crossing of div; from the fifth on, the last two crossings but one and the last
+    * bound a /32 period (either edge may lead: the retimed rise and fall can split 15/17) and
+    * must hold exactly 32 rising zero crossings of the ring. The divider settles from its DC
+    * state over the first two to three crossings; the run ends with the first whole period
+    * found, or at the fixed bound
+    let tc = vector(40)*0
+    let ncr = 0
+    let fv = 0
+    while ncr lt 40
       delete all
-      let tnow = time[length(time) - 1]
-      if tnow ge $tstops - 1e-12
+      let m = length(time)
+      if time[m - 1] ge $tstops - 1e-12
         break
       end
-      if v(div)[length(time) - 1] gt $vhs
+      if v(div)[m - 1] gt $vhs
         stop when v(div) < $vhs
       else
         stop when v(div) > $vhs
       end
       resume
-      let ncrs = ncrs + 1
-    end
-    delete all
-    meas tran ivco avg i(vddv) from=3n > /dev/null
-    let pw = -ivco*$vdds*1e3
-    set pws = "$&pw"
-
-    * div's crossings counted from the start: the first follows the DC point's state and the next
-    * one or two come from the divider's own settling, so the period is read from the third
-    * crossing to the fifth (32 ring periods whichever edge leads: rise and fall may split 15/17),
-    * with the ring's period over the 24 cycles after the third
-    linearize v(div)
-    let bt = v(div) gt $vhs
-    let n = length(bt)
-    let n1 = n - 1
-    let n2 = n - 2
-    set n1s = "$&n1"
-    set n2s = "$&n2"
-    let cr = abs(bt[1,$n1s] - bt[0,$n2s]) gt 0.5
-    let ncr = floor(mean(cr)*length(cr) + 0.5)
-    set ncrs = "$&ncr"
-    setplot $tranplot
-    let fv = 0
-    if $ncrs ge 5
-      meas tran ta when v(div)=$vhs cross=3 > /dev/null
-      meas tran tb when v(div)=$vhs cross=5 > /dev/null
-      set tas = "$&ta"
-      let tbv = tb
-      set tbs = "$&tbv"
-      linearize v(outp) v(outn)
-      let dr = v(outp) - v(outn)
-      let rb = dr gt 0
-      let aft = time gt $tas
-      let m = length(rb)
-      let m1 = m - 1
-      let m2 = m - 2
-      set m1s = "$&m1"
-      set m2s = "$&m2"
-      let rr = (rb[1,$m1s] - rb[0,$m2s]) gt 0.5
-      let nrr = floor(mean(rr*aft[1,$m1s])*length(rr) + 0.5)
-      set nrrs = "$&nrr"
-      setplot $tranplot
-      if $nrrs ge 25
-        meas tran ra when v(outp)=v(outn) rise=1 td=$tas > /dev/null
-        meas tran rb when v(outp)=v(outn) rise=25 td=$tas > /dev/null
-        let ratio = ($tbs - $tas)/((rb - ra)/24)
-        if abs(ratio - 32) lt 0.3
-          let fv = 32/($tbs - $tas)/1e6
+      let m = length(time)
+      if time[m - 1] ge $tstops - 1e-12
+        break
+      end
+      let dv0 = v(div)[m - 2] - $vhs
+      let dv1 = v(div)[m - 1] - $vhs
+      let tc[ncr] = time[m - 2] + dv0/(dv0 - dv1)*(time[m - 1] - time[m - 2])
+      let ncr = ncr + 1
+      if ncr ge 5
+        let ta = tc[ncr - 3]
+        let tb = tc[ncr - 1]
+        let m1 = m - 1
+        let m2 = m - 2
+        set m1s = "$&m1"
+        set m2s = "$&m2"
+        let rs = (v(outp) - v(outn)) gt 0
+        let rise = (rs[1,$m1s] - rs[0,$m2s]) gt 0.5
+        let tt = time[1,$m1s]
+        let inwin = (tt gt ta)*(tt le tb)
+        let nr = floor(mean(rise*inwin)*length(rise) + 0.5)
+        if nr eq 32
+          let fv = 32/(tb - ta)/1e6
+          break
         end
       end
     end
+    delete all
+    set ncrs = "$&ncr"
+    meas tran ivco avg i(vddv) from=3n > /dev/null
+    let pw = -ivco*$vdds*1e3
+    set pws = "$&pw"
     set fvs = "$&fv"
     echo vco point $k: band $bbs vctrl $vcs V: $fvs MHz, $pws mW, $ncrs div edges, $tstops s
     setplot const
