@@ -58,12 +58,11 @@ set vms = "$&vm"
 
 * runs 1-2 (20 ns, the ring's frequency over its cycles after 8 ns): band 2 at vmid, then the band
 * and vctrl that a ring current law f ~ ((24 + 9 band) units x (vctrl - 0.15 V))^0.45 puts at
-* 640 MHz; run 3 corrects vctrl by the slope between them and gives the figures over eight periods
-* of clk_out after 8 ns (the duty settles within the first period).
+* 640 MHz; run 3 corrects vctrl by that law's slope, 0.55 f/(vctrl - 0.15 V) (the two bands' slope
+* misleads at ss, -40 C), and gives the figures over eight periods of clk_out after 8 ns (the duty
+* settles within the first period).
 set bb = 2
 set vcv = $vms
-set f1 = 0
-set v1 = $vms
 foreach r 1 2 3
   let bn = $bb
   let v0 = $vdds*(bn - 2*floor(bn/2))
@@ -110,7 +109,6 @@ foreach r 1 2 3
       break
     end
     if $r eq 1
-      set f1 = $fvs
       let ratio = (640/$fvs)^(1/0.45)
       let bx = ((24 + 9*$bb)*ratio - 24)/9
       let bn = floor(bx + 0.5)
@@ -124,16 +122,7 @@ foreach r 1 2 3
       set bb = "$&bn"
     end
     if $r eq 2
-      let vc = $vcv
-      if abs($vcv - $vms) gt 0.01
-        let f1e = $f1*((24 + 9*$bb)/(24 + 18))^0.45
-        let kv = ($fvs - f1e)/($vcv - $vms)
-        if kv gt 50
-          let vc = $vcv + (640 - $fvs)/kv
-        end
-      else
-        let vc = $vcv + (640 - $fvs)/(0.45*$fvs/($vcv - 0.15))
-      end
+      let vc = $vcv + (640 - $fvs)/(0.55*$fvs/($vcv - 0.15))
     end
     if vc lt 0.5
       let vc = 0.5
