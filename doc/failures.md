@@ -241,6 +241,9 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
 - Fix (for now): the bench does no separate `op`; it reads vmid from the first transient, which
   starts from `.ic v(outp)=0.9 vdd, v(outn)=0.55 vdd`. Decks that instantiate vco should give the
   same initial condition.
+- Later: with every leg on ntail (no nleg filter) the `op` of the vco, startup and shaper decks
+  converges by dynamic gmin stepping at tt, ss, ff and the four crossings, so the decks start from
+  it with one stage 1 mV apart and no full-rail initial condition.
 
 ### Oscillator gain at the lock band spreads about 3x over corners
 - Symptom: Kv in the band nearest 640 MHz at vmid, read through /32: tt 216-242 MHz/V (band 1),
@@ -311,6 +314,17 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
 - Cause: not found; any `.if` in a deck with the kit's model files gives it, while the same
   construct without the kit works and follows alterparam and reset.
 - Fix: none; the vco bench keeps the pump in every run, which costs about 40 % of each band run.
+
+### Ring frequency rises with temperature (open)
+- Symptom: band 3 at vmid at tt, 1.8 V: 653 MHz at -40 °C, 798 MHz at 125 °C (+22 %); over the
+  bands +15 to +22 % at tt, +24 to +29 % at ss, +9 to +13 % at ff (scratch deck of the vco bench's
+  points, every band at vmid, six corners at 1.8 V). A band chosen cold and heated to 125 °C lands
+  near vlo, so vmon's recalibration (DR5) is what holds lock over a full warm-up.
+- Cause: the cross-coupled loads switch fully, so the swing is about |Vtp| + Vov and falls with the
+  pfet's threshold as the die heats; the control current g is nearly flat over temperature
+  (I_iref at vmid 7.4 µA at ss, -40 °C and 7.35 µA at 125 °C).
+- Status: open; a flat coefficient at vmid needs a control current that falls with temperature
+  without leaving the filter's resistor unit, or a swing set apart from the load's threshold.
 
 ## Failures: output path and divider (shaper, outbuf, divclk, div2, retime, divider)
 
