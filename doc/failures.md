@@ -321,8 +321,8 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   points, every band at vmid, six corners at 1.8 V). A band chosen cold and heated to 125 °C lands
   near vlo, so vmon's recalibration (DR5) is what holds lock over a full warm-up.
 - Cause: the cross-coupled loads switch fully, so the swing is about |Vtp| + Vov and falls with the
-  pfet's threshold as the die heats; the control current g is nearly flat over temperature
-  (I_iref at vmid 7.4 µA at ss, -40 °C and 7.35 µA at 125 °C).
+  pfet's threshold as the die heats; the control current adds a little (I_iref at vmid at tt,
+  1.8 V: 8.02 µA at -40 °C, 8.72 µA at 125 °C, scratch operating points of vco_vi).
 - Status: open; a flat coefficient at vmid needs a control current that falls with temperature
   without leaving the filter's resistor unit, or a swing set apart from the load's threshold.
 
