@@ -46,7 +46,10 @@ Cwl pfdin 0 2f
 
 * one ring stage pulled 1 mV apart from the DC point; the values come from the run's own op
 .ic v(xvco.p2)={icp} v(xvco.n2)={icn}
-.options method=trap
+* rshunt: with mismatch at ff, -40 C some DC points fail gmin and source stepping and ngspice
+* crawls through its transient op for tens of minutes; 1e12 ohm on every node (about 1 pA)
+* lets dynamic gmin stepping converge
+.options method=trap rshunt=1e12
 
 .control
 let vh = vddp/2
@@ -96,10 +99,13 @@ foreach r 1 2 3
     set nrs = "$&nr"
     setplot $tranplot
     let fv = 0
-    if $nrs ge 3
+    * the last counted cycle may end at the run's last point, so it is left out
+    if $nrs ge 4
+      let nl = $nrs - 1
+      set nls = "$&nl"
       meas tran ra when v(outp)=v(outn) rise=1 td=8n > /dev/null
-      meas tran rb when v(outp)=v(outn) rise=$nrs td=8n > /dev/null
-      let fv = ($nrs - 1)/(rb - ra)/1e6
+      meas tran rb when v(outp)=v(outn) rise=$nls td=8n > /dev/null
+      let fv = ($nrs - 2)/(rb - ra)/1e6
     end
     set fvs = "$&fv"
     echo shaper search: band $bb vctrl $vcv V: $fvs MHz
@@ -133,8 +139,8 @@ foreach r 1 2 3
     set vcv = "$&vc"
   else
     * the figures: duty over eight periods of clk_out after 8 ns
-    tran 10p 23n 0 10p
-    meas tran ishp avg i(vdds) from=8n to=22.9n > /dev/null
+    tran 20p 25n 0 20p
+    meas tran ishp avg i(vdds) from=8n to=24.9n > /dev/null
     let psh = -ishp*$vdds*1e3
     set tranplot = "$curplot"
     linearize v(clk_out)
@@ -150,7 +156,7 @@ foreach r 1 2 3
     set nrises = "$&nrise"
     setplot $tranplot
     echo shaper final: band $bb vctrl $vcv V, shaper power $&psh mW, $nrises edges of clk_out
-    if $nrises ge 9
+    if $nrises ge 10
       meas tran t0 when v(clk_out)=$vhs rise=1 td=8n > /dev/null
       let tq = t0 - 50p
       set tqs = "$&tq"

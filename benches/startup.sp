@@ -52,7 +52,10 @@ Cwl pfdin 0 2f
 
 * one stage pulled 1 mV apart from the DC point; the values come from the run's own op
 .ic v(xvco.p2)={icp} v(xvco.n2)={icn}
-.options method=trap
+* rshunt: with mismatch at ff, -40 C some DC points fail gmin and source stepping and ngspice
+* crawls through its transient op for tens of minutes; 1e12 ohm on every node (about 1 pA)
+* lets dynamic gmin stepping converge
+.options method=trap rshunt=1e12
 .save v(sh) v(xvco.p2) v(xvco.n2)
 
 .control
