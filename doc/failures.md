@@ -315,6 +315,16 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   construct without the kit works and follows alterparam and reset.
 - Fix: none; the vco bench keeps the pump in every run, which costs about 40 % of each band run.
 
+### DC point lost again with mismatch at ff, -40 °C
+- Symptom: in the shaper bench's 30 mismatch samples at ff, three of the first seven spent over
+  20 CPU minutes in their first `op`: dynamic gmin, true gmin and source stepping failed and
+  ngspice crawled through its transient op.
+- Cause: as before, the symmetric DC point of the ring with the shaper and the TSPC divider, whose
+  dynamic nodes have no DC path, is badly conditioned; mismatch tips some samples over.
+- Fix: `.options rshunt=1e12` in the vco, startup and shaper decks (about 1 pA a node); the same
+  sample's `op` then converges by dynamic gmin stepping in 0.6 s, and the tt and ff figures moved
+  by less than 0.03 % of duty.
+
 ### Ring frequency rises with temperature (open)
 - Symptom: band 3 at vmid at tt, 1.8 V: 653 MHz at -40 °C, 798 MHz at 125 °C (+22 %); over the
   bands +15 to +22 % at tt, +24 to +29 % at ss, +9 to +13 % at ff (scratch deck of the vco bench's
