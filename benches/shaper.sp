@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 * the shaper's own supply, for its power
 vdds vdds 0 {vdd}
 
-* the logic's levels through 1 kohm, vctrl through the filter's R
+* the logic's levels through 1 kohm, vctrl from a source through 10 kohm
 ven ens 0 {vdd}
 ren ens en 1k
 vb0 b0s 0 {b0v}
@@ -30,7 +30,7 @@ Cwb0 b0 0 5f
 Cwb1 b1 0 5f
 Cwb2 b2 0 5f
 vcs vcs 0 {vcv}
-rcs vcs vctrl 10.9k
+rcs vcs vctrl 10k
 
 * ring, iref into a diode like the pump's reference unit; shaper loaded by outbuf with its 0.5 pF
 * and by the divider, whose div drives the pfd's input inverter
@@ -46,7 +46,10 @@ Cwl pfdin 0 2f
 
 * one ring stage pulled 1 mV apart from the DC point; the values come from the run's own op
 .ic v(xvco.p2)={icp} v(xvco.n2)={icn}
-.options method=trap
+* rshunt: with mismatch at ff, -40 C some DC points fail gmin and source stepping and ngspice
+* crawls through its transient op for tens of minutes; 1e12 ohm on every node (about 1 pA)
+* lets dynamic gmin stepping converge
+.options method=trap rshunt=1e12
 
 .control
 let vh = vddp/2
@@ -58,12 +61,11 @@ set vms = "$&vm"
 
 * runs 1-2 (20 ns, the ring's frequency over its cycles after 8 ns): band 2 at vmid, then the band
 * and vctrl that a ring current law f ~ ((24 + 9 band) units x (vctrl - 0.15 V))^0.45 puts at
-* 640 MHz; run 3 corrects vctrl by the slope between them and gives the figures over eight periods
-* of clk_out after 8 ns (the duty settles within the first period).
+* 640 MHz; run 3 corrects vctrl by that law's slope, 0.55 f/(vctrl - 0.15 V) (the two bands' slope
+* misleads at ss, -40 C), and gives the figures over eight periods of clk_out after 8 ns (the duty
+* settles within the first period).
 set bb = 2
 set vcv = $vms
-set f1 = 0
-set v1 = $vms
 foreach r 1 2 3
   let bn = $bb
   let v0 = $vdds*(bn - 2*floor(bn/2))
@@ -97,10 +99,13 @@ foreach r 1 2 3
     set nrs = "$&nr"
     setplot $tranplot
     let fv = 0
-    if $nrs ge 3
+    * the last counted cycle may end at the run's last point, so it is left out
+    if $nrs ge 4
+      let nl = $nrs - 1
+      set nls = "$&nl"
       meas tran ra when v(outp)=v(outn) rise=1 td=8n > /dev/null
-      meas tran rb when v(outp)=v(outn) rise=$nrs td=8n > /dev/null
-      let fv = ($nrs - 1)/(rb - ra)/1e6
+      meas tran rb when v(outp)=v(outn) rise=$nls td=8n > /dev/null
+      let fv = ($nrs - 2)/(rb - ra)/1e6
     end
     set fvs = "$&fv"
     echo shaper search: band $bb vctrl $vcv V: $fvs MHz
@@ -110,7 +115,6 @@ foreach r 1 2 3
       break
     end
     if $r eq 1
-      set f1 = $fvs
       let ratio = (640/$fvs)^(1/0.45)
       let bx = ((24 + 9*$bb)*ratio - 24)/9
       let bn = floor(bx + 0.5)
@@ -124,16 +128,7 @@ foreach r 1 2 3
       set bb = "$&bn"
     end
     if $r eq 2
-      let vc = $vcv
-      if abs($vcv - $vms) gt 0.01
-        let f1e = $f1*((24 + 9*$bb)/(24 + 18))^0.45
-        let kv = ($fvs - f1e)/($vcv - $vms)
-        if kv gt 50
-          let vc = $vcv + (640 - $fvs)/kv
-        end
-      else
-        let vc = $vcv + (640 - $fvs)/(0.45*$fvs/($vcv - 0.15))
-      end
+      let vc = $vcv + (640 - $fvs)/(0.55*$fvs/($vcv - 0.15))
     end
     if vc lt 0.5
       let vc = 0.5
@@ -144,8 +139,8 @@ foreach r 1 2 3
     set vcv = "$&vc"
   else
     * the figures: duty over eight periods of clk_out after 8 ns
-    tran 10p 23n 0 10p
-    meas tran ishp avg i(vdds) from=8n to=22.9n > /dev/null
+    tran 20p 25n 0 20p
+    meas tran ishp avg i(vdds) from=8n to=24.9n > /dev/null
     let psh = -ishp*$vdds*1e3
     set tranplot = "$curplot"
     linearize v(clk_out)
@@ -161,7 +156,7 @@ foreach r 1 2 3
     set nrises = "$&nrise"
     setplot $tranplot
     echo shaper final: band $bb vctrl $vcv V, shaper power $&psh mW, $nrises edges of clk_out
-    if $nrises ge 9
+    if $nrises ge 10
       meas tran t0 when v(clk_out)=$vhs rise=1 td=8n > /dev/null
       let tq = t0 - 50p
       set tqs = "$&tq"
