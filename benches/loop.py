@@ -1,32 +1,32 @@
 """The model bench (--model) and the closed-loop bench on transistors, at one corner.
 
 Both first measure the blocks and run the phase-domain model (model/blocks.py names its runs: pump,
-pump_noise, lock, filter, bands, isf, ringnoise, divider, dividernoise). The loop bench then runs
-the whole transistor deck; each printed figure names its run:
+pump_noise, lock, filter, bands, isf, ringnoise, divider, dividernoise). The model's band search
+and the lock band's f(vctrl) (run bands) give the band and the preset for 640 MHz. The loop bench
+then runs, each printed figure naming its run:
 
-1. search (whole pll deck): hold = 1 ties vctrl to Vmid; bands from 0 upward, each band's count of
-   /32 edges in 256 reference cycles taken from its measured /32 frequency, by the logic's rule;
-2. preset (whole deck): the chosen band at two more control voltages; a quadratic f(vctrl) through
-   the three points gives vctrl for 640 MHz;
-3. open (whole deck): pfd_en = 0 for 20 reference cycles from the preset, the deck's own frequency
-   (fdeck_mhz, DR8), and vctrl corrected to it;
-4. inlock (whole deck): started in lock from the corrected vctrl, the reference 50 ps late against
-   the /32 edge, loop closed, 20 reference cycles: the count of output cycles in each /32 period
-   (must be 32), the sign of the filter's correction (must pull vctrl down), fout_mhz and power_mw;
-5. settle (transistors for pfd, cp, bias, lpf, vhold; the oscillator path a stand-in fitted to
-   runs 2-4 at this corner, benches/behavioural/osc_fit.spice): the reference 5 ns late,
-   SETTLE_CYCLES reference cycles; lock_err_ps and spe_ps over the last 20, and model_error_pct
-   against the model started from the same preset and the open run's frequency.
+1. open (whole pll deck): from the preset with pfd_en = 0, the ring started from its DC point with
+   one stage 1 mV apart; the deck's own frequency (fdeck_mhz, DR8) over div's fifth to seventh
+   crossing, once the ring and ntail have settled, and vctrl corrected to it along the lock band's
+   curve;
+2. inlock (whole pll deck): from the corrected preset, started the same way; the loop is closed on
+   a /32 edge predicted from the run's own edges, with the reference 50 ps off it, and runs
+   INLOCK_CYCLES reference cycles: 32 output cycles in every /32 period, a correction of the
+   filter's C1 of the sign that the phase error asks for, inlock_fout_mhz and power_mw;
+3. settle (transistors for pfd, cp, bias, vco_vi, lpf, vhold, vmon; the ring, shaper, output buffer
+   and divider a stand-in fitted at this corner, benches/behavioural/osc_fit.spice: the lock band's
+   f(vctrl) moved to the open run's frequency, through the control path's measured pole): the
+   reference 5 ns late, SETTLE_CYCLES reference cycles; lock_err_ps, spe_ps and fout_mhz over the
+   last 20, and model_error_pct against the model started from the same preset.
 
-`--whole` (or LOOP_WHOLE=1) runs step 5 on the whole transistor deck instead (about an hour a corner).
-`--standalone FOLDER` runs outside signoff at tt with its own header; `--behavioural pfd,cp,...`
-then swaps in stand-ins from benches/behavioural/ and leaves the model out. Any ngspice failure or
-missing measurement exits non-zero.
+`--whole` (or LOOP_WHOLE=1) runs step 3 on the whole transistor deck instead. `--standalone FOLDER`
+runs outside signoff at tt with its own header; `--behavioural pfd,cp,...` then swaps in stand-ins
+from benches/behavioural/, leaves the model out, and takes the band and preset from its own search
+on the deck. Any ngspice failure or missing measurement exits non-zero.
 """
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -51,15 +51,14 @@ T_REF = 1 / F_REF
 N_DIV = 32
 F_TARGET = N_DIV * F_REF
 REF_LATE = 5e-9         # the reference's step against the /32 edge when the loop closes (DR8)
-INLOCK_LATE = 50e-12    # the reference's lag in the run started in lock: within the 100 ps of lock
-T_START = 20e-9         # start-up allowed before any /32 edge is measured
-BAND_PERIODS = 1        # /32 periods measured for each band frequency (edges to about 1 ps: 20 ppm)
-F_SLOWEST = 450e6       # the lowest band frequency the search may meet at Vmid, for the band runs' length
-OPEN_CYCLES = 20        # reference cycles of the open run (DR8)
-INLOCK_CYCLES = 20      # reference cycles of the transistor run started in lock
-SETTLE_CYCLES = 160     # reference cycles after the 5 ns step: at ss (Kv 123 MHz/V) 80 left the tail 22 ps from settled
+INLOCK_STEP = 50e-12    # the reference's offset in the run started in lock: within the 100 ps of lock
+INLOCK_CYCLES = 10      # reference cycles of the transistor run started in lock
+OPEN_CROSSINGS = 7      # div's crossings in a run from the DC point before its period is read (fifth to seventh)
+SETTLE_CYCLES = 120     # reference cycles after the 5 ns step (a fixed bound; the model settles in under 60)
 LAST = 20               # reference cycles judged at the end
 STEPS_A_CYCLE = 50      # trap steps a 640 MHz cycle at the most (signoff-notes)
+SETTLE_STEP = 0.5e-9    # largest step of the settling run, whose fastest node is the pump's
+SEARCH_SPAN = 0.2       # the standalone search's preset points, V either side of Vmid
 R_SOURCE = blocks.R_SOURCE
 R_CONTROL = blocks.R_CONTROL
 EDGE = blocks.EDGE
@@ -126,98 +125,22 @@ def standalone_files(folder, behavioural):
     return header, netlist
 
 
-def drives(c, *, band, hold, pfd_en_at, ref_at):
-    """The bench's sources: supply, the logic's levels through R_CONTROL, the reference through R_SOURCE."""
+def drives(c, *, band, hold):
+    """The bench's sources: supply, the logic's levels through R_CONTROL, and the reference through
+    R_SOURCE. pfd_en and the reference stay low until the run closes the loop (close_loop)."""
     vdd = c["vdd"]
     lines = [f"vdd vdd 0 {vdd}", f"ven ensrc 0 {vdd}", f"ren ensrc en {R_CONTROL:g}",
              f"vhold holdsrc 0 {vdd * hold}", f"rhold holdsrc hold {R_CONTROL:g}"]
     for k in range(3):
         lines += [f"vb{k} b{k}src 0 {vdd * ((band >> k) & 1)}", f"rb{k} b{k}src b{k} {R_CONTROL:g}"]
-    if pfd_en_at is None:
-        lines += ["vpe pesrc 0 0"]
-    else:
-        lines += [f"vpe pesrc 0 pwl(0 0 {pfd_en_at:.6e} 0 {pfd_en_at + EDGE:.6e} {vdd})"]
-    lines += [f"rpe pesrc pfd_en {R_CONTROL:g}"]
-    if ref_at is None:
-        lines += ["vref refsrc 0 0"]
-    else:
-        lines += [f"vref refsrc 0 pulse(0 {vdd} {ref_at - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {T_REF / 2 - EDGE:.6e} {T_REF:g})"]
-    lines += [f"rref refsrc ref_in {R_SOURCE:g}",
+    lines += [f"vpe pesrc 0 pwl(0 0 1 0 {1 + EDGE:.6g} {vdd})", f"rpe pesrc pfd_en {R_CONTROL:g}",
+              f"vref refsrc 0 pulse(0 {vdd} 1 {EDGE:g} {EDGE:g} {T_REF / 2 - EDGE:.6e} {T_REF:g})",
+              f"rref refsrc ref_in {R_SOURCE:g}",
               "* the control logic's clk_div input, a kit inverter",
               "xlogn divb div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
               "xlogp divb div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
               "cwlog divb 0 2f"]
     return lines
-
-
-def deck(files, c, *, title, band, t_stop, hold, save, ring_start, vctrl=None, pfd_en_at=None, ref_at=None, fit=None):
-    """One deck: the whole pll, or with fit (fa0, fa1, fa2, tdiv) the settling deck with the fitted oscillator.
-
-    ring_start: the initial condition (net: fraction of VDD) that starts the ring, empty for a stand-in.
-    """
-    if fit is not None:  # header, cells and cp, then the fitted oscillator path and its pll
-        files = [*files[:3], STAND_INS / "osc_fit.spice", STAND_INS / "pll_settle.spice"]
-    lines = [f"* wharfclock loop run: {title}", *(f'.include "{path}"' for path in files)]
-    lines += drives(c, band=band, hold=hold, pfd_en_at=pfd_en_at, ref_at=ref_at)
-    ics = []
-    if fit is None:
-        lines += [cells.PLL,
-                  "* the load: the back end's clock tree and the serializer",
-                  "cload clk_out 0 0.5p"]
-        ics = [f"v({net})={level * c['vdd']:.4f}" for net, level in ring_start.items()]
-    else:
-        fa0, fa1, fa2, tdiv = fit
-        lines += [f"{cells.PLL_SETTLE} fa0={fa0:.9e} fa1={fa1:.9e} fa2={fa2:.9e} tdiv={tdiv:.4e}",
-                  "* the band bits have no load in the settling deck", "rterm0 b0 0 1e9", "rterm1 b1 0 1e9", "rterm2 b2 0 1e9"]
-    if vctrl is not None:
-        ics.append(f"v({cells.PLL_VCTRL})={vctrl:.6f}")
-    lines += [".ic " + " ".join(ics)] * bool(ics) + [".options method=trap"]
-    step = 1 / F_TARGET / STEPS_A_CYCLE
-    lines += [".control", f"save {' '.join(save)}", f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {' '.join(save)}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder, name, text, save):
-    """Run one deck in its own folder; return its waveforms and wall seconds, or raise RunFailed."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    bad = spice.log_errors(done.stdout + done.stderr)
-    if done.returncode != 0 or bad:
-        raise RunFailed(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    wave = folder / "wave.txt"
-    waves = measure.read_wrdata(wave, names=save)
-    wave.rename(folder / f"{name}.txt")
-    seconds = time.monotonic() - started
-    print(f"# run {name}: {t_stop_of(text) * 1e6:.3f} us simulated in {seconds:.0f} s")
-    return waves, seconds
-
-
-def t_stop_of(text):
-    line = next(line for line in text.split("\n") if line.startswith("tran "))
-    return float(line.split()[2])
-
-
-def rising(waves, name, vdd, start=0.0):
-    edges = measure.crossings(waves["time"], waves[name], vdd / 2, "rise")
-    return edges[edges >= start]
-
-
-def div_edges(waves, vdd, needed, run):
-    """The /32 output's rising edges after the start-up; fewer than needed fails the run."""
-    edges = rising(waves, "v(div)", vdd, T_START)
-    if len(edges) < needed:
-        raise RunFailed(f"{run}: the /32 output gave {len(edges)} rising edges after {T_START * 1e9:.0f} ns, {needed} needed")
-    return edges
-
-
-def rate(edges):
-    """Edges a second over a run of consecutive edges."""
-    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 @dataclass
@@ -226,27 +149,277 @@ class Setup:
     files: list
     corner: dict
     folder: Path
-    ring_start: dict        # initial condition that starts the ring; empty for a stand-in oscillator
+    ring: bool              # the deck holds the transistor ring, which its runs start from the DC point
     source: str             # what the whole deck simulates, for the plot's title
 
-    def simulate(self, name, save, **settings):
-        return simulate(self.folder, name, deck(self.files, self.corner, save=save, ring_start=self.ring_start,
-                                                **settings), save)
+    def pll_deck(self, title, *, band, hold, vctrl=None):
+        """The whole pll; vctrl, when given, is preset on the filter (held through rpre for the DC point)."""
+        lines = [f"* wharfclock loop run: {title}", *(f'.include "{path}"' for path in self.files),
+                 *drives(self.corner, band=band, hold=hold), cells.PLL,
+                 "* the load: the back end's clock tree and the serializer", "cload clk_out 0 0.5p",
+                 "* vmon's outputs into the logic's synchronisers", *cells.SYNCHRONISER]
+        # the preset holds vctrl through rpre for the DC point alone; the transient starts from .ic
+        lines += [f".param rpre={'10k' if self.ring else '1e12'}"]
+        if vctrl is not None:
+            lines += [f"vpre pre 0 {vctrl:.6f}", f"rpre pre {cells.PLL_VCTRL} {{rpre}}",
+                      f".ic v({cells.PLL_VCTRL})={vctrl:.6f} v({cells.PLL_C1})={vctrl:.6f}"]
+        if self.ring:
+            lines += blocks.kick_lines(cells.PLL_RING_KICK)
+        return "\n".join(lines + [".options method=trap", ".end"]) + "\n"
+
+    def settle_deck(self, title, *, band, vctrl, coefficients, lag):
+        """The settling deck: the pump side on transistors, the oscillator path the fitted stand-in."""
+        files = [*self.files[:3], STAND_INS / "osc_fit.spice", STAND_INS / "pll_settle.spice"]
+        fit = " ".join(f"fa{k}={value:.9e}" for k, value in enumerate(coefficients[::-1]))
+        lines = [f"* wharfclock loop run: {title}", *(f'.include "{path}"' for path in files),
+                 *drives(self.corner, band=band, hold=0),
+                 f"{cells.PLL_SETTLE} {fit} tlag={lag:.4e}", *cells.SYNCHRONISER,
+                 f".ic v({cells.PLL_VCTRL})={vctrl:.6f} v({cells.PLL_C1})={vctrl:.6f}",
+                 ".options method=trap", ".end"]
+        return "\n".join(lines) + "\n"
 
 
-def band_frequency(setup, band, hold, vctrl=None):
-    """f of the oscillator, read as 32 x the /32 output's (DR4)."""
-    t_stop = T_START + (BAND_PERIODS + 1.2) * N_DIV / F_SLOWEST
-    tag = f"band{band}" + ("_hold" if hold else f"_v{vctrl:.3f}")
-    waves, _ = setup.simulate(tag, ["v(div)"], title=tag, band=band, t_stop=t_stop, hold=hold, vctrl=vctrl)
-    return N_DIV * rate(div_edges(waves, setup.corner["vdd"], BAND_PERIODS + 1, tag)[-(BAND_PERIODS + 1):])
+class Run:
+    """One transient of a loop deck in an ngspice session, stopped at div's crossings and changed
+    between (the loop closed by moving pfd_en's and the reference's edges)."""
+
+    def __init__(self, setup, name, text, save, *, kick, step_max):
+        self.name = name
+        self.vdd = setup.corner["vdd"]
+        self.save = save
+        self.started = time.monotonic()
+        probes = " ".join(save)
+        if kick:
+            probes += " " + " ".join(f"v({net})" for net in cells.PLL_RING_KICK)
+        body, end = text.rsplit(".end\n", 1)
+        text = f"{body}.save {probes}\n.end\n{end}"
+        self.session = spice.Session(setup.folder, name, text)
+        if kick:
+            self.session.command("op")
+            self.session.command("\n".join(blocks.kick_commands(cells.PLL_RING_KICK, ["alterparam rpre = 1e12"])))
+        step = 1 / F_TARGET / STEPS_A_CYCLE
+        self.session.command(f"stop when time > 1e-12\ntran {min(step, step_max):.4e} 100u 0 {step_max:.4e}")
+        self.count = 0
+
+    def now(self):
+        return self.session.value("time[length(time)-1]")
+
+    def until(self, moment):
+        if moment > self.now():
+            self.session.until(f"time > {moment:.6e}", moment + 1e-9)
+
+    def crossings(self, needed, wait=blocks.EDGE_WAIT):
+        """Run on until div has crossed VDD/2 `needed` times since the start (each within `wait`);
+        return every crossing time and the rising ones."""
+        level = self.vdd / 2
+        t, waves = self.waves(["v(div)"])
+        self.count = len(measure.crossings(t, waves["v(div)"], level, "both"))
+        while self.count < needed:
+            high = self.session.value("v(div)[length(v(div))-1]") > level
+            limit = self.now() + wait
+            if not self.session.until(f"v(div) {'<' if high else '>'} {level:.6f}", limit):
+                raise RunFailed(f"{self.name}: no /32 crossing within {wait * 1e9:.0f} ns at {limit:.4e} s"
+                                f" ({self.count} so far)")
+            self.count += 1
+        t, waves = self.waves(["v(div)"])
+        return (measure.crossings(t, waves["v(div)"], level, "both"),
+                measure.crossings(t, waves["v(div)"], level, "rise"))
+
+    def close_loop(self, edges, rises, late):
+        """Close the loop on the predicted /32 edge (closing); returns that edge."""
+        target, enable, first = closing(edges, rises, self.now(), late)
+        self.session.command(f"alter @vpe[pwl] = [ 0 0 {enable:.6e} 0 {enable + EDGE:.6e} {self.vdd} ]")
+        self.session.command(f"alter @vref[pulse] = [ 0 {self.vdd} {first - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
+                             f"{T_REF / 2 - EDGE:.6e} {T_REF:g} ]")
+        return target
+
+    def waves(self, names=None):
+        t, waves, _ = self.session.vectors(names or self.save)
+        return t, waves
+
+    def finish(self):
+        """Close the session; return its wall seconds."""
+        try:
+            simulated = f"{self.now() * 1e6:.3f} us simulated"
+        except spice.SimulationFailed:
+            simulated = "stopped"
+        self.session.close()
+        seconds = time.monotonic() - self.started
+        print(f"# run {self.name}: {simulated} in {seconds:.0f} s")
+        return seconds
+
+
+def closing(edges, rises, now, late):
+    """The first /32 rising edge, predicted from the last whole /32 period, that leaves pfd_en half a
+    reference period (and 2 ns more) after now to rise before it; pfd_en's edge, and the reference's
+    first edge `late` after it. Returns (edge, pfd_en, reference)."""
+    if len(edges) < 3 or len(rises) < 1:
+        raise RunFailed(f"closing: {len(edges)} crossings and {len(rises)} rising edges of div, three and one needed")
+    period = edges[-1] - edges[-3]
+    if not period > 0:
+        raise RunFailed("closing: the crossings of div do not advance")
+    target = rises[-1] + period
+    while target - T_REF / 2 < now + 2e-9:
+        target += period
+    return target, target - T_REF / 2, target + late
+
+
+def corrects(first_error, late, correction):
+    """The run in lock pulls the right way: the reference `late` makes the /32 edge early (negative
+    error), which must pull the filter's C1 down, and early the reverse."""
+    return np.sign(first_error) == -np.sign(late) and np.sign(correction) == np.sign(first_error) != 0
+
+
+def frequency_of(edges, name):
+    """f from the last whole /32 period of a run's crossings (three crossings)."""
+    if len(edges) < 3:
+        raise RunFailed(f"{name}: {len(edges)} /32 crossings, three needed")
+    return N_DIV / (edges[-1] - edges[-3])
+
+
+def open_run(setup, band, v640):
+    """DR8: the deck's own frequency at the preset, pfd_en = 0, once the ring and ntail have settled."""
+    run = Run(setup, "open", setup.pll_deck("open loop from the preset", band=band, hold=0, vctrl=v640),
+              ["v(div)"], kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
+    try:
+        edges, _ = run.crossings(OPEN_CROSSINGS, wait=blocks.START + blocks.EDGE_WAIT)
+    finally:
+        run.finish()
+    f_deck, f_before = frequency_of(edges, "open"), frequency_of(edges[:-2], "open")
+    print(f"# run open: {f_before / 1e6:.4f} MHz over div's third to fifth crossing, {f_deck / 1e6:.4f} MHz"
+          " over the fifth to seventh")
+    return f_deck
+
+
+def inlock_run(setup, band, vlock):
+    """Transistors alone, started in lock: count, sign of the correction, output frequency and power."""
+    vdd = setup.corner["vdd"]
+    c1 = f"v({cells.PLL_C1})"
+    save = ["v(ref_in)", "v(div)", "v(clk_out)", c1, "i(vdd)"]
+    run = Run(setup, "inlock", setup.pll_deck("closed loop started in lock", band=band, hold=0, vctrl=vlock),
+              save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
+    try:
+        edges, rises = run.crossings(OPEN_CROSSINGS, wait=blocks.START + blocks.EDGE_WAIT)
+        f_in = frequency_of(edges, "inlock")
+        # the reference late when the deck runs fast, early when slow: both then ask for one sign
+        late = INLOCK_STEP if f_in > F_TARGET else -INLOCK_STEP
+        target = run.close_loop(edges, rises, late)
+        run.until(target + (INLOCK_CYCLES + 0.6) * T_REF)
+        t, waves = run.waves()
+    finally:
+        seconds = run.finish()
+    ref = rising(t, waves["v(ref_in)"], vdd, target - T_REF / 4)
+    div = rising(t, waves["v(div)"], vdd, target - T_REF / 4)
+    out = rising(t, waves["v(clk_out)"], vdd, 0.0)
+    errors = measure.phase_errors(ref, div)
+    if len(errors) < INLOCK_CYCLES or len(div) < INLOCK_CYCLES + 1:
+        raise RunFailed(f"inlock: {len(errors)} reference cycles paired with /32 edges, {INLOCK_CYCLES} needed")
+    counts = np.diff(np.searchsorted(out, div[: INLOCK_CYCLES + 1]))
+    if not np.all(counts == N_DIV):
+        raise RunFailed(f"inlock: output cycles in each /32 period are {sorted(set(counts.tolist()))}, not {N_DIV}")
+    window = (div[0], div[INLOCK_CYCLES])
+    nz = np.interp(window, t, waves[c1])
+    correction = nz[1] - nz[0]
+    if not corrects(errors[0], late, correction):
+        raise RunFailed(f"inlock: first phase error {errors[0] * 1e12:.1f} ps and a correction of {correction * 1e3:+.3f} mV"
+                        " on the filter's C1: a /32 edge early must pull vctrl down, late up")
+    return {"f_in": f_in, "f_out": N_DIV * INLOCK_CYCLES / (window[1] - window[0]),
+            "power": vdd * -measure.mean_over(t, waves["i(vdd)"], *window), "correction": correction,
+            "errors": errors, "seconds": seconds}
+
+
+def settle_run(setup, band, vlock, coefficients, lag, whole):
+    """From the 5 ns step to SETTLE_CYCLES reference cycles later: on the fitted stand-in, or with
+    whole on transistors."""
+    vdd = setup.corner["vdd"]
+    vctrl = f"v({cells.PLL_VCTRL})"
+    save = ["v(ref_in)", "v(div)", vctrl]
+    name = "whole" if whole else "settle"
+    if whole:
+        text = setup.pll_deck("whole: closed, reference 5 ns late", band=band, hold=0, vctrl=vlock)
+        run = Run(setup, name, text, save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
+        needed = OPEN_CROSSINGS
+    else:
+        text = setup.settle_deck("settle: closed, reference 5 ns late", band=band, vctrl=vlock,
+                                 coefficients=coefficients, lag=lag)
+        run = Run(setup, name, text, save, kick=False, step_max=SETTLE_STEP)
+        needed = 5
+    try:
+        edges, rises = run.crossings(needed, wait=blocks.START + blocks.EDGE_WAIT)
+        target = run.close_loop(edges, rises, REF_LATE)
+        run.until(target + (SETTLE_CYCLES + 0.6) * T_REF)
+        t, waves = run.waves()
+    finally:
+        seconds = run.finish()
+    ref = rising(t, waves["v(ref_in)"], vdd, target - T_REF / 4)
+    div = rising(t, waves["v(div)"], vdd, target - T_REF / 4)
+    errors = measure.phase_errors(ref, div)
+    if len(errors) < SETTLE_CYCLES:
+        raise RunFailed(f"{name}: {len(errors)} reference cycles paired with /32 edges, {SETTLE_CYCLES} needed")
+    if not errors[0] < -0.8 * REF_LATE:  # the reference late is the /32 edge early: e = t_div - t_ref < 0
+        raise RunFailed(f"{name}: the first phase error is {errors[0] * 1e9:.3f} ns, not the -5 ns step")
+    np.savetxt(setup.folder / f"{name}_phase_errors.txt", errors,
+               header=f"{name}: phase error at the PFD inputs (s), one a reference cycle")
+    what = setup.source if whole else "pump side on transistors, oscillator fitted"
+    plot(setup.folder, t, waves[vctrl], ref, errors, setup.corner, name, what)
+    f_out = N_DIV * LAST / (div[-1] - div[-1 - LAST])
+    return errors, f_out, seconds
+
+
+def rising(t, wave, vdd, start):
+    edges = measure.crossings(t, wave, vdd / 2, "rise")
+    return edges[edges >= start]
+
+
+def run(setup, measured, whole=False):
+    """The loop bench on the model's band and preset."""
+    started = time.monotonic()
+    band, curve, v640 = measured.bands.chosen, measured.oscillator, measured.v_lock
+    f_deck = open_run(setup, band, v640)
+    # the deck runs at f_deck from v640: the lock band's curve moved by the difference (DR8)
+    offset = f_deck - float(curve(v640))
+    vlock = curve.shifted(offset).solve(F_TARGET)
+    print(f"# band {band}, preset {v640:.4f} V, deck {f_deck / 1e6:.4f} MHz, corrected preset {vlock:.4f} V")
+    inlock = inlock_run(setup, band, vlock)
+    coefficients = curve.shifted(offset).coefficients
+    errors, f_out, seconds = settle_run(setup, band, vlock, coefficients, figures.control_tau(measured), whole)
+    report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started)
+    error = figures.model_error(measured, band, v640, f_deck, vlock, errors)
+    print(f"model_error_pct = {error:.3f}  $ model against run {'whole' if whole else 'settle'}: first "
+          f"{figures.AGREEMENT_CYCLES} reference cycles after the 5 ns step, from the same preset and the open run's frequency")
+
+
+def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started):
+    run_name = "whole" if whole else "settle"
+    print(f"# whole bench {time.monotonic() - started:.0f} s")
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vlock:.4f}")
+    print(f"fdeck_mhz = {f_deck / 1e6:.4f}  $ run open: transistors, pfd_en = 0, div's fifth to seventh crossing")
+    print(f"inlock_fdeck_mhz = {inlock['f_in'] / 1e6:.4f}  $ run inlock: transistors from the corrected preset, before the loop closes")
+    print(f"inlock_fout_mhz = {inlock['f_out'] / 1e6:.4f}  $ run inlock: transistors, {INLOCK_CYCLES} reference cycles in lock")
+    print(f"power_mw = {inlock['power'] * 1e3:.4f}  $ run inlock")
+    print(f"inlock_correction_mv = {inlock['correction'] * 1e3:.4f}  $ run inlock: change of the filter's C1 voltage, "
+          f"first phase error {inlock['errors'][0] * 1e12:.1f} ps")
+    print(f"fout_mhz = {f_out / 1e6:.4f}  $ run {run_name}: last 20 reference cycles")
+    print(f"lock_err_ps = {measure.lock_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: last 20 reference cycles")
+    print(f"spe_ps = {measure.static_phase_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: mean of the last 20")
+    drift = np.mean(errors[-LAST // 2:]) - np.mean(errors[-LAST:-LAST // 2])
+    print(f"settle_drift_ps = {drift * 1e12:.3f}  $ run {run_name}: mean of the last 10 less the mean of the 10 before")
+    print(f"{run_name}_run_s = {seconds:.1f}")
 
 
 def search(setup):
-    """The logic's band search (architecture section 4), counts taken from measured frequencies."""
+    """The logic's band search (architecture section 4) on the deck with hold = 1, for standalone
+    runs without the model: each band from its own start, its frequency over div's third to fifth crossing."""
     counts = []
     for band in range(8):
-        f = band_frequency(setup, band, hold=1)
+        run = Run(setup, f"band{band}_hold", setup.pll_deck(f"band {band} at Vmid", band=band, hold=1), ["v(div)"],
+                  kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
+        try:
+            edges, _ = run.crossings(5, wait=blocks.START + blocks.EDGE_WAIT)
+        finally:
+            run.finish()
+        f = frequency_of(edges, f"band {band}")
         counts.append(blocks.count(f))
         print(f"# band {band} at Vmid: {f / 1e6:.2f} MHz, count {counts[-1]:.2f}")
         chosen = pick_band(counts)
@@ -258,8 +431,14 @@ def preset(setup, band, counts):
     """f(vctrl) in the chosen band through its frequency at Vmid and at two more voltages, and vctrl for 640 MHz."""
     vmid = VMID_RATIO * setup.corner["vdd"]
     points = [(vmid, counts[band] / (256 * T_REF) * N_DIV)]
-    for v in (vmid - 0.2, vmid + 0.2):
-        points.append((v, band_frequency(setup, band, hold=0, vctrl=v)))
+    for v in (vmid - SEARCH_SPAN, vmid + SEARCH_SPAN):
+        run = Run(setup, f"band{band}_v{v:.3f}", setup.pll_deck(f"band {band} at {v:.3f} V", band=band, hold=0, vctrl=v),
+                  ["v(div)"], kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
+        try:
+            edges, _ = run.crossings(5, wait=blocks.START + blocks.EDGE_WAIT)
+        finally:
+            run.finish()
+        points.append((v, frequency_of(edges, f"band {band} at {v:.3f} V")))
     points.sort()
     volts, freqs = np.array(points).T
     print(f"# band {band}: " + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for v, f in points))
@@ -276,116 +455,30 @@ def solve(fit, f, near):
     return min(roots, key=lambda r: abs(r - near))
 
 
-def open_run(setup, band, v640):
-    """DR8: the deck's own frequency from the preset, pfd_en = 0, over OPEN_CYCLES reference cycles."""
-    t_stop = T_START + (OPEN_CYCLES + 2.2) * T_REF
-    waves, _ = setup.simulate("open", ["v(div)"], title="open loop from the preset", band=band, t_stop=t_stop,
-                              hold=0, vctrl=v640)
-    edges = div_edges(waves, setup.corner["vdd"], OPEN_CYCLES + 1, "open")[: OPEN_CYCLES + 1]
-    return N_DIV * rate(edges), edges
-
-
-def closing(edges, late):
-    """pfd_en rises half a reference period before the last of these /32 edges, which the first reference edge follows by `late`."""
-    return edges[-1] - T_REF / 2, edges[-1] + late
-
-
-def inlock_run(setup, band, vlock, edges):
-    """Transistors alone, started in lock: count, sign of the correction, output frequency and power."""
-    vdd = setup.corner["vdd"]
-    pfd_en_at, ref_at = closing(edges[:3], INLOCK_LATE)
-    t_stop = ref_at + (INLOCK_CYCLES + 0.6) * T_REF
-    c1, clock = f"v({cells.PLL_C1})", f"v({cells.PLL_DIVIDER_CLOCK})"
-    save = ["v(ref_in)", "v(div)", "v(clk_out)", clock, c1, "i(vdd)"]
-    waves, seconds = setup.simulate("inlock", save, title="closed loop started in lock", band=band, t_stop=t_stop,
-                                    hold=0, vctrl=vlock, pfd_en_at=pfd_en_at, ref_at=ref_at)
-    t = waves["time"]
-    ref = rising(waves, "v(ref_in)", vdd, ref_at - T_REF / 4)
-    div = rising(waves, "v(div)", vdd, ref_at - T_REF / 4)
-    out = rising(waves, "v(clk_out)", vdd)
-    errors = measure.phase_errors(ref, div)
-    if len(errors) < INLOCK_CYCLES:
-        raise RunFailed(f"inlock: {len(errors)} reference cycles paired with /32 edges, {INLOCK_CYCLES} needed")
-    counts = np.diff(np.searchsorted(out, div[: INLOCK_CYCLES + 1]))
-    if not np.all(counts == N_DIV):
-        raise RunFailed(f"inlock: output cycles in each /32 period are {sorted(set(counts.tolist()))}, not {N_DIV}")
-    window = (div[0], div[INLOCK_CYCLES])
-    nz = np.interp(window, t, waves[c1])
-    correction = nz[1] - nz[0]
-    if not (errors[0] < 0 and correction < 0):
-        raise RunFailed(f"inlock: first phase error {errors[0] * 1e12:.1f} ps and a correction of {correction * 1e3:+.3f} mV"
-                        " on the filter's C1: a /32 edge early must pull vctrl down")
-    f_out = N_DIV * INLOCK_CYCLES / (window[1] - window[0])
-    power = vdd * -measure.mean_over(t, waves["i(vdd)"], *window)
-    ck = rising(waves, clock, vdd)
-    return {"f_out": f_out, "power": power, "correction": correction, "errors": errors, "seconds": seconds,
-            "tdiv": float(np.median(div[:5] - ck[np.searchsorted(ck, div[:5]) - 1]))}
-
-
-def settle_run(setup, band, vlock, fit, tdiv, whole):
-    """From the 5 ns step to SETTLE_CYCLES reference cycles later: on the fitted stand-in, or with whole on transistors."""
-    vdd = setup.corner["vdd"]
-    model = None if whole else (fit[2], fit[1], fit[0], tdiv)
-    name = "whole" if whole else "settle"
-    t_pre = T_START + 3.2 * T_REF
-    waves, _ = setup.simulate(f"{name}_open", ["v(div)"], title=f"{name}: open, for the /32 edges", band=band,
-                              t_stop=t_pre, hold=0, vctrl=vlock, fit=model)
-    pfd_en_at, ref_at = closing(div_edges(waves, vdd, 3, f"{name}_open")[:3], REF_LATE)
-    t_stop = ref_at + (SETTLE_CYCLES + 0.6) * T_REF
-    vctrl = f"v({cells.PLL_VCTRL})"
-    save = ["v(ref_in)", "v(div)", vctrl]
-    waves, seconds = setup.simulate(name, save, title=f"{name}: closed, reference 5 ns late", band=band,
-                                    t_stop=t_stop, hold=0, vctrl=vlock, pfd_en_at=pfd_en_at, ref_at=ref_at, fit=model)
-    ref = rising(waves, "v(ref_in)", vdd, ref_at - T_REF / 4)
-    div = rising(waves, "v(div)", vdd, ref_at - T_REF / 4)
-    errors = measure.phase_errors(ref, div)
-    if len(errors) < SETTLE_CYCLES:
-        raise RunFailed(f"{name}: {len(errors)} reference cycles paired with /32 edges, {SETTLE_CYCLES} needed")
-    if not errors[0] < -0.8 * REF_LATE:  # the reference late is the /32 edge early: e = t_div - t_ref < 0
-        raise RunFailed(f"{name}: the first phase error is {errors[0] * 1e9:.3f} ns, not the -5 ns step")
-    np.savetxt(setup.folder / f"{name}_phase_errors.txt", errors,
-               header=f"{name}: phase error at the PFD inputs (s), one a reference cycle")
-    what = setup.source if whole else "pump side on transistors, oscillator fitted"
-    plot(setup.folder, waves["time"], waves[vctrl], ref, errors, setup.corner, name, what)
-    return errors, seconds
-
-
-def run(setup, measured, whole=False):
+def run_standalone(setup):
+    """The loop on stand-ins: its own search and preset, then the whole run from the 5 ns step."""
     started = time.monotonic()
     band, counts = search(setup)
     fit, v640 = preset(setup, band, counts)
-    f_deck, edges = open_run(setup, band, v640)
-    # The deck runs at f_deck from v640: move along the fitted slope to 640 MHz (DR8).
+    f_deck = open_run(setup, band, v640)
     vlock = solve(fit, np.polyval(fit, v640) - (f_deck - F_TARGET), v640)
-    print(f"# band {band}, preset {v640:.4f} V, deck {f_deck / 1e6:.4f} MHz, corrected preset {vlock:.4f} V")
-    inlock = inlock_run(setup, band, vlock, edges)
-    # The stand-in's f(vctrl): the fit, moved by the open run's offset.
-    fitted = fit - np.array([0, 0, np.polyval(fit, v640) - f_deck])
-    errors, seconds = settle_run(setup, band, vlock, fitted, inlock["tdiv"], whole)
-    run_name = "whole" if whole else "settle"
-    print(f"# whole bench {time.monotonic() - started:.0f} s")
-    print(f"band = {band}")
-    print(f"vctrl_preset_v = {vlock:.4f}")
-    print(f"fdeck_mhz = {f_deck / 1e6:.4f}  $ run open: transistors, pfd_en = 0, 20 reference cycles")
-    print(f"fout_mhz = {inlock['f_out'] / 1e6:.4f}  $ run inlock: transistors, 20 reference cycles in lock")
-    print(f"power_mw = {inlock['power'] * 1e3:.4f}  $ run inlock")
-    print(f"inlock_correction_mv = {inlock['correction'] * 1e3:.4f}  $ run inlock: change of the filter's C1 voltage")
-    print(f"lock_err_ps = {measure.lock_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: last 20 reference cycles")
-    print(f"spe_ps = {measure.static_phase_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: mean of the last 20")
-    drift = np.mean(errors[-LAST // 2:]) - np.mean(errors[-LAST:-LAST // 2])
-    print(f"settle_drift_ps = {drift * 1e12:.3f}  $ run {run_name}: mean of the last 10 less the mean of the 10 before")
-    print(f"{run_name}_run_s = {seconds:.1f}")
-    if measured is not None:
-        error = figures.model_error(measured, band, v640, f_deck, vlock, errors)
-        print(f"model_error_pct = {error:.3f}  $ model against run {run_name}: first {figures.AGREEMENT_CYCLES} "
-              "reference cycles after the 5 ns step, from the same preset and the open run's frequency")
+    inlock = inlock_run(setup, band, vlock)
+    errors, f_out, seconds = settle_run(setup, band, vlock, None, 0.0, whole=True)
+    report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, True, started)
 
 
 def timing(setup):
     """DR9: wall time of 0.5 us of the whole deck, loop closed at Vmid in band 3."""
     vmid = VMID_RATIO * setup.corner["vdd"]
-    _, seconds = setup.simulate("timing", ["v(div)"], title="0.5 us of the whole deck", band=3, t_stop=0.5e-6,
-                                hold=0, vctrl=vmid, pfd_en_at=10e-9, ref_at=30e-9)
+    run = Run(setup, "timing", setup.pll_deck("0.5 us of the whole deck", band=3, hold=0, vctrl=vmid), ["v(div)"],
+              kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
+    try:
+        run.session.command(f"alter @vpe[pwl] = [ 0 0 10n 0 {10e-9 + EDGE:.6e} {setup.corner['vdd']} ]")
+        run.session.command(f"alter @vref[pulse] = [ 0 {setup.corner['vdd']} 30n {EDGE:g} {EDGE:g} "
+                            f"{T_REF / 2 - EDGE:.6e} {T_REF:g} ]")
+        run.until(0.5e-6)
+    finally:
+        seconds = run.finish()
     print(f"timing_s = {seconds:.1f}")
 
 
@@ -429,16 +522,17 @@ def main():
     parents = [STAND_INS / f"{name}.spice" if name in behavioural else ROOT / "spice" / f"{name}.spice" for name in PARENTS]
     leaves = [STAND_INS / f"{name}.spice" for name in behavioural if name not in PARENTS]
     files = [header, netlist, *parents[:1], *leaves, *parents[1:]]
-    setup = Setup(files, corner(), folder, {} if "vco" in behavioural else cells.PLL_RING_START,
+    setup = Setup(files, corner(), folder, "vco" not in behavioural,
                   "stand-ins: " + ",".join(behavioural) if behavioural else "schematic")
     try:
         if args.timing:
             timing(setup)
-            return
-        measured = None if behavioural else model_bench(files, setup.corner, folder)
-        if not args.model:
-            whole = args.whole or bool(behavioural) or os.environ.get("LOOP_WHOLE") == "1"
-            run(setup, measured, whole=whole)
+        elif behavioural:
+            run_standalone(setup)
+        else:
+            measured = model_bench(files, setup.corner, folder)
+            if not args.model:
+                run(setup, measured, whole=args.whole or os.environ.get("LOOP_WHOLE") == "1")
     except (RunFailed, spice.SimulationFailed, ValueError) as error:
         print(f"{'model' if args.model else 'loop'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -28,11 +28,10 @@ NOISE_FREQUENCIES = "dec 4 1e3 1e8"
 
 # control voltages of the lock band's curve, as fractions of VDD (Vmid is measured in the search)
 CURVE_POINTS = (0.35, 0.22, 0.60, 0.72)
-BAND_SETTLE = 5e-9
-CONTROL_SETTLE = 12e-9
-START = 20e-9                   # the ring's start-up before any point
+CONTROL_SETTLE = 100e-9         # after a step of vctrl: six time constants of ntail at ss (9.3 MHz)
+START = 45e-9                   # the ring's start from its DC point, at the latest (bench startup)
 EDGE_WAIT = 120e-9              # longest wait for a /32 edge: 16 cycles at 130 MHz
-ISF_START = 30e-9               # and before the unperturbed cycles of the kick run
+ISF_START = 100e-9              # before the unperturbed cycles of the kick run: the start and ntail settled
 
 KICK_CHARGE = 0.5e-15           # about 1 % of a ring node's swing charge
 KICK_WIDTH = 10e-12             # half-width of the triangular kick
@@ -40,9 +39,12 @@ KICK_PHASES = 16                # kicks in each mode, one a phase step
 KICK_SPACING = 3                # cycles from one kick to the next
 KICK_LEAD = 12                  # unperturbed cycles before the first kick
 NOISE_PHASES = 16               # bias points over the cycle for .noise
+POLE_BAND = (1e5, 1e9)          # the control path's AC response, Hz
+POLE_FIT = 5e6                  # fitted with a single pole up to here, past the loop's crossover
 
 PUMP_RAMP = (0.25, 1.55)        # the pump output's quasi-static ramp, V
-PUMP_RAMP_TIME = 1e-6
+PUMP_RAMP_TIME = 2e-3           # the reference lags vctrl by up to 0.42 us: 0.3 mV on this ramp
+PUMP_RAMP_POINTS = 1000
 
 
 class MeasurementFailed(Exception):
@@ -99,20 +101,21 @@ def pump_currents(bench):
     """Up current, then down current, while the held output ramps through the window."""
     vdd = bench.corner.vdd
     low, high = PUMP_RAMP
-    t1, t2 = 100e-9, 100e-9 + PUMP_RAMP_TIME
-    t3, t4 = t2 + 50e-9, t2 + 100e-9
+    t1, t2 = 2e-6, 2e-6 + PUMP_RAMP_TIME
+    t3, t4 = t2 + 1e-6, t2 + 3e-6
     t5 = t4 + PUMP_RAMP_TIME
     lines = [f"vdd vdd 0 {vdd}", *drive("en", "en", vdd),
              f"vup upsrc 0 pwl(0 {vdd} {t3:.4e} {vdd} {t3 + EDGE:.4e} 0)", "rup upsrc up 500",
              f"vdn dnsrc 0 pwl(0 0 {t3:.4e} 0 {t3 + EDGE:.4e} {vdd})", "rdn dnsrc dn 500",
              f"vw w 0 pwl(0 {low} {t1:.4e} {low} {t2:.4e} {high} {t4:.4e} {high} {t5:.4e} {low})",
              "vmeter w out 0", *cells.PUMP, ".options method=trap"]
-    control = ["save v(w) i(vmeter)", f"tran 2n {t5:.4e} 0 5n", "wrdata pump.txt v(w) i(vmeter)"]
+    step = PUMP_RAMP_TIME / PUMP_RAMP_POINTS
+    control = ["save v(w) i(vmeter)", f"tran {step / 100:.4e} {t5:.4e} 0 {step:.4e}", "wrdata pump.txt v(w) i(vmeter)"]
     spice.run(bench.folder, "pump", bench.deck("pump currents over the window", lines, control))
     data = np.loadtxt(bench.folder / "pump.txt", ndmin=2)
     t, w, into = data[:, 0], data[:, 1], data[:, 3]
-    rising = (t > t1 + 20e-9) & (t < t2)
-    falling = (t > t4 + 20e-9) & (t < t5)
+    rising = (t > t1) & (t < t2)
+    falling = (t > t4) & (t < t5)
     if rising.sum() < 100 or falling.sum() < 100:
         raise MeasurementFailed("pump: too few points on the ramps")
     order = np.argsort(w[falling])
@@ -124,8 +127,15 @@ def pump_currents(bench):
     return up, down
 
 
+@dataclass
+class PumpNoise:
+    frequency: np.ndarray
+    pump: np.ndarray         # the pump's own devices (drivers, core, buffer, bias), A^2/Hz
+    reference: np.ndarray    # vco_vi's devices through the pump's reference, A^2/Hz
+
+
 def pump_noise(bench, v_lock):
-    """Noise current of the pump in its on state (up and dn both on), output held at v_lock."""
+    """Noise current of the pump in its on state (up and dn both on), output held at v_lock, by source."""
     vdd = bench.corner.vdd
     lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vup up 0 {vdd}", f"vdn dn 0 {vdd}",
              f"vw w 0 dc {v_lock:.6f} ac 1", "vmeter w out 0", "hsense sense 0 vmeter 1", *cells.PUMP,
@@ -133,8 +143,19 @@ def pump_noise(bench, v_lock):
     control = ["set filetype=ascii", f"noise v(sense) vw {NOISE_FREQUENCIES} 1", "setplot noise1",
                "write pump_noise.raw"]
     spice.run(bench.folder, "pump_noise", bench.deck("pump noise in its on state", lines, control))
-    frequency, total, _ = noise_spectra(bench.folder / "pump_noise.raw", cells.PUMP_DEVICES)
-    return frequency, total
+    frequency, _, devices = noise_spectra(bench.folder / "pump_noise.raw", cells.PUMP_DEVICES + cells.REFERENCE_DEVICES)
+    return PumpNoise(frequency, *split_devices(devices, cells.PUMP_DEVICES, cells.REFERENCE_DEVICES))
+
+
+def split_devices(devices, *groups):
+    """The summed spectra of the devices under each group of prefixes; an empty group fails."""
+    sums = []
+    for prefixes in groups:
+        inside = [spectrum for device, spectrum in devices.items() if device.startswith(prefixes)]
+        if not inside:
+            raise MeasurementFailed(f"no device under {prefixes}")
+        sums.append(sum(inside))
+    return sums
 
 
 # detector and pump in lock
@@ -245,92 +266,119 @@ def oscillator_lines(bench, band, vctrl):
     return lines
 
 
-def ring_start(vdd):
-    return ".ic " + " ".join(f"v({net})={level * vdd:.4f}" for net, level in cells.RING_START.items())
+# one stage of the ring pulled 1 mV apart from its DC point: the control section (or a session) runs
+# `op`, sets kickp and kickn to the DC voltages of the stage's outputs plus and minus half a
+# millivolt, and resets before the transient
+def kick_lines(nets=cells.RING_KICK):
+    return [".param kickp=0.9 kickn=0.9", f".ic v({nets[0]})={{kickp}} v({nets[1]})={{kickn}}"]
+
+
+def kick_commands(nets=cells.RING_KICK, also=()):
+    """Control lines after `op`: the kicked stage as the transient's initial condition (with any
+    further alterparam lines in also), then reset."""
+    p, n = nets
+    half = cells.KICK_VOLTS / 2
+    return [f"let kickpv = v({p}) + {half:g}", f"let kicknv = v({n}) - {half:g}",
+            "alterparam kickp = $&kickpv", "alterparam kickn = $&kicknv", *also, "reset"]
+
+
+KICK_PARAMETERS = kick_lines()
 
 
 class Oscillator:
-    """The oscillator path in one band, in one transient from its own operating point, stopped and
-    changed between control voltages.
+    """The oscillator path in one transient from its DC point, stopped and changed between bands and
+    control voltages; every frequency is one /32 period read at div.
 
-    Each band starts from its own operating point because a band switch inside a transient draws
-    charge from the legs' gate filter in vco_vi (6.6 us), which then carries the switch into every
-    later point: 0.8 % of frequency at ss.
+    The first period is read from div's third crossing to its fifth, because the divider starts from
+    its DC state and miscounts over its first one or two edges; the ring's start from a 1 mV
+    imbalance takes at most START. After each change the run waits CONTROL_SETTLE, for ntail.
     """
 
-    def __init__(self, bench, band):
+    def __init__(self, bench, band, vctrl):
         vdd = bench.corner.vdd
         self.vdd = vdd
         self.band = band
-        lines = [*oscillator_lines(bench, band, cells.VMID_RATIO * vdd), *cells.OSCILLATOR, ring_start(vdd),
-                 ".options method=trap", ".save v(div) v(vmid)"]
-        self.session = spice.Session(bench.folder, f"band{band}",
-                                     bench.deck(f"oscillator band {band} through the /32 output", lines, []))
+        self.vctrl = vctrl
+        lines = [*oscillator_lines(bench, band, vctrl), *cells.OSCILLATOR, *KICK_PARAMETERS,
+                 ".options method=trap", f".save v(div) v(vmid) {' '.join(f'v({net})' for net in cells.RING_KICK)}"]
+        self.session = spice.Session(bench.folder, "bands",
+                                     bench.deck("oscillator bands through the /32 output", lines, []))
+        self.session.command("op")
+        self.vmid = self.session.value("v(vmid)")
+        self.session.command("\n".join(kick_commands()))
         step = 1 / F_TARGET / STEPS_A_CYCLE
-        self.session.command(f"stop when time > {START:.4e}\ntran {step:.4e} 20u 0 {step:.4e}")
-        self.vmid = self.session.value("v(vmid)[0]")
+        self.session.command(f"stop when time > 1e-12\ntran {step:.4e} 100u 0 {step:.4e}")
+        self.first = True
 
     def now(self):
         return self.session.value("time[length(time)-1]")
 
-    def frequency(self, vctrl, settle):
-        """f at vctrl from one /32 period (three edges of div) after the settling time: 32 output cycles."""
-        self.session.command(f"alter vctl dc = {vctrl:.6f}")
-        start = self.now() + settle
-        self.session.until(f"time > {start:.6e}", start + 1e-9)
-        first = int(self.session.value("length(time)")) - 1
+    def wait_crossings(self, count):
         level = self.vdd / 2
-        for _ in range(3):
+        for _ in range(count):
             high = self.session.value("v(div)[length(v(div))-1]") > level
             limit = self.now() + EDGE_WAIT
             if not self.session.until(f"v(div) {'<' if high else '>'} {level:.6f}", limit):
                 raise MeasurementFailed(f"band {self.band}: no /32 edge within {EDGE_WAIT * 1e9:.0f} ns at {limit:.4e} s")
+
+    def frequency(self, band, vctrl):
+        """f in band at vctrl from one /32 period (three crossings of div): 32 output cycles."""
+        if band != self.band:
+            for k in range(3):
+                self.session.command(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1):g}")
+            self.band = band
+        if vctrl != self.vctrl:
+            self.session.command(f"alter vctl dc = {vctrl:.6f}")
+            self.vctrl = vctrl
+        if self.first:
+            first, needed = 0, 5
+            self.until(START)
+            t, waves, _ = self.session.vectors(["v(div)"])
+            self.wait_crossings(needed - len(crossings(t, waves["v(div)"], self.vdd / 2, "both")))
+            self.first = False
+        else:
+            self.until(self.now() + CONTROL_SETTLE)
+            first, needed = int(self.session.value("length(time)")) - 1, 3
+            self.wait_crossings(needed)
         t, waves, _ = self.session.vectors(["v(div)"], first)
-        edges = crossings(t, waves["v(div)"], level, "both")
-        if len(edges) < 3:
-            raise MeasurementFailed(f"band {self.band}: {len(edges)} /32 edges where three were waited for")
-        f = N_DIV / (edges[-1] - edges[-3])
-        print(f"# band {self.band} at {vctrl:.4f} V: {f / 1e6:.3f} MHz")
+        edges = crossings(t, waves["v(div)"], self.vdd / 2, "both")
+        if len(edges) < needed:
+            raise MeasurementFailed(f"band {band}: {len(edges)} /32 crossings where {needed} were waited for")
+        f = N_DIV / (edges[needed - 1] - edges[needed - 3])
+        print(f"# band {band} at {vctrl:.4f} V: {f / 1e6:.3f} MHz")
         return f
+
+    def until(self, time):
+        self.session.until(f"time > {time:.6e}", time + 1e-9)
 
     def close(self):
         self.session.close()
 
 
 def bands(bench):
-    """The logic's search at Vmid, the neighbours of the chosen band, and the chosen band's f(vctrl).
-
-    The band before the last one searched stays open, paused, in case the rule picks it.
-    """
+    """The logic's search at Vmid, the neighbours of the chosen band, and the chosen band's f(vctrl)."""
     vdd = bench.corner.vdd
-    open_bands = {}
+    oscillator = Oscillator(bench, 0, cells.VMID_RATIO * vdd)
     try:
+        vmid = oscillator.vmid
+        result = Bands(vmid)
         counts = []
         for band in range(8):
-            open_bands[band] = Oscillator(bench, band)
-            vmid = open_bands[band].vmid
-            if band == 0:
-                result = Bands(vmid)
-            result.search.append(open_bands[band].frequency(vmid, BAND_SETTLE))
+            result.search.append(oscillator.frequency(band, vmid))
             counts.append(count(result.search[-1]))
             print(f"# band {band}: count {counts[-1]:.2f} at Vmid")
             chosen = pick_band(counts)
-            for done in [key for key in open_bands if key < band - 1 or (chosen is not None and key != chosen)]:
-                open_bands.pop(done).close()
             if chosen is not None:
                 break
         result.chosen = chosen
         result.at_vmid = {band: f for band, f in enumerate(result.search) if abs(band - chosen) <= 1}
+        if chosen + 1 not in result.at_vmid and chosen < 7:
+            result.at_vmid[chosen + 1] = oscillator.frequency(chosen + 1, vmid)
         result.curve.append((vmid, result.search[chosen]))
         for fraction in CURVE_POINTS:
-            result.curve.append((fraction * vdd, open_bands[chosen].frequency(fraction * vdd, CONTROL_SETTLE)))
-        open_bands.pop(chosen).close()
-        if chosen + 1 not in result.at_vmid and chosen < 7:
-            open_bands[chosen + 1] = Oscillator(bench, chosen + 1)
-            result.at_vmid[chosen + 1] = open_bands[chosen + 1].frequency(vmid, BAND_SETTLE)
+            result.curve.append((fraction * vdd, oscillator.frequency(chosen, fraction * vdd)))
     finally:
-        for oscillator in open_bands.values():
-            oscillator.close()
+        oscillator.close()
     return result
 
 
@@ -373,11 +421,12 @@ def impulse_sensitivity(bench, band, v_lock):
              f"ikdm {outn} {outp} {triangle(kicks['dm'], KICK_CHARGE, KICK_WIDTH)}",
              f"ikcmp 0 {outp} {triangle(kicks['cm'], KICK_CHARGE, KICK_WIDTH)}",
              f"ikcmn 0 {outn} {triangle(kicks['cm'], KICK_CHARGE, KICK_WIDTH)}",
-             ring_start(vdd), ".options method=trap"]
+             *KICK_PARAMETERS, ".options method=trap"]
     stop = t_first + 2 * KICK_PHASES * KICK_SPACING * period + 3 * period
     step = period / ISF_STEPS_A_CYCLE
     probes = " ".join(f"v({net})" for net in cells.RING_NETS)
-    control = [f"save {probes}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata isf.txt {probes}"]
+    control = ["op", *kick_commands(), f"save {probes}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+               f"wrdata isf.txt {probes}"]
     spice.run(bench.folder, "isf", bench.deck("ring impulse sensitivity from charge kicks", lines, control))
     data = np.loadtxt(bench.folder / "isf.txt", ndmin=2)
     t = data[:, 0]
@@ -463,14 +512,15 @@ class RingNoise:
     frequency: np.ndarray
     devices: list            # ring device paths
     spectra: np.ndarray      # (devices, modes, phases, frequencies), A^2/Hz
-    control: dict            # net -> (gain from vctrl, {device: V^2/Hz})
-    gm: dict                 # net -> total gm of the ring devices it gates
+    control_gain: float      # ntail's low-frequency gain from vctrl
+    control: dict            # control-path device -> its noise at ntail, V^2/Hz
+    pole: float              # the control path's pole from vctrl to ntail, Hz
 
 
 def ring_noise(bench, band, v_lock, bias):
-    """.noise with the ring nets held at each bias point; then the tail bias nets' noise and gain."""
+    """.noise with the ring nets held at each bias point; then the tail bias net's noise, its gain
+    from vctrl and the control path's pole."""
     vdd = bench.corner.vdd
-    outp, outn = cells.RING_NETS[:2]
     lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vhold hold 0 0",
              *(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):g}" for k in range(3)),
              f"vctl vctrl 0 dc {v_lock:.6f} ac 1", *cells.RING,
@@ -485,12 +535,11 @@ def ring_noise(bench, band, v_lock, bias):
             plot += 1
             control += [f"noise v({mode}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
                         f"write ring_{mode}_{m}.raw"]
-    for net in cells.TAIL_NETS:
-        plot += 1
-        control += [f"noise v({net}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
-                    f"write tail_{net}.raw", "let gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])",
-                    "print gain"]
-    control += ["op", *(f"print {parameter}" for parameters in cells.TAIL_NETS.values() for parameter in parameters)]
+    plot += 1
+    control += [f"noise v({cells.TAIL_NET}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
+                "write tail.raw", "let gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])", "print gain",
+                f"ac dec 10 {POLE_BAND[0]:g} {POLE_BAND[1]:g}", f"let hr = real(v({cells.TAIL_NET}))",
+                f"let hi = imag(v({cells.TAIL_NET}))", "wrdata control_ac.txt hr hi"]
     log = spice.run(bench.folder, "ringnoise", bench.deck("ring noise at the cycle's bias points", lines, control))
     spectra = {}
     frequency = None
@@ -499,17 +548,30 @@ def ring_noise(bench, band, v_lock, bias):
             frequency, _, devices = noise_spectra(bench.folder / f"ring_{mode}_{m}.raw", cells.RING_DEVICES)
             for device, spectrum in devices.items():
                 spectra.setdefault(device, np.zeros((2, len(bias), frequency.size)))[j, m] = spectrum
-    gains = [float(value) for value in re.findall(r"^gain\s*=\s*(\S+)", log, flags=re.MULTILINE)]
-    if len(gains) != len(cells.TAIL_NETS):
-        raise MeasurementFailed(f"ringnoise: {len(gains)} tail-net gains printed, {len(cells.TAIL_NETS)} expected")
-    control_noise = {}
-    gm = {}
-    for (net, parameters), gain in zip(cells.TAIL_NETS.items(), gains):
-        _, _, devices = noise_spectra(bench.folder / f"tail_{net}.raw", cells.CONTROL_DEVICES)
-        control_noise[net] = (gain, devices)
-        gm[net] = sum(spice.printed(log, parameter) for parameter in parameters)
+    gain = spice.printed(log, "gain")
+    _, _, control_noise = noise_spectra(bench.folder / "tail.raw", cells.CONTROL_DEVICES)
+    data = np.loadtxt(bench.folder / "control_ac.txt", ndmin=2)
+    pole = fit_pole(data[:, 0], data[:, 1] + 1j * data[:, 3])
     names = sorted(spectra)
-    return RingNoise(frequency, names, np.array([spectra[name] for name in names]), control_noise, gm)
+    return RingNoise(frequency, names, np.array([spectra[name] for name in names]), gain, control_noise, pole)
+
+
+def fit_pole(f, h):
+    """The single pole whose phase best matches h(f) below POLE_FIT, in Hz; a response that is no
+    low pass there fails."""
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.ndim != 1 or f.shape != h.shape or not np.all(np.isfinite(h)) or np.any(f <= 0):
+        raise MeasurementFailed("control pole: the response needs finite points at positive frequencies")
+    used = f <= POLE_FIT
+    if used.sum() < 3 or not np.all(np.abs(h[used]) > 0):
+        raise MeasurementFailed(f"control pole: {used.sum()} points up to {POLE_FIT:.3g} Hz")
+    lag = -np.angle(h[used] / abs(h[0]))
+    if not (np.all(lag > 0) and np.all(lag < np.pi / 2)):
+        raise MeasurementFailed("control pole: the phase from vctrl to ntail is no single lag below the fit's top")
+    # tan(lag) = f / fp, least squares through the origin
+    x = np.tan(lag)
+    return float(np.sum(f[used] ** 2) / np.sum(f[used] * x))
 
 
 # divider: the retimer's switching nodes

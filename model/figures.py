@@ -25,7 +25,7 @@ class Measured:
     oscillator: phase.Curve
     v_lock: float
     lock: blocks.Lock
-    pump_noise: tuple
+    pump_noise: blocks.PumpNoise
     sensitivity: blocks.Sensitivity
     ring: blocks.RingNoise
     switching: blocks.Switching
@@ -51,7 +51,13 @@ def measure(bench):
 
 
 def loop_at(measured, v):
-    return phase.Loop(float(measured.pump.icp(v)), float(measured.oscillator.slope(v)), measured.lpf, N_DIV, F_REF)
+    return phase.Loop(float(measured.pump.icp(v)), float(measured.oscillator.slope(v)), measured.lpf, N_DIV, F_REF,
+                      measured.ring.pole)
+
+
+def control_tau(measured):
+    """The control path's time constant, vctrl to the ring's current."""
+    return 1 / (2 * np.pi * measured.ring.pole)
 
 
 def points(measured):
@@ -100,7 +106,8 @@ def lock_time(measured):
         oscillator = measured.oscillator.shifted(offset)
         for k in range(LANDING_PHASES):
             refs, divs, _, (low, high) = phase.lock_transient(measured.pump, oscillator, measured.lpf, vmid,
-                                                              k / LANDING_PHASES / F_REF, LOCK_CYCLES, N_DIV, F_REF)
+                                                              k / LANDING_PHASES / F_REF, LOCK_CYCLES, N_DIV, F_REF,
+                                                              control_tau=control_tau(measured))
             span = [min(span[0], low), max(span[1], high)]
             time = phase.lock_time(refs, divs, LOCK_TOLERANCE, LOCK_HELD)
             if time is None:
@@ -150,23 +157,23 @@ def noise(measured, f, by_device=False):
             one = phase.ring_phase_noise(f, sensitivity.f_osc, isf, white[k:k + 1], flicker[k:k + 1], cells.STAGES)
             devices[f"ring {role}"] = devices.get(f"ring {role}", 0) + one * high_pass
 
-    # control path as tail modulation: the first net follows vctrl, the others are referred to it by gm
-    nets = list(ring.control)
-    gain_first = ring.control[nets[0]][0]
+    # control path as tail modulation of every leg: ntail's noise over its gain from vctrl
     free_control = np.zeros_like(f)
-    for net in nets:
-        kv_net = loop.kv / gain_first * ring.gm[net] / ring.gm[nets[0]]
-        for device, sampled in ring.control[net][1].items():
-            one = phase.control_phase_noise(f, kv_net, 1.0, interpolate_spectrum(ring.frequency, sampled, f))
-            free_control += one
-            if by_device:
-                devices[device] = devices.get(device, 0) + one * high_pass
+    kv_tail = loop.kv / ring.control_gain
+    for device, sampled in ring.control.items():
+        one = phase.control_phase_noise(f, kv_tail, 1.0, interpolate_spectrum(ring.frequency, sampled, f))
+        free_control += one
+        if by_device:
+            devices[device] = devices.get(device, 0) + one * high_pass
 
-    # pump in its on state: white noise scales with the on-time duty, its flicker with the duty squared
+    # pump in its on state, its own devices and the control path through its reference: white noise
+    # scales with the on-time duty, flicker with the duty squared
     duty = measured.pump.reset * F_REF
-    pump_f, pump_total = measured.pump_noise
-    pump_white, pump_flicker = phase.white_flicker(pump_f, pump_total)
-    pump_current = duty * pump_white + duty ** 2 * pump_flicker / f
+    pump_noise = measured.pump_noise
+    on_state = {}
+    for name, spectrum in (("pump", pump_noise.pump), ("reference", pump_noise.reference)):
+        white, flicker = phase.white_flicker(pump_noise.frequency, spectrum)
+        on_state[name] = duty * white + duty ** 2 * flicker / f
 
     # retimer's switching nodes
     switching = measured.switching
@@ -176,7 +183,8 @@ def noise(measured, f, by_device=False):
     sources = {
         "vco": free_ring * high_pass,
         "control": free_control * high_pass,
-        "pump": pump_current * np.abs(phase.ntf_pump(loop, f)) ** 2,
+        "control_pump": on_state["reference"] * np.abs(phase.ntf_pump(loop, f)) ** 2,
+        "pump": on_state["pump"] * np.abs(phase.ntf_pump(loop, f)) ** 2,
         "resistor": phase.resistor_noise(measured.lpf.r, measured.corner.temp) * np.abs(phase.ntf_resistor(loop, f)) ** 2,
         "divider": (2 * np.pi * F_REF) ** 2 * edge * np.abs(phase.ntf_divider(loop, f)) ** 2,
     }
@@ -207,7 +215,7 @@ def model_error(measured, band, v_open, f_open, v_start, errors):
         raise MeasurementFailed(f"the transistor run gives {errors.size} phase errors; {AGREEMENT_CYCLES} finite ones from a step are needed")
     oscillator = measured.oscillator.shifted(f_open - float(measured.oscillator(v_open)))
     refs, divs, _, _ = phase.lock_transient(measured.pump, oscillator, measured.lpf, v_start, errors[0],
-                                            AGREEMENT_CYCLES + 1, N_DIV, F_REF)
+                                            AGREEMENT_CYCLES + 1, N_DIV, F_REF, control_tau=control_tau(measured))
     model = phase_errors(refs, divs)
     if model.size < AGREEMENT_CYCLES:
         raise MeasurementFailed(f"the model paired {model.size} edges, {AGREEMENT_CYCLES} needed")
@@ -245,8 +253,20 @@ def evaluate(measured):
     low, high = cells.THRESHOLDS
     for name, _, v in landings(measured):
         threshold = low if name == "low" else high
-        rows.append((f"landing_{name}_v", v, f"half a band step {name}; vmon trips at {threshold} VDD = {threshold * vdd:.3f} V"))
+        rows.append((f"landing_{name}_v", v, f"half a band step {name}; vmon trips at {threshold:.4f} VDD = {threshold * vdd:.3f} V"))
+    down, up = drift(measured)
+    rows.append(("drift_down_pct", down, f"the ring slower by this much after calibration takes vctrl from the lock point to vhi, {high * vdd:.3f} V"))
+    rows.append(("drift_up_pct", up, f"the ring faster by this much after calibration takes vctrl from the lock point to vlo, {low * vdd:.3f} V"))
     return rows
+
+
+def drift(measured):
+    """How far the lock band's frequency can drift, in percent, before the loop holds 640 MHz at vmon's
+    trip points: down (ring slower, vctrl rises to vhi) and up (ring faster, vctrl falls to vlo)."""
+    vdd = measured.corner.vdd
+    low, high = cells.THRESHOLDS
+    curve = measured.oscillator
+    return 100 * (1 - F_TARGET / float(curve(high * vdd))), 100 * (F_TARGET / float(curve(low * vdd)) - 1)
 
 
 def parameters(measured):
@@ -260,6 +280,7 @@ def parameters(measured):
         ("vlock_v", measured.v_lock, f"f(vctrl) of the band = 640 MHz (run bands, cubic through {len(measured.bands.curve)} points)"),
         ("kv_lock_mhz_per_v", loop.kv / 1e6, "run bands"),
         ("icp_lock_ua", loop.icp * 1e6, "run pump"),
+        ("control_pole_mhz", measured.ring.pole / 1e6, "vctrl to ntail, single pole fitted up to 5 MHz, run ringnoise"),
         ("step_below_mhz", below / 1e6, "band step at Vmid, run bands"
          + ("; no band below, the step above stands for it" if measured.bands.chosen - 1 not in measured.bands.at_vmid else "")),
         ("step_above_mhz", above / 1e6, "band step at Vmid, run bands"

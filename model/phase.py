@@ -60,17 +60,20 @@ class Filter:
 
 @dataclass(frozen=True)
 class Loop:
-    """The loop at one operating point."""
+    """The loop at one operating point; pole is the control path's, from vctrl to the ring's current."""
     icp: float
     kv: float
     filter: Filter
     n: int = 32
     f_ref: float = 20e6
+    pole: float = math.inf
 
     def __post_init__(self):
         _positive("icp", self.icp)
         _positive("kv", self.kv)
         _positive("f_ref", self.f_ref)
+        if not float(self.pole) > 0:
+            raise ValueError(f"pole must be a positive frequency or infinity, got {self.pole}")
         if int(self.n) != self.n or self.n < 1:
             raise ValueError(f"n must be a positive integer, got {self.n}")
 
@@ -78,11 +81,15 @@ class Loop:
     def t_ref(self):
         return 1 / self.f_ref
 
+    def control(self, s):
+        """The control path from vctrl to the ring's frequency, relative to its low-frequency gain."""
+        return 1 / (1 + s / (2 * np.pi * self.pole))
+
 
 def open_loop(loop, f):
-    """H(s) = Icp Kv Z(s) exp(-s Tref/2) / (N s), the detector's sampling delay included."""
+    """H(s) = Icp Kv Hc(s) Z(s) exp(-s Tref/2) / (N s), the detector's sampling delay included."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    return loop.icp * loop.kv * loop.filter.z(s) * np.exp(-s * loop.t_ref / 2) / (loop.n * s)
+    return loop.icp * loop.kv * loop.control(s) * loop.filter.z(s) * np.exp(-s * loop.t_ref / 2) / (loop.n * s)
 
 
 def crossover(loop):
@@ -102,7 +109,7 @@ def phase_margin(loop):
 def ntf_pump(loop, f):
     """Output phase per ampere of noise current at the pump output (rad/A)."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    return 2 * np.pi * loop.kv * loop.filter.z(s) / (s * (1 + open_loop(loop, f)))
+    return 2 * np.pi * loop.kv * loop.control(s) * loop.filter.z(s) / (s * (1 + open_loop(loop, f)))
 
 
 def ntf_resistor(loop, f):
@@ -110,7 +117,7 @@ def ntf_resistor(loop, f):
     s = 2j * np.pi * np.asarray(f, dtype=float)
     lpf = loop.filter
     vctrl = lpf.c1 / (lpf.ctot + s * lpf.r * lpf.c1 * lpf.c2)
-    return 2 * np.pi * loop.kv * vctrl / (s * (1 + open_loop(loop, f)))
+    return 2 * np.pi * loop.kv * loop.control(s) * vctrl / (s * (1 + open_loop(loop, f)))
 
 
 def ntf_vco(loop, f):
@@ -381,16 +388,30 @@ class Pump:
         return (self.up(v) + self.down(v)) / 2
 
 
-def lock_transient(pump, oscillator, lpf, v_start, first_div, cycles, n=32, f_ref=20e6, step_max=2e-9):
+def lagged(u0, ramp, tau, lag, dt):
+    """u(dt) for du/dt = (v - u)/lag from u(0) = u0, with v = a + b t + c exp(-t/tau), ramp = (a, b, c).
+
+    lag = 0 gives v itself; lag must differ from tau.
+    """
+    a, b, c = ramp
+    if lag == 0:
+        return a + b * dt + c * math.exp(-dt / tau)
+    ratio = tau / (tau - lag)
+    k = u0 - (a - b * lag + c * ratio)
+    return a + b * (dt - lag) + c * ratio * math.exp(-dt / tau) + k * math.exp(-dt / lag)
+
+
+def lock_transient(pump, oscillator, lpf, v_start, first_div, cycles, n=32, f_ref=20e6, step_max=2e-9, control_tau=0.0):
     """Event-driven loop from a start with both capacitors at v_start, over a number of reference cycles.
 
     The tri-state detector sets up at each reference edge and dn at each /n edge; with both set, the
     reset pulse later clears both, and the pump charges the filter meanwhile with Iup(v) - Idn(v).
     Between events the filter is updated exactly for a constant current, and the oscillator's phase
-    integrates its measured f(v) (Simpson's rule), continued along its end slopes where vctrl leaves
-    the measured range; the pump's currents stay at their end values there. Reference edges fall at
-    k/f_ref, the first /n edge at first_div. Returns the reference edges, the /n edges, vctrl at each
-    reference edge, and the lowest and highest vctrl of the run.
+    integrates its measured f(u) (Simpson's rule), continued along its end slopes where u leaves the
+    measured range; u is vctrl through the control path's first-order lag control_tau, also exact
+    between events. The pump's currents follow vctrl and stay at their end values beyond their
+    measured range. Reference edges fall at k/f_ref, the first /n edge at first_div. Returns the
+    reference edges, the /n edges, vctrl at each reference edge, and the lowest and highest vctrl.
     """
     t_ref = 1 / f_ref
     f_of = oscillator.extended
@@ -398,7 +419,13 @@ def lock_transient(pump, oscillator, lpf, v_start, first_div, cycles, n=32, f_re
     down_v, down_i = pump.down.volts, pump.down.values
     tau, c1, ctot = lpf.tau, lpf.c1, lpf.ctot
     share = lpf.r * c1 / ctot
+    lag = float(control_tau)
+    if lag < 0 or not math.isfinite(lag):
+        raise ValueError(f"control_tau must be zero or positive, got {lag}")
+    if lag > 0 and abs(lag - tau) < 1e-6 * tau:
+        lag = tau * (1 + 1e-6)    # the closed form below has a removable singularity at lag = tau
     charge, diff = ctot * float(v_start), 0.0
+    u = float(v_start)
     up = down = False
     reset_end = math.inf
     t = min(0.0, float(first_div)) - t_ref / 4
@@ -413,11 +440,13 @@ def lock_transient(pump, oscillator, lpf, v_start, first_div, cycles, n=32, f_re
         current = (float(np.interp(v, up_v, up_i)) if up else 0.0) - (float(np.interp(v, down_v, down_i)) if down else 0.0)
         settled = current * share
 
+        ramp = ((charge + c1 * settled) / ctot, current / ctot, c1 * (diff - settled) / ctot)
+
         def after(dt):
-            return (charge + current * dt + c1 * (settled + (diff - settled) * math.exp(-dt / tau))) / ctot
+            return lagged(u, ramp, tau, lag, dt)
 
         def gained(dt):
-            return dt / 6 * (f_of(v) + 4 * f_of(after(dt / 2)) + f_of(after(dt)))
+            return dt / 6 * (f_of(u) + 4 * f_of(after(dt / 2)) + f_of(after(dt)))
 
         h = min(next_ref, reset_end, t + step_max) - t
         advance = gained(h)
@@ -426,6 +455,7 @@ def lock_transient(pump, oscillator, lpf, v_start, first_div, cycles, n=32, f_re
             dt = h * (target - phase) / advance
             dt += (target - phase - gained(dt)) / f_of(after(dt))
             h = min(max(dt, 0.0), h)
+        u = after(h)
         charge, diff = lpf.step(charge, diff, current, h)
         t += h
         v = (charge + c1 * diff) / ctot

@@ -127,7 +127,7 @@ def test_noise_spectra_need_a_device_under_the_prefixes():
         blocks.noise_spectra(CASES / "noise_nmos.txt", ("xvco.",))
 
 
-def measured_stand_in(f_mid=624e6, steps=(120e6, 90e6), chosen=1):
+def measured_stand_in(f_mid=624e6, steps=(120e6, 90e6), chosen=1, pole=10e6):
     """Measured parameters of known value, for the figures (no simulation)."""
     volts = np.linspace(0.4, 1.3, 5)
     kv = 230e6
@@ -137,8 +137,9 @@ def measured_stand_in(f_mid=624e6, steps=(120e6, 90e6), chosen=1):
                       phase.Sampled(pump_volts, np.full(14, 100e-6), "dn"), 230e-12)
     bands = blocks.Bands(0.85, [], chosen, {chosen - 1: f_mid - steps[0], chosen: f_mid, chosen + 1: f_mid + steps[1]},
                          [])
+    ring = blocks.RingNoise(None, [], None, 1.0, {}, pole)
     return figures.Measured(blocks.Corner("tt", 1.8, 27), phase.Filter(7.63e3, 103.7e-12, 6.9e-12), pump, bands,
-                            curve, curve.solve(640e6), None, None, None, None, None)
+                            curve, curve.solve(640e6), None, None, None, ring, None)
 
 
 def test_landings_half_a_step_each_way():
@@ -163,7 +164,8 @@ def test_lock_time_of_the_worst_landing():
 def test_model_against_a_run_of_itself_agrees():
     measured = measured_stand_in()
     v = measured.v_lock
-    refs, divs, _, _ = phase.lock_transient(measured.pump, measured.oscillator, measured.lpf, v, -5e-9, 80)
+    refs, divs, _, _ = phase.lock_transient(measured.pump, measured.oscillator, measured.lpf, v, -5e-9, 80,
+                                            control_tau=figures.control_tau(measured))
     errors = divs[: len(refs)] - refs
     assert figures.model_error(measured, 1, v, 640e6, v, errors) == pytest.approx(0, abs=1e-6)
     # the same run with the oscillator 1 MHz off at the preset: the model disagrees
@@ -172,3 +174,44 @@ def test_model_against_a_run_of_itself_agrees():
         figures.model_error(measured, 2, v, 640e6, v, errors)
     with pytest.raises(blocks.MeasurementFailed):
         figures.model_error(measured, 1, v, 640e6, v, errors[:30])
+
+
+def test_fit_pole_of_one_and_of_two_poles():
+    f = np.geomspace(1e5, 1e9, 41)
+    one = 0.8 / (1 + 1j * f / 7.9e6)
+    assert blocks.fit_pole(f, one) == pytest.approx(7.9e6, rel=1e-3)
+    # two poles at 20 and 30 MHz act below 5 MHz as one at about 12 MHz (their phases add)
+    two = 1 / ((1 + 1j * f / 20e6) * (1 + 1j * f / 30e6))
+    assert blocks.fit_pole(f, two) == pytest.approx(1 / (1 / 20e6 + 1 / 30e6), rel=0.02)
+    assert blocks.fit_pole(f, 1 / (1 + 1j * f / 15.8e6)) == pytest.approx(2 * 7.9e6, rel=1e-3)
+
+
+def test_fit_pole_rejects_what_is_no_lag():
+    f = np.geomspace(1e5, 1e9, 41)
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.fit_pole(f, 1 + 1j * f / 7.9e6)                 # a zero: the phase leads
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.fit_pole(f, np.full(f.size, np.nan + 0j))
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.fit_pole(f[30:], 1 / (1 + 1j * f[30:] / 7.9e6))   # no point below the fit's top
+
+
+def test_split_devices_sums_each_group():
+    devices = {"xcp.xcore.xmpo": np.array([1.0, 2.0]), "xbias.xmn1": np.array([0.5, 0.5]),
+               "xvi.xnt": np.array([3.0, 1.0]), "xvi.xni": np.array([1.0, 1.0]), "xtl": np.array([9.0, 9.0])}
+    pump, reference = blocks.split_devices(devices, ("xcp.", "xbias."), ("xvi.",))
+    assert pump == pytest.approx([1.5, 2.5])
+    assert reference == pytest.approx([4.0, 2.0])
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.split_devices(devices, ("xcp.",), ("xvco.",))
+
+
+def test_drift_to_vmon_trip_points():
+    # f = 624 MHz + 230 MHz/V (v - 0.85 V): 693 MHz at vhi (23/36 of 1.8 V = 1.15 V), 555 MHz at vlo (0.55 V)
+    measured = measured_stand_in()
+    down, up = figures.drift(measured)
+    assert down == pytest.approx(100 * (1 - 640 / 693), rel=1e-6)
+    assert up == pytest.approx(100 * (640 / 555 - 1), rel=1e-6)
+    # a ring whose lock point sits nearer vhi can drift down less and up more
+    shifted = measured_stand_in(f_mid=580e6)
+    assert figures.drift(shifted)[0] < down and figures.drift(shifted)[1] > up

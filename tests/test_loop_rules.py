@@ -49,3 +49,37 @@ def test_solve_finds_the_voltage_on_the_fitted_curve():
     assert loop.solve(fit, 600e6, 0.85) < loop.solve(fit, 640e6, 0.85)
     with pytest.raises(loop.RunFailed):
         loop.solve(fit, 2e9, 0.85)
+
+
+def test_closing_on_the_predicted_rising_edge():
+    # div crosses every 25 ns, rising at 30, 80, 130 ns: the next rising edge is at 180 ns, and pfd_en
+    # needs half a reference period (25 ns) and 2 ns before it
+    edges = np.array([5, 30, 55, 80, 105, 130, 155]) * 1e-9
+    rises = np.array([30, 80, 130]) * 1e-9
+    target, enable, reference = loop.closing(edges, rises, 150e-9, 50e-12)
+    assert (target, enable, reference) == pytest.approx((180e-9, 155e-9, 180.05e-9), abs=1e-15)
+    # too late for that edge: the one after
+    target, enable, reference = loop.closing(edges, rises, 154e-9, -50e-12)
+    assert (target, enable, reference) == pytest.approx((230e-9, 205e-9, 229.95e-9), abs=1e-15)
+    with pytest.raises(loop.RunFailed):
+        loop.closing(edges[:2], rises, 156e-9, 50e-12)
+    with pytest.raises(loop.RunFailed):
+        loop.closing(edges[::-1], rises, 156e-9, 50e-12)
+
+
+def test_correction_of_the_right_sign():
+    # reference late: the /32 edge early (negative error) must pull C1 down; early: the reverse
+    assert loop.corrects(-46e-12, 50e-12, -0.1e-3)
+    assert loop.corrects(46e-12, -50e-12, 0.1e-3)
+    assert not loop.corrects(-46e-12, 50e-12, 0.1e-3)
+    assert not loop.corrects(46e-12, -50e-12, -0.1e-3)
+    assert not loop.corrects(46e-12, 50e-12, 0.1e-3)
+    assert not loop.corrects(-46e-12, 50e-12, 0.0)
+
+
+def test_frequency_over_the_last_whole_divided_period():
+    edges = np.array([0, 26, 50, 75, 100]) * 1e-9
+    assert loop.frequency_of(edges, "run") == pytest.approx(32 / 50e-9)
+    assert loop.frequency_of(edges[:3], "run") == pytest.approx(32 / 50e-9)
+    with pytest.raises(loop.RunFailed):
+        loop.frequency_of(edges[:2], "run")

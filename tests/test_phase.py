@@ -34,6 +34,19 @@ def test_crossover_and_margin_of_the_designed_type_two_loop():
     assert expected == pytest.approx(54.72, abs=0.01)
 
 
+def test_control_pole_takes_its_phase_at_the_crossover():
+    base = design()
+    slowed = phase.Loop(ICP, KV, base.filter, N, F_REF, pole=8e6)
+    fc = phase.crossover(slowed)
+    # |1 + j fc/fp| moves the crossover by under 1 %; the margin loses atan(fc / fp), about 5.7 degrees
+    assert fc == pytest.approx(FC, rel=0.01) and fc < FC
+    lost = phase.phase_margin(base) - phase.phase_margin(slowed)
+    assert lost == pytest.approx(math.degrees(math.atan(fc / 8e6)), abs=0.3)
+    assert abs(phase.open_loop(slowed, 8e6) / phase.open_loop(base, 8e6)) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    with pytest.raises(ValueError):
+        phase.Loop(ICP, KV, base.filter, N, F_REF, pole=0)
+
+
 def test_twice_the_pump_current_moves_the_crossover():
     base = design()
     doubled = phase.Loop(2 * ICP, KV, base.filter, N, F_REF)
@@ -115,6 +128,43 @@ def test_event_driven_loop_settles_like_the_linear_loop():
     assert abs(errors[-1]) < 0.01 * abs(step)
     # overshoot of a 55 degree loop: the error crosses zero and comes back
     assert np.max(errors) > 0.05 * abs(step)
+
+
+def test_lagged_control_voltage_against_its_differential_equation():
+    ramp, tau, lag, u0 = (0.85, 2e5, 0.12), 48e-9, 17e-9, 0.80
+    v = lambda t: ramp[0] + ramp[1] * t + ramp[2] * math.exp(-t / tau)
+    solved = solve_ivp(lambda t, u: [(v(t) - u[0]) / lag], (0, 200e-9), [u0], t_eval=[5e-9, 40e-9, 200e-9],
+                       rtol=1e-10, atol=1e-14)
+    for t, expected in zip(solved.t, solved.y[0]):
+        assert phase.lagged(u0, ramp, tau, lag, t) == pytest.approx(expected, abs=1e-9)
+    # no lag: u is v itself
+    assert phase.lagged(u0, ramp, tau, 0.0, 40e-9) == pytest.approx(v(40e-9), abs=1e-12)
+
+
+def test_event_driven_loop_with_the_control_path_lag():
+    loop = design()
+    step, lag = -0.5e-9, 60e-9
+    refs, divs, _, _ = phase.lock_transient(flat_pump(), linear_oscillator(), loop.filter, 0.9, step, 80,
+                                            control_tau=lag)
+    errors = divs[: len(refs)] - refs
+    lpf = loop.filter
+    f_out = N * F_REF
+
+    def linear(_, state, lag):
+        charge, diff, u, e = state
+        current = ICP * e * F_REF
+        v = lpf.voltage(charge, diff)
+        return [current, current / lpf.c2 - diff / lpf.tau, (v - u) / lag, -KV * (u - 0.9) / f_out]
+
+    times = refs + 0.5 / F_REF
+    start = [lpf.ctot * 0.9, 0.0, 0.9, step]
+    with_lag = solve_ivp(linear, (0, times[-1]), start, t_eval=times, args=(lag,), rtol=1e-9, atol=1e-18)
+    without = solve_ivp(linear, (0, times[-1]), start, t_eval=times, args=(1e-12,), rtol=1e-9, atol=1e-18,
+                        method="Radau")
+    assert np.max(np.abs(errors - with_lag.y[3])) < 0.04 * abs(step)
+    assert np.max(np.abs(errors - without.y[3])) > 0.1 * abs(step)
+    with pytest.raises(ValueError):
+        phase.lock_transient(flat_pump(), linear_oscillator(), loop.filter, 0.9, step, 10, control_tau=-1e-9)
 
 
 def test_event_driven_loop_with_a_swapped_pump_runs_away():

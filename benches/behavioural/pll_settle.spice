@@ -1,17 +1,27 @@
-* The pll of spice/pll.spice with its oscillator path (vco, shaper, outbuf, divider) replaced by the
-* fitted stand-in osc_fit: the loop bench's settling run (DR9). The pump side is the transistors':
-* pfd, cp (drivers, core, buffer), bias, lpf, vhold. Never a signed-off block.
-.subckt pll_settle ref_in div en pfd_en hold vdd vss fa0=640e6 fa1=0 fa2=0 tdiv=100p
+* The pll of spice/pll.spice with its ring, shaper, outbuf and divider replaced by the fitted
+* stand-in osc_fit: the loop bench's settling run (DR9). Everything else is the transistors': pfd,
+* cp (drivers, core, buffer), bias, vco_vi feeding the pump's reference from vctrl, lpf, vhold, vmon.
+* Never a signed-off block.
+.subckt pll_settle ref_in div en pfd_en hold vlo vhi vdd vss fa0=640e6 fa1=0 fa2=0 fa3=0 tlag=10n
 xpfd  ref_in div pfd_en up dn vdd vss pfd
 xcp   up dn vctrl iref iugb vdd vss cp
-xbias en iref iugb vdd vss bias
+xbias en iugb vdd vss bias
 xlpf  vctrl vss lpf
-xhold hold vctrl vmid vdd vss vhold
-xosc  vctrl ck div vdd vss osc_fit fa0={fa0} fa1={fa1} fa2={fa2} tdiv={tdiv}
-* the oscillator's input, vco_vi's gate, is a few fF
-Cwvi  vctrl vss 20f
+xhold hold vctrl vmid tlo thi vdd vss vhold
+xvmon vctrl tlo thi vlo vhi vdd vss vmon
+xvi   vctrl en ntail iref vdd vss vco_vi
+xosc  vctrl div vdd vss osc_fit fa0={fa0} fa1={fa1} fa2={fa2} fa3={fa3} tlag={tlag}
+
+* ntail loaded as by the ring's four stages in band 0: the always-on tails into diode loads, the legs'
+* gates with their switches off
+xtl tl ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=96 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtd tl tl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 m=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xtg vss ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=252 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* wire loads as in pll
 Cwup  up  vss 5f
 Cwdn  dn  vss 5f
 Cwvc  vctrl vss 10f
+Cwir  iref vss 10f
 Cwdiv div vss 10f
 .ends pll_settle
