@@ -5,19 +5,22 @@ pump_noise, lock, filter, bands, isf, ringnoise, divider, dividernoise). The mod
 and the lock band's f(vctrl) (run bands) give the band and the preset for 640 MHz. The loop bench
 then runs, each printed figure naming its run:
 
-1. open (whole pll deck): from the preset with pfd_en = 0, the ring started from its DC point with
-   one stage 1 mV apart; the deck's own frequency (fdeck_mhz, DR8) over div's fifth to seventh
-   crossing, once the ring and ntail have settled, and vctrl corrected to it along the lock band's
-   curve;
-2. inlock (whole pll deck): from the corrected preset, started the same way; the loop is closed on
-   a /32 edge predicted from the run's own edges, with the reference 50 ps off it, and runs
-   INLOCK_CYCLES reference cycles: 32 output cycles in every /32 period, a correction of the
-   filter's C1 of the sign that the phase error asks for, inlock_fout_mhz and power_mw;
+1. inlock (whole pll deck), open part: from the preset with pfd_en = 0, the ring started from its
+   DC point with one stage 1 mV apart; the deck's own frequency (fdeck_mhz, DR8) over div's seventh
+   to ninth crossing, once the ring and ntail have settled, and the preset corrected to it along the
+   lock band's curve for the settling run and the model;
+2. inlock, closed part: when the deck is within PRESET_TOLERANCE of 640 MHz (else a second run,
+   inlock_corrected, from the corrected preset), the loop is closed in the same run on a /32 edge
+   predicted from the run's own edges, with the reference 50 ps off it in the direction that the
+   frequency error also pulls, for INLOCK_CYCLES reference cycles: 32 output cycles in every /32
+   period, a correction of the filter's C1 of the sign that the phase error asks for,
+   inlock_fout_mhz and power_mw;
 3. settle (transistors for pfd, cp, bias, vco_vi, lpf, vhold, vmon; the ring, shaper, output buffer
    and divider a stand-in fitted at this corner, benches/behavioural/osc_fit.spice: the lock band's
-   f(vctrl) moved to the open run's frequency, through the control path's measured pole): the
-   reference 5 ns late, SETTLE_CYCLES reference cycles; lock_err_ps, spe_ps and fout_mhz over the
-   last 20, and model_error_pct against the model started from the same preset.
+   f(vctrl) moved to the open part's frequency, through the control path's measured pole): the
+   reference 5 ns late, from SETTLE_CYCLES[0] reference cycles in steps of ten until the mean of
+   the last ten moves by at most SETTLE_DRIFT from the ten before, or SETTLE_CYCLES[1]; lock_err_ps,
+   spe_ps and fout_mhz over the last 20, and model_error_pct against the model started from the same preset.
 
 `--whole` (or LOOP_WHOLE=1) runs step 3 on the whole transistor deck instead. `--standalone FOLDER`
 runs outside signoff at tt with its own header; `--behavioural pfd,cp,...` then swaps in stand-ins
@@ -53,8 +56,10 @@ F_TARGET = N_DIV * F_REF
 REF_LATE = 5e-9         # the reference's step against the /32 edge when the loop closes (DR8)
 INLOCK_STEP = 50e-12    # the reference's offset in the run started in lock: within the 100 ps of lock
 INLOCK_CYCLES = 10      # reference cycles of the transistor run started in lock
-OPEN_CROSSINGS = 7      # div's crossings in a run from the DC point before its period is read (fifth to seventh)
-SETTLE_CYCLES = 120     # reference cycles after the 5 ns step (a fixed bound; the model settles in under 60)
+PRESET_TOLERANCE = 2e-4 # the preset's frequency error that closes the loop in the same run: 100 ps over ten cycles
+OPEN_CROSSINGS = 9      # div's crossings in a run from the DC point before its period is read (seventh to ninth)
+SETTLE_CYCLES = (100, 200)  # reference cycles after the 5 ns step, fewest and most
+SETTLE_DRIFT = 0.25e-12 # move of the last ten cycles' mean phase error that counts as settled
 LAST = 20               # reference cycles judged at the end
 STEPS_A_CYCLE = 50      # trap steps a 640 MHz cycle at the most (signoff-notes)
 SETTLE_STEP = 0.5e-9    # largest step of the settling run, whose fastest node is the pump's
@@ -277,32 +282,26 @@ def frequency_of(edges, name):
     return N_DIV / (edges[-1] - edges[-3])
 
 
-def open_run(setup, band, v640):
-    """DR8: the deck's own frequency at the preset, pfd_en = 0, once the ring and ntail have settled."""
-    run = Run(setup, "open", setup.pll_deck("open loop from the preset", band=band, hold=0, vctrl=v640),
-              ["v(div)"], kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
-    try:
-        edges, _ = run.crossings(OPEN_CROSSINGS, wait=blocks.START + blocks.EDGE_WAIT)
-    finally:
-        run.finish()
-    f_deck, f_before = frequency_of(edges, "open"), frequency_of(edges[:-2], "open")
-    print(f"# run open: {f_before / 1e6:.4f} MHz over div's third to fifth crossing, {f_deck / 1e6:.4f} MHz"
-          " over the fifth to seventh")
-    return f_deck
-
-
-def inlock_run(setup, band, vlock):
-    """Transistors alone, started in lock: count, sign of the correction, output frequency and power."""
+def inlock_run(setup, band, v_start, name):
+    """Transistors alone from v_start: pfd_en = 0 until the deck's own frequency is read over div's
+    seventh to ninth crossing (DR8); then, if that is within PRESET_TOLERANCE of 640 MHz, the loop
+    closed in the same run for INLOCK_CYCLES reference cycles: count, sign of the correction, output
+    frequency and power. Returns the deck's frequency and the results in lock (None when not closed)."""
     vdd = setup.corner["vdd"]
     c1 = f"v({cells.PLL_C1})"
     save = ["v(ref_in)", "v(div)", "v(clk_out)", c1, "i(vdd)"]
-    run = Run(setup, "inlock", setup.pll_deck("closed loop started in lock", band=band, hold=0, vctrl=vlock),
+    run = Run(setup, name, setup.pll_deck("open from the preset, then closed in lock", band=band, hold=0,
+                                          vctrl=v_start),
               save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
     try:
         edges, rises = run.crossings(OPEN_CROSSINGS, wait=blocks.START + blocks.EDGE_WAIT)
-        f_in = frequency_of(edges, "inlock")
+        f_deck, f_before = frequency_of(edges, name), frequency_of(edges[:-2], name)
+        print(f"# run {name}: {f_before / 1e6:.4f} MHz over div's fifth to seventh crossing, {f_deck / 1e6:.4f} MHz"
+              " over the seventh to ninth, pfd_en = 0")
+        if abs(f_deck / F_TARGET - 1) > PRESET_TOLERANCE:
+            return f_deck, None
         # the reference late when the deck runs fast, early when slow: both then ask for one sign
-        late = INLOCK_STEP if f_in > F_TARGET else -INLOCK_STEP
+        late = INLOCK_STEP if f_deck > F_TARGET else -INLOCK_STEP
         target = run.close_loop(edges, rises, late)
         run.until(target + (INLOCK_CYCLES + 0.6) * T_REF)
         t, waves = run.waves()
@@ -313,23 +312,38 @@ def inlock_run(setup, band, vlock):
     out = rising(t, waves["v(clk_out)"], vdd, 0.0)
     errors = measure.phase_errors(ref, div)
     if len(errors) < INLOCK_CYCLES or len(div) < INLOCK_CYCLES + 1:
-        raise RunFailed(f"inlock: {len(errors)} reference cycles paired with /32 edges, {INLOCK_CYCLES} needed")
+        raise RunFailed(f"{name}: {len(errors)} reference cycles paired with /32 edges, {INLOCK_CYCLES} needed")
     counts = np.diff(np.searchsorted(out, div[: INLOCK_CYCLES + 1]))
     if not np.all(counts == N_DIV):
-        raise RunFailed(f"inlock: output cycles in each /32 period are {sorted(set(counts.tolist()))}, not {N_DIV}")
+        raise RunFailed(f"{name}: output cycles in each /32 period are {sorted(set(counts.tolist()))}, not {N_DIV}")
     window = (div[0], div[INLOCK_CYCLES])
     nz = np.interp(window, t, waves[c1])
     correction = nz[1] - nz[0]
     if not corrects(errors[0], late, correction):
-        raise RunFailed(f"inlock: first phase error {errors[0] * 1e12:.1f} ps and a correction of {correction * 1e3:+.3f} mV"
+        raise RunFailed(f"{name}: first phase error {errors[0] * 1e12:.1f} ps and a correction of {correction * 1e3:+.3f} mV"
                         " on the filter's C1: a /32 edge early must pull vctrl down, late up")
-    return {"f_in": f_in, "f_out": N_DIV * INLOCK_CYCLES / (window[1] - window[0]),
-            "power": vdd * -measure.mean_over(t, waves["i(vdd)"], *window), "correction": correction,
-            "errors": errors, "seconds": seconds}
+    return f_deck, {"name": name, "f_out": N_DIV * INLOCK_CYCLES / (window[1] - window[0]),
+                    "power": vdd * -measure.mean_over(t, waves["i(vdd)"], *window), "correction": correction,
+                    "errors": errors, "seconds": seconds}
+
+
+def started_in_lock(setup, band, v640, move):
+    """The run in lock from the preset v640, or, if the deck's frequency there is too far from 640 MHz,
+    from the preset corrected by move(v640, f_deck). Returns the deck's frequency at v640, the
+    corrected preset and the results in lock."""
+    f_deck, inlock = inlock_run(setup, band, v640, "inlock")
+    vlock = move(v640, f_deck)
+    print(f"# band {band}, preset {v640:.4f} V, deck {f_deck / 1e6:.4f} MHz, corrected preset {vlock:.4f} V")
+    if inlock is None:
+        f_again, inlock = inlock_run(setup, band, vlock, "inlock_corrected")
+        if inlock is None:
+            raise RunFailed(f"inlock_corrected: {f_again / 1e6:.4f} MHz from the corrected preset, more than "
+                            f"{100 * PRESET_TOLERANCE:.2f} % from 640 MHz")
+    return f_deck, vlock, inlock
 
 
 def settle_run(setup, band, vlock, coefficients, lag, whole):
-    """From the 5 ns step to SETTLE_CYCLES reference cycles later: on the fitted stand-in, or with
+    """From the 5 ns step until settled (SETTLE_CYCLES, SETTLE_DRIFT): on the fitted stand-in, or with
     whole on transistors."""
     vdd = setup.corner["vdd"]
     vctrl = f"v({cells.PLL_VCTRL})"
@@ -347,15 +361,20 @@ def settle_run(setup, band, vlock, coefficients, lag, whole):
     try:
         edges, rises = run.crossings(needed, wait=blocks.START + blocks.EDGE_WAIT)
         target = run.close_loop(edges, rises, REF_LATE)
-        run.until(target + (SETTLE_CYCLES + 0.6) * T_REF)
-        t, waves = run.waves()
+        cycles = SETTLE_CYCLES[0]
+        while True:
+            run.until(target + (cycles + 0.6) * T_REF)
+            t, waves = run.waves()
+            ref = rising(t, waves["v(ref_in)"], vdd, target - T_REF / 4)
+            div = rising(t, waves["v(div)"], vdd, target - T_REF / 4)
+            errors = measure.phase_errors(ref, div)
+            if len(errors) < cycles:
+                raise RunFailed(f"{name}: {len(errors)} reference cycles paired with /32 edges, {cycles} needed")
+            if abs(drift_of(errors)) <= SETTLE_DRIFT or cycles >= SETTLE_CYCLES[1]:
+                break
+            cycles += 10
     finally:
         seconds = run.finish()
-    ref = rising(t, waves["v(ref_in)"], vdd, target - T_REF / 4)
-    div = rising(t, waves["v(div)"], vdd, target - T_REF / 4)
-    errors = measure.phase_errors(ref, div)
-    if len(errors) < SETTLE_CYCLES:
-        raise RunFailed(f"{name}: {len(errors)} reference cycles paired with /32 edges, {SETTLE_CYCLES} needed")
     if not errors[0] < -0.8 * REF_LATE:  # the reference late is the /32 edge early: e = t_div - t_ref < 0
         raise RunFailed(f"{name}: the first phase error is {errors[0] * 1e9:.3f} ns, not the -5 ns step")
     np.savetxt(setup.folder / f"{name}_phase_errors.txt", errors,
@@ -364,6 +383,11 @@ def settle_run(setup, band, vlock, coefficients, lag, whole):
     plot(setup.folder, t, waves[vctrl], ref, errors, setup.corner, name, what)
     f_out = N_DIV * LAST / (div[-1] - div[-1 - LAST])
     return errors, f_out, seconds
+
+
+def drift_of(errors):
+    """The mean of the last ten phase errors less the mean of the ten before."""
+    return float(np.mean(errors[-LAST // 2:]) - np.mean(errors[-LAST:-LAST // 2]))
 
 
 def rising(t, wave, vdd, start):
@@ -375,18 +399,15 @@ def run(setup, measured, whole=False):
     """The loop bench on the model's band and preset."""
     started = time.monotonic()
     band, curve, v640 = measured.bands.chosen, measured.oscillator, measured.v_lock
-    f_deck = open_run(setup, band, v640)
     # the deck runs at f_deck from v640: the lock band's curve moved by the difference (DR8)
-    offset = f_deck - float(curve(v640))
-    vlock = curve.shifted(offset).solve(F_TARGET)
-    print(f"# band {band}, preset {v640:.4f} V, deck {f_deck / 1e6:.4f} MHz, corrected preset {vlock:.4f} V")
-    inlock = inlock_run(setup, band, vlock)
-    coefficients = curve.shifted(offset).coefficients
+    f_deck, vlock, inlock = started_in_lock(setup, band, v640,
+                                            lambda v, f: curve.shifted(f - float(curve(v))).solve(F_TARGET))
+    coefficients = curve.shifted(f_deck - float(curve(v640))).coefficients
     errors, f_out, seconds = settle_run(setup, band, vlock, coefficients, figures.control_tau(measured), whole)
     report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started)
     error = figures.model_error(measured, band, v640, f_deck, vlock, errors)
     print(f"model_error_pct = {error:.3f}  $ model against run {'whole' if whole else 'settle'}: first "
-          f"{figures.AGREEMENT_CYCLES} reference cycles after the 5 ns step, from the same preset and the open run's frequency")
+          f"{figures.AGREEMENT_CYCLES} reference cycles after the 5 ns step, from the same preset and the open part's frequency")
 
 
 def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started):
@@ -394,17 +415,17 @@ def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, st
     print(f"# whole bench {time.monotonic() - started:.0f} s")
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vlock:.4f}")
-    print(f"fdeck_mhz = {f_deck / 1e6:.4f}  $ run open: transistors, pfd_en = 0, div's fifth to seventh crossing")
-    print(f"inlock_fdeck_mhz = {inlock['f_in'] / 1e6:.4f}  $ run inlock: transistors from the corrected preset, before the loop closes")
-    print(f"inlock_fout_mhz = {inlock['f_out'] / 1e6:.4f}  $ run inlock: transistors, {INLOCK_CYCLES} reference cycles in lock")
-    print(f"power_mw = {inlock['power'] * 1e3:.4f}  $ run inlock")
-    print(f"inlock_correction_mv = {inlock['correction'] * 1e3:.4f}  $ run inlock: change of the filter's C1 voltage, "
+    closed = inlock["name"]
+    print(f"fdeck_mhz = {f_deck / 1e6:.4f}  $ run inlock: transistors from the preset, pfd_en = 0, div's seventh to ninth crossing")
+    print(f"inlock_fout_mhz = {inlock['f_out'] / 1e6:.4f}  $ run {closed}: transistors, {INLOCK_CYCLES} reference cycles in lock")
+    print(f"power_mw = {inlock['power'] * 1e3:.4f}  $ run {closed}")
+    print(f"inlock_correction_mv = {inlock['correction'] * 1e3:.4f}  $ run {closed}: change of the filter's C1 voltage, "
           f"first phase error {inlock['errors'][0] * 1e12:.1f} ps")
     print(f"fout_mhz = {f_out / 1e6:.4f}  $ run {run_name}: last 20 reference cycles")
     print(f"lock_err_ps = {measure.lock_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: last 20 reference cycles")
     print(f"spe_ps = {measure.static_phase_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: mean of the last 20")
-    drift = np.mean(errors[-LAST // 2:]) - np.mean(errors[-LAST:-LAST // 2])
-    print(f"settle_drift_ps = {drift * 1e12:.3f}  $ run {run_name}: mean of the last 10 less the mean of the 10 before")
+    print(f"settle_cycles = {len(errors)}  $ run {run_name}: reference cycles after the step")
+    print(f"settle_drift_ps = {drift_of(errors) * 1e12:.3f}  $ run {run_name}: mean of the last 10 less the mean of the 10 before")
     print(f"{run_name}_run_s = {seconds:.1f}")
 
 
@@ -460,9 +481,8 @@ def run_standalone(setup):
     started = time.monotonic()
     band, counts = search(setup)
     fit, v640 = preset(setup, band, counts)
-    f_deck = open_run(setup, band, v640)
-    vlock = solve(fit, np.polyval(fit, v640) - (f_deck - F_TARGET), v640)
-    inlock = inlock_run(setup, band, vlock)
+    f_deck, vlock, inlock = started_in_lock(setup, band, v640,
+                                            lambda v, f: solve(fit, np.polyval(fit, v) - (f - F_TARGET), v))
     errors, f_out, seconds = settle_run(setup, band, vlock, None, 0.0, whole=True)
     report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, True, started)
 

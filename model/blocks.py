@@ -26,8 +26,9 @@ STEPS_A_CYCLE = 50              # trap steps a 640 MHz cycle, for frequency
 ISF_STEPS_A_CYCLE = 100         # and for the kicks, whose phase shifts are a few ps
 NOISE_FREQUENCIES = "dec 4 1e3 1e8"
 
-# control voltages of the lock band's curve, as fractions of VDD (Vmid is measured in the search)
-CURVE_POINTS = (0.35, 0.22, 0.60, 0.72)
+# control voltages of the lock band's curve, as fractions of VDD (Vmid is measured in the search);
+# the ring's f(I) bends at its top at ss -40 C, which a cubic through five points missed by 0.8 MHz
+CURVE_POINTS = (0.35, 0.22, 0.60, 0.66, 0.72)
 CONTROL_SETTLE = 100e-9         # after a step of vctrl: six time constants of ntail at ss (9.3 MHz)
 START = 45e-9                   # the ring's start from its DC point, at the latest (bench startup)
 EDGE_WAIT = 120e-9              # longest wait for a /32 edge: 16 cycles at 130 MHz

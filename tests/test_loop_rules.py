@@ -83,3 +83,11 @@ def test_frequency_over_the_last_whole_divided_period():
     assert loop.frequency_of(edges[:3], "run") == pytest.approx(32 / 50e-9)
     with pytest.raises(loop.RunFailed):
         loop.frequency_of(edges[:2], "run")
+
+
+def test_drift_of_the_last_twenty_cycles():
+    errors = np.r_[np.full(30, 9.0), np.full(10, 3.0), np.full(10, 1.0)] * 1e-12
+    assert loop.drift_of(errors) == pytest.approx(-2e-12)
+    assert loop.drift_of(errors[::-1][:20][::-1]) == pytest.approx(-2e-12)
+    rising_tail = np.r_[np.full(10, 1.0), np.full(10, 3.0)] * 1e-12
+    assert loop.drift_of(rising_tail) == pytest.approx(2e-12)

@@ -51,6 +51,34 @@ section 3 predicts (2.0 µs). The last swap, the oscillator path, goes straight 
   C1 103.7 pF, C2 6.9 pF (spice/lpf.spice). Kv still spreads from 123 (ss) to 380 MHz/V (ff), which
   the crossover and phase margin rows (model, not built yet) will judge.
 
+### Run in lock pulled the wrong way at ss
+- Symptom: at ss the run started in lock gave a first phase error of −47 ps and a correction of
+  +0.015 mV on C1, where the first error alone asks for about −0.16 mV.
+- Cause: the frequency that chose the reference's side was read over div's fifth to seventh
+  crossing, while ntail still settled from the ring's start at its DC point (640.89 MHz over the
+  third to fifth, 640.07 over the fifth to seventh), so the deck that ran fast by that reading was
+  slow, and its drift over ten cycles cancelled the 50 ps step.
+- Fix: the frequency is read over the seventh to ninth crossing (within 0.007 % of the fifth to
+  seventh at tt, ss and ff), and the reference's side is the one that the frequency error also pulls.
+
+### Settling run's error moved with its time step
+- Symptom: the settling run's phase errors at tt moved by up to 141 ps with 1 ns steps and 26 ps with
+  0.5 ns steps against 0.25 ns steps; the mean of the last 20 cycles moved by under 0.1 ps.
+- Cause: the stand-in oscillator integrates its phase once a time step at the step's end frequency.
+- Fix: steps of at most 0.5 ns (0.5 % of the 5 ns step).
+
+### Loop gain centred on 0.8 MHz would cost phase margin
+- Symptom: the model's crossovers over tt, ss, ff and the four crossings, at the lock point and at
+  vmon's trip points, span 0.561 MHz (ff 125 °C 1.71 V at vlo) to 1.013 MHz (ff at vhi), a geometric
+  centre of 0.754 MHz; the budget is 0.62 to 1.05 MHz.
+- Cause: the ring's γ and the pump's current still move with the corner (Kv 326 MHz/V at the lock
+  point at ff 125 °C 1.71 V against 683 at ss −40 °C), and the control path's pole and the sampling
+  delay cost phase at the high end: the least phase margin is 45.3° at ff −40 °C 1.89 V high R and C
+  at vhi (crossover 0.997 MHz).
+- Not applied: scaling R by 1.061 and C1, C2 by 1/1.061 centres the spread on 0.8 MHz but takes that
+  margin to 44.0°, below the 45° row, and the spread (1.81 times) is wider than the budget's 1.69
+  times at any scale. The filter stays at 4.47 kΩ, C1 98 and C2 6 units.
+
 ## Design failures: PFD, charge pump, bias, loop filter (schematic, ngspice, first cut)
 
 Each entry: symptom, cause, fix. Figures are from schematic simulations (ngspice, SKY130 models) of
@@ -498,6 +526,42 @@ model`, schematic blocks) unless a scratch run is named.
 - Fix: the lock band is measured from 0.22 to 0.72 VDD, and beyond that f(vctrl) continues along
   its end slopes in the event-driven run; lock_time_us prints the span of vctrl and says when the
   continuation was used.
+
+### Band frequencies read while ntail settles
+- Symptom: with every tail leg on ntail, a step of vctrl from 0.85 to 0.63 V in band 2 moved the
+  ring's frequency with a time constant of about 18 ns at tt, 23 ns at ss and 17 ns at ss −40 °C
+  (scratch transients of the oscillator path, cycle by cycle), so a /32 period read 12 ns after a
+  step, as the bench did for the first-cut ring, was off by several MHz.
+- Cause: ntail's diode drives the gates of the four stages' 87 tail units each; the control path
+  from vctrl to the ring's current has a pole at 6.4 to 10 MHz (run ringnoise).
+- Fix: the bands and the lock band's curve run in one transient again (the legs' 6.6 µs filter that
+  made each band start from its own operating point is gone), and every point waits 100 ns after a
+  change of band or vctrl; the first point is read from div's third to fifth crossing after the
+  ring's start from its DC point. The pole enters the model's loop gain and its lock transient.
+
+### Cubic through five points misses band 7 at ss −40 °C
+- Symptom: at ss −40 °C 1.71 V the model bench stopped with "the fit misses a point by 0.783 MHz"
+  (crossings configuration, band 7).
+- Cause: the ring's f(I) bends at its top there: 785, 711, 630 and 498 MHz/V between the curve's
+  points from 0.38 to 1.23 V.
+- Fix: a sixth point at 0.66 VDD and a quartic fit; its worst miss is 0.34 MHz there and 0.06 MHz
+  at tt, held to 0.1 % of 640 MHz (the cubic's bound was 0.05 %).
+
+### The model's oscillator ran faster than the pll
+- Symptom: from the model's preset for 640 MHz the whole pll deck ran at 637.68 MHz at tt (loop
+  bench, open run).
+- Cause: the model's oscillator decks left out the pll's wire loads between blocks (4 fF on each
+  ring output, 8 fF on the shaper's output, 10 fF on div and iref).
+- Fix: the decks carry them; the whole deck then ran within 0.01 % of 640 MHz from the model's
+  preset at tt, ss and ff.
+
+### The ring's frequency depends on the time step
+- Symptom: band 2 at 0.85 V at tt read 666.0, 670.0 and 671.5 MHz at 25, 50 and 100 trap steps a
+  640 MHz cycle (scratch runs of the oscillator path).
+- Cause: the trapezoidal rule's phase error in a ring oscillator.
+- Not fixed: every ring run of the model and loop benches uses 50 steps a cycle, so the model's curve
+  and the transistor runs share the error (about 0.3 % low), and the loop bench's open part
+  measures the deck's own frequency at that step.
 
 ## Window monitor (vhold, vmon, bench vmon): design failures
 
