@@ -17,49 +17,67 @@ tighter tolerance only added rejected steps; the configuration now leaves reltol
 default, and a bench that needs more sets its own. Device evaluation is three quarters of the time:
 about 7 ms a time point for 313 BSIM4 devices.
 
+The same deck on the present cells (proportional ring control, vco_vi feeding the pump's
+reference, vmon) ran 0.766 µs in 204 to 279 s at tt and 0.816 µs in 369 to 478 s at ff (loop bench,
+run inlock, with its DC point and start), about 0.27 to 0.36 s a simulated ns at tt and 0.45 to
+0.59 at ff.
+
 ## What that means for the loop run
 
-A whole closed loop from the 5 ns step takes about 1.1 µs of presets and open run, 1.1 µs in lock
-and about 4.2 µs to settle plus 20 reference cycles: about 6.5 µs, 50 to 60 minutes a corner. That is
-over the 30 minutes a corner that the specification allows, so the loop bench splits the run as
-the specification says (benches/loop.py, its docstring names each run): the transistor runs (band
-search, preset, open run, 20 reference cycles started in lock) and a settling run whose oscillator
-path is a stand-in fitted at the same corner to those transistor runs. Each figure that the bench
-prints names its run. The whole run stays a make target: `make loop-whole CORNER=tt`. Its results are not recorded yet: a
-first run at tt was stopped after its search and preset to leave the machine to a CI run.
+A whole closed loop from the 5 ns step needs the ring's start and about 0.2 µs for the deck's own
+frequency, then 100 to 160 reference cycles to settle (5 to 8 µs, loop bench, run settle): about 30 to 55
+minutes a corner on transistors at the rates above. That is over the 30 minutes a corner that the specification allows,
+so the loop bench splits the run as the specification says (benches/loop.py, its docstring names
+each run): one transistor run from the model's preset that reads the deck's own frequency with
+pfd_en = 0 and then closes the loop for ten reference cycles, and a settling run whose ring, shaper,
+output buffer and divider are a stand-in fitted at the same corner. The band search and the preset
+come from the model's own oscillator runs in the same bench, so the whole deck runs no band search.
+The whole run stays a make target, `make loop-whole CORNER=tt`; its results are not recorded yet.
 
-## Loop bench run times (first cut of every block, `signoff sim signoff/pll.toml loop`)
+## Loop bench run times
 
-With 5 to 7 other single-thread ngspice runs on the machine; wall seconds of each ngspice run.
+`signoff sim signoff/pll.toml loop --corner X --out ...` on the schematic, three corners side by side
+with three to four other single-thread ngspice runs on the 8-core machine (load average 5 to 6).
+CPU seconds as `/usr/bin/time` reports them for the command and its ngspice runs; the parts are the
+wall seconds of each run as the bench prints them.
 
-| corner | search (band runs of 0.176 µs) | preset (2 runs) | open, 1.13 µs | inlock, 1.17 µs | settle, 4.19 µs | whole bench |
+| corner | model part | inlock (µs simulated) | settle (µs, cycles) | loop part | whole bench, CPU | wall |
 |---|---|---|---|---|---|---|
-| tt | 73, 84, 100 s | 100, 110 s | 575 s | 586 s | 320 s | 1962 s |
-| ss | 68, 72, 86, 99, 72 s | 89, 68 s | 508 s | 572 s | 293 s | about 1930 s |
-| ff | 138, 184 s | 122, 148 s | 941 s | 978 s | 216 s | about 2730 s |
+| tt | 269 s | 279 s (0.766) | 147 s (6.2, 121) | 427 s | 700 s | 707 s |
+| ss | 295 s | 250 s (0.766) | 187 s (8.2, 161) | 437 s | 733 s | 744 s |
+| ff | 331 s | 478 s (0.816) | 149 s (5.2, 101) | 628 s | 956 s | 970 s |
 
-The settling run now runs 160 reference cycles (8.19 µs), after 80 left the slow tail at ss 22 ps
-from settled. In the CI run of `bash .ci/run` in a fresh clone (2026-12-20, all benches side by
-side on 8 cores, 3045 s in all) the loop bench took:
-
-| corner | search | preset | open | inlock | settle (160 cycles) | whole bench |
-|---|---|---|---|---|---|---|
-| tt | 163, 144, 128 s | 140, 125 s | 798 s | 595 s | 437 s | 2544 s |
-| ss | 129, 125, 122, 113, 123 s | 124, 156 s | 651 s | 538 s | 450 s | 2544 s |
-| ff | 257, 221 s | 172, 271 s | 1032 s | 709 s | 365 s | 3038 s |
+The same bench with the settling run fixed at 120 cycles, under less load (load average about 4),
+took 324 s (tt), 289 s (ss) and 535 s (ff) beyond its model part, and 573, 555 and 837 CPU
+seconds in all. The transistor run spends about 0.2 µs on the ring's start and on ntail settling
+before the deck's frequency is read (div's seventh to ninth crossing) and 0.53 µs in lock; the
+settling run's steps are at most 0.5 ns, since its fastest node is the pump's.
 
 ## Model bench run times
 
-`signoff sim signoff/pll.toml model --corner X` on the schematic blocks, one ngspice run at a time,
-with 4 to 6 other single-thread runs on the machine. Wall seconds of each part of the block
-measurements and of the whole command; CPU seconds as `/usr/bin/time` reports them for the
-command and its ngspice runs.
+`signoff sim signoff/pll.toml model --corner X --out ...` (and `signoff/crossings.toml` for the
+crossings, run once outside CI), schematic blocks, CPU seconds of the command and its ngspice runs.
 
-| corner | bands searched | bands and curve | isf | lock | ringnoise | others | whole, wall | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0-2 | 102 s | 33 s | 10 s | 8 s | 12 s | 175 s | 170 s |
-| ss | 0-4 | 159 s | 21 s | 9 s | 7 s | 12 s | 218 s | 213 s |
-| ff | 0-1 | 128 s | 21 s | 8 s | 6 s | 15 s | 189 s | 186 s |
+| corner | bands read at Vmid (lock band) | bands and curve | isf | lock | CPU, load about 4 | CPU, load 5 to 6 |
+|---|---|---|---|---|---|---|
+| tt | 0-3 (2) | 183-237 s | 23-32 s | 11-13 s | 245 s | 305 s |
+| ss | 0-5 (4) | 154-260 s | 25-30 s | 10-11 s | 214 s | 324 s |
+| ff | 0-1 (0) | 169-294 s | 25-34 s | 9-10 s | 224 s | 363 s |
+| ss −40 °C 1.71 V | 0-7 (7) | 253 s | | | | 348 s |
+| ff 125 °C 1.71 V | 0-1 (0) | | | | | 183 s |
+| ss 125 °C 1.71 V low R, C | 0-3 (2) | | | | | 213 s |
+| ff −40 °C 1.89 V high R, C | 0-2 (1) | | | | | 343 s |
 
-The bands dominate: each band starts from its own operating point and needs a /32 period after the
-ring's start-up (about 90 ns at 50 steps a cycle), and the lock band adds four control voltages.
+The bands dominate: one transient steps through the bands at Vmid and the lock band's six control
+voltages, each point waiting 100 ns for ntail (the control path's pole, 6.4 to 10 MHz) before one /32
+period is read, at 50 steps a 640 MHz cycle. The first figures at tt, ss and ff (load about 4) were
+taken before the pll's wire loads and the sixth curve point entered the oscillator decks.
+
+## CI cost
+
+With every bench at three corners the model and loop benches take 11 to 17 CPU-minutes (model) and
+33 to 40 CPU-minutes (loop, with its own model part), out of the 150 CPU-minutes that CI may spend;
+the longest single run, the loop bench at ff, takes about 16 wall minutes under load, inside the 30
+minutes that CI may take on 8 cores. A corner of the model bench takes 3.6 to 6.1 CPU-minutes, and a
+corner of the loop bench 4.8 to 10.5 CPU-minutes beyond its model part; both move by a third with
+the machine's load.
