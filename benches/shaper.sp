@@ -59,11 +59,12 @@ set vdds = "$&vdv"
 let vm = 0.472*vddp
 set vms = "$&vm"
 
-* runs 1-2 (20 ns, the ring's frequency over its cycles after 8 ns): band 2 at vmid, then the band
-* and vctrl that a ring current law f ~ ((24 + 9 band) units x (vctrl - 0.15 V))^0.45 puts at
-* 640 MHz; run 3 corrects vctrl by that law's slope, 0.55 f/(vctrl - 0.15 V) (the two bands' slope
-* misleads at ss, -40 C), and gives the figures over eight periods of clk_out after 8 ns (the duty
-* settles within the first period).
+* each run (23 ns) reads the ring's frequency from clk_out's rises after 6 ns (the ring starts
+* from its DC point within 3 ns); a run within 2.5 % of 640 MHz, or the third within 5 %, gives the
+* figures over eight periods (the duty settles within the first period). run 2 takes the band and
+* vctrl that a ring current law f ~ ((24 + 9 band) units x (vctrl - 0.15 V))^0.45 puts at 640 MHz;
+* run 3 corrects vctrl by that law's slope, 0.55 f/(vctrl - 0.15 V) (the two bands' slope misleads
+* at ss, -40 C)
 set bb = 2
 set vcv = $vms
 foreach r 1 2 3
@@ -82,102 +83,84 @@ foreach r 1 2 3
   alterparam icp = $&vp
   alterparam icn = $&vn
   reset
-  if $r lt 3
-    tran 25p 20n 0 25p
-    set tranplot = "$curplot"
-    linearize v(outp) v(outn)
-    let dr = v(outp) - v(outn)
-    let rb = dr gt 0
-    let late = time gt 8e-9
-    let m = length(rb)
-    let m1 = m - 1
-    let m2 = m - 2
-    set m1s = "$&m1"
-    set m2s = "$&m2"
-    let rr = (rb[1,$m1s] - rb[0,$m2s]) gt 0.5
-    let nr = floor(mean(rr*late[1,$m1s])*length(rr) + 0.5)
-    set nrs = "$&nr"
-    setplot $tranplot
-    let fv = 0
-    * the last counted cycle may end at the run's last point, so it is left out
-    if $nrs ge 4
-      let nl = $nrs - 1
-      set nls = "$&nl"
-      meas tran ra when v(outp)=v(outn) rise=1 td=8n > /dev/null
-      meas tran rb when v(outp)=v(outn) rise=$nls td=8n > /dev/null
-      let fv = ($nrs - 2)/(rb - ra)/1e6
-    end
-    set fvs = "$&fv"
-    echo shaper search: band $bb vctrl $vcv V: $fvs MHz
-    setplot const
-    destroy all
-    if $fvs le 0
-      break
-    end
-    if $r eq 1
-      let ratio = (640/$fvs)^(1/0.45)
-      let bx = ((24 + 9*$bb)*ratio - 24)/9
-      let bn = floor(bx + 0.5)
-      if bn lt 0
-        let bn = 0
-      end
-      if bn gt 7
-        let bn = 7
-      end
-      let vc = 0.15 + ($vms - 0.15)*ratio*(24 + 9*$bb)/(24 + 9*bn)
-      set bb = "$&bn"
-    end
-    if $r eq 2
-      let vc = $vcv + (640 - $fvs)/(0.55*$fvs/($vcv - 0.15))
-    end
-    if vc lt 0.5
-      let vc = 0.5
-    end
-    if vc gt 1.2
-      let vc = 1.2
-    end
-    set vcv = "$&vc"
-  else
-    * the figures: duty over eight periods of clk_out after 8 ns
-    tran 20p 25n 0 20p
-    meas tran ishp avg i(vdds) from=8n to=24.9n > /dev/null
-    let psh = -ishp*$vdds*1e3
-    set tranplot = "$curplot"
-    linearize v(clk_out)
-    let bt = v(clk_out) gt $vhs
-    let late = time gt 8e-9
-    let n = length(bt)
-    let n1 = n - 1
-    let n2 = n - 2
-    set n1s = "$&n1"
-    set n2s = "$&n2"
-    let rr = ((bt[1,$n1s] - bt[0,$n2s]) gt 0.5)*late[1,$n1s]
-    let nrise = floor(mean(rr)*length(rr) + 0.5)
-    set nrises = "$&nrise"
-    setplot $tranplot
-    echo shaper final: band $bb vctrl $vcv V, shaper power $&psh mW, $nrises edges of clk_out
-    if $nrises ge 10
-      meas tran t0 when v(clk_out)=$vhs rise=1 td=8n > /dev/null
-      let tq = t0 - 50p
-      set tqs = "$&tq"
-      let hsum = 0
-      let k = 1
-      while k le 8
-        set ks = "$&k"
-        meas tran ra when v(clk_out)=$vhs rise=$ks td=$tqs > /dev/null
-        meas tran fa when v(clk_out)=$vhs fall=$ks td=$tqs > /dev/null
-        let hsum = hsum + fa - ra
-        let k = k + 1
-      end
-      meas tran t8 when v(clk_out)=$vhs rise=9 td=$tqs > /dev/null
-      let fo = 8/(t8 - t0)/1e6
-      let dty = 100*hsum/(t8 - t0)
-      echo fout_mhz = $&fo
-      if abs(fo - 640) le 32
-        echo duty_pct = $&dty
-      end
-    end
+  tran 20p 23n 0 20p
+  meas tran ishp avg i(vdds) from=6n to=22.9n > /dev/null
+  let psh = -ishp*$vdds*1e3
+  set tranplot = "$curplot"
+  linearize v(clk_out)
+  let bt = v(clk_out) gt $vhs
+  let late = time gt 6e-9
+  let n = length(bt)
+  let n1 = n - 1
+  let n2 = n - 2
+  set n1s = "$&n1"
+  set n2s = "$&n2"
+  let rr = ((bt[1,$n1s] - bt[0,$n2s]) gt 0.5)*late[1,$n1s]
+  let nrise = floor(mean(rr)*length(rr) + 0.5)
+  set nrises = "$&nrise"
+  setplot $tranplot
+  let fv = 0
+  * the last counted rise may sit at the run's last point, so it is left out
+  if $nrises ge 4
+    let nl = $nrises - 1
+    set nls = "$&nl"
+    meas tran t0 when v(clk_out)=$vhs rise=1 td=6n > /dev/null
+    meas tran tl when v(clk_out)=$vhs rise=$nls td=6n > /dev/null
+    let fv = (nl - 1)/(tl - t0)/1e6
   end
+  set fvs = "$&fv"
+  echo shaper run $r: band $bb vctrl $vcv V: $fvs MHz, shaper power $&psh mW, $nrises rises of clk_out
+  if $fvs le 0
+    break
+  end
+  let near = abs(fv - 640) le 16
+  if $r eq 3
+    let near = abs(fv - 640) le 32
+  end
+  if near and ($nrises ge 10)
+    let tq = t0 - 50p
+    set tqs = "$&tq"
+    let hsum = 0
+    let k = 1
+    while k le 8
+      set ks = "$&k"
+      meas tran ra when v(clk_out)=$vhs rise=$ks td=$tqs > /dev/null
+      meas tran fa when v(clk_out)=$vhs fall=$ks td=$tqs > /dev/null
+      let hsum = hsum + fa - ra
+      let k = k + 1
+    end
+    meas tran t8 when v(clk_out)=$vhs rise=9 td=$tqs > /dev/null
+    let fo = 8/(t8 - t0)/1e6
+    let dty = 100*hsum/(t8 - t0)
+    echo fout_mhz = $&fo
+    echo duty_pct = $&dty
+    break
+  end
+  if $r eq 1
+    let ratio = (640/$fvs)^(1/0.45)
+    let bx = ((24 + 9*$bb)*ratio - 24)/9
+    let bn = floor(bx + 0.5)
+    if bn lt 0
+      let bn = 0
+    end
+    if bn gt 7
+      let bn = 7
+    end
+    let vc = 0.15 + ($vms - 0.15)*ratio*(24 + 9*$bb)/(24 + 9*bn)
+    set bb = "$&bn"
+  end
+  if $r eq 2
+    let vc = $vcv + (640 - $fvs)/(0.55*$fvs/($vcv - 0.15))
+  end
+  if vc lt 0.5
+    let vc = 0.5
+  end
+  if vc gt 1.2
+    let vc = 1.2
+  end
+  set vcv = "$&vc"
+  setplot const
+  destroy all
 end
 .endc
 .end
