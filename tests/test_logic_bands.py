@@ -12,17 +12,20 @@ bands = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bands)
 
 LINEAR = (CASES / "logic_bands_linear.txt").read_text()
+PUMP = (CASES / "logic_pump_linear.txt").read_text()
 MHZ = 1e6
 
 
-def config(tmp_path, figures, **loop):
-    """A generator input with one corner (tt) read from the text given."""
+def config(tmp_path, figures, pump=PUMP, **loop):
+    """A generator input with one corner (tt) read from the texts given."""
     (tmp_path / "vco_tt.txt").write_text(figures)
-    values = {"icp_ua": 100.0, "control_threshold_v": 0.0, "pump_headroom_v": 0.2, "r_kohm": 7.63,
-              "c1_pf": 103.7, "c2_pf": 6.9, "kv_curvature": '"measured"', "kv_step_v": 0.25}
+    (tmp_path / "pfdcp_tt.txt").write_text(pump)
+    values = {"bench_shares": "[0.31, 0.472, 0.64]", "pump_headroom_v": 0.2, "r_kohm": 4.46,
+              "c1_pf": 178.2, "c2_pf": 11.27, "kv_curvature": '"measured"'}
     values.update(loop)
     text = (f'limits = "{ROOT / "signoff/pll.limits.toml"}"\n'
-            f'[figures]\ntt = "{tmp_path / "vco_tt.txt"}"\n[loop]\n'
+            f'[figures]\ntt = "{tmp_path / "vco_tt.txt"}"\n'
+            f'[pump_figures]\ntt = "{tmp_path / "pfdcp_tt.txt"}"\n[loop]\n'
             + "".join(f"{k} = {v}\n" for k, v in values.items())
             + "[hold]\nvmid_share = 0.47222222\ntau_us = 2.0\n"
             "[vmon]\nlow_share = 0.306\nhigh_share = 0.639\nhysteresis_mv = 10.0\ndelay_ns = 5.0\n"
@@ -35,37 +38,64 @@ def config(tmp_path, figures, **loop):
 
 
 def test_linear_bands_known_answer(tmp_path):
-    # kv 300 below and 200 above vmid: curvature (200 - 300) / (0.25 * 500) = -0.8 per volt,
-    # every band's slope 100 MHz / 0.7 V, so f'' / 2 = -0.8 * 142.857 = -114.29 MHz/V^2
+    # every band 100 MHz over 0.5-1.2 V (142.857 MHz/V); band 2 printed at 0.558, 0.8496 and 1.152 V
+    # on 600 + 142.857 (v - 0.5) - 100 (v - 0.5)(v - 1.2) MHz, so curvature -100 / 142.857 = -0.7 /V
     _, corners = bands.build(config(tmp_path, LINEAR), ROOT)
     table = corners[0]
     assert table["vdd"] == 1.8
-    assert table["curvature"] == pytest.approx(-0.8)
-    assert table["curve"][5] == pytest.approx(-114.2857e6, rel=1e-6)
+    assert table["lock_band"] == 2
+    assert table["curvature"] == pytest.approx(-0.7, abs=2e-5)
+    assert table["curve"][5] == pytest.approx(-100e6, rel=1e-4)
     assert bands.band_hz(table, 0, 0.5) == pytest.approx(400 * MHZ)
     assert bands.band_hz(table, 7, 1.2) == pytest.approx(1200 * MHZ)
-    # inside: 400 + 50 + 114.29 * 0.35 * 0.35 = 464.0 MHz; a sign slip gives 436
-    assert bands.band_hz(table, 0, 0.85) == pytest.approx(464.0 * MHZ, abs=0.01 * MHZ)
-    # beyond the window: straight with the end's slope, 142.86 - 114.29 * 0.7 = 62.86 MHz/V
-    assert bands.band_hz(table, 0, 1.3) == pytest.approx(506.286 * MHZ, abs=0.01 * MHZ)
-    assert bands.band_hz(table, 0, 0.4) == pytest.approx(377.714 * MHZ, abs=0.01 * MHZ)
-    # band 2 at vmid (0.85 V): 664.0 MHz, as the figure file says
-    assert table["vmid_error_pct"] == pytest.approx(0.0, abs=0.01)
+    # inside: 400 + 50 + 100 * 0.35 * 0.35 = 462.25 MHz; a sign slip gives 437.75
+    assert bands.band_hz(table, 0, 0.85) == pytest.approx(462.25 * MHZ, abs=0.01 * MHZ)
+    # beyond the window: straight with the end's slope, 142.857 -/+ 100 * 0.7 MHz/V
+    assert bands.band_hz(table, 0, 1.3) == pytest.approx(507.286 * MHZ, abs=0.01 * MHZ)
+    assert bands.band_hz(table, 0, 0.4) == pytest.approx(378.714 * MHZ, abs=0.01 * MHZ)
+    assert table["lock_error_pct"] == pytest.approx([0.0, 0.0, 0.0], abs=0.001)
 
 
 def test_measured_ring_known_answer(tmp_path):
-    # the tt vco bench's figures: curvature (215.04 - 240.02) / (0.25 * 455.06) = -0.21957 /V;
-    # band 1 at 0.85 V: 537.12 + 228.33 * 0.35 + 50.135 * 0.35^2 = 623.18 MHz (bench: 623.43)
+    # the tt vco bench's figures: band 1 runs 432.786 .. 756.389 MHz (462.29 MHz/V); over
+    # (v - 0.5)(v - 1.2) = -0.037236, -0.1225, -0.031296 at 0.558, 0.8496, 1.152 V the rest of
+    # f_vlo, f_vmid and f_vhi is 5.041, 15.060, 3.676 MHz, so f''/2 = -123.63 MHz/V^2, curvature
+    # -0.26742 /V, and band 1 at 0.8496 V is 594.403 + 15.144 = 609.547 MHz (bench: 609.463)
     figures = (ROOT / "benches/logic/vco_tt.txt").read_text()
-    _, corners = bands.build(config(tmp_path, figures), ROOT)
+    pump = (ROOT / "benches/logic/pfdcp_tt.txt").read_text()
+    _, corners = bands.build(config(tmp_path, figures, pump=pump), ROOT)
     table = corners[0]
-    assert table["curvature"] == pytest.approx(-0.219575, rel=1e-4)
-    assert bands.band_hz(table, 1, 0.85) == pytest.approx(623.18 * MHZ, abs=0.02 * MHZ)
+    assert table["lock_band"] == 1
+    assert table["curvature"] == pytest.approx(-0.26742, rel=1e-4)
+    assert bands.band_hz(table, 1, 0.8496) == pytest.approx(609.547 * MHZ, abs=0.01 * MHZ)
+
+
+def test_pump_law_known_answer(tmp_path):
+    # Icp = 100 uA/V (vctrl - 0.05 V) at 0.31, 0.472 and 0.64 of 1.8 V: 50.8, 79.96, 110.2 uA
+    _, corners = bands.build(config(tmp_path, LINEAR), ROOT)
+    table = corners[0]
+    assert table["pump_slope"] == pytest.approx(100e-6, rel=1e-6)
+    assert table["pump_threshold_v"] == pytest.approx(0.05, abs=1e-6)
+    assert table["pump_miss_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pump_law_least_squares(tmp_path):
+    # 1 uA more at vmid, 3.6 mV below the mean voltage: the slope falls by 1 uA x 3.6 mV / 0.17644 V^2
+    # to 99.9796 uA/V, the mean current rises to 80.6533 uA, so the threshold is
+    # 0.8532 - 80.6533 / 99.9796 = 0.046502 V, and vmid's point (80.293 uA on the line) misses by 0.823 %
+    pump = PUMP.replace("icp_ua = 79.96", "icp_ua = 80.96")
+    _, corners = bands.build(config(tmp_path, LINEAR, pump=pump), ROOT)
+    table = corners[0]
+    assert table["pump_slope"] == pytest.approx(99.9796e-6, rel=1e-5)
+    assert table["pump_threshold_v"] == pytest.approx(0.046502, abs=1e-5)
+    assert table["pump_miss_pct"] == pytest.approx(0.823, abs=0.005)
 
 
 def test_curvature_given_as_a_number(tmp_path):
+    # straight bands: band 2 at 0.8496 V is 649.943 MHz, 1.85 % below f_vmid, inside the 3 % allowed
     _, corners = bands.build(config(tmp_path, LINEAR, kv_curvature=0.0), ROOT)
     assert bands.band_hz(corners[0], 3, 0.85) == pytest.approx(750 * MHZ)
+    assert corners[0]["lock_error_pct"][1] == pytest.approx(-1.850, abs=0.002)
 
 
 def test_include_written(tmp_path):
@@ -76,7 +106,10 @@ def test_include_written(tmp_path):
     assert "vco_tt.txt (tt)" in text
     assert "band_low_hz[0][3] = 700000000.0;" in text
     assert "band_high_hz[0][7] = 1.2e+09;" in text
-    assert "localparam real LOOP_C1 = 1.037e-10;" in text
+    assert "localparam real LOOP_C1 = 1.782e-10;" in text
+    assert "pump_slope[0] = 0.0001;" in text
+    assert "pump_threshold_v[0] = 0.05;" in text
+    assert "pfdcp_tt.txt (tt)" in text
     assert "corner_vdd[0] = 1.8;" in text
 
 
@@ -90,19 +123,60 @@ def test_garbled_file_fails(tmp_path, case, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("f4_lo_mhz=800", "f4_lo_mhz=8O0", "not a number"),
-    ("f4_lo_mhz=800, f4_hi_mhz=900", "f4_lo_mhz=950, f4_hi_mhz=900", "band 4 runs"),
-    ("f4_lo_mhz=800, f4_hi_mhz=900", "f4_lo_mhz=650, f4_hi_mhz=750", "not above band 3"),
-    ("win_low_v=0.5, win_high_v=1.2", "win_low_v=1.2, win_high_v=0.5", "window"),
-    ("kv_low_mhz_per_v=300", "kv_low_mhz_per_v=900", "not monotonic"),
-    ("f_vmid_mhz=664", "f_vmid_mhz=700", "misses f_vmid"),
-    ("kv_high_mhz_per_v=200, ", "", "no kv_high_mhz_per_v"),
-    ("f2_lo_mhz=600", "f2_lo_mhz=600, f2_lo_mhz=610", "printed twice"),
+    ("f4_lo_mhz = 800", "f4_lo_mhz = 8O0", "not a number"),
+    ("f4_lo_mhz = 800\nf4_hi_mhz = 900", "f4_lo_mhz = 950\nf4_hi_mhz = 900", "band 4 runs"),
+    ("f4_lo_mhz = 800\nf4_hi_mhz = 900", "f4_lo_mhz = 650\nf4_hi_mhz = 750", "not above band 3"),
+    ("win_low_v = 0.5\nwin_high_v = 1.2", "win_low_v = 1.2\nwin_high_v = 0.5", "window"),
+    ("f_vmid_mhz = 662.193", "f_vmid_mhz = 780", "not monotonic"),
+    ("f_vlo_mhz = 612.009", "f_vlo_mhz = 640", "misses f_vlo"),
+    ("f_vhi_mhz = 696.272\n", "", "no f_vhi_mhz"),
+    ("band_vmid = 2", "band_vmid = 2.5", "no band"),
+    ("band_vmid = 2", "band_vmid = 8", "no band"),
+    ("f2_lo_mhz = 600", "f2_lo_mhz = 600\nf2_lo_mhz = 610", "printed twice"),
 ])
 def test_garbled_figures_fail(tmp_path, old, new, message):
     assert old in LINEAR
     with pytest.raises(bands.FigureError, match=message):
         bands.build(config(tmp_path, LINEAR.replace(old, new)), ROOT)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("icp_vhi_ua = 110.2\n", "", "no icp_vhi_ua"),
+    ("icp_ua = 79.96", "icp_ua = nan", "not finite"),
+    ("icp_vlo_ua = 50.8\nicp_ua = 79.96\nicp_vhi_ua = 110.2", "icp_vlo_ua = 110.2\nicp_ua = 79.96\nicp_vhi_ua = 50.8",
+     "does not rise"),
+    ("icp_ua = 79.96", "icp_ua = 95", "misses a pump current"),
+])
+def test_garbled_pump_figures_fail(tmp_path, old, new, message):
+    assert old in PUMP
+    with pytest.raises(bands.FigureError, match=message):
+        bands.build(config(tmp_path, LINEAR, pump=PUMP.replace(old, new)), ROOT)
+
+
+@pytest.mark.parametrize("shares", ["[0.64, 0.472, 0.31]", "[0.31, 0.64]", "0.472", '["0.31", 0.472, 0.64]'])
+def test_bad_bench_shares_fail(tmp_path, shares):
+    with pytest.raises(bands.FigureError, match="bench_shares"):
+        bands.build(config(tmp_path, LINEAR, bench_shares=shares), ROOT)
+
+
+def test_pump_corners_must_match_bands(tmp_path):
+    path = config(tmp_path, LINEAR)
+    path.write_text(path.read_text().replace("[pump_figures]\ntt = ", "[pump_figures]\nss = "))
+    with pytest.raises(bands.FigureError, match="pump's corners"):
+        bands.build(path, ROOT)
+
+
+def test_missing_pump_file_fails(tmp_path):
+    path = config(tmp_path, LINEAR)
+    (tmp_path / "pfdcp_tt.txt").unlink()
+    with pytest.raises(bands.FigureError, match="missing"):
+        bands.build(path, ROOT)
+
+
+def test_comment_lines_are_not_read(tmp_path):
+    _, corners = bands.build(config(tmp_path, "# generated by `x --at vdd=1.71`, f_vmid_mhz = 9\n" + LINEAR),
+                             ROOT)
+    assert corners[0]["curvature"] == pytest.approx(-0.7, abs=2e-5)
 
 
 def test_missing_figure_file_fails(tmp_path):

@@ -1,4 +1,4 @@
-"""Band tables and loop parameters for the logic's testbench plant (bands.svh)."""
+"""Band tables, pump law and loop parameters for the logic's testbench plant (bands.svh)."""
 
 import argparse
 import math
@@ -16,8 +16,9 @@ class FigureError(ValueError):
 
 
 def read_figures(text, source):
-    """Every `name = number` (or name=number, ...) in a bench's printed output."""
+    """Every `name = number` (or name=number, ...) in a bench's figures; # lines are left out."""
     figures = {}
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("#"))
     for name, value in FIGURE.findall(text):
         try:
             number = float(value)
@@ -37,7 +38,16 @@ def need(figures, name, source):
     return figures[name]
 
 
-def corner_table(figures, source, kv_curvature, kv_step_v):
+def bench_volts(shares, vdd, source):
+    """vctrl at the benches' vlo, vmid and vhi."""
+    if (not isinstance(shares, list) or len(shares) != 3
+            or not all(isinstance(share, (int, float)) for share in shares)
+            or not 0.0 < shares[0] < shares[1] < shares[2] < 1.0):
+        raise FigureError(f"{source}: bench_shares {shares} are not three rising shares of vdd")
+    return [share * vdd for share in shares]
+
+
+def corner_table(figures, source, kv_curvature, volts):
     low_v = need(figures, "win_low_v", source)
     high_v = need(figures, "win_high_v", source)
     if not 0.0 < low_v < high_v:
@@ -53,12 +63,20 @@ def corner_table(figures, source, kv_curvature, kv_step_v):
         low_hz.append(low)
         high_hz.append(high)
 
+    # the lock band at the benches' vlo, vmid and vhi
+    lock = need(figures, "band_vmid", source)
+    if lock != int(lock) or not 0 <= lock < BANDS:
+        raise FigureError(f"{source}: band_vmid = {lock} is no band")
+    lock = int(lock)
+    points = [(v, need(figures, name, source) * 1e6)
+              for v, name in zip(volts, ("f_vlo_mhz", "f_vmid_mhz", "f_vhi_mhz"))]
+    lock_slope = (high_hz[lock] - low_hz[lock]) / (high_v - low_v)
+
     if kv_curvature == "measured":
-        kv_low = need(figures, "kv_low_mhz_per_v", source)
-        kv_high = need(figures, "kv_high_mhz_per_v", source)
-        if kv_low <= 0.0 or kv_high <= 0.0:
-            raise FigureError(f"{source}: Kv {kv_low}, {kv_high} MHz/V")
-        curvature = (kv_high - kv_low) / (kv_step_v * (kv_high + kv_low))
+        # least squares of the quadratic term alone, the ends being fixed at the window's
+        bend = [(v - low_v) * (v - high_v) for v, _ in points]
+        rest = [f - low_hz[lock] - lock_slope * (v - low_v) for v, f in points]
+        curvature = sum(b * r for b, r in zip(bend, rest)) / sum(b * b for b in bend) / lock_slope
     else:
         curvature = float(kv_curvature)
 
@@ -68,9 +86,17 @@ def corner_table(figures, source, kv_curvature, kv_step_v):
         slope = (high_hz[b] - low_hz[b]) / (high_v - low_v)
         if slope - abs(curve[b]) * (high_v - low_v) <= 0.0:
             raise FigureError(f"{source}: band {b} is not monotonic with curvature {curvature:.3f}/V")
-    return {"low_v": low_v, "high_v": high_v, "low_hz": low_hz, "high_hz": high_hz,
-            "curve": curve, "curvature": curvature,
-            "band_vmid": figures.get("band_vmid"), "f_vmid_hz": figures.get("f_vmid_mhz", 0.0) * 1e6}
+    table = {"low_v": low_v, "high_v": high_v, "low_hz": low_hz, "high_hz": high_hz,
+             "curve": curve, "curvature": curvature, "lock_band": lock}
+
+    errors = []
+    for (v, f), name in zip(points, ("f_vlo", "f_vmid", "f_vhi")):
+        error = 100.0 * (band_hz(table, lock, v) - f) / f
+        if abs(error) > 3.0:
+            raise FigureError(f"{source}: curve misses {name} by {error:.1f} %")
+        errors.append(error)
+    table["lock_error_pct"] = errors
+    return table
 
 
 def band_hz(table, b, v):
@@ -85,6 +111,23 @@ def band_hz(table, b, v):
     return table["low_hz"][b] + slope * (v - low) + curve * (v - low) * (v - high)
 
 
+def pump_law(figures, source, volts):
+    """Icp = slope (vctrl - threshold): the least-squares line through the pfdcp bench's three currents."""
+    amps = [need(figures, name, source) * 1e-6 for name in ("icp_vlo_ua", "icp_ua", "icp_vhi_ua")]
+    v_mean = sum(volts) / 3.0
+    i_mean = sum(amps) / 3.0
+    slope = (sum((v - v_mean) * (i - i_mean) for v, i in zip(volts, amps))
+             / sum((v - v_mean) ** 2 for v in volts))
+    if not slope > 0.0 or min(amps) <= 0.0:
+        raise FigureError(f"{source}: Icp {[round(i * 1e6, 2) for i in amps]} uA does not rise with vctrl")
+    threshold = v_mean - i_mean / slope
+    miss = max(abs(slope * (v - threshold) - i) / i for v, i in zip(volts, amps))
+    if miss > 0.05:
+        raise FigureError(f"{source}: the straight Icp law misses a pump current by {100 * miss:.1f} %")
+    return {"pump_slope": slope, "pump_threshold_v": threshold, "pump_miss_pct": 100.0 * miss,
+            "pump_source": source}
+
+
 def corner_vdd(limits_path):
     limits = tomllib.loads(Path(limits_path).read_text())
     return {corner["name"]: float(corner["vdd"]) for corner in limits["corner"]}
@@ -94,6 +137,9 @@ def build(config_path, root):
     config = tomllib.loads(Path(config_path).read_text())
     vdd = corner_vdd(root / config.get("limits", "signoff/pll.limits.toml"))
     loop, hold, vmon = config["loop"], config["hold"], config["vmon"]
+    if set(config["pump_figures"]) != set(config["figures"]):
+        raise FigureError(f"{config_path}: the pump's corners {sorted(config['pump_figures'])} are not "
+                          f"the bands' {sorted(config['figures'])}")
     corners = []
     for name, figure_file in config["figures"].items():
         if name not in vdd:
@@ -101,19 +147,19 @@ def build(config_path, root):
         path = root / figure_file
         if not path.is_file():
             raise FigureError(f"{path}: missing")
+        volts = bench_volts(loop["bench_shares"], vdd[name], str(config_path))
         table = corner_table(read_figures(path.read_text(), figure_file), figure_file,
-                             loop["kv_curvature"], loop["kv_step_v"])
+                             loop["kv_curvature"], volts)
         table.update(name=name, vdd=vdd[name], source=figure_file)
-        vmid = hold["vmid_share"] * vdd[name]
-        if table["band_vmid"] is not None and table["f_vmid_hz"] > 0.0:
-            model = band_hz(table, int(table["band_vmid"]), vmid)
-            table["vmid_error_pct"] = 100.0 * (model - table["f_vmid_hz"]) / table["f_vmid_hz"]
-            if abs(table["vmid_error_pct"]) > 3.0:
-                raise FigureError(f"{figure_file}: curve misses f_vmid by {table['vmid_error_pct']:.1f} %")
+        pump_file = config["pump_figures"][name]
+        pump_path = root / pump_file
+        if not pump_path.is_file():
+            raise FigureError(f"{pump_path}: missing")
+        table.update(pump_law(read_figures(pump_path.read_text(), pump_file), pump_file, volts))
         corners.append(table)
     if not corners:
         raise FigureError(f"{config_path}: no corners")
-    for key in ("icp_ua", "r_kohm", "c1_pf", "c2_pf"):
+    for key in ("r_kohm", "c1_pf", "c2_pf"):
         if not loop[key] > 0.0:
             raise FigureError(f"{config_path}: loop.{key} must be positive")
     return config, corners
@@ -128,20 +174,23 @@ def render(config, corners, command):
     loop, hold, vmon = config["loop"], config["hold"], config["vmon"]
     simulation, ring, pfd = config["simulation"], config["ring"], config["pfd"]
     sources = ", ".join(f"{t['source']} ({t['name']})" for t in corners)
+    pump_sources = ", ".join(f"{t['pump_source']} ({t['name']})" for t in corners)
     lines = [
         f"// generated by `{command}`; do not edit.",
-        f"// band figures: the vco bench's printed output (signoff sim signoff/pll.toml vco, schematic) in {sources}",
+        f"// band figures: the vco bench's run.log (signoff sim signoff/pll.toml vco, schematic) in {sources}",
+        f"// pump currents: the pfdcp bench's run.log (signoff sim signoff/pll.toml pfdcp, schematic) in {pump_sources}",
     ]
     for t in corners:
-        if "vmid_error_pct" in t:
-            lines.append(f"// {t['name']}: curve at vmid in band {int(t['band_vmid'])} is "
-                         f"{t['vmid_error_pct']:+.2f} % from the bench's f_vmid_mhz")
+        errors = ", ".join(f"{e:+.2f}" for e in t["lock_error_pct"])
+        lines.append(f"// {t['name']}: curvature {t['curvature']:+.4f}/V; band {t['lock_band']} at vlo, vmid and vhi "
+                     f"is {errors} % from the bench's f_vlo_mhz, f_vmid_mhz and f_vhi_mhz")
+        sign = "-" if t["pump_threshold_v"] >= 0.0 else "+"
+        lines.append(f"// {t['name']}: Icp = {t['pump_slope'] * 1e6:.2f} uA/V (vctrl {sign} {abs(t['pump_threshold_v']):.4f} V), "
+                     f"within {t['pump_miss_pct']:.2f} % of the bench's three currents")
     n = len(corners)
     lines += [
         "",
         f"localparam int  CORNERS = {n};",
-        f"localparam real ICP_A = {sv_real(loop['icp_ua'] * 1e-6)};",
-        f"localparam real CONTROL_THRESHOLD_V = {sv_real(loop['control_threshold_v'])};",
         f"localparam real PUMP_HEADROOM_V = {sv_real(loop['pump_headroom_v'])};",
         f"localparam real LOOP_R = {sv_real(loop['r_kohm'] * 1e3)};",
         f"localparam real LOOP_C1 = {sv_real(loop['c1_pf'] * 1e-12)};",
@@ -166,6 +215,8 @@ def render(config, corners, command):
         f"real   band_low_hz [0:{n - 1}][0:{BANDS - 1}];",
         f"real   band_high_hz [0:{n - 1}][0:{BANDS - 1}];",
         f"real   band_curve [0:{n - 1}][0:{BANDS - 1}];",
+        f"real   pump_slope [0:{n - 1}];",
+        f"real   pump_threshold_v [0:{n - 1}];",
         "",
         "task automatic load_bands();",
     ]
@@ -175,6 +226,8 @@ def render(config, corners, command):
             f"  corner_vdd[{c}] = {sv_real(t['vdd'])};",
             f"  window_low_v[{c}] = {sv_real(t['low_v'])};",
             f"  window_high_v[{c}] = {sv_real(t['high_v'])};",
+            f"  pump_slope[{c}] = {sv_real(t['pump_slope'])};",
+            f"  pump_threshold_v[{c}] = {sv_real(t['pump_threshold_v'])};",
         ]
         for b in range(BANDS):
             lines.append(f"  band_low_hz[{c}][{b}] = {sv_real(t['low_hz'][b])}; "

@@ -84,18 +84,17 @@ module pll_plant (
     return f > drop_above_hz ? 0.5 * f : f;
   endfunction
 
-  function automatic real pump_a();
-    real g;
-    if (CONTROL_THRESHOLD_V <= 0.0)
-      return ICP_A;
-    g = (vctrl - CONTROL_THRESHOLD_V) / (vmid() - CONTROL_THRESHOLD_V);
-    return g > 0.0 ? ICP_A * g : 0.0;
+  // Icp follows vco_vi's control current: a straight line in vctrl at each corner
+  function automatic real pump_a(real v);
+    real current;
+    current = pump_slope[corner] * (v - pump_threshold_v[corner]);
+    return current > 0.0 ? current : 0.0;
   endfunction
 
   // the pump's current fades to 0 over the last 0.1 V before PUMP_HEADROOM_V from either rail
   function automatic real pump_current();
     real current, room;
-    current = (pfd_now && !pump_open) ? pump_a() * (real'(up) - real'(dn)) : 0.0;
+    current = (pfd_now && !pump_open) ? pump_a(vctrl) * (real'(up) - real'(dn)) : 0.0;
     room = (current > 0.0 ? vdd() - vctrl : vctrl) - PUMP_HEADROOM_V;
     if (room < 0.1)
       current = room > 0.0 ? current * room / 0.1 : 0.0;
@@ -257,7 +256,7 @@ module pll_plant (
     #0;
     forever begin
       rate = counted_hz(vctrl, ring_scale);
-      if (pump_current() > 0.01 * ICP_A || pump_current() < -0.01 * ICP_A)
+      if (pump_current() > 0.01 * pump_a(vmid()) || pump_current() < -0.01 * pump_a(vmid()))
         step = PUMP_STEP_S;
       else if (vctrl - vzero > 0.01 || vzero - vctrl > 0.01)
         step = MOVING_STEP_S;

@@ -181,6 +181,16 @@ module pll_ctrl_tb;
     return search_hz(b) / 32.0 * COUNT_CYCLES * 50e-9;
   endfunction
 
+  // the ring's scale at which band b needs vctrl v for 640 MHz
+  function automatic real scale_for(int b, real v);
+    return F_TARGET / plant.band_hz(b, v);
+  endfunction
+
+  // vctrl where vmon asserts vhi or vlo
+  function automatic real trip_v(string window_end);
+    return (window_end == "vhi" ? plant.VMON_HIGH_SHARE : plant.VMON_LOW_SHARE) * plant.vdd();
+  endfunction
+
   // -1: the search must fail; bands_ok marks the bands that a count off by one could give
   task automatic expected_band(output int expected, output logic [7:0] bands_ok);
     real count, previous;
@@ -448,12 +458,15 @@ module pll_ctrl_tb;
                              fall_cycles, cal_fail, ($realtime - t_stop) * 1e-3, searches));
   endtask
 
-  // a drift of the ring walks vctrl; at a window end (flag "vhi" or "vlo") lock is lost and a
-  // new search finds a band that holds; with flag "none" vctrl stays inside and lock holds
-  task automatic case_drift(string name, int corner, real scale_end, real ramp_us, string flag);
-    int first_band;
+  // a drift of the ring walks the lock point to beyond_v past vmon's trip point at window_end
+  // ("vhi" or "vlo"); past it lock is lost and a new search finds a band that holds, or, when no
+  // band of the drifted ring is above 640 MHz at vmid, cal_fail rises after the retry with band 7
+  // kept; short of it (beyond_v < 0) lock holds
+  task automatic case_drift(string name, int corner, string window_end, real beyond_v, real ramp_us);
+    logic [7:0] bands_ok;
+    int first_band, expected;
     bit seen, pass, flag_at_fall;
-    real v_at_fall;
+    real v_at_fall, scale_end;
     string detail;
     begin_case(name, corner);
     wait_lock(2 * SEARCH_CYCLES, seen);
@@ -463,16 +476,18 @@ module pll_ctrl_tb;
     end
     run_us(30.0);
     first_band = band;
+    scale_end = scale_for(band, window_end == "vhi" ? trip_v("vhi") + beyond_v : trip_v("vlo") - beyond_v);
     plant.advance();
     plant.scale_end = scale_end;
     plant.scale_rate = (scale_end - 1.0) / (ramp_us * 1e-6);
-    if (flag == "none") begin
+    if (beyond_v < 0.0) begin
       while (plant.scale_rate != 0.0) @(posedge clk_ref);
       run_us(30.0);
       check_lock(8'hff, 2000, pass, detail);
       pass = pass && lock_falls == 0 && searches == 1;
-      end_case(pass, $sformatf("ring %+.0f %% over %.0f us: %0d loss of lock, %0d search; %s",
-                               100.0 * (scale_end - 1.0), ramp_us, lock_falls, searches, detail));
+      end_case(pass, $sformatf("ring %+.1f %% over %.0f us, to %.0f mV inside %s: %0d loss of lock, %0d search; %s",
+                               100.0 * (scale_end - 1.0), ramp_us, -beyond_v * 1e3, window_end, lock_falls,
+                               searches, detail));
       return;
     end
     wait_unlock(int'(ramp_us * 40.0), seen);
@@ -480,25 +495,39 @@ module pll_ctrl_tb;
       end_case(1'b0, $sformatf("locked held through the drift, vctrl %.3f V", plant.vctrl));
       return;
     end
-    flag_at_fall = flag == "vhi" ? vhi_at_fall : vlo_at_fall;
+    flag_at_fall = window_end == "vhi" ? vhi_at_fall : vlo_at_fall;
     v_at_fall = vctrl_at_fall;
     wait_searches(2, 2 * SETTLE_CYCLES, pass);
     while (plant.scale_rate != 0.0) @(posedge clk_ref);
+    expected_band(expected, bands_ok);
+    if (expected < 0) begin
+      wait_fail(3 * SEARCH_CYCLES, seen);
+      repeat (4) @(posedge clk_ref);
+      pass = pass && seen && flag_at_fall && searches == 3 && band == 3'd7 && pfd_en === 1'b1;
+      end_case(pass, $sformatf("ring %+.1f %% over %.0f us: lock lost at vctrl %.3f V with %s = %b; band %0d, then no band above 640 MHz at vmid: cal_fail %b after %0d searches, band %0d",
+                               100.0 * (scale_end - 1.0), ramp_us, v_at_fall, window_end, flag_at_fall,
+                               first_band, cal_fail, searches, band));
+      return;
+    end
     if (locked !== 1'b1) wait_lock(2 * SEARCH_CYCLES, seen);
     run_us(30.0);
     check_lock(8'hff, 2000, seen, detail);
     pass = pass && seen && flag_at_fall && band != first_band;
-    end_case(pass, $sformatf("ring %+.0f %% over %.0f us: lock lost at vctrl %.3f V with %s = %b; band %0d, then %s; %0d searches",
-                             100.0 * (scale_end - 1.0), ramp_us, v_at_fall, flag, flag_at_fall,
+    end_case(pass, $sformatf("ring %+.1f %% over %.0f us: lock lost at vctrl %.3f V with %s = %b; band %0d, then %s; %0d searches",
+                             100.0 * (scale_end - 1.0), ramp_us, v_at_fall, window_end, flag_at_fall,
                              first_band, detail, searches));
   endtask
 
-  // a loop railed before its first lock is left alone for the whole acquisition time
+  // a loop railed before its first lock is left alone for the whole acquisition time; the ring
+  // slows on entering TRACK so that the picked band stays 10 % short of 640 MHz at the rail
   task automatic case_rail_before_lock();
+    logic [7:0] bands_ok;
+    int expected;
     bit seen, pass;
     real track_us;
     begin_case("rail_before_first_lock", 0);
-    plant.scale_on_track = 0.8;
+    expected_band(expected, bands_ok);
+    plant.scale_on_track = 0.9 * scale_for(expected, plant.vdd());
     wait_searches(1, SEARCH_CYCLES, seen);
     @(negedge pfd_en);
     #1 track_us = (t_track_exit - t_track) * 1e-3;
@@ -672,6 +701,9 @@ module pll_ctrl_tb;
     end
     check_lock(bands_ok, 1000, pass, detail);
     pass = pass && searches == 0;
+    // band 7 slowed so that it stays 10 % short of 640 MHz at the rail
+    plant.advance();
+    plant.ring_scale = 0.9 * scale_for(7, plant.vdd());
     write_register(ADDR_BAND_SET, 8'd7);
     clear_events();
     run_us(1000.0);
@@ -694,13 +726,15 @@ module pll_ctrl_tb;
     end
     run_us(30.0);
     first_band = band;
-    plant.scale_end = 0.9;
-    plant.scale_rate = -0.1 / 100e-6;
+    plant.advance();
+    plant.scale_end = scale_for(band, trip_v("vhi") + 0.03);
+    plant.scale_rate = (plant.scale_end - 1.0) / 100e-6;
     wait_unlock(4000, seen);
     pass = seen;
     run_us(100.0);
+    plant.advance();
+    plant.scale_rate = (1.0 - plant.ring_scale) / 100e-6;
     plant.scale_end = 1.0;
-    plant.scale_rate = 0.1 / 100e-6;
     wait_lock(4000, seen);
     pass = pass && seen && searches == 1 && band == first_band && lock_falls == 1;
     end_case(pass, $sformatf("lost at vctrl window end, stayed in band %0d, locked again %b, %0d search",
@@ -725,11 +759,11 @@ module pll_ctrl_tb;
     if (wanted("dead_oscillator")) case_dead_oscillator();
     if (wanted("bias_start_retry")) case_bias_retry();
     if (wanted("clk_div_stops_in_track")) case_divider_stops();
-    if (wanted("recalibration_from_vhi")) case_drift("recalibration_from_vhi", 0, 0.92, 100.0, "vhi");
-    if (wanted("recalibration_from_vlo")) case_drift("recalibration_from_vlo", 0, 1.18, 100.0, "vlo");
-    if (wanted("warm_up_ss")) case_drift("warm_up_ss", 1, 0.92, 600.0, "vhi");
-    if (wanted("cool_down_ss")) case_drift("cool_down_ss", 1, 1.08, 600.0, "vlo");
-    if (wanted("warm_up_ff")) case_drift("warm_up_ff", 2, 0.92, 600.0, "none");
+    if (wanted("recalibration_from_vhi")) case_drift("recalibration_from_vhi", 0, "vhi", 0.03, 100.0);
+    if (wanted("recalibration_from_vlo")) case_drift("recalibration_from_vlo", 0, "vlo", 0.03, 100.0);
+    if (wanted("warm_up_ss")) case_drift("warm_up_ss", 1, "vhi", 0.03, 600.0);
+    if (wanted("cool_down_ss")) case_drift("cool_down_ss", 1, "vlo", 0.03, 600.0);
+    if (wanted("warm_up_ff")) case_drift("warm_up_ff", 2, "vhi", -0.03, 600.0);
     if (wanted("rail_before_first_lock")) case_rail_before_lock();
     if (wanted("deep_first_dn")) case_deep_first_dn();
     if (wanted("frequency_error_0.5_pct")) case_frequency_error(0.5);

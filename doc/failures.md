@@ -451,7 +451,9 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
 ## Design failures: control logic (pll_ctrl) and its testbench
 
 Figures come from the logic's testbench (benches/logic/pll_ctrl_tb.sv in Icarus, with the plant of
-benches/logic/plant.sv and the band tables of the first-cut ring from the vco bench, schematic).
+benches/logic/plant.sv). The plant's band tables come from the vco bench (schematic): the first-cut
+ring's for the notes up to the deep first DN, the proportional ring's at tt, ss and ff, with the
+pump's law from the pfdcp bench, for the notes after it.
 
 ### Lock detector never locked again after a loss from vmon
 - Symptom: with auto_recal = 0, lock lost at vhi, the drift taken back and vhi low again, locked
@@ -504,6 +506,42 @@ benches/logic/plant.sv and the band tables of the first-cut ring from the vco be
 - Fix: the case scales the ring so that the picked band locks 30 mV inside vlo's release point;
   the pull-in then crosses vlo with either filter (17 cycles with the larger one).
 
+
+### Band tables from a summary that leaves figures out
+- Symptom: after the proportional ring, the printed output of `signoff sim signoff/pll.toml vco`
+  ended with "and 2 more" (win_low_v and win_high_v missing), and it no longer held
+  kv_low_mhz_per_v and kv_high_mhz_per_v, so the plant's tables could not be regenerated from it.
+- Cause: the printed summary lists only the first figures of a run, and the vco bench now prints
+  the lock band at vlo, vmid and vhi (f_vlo_mhz, f_vmid_mhz, f_vhi_mhz and Kv at each) in place
+  of Kv at Vmid ± 0.25 V.
+- Fix: `make logic-bands` keeps the name = value lines of each run's log. bands.py fits each
+  corner's curvature to the lock band's three frequencies (the band's ends fixed at the window's)
+  and fails if the curve misses any of them by more than 3 % (at most 0.12 % with the present
+  ring).
+
+### Drift and railing cases sized for the first-cut ring
+- Symptom: on the present ring's tables, recalibration_from_vhi, recalibration_from_vlo,
+  warm_up_ss, cool_down_ss and auto_recal_off saw no loss of lock (after −8 % at tt vctrl settled
+  at 1.046 V, vhi trips at 1.150 V), rail_before_first_lock locked at about 1.33 V inside the
+  acquisition time, and force_band locked in band 7 at tt.
+- Cause: the cases set fixed ring scales (0.92, 1.18, 0.8) chosen for the first-cut ring, whose
+  Kv at lock was 128 to 351 MHz/V. The proportional ring's Kv is 378 to 610 MHz/V, and at tt every
+  band reaches 640 MHz within the pump's range (band 7 at 0.515 V, below vlo).
+- Fix: the testbench computes these stimuli from the plant's curves: a drift ends with the lock
+  point 30 mV past the trip point (30 mV short of it in warm_up_ff), and a ring that must rail or a
+  forced band that must not reach 640 MHz is slowed to 10 % short of 640 MHz at the rail. The logic
+  is unchanged.
+
+### No band left after a slowdown that trips vhi at ss
+- Symptom: warm_up_ss (ring slowed until band 4's lock point is 30 mV past vhi, −18.4 %) lost
+  lock with vhi high, but neither search found a count above 256, so cal_fail rose with band 7.
+- Cause: at ss band 7 runs at 763 MHz at vmid, so no band is above 640 MHz once the ring is below
+  0.839 of its speed, and carrying band 4 from its lock point (0.777 V) past vhi (1.093 V) takes
+  0.828. The logic follows its rule. With the ring's temperature coefficient at ss (+24 to +29 %
+  from −40 to 125 °C, see the oscillator's failures), a band chosen hot and cooled may meet this.
+- Fix: the case expects what the search rule gives for the drifted ring, as the bench's model of
+  the search predicts it: cal_fail after the retry, with band 7 kept. The ring's reach above
+  640 MHz at ss is open for the oscillator.
 
 ## Design failures: the phase-domain model and its bench
 
