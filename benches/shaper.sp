@@ -10,7 +10,7 @@
 .include ../spice/divider.spice
 
 * bench settings, changed between runs by alterparam
-.param vcv=0.85 b0v=0 b1v=0 b2v=0 icp={vdd/2} icn={vdd/2}
+.param vcv=0.85 b0v=0 b1v=0 b2v=0
 .csparam vddp={vdd}
 
 vdd vdd 0 {vdd}
@@ -44,8 +44,9 @@ xln pfdin div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd
 xlp pfdin div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwl pfdin 0 2f
 
-* one ring stage pulled 1 mV apart from the DC point; the values come from the run's own op
-.ic v(xvco.p2)={icp} v(xvco.n2)={icn}
+* the ring leaves its DC point on a kick of 30 aC into outp (about 1 mV); a stage pinned 1 mV
+* apart by .ic sent some mismatch samples' operating points into ngspice's slow transient fallback
+ikick 0 outp pulse(0 1u 0.1n 10p 10p 20p 1)
 * rshunt: with mismatch at ff, -40 C some DC points fail gmin and source stepping and ngspice
 * crawls through its transient op for tens of minutes; 1e12 ohm on every node (about 1 pA)
 * lets dynamic gmin stepping converge
@@ -76,12 +77,6 @@ foreach r 1 2 3
   alterparam b1v = $&v1b
   alterparam b2v = $&v2
   alterparam vcv = $vcv
-  reset
-  op
-  let vp = v(xvco.p2) + 0.5e-3
-  let vn = v(xvco.n2) - 0.5e-3
-  alterparam icp = $&vp
-  alterparam icn = $&vn
   reset
   tran 20p 23n 0 20p
   meas tran ishp avg i(vdds) from=6n to=22.9n > /dev/null

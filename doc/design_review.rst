@@ -1,61 +1,206 @@
-Second review of the plan: cases and where they stand
-======================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification (nothing was simulated for the finding).
-Each is restated briefly here with what the project does about it. The first review's findings and
-their tests are in doc/review.md.
+The plan was reviewed before any circuit (DR1-DR12), again on paper (S1-S4), after the first closed
+loop (L1-L10) and after its revision (V1-V5). Each case below has the fix that was built, or the
+reason for none, and the test or run that shows where it stands. Severity is high where the case
+stops the PLL from locking or calibrating at some corner, medium where a row or a figure would be
+wrong without it, and low for documentation and code structure. Figures stand once, in the README
+(rows at every corner, with their runs) and in doc/crossings.md (the crossings); this table names
+the runs.
 
-1. A correct band search can land vctrl beyond the vmon trip points
----------------------------------------------------------------------
-At 1.71 V the divider gives Vmid = 0.8075 V. With 30 % overlap half a step is 0.35 of a span; with
-Kv 10 % under average below Vmid a die whose 640 MHz lies midway between two bands settles near
-0.535 V, below a fixed 0.55 V trip point, so vlo reports loss of lock and a recalibration picks the
-same band for ever. The same holds mirrored at 1.89 V.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
 
-Rule carried into the vmon description (doc/blocks.md): vmon's thresholds are taken from Vmid's own
-res_high_po divider, so they move with VDD, and the band step is chosen so that the worst landing
-(half a step at the lowest Kv, Kv curvature, count error of ±1, comparator offset and a drift
-allowance) stays inside them at 1.71 and 1.89 V. State: not built yet (vmon and the logic); listed
-in signoff/pending under ``vmon``. The model bench prints the worst landing after a correct search
-(half a band step off, along the measured f(vctrl) of the band) against the trip points 0.306 and
-0.639 VDD (schematic blocks): 0.599-1.060 V inside 0.551-1.150 V at tt, 0.589-1.004 V inside
-0.523-1.093 V at ss (1.71 V) and 0.679-1.137 V inside 0.578-1.208 V at ff (1.89 V). The count error,
-comparator offset and drift allowance are not in that figure.
-
-2. Band rows are measured at fixed 0.5 and 1.2 V even if the pump cannot hold that window
--------------------------------------------------------------------------------------------
-The band rows are defined at the ends of the control window that the pump holds, yet a deck that
-always evaluates 0.5 and 1.2 V overstates band_high and the overlap when the pump's 5 % window is
-narrower (for example at ss, 1.71 V).
-
-Fixed: benches/vco.sp now measures the pump's window itself in the same deck (bias and cp with
-up, then dn, held on over an output ramp, the same definition as benches/pfdcp.sp) and evaluates
-every band at the window's ends clipped to 0.5..1.2 V; it prints win_low_v and win_high_v, and
-prints no band figure when the window does not reach across 0.85 V, so the rows fail. Runs of
-``signoff sim signoff/pll.toml vco`` at tt, ss and ff (schematic): windows 0.20-1.50, 0.23-1.35 and
-0.20-1.61 V, so the ends used are 0.5 and 1.2 V at every corner; a scratch copy of the deck with an
-artificial 20 %/V pump error measured a window of 0.65-1.03 V and evaluated band 0 there (444 and
-551 MHz instead of 396 and 590 MHz).
-
-3. Loss of lock is undefined before first lock
-----------------------------------------------
-After pfd_en rises the first PFD edge may be div's, and up to 50 ns of DN can pull vctrl below
-vmon's low trip point just when clk_ref samples vlo. If vlo/vhi count throughout TRACK, healthy
-acquisitions are aborted; if only after locked = 1, a loop railed before its first lock is never
-declared lost, and TRACK has no time-out.
-
-Rule carried into the logic description (doc/blocks.md): on entering TRACK, vlo, vhi and D are
-ignored for a fixed acquisition time of at least 15 µs plus the four lock windows (counted in
-reference cycles); if locked is still 0 at its end, that is loss of lock. State: built in
-rtl/pll_ctrl.sv (448 cycles, 22.4 µs, with the reset values); the logic bench's cases
-rail_before_first_lock and deep_first_dn pass.
-
-4. The enable bit has no stated reset value
--------------------------------------------
-The back end that would write CTRL.enable is clocked by this PLL, so an enable that resets to 0
-never starts the chip.
-
-Rule carried into the register description (doc/blocks.md): CTRL.enable resets to 1, force_band
-to 0, and SETTLE, LOCK_CFG and CAL_TOL reset to working values; the logic's bench gets a case that
-reaches lock after reset with no register write. State: built in rtl/pll_ctrl.sv (register table
-in doc/blocks.md); the logic bench's cases lock_after_reset_tt, _ss and _ff pass.
+   * - case
+     - finding
+     - severity
+     - fix
+     - test or run, state
+   * - DR1
+     - divider slower than the ring's range, so the search can miscount
+     - high
+     - divider from band 0 at 0.5 V to 1.2 x band 7's top; search upward, stop at the first count
+       above 256, reject a count not above the band below
+     - bench divider at tt, ss, ff and the crossings; every band read through the /32 output in
+       benches vco and model; logic cases divider_skips_in_search and
+       divider_skips_above_search_ff. Met
+   * - DR2
+     - Kv nonlinear over the landing range, Icp·R tracking only partly
+     - high
+     - replaced by the remedy of L1 and V3: proportional ring control with the pump's reference
+       copied from the same control current
+     - model bench: crossover and phase margin at the lock point, vlo and vhi (rows crossover,
+       phase_margin) at tt, ss, ff and the crossings. Met
+   * - DR3
+     - band coverage and overlap thin at ss
+     - high
+     - legs are replicas of the tail path and follow the same control current, so span and step
+       scale together
+     - rows band_low, band_high, band_overlap (bench vco) at tt, ss, ff; overlap at ff_hot_low in
+       signoff/crossings.toml. Met
+   * - DR4
+     - band rows could pass where the product cannot reach the band
+     - medium
+     - bands read as 32 x the /32 output; the pump's window measured in the same deck and the bands
+       judged at its ends clipped to 0.5-1.2 V
+     - benches vco (win_low_v, win_high_v) and pfdcp (window_low_v, window_high_v). Met
+   * - DR5
+     - temperature drift after calibration exceeds the tracking range
+     - high
+     - vmon on taps of vhold's string flags vctrl at a window end; the logic recalibrates
+     - bench vmon with the project's rows vmon_low, vmon_high and the hysteresis rows; logic cases
+       recalibration_from_vhi, _vlo, warm_up_ss, cool_down_ss, warm_up_ff; drift record in
+       doc/crossings.md. Met; the ring's temperature coefficient at Vmid stays large (doc/failures.md)
+   * - DR6
+     - lock detector blind to small errors and slow slips
+     - high
+     - D = div - ref edges since TRACK, both edges counted; lost when D moves by 2
+     - logic cases frequency_error_0.5, 2.0, 5.0_pct and single_slip; fault logic_slip_unseen.
+       Met
+   * - DR7
+     - handshake into a clock that can stop; a dead bias never restarts
+     - high
+     - free-running Gray counter on clk_div sampled in clk_ref; a count floor ends the search; one
+       retry through OFF and BIAS, then cal_fail
+     - logic cases dead_oscillator, bias_start_retry, clk_div_stops_in_track, rst_n_mid_search;
+       bench startup (en 0 -> 1). Met
+   * - DR8
+     - model agreement swamped by the preset's frequency error
+     - medium
+     - the loop bench reads the deck's own frequency with pfd_en = 0 and starts the model from it
+     - row model_agreement (bench loop) at tt, ss, ff. Met
+   * - DR9
+     - whole transistor loop over 30 minutes a corner
+     - medium
+     - the specification's split (ten cycles in lock on transistors, the settling run on a stand-in
+       fitted at the corner), each figure naming its run; the whole run as ``make loop-whole``
+     - doc/timing.md. Built; the whole run's results are not recorded yet (signoff/pending
+       loop-whole)
+   * - DR10
+     - jitter budget of the ring; bias noise missing
+     - high
+     - jitter by source in the model, with the control path (vco_vi) as tail modulation
+     - rows jitter (tt) and jitter_slow (ss, stretch), model bench. Row met at tt; the control path
+       is over its 4 ps budget share at every corner, and the ss stretch is missed (README)
+   * - DR11
+     - shaper bias port, divclk cell, duty judged on a partial load
+     - medium
+     - shaper self-biased; leaf divclk; shaper loaded by outbuf with 0.5 pF and by the divider
+     - row duty, 30 samples at tt, ss, ff. Met; the block's own 1.5 % share of the spread is not
+       (signoff/pending shaper-mismatch)
+   * - DR12
+     - ripple figure and reset-pulse window
+     - low
+     - reset pulse long enough for both pump currents to reach 90 %
+     - bench pfdcp prints reset_ps, rise90_up_ps, rise90_dn_ps and reset_margin_ps at every
+       corner and crossing. Met
+   * - S1
+     - a correct search lands vctrl beyond fixed vmon thresholds
+     - high
+     - vmon's thresholds are taps of vhold's own string, so they scale with VDD
+     - model bench: landing_low_v and landing_high_v against the thresholds at 1.71 V (ss) and
+       1.89 V (ff); bench vmon rows. Met
+   * - S2
+     - band rows judged at 0.5/1.2 V where the pump cannot hold that window
+     - medium
+     - as DR4
+     - bench vco. Met
+   * - S3
+     - loss of lock undefined before the first lock
+     - high
+     - vlo, vhi and D ignored for 448 reference cycles after TRACK begins; no lock at its end is
+       loss of lock
+     - logic cases rail_before_first_lock and deep_first_dn. Met
+   * - S4
+     - CTRL.enable without a reset value
+     - high
+     - enable and auto_recal reset to 1, force_band to 0, SETTLE, LOCK_CFG, CAL_TOL to working values
+     - logic cases lock_after_reset_tt, _ss, _ff; bench logic_reset (no unknown output bit).
+       Met
+   * - L1
+     - loop gain spreads 3.5x over corners and crossings
+     - high
+     - proportional ring control, the pump's reference a copy of the control current, the filter
+       redesigned from the measured Icp and Kv (R 4.47 kohm in vco_vi's resistor unit)
+     - model bench at tt, ss, ff (CI) and at the four crossings (doc/crossings.md). Met
+   * - L2
+     - band overlap 18.8 % at ff, 125 C, 1.71 V, low R
+     - high
+     - legs follow the control current, so the overlap no longer depends on corner or band
+     - rows band_* at tt, ss, ff; row band_overlap_crossing at ff_hot_low in
+       signoff/crossings.toml. Met
+   * - L3
+     - the ring gave no /32 edges at slow and cold
+     - high
+     - ring sized for start at the lowest tail current; benches start the ring from its DC point
+       with a 1 mV imbalance and take run lengths from fixed bounds
+     - bench startup at tt, ss, ff and the crossings, rows at ss_cold in signoff/crossings.toml.
+       Met
+   * - L4
+     - pump current followed the constant-gm law
+     - high
+     - as L1: Icp = 10 I_iref, I_iref one tail unit's copy of the control current
+     - bench pfdcp (icp_vlo_ua, icp_ua, icp_vhi_ua, window, reset margin) at tt, ss, ff and the
+       crossings. Met
+   * - L5
+     - static phase error with little margin; stretch missed
+     - medium
+     - taken up with the drawn pump
+     - row spe_loop and goal static_phase_error_ps. Rows met; the breakdown is not built yet
+   * - L6
+     - two documentation folders and two review tables
+     - low
+     - one folder, doc/, and this table
+     - read. Done
+   * - L7
+     - files open with paragraphs of ports, options and figures
+     - low
+     - taken up with the datasheet
+     - read. Not done yet
+   * - L8
+     - loop.py switched behaviour through module globals and matched "error" as a substring
+     - medium
+     - parameters passed as arguments; ngspice's own error lines matched exactly
+     - tests/test_spice.py on logs in tests/cases/ngspice/. Met
+   * - L9
+     - the loop bench spent most of its time on the open run and the run in lock
+     - medium
+     - ten cycles in lock and the open run in one transistor run; the shaper's mismatch samples in
+       two short runs
+     - CI's wall and CPU time, measured by .ci/run (doc/timing.md). Within 30 minutes and 150
+       CPU-minutes on 8 cores
+   * - L10
+     - drift after calibration unmeasured
+     - medium
+     - f of the lock band at Vmid at -40 and 125 C at each process; the model's drift allowance to
+       vmon's thresholds
+     - doc/crossings.md (drift record); model bench's drift_down_pct, drift_up_pct; logic cases
+       warm_up_ss, cool_down_ss, warm_up_ff. Recorded
+   * - V1
+     - the cp bench with equal-width pulses cannot find a skew of zero charge
+     - high
+     - leading edges skewed, both pulses ending together
+     - cp bench (signoff/cp.toml) with the drawn pump. Not built yet
+   * - V2
+     - a pump current scaled by band code does not follow Kv
+     - high
+     - that remedy was dropped
+     - model at the landing-range ends. Met
+   * - V3
+     - proportional control with Icp·R held ties the gain to the lock point
+     - high
+     - Icp = k·g(vctrl), a copy of the control current
+     - model: crossover and phase margin at vlo, lock point and vhi. Met
+   * - V4
+     - start within 100 ns of en cannot see the bands
+     - high
+     - start judged from the DC point with vco_vi settled and a 1 mV imbalance; en 0 -> 1 judged
+       against SETTLE
+     - bench startup (start_worst_ns, en_start_ns). Met
+   * - V5
+     - a calibration that cannot succeed recalibrates for ever
+     - medium
+     - cal_fail sticky; auto_recal suspended until a register write or rst_n
+     - logic cases calibration_cannot_succeed_tt, _ss. Met

@@ -448,6 +448,17 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   51.0 +- 0.52 % at ff and 50.1 +- 0.66 % at tt in scratch runs with a sine drive (0.32 mW at ff),
   not yet run with the ring.
 
+### shaper bench: mismatch samples stuck in the transient operating point
+- Symptom: in a CI run 13 of the 90 shaper samples gave no duty, and in later runs at ss and ff
+  single samples sat for over 15 minutes in ngspice's transient fallback for the operating point.
+- Cause: the .ic that pulled one ring stage 1 mV apart turned each transient's operating point into
+  a constrained solve that failed gmin and source stepping with some mismatch draws, although the
+  plain operating point of the same sample converged by source stepping. Three runs a sample, each
+  with two operating points, gave the fallback many chances.
+- Fix: the ring leaves its DC point on a 30 aC kick into outp (about 1 mV), so each transient's
+  operating point is the plain one; the frequency is read from clk_out in every run, and a run within
+  2.5 % of 640 MHz gives the figures, so most samples take two runs of 23 ns.
+
 ## Design failures: control logic (pll_ctrl) and its testbench
 
 Figures come from the logic's testbench (benches/logic/pll_ctrl_tb.sv in Icarus, with the plant of
