@@ -246,6 +246,30 @@ def fit_filter(f, z):
     return fitted
 
 
+# window monitor
+
+def window_thresholds(bench):
+    """vctrl where vmon asserts lo and hi: the voltages of vhold's taps tlo and thi.
+
+    Each comparator asserts at its tap and releases inside the window (one-sided hysteresis); its
+    offset, under a millivolt in the vmon bench, is left out.
+    """
+    vdd = bench.corner.vdd
+    lines = [f"vdd vdd 0 {vdd}", *drive("hold", "hold", 0), f"vc vctrl 0 {vdd / 2:.4f}", *cells.WINDOW]
+    control = ["op", "wrdata window.txt v(tlo) v(thi)"]
+    spice.run(bench.folder, "window", bench.deck("window monitor thresholds", lines, control))
+    data = np.loadtxt(bench.folder / "window.txt", ndmin=2)
+    return taps(data[0, 1], data[0, 3], vdd)
+
+
+def taps(tlo, thi, vdd):
+    """The two taps as thresholds, in volts, once they are known to lie in order inside the supply."""
+    tlo, thi = float(tlo), float(thi)
+    if not 0 < tlo < thi < vdd:
+        raise MeasurementFailed(f"window: taps at {tlo:.4g} and {thi:.4g} V do not lie in order inside {vdd} V")
+    return tlo, thi
+
+
 # oscillator bands
 
 @dataclass

@@ -9,7 +9,6 @@ LEAVES = ["pfd", "cp_drv", "cp_core", "cp_ugb", "lpf", "vhold", "bias", "vco_vi"
 PARENTS = ["cp", "vco", "divider", "pll"]
 
 VMID_RATIO = 17 / 36        # vhold's tap: 17 of 36 equal units
-THRESHOLDS = (11 / 36, 23 / 36)   # vmon's trip points, taps of the same string, as fractions of VDD
 
 # ntail loaded as by the ring's four stages in band 0: the always-on tails into diode loads, the
 # legs' gates with their switches off
@@ -42,6 +41,11 @@ DIV_LOAD = ["xloadn divb div 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308
 
 # the oscillator's iref into a diode like the pump's reference unit, as in the start-up bench
 IREF_LOAD = ["xpr iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58"]
+
+# the window monitor on vhold's taps, each output loaded by a flip-flop's D input
+WINDOW = ["xhold hold vctrl vmid tlo thi vdd 0 vhold",
+          "xmon vctrl tlo thi lo hi vdd 0 vmon",
+          "cwlo lo 0 3f", "cwhi hi 0 3f"]
 
 # oscillator path: ring with its V-to-I, Vmid, shaper, output buffer with its 0.5 pF, divider, and
 # the wire loads between them as in pll

@@ -30,11 +30,13 @@ class Measured:
     sensitivity: blocks.Sensitivity
     ring: blocks.RingNoise
     switching: blocks.Switching
+    thresholds: tuple               # vctrl where vmon asserts lo and hi, V
 
 
 def measure(bench):
     """Every block measurement the model takes, in one run folder at the bench's corner."""
     lpf = blocks.filter_values(bench)
+    thresholds = blocks.window_thresholds(bench)
     up, down = blocks.pump_currents(bench)
     bands = blocks.bands(bench)
     volts, freqs = np.array(bands.curve).T
@@ -48,7 +50,8 @@ def measure(bench):
     sensitivity = blocks.impulse_sensitivity(bench, bands.chosen, v_lock)
     ring = blocks.ring_noise(bench, bands.chosen, v_lock, sensitivity.bias)
     switching = blocks.divider_noise(bench, F_TARGET)
-    return Measured(bench.corner, lpf, pump, bands, oscillator, v_lock, lock, pump_noise, sensitivity, ring, switching)
+    return Measured(bench.corner, lpf, pump, bands, oscillator, v_lock, lock, pump_noise, sensitivity, ring, switching,
+                    thresholds)
 
 
 def loop_at(measured, v):
@@ -64,9 +67,9 @@ def control_tau(measured):
 def points(measured):
     """The lock point and vmon's thresholds, where the loop is judged."""
     vdd = measured.corner.vdd
-    low, high = cells.THRESHOLDS
-    return [("lock point", measured.v_lock), (f"vlo: vmon's low threshold, {low} VDD", low * vdd),
-            (f"vhi: vmon's high threshold, {high} VDD", high * vdd)]
+    low, high = measured.thresholds
+    return [("lock point", measured.v_lock), (f"vlo: vmon's low threshold, {low / vdd:.4f} VDD (run window)", low),
+            (f"vhi: vmon's high threshold, {high / vdd:.4f} VDD (run window)", high)]
 
 
 def steps(measured):
@@ -251,23 +254,22 @@ def evaluate(measured):
     rows.append(("rj_ps", rj["total"] * 1e12, "estimate from device noise (.noise and impulse sensitivity), rms over 10 kHz to 10 MHz"))
     for name in sources:
         rows.append((f"rj_{name}_ps", rj[name] * 1e12, "estimate from device noise"))
-    low, high = cells.THRESHOLDS
+    low, high = measured.thresholds
     for name, _, v in landings(measured):
         threshold = low if name == "low" else high
-        rows.append((f"landing_{name}_v", v, f"half a band step {name}; vmon trips at {threshold:.4f} VDD = {threshold * vdd:.3f} V"))
+        rows.append((f"landing_{name}_v", v, f"half a band step {name}; vmon trips at {threshold:.3f} V = {threshold / vdd:.4f} VDD (run window)"))
     down, up = drift(measured)
-    rows.append(("drift_down_pct", down, f"the ring slower by this much after calibration takes vctrl from the lock point to vhi, {high * vdd:.3f} V"))
-    rows.append(("drift_up_pct", up, f"the ring faster by this much after calibration takes vctrl from the lock point to vlo, {low * vdd:.3f} V"))
+    rows.append(("drift_down_pct", down, f"the ring slower by this much after calibration takes vctrl from the lock point to vhi, {high:.3f} V"))
+    rows.append(("drift_up_pct", up, f"the ring faster by this much after calibration takes vctrl from the lock point to vlo, {low:.3f} V"))
     return rows
 
 
 def drift(measured):
     """How far the lock band's frequency can drift, in percent, before the loop holds 640 MHz at vmon's
     trip points: down (ring slower, vctrl rises to vhi) and up (ring faster, vctrl falls to vlo)."""
-    vdd = measured.corner.vdd
-    low, high = cells.THRESHOLDS
+    low, high = measured.thresholds
     curve = measured.oscillator
-    return 100 * (1 - F_TARGET / float(curve(high * vdd))), 100 * (F_TARGET / float(curve(low * vdd)) - 1)
+    return 100 * (1 - F_TARGET / float(curve(high))), 100 * (F_TARGET / float(curve(low)) - 1)
 
 
 def parameters(measured):

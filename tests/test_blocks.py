@@ -139,7 +139,7 @@ def measured_stand_in(f_mid=624e6, steps=(120e6, 90e6), chosen=1, pole=10e6):
                          [])
     ring = blocks.RingNoise(None, [], None, 1.0, {}, pole)
     return figures.Measured(blocks.Corner("tt", 1.8, 27), phase.Filter(7.63e3, 103.7e-12, 6.9e-12), pump, bands,
-                            curve, curve.solve(640e6), None, None, None, ring, None)
+                            curve, curve.solve(640e6), None, None, None, ring, None, (0.55, 1.15))
 
 
 def test_landings_half_a_step_each_way():
@@ -215,3 +215,22 @@ def test_drift_to_vmon_trip_points():
     # a ring whose lock point sits nearer vhi can drift down less and up more
     shifted = measured_stand_in(f_mid=580e6)
     assert figures.drift(shifted)[0] < down and figures.drift(shifted)[1] > up
+
+
+def test_taps_in_order():
+    assert blocks.taps(0.5497, 1.1504, 1.8) == (0.5497, 1.1504)
+
+
+@pytest.mark.parametrize("tlo, thi", [(1.1504, 0.5497), (0.0, 1.15), (0.55, 1.9), (float("nan"), 1.15), (0.55, 0.55)])
+def test_taps_reject_garbled(tlo, thi):
+    with pytest.raises(blocks.MeasurementFailed):
+        blocks.taps(tlo, thi, 1.8)
+
+
+def test_drift_follows_measured_thresholds():
+    # a low tap one unit of 36 lower (0.5 V) lets the ring drift up further before vlo trips
+    measured = measured_stand_in()
+    lowered = measured_stand_in()
+    lowered.thresholds = (0.50, 1.15)
+    assert figures.drift(lowered)[1] > figures.drift(measured)[1]
+    assert figures.drift(lowered)[0] == pytest.approx(figures.drift(measured)[0])
