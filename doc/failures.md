@@ -626,3 +626,56 @@ model`, schematic blocks) unless a scratch run is named.
 - Symptom: `Bad syntax! in .dc vleakh 0.005`, the leakage sweep of vhold aborted.
 - Cause: the sweep limits were vectors of the previous plot, and the first dc sweep made a new plot.
 - Fix: the limits are set as shell variables before either sweep.
+
+## Crossings: design failures
+
+Figures from the shortest bench of each block at the four crossings (schematic, ngspice, the kit's
+models; doc/crossings.md names the runs). The first cut's failures there (band overlap at ff 125 °C
+1.71 V, no /32 edges at ss −40 °C 1.71 V) were mended in the oscillator (notes above) and are now
+rows of signoff/crossings.toml.
+
+### Start from en 0 -> 1 at ss −40 °C, 1.71 V takes 105 ns
+- Symptom: startup bench at ss_cold: en_start_ns = 105.24, against 85.1 to 88.4 ns at the other
+  three crossings; every start from the DC point is within 2.9 ns.
+- Cause: vco_vi starts from off with d1 at vdd and ntail at 0 V. In a scratch rerun of the bench's
+  en case with those nodes saved, d1 fell to 1.0 V 28 ns after en, then ntail rose from 0.05 to
+  0.65 V over 59 ns, charging the gates of 8 + 4 × 87 tail units from the control current; the ring
+  swings fully once ntail passes about 0.65 V (0.78 V settled).
+- Fix: none. The logic waits SETTLE (40 µs at reset) after en before it counts, so the start takes
+  0.3 % of it, and the bench reads up to 220 ns; the row at ss_cold holds that bound. A faster start
+  needs a larger control current or smaller tail gates, and those set Kv, the ring's flicker noise
+  and the control path's pole.
+
+### Divider divides by 16 below 460 MHz at ff 125 °C, 1.71 V
+- Symptom: divider bench at ff_hot_low: div_fmin_mhz = 600; at 200, 300 and 400 MHz div gave 22, 11
+  and 11 rising edges in 5.5 periods of /32 (division by 8 and 16). A scratch rerun of the same deck
+  from 400 to 600 MHz in 20 MHz steps divided by 32 from 460 MHz up (440 MHz failed). The other
+  three crossings divide from 200 MHz, the sweep's bottom.
+- Cause: at 1.71 V not isolated by a run. The TSPC stages keep their state on dynamic nodes, whose
+  leakage is largest at ff and 125 °C; at 1.89 V the fifth stage is the one that fails (next note).
+- Fix: none. Band 0 at 0.5 V is 518 MHz there (vco bench), 12 % above 460 MHz, and the model bench
+  read 462 MHz through /32 at 0.376 V in band 0. Below about 0.37 V in band 0 the divider would run
+  at twice its rate and the loop would pull vctrl lower still; vlo asserts at 0.52 V there, so vmon
+  flags it and, with auto_recal, the logic's loss of lock restarts the search.
+
+### Divider's lowest frequency rises with the supply at ff, 125 °C (open)
+- Symptom: copies of the divider deck at ff 125 °C divide by 32 from 460 MHz at 1.71 V, 500 MHz at
+  1.8 V and 600 MHz at 1.89 V (580 MHz fails). The vco bench at ff 125 °C 1.89 V with high R and C
+  finds no whole /32 period for band 0 at 0.5 V or at vlo (0.586 V), where the lock band is band 0
+  at 637.5 MHz at vmid, so band_low and overlap_pct print nothing there; and the model bench at ff 125 °C 1.8 V with low R and C stopped on a /32 reading of 1635 MHz for band 0
+  at 0.396 V.
+- Cause: at 500 MHz in at 1.89 V the fifth div2 stage's output toggled at 44.6 and 19.2 ns where
+  64 ns are due, while the first four divided correctly (a copy of the deck with each stage's output
+  saved): the last ripple stage, clocked at 31 MHz, loses its dynamic state over its 16 ns half
+  period. No sign-off corner or crossing combines ff, 125 °C and a supply above 1.71 V.
+- Status: open; not mended here, since div2 is one cell for all five stages, sized for the first.
+
+### Phase margin 44.5° at ss −40 °C 1.8 V with high R and C (open)
+- Symptom: model bench at ss, −40 °C, 1.8 V, high R and C: phase margin 44.5° at vhi (crossover
+  1.043 MHz, Kv 537 MHz/V, Icp 90.1 µA) and 47.6° at the lock point; the slow-and-cold crossing at
+  1.71 V with typical R and C gives 47.7° at vhi.
+- Cause: against that crossing the filter's R is 14 % higher (4.90 against 4.31 kΩ) while Icp at
+  vhi is 3 % lower (90.1 against 92.6 µA, vhi at 1.150 against 1.092 V) and Kv alike, so the loop
+  gain at vhi is about 12 % higher and the crossover moves to where the control path's pole
+  (9.3 MHz) and the sampling delay cost more phase.
+- Status: open; no corner or crossing of the configurations runs this combination.

@@ -1,0 +1,152 @@
+# Crossings
+
+Before the corners count as closed, each block's shortest bench is run once, outside CI, at the
+crossings that the specification's ranges allow: slow and cold, fast and hot at low supply, and the
+passives against the transistors. The cases that failed there on the first cut are kept as rows of
+signoff/crossings.toml, each held at the crossing where it failed.
+
+| corner | process | vdd | temperature | R and C |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | −40 °C | typical |
+| ff_hot_low | ff | 1.71 V | 125 °C | typical |
+| ss_hot_lowrc | ss | 1.71 V | 125 °C | low |
+| ff_cold_highrc | ff | 1.89 V | −40 °C | high |
+
+## Figures at the crossings
+
+Every figure is from the schematic (ngspice with the kit's models, the blocks of commit 71f15d2),
+one run a bench and corner: `signoff sim CONFIG BENCH --corner NAME`, where CONFIG holds the four
+corners above and the benches of signoff/pll.toml, and shaper and pfdcp run with `--samples 0` (one
+nominal sample). A limit names its row in signoff/pll.limits.toml. Those rows are judged at tt, ss
+and ff, so at a crossing they are a measure of margin; the jitter row holds at tt alone.
+
+| figure | limit (row) | ss_cold | ff_hot_low | ss_hot_lowrc | ff_cold_highrc | bench |
+|---|---|---|---|---|---|---|
+| band 0 at the window's low end (0.5 V), MHz | ≤ 600 (band_low) | 249.7 | 518.3 | 389.2 | 379.6 | vco |
+| band 7 at the window's high end (1.2 V), MHz | ≥ 680 (band_high) | 903.0 | 1272.2 | 1061.1 | 1154.3 | vco |
+| least overlap of adjacent bands, % | ≥ 25 (band_overlap) | 90.6 | 61.6 | 72.6 | 81.0 | vco |
+| band 0 at 0.5 / 1.2 V, MHz | | 249.7 / 509.4 | 518.3 / 751.2 | 389.2 / 634.6 | 379.6 / 696.9 | vco |
+| band 1 at 0.5 / 1.2 V, MHz | | 274.1 / 577.9 | 607.9 / 869.1 | 456.5 / 731.6 | 439.9 / 805.7 | vco |
+| band 2 at 0.5 / 1.2 V, MHz | | 301.8 / 639.9 | 677.3 / 960.7 | 506.4 / 805.8 | 482.4 / 882.8 | vco |
+| band 3 at 0.5 / 1.2 V, MHz | | 329.7 / 697.6 | 732.9 / 1036.3 | 546.8 / 867.8 | 516.5 / 945.1 | vco |
+| band 4 at 0.5 / 1.2 V, MHz | | 356.6 / 751.9 | 779.1 / 1102.5 | 582.6 / 922.4 | 546.7 / 1000.9 | vco |
+| band 5 at 0.5 / 1.2 V, MHz | | 382.5 / 803.7 | 819.4 / 1163.0 | 616.0 / 969.8 | 574.6 / 1053.4 | vco |
+| band 6 at 0.5 / 1.2 V, MHz | | 407.5 / 853.6 | 856.4 / 1219.9 | 648.4 / 1014.2 | 601.0 / 1104.4 | vco |
+| band 7 at 0.5 / 1.2 V, MHz | | 431.8 / 903.0 | 891.2 / 1272.2 | 680.4 / 1061.1 | 626.2 / 1154.3 | vco |
+| band nearest 640 MHz at vmid | | 6 | 0 | 2 | 1 | vco |
+| that band at vmid, MHz | | 625.2 | 632.8 | 655.7 | 660.2 | vco |
+| that band at vlo / vhi (0.31 and 0.64 of vdd), MHz | | 430.1 / 801.4 | 530.7 / 721.9 | 522.4 / 769.9 | 492.2 / 809.9 | vco |
+| Kv at vlo / vmid / vhi, MHz/V | | 744 / 660 / 526 | 408 / 340 / 286 | 527 / 440 / 355 | 596 / 511 / 432 | vco |
+| ring and vco_vi power in that band at vmid, mW | | 3.95 | 1.63 | 2.76 | 2.23 | vco |
+| pump reference at vlo / vmid / vhi, µA | | 4.20 / 6.70 / 9.27 | 6.09 / 8.45 / 10.88 | 6.07 / 8.74 / 11.48 | 5.19 / 7.80 / 10.50 | vco |
+| pump window clipped to 0.5 to 1.2 V, V | | 0.50 / 1.20 | 0.50 / 1.20 | 0.50 / 1.20 | 0.50 / 1.20 | vco |
+| latest start from the DC point (16 cases), ns | | 2.88 | 2.48 | 2.80 | 1.64 | startup |
+| start after en rises, band 0 at vmid, ns | | 105.24 | 85.92 | 85.12 | 88.36 | startup |
+| ring set to 640 MHz ± 5 %, MHz | | 623.36 | 638.85 | 640.46 | 639.63 | shaper |
+| duty at the 0.5 pF load, one sample, % | 45 to 55, ± 3σ (duty) | 49.69 | 50.06 | 48.75 | 50.51 | shaper |
+| offset of zero net charge, one sample, ps | σ ≤ 10 (spe_mismatch) | −1.18 | −4.06 | −1.58 | −3.84 | pfdcp |
+| pointwise window (ramp from 0.3 to 1.4 V), V | | 0.30 / 1.40 | 0.30 / 1.40 | 0.30 / 1.40 | 0.30 / 1.40 | pfdcp |
+| Icp at vlo / vmid / vhi, µA | | 41.9 / 67.0 / 92.6 | 60.9 / 84.5 / 108.8 | 60.7 / 87.3 / 114.7 | 51.8 / 78.0 / 105.0 | pfdcp |
+| up and dn mismatch at vmid, % | | 0.084 | 0.080 | 0.094 | 0.073 | pfdcp |
+| reset pulse, ps | | 377 | 312 | 394 | 227 | pfdcp |
+| up / dn current to 90 % at vlo, ps | | 201 / 293 | 182 / 272 | 218 / 321 | 125 / 197 | pfdcp |
+| reset pulse beyond the later rise, ps | | 84 | 39 | 74 | 30 | pfdcp |
+| lo asserts / releases, V | | 0.522 / 0.536 | 0.524 / 0.537 | 0.522 / 0.534 | 0.577 / 0.592 | vmon |
+| hi asserts / releases, V | | 1.093 / 1.079 | 1.091 / 1.076 | 1.092 / 1.078 | 1.208 / 1.194 | vmon |
+| lo / hi assert point over vdd | | 0.3052 / 0.6390 | 0.3063 / 0.6382 | 0.3055 / 0.6389 | 0.3053 / 0.6392 | vmon |
+| lo / hi release point over vdd | | 0.3134 / 0.6313 | 0.3141 / 0.6295 | 0.3123 / 0.6305 | 0.3130 / 0.6317 | vmon |
+| hysteresis lo / hi, mV | | 14.0 / 13.2 | 13.4 / 14.9 | 11.7 / 14.4 | 14.7 / 14.1 | vmon |
+| assert point less its tap, lo / hi, mV | | −0.58 / 0.22 | 1.24 / −1.15 | −0.11 / −0.02 | −0.57 / 0.51 | vmon |
+| vmon / vhold power, µW | | 13.2 / 113.1 | 15.3 / 104.6 | 16.6 / 123.7 | 15.9 / 119.9 | vmon |
+| leakage into vctrl, vmon / vhold, pA | | 0.0 / 0.9 | 0.0 / 36.9 | 0.0 / 34.3 | 0.0 / 0.9 | vmon |
+| hold from 0 V: time constant / time to 1 mV, µs | | 2.32 / 14.36 | 2.43 / 15.15 | 1.93 / 12.03 | 2.77 / 17.47 | vmon |
+| lowest / highest input divided by 32, MHz | | 200 / 4000 | 600 / 6000 | 200 / 4000 | 200 / 6000 | divider |
+| band picked at vmid, vctrl at 640 MHz (V) | | 7, 0.791 | 0, 0.840 | 2, 0.779 | 1, 0.858 | model |
+| Kv, MHz/V, and Icp, µA, at the lock point | | 683, 65.6 | 326, 87.4 | 440, 84.8 | 510, 75.2 | model |
+| crossover at the lock point / vlo / vhi, MHz | 0.5 to 1.25 (crossover) | 0.894 / 0.658 / 0.972 | 0.646 / 0.561 / 0.690 | 0.725 / 0.624 / 0.775 | 0.862 / 0.698 / 0.998 | model |
+| phase margin at the same points, ° | ≥ 45 (phase_margin) | 49.0 / 51.9 / 47.7 | 51.1 / 51.7 / 50.5 | 48.7 / 48.9 / 48.4 | 48.5 / 51.8 / 45.3 | model |
+| lock time, µs | ≤ 15 (lock_time) | 3.25 | 3.25 | 2.75 | 4.65 | model |
+| reference spur, dBc | ≤ −35 (ref_spur) | −77.4 | −86.6 | −78.3 | −84.6 | model |
+| random jitter, estimate from device noise, ps | ≤ 15 at tt (jitter) | 15.10 | 17.72 | 14.32 | 14.05 | model |
+| of it: ring / control path / pump / R, ps | | 9.74 / 11.31 / 1.34 / 1.89 | 15.69 / 8.08 / 0.79 / 1.44 | 10.37 / 9.63 / 1.36 / 1.73 | 10.32 / 9.38 / 0.67 / 1.52 | model |
+| of it: control path through the pump / divider, ps | | 0.09 / 0.18 | 0.14 / 0.20 | 0.11 / 0.19 | 0.22 / 0.16 | model |
+| worst landing, half a step low / high, V | | 0.783 / 0.833 | 0.659 / 0.971 | 0.737 / 0.869 | 0.805 / 0.955 | model |
+| drift allowance, slower / faster, % | | 22.5 / 43.8 | 10.7 / 21.9 | 16.2 / 23.9 | 20.4 / 31.7 | model |
+
+Nothing misses a row of signoff/pll.limits.toml at a crossing. The thinnest margins are the phase
+margin at vhi at ff_cold_highrc (45.3°) and the crossover at vlo at ff_hot_low (0.561 MHz). The
+jitter estimate is over 15 ps at ff_hot_low (17.7 ps, the ring's own 15.7 ps) and at ss_cold
+(15.1 ps), where the specification sets no bound. At ss_cold the shaper bench sets the ring to
+623.4 MHz, 2.6 % low and inside the ± 5 % the bench allows. Every worst landing lies inside vmon's
+assert points with at least 0.12 V to spare (ff_hot_low, high side).
+
+Two findings stand in doc/failures.md (crossings): the start after en at ss_cold takes 105 ns, and
+at ff_hot_low the divider divides by 32 only from 460 MHz up (a rerun of its deck in 20 MHz steps),
+about 11 % below band 0's low end there (518.3 MHz).
+
+## Cases kept as rows
+
+| row (signoff/crossings.toml) | figure | limit | crossing | first cut | now |
+|---|---|---|---|---|---|
+| band_overlap_fast_hot | vco.overlap_pct | ≥ 30 % | ff_hot_low | 18.8 % | 61.6 % |
+| start_dc_slow_cold | startup.start_worst_ns | ≤ 100 ns | ss_cold | no /32 edge in 249 ns, band 0 at 0.5 V | 2.88 ns |
+| start_en_slow_cold | startup.en_start_ns | ≤ 220 ns | ss_cold | (no bench) | 105.24 ns |
+
+Both first-cut failures were mended in the oscillator (doc/failures.md, oscillator). Every tail leg
+now mirrors vco_vi's control current, so each band's span and step scale together and the overlap
+stays far above the row at every crossing; the cross-coupled loads at 0.43 of the diode keep the ring
+switching fully and monotonic in current down to about 50 µA a stage at ss −40 °C; and every bench
+starts the ring from its DC point with a 1 mV imbalance and judges each point alone. The en case is
+judged against the bench's own bound of 220 ns, since the logic waits SETTLE (40 µs at reset) after
+en before it counts.
+
+`signoff run signoff/crossings.toml` runs the vco bench at ff_hot_low and the startup bench at
+ss_cold alone. On this commit's blocks, with `-j 2`, it ended SIGNOFF PASS (2 passed) after 433 s,
+617 CPU seconds, with the figures of the table above.
+
+## Temperature drift
+
+The ring runs faster when hot at every process (doc/failures.md, oscillator: the cross-coupled
+loads switch fully, and the swing falls with the load's threshold). The table gives the band nearest
+640 MHz at vmid at one end of the temperature range and that band's frequency at vmid at both ends,
+at 1.8 V, with R and C as in the sign-off corner of the same process (typical at tt, high at ss, low
+at ff). The model bench's search, by the logic's rule, picks the same band at the five corners where
+it ran. The
+frequencies are from the vco bench (schematic) at those six corners; a band that the bench did not
+pick was read in a copy of its deck with every band at vmid, which reproduces the bench's own points
+exactly.
+
+| process | band at −40 °C | its f at vmid, −40 → 125 °C | drift | allowance faster, at −40 °C | band at 125 °C | its f at vmid, 125 → −40 °C | drift | allowance slower, at 125 °C |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 652.9 → 797.8 MHz | +22.2 % | 38.9 % | 1 | 667.2 → 552.3 MHz | −17.2 % | 16.4 % |
+| ss | 7 | 649.5 → 803.6 MHz | +23.7 % | 45.3 % | 3 | 642.3 → 499.6 MHz | −22.2 % | 15.0 % |
+| ff | 0 | 640.6 → 698.4 MHz | +9.0 % | 36.2 % | 0 | 698.4 → 640.6 MHz | −8.3 % | 19.5 % |
+
+The allowances are the model bench's drift_up_pct (at −40 °C) and drift_down_pct (at 125 °C) at the
+same corner. On the lock band's f(vctrl), as measured at calibration (run bands), drift_up_pct is
+100 (640 MHz / f(vlo) − 1): how much faster the ring may become, by the same factor at every vctrl,
+before the loop must take vctrl down to vlo's threshold (0.3056 of vdd) to hold 640 MHz.
+drift_down_pct is 100 (1 − 640 MHz / f(vhi)), the same towards vhi's threshold (0.6389 of vdd).
+The model bench stopped at ff 125 °C 1.8 V (a /32 reading of 1635 MHz at 0.396 V, from the divider
+below), so the ff allowance at 125 °C comes from the same formula on the vco bench's lock band
+there, 795.2 MHz at 0.64 of vdd.
+
+A die calibrated cold and heated to 125 °C stays in lock at every process, with vctrl above vlo.
+Calibrated hot and cooled to −40 °C, the tt and ss rings slow by more than the allowance, so vctrl
+reaches vhi and the logic recalibrates (DR5); the ff ring stays in lock. The drift is judged at
+vmid alone and taken as one factor at every vctrl.
+
+## Beyond the four crossings
+
+The drift runs and one more corner showed two cases that no corner or crossing of the configurations
+reaches (schematic, the same blocks).
+
+| case | run | figure |
+|---|---|---|
+| phase margin at ss −40 °C 1.8 V, high R and C | model bench | 44.5° at vhi (crossover 1.043 MHz), 47.6° at the lock point; row ≥ 45° |
+| lowest input divided by 32 at ff 125 °C | copies of the divider deck in 20 to 40 MHz steps | 460 MHz at 1.71 V, 500 MHz at 1.8 V, 600 MHz at 1.89 V |
+| band 0 at ff 125 °C 1.89 V, high R and C | vco bench | no whole /32 period at 0.5 V or at vlo (0.586 V), so band_low and overlap_pct print nothing; band 0 at vmid 637.5 MHz, band 1 at 0.5 V 590.0 MHz |
+
+At 500 MHz in at ff 125 °C 1.89 V the first four stages divide correctly and the fifth stage's
+output toggles at 44.6 and 19.2 ns where 64 ns are due (a copy of the divider deck with the stages'
+outputs saved), so the last ripple stage loses its state over its 16 ns half period.
