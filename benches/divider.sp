@@ -1,4 +1,4 @@
-* divider: highest input frequency that divclk + 5 x div2 + retime divide by 32 correctly (DR1)
+* divider: highest input frequency that divclk + 2 x div2 + 3 x div2s + retime divide by 32 correctly (DR1)
 * The input is a full-swing clock from a pulse source through a kit-device inverter (real edges);
 * div is loaded by the PFD's input inverter (0.5/1 um, kit devices). Each frequency is a separate
 * transient; div must show two successive periods of 32 input periods (within 1 %) after settling.
@@ -7,6 +7,7 @@
 * top when everything divides) and div_fmin_mhz (lowest frequency of the sweep divided correctly).
 .include ../spice/divclk.spice
 .include ../spice/div2.spice
+.include ../spice/div2s.spice
 .include ../spice/retime.spice
 .include ../spice/divider.spice
 

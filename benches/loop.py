@@ -46,7 +46,7 @@ LEAVES = cells.LEAVES
 PARENTS = cells.PARENTS
 # Which leaves each behavioural stand-in replaces (a parent stand-in takes its leaves with it).
 REPLACES = {"cp": ["cp_drv", "cp_core", "cp_ugb"], "vco": ["vco_vi", "vco_stage"],
-            "divider": ["divclk", "div2", "retime"]}
+            "divider": ["divclk", "div2", "div2s", "retime"]}
 STAND_INS = ROOT / "benches/behavioural"
 
 F_REF = 20e6            # reference, Hz

@@ -6,6 +6,7 @@
 .include ../spice/outbuf.spice
 .include ../spice/divclk.spice
 .include ../spice/div2.spice
+.include ../spice/div2s.spice
 .include ../spice/retime.spice
 .include ../spice/divider.spice
 

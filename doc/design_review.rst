@@ -21,10 +21,11 @@ the runs.
    * - DR1
      - divider slower than the ring's range, so the search can miscount
      - high
-     - divider from band 0 at 0.5 V to 1.2 x band 7's top; search upward, stop at the first count
-       above 256, reject a count not above the band below
-     - bench divider at tt, ss, ff and the crossings; every band read through the /32 output in
-       benches vco and model; logic cases divider_skips_in_search and
+     - divider from band 0 at 0.5 V to 1.2 x band 7's top (TSPC first stages, static late stages
+       that keep their state at ff, 125 C); search upward, stop at the first count above 256,
+       reject a count not above the band below
+     - bench divider at tt, ss, ff, the crossings and ff 125 C 1.89 V (doc/crossings.md); every band
+       read through the /32 output in benches vco and model; logic cases divider_skips_in_search and
        divider_skips_above_search_ff. Met
    * - DR2
      - Kv nonlinear over the landing range, Icp·R tracking only partly

@@ -5,7 +5,7 @@ named in the lines below (vdd, 0, en, up, dn, out, vctrl, vmid, iref, b0-b2, out
 """
 
 LEAVES = ["pfd", "cp_drv", "cp_core", "cp_ugb", "lpf", "vhold", "bias", "vco_vi", "vco_stage",
-          "shaper", "outbuf", "divclk", "div2", "retime", "vmon"]
+          "shaper", "outbuf", "divclk", "div2", "div2s", "retime", "vmon"]
 PARENTS = ["cp", "vco", "divider", "pll"]
 
 VMID_RATIO = 17 / 36        # vhold's tap: 17 of 36 equal units

@@ -1,9 +1,7 @@
 * div2: TSPC divide-by-2 (Yuan-Svensson true single-phase flop with its inverted output fed back),
-* rising-edge triggered, buffered q and qb. One cell for all five ripple stages, sized for the first:
-* it must divide up to 1.7 GHz at ff, 1.25 GHz at tt and 0.9 GHz at ss (DR1). benches/divider.sp
-* (signoff sim, schematic, whole divider with divclk and retime): correct from 200 MHz up to 6 GHz at
-* tt and ff (the sweep's top) and up to 4 GHz at ss (5 GHz fails); the divider takes 0.17 mW at
-* 640 MHz at tt (scratch run).
+* rising-edge triggered, buffered q and qb. The divider's first two stages, sized for the first:
+* it must divide up to 1.7 GHz at ff, 1.25 GHz at tt and 0.9 GHz at ss (DR1). Its dynamic nodes
+* leak away in tens of ns at ff and 125 C, so the slower stages are div2s.
 * x1: clk-low transparent stage (x1 = not x3); x2: precharged high while clk is low, evaluates
 * x1 on the rising edge; x3 = not x2 while clk is high, held while clk is low (state node).
 .subckt div2 clk q qb vdd vss

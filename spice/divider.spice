@@ -1,11 +1,12 @@
-* divider: divclk, five TSPC div2 stages in ripple (/32), retime clocked by divclk's output.
+* divider: divclk, two TSPC div2 stages and three static div2s stages in ripple (/32), retime
+* clocked by divclk's output.
 * Wiring only; the leaves come from their own files.
 .subckt divider in div vdd vss
 Xclk in ck vdd vss divclk
 Xd1 ck d1 d1b vdd vss div2
 Xd2 d1 d2 d2b vdd vss div2
-Xd3 d2 d3 d3b vdd vss div2
-Xd4 d3 d4 d4b vdd vss div2
-Xd5 d4 d5 d5b vdd vss div2
+Xd3 d2 d3 d3b vdd vss div2s
+Xd4 d3 d4 d4b vdd vss div2s
+Xd5 d4 d5 d5b vdd vss div2s
 Xrt d5 ck div vdd vss retime
 .ends divider

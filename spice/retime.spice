@@ -1,15 +1,8 @@
 * retime: TSPC flop on the /32 ripple output, clocked by divclk's output, so div's edge comes
 * from the 640 MHz clock and not from the ripple chain.
-* Sampling edge: RISING. The /32 ripple output d changes Tr after the rising clk edge that launched it
-* (clk = divclk's output): Tr = 0.64 (d falling) to 0.67 ns (d rising) at ff (1.89 V, -40 C) and
-* 1.08 to 1.15 ns at ss (1.71 V, 125 C), alike at 600 and 680 MHz (clk period 1.67-1.47 ns). With
-* the local clock buffer below, the flop takes the new d when d crosses vdd/2 up to +29 ps (d falling)
-* or +125 ps (d rising) after clk's rising edge at ss, and keeps the old d from +24 ps (falling) or
-* +88 ps (rising) at ff (d edge swept against clk in 20-100 ps steps). Margins of the rising edge:
-* setup 1.47 - 1.08 + 0.03 = 0.42 ns (ss, 680 MHz, d falling), hold 0.67 - 0.09 = 0.59 ns (ff, d
-* rising). The falling edge (T/2 = 0.74 ns at 680 MHz) would come only about 60 ps after d changes
-* at ff. (Scratch transients of the divider parent and of this cell with the sign-off's corner
-* headers, mismatch off.)
+* sampling edge rising: the ripple output changes 0.71 ns (ff) to 1.36 ns (ss) after the clock edge
+* that launched it, so at 640 MHz the next rising edge takes it with 0.24 ns of setup at ss and
+* 0.62 ns of hold at ff (scratch transients of the divider).
 .subckt retime d clk q vdd vss
 * local clock buffer (two small inverters): isolates the flop's clock load and delays sampling by
 * about 60-120 ps, which moves the sampling point away from the ss ripple edge (setup) toward the

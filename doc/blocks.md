@@ -18,12 +18,13 @@ to change or was added, the reason stands here.
 | shaper | inp inn out vdd vss | leaf | self-biased differential to single-ended |
 | outbuf | in out vdd vss | leaf | tapered chain for 0.5 pF |
 | divclk | in out vdd vss | leaf | divider's clock inverters |
-| div2 | clk q qb vdd vss | leaf | TSPC divide-by-2 |
+| div2 | clk q qb vdd vss | leaf | TSPC divide-by-2, the first two stages |
+| div2s | clk q qb vdd vss | leaf | **added:** static master-slave divide-by-2 for the last three stages, whose states last up to 40 ns at band 0's bottom; TSPC lost them by leakage at ff, 125 °C |
 | retime | d clk q vdd vss | leaf | flop on the /32 output |
 | vmon | vctrl tlo thi lo hi vdd vss | leaf | two comparators with hysteresis; own bias, so no bias port |
 | cp | up dn vctrl iref iugb vdd vss | parent | 2 cp_drv + cp_core + cp_ugb; iref is sunk by vco_vi and iugb by bias (the architecture leaves the parent's ports open) |
 | vco | vctrl en b0 b1 b2 iref outp outn vdd vss | parent | 4 vco_stage, the last crossed, + vco_vi; **changed:** vmid is gone and iref carries the pump's reference out to cp |
-| divider | in div vdd vss | parent | divclk + 5 div2 + retime (ports chosen here) |
+| divider | in div vdd vss | parent | divclk + 2 div2 + 3 div2s + retime (ports chosen here) |
 | pll | ref_in clk_out div en pfd_en hold b0 b1 b2 vlo vhi vdd vss | parent | as the architecture; vlo and vhi are vmon's lo and hi. Inside, xvco's iref drives xcp's iref and bias feeds cp's iugb only |
 
 ## Window monitor

@@ -448,6 +448,18 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   51.0 +- 0.52 % at ff and 50.1 +- 0.66 % at tt in scratch runs with a sine drive (0.32 mW at ff),
   not yet run with the ring.
 
+### Divider: TSPC late stages lose their state at ff, 125 °C
+- Symptom: divider bench at ff 125 °C divided by 32 only from 460 MHz (1.71 V), 500 MHz (1.8 V) and
+  600 MHz (1.89 V) up; below, div came at /8 or /16, and at 1.89 V with R and C high band 0 at 0.5 V
+  gave no /32 reading (crossings runs, doc/crossings.md).
+- Cause: the fifth div2 stage holds each state for 16 ns at a 500 MHz input, and the dynamic nodes
+  of a TSPC stage leak away in that time at ff and 125 °C.
+- Fix: the last three stages are div2s, a static master-slave flop with clocked feedback; the first
+  two stay TSPC for speed. Divider bench (schematic): 200 MHz (the sweep's bottom) to 4 GHz at ss and
+  to 6 GHz at ff 125 °C at 1.71 and 1.89 V. The ripple delay from divclk's rising edge to the /32
+  edge grew from 1.08 to 1.36 ns at ss and from 0.67 to 0.71 ns at ff (scratch transients at
+  640 MHz), which leaves retime 0.24 ns of setup at ss at 640 MHz.
+
 ### shaper bench: mismatch samples stuck in the transient operating point
 - Symptom: in a CI run 13 of the 90 shaper samples gave no duty, and in later runs at ss and ff
   single samples sat for over 15 minutes in ngspice's transient fallback for the operating point.
