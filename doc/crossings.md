@@ -150,3 +150,10 @@ reaches (schematic, the same blocks).
 At 500 MHz in at ff 125 °C 1.89 V the first four stages divide correctly and the fifth stage's
 output toggles at 44.6 and 19.2 ns where 64 ns are due (a copy of the divider deck with the stages'
 outputs saved), so the last ripple stage loses its state over its 16 ns half period.
+
+The divider case is mended: its last three stages are now div2s, a static master-slave flop
+(doc/failures.md, output path). On those blocks the divider bench divides by 32 from 200 MHz (the
+sweep's bottom) at tt, ss, ff, ss_cold, ff_hot_low and at ff 125 °C 1.89 V with typical and with
+high R and C, and the vco bench at ff 125 °C 1.89 V with high R and C gives band_low 501.4 MHz,
+band_high 1238.2 MHz and an overlap of 60.3 % (schematic, `signoff sim` with those corners added to
+a scratch copy of signoff/crossings.toml).
