@@ -1,7 +1,7 @@
 """The model bench (--model) and the closed-loop bench on transistors, at one corner.
 
 Both first measure the blocks and run the phase-domain model (model/blocks.py names its runs: pump,
-pump_noise, lock, filter, bands, isf, ringnoise, divider, dividernoise). The model's band search
+pump_noise, lock, filter, window, bands, isf, ringnoise, divider, dividernoise). The model's band search
 and the lock band's f(vctrl) (run bands) give the band and the preset for 640 MHz. The loop bench
 then runs, each printed figure naming its run:
 

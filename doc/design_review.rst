@@ -130,7 +130,7 @@ the runs.
      - band overlap 18.8 % at ff, 125 C, 1.71 V, low R
      - high
      - legs follow the control current, so the overlap no longer depends on corner or band
-     - rows band_* at tt, ss, ff; row band_overlap_crossing at ff_hot_low in
+     - rows band_* at tt, ss, ff; row band_overlap_fast_hot at ff_hot_low in
        signoff/crossings.toml. Met
    * - L3
      - the ring gave no /32 edges at slow and cold
@@ -169,9 +169,9 @@ the runs.
      - the loop bench spent most of its time on the open run and the run in lock
      - medium
      - ten cycles in lock and the open run in one transistor run; the shaper's mismatch samples in
-       two short runs
-     - CI's wall and CPU time, measured by .ci/run (doc/timing.md). Within 30 minutes and 150
-       CPU-minutes on 8 cores
+       two short runs; the model-moving fault aimed at a row judged at tt alone
+     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1588 s, within
+       30 minutes; 166.2 CPU-minutes, over the 150 (signoff/pending ci-cost)
    * - L10
      - drift after calibration unmeasured
      - medium

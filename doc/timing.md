@@ -75,9 +75,25 @@ taken before the pll's wire loads and the sixth curve point entered the oscillat
 
 ## CI cost
 
-With every bench at three corners the model and loop benches take 11 to 17 CPU-minutes (model) and
-33 to 40 CPU-minutes (loop, with its own model part), out of the 150 CPU-minutes that CI may spend;
-the longest single run, the loop bench at ff, takes about 16 wall minutes under load, inside the 30
-minutes that CI may take on 8 cores. A corner of the model bench takes 3.6 to 6.1 CPU-minutes, and a
-corner of the loop bench 4.8 to 10.5 CPU-minutes beyond its model part; both move by a third with
-the machine's load.
+`bash .ci/run` in a fresh clone on the 8-core machine with nothing else running, the two
+configurations signed off side by side (pll: every bench at tt, ss and ff and the faults; crossings:
+the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user and system time of
+.ci/run and its children, as `times` and /usr/bin/time report it.
+
+| run | wall | CPU | spec check | faults check |
+|---|---|---|---|---|
+| 2026-12-21, commit 0dbf662 | 2033 s | 175.7 min | 1307 s | 709 s |
+| 2026-12-21, commit 687fc38 | 1588 s | 166.2 min | 1329 s | 245 s |
+
+The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
+two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
+jitter row, which is judged at tt alone, and reruns one model bench. The shaper's mismatch samples
+take two runs of 23 ns where they took three (doc/failures.md): 337 CPU seconds at tt where
+they took 581.
+
+CPU seconds of single benches on the same blocks (`signoff sim ... --corner X`, schematic, with five
+to eight other runs on the machine): loop 517, 705 and 969 s (tt, ss, ff, each with its own model
+part), model 214 to 258 s a corner, vco 363 s (tt), shaper 337 to 388 s a corner (30 samples), pfdcp
+215 s (tt, 30 samples), vmon 23 s, startup 177 s (tt), and 617 s for the crossings configuration.
+The CPU time of a whole CI run is about a third above the sum of such figures, since every core is
+busy and the runs slow each other.
