@@ -9,8 +9,8 @@ its children) and 30 minutes of wall time on the 8-core machine.
 | 2 | the model-moving fault aimed at the jitter row, judged at tt alone, where the filter-resistor fault reran the model bench at three corners (faults check 709 to 245 s) | 1588 s | 166.2 min | fresh clone of commit 687fc38, 2026-12-21 |
 | 3 | the shaper's time step at 40 ps where it is 20 ps (scratch runs at tt, ss and ff, one sample): 5 to 15 % less CPU and a duty 0.04 to 0.12 % apart | not taken | | scratch runs, 2026-12-21 |
 
-Where the time goes: in the second run the loop bench's runs in lock took 371, 325 and 587 s and
-its settling runs 202, 237 and 167 s of wall time (tt, ss, ff), and before them each corner repeats
+Where the time goes: in the second run the loop bench's runs in lock took 385, 322 and 559 s and
+its settling runs 169, 195 and 137 s of wall time (tt, ss, ff), and before them each corner repeats
 the model bench's block measurements (about 215 to 260 CPU seconds a corner in single runs). Single
 runs of the other benches (doc/timing.md): vco 363 CPU seconds at tt, shaper 337 to 388 and pfdcp
 about 215 a corner for 30 samples, model 214 to 258 a corner, 617 for the crossings configuration.
