@@ -69,7 +69,7 @@ logic-reset:
 	$(SIM) logic_reset --corner tt
 
 logic-synth:
-	yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; check -assert; stat"
+	yosys -p "read_slang rtl/pll_ctrl_pkg.sv rtl/pll_ctrl.sv; synth -top pll_ctrl; check -assert; stat"
 
 logic-bands:
 	@set -e; for corner in tt ss ff; do for bench in vco pfdcp; do \

@@ -5,7 +5,7 @@ bench=$1
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
 
-sources=(rtl/pll_ctrl.sv)
+sources=(rtl/pll_ctrl_pkg.sv rtl/pll_ctrl.sv)
 [ "$bench" = pll_ctrl_tb ] && sources+=(benches/logic/plant.sv)
 iverilog -g2012 -Wall -Wno-timescale -I benches/logic -o "$out/$bench.vvp" \
   "${sources[@]}" "benches/logic/$bench.sv"

@@ -183,7 +183,7 @@ pfdcp benches at tt, ss and ff and regenerates the testbench plant's band tables
 | benches/ | ngspice decks (vco, startup, pfdcp, shaper, divider, vmon) and the model and loop benches (loop.py) |
 | benches/behavioural/ | stand-ins for the first closed loop; never in a signed-off bench |
 | benches/logic/ | the logic's testbench, plant, reset test and band-table generator |
-| rtl/ | the control logic (pll_ctrl.sv) |
+| rtl/ | the control logic (pll_ctrl.sv; register addresses in pll_ctrl_pkg.sv, shared with its testbench) |
 | model/ | the phase-domain model (phase.py), its block measurements (blocks.py, with the cells' instance lines in cells.py), the figures (figures.py), ngspice runs (spice.py) and waveform measurements (measure.py) |
 | tests/ | pytest; tests/cases/ holds inputs the project wrote, tests/faults/ the planted faults |
 | signoff/ | the configurations (pll, crossings), the locked limits, the pending list |
