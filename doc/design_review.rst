@@ -170,8 +170,8 @@ the runs.
      - medium
      - ten cycles in lock and the open run in one transistor run; the shaper's mismatch samples in
        two short runs; the model-moving fault aimed at a row judged at tt alone
-     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1588 s, within
-       30 minutes; 166.2 CPU-minutes, over the 150 (signoff/pending ci-cost)
+     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1557 s, within
+       30 minutes; 162.8 CPU-minutes, over the 150 (signoff/pending ci-cost)
    * - L10
      - drift after calibration unmeasured
      - medium

@@ -25,7 +25,7 @@ signoff/pll.limits.toml. Design review and where each finding stands: doc/design
 ## Results
 
 Every figure below is from the schematic (ngspice with the kit's models; no block is drawn yet),
-from the CI run of `bash .ci/run` in a fresh clone on 2026-12-21 (commit 687fc38; `signoff run
+from the CI run of `bash .ci/run` in a fresh clone on 2026-12-21 (commit 31d8e20; `signoff run
 signoff/pll.toml`, verdict SIGNOFF OPEN: only the flow rows, which are not built yet, are open), unless a row names another run. The loop bench's figures
 each name the run of benches/loop.py that made them (its docstring): inlock is one run of the whole
 transistor deck from the model's preset, first open (pfd_en = 0) to read the deck's own frequency,
@@ -143,7 +143,7 @@ that passes on the product; the CI run caught all three:
 
 ### CI's cost
 
-That CI run took 1588 s of wall time and 166.2 CPU-minutes (user and system time of .ci/run and
+That CI run took 1557 s of wall time and 162.8 CPU-minutes (user and system time of .ci/run and
 its children) on the 8-core machine with nothing else running: within the 30 minutes that CI may
 take there, over the 150 CPU-minutes it may spend (signoff/pending, ci-cost). doc/timing.md gives
 the split.

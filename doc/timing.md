@@ -84,6 +84,7 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 |---|---|---|---|---|
 | 2026-12-21, commit 0dbf662 | 2033 s | 175.7 min | 1307 s | 709 s |
 | 2026-12-21, commit 687fc38 | 1588 s | 166.2 min | 1329 s | 245 s |
+| 2026-12-21, commit 31d8e20 | 1557 s | 162.8 min | 1316 s | 225 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the

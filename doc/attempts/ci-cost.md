@@ -7,6 +7,7 @@ its children) and 30 minutes of wall time on the 8-core machine.
 |---|---|---|---|---|
 | 1 | the shaper's mismatch samples in two runs of 23 ns where they took three (581 to 337 CPU seconds at tt, 30 samples); the configurations signed off side by side | 2033 s | 175.7 min | fresh clone of commit 0dbf662, 2026-12-21 |
 | 2 | the model-moving fault aimed at the jitter row, judged at tt alone, where the filter-resistor fault reran the model bench at three corners (faults check 709 to 245 s) | 1588 s | 166.2 min | fresh clone of commit 687fc38, 2026-12-21 |
+| | the same code with the logic's register addresses in one package | 1557 s | 162.8 min | fresh clone of commit 31d8e20, 2026-12-21 |
 | 3 | the shaper's time step at 40 ps where it is 20 ps (scratch runs at tt, ss and ff, one sample): 5 to 15 % less CPU and a duty 0.04 to 0.12 % apart | not taken | | scratch runs, 2026-12-21 |
 
 Where the time goes: in the second run the loop bench's runs in lock took 385, 322 and 559 s and
