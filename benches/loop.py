@@ -1,9 +1,11 @@
 """The model bench (--model) and the closed-loop bench on transistors, at one corner.
 
-Both first measure the blocks and run the phase-domain model (model/blocks.py names its runs: pump,
-pump_noise, lock, filter, window, bands, isf, ringnoise, divider, dividernoise). The model's band search
-and the lock band's f(vctrl) (run bands) give the band and the preset for 640 MHz. The loop bench
-then runs, each printed figure naming its run:
+The model bench measures the blocks and runs the phase-domain model on them (model/blocks.py names
+its runs: pump, pump_noise, lock, filter, window, bands, isf, ringnoise, divider, dividernoise). The
+loop bench measures only what its runs and the model's lock transient take (pump, lock, filter,
+bands, and the control path's pole in run controlpole); the band search and the lock band's f(vctrl)
+(run bands) give the band and the preset for 640 MHz. The loop bench then runs, each printed figure
+naming its run:
 
 1. inlock (whole pll deck), open part: from the preset with pfd_en = 0, the ring started from its
    DC point with one stage 1 mV apart; the deck's own frequency (fdeck_mhz, DR8) over div's seventh
@@ -76,20 +78,37 @@ def corner():
             "temp": float(os.environ.get("SIGNOFF_TEMP", 27))}
 
 
-def model_bench(files, c, folder):
-    """The block measurements at this corner and the model on them."""
+def block_bench(files, c, folder):
     includes = [*files[:2], *(path for path in files[2:] if path.stem != "pll")]
-    bench = blocks.Bench(folder, blocks.Corner(c["name"], c["vdd"], c["temp"]), includes)
-    started = time.monotonic()
-    measured = figures.measure(bench)
+    return blocks.Bench(folder, blocks.Corner(c["name"], c["vdd"], c["temp"]), includes)
+
+
+def print_parameters(measured, started):
     print(f"# block measurements: {time.monotonic() - started:.0f} s")
     for name, value, comment in figures.parameters(measured):
         print(f"# {name} = {value:.6g}  ({comment})")
+
+
+def model_bench(files, c, folder):
+    """The block measurements at this corner and the model on them."""
+    started = time.monotonic()
+    measured = figures.measure(block_bench(files, c, folder))
+    print_parameters(measured, started)
     for name, value, comment in figures.evaluate(measured):
         print(f"{name} = {value:.4f}  $ model: {comment}")
     print("# devices that add most jitter (model, estimate from device noise): "
           + ", ".join(f"{device} {seconds * 1e12:.2f} ps" for device, seconds in figures.breakdown(measured)))
+    for name, value, comment in figures.lock_band(measured):
+        print(f"{name} = {value:.6g}  $ {comment}")
     plot_phase_noise(folder, measured, c)
+    return measured
+
+
+def loop_measurements(files, c, folder):
+    """The block measurements that the loop's runs take, at this corner."""
+    started = time.monotonic()
+    measured = figures.measure_loop(block_bench(files, c, folder))
+    print_parameters(measured, started)
     return measured
 
 
@@ -549,10 +568,11 @@ def main():
             timing(setup)
         elif behavioural:
             run_standalone(setup)
+        elif args.model:
+            model_bench(files, setup.corner, folder)
         else:
-            measured = model_bench(files, setup.corner, folder)
-            if not args.model:
-                run(setup, measured, whole=args.whole or os.environ.get("LOOP_WHOLE") == "1")
+            run(setup, loop_measurements(files, setup.corner, folder),
+                whole=args.whole or os.environ.get("LOOP_WHOLE") == "1")
     except (RunFailed, spice.SimulationFailed, ValueError) as error:
         print(f"{'model' if args.model else 'loop'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -61,9 +61,10 @@ set vdds = "$&vdv"
 let vm = 0.472*vddp
 set vms = "$&vm"
 
-* each run (23 ns) reads the ring's frequency from clk_out's rises after 6 ns (the ring starts
-* from its DC point within 3 ns); a run within 2.5 % of 640 MHz, or the third within 5 %, gives the
-* figures over eight periods (the duty settles within the first period). run 2 takes the band and
+* each run reads the ring's frequency from clk_out's rises after 6 ns (the ring starts from its DC
+* point within 3 ns). run 1 (16 ns, band 2 at vmid, which is nearly always more than 2.5 % off 640
+* MHz) reads only that; run 2 or 3 (23 ns), within 2.5 % of 640 MHz or the third within 5 %, gives
+* the figures over eight periods (the duty settles within the first period). run 2 takes the band and
 * vctrl that a ring current law f ~ ((24 + 9 band) units x (vctrl - 0.15 V))^0.45 puts at 640 MHz;
 * run 3 corrects vctrl by that law's slope, 0.55 f/(vctrl - 0.15 V) (the two bands' slope misleads
 * at ss, -40 C)
@@ -78,9 +79,15 @@ foreach r 1 2 3
   alterparam b1v = $&v1b
   alterparam b2v = $&v2
   alterparam vcv = $vcv
+  set tss = 23n
+  set tps = 22.9n
+  if $r eq 1
+    set tss = 16n
+    set tps = 15.9n
+  end
   reset
-  tran 20p 23n 0 20p
-  meas tran ishp avg i(vdds) from=6n to=22.9n > /dev/null
+  tran 20p $tss 0 20p
+  meas tran ishp avg i(vdds) from=6n to=$tps > /dev/null
   let psh = -ishp*$vdds*1e3
   set tranplot = "$curplot"
   linearize v(clk_out)
@@ -113,7 +120,7 @@ foreach r 1 2 3
   if $r eq 3
     let near = abs(fv - 640) le 32
   end
-  if near and ($nrises ge 10)
+  if near and ($nrises ge 10) and ($r gt 1)
     let tq = t0 - 50p
     set tqs = "$&tq"
     let hsum = 0

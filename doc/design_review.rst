@@ -44,8 +44,9 @@ the runs.
    * - DR4
      - band rows could pass where the product cannot reach the band
      - medium
-     - bands read as 32 x the /32 output; the pump's window measured in the same deck and the bands
-       judged at its ends clipped to 0.5-1.2 V
+     - bands read as 32 x the /32 output; the pump's window measured in the same bench (run window)
+       and the bands judged at its ends clipped to 0.5-1.2 V (run bands, the ring's reference into a
+       diode like the pump's reference unit)
      - benches vco (win_low_v, win_high_v) and pfdcp (window_low_v, window_high_v). Met
    * - DR5
      - temperature drift after calibration exceeds the tracking range

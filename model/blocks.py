@@ -542,13 +542,34 @@ class RingNoise:
     pole: float              # the control path's pole from vctrl to ntail, Hz
 
 
+def control_lines(bench, band, v_lock):
+    """The ring and its V-to-I in a band, vctrl from a source with an AC drive."""
+    vdd = bench.corner.vdd
+    return [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vhold hold 0 0",
+            *(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):g}" for k in range(3)),
+            f"vctl vctrl 0 dc {v_lock:.6f} ac 1", *cells.RING]
+
+
+CONTROL_AC = [f"ac dec 10 {POLE_BAND[0]:g} {POLE_BAND[1]:g}", f"let hr = real(v({cells.TAIL_NET}))",
+              f"let hi = imag(v({cells.TAIL_NET}))", "wrdata control_ac.txt hr hi"]
+
+
+def control_pole_from(folder):
+    data = np.loadtxt(folder / "control_ac.txt", ndmin=2)
+    return fit_pole(data[:, 0], data[:, 1] + 1j * data[:, 3])
+
+
+def control_pole(bench, band, v_lock):
+    """The control path's pole from vctrl to ntail with the ring at its DC point, for a bench that
+    makes no noise runs."""
+    spice.run(bench.folder, "controlpole", bench.deck("control path's pole", control_lines(bench, band, v_lock), CONTROL_AC))
+    return control_pole_from(bench.folder)
+
+
 def ring_noise(bench, band, v_lock, bias):
     """.noise with the ring nets held at each bias point; then the tail bias net's noise, its gain
     from vctrl and the control path's pole."""
-    vdd = bench.corner.vdd
-    lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vhold hold 0 0",
-             *(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):g}" for k in range(3)),
-             f"vctl vctrl 0 dc {v_lock:.6f} ac 1", *cells.RING,
+    lines = [*control_lines(bench, band, v_lock),
              *(f"vforce{k} {net} 0 {bias[0, k]:.6f}" for k, net in enumerate(cells.RING_NETS)),
              "hdma dm dmx vforce0 0.5", "hdmb dmx 0 vforce1 -0.5",
              "hcma cm cmx vforce0 0.5", "hcmb cmx 0 vforce1 0.5", ".options sparse"]
@@ -563,8 +584,7 @@ def ring_noise(bench, band, v_lock, bias):
     plot += 1
     control += [f"noise v({cells.TAIL_NET}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
                 "write tail.raw", "let gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])", "print gain",
-                f"ac dec 10 {POLE_BAND[0]:g} {POLE_BAND[1]:g}", f"let hr = real(v({cells.TAIL_NET}))",
-                f"let hi = imag(v({cells.TAIL_NET}))", "wrdata control_ac.txt hr hi"]
+                *CONTROL_AC]
     log = spice.run(bench.folder, "ringnoise", bench.deck("ring noise at the cycle's bias points", lines, control))
     spectra = {}
     frequency = None
@@ -575,8 +595,7 @@ def ring_noise(bench, band, v_lock, bias):
                 spectra.setdefault(device, np.zeros((2, len(bias), frequency.size)))[j, m] = spectrum
     gain = spice.printed(log, "gain")
     _, _, control_noise = noise_spectra(bench.folder / "tail.raw", cells.CONTROL_DEVICES)
-    data = np.loadtxt(bench.folder / "control_ac.txt", ndmin=2)
-    pole = fit_pole(data[:, 0], data[:, 1] + 1j * data[:, 3])
+    pole = control_pole_from(bench.folder)
     names = sorted(spectra)
     return RingNoise(frequency, names, np.array([spectra[name] for name in names]), gain, control_noise, pole)
 

@@ -26,17 +26,17 @@ class Measured:
     oscillator: phase.Curve
     v_lock: float
     lock: blocks.Lock
-    pump_noise: blocks.PumpNoise
-    sensitivity: blocks.Sensitivity
-    ring: blocks.RingNoise
-    switching: blocks.Switching
-    thresholds: tuple               # vctrl where vmon asserts lo and hi, V
+    control_pole: float             # vctrl to ntail, Hz
+    pump_noise: blocks.PumpNoise = None
+    sensitivity: blocks.Sensitivity = None
+    ring: blocks.RingNoise = None
+    switching: blocks.Switching = None
+    thresholds: tuple = None        # vctrl where vmon asserts lo and hi, V
 
 
-def measure(bench):
-    """Every block measurement the model takes, in one run folder at the bench's corner."""
+def _loop_parts(bench):
+    """Filter, pump, the band search with the lock band's f(vctrl), and the detector in lock."""
     lpf = blocks.filter_values(bench)
-    thresholds = blocks.window_thresholds(bench)
     up, down = blocks.pump_currents(bench)
     bands = blocks.bands(bench)
     volts, freqs = np.array(bands.curve).T
@@ -45,23 +45,38 @@ def measure(bench):
         raise MeasurementFailed(f"f(vctrl) of band {bands.chosen}: the fit misses a point by {oscillator.residual / 1e6:.3f} MHz")
     v_lock = oscillator.solve(F_TARGET)
     lock = blocks.lock_ripple(bench, v_lock)
-    pump = phase.Pump(up, down, lock.reset)
+    return dict(corner=bench.corner, lpf=lpf, pump=phase.Pump(up, down, lock.reset), bands=bands,
+                oscillator=oscillator, v_lock=v_lock, lock=lock)
+
+
+def measure(bench):
+    """Every block measurement the model takes, in one run folder at the bench's corner."""
+    thresholds = blocks.window_thresholds(bench)
+    parts = _loop_parts(bench)
+    band, v_lock = parts["bands"].chosen, parts["v_lock"]
     pump_noise = blocks.pump_noise(bench, v_lock)
-    sensitivity = blocks.impulse_sensitivity(bench, bands.chosen, v_lock)
-    ring = blocks.ring_noise(bench, bands.chosen, v_lock, sensitivity.bias)
+    sensitivity = blocks.impulse_sensitivity(bench, band, v_lock)
+    ring = blocks.ring_noise(bench, band, v_lock, sensitivity.bias)
     switching = blocks.divider_noise(bench, F_TARGET)
-    return Measured(bench.corner, lpf, pump, bands, oscillator, v_lock, lock, pump_noise, sensitivity, ring, switching,
-                    thresholds)
+    return Measured(**parts, control_pole=ring.pole, pump_noise=pump_noise, sensitivity=sensitivity, ring=ring,
+                    switching=switching, thresholds=thresholds)
+
+
+def measure_loop(bench):
+    """What the loop bench's runs take: filter, pump, bands, the detector in lock and the control
+    path's pole, without the noise runs and vmon's thresholds."""
+    parts = _loop_parts(bench)
+    return Measured(**parts, control_pole=blocks.control_pole(bench, parts["bands"].chosen, parts["v_lock"]))
 
 
 def loop_at(measured, v):
     return phase.Loop(float(measured.pump.icp(v)), float(measured.oscillator.slope(v)), measured.lpf, N_DIV, F_REF,
-                      measured.ring.pole)
+                      measured.control_pole)
 
 
 def control_tau(measured):
     """The control path's time constant, vctrl to the ring's current."""
-    return 1 / (2 * np.pi * measured.ring.pole)
+    return 1 / (2 * np.pi * measured.control_pole)
 
 
 def points(measured):
@@ -277,13 +292,14 @@ def parameters(measured):
     lpf = measured.lpf
     loop = loop_at(measured, measured.v_lock)
     below, above = steps(measured)
-    return [
+    rows = [
         ("band", measured.bands.chosen, "the logic's rule at Vmid (run bands)"),
         ("vmid_v", measured.bands.vmid, "run bands"),
         ("vlock_v", measured.v_lock, f"f(vctrl) of the band = 640 MHz (run bands, degree {CURVE_DEGREE} through {len(measured.bands.curve)} points)"),
         ("kv_lock_mhz_per_v", loop.kv / 1e6, "run bands"),
         ("icp_lock_ua", loop.icp * 1e6, "run pump"),
-        ("control_pole_mhz", measured.ring.pole / 1e6, "vctrl to ntail, single pole fitted up to 5 MHz, run ringnoise"),
+        ("control_pole_mhz", measured.control_pole / 1e6, "vctrl to ntail, single pole fitted up to 5 MHz, "
+         + ("run ringnoise" if measured.ring is not None else "ring at its DC point, run controlpole")),
         ("step_below_mhz", below / 1e6, "band step at Vmid, run bands"
          + ("; no band below, the step above stands for it" if measured.bands.chosen - 1 not in measured.bands.at_vmid else "")),
         ("step_above_mhz", above / 1e6, "band step at Vmid, run bands"
@@ -293,5 +309,24 @@ def parameters(measured):
         ("c2_pf", lpf.c2 * 1e12, "run filter"),
         ("reset_ps", measured.lock.reset * 1e12, "run lock"),
         ("lock_charge_fc", measured.lock.charge * 1e15, "net charge a cycle at zero skew, run lock"),
-        ("f_kicked_mhz", measured.sensitivity.f_osc / 1e6, "run isf"),
+    ]
+    if measured.sensitivity is not None:
+        rows.append(("f_kicked_mhz", measured.sensitivity.f_osc / 1e6, "run isf"))
+    return rows
+
+
+def lock_band(measured):
+    """The lock band at vmon's thresholds and at Vmid, for the logic's plant: (name, value, comment)."""
+    low, high = measured.thresholds
+    band = measured.bands.chosen
+    vmid = measured.bands.vmid
+    curve = measured.oscillator
+    return [
+        ("band_vmid", band, "run bands: the logic's band at Vmid"),
+        ("v_vlo", low, "vmon's low threshold (run window)"),
+        ("f_vlo_mhz", float(curve(low)) / 1e6, f"band {band} there, on the fit through run bands"),
+        ("v_vmid", vmid, "run bands"),
+        ("f_vmid_mhz", measured.bands.at_vmid[band] / 1e6, f"band {band} there, run bands"),
+        ("v_vhi", high, "vmon's high threshold (run window)"),
+        ("f_vhi_mhz", float(curve(high)) / 1e6, f"band {band} there, on the fit through run bands"),
     ]

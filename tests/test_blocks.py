@@ -137,9 +137,18 @@ def measured_stand_in(f_mid=624e6, steps=(120e6, 90e6), chosen=1, pole=10e6):
                       phase.Sampled(pump_volts, np.full(14, 100e-6), "dn"), 230e-12)
     bands = blocks.Bands(0.85, [], chosen, {chosen - 1: f_mid - steps[0], chosen: f_mid, chosen + 1: f_mid + steps[1]},
                          [])
-    ring = blocks.RingNoise(None, [], None, 1.0, {}, pole)
     return figures.Measured(blocks.Corner("tt", 1.8, 27), phase.Filter(7.63e3, 103.7e-12, 6.9e-12), pump, bands,
-                            curve, curve.solve(640e6), None, None, None, ring, None, (0.55, 1.15))
+                            curve, curve.solve(640e6), None, pole, thresholds=(0.55, 1.15))
+
+
+def test_lock_band_for_the_plant():
+    # 624 MHz at 0.85 V and 230 MHz/V: 555 MHz at vlo (0.55 V), 693 MHz at vhi (1.15 V)
+    rows = {name: value for name, value, _ in figures.lock_band(measured_stand_in())}
+    assert rows["band_vmid"] == 1
+    assert (rows["v_vlo"], rows["v_vmid"], rows["v_vhi"]) == (0.55, 0.85, 1.15)
+    assert rows["f_vlo_mhz"] == pytest.approx(555.0, abs=1e-6)
+    assert rows["f_vmid_mhz"] == pytest.approx(624.0, abs=1e-6)
+    assert rows["f_vhi_mhz"] == pytest.approx(693.0, abs=1e-6)
 
 
 def test_landings_half_a_step_each_way():

@@ -180,7 +180,7 @@ pfdcp benches at tt, ss and ff and regenerates the testbench plant's band tables
 | folder | what |
 |---|---|
 | spice/ | one block a file; parents cp, vco, divider, pll wire the leaves |
-| benches/ | ngspice decks (vco, startup, pfdcp, shaper, divider, vmon) and the model and loop benches (loop.py) |
+| benches/ | ngspice decks (startup, pfdcp, shaper, divider, vmon; the vco bench's window and bands decks, run by vco.py) and the model and loop benches (loop.py) |
 | benches/behavioural/ | stand-ins for the first closed loop; never in a signed-off bench |
 | benches/logic/ | the logic's testbench, plant, reset test and band-table generator |
 | rtl/ | the control logic (pll_ctrl.sv; register addresses in pll_ctrl_pkg.sv, shared with its testbench) |

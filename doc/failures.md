@@ -341,7 +341,10 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   ngspice with "Undefined parameter [rrdl]" in the kit's resistor models.
 - Cause: not found; any `.if` in a deck with the kit's model files gives it, while the same
   construct without the kit works and follows alterparam and reset.
-- Fix: none; the vco bench keeps the pump in every run, which costs about 40 % of each band run.
+- Fix: the vco bench is a command, benches/vco.py, that runs the pump's window deck (run window)
+  and then the bands deck without the pump at the window's ends (run bands), the ring's reference
+  into a diode like the pump's reference unit: 186 CPU seconds at tt where the one deck with the
+  pump and four more points took 580 (single runs side by side, 2026-12-21).
 
 ### DC point lost again with mismatch at ff, -40 °C
 - Symptom: in the shaper bench's 30 mismatch samples at ff, three of the first seven spent over
