@@ -170,9 +170,10 @@ the runs.
      - the loop bench spent most of its time on the open run and the run in lock
      - medium
      - ten cycles in lock and the open run in one transistor run; the shaper's mismatch samples in
-       two short runs; the model-moving fault aimed at a row judged at tt alone
-     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1557 s, within
-       30 minutes; 162.8 CPU-minutes, over the 150 (signoff/pending ci-cost)
+       two short runs; the model-moving fault aimed at a row judged at tt alone; the vco bench's band
+       runs without the pump; the loop bench measures only what its runs take
+     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1416 s and
+       127.6 CPU-minutes (commit 5be898d), within 30 minutes and 150 CPU-minutes. Met
    * - L10
      - drift after calibration unmeasured
      - medium

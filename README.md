@@ -25,7 +25,7 @@ signoff/pll.limits.toml. Design review and where each finding stands: doc/design
 ## Results
 
 Every figure below is from the schematic (ngspice with the kit's models; no block is drawn yet),
-from the CI run of `bash .ci/run` in a fresh clone on 2026-12-21 (commit 31d8e20; `signoff run
+from the CI run of `bash .ci/run` in a fresh clone on 2026-12-21 (commit 5be898d; `signoff run
 signoff/pll.toml`, verdict SIGNOFF OPEN: only the flow rows, which are not built yet, are open), unless a row names another run. The loop bench's figures
 each name the run of benches/loop.py that made them (its docstring): inlock is one run of the whole
 transistor deck from the model's preset, first open (pfd_en = 0) to read the deck's own frequency,
@@ -39,23 +39,23 @@ are those of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, R and C
 
 | row | figure | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|---|
-| band_low | lowest band at the window's low end (0.5 V) | ≤ 600 MHz | 371.2 | 333.6 | 450.6 | vco |
-| band_high | highest band at the window's high end (1.2 V) | ≥ 680 MHz | 1109.7 | 947.8 | 1388.3 | vco |
-| band_overlap | least overlap of adjacent bands | ≥ 25 % | 78.2 | 72.4 | 80.7 | vco |
+| band_low | lowest band at the window's low end (0.5 V) | ≤ 600 MHz | 371.3 | 333.7 | 450.5 | vco, run bands |
+| band_high | highest band at the window's high end (1.2 V) | ≥ 680 MHz | 1115.5 | 944.9 | 1364.5 | vco, run bands |
+| band_overlap | least overlap of adjacent bands | ≥ 25 % | 78.3 | 72.3 | 80.8 | vco, run bands |
 | spe_mismatch | σ of the PFD and pump offset, 30 samples | ≤ 10 ps | 3.69 | 4.52 | 3.07 | pfdcp |
-| duty | duty at 0.5 pF, mean ± 3σ of 30 samples | 45–55 % | 46.91–52.06 | 45.80–51.34 | 47.63–52.98 | shaper |
+| duty | duty at 0.5 pF, mean ± 3σ of 30 samples | 45–55 % | 46.91–52.05 | 45.81–51.34 | 47.62–52.97 | shaper |
 | crossover | crossover at vlo, the lock point and vhi (least–greatest) | 0.5–1.25 MHz | 0.677–0.941 | 0.616–0.805 | 0.724–1.015 | model |
 | phase_margin | phase margin at the same points, sampling delay included | ≥ 45° | 47.1–51.2 | 47.3–51.5 | 47.6–49.8 | model |
 | lock_time | end of search to within 100 ps, worst landing and phase | ≤ 15 µs | 3.45 | 4.70 | 2.20 | model |
 | ref_spur | reference spur from the pump's current in lock | ≤ −35 dBc | -77.9 | -80.7 | -81.7 | model |
 | jitter | random jitter 10 kHz–10 MHz, estimate from device noise | ≤ 15 ps (tt) | 13.52 | — | — | model |
 | jitter_slow | the same at ss (stretch row) | ≤ 15 ps (ss) | — | 16.82 | — | model |
-| spe_loop | static phase error at the PFD inputs, last 20 cycles | ±30 ps | 7.36 | 8.13 | 5.34 | loop, run settle |
-| locked_tt | largest phase error, last 20 cycles after the 5 ns step (tt) | ≤ 100 ps | 7.47 | — | — | loop, run settle |
-| locked | the same at every corner | ≤ 100 ps | 7.47 | 8.31 | 5.45 | loop, run settle |
-| locked_tt_freq | output frequency in lock (tt) | 639.8–640.2 MHz | 640.0000 | — | — | loop, run settle |
-| locked_freq | the same at every corner | 639.8–640.2 MHz | 640.0000 | 640.0003 | 639.9999 | loop, run settle |
-| model_agreement | model against the settling run, first 60 cycles | ≤ 20 % | 1.51 | 1.19 | 1.74 | loop |
+| spe_loop | static phase error at the PFD inputs, last 20 cycles | ±30 ps | 7.60 | 8.38 | 5.30 | loop, run settle |
+| locked_tt | largest phase error, last 20 cycles after the 5 ns step (tt) | ≤ 100 ps | 7.80 | — | — | loop, run settle |
+| locked | the same at every corner | ≤ 100 ps | 7.80 | 8.64 | 5.40 | loop, run settle |
+| locked_tt_freq | output frequency in lock (tt) | 639.8–640.2 MHz | 640.0003 | — | — | loop, run settle |
+| locked_freq | the same at every corner | 639.8–640.2 MHz | 640.0003 | 640.0004 | 640.0001 | loop, run settle |
+| model_agreement | model against the settling run, first 60 cycles | ≤ 20 % | 1.51 | 1.18 | 1.72 | loop |
 | power | whole IP from its supply, 0.5 pF load, in lock | ≤ 36 mW (tt) | 5.37 | — | — | loop, run inlock |
 | logic_failures | failed checks of the logic's testbench | 0 | 0 | — | — | logic |
 | logic_cases | cases run | ≥ 5 | 25 | — | — | logic |
@@ -71,8 +71,8 @@ A dash marks a corner where the row is not judged (the specification names fewer
 rows are printed at tt alone, and the logic rows come from one run with no process corner. The
 last four rows are the project's own (signoff/pll.toml).
 
-The goal static_phase_error_ps, |spe_loop| + 3 × spe_mismatch at the worst corners, is 21.70 ps
-(limit 30 ps); its stretch margin against 15 ps is −6.70 ps, so the stretch is missed (goals check
+The goal static_phase_error_ps, |spe_loop| + 3 × spe_mismatch at the worst corners, is 21.96 ps
+(limit 30 ps); its stretch margin against 15 ps is −6.95 ps, so the stretch is missed (goals check
 of the same run). The ss jitter is a stretch row and is missed at 16.82 ps.
 
 The model's parameters, measured in the same runs of the model bench:
@@ -93,7 +93,9 @@ The model's parameters, measured in the same runs of the model bench:
 
 The loop bench's transistor run in lock (run inlock) read the deck's own frequency with pfd_en = 0
 as 639.990, 640.031 and 640.029 MHz (tt, ss, ff) and 640.108, 639.982 and 639.952 MHz over its
-ten cycles in lock; the settling run settled within 131, 161 and 101 reference cycles.
+ten cycles in lock; the settling run settled within 121, 151 and 101 reference cycles. The loop
+bench takes the control path's pole with the ring at its DC point (run controlpole: 7.89, 6.23 and
+9.97 MHz), where the model bench takes it at the ring's bias points (run ringnoise).
 
 doc/plots/lock_tt.png (loop bench at tt, run settle, from that CI run) shows vctrl and the phase
 error at the PFD inputs after the 5 ns step. doc/plots/phase_noise_tt.png (model bench at tt, the
@@ -108,7 +110,7 @@ the same CI run gave SIGNOFF PASS on them (schematic):
 
 | row | figure | limit | crossing | result |
 |---|---|---|---|---|
-| band_overlap_fast_hot | least overlap of adjacent bands | ≥ 30 % | ff, 125 °C, 1.71 V | 61.4 % |
+| band_overlap_fast_hot | least overlap of adjacent bands | ≥ 30 % | ff, 125 °C, 1.71 V | 61.5 % |
 | start_dc_slow_cold | latest start from the DC point with a 1 mV imbalance, every band | ≤ 100 ns | ss, −40 °C, 1.71 V | 2.88 ns |
 | start_en_slow_cold | start after en rises | ≤ 220 ns (the logic waits 40 µs) | ss, −40 °C, 1.71 V | 105.2 ns |
 
@@ -119,8 +121,9 @@ calibration at each process, and the cases found beyond the crossings.
 
 The logic rows are from the same CI run. The testbench runs rtl/pll_ctrl.sv in Icarus against a
 plant built from the model's equations (phase domain, doc/blocks.md): band tables and the pump's
-law from the vco and pfdcp benches at tt, ss and ff (schematic, benches/logic/vco_*.txt and
-pfdcp_*.txt, generated by `make logic-bands`), the filter of spice/lpf.spice and vmon's thresholds
+law from the vco and pfdcp benches and the lock band's curvature from the model bench at tt, ss and
+ff (schematic, benches/logic/vco_*.txt, pfdcp_*.txt and model_*.txt, generated by `make
+logic-bands`), the filter of spice/lpf.spice and vmon's thresholds
 from the vmon bench. No case uses transistors. Its 25 cases: registers; lock after reset with no
 register write at tt, ss and ff; a calibration that cannot succeed (tt, ss); a dead oscillator; a
 bias that starts only on the retry; clk_div stopping in TRACK; recalibration from vhi and from vlo;
@@ -143,10 +146,10 @@ that passes on the product; the CI run caught all three:
 
 ### CI's cost
 
-That CI run took 1557 s of wall time and 162.8 CPU-minutes (user and system time of .ci/run and
-its children) on the 8-core machine with nothing else running: within the 30 minutes that CI may
-take there, over the 150 CPU-minutes it may spend (signoff/pending, ci-cost). doc/timing.md gives
-the split.
+That CI run took 1416 s of wall time and 127.6 CPU-minutes (user and system time of .ci/run and
+its children) on the 8-core machine, with other work (layout checks and short ngspice runs)
+starting on it during its second half: within the 30 minutes and the 150 CPU-minutes that CI may
+take. doc/timing.md gives the split.
 
 ## Sign-off
 

@@ -85,12 +85,17 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-21, commit 0dbf662 | 2033 s | 175.7 min | 1307 s | 709 s |
 | 2026-12-21, commit 687fc38 | 1588 s | 166.2 min | 1329 s | 245 s |
 | 2026-12-21, commit 31d8e20 | 1557 s | 162.8 min | 1316 s | 225 s |
+| 2026-12-21, commit 5be898d | 1416 s | 127.6 min | 1166 s | 234 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
 jitter row, which is judged at tt alone, and reruns one model bench. The shaper's mismatch samples
 take two runs of 23 ns where they took three (doc/failures.md): 337 CPU seconds at tt where
 they took 581.
+
+The fourth run's vco bench leaves the pump out of its band runs and reads the band ends alone, and
+the loop bench makes only the block measurements that its runs take (doc/attempts/ci-cost.md);
+other work started on the machine during that run's second half.
 
 CPU seconds of single benches on the same blocks (`signoff sim ... --corner X`, schematic, with five
 to eight other runs on the machine): loop 517, 705 and 969 s (tt, ss, ff, each with its own model

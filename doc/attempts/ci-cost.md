@@ -9,6 +9,7 @@ its children) and 30 minutes of wall time on the 8-core machine.
 | 2 | the model-moving fault aimed at the jitter row, judged at tt alone, where the filter-resistor fault reran the model bench at three corners (faults check 709 to 245 s) | 1588 s | 166.2 min | fresh clone of commit 687fc38, 2026-12-21 |
 | | the same code with the logic's register addresses in one package | 1557 s | 162.8 min | fresh clone of commit 31d8e20, 2026-12-21 |
 | 3 | the shaper's time step at 40 ps where it is 20 ps (scratch runs at tt, ss and ff, one sample): 5 to 15 % less CPU and a duty 0.04 to 0.12 % apart | not taken | | scratch runs, 2026-12-21 |
+| 4 | the vco bench's band runs without the pump (a command, benches/vco.py: the pump's window deck, then the bands deck, the ring's reference into a diode like the pump's reference unit), its sixteen band-end points only, each started by a kick instead of a second operating point; the loop bench's block measurements limited to filter, pump, bands, the detector in lock and the control path's pole; the shaper's first run 16 ns | 1416 s | 127.6 min | fresh clone of commit 5be898d, 2026-12-21 |
 
 Where the time goes: in the second run the loop bench's runs in lock took 385, 322 and 559 s and
 its settling runs 169, 195 and 137 s of wall time (tt, ss, ff), and before them each corner repeats
@@ -17,7 +18,9 @@ runs of the other benches (doc/timing.md): vco 363 CPU seconds at tt, shaper 337
 about 215 a corner for 30 samples, model 214 to 258 a corner, 617 for the crossings configuration.
 Measured CI CPU time is about a third above the sum of single-run figures, since every core is busy.
 
-Left to try: the loop bench's block measurements limited to what its runs use (filter, pump, bands,
-lock and the control path's pole, without the impulse sensitivity, the noise runs and the model's
-own figures), which saves about 45 CPU seconds a corner; fewer points or shorter reads in the vco
-bench, whose 0.5 V points each simulate over 400 ns.
+The fourth attempt meets both bounds. Single runs side by side at tt: the vco bench took 186 CPU
+seconds where the one deck with the pump took 580; a band run without the pump took about half the
+time of one with it (10.6 and 18.1 s for the same point), the frequencies within 0.03 %. Without the
+pump's second reference copy on the ring's reference node, band 7 at 1.2 V reads 1.7 % lower at ff
+(1364.5 MHz where it read 1388.3); the model bench's oscillator deck, which has the same diode, put
+ff's lock point within 0.005 % of the whole pll deck's own frequency (loop bench, run inlock).
