@@ -6,11 +6,12 @@
 CONFIG  ?= signoff/pll.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model phase-noise behavioural timing loop-whole \
-        logic logic-reset logic-synth logic-bands
+        logic logic-reset logic-synth logic-bands layout layout-plot
 
 lock:
 	$(SIM) loop --corner tt
@@ -22,7 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # configurations side by side, each log printed whole once all have ended
-signoff: pending
+signoff: pending layout
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -86,3 +87,12 @@ logic-bands:
 	  > benches/logic/model_$$corner.txt; \
 	done
 	$(PYTHON) benches/logic/bands.py benches/logic/plant.toml -o benches/logic/bands.svh
+
+# The drawn pump: cp_drv, cp_core and cp_ugb as GDS in build/gds, checked by signoff/cp.toml. The
+# Python must have the klayout module ($PYTHON_EXE on the project's machines).
+layout:
+	$(KLAYOUT_PYTHON) layout/cp.py build/gds
+
+# doc/plots/cp_layout.png from those GDS files; prints each leaf's area.
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/cp.py --plot build/gds doc/plots/cp_layout.png

@@ -29,14 +29,4 @@ XS1 out upn src vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=2
 XS2 idle upp src vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ S2: source to idle while not up
 XS3 out dnp snk vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ S3: sink from out while dn
 XS4 idle dnn snk vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ S4: sink from idle while not dn
-
-* estimated wire loads
-Cwsrc src vss 5f  $ cascode drain to two switches
-Cwsnk snk vss 5f  $ cascode drain to two switches
-Cwout out vss 10f  $ pump output to the filter pin
-Cwidle idle vss 5f  $ idle to the buffer
-Cwpg pg vss 5f  $ mirror gate line across the units
-Cwpcas iref vss 5f  $ cascode gate line across the units
-Cwnb nb vss 5f  $ mirror gate line across the units
-Cwncas ncas vss 5f  $ cascode gate line across the units
 .ends cp_core

@@ -27,13 +27,4 @@ XX1n n3 p3 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=
 XX1p n3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ p3 -> n3
 XX2n p3 n3 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ n3 -> p3
 XX2p p3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ n3 -> p3
-* estimated wire loads
-Cwp1 p1 vss 1f  $ local
-Cwp2 p2 vss 1f  $ local
-Cwp3 p3 vss 1f  $ local
-Cwn1 n1 vss 1f  $ local
-Cwn2 n2 vss 1f  $ local
-Cwn3 n3 vss 1f  $ local
-Cwoutp outp vss 3f  $ to the switch gates
-Cwoutn outn vss 3f  $ to the switch gates
 .ends cp_drv

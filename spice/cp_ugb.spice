@@ -17,8 +17,4 @@ XM5 out b vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 m=2 ad=3.48 as=3.48 pd=24
 XM6 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 120 uA: sources the sink's current into idle while up is on
 XCC b out sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ Miller capacitor, about 1 pF: the large mirror's pole needs it
 XCO out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF on idle: absorbs the switches' charge
-
-* estimated wire loads
-Cwout out vss 5f  $ output to cp_core's idle
-Cwb b vss 2f  $ first-stage output
 .ends cp_ugb

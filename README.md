@@ -24,7 +24,8 @@ signoff/pll.limits.toml. Design review and where each finding stands: doc/design
 
 ## Results
 
-Every figure below is from the schematic (ngspice with the kit's models; no block is drawn yet),
+Every figure below is from the schematic (ngspice with the kit's models; no drawn block is back in
+the loop yet),
 from the CI run of `bash .ci/run` in a fresh clone on 2026-12-21 (commit 31d8e20; `signoff run
 signoff/pll.toml`, verdict SIGNOFF OPEN: only the flow rows, which are not built yet, are open), unless a row names another run. The loop bench's figures
 each name the run of benches/loop.py that made them (its docstring): inlock is one run of the whole
@@ -148,6 +149,36 @@ its children) on the 8-core machine with nothing else running: within the 30 min
 take there, over the 150 CPU-minutes it may spend (signoff/pending, ci-cost). doc/timing.md gives
 the split.
 
+### Drawn pump
+
+layout/cp.py draws the pump's three leaves with klayout.db from the kit's layers (`make layout`,
+GDS in build/gds; `make layout-plot` redraws doc/plots/cp_layout.png and prints the areas). The
+matched devices stand common-centroid or interdigitated, with a dummy at each end of every row: the
+PMOS units in four rows with the halves of XMP1 and XMP2 crossed, the NMOS units with XMN2 in the
+middle, each cascode row with its single units in the middle between two groups of five, S1/S2 and
+S3/S4 as ABBA, cp_ugb's input pair as ABBAABBA and its mirror in two crossed rows. Guard rings enclose the NMOS and PMOS halves of cp_core and cp_ugb,
+with tap strips between the rows. In cp_drv every stage is an inverter whose fingers run from the
+NMOS row to the PMOS row, the complement chain mirrors the true chain, and outp and outn share one
+track. RN and RP are one straight segment each, and cp_ugb's capacitors sit on the MIM layers.
+
+A run of `signoff run signoff/cp.toml --only drc,lvs,pex` on 2026-12-21 on this layout found no
+violation in the kit's KLayout deck or in Magic's full rules for any leaf (antenna rules are not
+run), and matched each leaf's devices and ports:
+
+| leaf | size | area | LVS | wiring capacitance (extracted) |
+|---|---|---|---|---|
+| cp_drv | 31.18 × 14.43 µm | 450 µm² | 20 devices, 5 ports | 90.0 fF |
+| cp_ugb | 86.53 × 55.60 µm | 4811 µm² | 10 devices, 5 ports | 554.9 fF |
+| cp_core | 202.65 × 124.04 µm | 25137 µm² | 16 devices, 9 ports | 3085.1 fF |
+
+Most of the wiring capacitance lies between vdd and vss. Summed for each net over the coupling
+capacitors of build/extracted/CELL.spice (`signoff extract`, capacitance only), the wiring adds
+41.2 fF on src, 16.5 fF on snk, 6.8 fF on out and 6.0 fF on idle in cp_core, 16.4 fF on p3,
+17.3 fF on n3 and 6.2 fF on each of outp and outn in cp_drv, and 84.6 fF on b in cp_ugb. The
+schematics' estimated loads were 1 to 10 fF. The extraction names RN and RP as
+sky130_fd_pr__res_high_po_0p69, which gives 6.3 % and 5.6 % more than the schematic's generic model
+at the same size (doc/failures.md). The pump's row cp_offset waits for its bench (signoff/pending).
+
 ## Sign-off
 
 The project needs the sign-off command `signoff` (installed on the project's machines; `signoff
@@ -164,10 +195,10 @@ On a fresh machine two commands do all set-up:
     make lock     # the main job: the loop run at the typical corner, writes doc/plots/lock_tt.png
     make test     # the tests (pytest), then `signoff run` whole on each configuration in signoff/
 
-`bash .ci/run` installs the Python packages (requirements.txt) and runs `make test`, which signs off
-the configurations side by side and prints each one's log whole when both have ended. One target a
-bench runs it at one corner while designing: `make vco`, `make pfdcp`, `make shaper`, `make
-divider`, `make model`, `make loop` (CORNER=ss or ff for the others); `make phase-noise` redraws
+`bash .ci/run` installs the Python packages (requirements.txt) and runs `make test`, which draws the
+pump (`make layout`), signs off the configurations side by side and prints each one's log whole
+when all have ended. One target a bench runs it at one corner while designing: `make vco`, `make
+pfdcp`, `make shaper`, `make divider`, `make model`, `make loop` (CORNER=ss or ff for the others); `make phase-noise` redraws
 doc/plots/phase_noise_tt.png from a model run at tt; `make behavioural BEHAVIOURAL=pfd,cp,...`
 closes the loop with stand-ins from benches/behavioural/; `make timing` times 0.5 µs of the whole
 deck (doc/timing.md). `make logic` and `make logic-reset` run the logic's testbench and reset
@@ -186,5 +217,6 @@ pfdcp benches at tt, ss and ff and regenerates the testbench plant's band tables
 | rtl/ | the control logic (pll_ctrl.sv; register addresses in pll_ctrl_pkg.sv, shared with its testbench) |
 | model/ | the phase-domain model (phase.py), its block measurements (blocks.py, with the cells' instance lines in cells.py), the figures (figures.py), ngspice runs (spice.py) and waveform measurements (measure.py) |
 | tests/ | pytest; tests/cases/ holds inputs the project wrote, tests/faults/ the planted faults |
-| signoff/ | the configurations (pll, crossings), the locked limits, the pending list |
+| layout/ | the drawn pump's leaves (cp.py, klayout.db) |
+| signoff/ | the configurations (pll, crossings, cp), the locked limits, the pending list |
 | doc/ | blocks, the review table (design_review.rst), crossings, failures, timing, plots |

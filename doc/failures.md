@@ -743,3 +743,50 @@ rows of signoff/crossings.toml.
   gain at vhi is about 12 % higher and the crossover moves to where the control path's pole
   (9.3 MHz) and the sampling delay cost more phase.
 - Status: open; no corner or crossing of the configurations runs this combination.
+
+## Drawn pump (layout/cp.py; signoff/cp.toml, DRC, LVS and extraction)
+
+Each symptom is from `signoff run signoff/cp.toml --only drc,lvs,pex` or `signoff extract
+signoff/cp.toml CELL` on the layout as it then stood.
+
+### Latch-up: diffusion more than 15 µm from a tap
+- Symptom: Magic found 78 LU.3 (P-diff to N-tap) and 21 LU.2 (N-diff to P-tap) markers in cp_core
+  and 9 LU.3 markers in cp_ugb.
+- Cause: the PMOS units stood in two rows of 30 µm fingers and the input pair in 20 µm fingers, with
+  taps only in the guard rings, so the middle of a row was 16 µm or more from any tap.
+- Fix: the PMOS units in four rows of 15 µm fingers (the p1 and p2 halves stay common-centroid as
+  12/21/21/12), an N-tap strip across the well ring below every unit row and below cp_ugb's input
+  pair, and a P-tap strip between the NMOS units and their cascodes.
+
+### Dummy gates left floating
+- Symptom: LVS counted 8 nfet_01v8_lvt in cp_core's layout against 2 in the schematic, with nets of
+  one gate each, and KLayout and Magic flagged li.3 beside every dummy.
+- Cause: the li from a dummy's poly head stopped 0.055 µm short of the li over its outer strip, so
+  the dummy was a device with an open gate rather than one shorted to a single net.
+- Fix: the tie runs up the strip to the middle of the row, over the strip's own li.
+
+### cp_drv: gate pads without via 1
+- Symptom: LVS: port in lacks one nfet_01v8 gate and one pfet_01v8 gate, and every stage's drains
+  formed a net of their own.
+- Cause: each gate pad's metal 1 reached its track's height but had no via up to the track.
+- Fix: a via 1 on every gate pad at its track.
+
+### cp_ugb: XM3 and XM4 drawn at twice their width
+- Symptom: LVS: XM3 and XM4 W = 16 in the layout against W = 8 in the schematic.
+- Cause: each of the two crossed rows held a pair of 4 µm fingers for each device.
+- Fix: 2 µm fingers, so the two rows give 8 µm each.
+
+### Metal 1 short of the mcons on 15 µm strips
+- Symptom: KLayout m1.5 (216) and Magic met1.5 (864) on the strips of the 15 µm PMOS units.
+- Cause: the strip's metal 1 ended at the diffusion's edge, and for that width the mcon column
+  reached within 0.035 µm of it.
+- Fix: every strip's metal 1 extends 0.06 µm past its outer mcons.
+
+### RN and RP in segments read high after extraction
+- Symptom: drawn as eight segments of 8.5 µm and four of 7 µm, RN and RP would be 36.76 and 15.45 kΩ
+  against the schematic's 31.80 and 13.40 kΩ (ngspice .op at 0.1 V, tt, 27 °C, the kit's models).
+- Cause: the extraction names sky130_fd_pr__res_high_po_0p69, whose every head adds 390 Ω of contact
+  resistance, and whose sheet resistance is higher than the generic model's in the schematic.
+- Fix: each resistor is one straight segment (RN 68 µm, RP 28 µm), which leaves 33.81 and 14.16 kΩ
+  (+6.3 and +5.6 %, the models' own difference at the same w and l). The rpm layer then needed
+  its 1.27 µm minimum width (rpm.1a) across a single segment.
