@@ -13,7 +13,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model phase-noise behavioural timing loop-whole \
         logic logic-reset logic-synth logic-bands layout layout-plot
 
-lock:
+lock: layout
 	$(SIM) loop --corner tt
 	cp build/signoff/pll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 
@@ -36,11 +36,11 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@sed 's/^/  /' signoff/pending
 
-loop vco pfdcp shaper divider model:
+loop vco pfdcp shaper divider model: layout
 	$(SIM) $@ --corner $(CORNER)
 
 # Output phase noise by source at tt from a model bench run; the plot's title names the run.
-phase-noise:
+phase-noise: layout
 	$(SIM) model --corner tt
 	cp build/signoff/pll.sim.model/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
 
@@ -56,13 +56,13 @@ timing:
 	$(PYTHON) benches/loop.py --standalone build/timing --timing
 
 # DR9: the whole loop on transistors from the 5 ns step (about an hour a corner); results go to doc/timing.md.
-loop-whole:
+loop-whole: layout
 	LOOP_WHOLE=1 $(SIM) loop --corner $(CORNER)
 
 # The control logic: its testbench and reset test (Icarus), a synthesis check, and the testbench
-# plant's band tables and pump law regenerated from the vco and pfdcp benches at the three corners
-# (the vco bench about 11 minutes a corner, the pfdcp bench seconds). The figures are the
-# name = value lines of each run's log, because the printed summary leaves out all but the first.
+# plant's band tables, pump law and lock band regenerated from the vco, pfdcp and model benches at
+# the three corners. The figures are the name = value lines of each run's log, because the printed
+# summary leaves out all but the first.
 logic:
 	$(SIM) logic --corner tt
 
@@ -72,7 +72,7 @@ logic-reset:
 logic-synth:
 	yosys -p "read_slang rtl/pll_ctrl_pkg.sv rtl/pll_ctrl.sv; synth -top pll_ctrl; check -assert; stat"
 
-logic-bands:
+logic-bands: layout
 	@set -e; for corner in tt ss ff; do for bench in vco pfdcp model; do \
 	  $(SIM) $$bench --corner $$corner --samples 0 --out build/logic-bands/$$bench-$$corner; \
 	done; \
