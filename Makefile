@@ -11,9 +11,9 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model phase-noise behavioural timing loop-whole \
-        logic logic-reset logic-synth logic-bands layout layout-plot
+        logic logic-reset logic-synth logic-bands layout layout-plot extracted
 
-lock: layout
+lock: extracted
 	$(SIM) loop --corner tt
 	cp build/signoff/pll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 
@@ -23,7 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # configurations side by side, each log printed whole once all have ended
-signoff: pending layout
+signoff: pending extracted
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -36,11 +36,11 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@sed 's/^/  /' signoff/pending
 
-loop vco pfdcp shaper divider model: layout
+loop vco pfdcp shaper divider model: extracted
 	$(SIM) $@ --corner $(CORNER)
 
 # Output phase noise by source at tt from a model bench run; the plot's title names the run.
-phase-noise: layout
+phase-noise: extracted
 	$(SIM) model --corner tt
 	cp build/signoff/pll.sim.model/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
 
@@ -56,7 +56,7 @@ timing:
 	$(PYTHON) benches/loop.py --standalone build/timing --timing
 
 # DR9: the whole loop on transistors from the 5 ns step (about an hour a corner); results go to doc/timing.md.
-loop-whole: layout
+loop-whole: extracted
 	LOOP_WHOLE=1 $(SIM) loop --corner $(CORNER)
 
 # The control logic: its testbench and reset test (Icarus), a synthesis check, and the testbench
@@ -72,7 +72,7 @@ logic-reset:
 logic-synth:
 	yosys -p "read_slang rtl/pll_ctrl_pkg.sv rtl/pll_ctrl.sv; synth -top pll_ctrl; check -assert; stat"
 
-logic-bands: layout
+logic-bands: extracted
 	@set -e; for corner in tt ss ff; do for bench in vco pfdcp model; do \
 	  $(SIM) $$bench --corner $$corner --samples 0 --out build/logic-bands/$$bench-$$corner; \
 	done; \
@@ -92,6 +92,13 @@ logic-bands: layout
 # Python must have the klayout module ($PYTHON_EXE on the project's machines).
 layout:
 	$(KLAYOUT_PYTHON) layout/cp.py build/gds
+
+# The pump's leaves extracted by signoff and their parallel fingers merged, as pll and crossings
+# simulate them.
+PUMP_LEAVES = cp_drv cp_core cp_ugb
+extracted: layout
+	signoff extract signoff/cp.toml $(PUMP_LEAVES)
+	for cell in $(PUMP_LEAVES); do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # doc/plots/cp_layout.png from those GDS files; prints each leaf's area.
 layout-plot: layout
