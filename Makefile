@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model phase-noise behavioural timing loop-whole \
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model cp phase-noise behavioural timing loop-whole \
         logic logic-reset logic-synth logic-bands layout layout-plot extracted
 
 lock: extracted
@@ -38,6 +38,9 @@ pending:
 
 loop vco pfdcp shaper divider model: extracted
 	$(SIM) $@ --corner $(CORNER)
+
+cp: layout
+	signoff sim signoff/cp.toml cp --corner $(CORNER)
 
 # Output phase noise by source at tt from a model bench run; the plot's title names the run.
 phase-noise: extracted
