@@ -46,8 +46,9 @@ def merge(lines):
     """The netlist's lines with parallel fingers merged, in the order of each group's first finger.
 
     Fingers of one model, length and width on the same nets (drain and source either way round)
-    become one device with m fingers and their mean junction areas and perimeters: the kit's models
-    are binned by width, so widths are never summed.
+    become one device of m fingers with their mean junction areas and perimeters. The kit's models
+    are binned by width, so widths are never summed, and they draw a device's mismatch for the area
+    of one finger unless mult gives the count, so mult goes with m.
     """
     out, groups = [], {}
     for line in lines:
@@ -61,8 +62,8 @@ def merge(lines):
         values = parameters(rest, line)
         if drain == gate == source == bulk:
             continue
-        if values.get("m", 1.0) != 1.0:
-            raise NetlistError(f"{line!r}: a finger with m")
+        if values.get("m", 1.0) != 1.0 or values.get("mult", 1.0) != 1.0:
+            raise NetlistError(f"{line!r}: a finger with m or mult")
         key = (model, values["l"], values["w"], gate, bulk, frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
@@ -82,7 +83,7 @@ def merge(lines):
             group = groups[item]
             n = group["count"]
             sizes = " ".join(f"{k}={group[k] / n:.6g}" for k in JUNCTION)
-            multiple = f" m={n}" if n > 1 else ""
+            multiple = f" m={n} mult={n}" if n > 1 else ""
             text.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} {sizes} "
                         f"w={width:.6g} l={length:.6g}{multiple}")
         else:

@@ -22,7 +22,7 @@ def test_fingers_on_the_same_nets_become_one_device():
     # X0 and X1 are one device with drain and source swapped: m=2, X1's areas taken drain side first,
     # so ad = (0.3 + 0.1) / 2 and as = (0.15 + 0.15) / 2
     merged = devices(fingers.merge(LINES))
-    assert merged["X0"] == ("X0 a g b vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.8 as=0.15 ps=1.3 w=2 l=0.5 m=2")
+    assert merged["X0"] == ("X0 a g b vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.8 as=0.15 ps=1.3 w=2 l=0.5 m=2 mult=2")
     assert "X1" not in merged
 
 
@@ -52,6 +52,7 @@ def test_spice_suffixes_are_read():
     ("w=4 l=0.5", "l=0.5", "needs w and l"),
     ("w=4 l=0.5", "w=4 l=0.5 nf 2", "unread"),
     ("w=4 l=0.5", "w=4 l=0.5 m=3", "a finger with m"),
+    ("w=4 l=0.5", "w=4 l=0.5 mult=3", "a finger with m or mult"),
     ("X3 a g b vss sky130", "X3 a g b sky130", "not drain gate source bulk"),
 ])
 def test_garbled_lines_fail(old, new, message):
