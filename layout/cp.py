@@ -364,7 +364,7 @@ def cp_core(layout):
                 paired("ooooo", {"o": "snk"}, gates, "ns")]
     e = centred_row(c, "nfet_lvt", 0.5, 2, cascodes, grid(d.top + above), straps=["ns", "snk", "n2", "nb"])
     switches = paired("3443", {"3": "out", "4": "idle"}, {"3": "top:dnp", "4": "bottom:dnn"}, "snk")
-    f = centred_row(c, "nfet", 0.5, 2.5, [switches], grid(e.top + 1.2 + 0.68), straps=["snk", "out", "idle"])
+    f = centred_row(c, "nfet", 0.35, 2.5, [switches], grid(e.top + 1.2 + 0.68), straps=["snk", "out", "idle"])
 
     # RN and RP beside the cascodes and switches, each one straight segment; the right heads return in
     # metal 2 above their resistor

@@ -27,6 +27,6 @@ XMNO ns nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 m=10 ad=9.28 as=9.28 pd=64.5
 * steering switches: L above minimum so that their threshold mismatch moves the switching instants little
 XS1 out upn src vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ S1: source to out while up; lvt for its drop at out = 1.2 V, vdd = 1.71 V
 XS2 idle upp src vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ S2: source to idle while not up
-XS3 out dnp snk vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ S3: sink from out while dn
-XS4 idle dnn snk vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ S4: sink from idle while not dn
+XS3 out dnp snk vss sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ S3: sink from out while dn
+XS4 idle dnn snk vss sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ S4: sink from idle while not dn
 .ends cp_core

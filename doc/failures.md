@@ -791,6 +791,39 @@ signoff/cp.toml CELL` on the layout as it then stood.
   (+6.3 and +5.6 %, the models' own difference at the same w and l). The rpm layer then needed
   its 1.27 µm minimum width (rpm.1a) across a single segment.
 
+### The extracted pump doubled the whole deck's devices
+- Symptom: with the three leaves extracted, the loop bench's run inlock took 603 s at tt where it
+  had taken about 350, and its settling run 818 s where it had taken about 190 (loop bench, tt,
+  2026-12-21, with other runs on the machine).
+- Cause: Magic writes every finger as a device: 402 transistors in the pump where the schematic
+  has 64, in a pll deck of 313.
+- Fix: layout/fingers.py merges the parallel fingers of each extracted leaf into one device with m
+  fingers (`make extracted`, build/merged), and pll and crossings simulate those netlists with all
+  of Magic's capacitors. The pfdcp bench gives the same figures within 0.07 ps at ff.
+
+### Merged fingers drew the mismatch of one finger
+- Symptom: spe_mismatch rose to 7.85 ps at tt (30 samples) on the merged pump, against 4.20 ps on
+  the unmerged extraction and 3.69 ps on the schematic.
+- Cause: the kit's transistor models draw a device's threshold mismatch for the area of one
+  instance scaled by their parameter mult, not by ngspice's m, so an m = 80 device had the spread
+  of a single 15 × 6 µm finger.
+- Fix: merged devices carry mult with m (3.45 ps at tt). The schematics' own m devices keep the
+  spread of one unit, which is pessimistic.
+
+### Reset pulse shorter than the extracted pump's current rise
+- Symptom: the pfdcp bench's reset_margin_ps is -5.5, +26.0 and -61.3 ps at tt, ss and ff on the
+  extracted pump (samples 0), against +49, +71 and +28 ps on the schematic; rise90_dn_ps is 315,
+  373 and 291 ps.
+- Cause: the wiring slows both currents by about 50 ps (driver stages p3 and n3 carry 16 fF each,
+  src 41 fF and snk 16.5 fF), and at ff the dn current settles at 94 % of its DC value within the
+  pulse and dips back under 90 % at 275 ps, so its last crossing of 90 % comes at 291 ps although
+  it passes 90 % near 200 ps (pfdcp deck at ff, vlo, its current written out).
+- Fix: in part. S3 and S4 at l = 0.35 µm (drawn so) give +28.6 and +42.6 ps at tt and ss and move
+  the offset towards zero (-3.1, -3.4 and -2.8 ps at tt, ss and ff), with spe_mismatch 3.63, 4.47
+  and 3.08 ps (30 samples); ff stays at -60 ps (signoff/pending, reset-margin). A longer reset
+  (XDL3 and XDL4 at l = 0.35 µm) gave +96 ps at tt and +22 ps at ff but moved the offset from -3.9
+  to -8.6 ps at tt, so it was not taken.
+
 ## Design failures: the pump's own bench (cp)
 
 Figures are from benches/cp.sp through `signoff sim signoff/cp.toml cp` (schematic pump, the kit's
