@@ -184,8 +184,9 @@ at the same size (doc/failures.md). The pump's row cp_offset waits for its bench
 ## Sign-off
 
 The project needs the sign-off command `signoff` (installed on the project's machines; `signoff
-help`). It judges every locked row from the project's benches (signoff/pll.toml), and the project's
-own rows at the crossings (signoff/crossings.toml); the project writes no check of its own for what
+help`). It judges every locked row from the project's benches (signoff/pll.toml), the drawn pump's DRC,
+LVS and row cp_offset (signoff/cp.toml), and the project's own rows at the crossings
+(signoff/crossings.toml); the project writes no check of its own for what
 it judges. Its last line is the verdict, and only **SIGNOFF PASS** is
 signed off: SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
 prints on every run.
@@ -198,15 +199,17 @@ On a fresh machine two commands do all set-up:
     make test     # the tests (pytest), then `signoff run` whole on each configuration in signoff/
 
 `bash .ci/run` installs the Python packages (requirements.txt) and runs `make test`, which draws the
-pump (`make layout`), signs off the configurations side by side and prints each one's log whole
-when all have ended. One target a bench runs it at one corner while designing: `make vco`, `make
+pump (`make layout`), extracts its leaves and merges their parallel fingers for simulation (`make
+extracted`), signs off the configurations side by side and prints each one's log whole when all
+have ended. One target a bench runs it at one corner while designing: `make vco`, `make
 pfdcp`, `make shaper`, `make divider`, `make model`, `make loop` (CORNER=ss or ff for the others); `make phase-noise` redraws
 doc/plots/phase_noise_tt.png from a model run at tt; `make behavioural BEHAVIOURAL=pfd,cp,...`
 closes the loop with stand-ins from benches/behavioural/; `make timing` times 0.5 µs of the whole
 deck (doc/timing.md). `make logic` and `make logic-reset` run the logic's testbench and reset
-test, `make logic-synth` synthesises rtl/pll_ctrl.sv, and `make logic-bands` reruns the vco and
-pfdcp benches at tt, ss and ff and regenerates the testbench plant's band tables and pump law
-(benches/logic/bands.svh).
+test, `make logic-synth` synthesises rtl/pll_ctrl.sv, and `make logic-bands` reruns the vco, pfdcp and
+model benches at tt, ss and ff and regenerates the testbench plant's band tables, pump law and lock
+band (benches/logic/bands.svh). `make cp` runs the pump's own bench on the drawn pump, and `make
+layout-plot` redraws doc/plots/cp_layout.png.
 
 ## Layout of the repository
 
@@ -219,6 +222,6 @@ pfdcp benches at tt, ss and ff and regenerates the testbench plant's band tables
 | rtl/ | the control logic (pll_ctrl.sv; register addresses in pll_ctrl_pkg.sv, shared with its testbench) |
 | model/ | the phase-domain model (phase.py), its block measurements (blocks.py, with the cells' instance lines in cells.py), the figures (figures.py), ngspice runs (spice.py) and waveform measurements (measure.py) |
 | tests/ | pytest; tests/cases/ holds inputs the project wrote, tests/faults/ the planted faults |
-| layout/ | the drawn pump's leaves (cp.py, klayout.db) |
+| layout/ | the drawn pump's leaves (cp.py, klayout.db) and the merge of their extracted fingers for simulation (fingers.py) |
 | signoff/ | the configurations (pll, crossings, cp), the locked limits, the pending list |
 | doc/ | blocks, the review table (design_review.rst), crossings, failures, timing, plots |
