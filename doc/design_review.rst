@@ -97,7 +97,8 @@ the runs.
      - low
      - reset pulse long enough for both pump currents to reach 90 %
      - bench pfdcp prints reset_ps, rise90_up_ps, rise90_dn_ps and reset_margin_ps at every
-       corner and crossing. Met
+       corner and crossing. Met on the schematic; on the extracted pump +28.6 and +42.6 ps at tt
+       and ss and -60 ps at ff (signoff/pending reset-margin)
    * - S1
      - a correct search lands vctrl beyond fixed vmon thresholds
      - high
@@ -185,7 +186,8 @@ the runs.
      - the cp bench with equal-width pulses cannot find a skew of zero charge
      - high
      - leading edges skewed, both pulses ending together
-     - cp bench (signoff/cp.toml) with the drawn pump. Not built yet
+     - cp bench (signoff/cp.toml, row cp_offset) on the extracted pump: -4.00, -4.43 and -3.53 ps
+       at tt, ss and ff. Met
    * - V2
      - a pump current scaled by band code does not follow Kv
      - high
