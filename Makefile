@@ -9,7 +9,7 @@ PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model phase-noise behavioural timing loop-whole \
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model cp phase-noise behavioural timing loop-whole \
         logic logic-reset logic-synth logic-bands
 
 lock:
@@ -37,6 +37,9 @@ pending:
 
 loop vco pfdcp shaper divider model:
 	$(SIM) $@ --corner $(CORNER)
+
+cp:
+	signoff sim signoff/cp.toml cp --corner $(CORNER)
 
 # Output phase noise by source at tt from a model bench run; the plot's title names the run.
 phase-noise:

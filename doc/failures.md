@@ -743,3 +743,33 @@ rows of signoff/crossings.toml.
   gain at vhi is about 12 % higher and the crossover moves to where the control path's pole
   (9.3 MHz) and the sampling delay cost more phase.
 - Status: open; no corner or crossing of the configurations runs this combination.
+
+## Design failures: the pump's own bench (cp)
+
+Figures are from benches/cp.sp through `signoff sim signoff/cp.toml cp` (schematic pump, the kit's
+gates from their extracted layouts), unless a scratch copy is named.
+
+### Pulses ended by a source came out as runts
+- Symptom: with both pulses ended by a source 300 ps after the leading edges (kit and2_4 gates), up
+  peaked at 1.62 V at tt and was 240 ps wide at VDD/2, and the pump's current never reached its
+  plateau; at ss, with the ending edge 235 ps after the leading ones, dn peaked at 0.38 V at a skew
+  of +40 ps, so its edge went unmeasured and the bench printed nothing.
+- Cause: the gates' rise from the leading input is slower than their fall from the ending one, more
+  so at ss, and a fixed end shortens the later pulse by the skew.
+- Fix: the end is made as in the detector, a NAND of the two leading inputs through four kit
+  inverters, so the later pulse always lasts a reset delay (337, 448 and 256 ps at tt, ss and ff,
+  against 308, 398 and 230 ps from the detector in lock).
+
+### Offset moved with the pulse width
+- Symptom: with one delay buffer (pulses of 223, 290 and 164 ps at tt, ss and ff) the offset was
+  -0.06, +0.27 and -1.08 ps; with two buffers (342, 463 and 250 ps) -1.48, -1.29 and -2.26 ps.
+- Cause: the pump's currents are still rising when a short pulse ends (90 % of the plateau
+  170-260 ps after the edge), and up and dn rise differently.
+- Fix: the reset delay chosen near the detector's own (previous note).
+
+### Charge resolution set by the time step
+- Symptom: at tt the offset was -1.267 ps with steps of at most 50 ps, -1.237 ps with 20 ps and
+  -1.106 ps with 10 ps (scratch copies of the deck); on the ideal stand-ins of tests/cases/cp_ideal.spice
+  the 50 ps step gives -33.19 ps where the answer is -33.33 ps.
+- Cause: integ() and the edge crossings interpolate between the simulator's points.
+- Fix: none; the row's ±10 ps leaves room for 0.2 ps, and the bench's test allows that much.
