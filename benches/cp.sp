@@ -59,7 +59,13 @@ XLL 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=252 ad=0.87 as=0.87 pd=6.58 
 
 * vctrl held at vmid by the meter source: its charge over a reference cycle is the pump's net charge
 vvc vctrl 0 {vcontrol}
-.save v(up) v(dn) i(vvc)
+
+* the meter's current integrated on cmeter, whose voltage the time step control follows: integ() of
+* i(vvc) between the simulator's points moved the charge by 0.1 fC with the step
+fmeter 0 qm vvc 1
+cmeter qm 0 1p
+rmeter qm 0 1g
+.save v(up) v(dn) v(qm)
 
 .options method=trap reltol=1e-4 xmu=0.45
 
@@ -104,13 +110,15 @@ while k < grid + steps
   meas tran tu when v(up)=$vhs rise=2 > /dev/null
   meas tran tuf when v(up)=$vhs fall=2 > /dev/null
   meas tran tdn when v(dn)=$vhs rise=2 > /dev/null
-  meas tran qn integ i(vvc) from=$tq0s to=$tq1s > /dev/null
+  meas tran qm0 find v(qm) at=$tq0s > /dev/null
+  meas tran qm1 find v(qm) at=$tq1s > /dev/null
+  meas tran qmi integ v(qm) from=$tq0s to=$tq1s > /dev/null
   if (tu < 0) | (tuf < 0) | (tdn < 0)
     let missing = 1
     break
   end
   let sv[k] = tdn - tu
-  let qv[k] = qn
+  let qv[k] = 1e-12 * (qm1 - qm0) + qmi / 1e9
   let pulse = tuf - tu
   if k eq grid - 1
     let j = grid - 2

@@ -16,12 +16,13 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/cp.sp"
 STAND_IN = ROOT / "tests/cases/cp_ideal.spice"
-KEPT = re.compile(r"(?i)^(\.param|\.csparam|\.save|\.options|v\w* |r\w* )")
+KEPT = re.compile(r"(?i)^(\.param|\.csparam|\.save|\.options|v\w* |r\w* |fmeter |cmeter )")
 RESET = 300e-12         # the stand-in's reset delay
 
 
 def deck(iup, idn, dn_on=1):
-    """The bench with its cells, kit gates and wire loads replaced by the ideal stand-ins."""
+    """The bench with its cells, kit gates and wire loads replaced by the ideal stand-ins; its sources,
+    meter and the meter's integrator stay."""
     text = BENCH.read_text()
     body, control = text.split(".control\n", 1)
     lines = [line for line in body.splitlines()[1:] if KEPT.match(line)]

@@ -768,8 +768,14 @@ gates from their extracted layouts), unless a scratch copy is named.
 - Fix: the reset delay chosen near the detector's own (previous note).
 
 ### Charge resolution set by the time step
-- Symptom: at tt the offset was -1.267 ps with steps of at most 50 ps, -1.237 ps with 20 ps and
-  -1.106 ps with 10 ps (scratch copies of the deck); on the ideal stand-ins of tests/cases/cp_ideal.spice
-  the 50 ps step gives -33.19 ps where the answer is -33.33 ps.
-- Cause: integ() and the edge crossings interpolate between the simulator's points.
-- Fix: none; the row's ±10 ps leaves room for 0.2 ps, and the bench's test allows that much.
+- Symptom: the charge over the measured cycle, integ() of the meter's current, moved with the
+  largest step: at ss with both pulses together 0.095, 0.099, 0.010 and 0.253 fC with steps of at
+  most 50, 20, 10 and 5 ps (about 3 ps of offset end to end), and 0.068 against 0.010 fC between the
+  first and second cycle of one run (scratch copies of the deck).
+- Cause: the meter's current is a branch current, which the step control does not watch, so the
+  switching transients were sampled coarsely, and integ() takes the trapezoid of the samples while
+  the simulator integrates with xmu = 0.45.
+- Fix: the meter's current is copied onto a 1 pF capacitor (with 1 Gohm across it, whose current is
+  added back), so the step control follows the integral: 0.094, 0.095 and 0.098 fC with 50, 20 and
+  10 ps steps, and the offset within 0.05 ps of the 20 ps run at tt, ss and ff. On the ideal
+  stand-ins of tests/cases/cp_ideal.spice the bench gives -33.22 ps where the answer is -33.33 ps.
