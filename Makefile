@@ -9,7 +9,7 @@ PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model cp phase-noise behavioural timing loop-whole \
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole \
         logic logic-reset logic-synth logic-bands
 
 lock:
@@ -35,7 +35,7 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@sed 's/^/  /' signoff/pending
 
-loop vco pfdcp shaper divider model:
+loop vco pfdcp shaper divider model edges:
 	$(SIM) $@ --corner $(CORNER)
 
 cp:

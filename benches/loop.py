@@ -19,7 +19,8 @@ naming its run:
    inlock_fout_mhz and power_mw;
 3. settle (transistors for pfd, cp, bias, vco_vi, lpf, vhold, vmon; the ring, shaper, output buffer
    and divider a stand-in fitted at this corner, benches/behavioural/osc_fit.spice: the lock band's
-   f(vctrl) moved to the open part's frequency, through the control path's measured pole): the
+   f(vctrl) moved to the open part's frequency, through the control path's measured pole, with div's
+   10-90 % edges from the run in lock, div_rise_ps): the
    reference 5 ns late, from SETTLE_CYCLES[0] reference cycles in steps of ten until the mean of
    the last ten moves by at most SETTLE_DRIFT from the ten before, or SETTLE_CYCLES[1]; lock_err_ps,
    spe_ps and fout_mhz over the last 20, and model_error_pct against the model started from the same preset.
@@ -66,6 +67,7 @@ LAST = 20               # reference cycles judged at the end
 STEPS_A_CYCLE = 50      # trap steps a 640 MHz cycle at the most (signoff-notes)
 SETTLE_STEP = 0.5e-9    # largest step of the settling run, whose fastest node is the pump's
 SEARCH_SPAN = 0.2       # the standalone search's preset points, V either side of Vmid
+RAMP_10_90 = 0.8        # 10-90 % of a linear ramp, as a share of the whole ramp
 R_SOURCE = blocks.R_SOURCE
 R_CONTROL = blocks.R_CONTROL
 EDGE = blocks.EDGE
@@ -191,13 +193,15 @@ class Setup:
             lines += blocks.kick_lines(cells.PLL_RING_KICK)
         return "\n".join(lines + [".options method=trap", ".end"]) + "\n"
 
-    def settle_deck(self, title, *, band, vctrl, coefficients, lag):
-        """The settling deck: the pump side on transistors, the oscillator path the fitted stand-in."""
+    def settle_deck(self, title, *, band, vctrl, coefficients, lag, edges):
+        """The settling deck: the pump side on transistors, the oscillator path the fitted stand-in,
+        whose div edges take the 10-90 % times of the transistor divider's (edges: rise, fall)."""
         files = [*self.files[:3], STAND_INS / "osc_fit.spice", STAND_INS / "pll_settle.spice"]
         fit = " ".join(f"fa{k}={value:.9e}" for k, value in enumerate(coefficients[::-1]))
+        ramps = " ".join(f"{name}={seconds / RAMP_10_90:.4e}" for name, seconds in zip(("trise", "tfall"), edges))
         lines = [f"* wharfclock loop run: {title}", *(f'.include "{path}"' for path in files),
                  *drives(self.corner, band=band, hold=0),
-                 f"{cells.PLL_SETTLE} {fit} tlag={lag:.4e}", *cells.SYNCHRONISER,
+                 f"{cells.PLL_SETTLE} {fit} tlag={lag:.4e} {ramps}", *cells.SYNCHRONISER,
                  f".ic v({cells.PLL_VCTRL})={vctrl:.6f} v({cells.PLL_C1})={vctrl:.6f}",
                  ".options method=trap", ".end"]
         return "\n".join(lines) + "\n"
@@ -336,6 +340,7 @@ def inlock_run(setup, band, v_start, name):
     if not np.all(counts == N_DIV):
         raise RunFailed(f"{name}: output cycles in each /32 period are {sorted(set(counts.tolist()))}, not {N_DIV}")
     window = (div[0], div[INLOCK_CYCLES])
+    edges = [measure.transition(t, waves["v(div)"], 0.1 * vdd, 0.9 * vdd, edge, *window) for edge in ("rise", "fall")]
     nz = np.interp(window, t, waves[c1])
     correction = nz[1] - nz[0]
     if not corrects(errors[0], late, correction):
@@ -343,7 +348,7 @@ def inlock_run(setup, band, v_start, name):
                         " on the filter's C1: a /32 edge early must pull vctrl down, late up")
     return f_deck, {"name": name, "f_out": N_DIV * INLOCK_CYCLES / (window[1] - window[0]),
                     "power": vdd * -measure.mean_over(t, waves["i(vdd)"], *window), "correction": correction,
-                    "errors": errors, "seconds": seconds}
+                    "errors": errors, "seconds": seconds, "edges": edges}
 
 
 def started_in_lock(setup, band, v640, move):
@@ -361,9 +366,9 @@ def started_in_lock(setup, band, v640, move):
     return f_deck, vlock, inlock
 
 
-def settle_run(setup, band, vlock, coefficients, lag, whole):
-    """From the 5 ns step until settled (SETTLE_CYCLES, SETTLE_DRIFT): on the fitted stand-in, or with
-    whole on transistors."""
+def settle_run(setup, band, vlock, coefficients, lag, whole, edges=None):
+    """From the 5 ns step until settled (SETTLE_CYCLES, SETTLE_DRIFT): on the fitted stand-in, with
+    div's 10-90 % edges of the transistor divider, or with whole on transistors."""
     vdd = setup.corner["vdd"]
     vctrl = f"v({cells.PLL_VCTRL})"
     save = ["v(ref_in)", "v(div)", vctrl]
@@ -374,7 +379,7 @@ def settle_run(setup, band, vlock, coefficients, lag, whole):
         needed = OPEN_CROSSINGS
     else:
         text = setup.settle_deck("settle: closed, reference 5 ns late", band=band, vctrl=vlock,
-                                 coefficients=coefficients, lag=lag)
+                                 coefficients=coefficients, lag=lag, edges=edges)
         run = Run(setup, name, text, save, kick=False, step_max=SETTLE_STEP)
         needed = 5
     try:
@@ -422,7 +427,8 @@ def run(setup, measured, whole=False):
     f_deck, vlock, inlock = started_in_lock(setup, band, v640,
                                             lambda v, f: curve.shifted(f - float(curve(v))).solve(F_TARGET))
     coefficients = curve.shifted(f_deck - float(curve(v640))).coefficients
-    errors, f_out, seconds = settle_run(setup, band, vlock, coefficients, figures.control_tau(measured), whole)
+    errors, f_out, seconds = settle_run(setup, band, vlock, coefficients, figures.control_tau(measured), whole,
+                                        inlock["edges"])
     report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started)
     error = figures.model_error(measured, band, v640, f_deck, vlock, errors)
     print(f"model_error_pct = {error:.3f}  $ model against run {'whole' if whole else 'settle'}: first "
@@ -440,6 +446,8 @@ def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, st
     print(f"power_mw = {inlock['power'] * 1e3:.4f}  $ run {closed}")
     print(f"inlock_correction_mv = {inlock['correction'] * 1e3:.4f}  $ run {closed}: change of the filter's C1 voltage, "
           f"first phase error {inlock['errors'][0] * 1e12:.1f} ps")
+    print(f"div_rise_ps = {inlock['edges'][0] * 1e12:.2f}  $ run {closed}: div's 10-90 % rise at the detector, "
+          f"{inlock['edges'][1] * 1e12:.2f} ps fall; the settling run's stand-in takes both")
     print(f"fout_mhz = {f_out / 1e6:.4f}  $ run {run_name}: last 20 reference cycles")
     print(f"lock_err_ps = {measure.lock_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: last 20 reference cycles")
     print(f"spe_ps = {measure.static_phase_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: mean of the last 20")

@@ -149,8 +149,13 @@ the runs.
    * - L5
      - static phase error with little margin; stretch missed
      - medium
-     - taken up with the drawn pump
-     - row spe_loop and goal static_phase_error_ps. Rows met; the breakdown is not built yet
+     - the parts found (doc/static_phase_error.md): the detector's delay followed the 200 ps edge
+       of the retimer, which the settling run's stand-in did not give; input inverters that switch
+       near the NMOS threshold, a buffered retimer output, the stand-in's div edges from the
+       transistor run, and a reset gate that loads up and dn alike
+     - row spe_loop and goal static_phase_error_ps: 0.41, -0.99 and -0.98 ps, goal 14.2 ps against
+       the 15 ps stretch, on the schematic with the undrawn pump (doc/attempts/static-phase-error.md).
+       Met
    * - L6
      - two documentation folders and two review tables
      - low

@@ -104,6 +104,45 @@ def duty(t, v, level, start=None, stop=None):
     return 100.0 * high.sum() / (rises[-1] - rises[0])
 
 
+def transition(t, v, low, high, edge="rise", start=None, stop=None):
+    """Mean time of the rising (or falling) transitions between levels low and high.
+
+    A rising transition runs from the last rising crossing of low to each
+    rising crossing of high within [start, stop]; a falling one from each
+    falling crossing of high within [start, stop] to the next falling
+    crossing of low. A transition that another crossing of the far level
+    interrupts is not counted.
+    """
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    if not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise ValueError(f"need finite levels with low < high, got {low} and {high}")
+    at_low = crossings(t, v, low, edge)
+    at_high = crossings(t, v, high, edge)
+    if edge == "rise":
+        ends = _window(at_high, start, stop)
+        k = np.searchsorted(at_low, ends) - 1
+        valid = k >= 0
+        begins = at_low[k[valid]]
+        ends = ends[valid]
+        previous = np.searchsorted(at_high, ends) - 1
+        valid = previous < 0
+        valid |= at_high[np.maximum(previous, 0)] < begins
+    else:
+        begins = _window(at_high, start, stop)
+        k = np.searchsorted(at_low, begins)
+        valid = k < at_low.size
+        begins = begins[valid]
+        ends = at_low[k[valid]]
+        following = np.searchsorted(at_high, begins, side="right")
+        valid = following >= at_high.size
+        valid |= at_high[np.minimum(following, at_high.size - 1)] > ends
+    durations = (ends - begins)[valid]
+    if durations.size == 0:
+        raise ValueError(f"no whole {edge} transition between {low} and {high} in the window")
+    return float(np.mean(durations))
+
+
 def pair_edges(t_ref, t_div, period=None):
     """Pair each reference edge with the nearest div edge within half a period.
 

@@ -5,12 +5,12 @@
 * The logic is 6 x a minimum design because the ref/div and up/dn path mismatch sets the offset's sigma.
 .subckt pfd ref div pfd_en up dn vdd vss
 * matched input buffers (identical for ref and div)
-XIR1n refb ref vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ input inverter, small input load
-XIR1p refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ input inverter, small input load
+XIR1n refb ref vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ input inverter, switching near Vtn: its delay hardly moves with the input's edge
+XIR1p refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ weak: only the falling input edge needs it
 XIR2n clkr refb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ drives the flop clock (4 gates)
 XIR2p clkr refb vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ drives the flop clock (4 gates)
-XID1n divb div vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ input inverter, same as ref
-XID1p divb div vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ input inverter, same as ref
+XID1n divb div vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ input inverter, same as ref
+XID1p divb div vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ input inverter, same as ref
 XID2n clkd divb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ same as ref
 XID2p clkd divb vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ same as ref
 * flop U: clk clkr -> up
@@ -48,8 +48,10 @@ Cwdn dn vss 3f  $ to cp_drv and reset NAND
 * reset: NAND(up, dn) -> delay -> NAND(.., pfd_en) = rst
 XRN1 nd up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
 XRN2 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
-XRN3 nd up r1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
-XRN4 r1 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
+XRN3 nd up r1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NAND(up,dn): two stacks in opposite order load up and dn alike
+XRN4 r1 dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NAND(up,dn)
+XRN5 nd dn r3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NAND(up,dn), dn on top
+XRN6 r3 up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NAND(up,dn)
 XDL1n dl1 nd vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay: the pulse must outlast both pump currents' rise to 90 % at vlo
 XDL1p dl1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
 Cwdl1 dl1 vss 2f  $ local

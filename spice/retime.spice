@@ -23,13 +23,20 @@ XMN3 a2 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XMP4 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ balanced against the NMOS stack
 XMN4 x3 x2 a3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two-NMOS stack
 XMN5 a3 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clocked foot
-* output inverter: q = d as sampled
-XMN6 q x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the PFD's input inverter (0.5/1 um) and its wire
-XMP6 q x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 x Wn
+* output buffer: q = d as sampled. q's rise is made about as fast as the reference's (80 ps from 10
+* to 90 %), because the detector's delay follows its input's edge and the flop's own edge was 200 ps.
+XMN6 o1 x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small: light load on x3
+XMP6 o1 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 x Wn
+XMN7 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ taper 2
+XMP7 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 x Wn
+XMN8 q o2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the detector's input inverter (10 um NMOS) and the route
+XMP8 q o2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 x Wn: sets q's rise
 Cwckb ckb vss 0.5f  $ local
 Cwck ck vss 1f  $ local clock
 Cwx1 x1 vss 0.5f  $ local
 Cwx2 x2 vss 0.5f  $ local
 Cwx3 x3 vss 0.5f  $ local
+Cwo1 o1 vss 0.5f  $ local
+Cwo2 o2 vss 0.5f  $ local
 Cwq q vss 10f  $ route to the PFD
 .ends retime

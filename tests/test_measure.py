@@ -292,3 +292,50 @@ def test_mean_over_garbled():
         measure.mean_over([0, 1, 2], [0, np.nan, 1], 0, 2)
     with pytest.raises(ValueError):
         measure.mean_over([0, 1, 2], [0, 1], 0, 2)
+
+
+def pulses(rise, fall, count=3, vdd=1.8, glitch=False):
+    """Pulses with linear edges of the given durations (0 to vdd), sampled unevenly."""
+    corners_t, corners_v = [0.0], [0.0]
+    for k in range(count):
+        s = 1e-9 + k * 5e-9
+        corners_t += [s, s + rise, s + 2e-9, s + 2e-9 + fall]
+        corners_v += [0.0, vdd, vdd, 0.0]
+    corners_t.append(count * 5e-9 + 1e-9)
+    corners_v.append(0.0)
+    ct, cv = np.array(corners_t), np.array(corners_v)
+    if glitch:
+        # a runt to 0.5 vdd and back before the first edge
+        ct = np.r_[ct[:1], 0.5e-9, 0.55e-9, 0.6e-9, ct[1:]]
+        cv = np.r_[cv[:1], 0.0, vdd / 2, 0.0, cv[1:]]
+    fill = np.sort(np.random.default_rng(2).uniform(ct[0], ct[-1], 2000))
+    t = np.union1d(ct, fill)
+    return t, np.interp(t, ct, cv)
+
+
+@pytest.mark.parametrize("rise, fall", [(100 * PS, 250 * PS), (250 * PS, 100 * PS)])
+def test_transition_known_answer_both_orders(rise, fall):
+    t, v = pulses(rise, fall)
+    assert measure.transition(t, v, 0.18, 1.62, "rise") == pytest.approx(0.8 * rise, rel=1e-6)
+    assert measure.transition(t, v, 0.18, 1.62, "fall") == pytest.approx(0.8 * fall, rel=1e-6)
+
+
+def test_transition_window_and_runt():
+    t, v = pulses(100 * PS, 250 * PS, glitch=True)
+    # the runt never reaches 1.62 V, so it starts no rise; only edges inside the window count
+    assert measure.transition(t, v, 0.18, 1.62, "rise") == pytest.approx(80 * PS, rel=1e-6)
+    assert measure.transition(t, v, 0.18, 1.62, "rise", start=5e-9, stop=7e-9) == pytest.approx(80 * PS, rel=1e-6)
+    with pytest.raises(ValueError, match="no whole rise"):
+        measure.transition(t, v, 0.18, 1.62, "rise", start=12e-9, stop=15e-9)
+
+
+def test_transition_missing_or_garbled():
+    t = np.linspace(0, 1e-9, 50)
+    with pytest.raises(ValueError, match="no whole rise"):
+        measure.transition(t, np.zeros_like(t), 0.18, 1.62, "rise")
+    with pytest.raises(ValueError):
+        measure.transition(t, np.full_like(t, np.nan), 0.18, 1.62, "rise")
+    with pytest.raises(ValueError, match="low < high"):
+        measure.transition(t, t, 1.62, 0.18, "rise")
+    with pytest.raises(ValueError, match="edge must be"):
+        measure.transition(t, t, 0.18, 1.62, "both")

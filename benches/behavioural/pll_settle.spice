@@ -3,6 +3,7 @@
 * cp (drivers, core, buffer), bias, vco_vi feeding the pump's reference from vctrl, lpf, vhold, vmon.
 * Never a signed-off block.
 .subckt pll_settle ref_in div en pfd_en hold vlo vhi vdd vss fa0=640e6 fa1=0 fa2=0 fa3=0 fa4=0 tlag=10n
++ trise=60p tfall=60p
 xpfd  ref_in div pfd_en up dn vdd vss pfd
 xcp   up dn vctrl iref iugb vdd vss cp
 xbias en iugb vdd vss bias
@@ -11,6 +12,7 @@ xhold hold vctrl vmid tlo thi vdd vss vhold
 xvmon vctrl tlo thi vlo vhi vdd vss vmon
 xvi   vctrl en ntail iref vdd vss vco_vi
 xosc  vctrl div vdd vss osc_fit fa0={fa0} fa1={fa1} fa2={fa2} fa3={fa3} fa4={fa4} tlag={tlag}
++ trise={trise} tfall={tfall}
 
 * ntail loaded as by the ring's four stages in band 0: the always-on tails into diode loads, the legs'
 * gates with their switches off

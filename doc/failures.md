@@ -779,3 +779,43 @@ gates from their extracted layouts), unless a scratch copy is named.
   added back), so the step control follows the integral: 0.094, 0.095 and 0.098 fC with 50, 20 and
   10 ps steps, and the offset within 0.05 ps of the 20 ps run at tt, ss and ff. On the ideal
   stand-ins of tests/cases/cp_ideal.spice the bench gives -33.22 ps where the answer is -33.33 ps.
+
+## Design failures: static phase error (pfd, retime, the loop bench's settling run)
+
+Figures are schematic runs at tt, ss and ff; doc/static_phase_error.md names each run.
+
+### Settling run's stand-in hid the divider's slow edge
+- Symptom: the loop bench's spe_ps was 7.60, 8.38 and 5.30 ps, while the detector driven by the
+  retimer itself (bench edges on the blocks of that time) put the product's static phase error near
+  -21.6, -35.1 and -14.5 ps, past the ±30 ps limit at ss.
+- Cause: the stand-in's div was an ideal 60 ps ramp (48 ps from 10 to 90 %), where the retimer's
+  output inverter (1/2 um) gave 203, 238 and 180 ps into the detector's input and the route, and the
+  detector's delay follows its input's edge.
+- Fix: the loop bench reads div's 10-90 % rise and fall from its transistor run in lock (run inlock)
+  and gives them to the stand-in's output ramps (benches/behavioural/osc_fit.spice), and the retimer
+  got an output buffer (next notes).
+
+### Detector's delay followed its input's edge
+- Symptom: the delay from ref (or div) at VDD/2 to up (or dn) at VDD/2 grew by 10, 17 and 12 ps at
+  tt when the input's linear edge grew from 50 to 100, 200 and 300 ps (scratch deck, input inverter
+  2.52/5.04 um).
+- Cause: the input inverter with Wp = 2 Wn switches late in a slow rising edge, so its delay
+  carried about a fifth of the edge's length.
+- Fix: input inverters of 10.08/1.26 um, which switch near the NMOS threshold: 4.6, 3.8 and 0.8 ps
+  over the same steps at tt (ss 6.6, 6.7, 3.2; ff 1.3, -1.2, -3.4). Only the rising input edge is
+  timed, so the weak PMOS costs nothing.
+
+### Retimer's edge limited by the flop's own stage
+- Symptom: a wider output inverter alone (up to 10/20 um) left q's rise at 84-88 ps at tt and
+  110-116 ps at ss (scratch sweep), 30 % slower than the reference's 80 ps at ss.
+- Cause: the TSPC third stage (1 um stacks) drives the output inverter's gate, so a larger inverter
+  slows its own input.
+- Fix: the 1/2 um inverter kept and followed by 2/4 and 4/8 um: q rises in 72, 86 and 60 ps (bench
+  edges, tt, ss, ff).
+
+### Reset gate loaded dn more than up
+- Symptom: with ref and div driven and loaded alike, dn rose 0.64, 0.66 and 0.54 ps after up (bench
+  edges, detector_part_ps, tt, ss, ff).
+- Cause: up drove the top NMOS of the reset NAND's stack and dn the bottom one, so the two outputs
+  carried different loads.
+- Fix: two stacks of half width in opposite order: 0.00 ps at every corner.

@@ -1,0 +1,56 @@
+# Static phase error
+
+The goal static_phase_error_ps is max |spe_loop| + 3 max spe_mismatch over tt, ss and ff, with a
+stretch of 15 ps. The parts and the runs behind them are in doc/static_phase_error.md; every figure
+here is from the schematic.
+
+| attempt | change | spe_loop tt / ss / ff, ps | spe_mismatch tt / ss / ff, ps | goal, ps | runs |
+|---|---|---|---|---|---|
+| before | | 7.60 / 8.38 / 5.30 | 3.69 / 4.52 / 3.07 | 21.9 | loop bench (run settle), CI run of 5be898d; pfdcp, CI run of 31d8e20 |
+| 1a | detector's input inverters 10.08/1.26 um (were 2.52/5.04); retimer's output buffered by 2/4 and 4/8 um inverters; the settling run's div ramps take the transistor divider's 10-90 % edges from run inlock | 0.01 / -1.48 / -1.13 | | | loop bench at tt, ss, ff |
+| 1b | as 1a, and the detector's reset NAND as two stacks in opposite order | 0.41 / -0.99 / -0.98 | 3.71 / 4.39 / 2.92 | 14.2 | loop bench at tt, ss, ff; pfdcp, 30 samples at tt, ss, ff |
+| 2 | the idle buffer's systematic offset cancelled (analysis only; cp_ugb is not changed here) | estimate 1.32 / 0.17 / -0.40 | | | cp bench with a cancelling source, scratch copy |
+
+## 1. The detector's input edges
+
+The parts showed the loop bench's +5 to +8 ps to be the detector's delay difference between the
+reference's edge and the stand-in's ideal 60 ps div ramp, while the retimer's own 180-240 ps edge
+would have given -14 to -35 ps on transistors. The detector's input inverters were made to switch
+near the NMOS threshold, which cut the delay's dependence on the input's edge about fivefold at tt;
+the retimer's output was buffered so that div rises about as fast as the reference (72, 86 and 60 ps
+from 10 to 90 % against the reference's 82 ps); and the loop bench now gives its stand-in the divider's
+measured edges (div_rise_ps 80.0, 95.3 and 63.6 ps at tt, ss and ff in run inlock). Run 1a left
+-0.64 ps of the detector's own reset gate, which 1b removed.
+
+Other rows of signoff/pll.toml, run again on design 1b at tt, ss and ff, are met:
+
+| bench | figures, tt / ss / ff |
+|---|---|
+| vco | band_low 371.3 / 333.7 / 450.5 MHz, band_high 1115.5 / 944.9 / 1366.1 MHz, overlap 78.2 / 72.3 / 80.8 % |
+| model | crossover 0.677-0.941 / 0.615-0.805 / 0.725-1.015 MHz, phase margin at least 47.2 / 47.3 / 47.6°, lock time 3.45 / 4.70 / 2.20 µs, spur -78.4 / -81.5 / -79.9 dBc, random jitter 13.53 ps at tt (estimate from device noise; the ss stretch row stays missed at 16.82 ps) |
+| loop | lock_err 1.05 / 1.14 / 0.51 ps, fout 640.0000 / 640.0003 / 640.0002 MHz, model_agreement 1.47 / 1.15 / 1.68 %, power 5.38 mW at tt |
+| pfdcp | window 0.30-1.40 V at every corner and sample, reset 305-310 / 394-401 / 229-233 ps over the samples |
+
+The shaper, startup, vmon and divider benches were not run again: the retimer's clock input and the
+shaper's load are unchanged, and the new buffer only drives div.
+
+## 2. The idle buffer's offset (not applied)
+
+cp_ugb's systematic offset is 0.567, 0.610 and 0.519 mV (idle above vctrl) at the lock points, and
+cancelling it with a series source moves the pump's part by +0.91, +1.16 and +0.58 ps (cp bench at
+the lock point, scratch copy). Widening cp_ugb's XM5 from w = 12 to w = 20 um (m = 2, l = 1) brings
+the offset to 0.017, -0.029 and 0.055 mV, and the buffer's answer to a 10 mV step of vctrl keeps its
+shape (overshoot 1.31, 1.41 and 1.35 mV against 1.47, 1.61 and 1.49 mV; within 1 mV after 25.4,
+31.2 and 19.2 ns against 23.7, 29.0 and 18.1 ns) (scratch decks of cp_ugb with the bias block).
+Added to run 1b, the loop would sit near +1.32, +0.17 and -0.40 ps: the largest moves from ss to tt
+and does not fall, so the change is not needed for the goal.
+
+## Left to try
+
+- pfdcp's offset is the zero-skew charge over the plateau current of the side that must lead, but
+  the charge grows 1.08-1.11 times as fast as that current near zero skew (charge at five skews with
+  the meter integrated on a capacitor, scratch copy of pfdcp at Vmid), and integ() of the meter's
+  branch current moved with the time step in the cp bench by up to 3 ps (doc/failures.md). A search
+  with the integrated meter, as in benches/cp.sp, would read the σ about a tenth lower.
+- The loop bench's settling run stops when the mean of ten cycles moves by 0.25 ps; at ss about
+  0.34 ps was still to settle in run 1b.
