@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model cp phase-noise behavioural timing loop-whole \
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole \
         logic logic-reset logic-synth logic-bands layout layout-plot extracted
 
 lock: extracted
@@ -36,10 +36,10 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@sed 's/^/  /' signoff/pending
 
-loop vco pfdcp shaper divider model: extracted
+loop vco pfdcp shaper divider model edges: extracted
 	$(SIM) $@ --corner $(CORNER)
 
-cp: layout
+cp: extracted
 	signoff sim signoff/cp.toml cp --corner $(CORNER)
 
 # Output phase noise by source at tt from a model bench run; the plot's title names the run.
