@@ -99,8 +99,12 @@ layout:
 # The pump's leaves extracted by signoff and their parallel fingers merged, as pll and crossings
 # simulate them.
 PUMP_LEAVES = cp_drv cp_core cp_ugb
+# cp.toml names the merged netlists as its extraction, so the extraction itself reads a copy without
+# them.
 extracted: layout
-	signoff extract signoff/cp.toml $(PUMP_LEAVES)
+	@mkdir -p build
+	sed '/^extracted = /d' signoff/cp.toml > build/cp_extract.toml
+	signoff extract build/cp_extract.toml $(PUMP_LEAVES)
 	for cell in $(PUMP_LEAVES); do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # doc/plots/cp_layout.png from those GDS files; prints each leaf's area.

@@ -467,7 +467,7 @@ def cp_ugb(layout):
     m3 = centred_row(c, "nfet_lvt", 8, 2, [paired("AB", drains, gates, "vss")], 0.0, straps=["vss", "a", "b"])
     m4 = centred_row(c, "nfet_lvt", 8, 2, [paired("BA", drains, gates, "vss")], grid(m3.top + 1.2 + 0.68),
                      straps=["vss", "a", "b"])
-    m5 = centred_row(c, "nfet_lvt", 1, 6, [paired("55", {"5": "out"}, {"5": "top:b"}, "vss")],
+    m5 = centred_row(c, "nfet_lvt", 1, 10, [paired("55", {"5": "out"}, {"5": "top:b"}, "vss")],
                      grid(m4.top + 1.2 + 0.68), straps=["vss", "out"])
     sub = (grid(m3.x1 - 1.5), grid(m3.bottom - 1.5), grid(m3.x2 + 1.5), grid(m5.top + 1.5))
     tap_ring(c, "p", *sub)

@@ -13,7 +13,7 @@ XM3 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=
 XM4 b a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror, first-stage output b
 
 * second stage
-XM5 out b vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the mirror's current density, for low systematic offset
+XM5 out b vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ sized for the first stage's zero systematic offset at the lock point
 XM6 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 120 uA: sources the sink's current into idle while up is on
 XCC b out sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ Miller capacitor, about 1 pF: the large mirror's pole needs it
 XCO out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF on idle: absorbs the switches' charge
