@@ -93,5 +93,6 @@ static_phase_error_ps = max |spe_loop| + 3 max σ: 8.38 + 3 × 4.52 = 21.9 ps be
 settled at ss (-1.33 ps by the extrapolation above) it would be 14.5 ps. The σ is the pump's for the
 most part: the detector's share fell from 1.29 to 0.76 ps at tt with the larger input NMOS.
 
-These figures are on the pump of commit 5be898d (schematic); a pump drawn or resized since moves
-s_pump and the σ, and the loop, pfdcp and cp benches give them again.
+These figures are on the pump of commit 5be898d (schematic). On the drawn pump the pump's part is
+1.7 to 3.2 ps more negative and the goal about 15.9 ps (doc/attempts/static-phase-error.md); the
+loop, pfdcp and cp benches give the figures again whenever the pump changes.

@@ -1,8 +1,8 @@
 # Static phase error
 
 The goal static_phase_error_ps is max |spe_loop| + 3 max spe_mismatch over tt, ss and ff, with a
-stretch of 15 ps. The parts and the runs behind them are in doc/static_phase_error.md; every figure
-here is from the schematic.
+stretch of 15 ps. The parts and the runs behind them are in doc/static_phase_error.md. Every figure
+here is from the schematic, except the drawn pump's, which is its extraction.
 
 | attempt | change | spe_loop tt / ss / ff, ps | spe_mismatch tt / ss / ff, ps | goal, ps | runs |
 |---|---|---|---|---|---|
@@ -10,6 +10,7 @@ here is from the schematic.
 | 1a | detector's input inverters 10.08/1.26 um (were 2.52/5.04); retimer's output buffered by 2/4 and 4/8 um inverters; the settling run's div ramps take the transistor divider's 10-90 % edges from run inlock | 0.01 / -1.48 / -1.13 | | | loop bench at tt, ss, ff |
 | 1b | as 1a, and the detector's reset NAND as two stacks in opposite order | 0.41 / -0.99 / -0.98 | 3.71 / 4.39 / 2.92 | 14.2 | loop bench at tt, ss, ff; pfdcp, 30 samples at tt, ss, ff |
 | 2 | the idle buffer's systematic offset cancelled (analysis only; cp_ugb is not changed here) | estimate 1.32 / 0.17 / -0.40 | | | cp bench with a cancelling source, scratch copy |
+| 1b on the drawn pump | 1b on a scratch copy of commit dc47931 (next section) | -0.88 / -3.16 / -2.49 | 3.53 / 4.25 / 2.72 | 15.9 | loop bench and pfdcp there |
 
 ## 1. The detector's input edges
 
@@ -43,7 +44,27 @@ the offset to 0.017, -0.029 and 0.055 mV, and the buffer's answer to a 10 mV ste
 shape (overshoot 1.31, 1.41 and 1.35 mV against 1.47, 1.61 and 1.49 mV; within 1 mV after 25.4,
 31.2 and 19.2 ns against 23.7, 29.0 and 18.1 ns) (scratch decks of cp_ugb with the bias block).
 Added to run 1b, the loop would sit near +1.32, +0.17 and -0.40 ps: the largest moves from ss to tt
-and does not fall, so the change is not needed for the goal.
+and does not fall, so on this pump the change is not needed for the goal; on the drawn pump it is
+(next section).
+
+## On the drawn pump
+
+The figures above are on the pump of commit 5be898d (schematic). A scratch copy of commit dc47931,
+whose pump is drawn (S3 and S4 at l = 0.35 um, simulated as extracted with merged fingers), with
+this design's pfd, retime and loop bench applied, gave:
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| spe_loop, ps | -0.88 | -3.16 | -2.49 | loop bench, run settle |
+| spe_mismatch, ps | 3.53 | 4.25 | 2.72 | pfdcp, 30 samples |
+| pump alone at the lock point, vctrl held, ps | -3.18 | -4.30 | -3.64 | bench cp, `--at vcontrol` |
+| the same with the idle buffer's offset (0.448, 0.431, 0.442 mV) cancelled, ps | -2.06 | -3.17 | -3.05 | bench cp with a cancelling source, scratch copy |
+
+The goal there is 3.16 + 3 × 4.25 = 15.9 ps, against 19.5 ps for that commit alone (its CI run:
+spe_loop 5.72, 6.08 and 4.70 ps, spe_mismatch at most 4.47 ps). The drawn pump's own offset is
+1.7 to 3.2 ps more negative than the schematic's. Cancelling the idle buffer's offset (attempt 2,
+XM5 at w = 20 um, which the drawn pump would need redrawn) would move the loop by about +1.12,
++1.13 and +0.59 ps, to about +0.24, -2.03 and -1.90 ps, and the goal to about 14.8 ps.
 
 ## Left to try
 
