@@ -97,8 +97,8 @@ the runs.
      - low
      - reset pulse long enough for both pump currents to reach 90 %
      - bench pfdcp prints reset_ps, rise90_up_ps, rise90_dn_ps and reset_margin_ps at every
-       corner and crossing. Met on the schematic; on the extracted pump +28.6 and +42.6 ps at tt
-       and ss and -60 ps at ff (signoff/pending reset-margin)
+       corner and crossing. Met on the schematic; on the extracted pump +37.5 and +76.9 ps at tt
+       and ss and -56.3 ps at ff, means of 30 samples (signoff/pending reset-margin)
    * - S1
      - a correct search lands vctrl beyond fixed vmon thresholds
      - high
@@ -154,9 +154,9 @@ the runs.
        of the retimer, which the settling run's stand-in did not give; input inverters that switch
        near the NMOS threshold, a buffered retimer output, the stand-in's div edges from the
        transistor run, and a reset gate that loads up and dn alike
-     - row spe_loop and goal static_phase_error_ps: 0.41, -0.99 and -0.98 ps, goal 14.2 ps against
-       the 15 ps stretch, on the schematic with the undrawn pump (doc/attempts/static-phase-error.md).
-       Met
+     - row spe_loop and goal static_phase_error_ps on the drawn pump (S3 and S4 at l = 0.35 um,
+       cp_ugb's XM5 at w = 20 um): 0.13, -1.02 and -1.58 ps, goal 12.92 ps against the 15 ps stretch
+       (CI run of 4c4b6e4; doc/attempts/static-phase-error.md). Met
    * - L6
      - two documentation folders and two review tables
      - low
@@ -178,8 +178,9 @@ the runs.
      - ten cycles in lock and the open run in one transistor run; the shaper's mismatch samples in
        two short runs; the model-moving fault aimed at a row judged at tt alone; the vco bench's band
        runs without the pump; the loop bench measures only what its runs take
-     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1416 s and
-       127.6 CPU-minutes (commit 5be898d), within 30 minutes and 150 CPU-minutes. Met
+     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1188 s and
+       116.7 CPU-minutes (commit 4c4b6e4, the drawn pump and signoff/cp.toml included), within 30
+       minutes and 150 CPU-minutes. Met
    * - L10
      - drift after calibration unmeasured
      - medium
@@ -191,8 +192,8 @@ the runs.
      - the cp bench with equal-width pulses cannot find a skew of zero charge
      - high
      - leading edges skewed, both pulses ending together
-     - cp bench (signoff/cp.toml, row cp_offset) on the extracted pump: -4.00, -4.43 and -3.53 ps
-       at tt, ss and ff. Met
+     - cp bench (signoff/cp.toml, row cp_offset) on the extracted pump: -2.45, -2.89 and -2.67 ps
+       at tt, ss and ff (CI run of 4c4b6e4). Met
    * - V2
      - a pump current scaled by band code does not follow Kv
      - high

@@ -24,9 +24,13 @@ signoff/pll.limits.toml. Design review and where each finding stands: doc/design
 
 ## Results
 
-Every figure below is from the schematic (ngspice with the kit's models; no drawn block is back in
-the loop yet), from the CI run of `bash .ci/run` in a fresh clone on 2026-12-21 (commit 5be898d; `signoff run
-signoff/pll.toml`, verdict SIGNOFF OPEN: only the flow rows, which are not built yet, are open), unless a row names another run. The loop bench's figures
+Every figure below is from ngspice with the kit's models on the schematic, except the charge pump
+(cp_drv, cp_core and cp_ugb), which is drawn and simulated as extracted (Magic, capacitance only,
+parallel fingers merged; section Drawn pump). The figures come from the CI run of `bash .ci/run` in
+a fresh clone on 2026-12-21 (commit 4c4b6e4; `signoff run signoff/pll.toml`, verdict SIGNOFF OPEN:
+only the flow rows, which are not built yet, are open), unless a row names another run. The benches
+that hold the pump, and so simulate it extracted, are pfdcp, model and loop (and vco's run window,
+which only sets where the bands are judged). The loop bench's figures
 each name the run of benches/loop.py that made them (its docstring): inlock is one run of the whole
 transistor deck from the model's preset, first open (pfd_en = 0) to read the deck's own frequency,
 then closed for ten reference cycles; settle has the pump side (pfd, cp, bias, lpf, vhold) on
@@ -40,23 +44,23 @@ are those of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, R and C
 | row | figure | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|---|
 | band_low | lowest band at the window's low end (0.5 V) | ≤ 600 MHz | 371.3 | 333.7 | 450.5 | vco, run bands |
-| band_high | highest band at the window's high end (1.2 V) | ≥ 680 MHz | 1115.5 | 944.9 | 1364.5 | vco, run bands |
-| band_overlap | least overlap of adjacent bands | ≥ 25 % | 78.3 | 72.3 | 80.8 | vco, run bands |
-| spe_mismatch | σ of the PFD and pump offset, 30 samples | ≤ 10 ps | 3.69 | 4.52 | 3.07 | pfdcp |
-| duty | duty at 0.5 pF, mean ± 3σ of 30 samples | 45–55 % | 46.91–52.05 | 45.81–51.34 | 47.62–52.97 | shaper |
-| crossover | crossover at vlo, the lock point and vhi (least–greatest) | 0.5–1.25 MHz | 0.677–0.941 | 0.616–0.805 | 0.724–1.015 | model |
-| phase_margin | phase margin at the same points, sampling delay included | ≥ 45° | 47.1–51.2 | 47.3–51.5 | 47.6–49.8 | model |
-| lock_time | end of search to within 100 ps, worst landing and phase | ≤ 15 µs | 3.45 | 4.70 | 2.20 | model |
-| ref_spur | reference spur from the pump's current in lock | ≤ −35 dBc | -77.9 | -80.7 | -81.7 | model |
-| jitter | random jitter 10 kHz–10 MHz, estimate from device noise | ≤ 15 ps (tt) | 13.52 | — | — | model |
-| jitter_slow | the same at ss (stretch row) | ≤ 15 ps (ss) | — | 16.82 | — | model |
-| spe_loop | static phase error at the PFD inputs, last 20 cycles | ±30 ps | 7.60 | 8.38 | 5.30 | loop, run settle |
-| locked_tt | largest phase error, last 20 cycles after the 5 ns step (tt) | ≤ 100 ps | 7.80 | — | — | loop, run settle |
-| locked | the same at every corner | ≤ 100 ps | 7.80 | 8.64 | 5.40 | loop, run settle |
-| locked_tt_freq | output frequency in lock (tt) | 639.8–640.2 MHz | 640.0003 | — | — | loop, run settle |
-| locked_freq | the same at every corner | 639.8–640.2 MHz | 640.0003 | 640.0004 | 640.0001 | loop, run settle |
-| model_agreement | model against the settling run, first 60 cycles | ≤ 20 % | 1.51 | 1.18 | 1.72 | loop |
-| power | whole IP from its supply, 0.5 pF load, in lock | ≤ 36 mW (tt) | 5.37 | — | — | loop, run inlock |
+| band_high | highest band at the window's high end (1.2 V) | ≥ 680 MHz | 1115.5 | 944.9 | 1366.1 | vco, run bands |
+| band_overlap | least overlap of adjacent bands | ≥ 25 % | 78.2 | 72.3 | 80.8 | vco, run bands |
+| spe_mismatch | σ of the PFD and pump offset, 30 samples | ≤ 10 ps | 3.13 | 3.78 | 2.43 | pfdcp (extracted pump) |
+| duty | duty at 0.5 pF, mean ± 3σ of 30 samples | 45–55 % | 46.91–52.05 | 45.81–51.34 | 47.63–52.96 | shaper |
+| crossover | crossover at vlo, the lock point and vhi (least–greatest) | 0.5–1.25 MHz | 0.677–0.941 | 0.615–0.805 | 0.725–1.015 | model (extracted pump) |
+| phase_margin | phase margin at the same points, sampling delay included | ≥ 45° | 47.2–51.2 | 47.3–51.5 | 47.6–49.8 | model (extracted pump) |
+| lock_time | end of search to within 100 ps, worst landing and phase | ≤ 15 µs | 3.45 | 4.70 | 2.20 | model (extracted pump) |
+| ref_spur | reference spur from the pump's current in lock | ≤ −35 dBc | -84.0 | -89.6 | -81.6 | model (extracted pump) |
+| jitter | random jitter 10 kHz–10 MHz, estimate from device noise | ≤ 15 ps (tt) | 13.52 | — | — | model (extracted pump) |
+| jitter_slow | the same at ss (stretch row) | ≤ 15 ps (ss) | — | 16.81 | — | model (extracted pump) |
+| spe_loop | static phase error at the PFD inputs, last 20 cycles | ±30 ps | 0.13 | −1.02 | −1.58 | loop, run settle (extracted pump) |
+| locked_tt | largest phase error, last 20 cycles after the 5 ns step (tt) | ≤ 100 ps | 0.41 | — | — | loop, run settle (extracted pump) |
+| locked | the same at every corner | ≤ 100 ps | 0.41 | 1.21 | 1.77 | loop, run settle (extracted pump) |
+| locked_tt_freq | output frequency in lock (tt) | 639.8–640.2 MHz | 640.0002 | — | — | loop, run settle (extracted pump) |
+| locked_freq | the same at every corner | 639.8–640.2 MHz | 640.0002 | 640.0003 | 640.0000 | loop, run settle (extracted pump) |
+| model_agreement | model against the settling run, first 60 cycles | ≤ 20 % | 1.29 | 1.64 | 1.59 | loop (extracted pump) |
+| power | whole IP from its supply, 0.5 pF load, in lock | ≤ 36 mW (tt) | 5.39 | — | — | loop, run inlock (extracted pump) |
 | logic_failures | failed checks of the logic's testbench | 0 | 0 | — | — | logic |
 | logic_cases | cases run | ≥ 5 | 25 | — | — | logic |
 | logic_reset | output bits unknown after reset | 0 | 0 | — | — | logic_reset |
@@ -71,9 +75,10 @@ A dash marks a corner where the row is not judged (the specification names fewer
 rows are printed at tt alone, and the logic rows come from one run with no process corner. The
 last four rows are the project's own (signoff/pll.toml).
 
-The goal static_phase_error_ps, |spe_loop| + 3 × spe_mismatch at the worst corners, is 21.96 ps
-(limit 30 ps); its stretch margin against 15 ps is −6.95 ps, so the stretch is missed (goals check
-of the same run). The ss jitter is a stretch row and is missed at 16.82 ps.
+The goal static_phase_error_ps, |spe_loop| + 3 × spe_mismatch at the worst corners, is 12.92 ps
+(limit 30 ps); its stretch margin against 15 ps is +2.08 ps, so the stretch is met (goals check of
+the same run). Its parts, and what brought it down from 21.96 ps, are in doc/static_phase_error.md
+and doc/attempts/static-phase-error.md. The ss jitter is a stretch row and is missed at 16.81 ps.
 
 The model's parameters, measured in the same runs of the model bench:
 
@@ -81,19 +86,20 @@ The model's parameters, measured in the same runs of the model bench:
 |---|---|---|---|
 | band picked at Vmid (the logic's rule) | 2 | 4 | 0 |
 | vctrl at 640 MHz, V | 0.795 | 0.785 | 0.830 |
-| Kv at the lock point, MHz/V | 512.3 | 450.6 | 523.6 |
+| Kv at the lock point, MHz/V | 512.7 | 450.5 | 523.9 |
 | Icp at the lock point, µA | 76.6 | 67.4 | 93.1 |
 | R, C1, C2 (kΩ, pF, pF) | 4.46, 178.2, 11.27 | 5.34, 199.9, 12.65 | 3.74, 157.6, 9.97 |
 | control path pole (vctrl to ntail), MHz | 7.96 | 6.36 | 10.01 |
-| reset pulse in lock, ps | 308 | 398 | 230 |
-| band step below / above at Vmid, MHz | 60.7 / 49.9 | 40.0 / 37.4 | none / 105.0 |
-| jitter by source: ring / control path / pump / filter R / divider, ps | 9.08 / 9.82 / 0.99 / 1.71 / 0.16 | 12.54 / 10.95 / 1.35 / 1.97 / 0.19 | 11.67 / 8.49 / 0.63 / 1.39 / 0.17 |
+| reset pulse in lock, ps | 317 | 406 | 239 |
+| band step below / above at Vmid, MHz | 60.8 / 49.8 | 40.0 / 37.5 | none / 104.9 |
+| jitter by source: ring / control path / pump / filter R / divider, ps | 9.08 / 9.82 / 0.96 / 1.71 / 0.17 | 12.54 / 10.94 / 1.27 / 1.97 / 0.19 | 11.66 / 8.49 / 0.64 / 1.39 / 0.16 |
 | worst landing, half a band step off, V (vmon trips at 0.306 and 0.639 VDD) | 0.790–0.901 | 0.763–0.850 | 0.792–0.999 |
 | drift allowed after calibration, slower / faster, % | 20.6 / 26.6 | 16.5 / 24.9 | 21.8 / 28.6 |
 
 The loop bench's transistor run in lock (run inlock) read the deck's own frequency with pfd_en = 0
-as 639.990, 640.031 and 640.029 MHz (tt, ss, ff) and 640.108, 639.982 and 639.952 MHz over its
-ten cycles in lock; the settling run settled within 121, 151 and 101 reference cycles. The loop
+as 639.967, 640.052 and 640.068 MHz (tt, ss, ff) and 640.065, 639.939 and 639.935 MHz over its
+ten cycles in lock, with div rising in 80, 95 and 64 ps (10 to 90 %) at the detector; the settling
+run, whose stand-in takes those edges, settled within 121, 151 and 101 reference cycles. The loop
 bench takes the control path's pole with the ring at its DC point (run controlpole: 7.89, 6.23 and
 9.97 MHz), where the model bench takes it at the ring's bias points (run ringnoise).
 
@@ -106,11 +112,11 @@ control path is over its share of the jitter budget (signoff/pending, jitter-bud
 ### Crossings
 
 The rows of signoff/crossings.toml hold the cases that failed at the crossings on the first cut;
-the same CI run gave SIGNOFF PASS on them (schematic):
+the same CI run gave SIGNOFF PASS on them (schematic, the pump extracted):
 
 | row | figure | limit | crossing | result |
 |---|---|---|---|---|
-| band_overlap_fast_hot | least overlap of adjacent bands | ≥ 30 % | ff, 125 °C, 1.71 V | 61.5 % |
+| band_overlap_fast_hot | least overlap of adjacent bands | ≥ 30 % | ff, 125 °C, 1.71 V | 61.4 % |
 | start_dc_slow_cold | latest start from the DC point with a 1 mV imbalance, every band | ≤ 100 ns | ss, −40 °C, 1.71 V | 2.88 ns |
 | start_en_slow_cold | start after en rises | ≤ 220 ns (the logic waits 40 µs) | ss, −40 °C, 1.71 V | 105.2 ns |
 
@@ -135,21 +141,21 @@ latch.
 
 ### Planted faults
 
-Each [[fault]] of signoff/pll.toml applies a patch in tests/faults/ to a copy and must fail a row
-that passes on the product; the CI run caught all three:
+Each [[fault]] applies a patch in tests/faults/ to a copy and must fail an item that passes on the
+product; the CI run caught all four:
 
 | fault | slip | caught by |
 |---|---|---|
 | logic_slip_unseen | the lock detector lets D move by 2 | logic_failures = 1 (single_slip) |
-| vco_vi_reference_short | vco_vi's tail reference diode drawn at w = 1, l = 0.5 (the same W/L on a ninth of the area) | jitter 18.73 ps at tt (limit ≤ 15 ps) |
+| vco_vi_reference_short | vco_vi's tail reference diode drawn at w = 1, l = 0.5 (the same W/L on a ninth of the area) | jitter 18.75 ps at tt (limit ≤ 15 ps) |
 | vmon_low_tap | vmon's low tap one unit of vhold's string too low | vmon_low 0.2776 at tt, ss and ff (limit ≥ 0.29) |
+| cp_core_sink_open (signoff/cp.toml) | layout/cp.py's column from S3 and S4 to the sink cascodes names the switch row twice, so net snk is drawn in two pieces | lvs of cp_core: 20 nets in the layout, 19 in the schematic |
 
 ### CI's cost
 
-That CI run took 1416 s of wall time and 127.6 CPU-minutes (user and system time of .ci/run and
-its children) on the 8-core machine, with other work (layout checks and short ngspice runs)
-starting on it during its second half: within the 30 minutes and the 150 CPU-minutes that CI may
-take. doc/timing.md gives the split.
+That CI run took 1188 s of wall time and 116.7 CPU-minutes (user and system time of .ci/run and
+its children) on the 8-core machine with nothing else running: within the 30 minutes and the 150
+CPU-minutes that CI may take. doc/timing.md gives the split.
 
 ### Drawn pump
 
@@ -163,23 +169,53 @@ with tap strips between the rows. In cp_drv every stage is an inverter whose fin
 NMOS row to the PMOS row, the complement chain mirrors the true chain, and outp and outn share one
 track. RN and RP are one straight segment each, and cp_ugb's capacitors sit on the MIM layers.
 
-A run of `signoff run signoff/cp.toml --only drc,lvs,pex` on 2026-12-21 on this layout found no
-violation in the kit's KLayout deck or in Magic's full rules for any leaf (antenna rules are not
-run), and matched each leaf's devices and ports:
+The CI run's `signoff run signoff/cp.toml` gave SIGNOFF PASS: no violation in the kit's KLayout
+deck or in Magic's full rules for any leaf (antenna rules are not run), each leaf's devices and
+ports matched by LVS, row cp_offset met, and the layout fault caught.
 
 | leaf | size | area | LVS | wiring capacitance (extracted) |
 |---|---|---|---|---|
 | cp_drv | 31.18 × 14.43 µm | 450 µm² | 20 devices, 5 ports | 90.0 fF |
-| cp_ugb | 86.53 × 55.60 µm | 4811 µm² | 10 devices, 5 ports | 554.9 fF |
-| cp_core | 202.65 × 124.04 µm | 25137 µm² | 16 devices, 9 ports | 3085.1 fF |
+| cp_ugb | 86.53 × 57.70 µm | 4993 µm² | 10 devices, 5 ports | 559.3 fF |
+| cp_core | 202.65 × 124.04 µm | 25137 µm² | 16 devices, 9 ports | 3084.5 fF |
 
-Most of the wiring capacitance lies between vdd and vss. Summed for each net over the coupling
-capacitors of build/extracted/CELL.spice (`signoff extract`, capacitance only), the wiring adds
-41.2 fF on src, 16.5 fF on snk, 6.8 fF on out and 6.0 fF on idle in cp_core, 16.4 fF on p3,
-17.3 fF on n3 and 6.2 fF on each of outp and outn in cp_drv, and 84.6 fF on b in cp_ugb. The
-schematics' estimated loads were 1 to 10 fF. The extraction names RN and RP as
-sky130_fd_pr__res_high_po_0p69, which gives 6.3 % and 5.6 % more than the schematic's generic model
-at the same size (doc/failures.md). The pump's row cp_offset waits for its bench (signoff/pending).
+The pump (two cp_drv, cp_core and cp_ugb) covers 31030 µm² of drawn leaves. Most of the wiring
+capacitance lies between vdd and vss. Summed for each net over the coupling capacitors of the first
+extraction (`signoff extract`, capacitance only), the wiring adds 41.2 fF on src, 16.5 fF on snk,
+6.8 fF on out and 6.0 fF on idle in cp_core, 16.4 fF on p3, 17.3 fF on n3 and 6.2 fF on each of
+outp and outn in cp_drv, and 84.6 fF on b in cp_ugb, where the schematics' estimated loads were 1 to
+10 fF. The extraction names RN and RP as sky130_fd_pr__res_high_po_0p69, which gives 6.3 % and
+5.6 % more than the schematic's generic model at the same size (doc/failures.md).
+
+Every configuration simulates the leaves as Magic extracts them with their parallel fingers merged
+(layout/fingers.py, `make extracted`): one device of m fingers, with mult = m so that the kit's
+mismatch is drawn for all the fingers' area. The merge keeps the pll deck's device count and every
+capacitor; on the pfdcp bench at ff it gives the unmerged netlist's figures within 0.07 ps.
+
+| row | tt | ss | ff | bench, run |
+|---|---|---|---|---|
+| cp_offset (±10 ps), skew of zero charge at Vmid | −2.45 | −2.89 | −2.67 | cp (signoff/cp.toml) |
+
+Two sizes changed with the drawing: S3 and S4 at l = 0.35 µm (was 0.5), for the extracted sink's
+current rise and the offset, and cp_ugb's XM5 at w = 20 µm (was 12), for the idle buffer's
+systematic offset (doc/attempts/static-phase-error.md). The figures that moved between the CI run
+of commit 5be898d (schematic pump) and that of 4c4b6e4 (drawn pump, with the detector's and the
+retimer's changes of doc/static_phase_error.md):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| spe_loop, ps | 7.60 → 0.13 | 8.38 → −1.02 | 5.30 → −1.58 |
+| spe_mismatch, ps | 3.69 → 3.13 | 4.52 → 3.78 | 3.07 → 2.43 |
+| locked, ps | 7.80 → 0.41 | 8.64 → 1.21 | 5.40 → 1.77 |
+| model_agreement, % | 1.51 → 1.29 | 1.18 → 1.64 | 1.72 → 1.59 |
+| ref_spur, dBc | −77.9 → −84.0 | −80.7 → −89.6 | −81.7 → −81.6 |
+| reset pulse in lock (model bench, run lock), ps | 308 → 317 | 398 → 406 | 230 → 239 |
+| reset margin against the currents' rise to 90 % at vlo, ps (pfdcp: the schematic without mismatch, then the mean of the CI run's 30 samples) | +49 → +37.5 | +71 → +76.9 | +28 → −56.3 |
+| power, mW | 5.37 → 5.39 | | |
+
+Crossover, phase margin, lock time and jitter moved by less than 0.01 of their units. The reset
+margin at ff is open (signoff/pending, reset-margin): there the extracted sink's current settles at
+94 % of its DC value within the pulse and dips back under 90 % (doc/failures.md).
 
 ## Sign-off
 

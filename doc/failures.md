@@ -820,7 +820,8 @@ signoff/cp.toml CELL` on the layout as it then stood.
   it passes 90 % near 200 ps (pfdcp deck at ff, vlo, its current written out).
 - Fix: in part. S3 and S4 at l = 0.35 µm (drawn so) give +28.6 and +42.6 ps at tt and ss and move
   the offset towards zero (-3.1, -3.4 and -2.8 ps at tt, ss and ff), with spe_mismatch 3.63, 4.47
-  and 3.08 ps (30 samples); ff stays at -60 ps (signoff/pending, reset-margin). A longer reset
+  and 3.08 ps (30 samples); ff stays at -60 ps (signoff/pending, reset-margin). With the detector's
+  later changes the CI run of commit 4c4b6e4 gives +37.5, +76.9 and -56.3 ps (means of 30 samples). A longer reset
   (XDL3 and XDL4 at l = 0.35 µm) gave +96 ps at tt and +22 ps at ff but moved the offset from -3.9
   to -8.6 ps at tt, so it was not taken.
 

@@ -86,6 +86,7 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-21, commit 687fc38 | 1588 s | 166.2 min | 1329 s | 245 s |
 | 2026-12-21, commit 31d8e20 | 1557 s | 162.8 min | 1316 s | 225 s |
 | 2026-12-21, commit 5be898d | 1416 s | 127.6 min | 1166 s | 234 s |
+| 2026-12-21, commit 4c4b6e4 | 1188 s | 116.7 min | 966 s | 201 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -95,7 +96,10 @@ they took 581.
 
 The fourth run's vco bench leaves the pump out of its band runs and reads the band ends alone, and
 the loop bench makes only the block measurements that its runs take (doc/attempts/ci-cost.md);
-other work started on the machine during that run's second half.
+other work started on the machine during that run's second half. The fifth run adds the drawn pump
+(`make layout` and `make extracted`, then signoff/cp.toml: 20 s of DRC, LVS and extraction, 106 s
+of its bench at three corners, 8 s for its fault) and simulates the pump's leaves as extracted with
+their fingers merged, with nothing else on the machine.
 
 CPU seconds of single benches on the same blocks (`signoff sim ... --corner X`, schematic, with five
 to eight other runs on the machine): loop 517, 705 and 969 s (tt, ss, ff, each with its own model

@@ -11,6 +11,7 @@ here is from the schematic, except the drawn pump's, which is its extraction.
 | 1b | as 1a, and the detector's reset NAND as two stacks in opposite order | 0.41 / -0.99 / -0.98 | 3.71 / 4.39 / 2.92 | 14.2 | loop bench at tt, ss, ff; pfdcp, 30 samples at tt, ss, ff |
 | 2 | the idle buffer's systematic offset cancelled (analysis only; cp_ugb is not changed here) | estimate 1.32 / 0.17 / -0.40 | | | cp bench with a cancelling source, scratch copy |
 | 1b on the drawn pump | 1b on a scratch copy of commit dc47931 (next section) | -0.88 / -3.16 / -2.49 | 3.53 / 4.25 / 2.72 | 15.9 | loop bench and pfdcp there |
+| 3 | 1b on the drawn pump with cp_ugb's XM5 at w = 20 um (attempt 2 applied, cp_ugb redrawn) | 0.13 / -1.02 / -1.58 | 3.13 / 3.78 / 2.43 | 12.9 | CI run of commit 4c4b6e4 (loop bench run settle, pfdcp 30 samples, goals check) |
 
 ## 1. The detector's input edges
 
@@ -65,6 +66,12 @@ spe_loop 5.72, 6.08 and 4.70 ps, spe_mismatch at most 4.47 ps). The drawn pump's
 1.7 to 3.2 ps more negative than the schematic's. Cancelling the idle buffer's offset (attempt 2,
 XM5 at w = 20 um, which the drawn pump would need redrawn) would move the loop by about +1.12,
 +1.13 and +0.59 ps, to about +0.24, -2.03 and -1.90 ps, and the goal to about 14.8 ps.
+
+## The buffer's offset on the drawn pump (attempt 3)
+
+XM5 at w = 20 um was drawn (layout/cp.py, DRC and LVS clean) and the bench cp gives -2.45, -2.89 and
+-2.67 ps at Vmid (tt, ss, ff) where the drawn pump gave -4.00, -4.43 and -3.53 ps before. In the CI
+run of commit 4c4b6e4 the goal is 12.92 ps, with the stretch margin +2.08 ps.
 
 ## Left to try
 
