@@ -58,9 +58,9 @@ comma := ,
 timing:
 	$(PYTHON) benches/loop.py --standalone build/timing --timing
 
-# DR9: the whole loop on transistors from the 5 ns step (about an hour a corner); results go to doc/timing.md.
+# DR9: the whole loop on transistors from the 5 ns step (bench loop_whole); results go to doc/loop_whole.md.
 loop-whole: extracted
-	LOOP_WHOLE=1 $(SIM) loop --corner $(CORNER)
+	$(SIM) loop_whole --corner $(CORNER)
 
 # The control logic: its testbench and reset test (Icarus), a synthesis check, and the testbench
 # plant's band tables, pump law and lock band regenerated from the vco, pfdcp and model benches at
