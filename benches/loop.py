@@ -178,9 +178,18 @@ class Setup:
     ring: bool              # the deck holds the transistor ring, which its runs start from the DC point
     source: str             # what the whole deck simulates, for the plot's title
 
-    def pll_deck(self, title, *, band, hold, vctrl=None):
-        """The whole pll; vctrl, when given, is preset on the filter (held through rpre for the DC point)."""
-        lines = [f"* wharfclock loop run: {title}", *(f'.include "{path}"' for path in self.files),
+    def pll_deck(self, title, *, band, hold, vctrl=None, metered=False):
+        """The whole pll; vctrl, when given, is preset on the filter (held through rpre for the DC point).
+        metered: each block draws its supply through its own 0 V source (metered_parent)."""
+        files = self.files
+        if metered:
+            parent = ROOT / "spice" / "pll.spice"
+            if parent not in files:
+                raise RunFailed("the metered deck needs spice/pll.spice among the deck's files")
+            path = self.folder / "pll_metered.spice"
+            path.write_text(metered_parent(parent.read_text())[0])
+            files = [path if name == parent else name for name in files]
+        lines = [f"* wharfclock loop run: {title}", *(f'.include "{path}"' for path in files),
                  *drives(self.corner, band=band, hold=hold), cells.PLL,
                  "* the load: the back end's clock tree and the serializer", "cload clk_out 0 0.5p",
                  "* vmon's outputs into the logic's synchronisers", *cells.SYNCHRONISER]
@@ -205,6 +214,26 @@ class Setup:
                  f".ic v({cells.PLL_VCTRL})={vctrl:.6f} v({cells.PLL_C1})={vctrl:.6f}",
                  ".options method=trap", ".end"]
         return "\n".join(lines) + "\n"
+
+
+def metered_parent(text):
+    """The pll parent with each block's vdd pin on its own net, fed from vdd through a 0 V source
+    vm_<instance>, whose current is the block's; also the metered instances and their cells."""
+    lines, blocks_on_vdd = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "vdd" in words[1:-1]:
+            name = words[0].lower()
+            nodes = [f"vdd_{name}" if word == "vdd" else word for word in words[1:-1]]
+            lines.append(" ".join([words[0], *nodes, words[-1]]))
+            blocks_on_vdd.append((name, words[-1]))
+        elif words and words[0].lower() == ".ends":
+            lines += [f"vm_{name} vdd vdd_{name} 0" for name, _ in blocks_on_vdd] + [line]
+        else:
+            lines.append(line)
+    if not blocks_on_vdd or not any(line.startswith("vm_") for line in lines):
+        raise ValueError("no block on vdd, or no .ends, in the pll parent")
+    return "\n".join(lines) + "\n", blocks_on_vdd
 
 
 class Run:
@@ -312,9 +341,10 @@ def inlock_run(setup, band, v_start, name):
     frequency and power. Returns the deck's frequency and the results in lock (None when not closed)."""
     vdd = setup.corner["vdd"]
     c1 = f"v({cells.PLL_C1})"
-    save = ["v(ref_in)", "v(div)", "v(clk_out)", c1, "i(vdd)"]
+    metered = {cell: f"i(v.xpll.vm_{name})" for name, cell in metered_parent((ROOT / "spice/pll.spice").read_text())[1]}
+    save = ["v(ref_in)", "v(div)", "v(clk_out)", c1, "i(vdd)", *metered.values()]
     run = Run(setup, name, setup.pll_deck("open from the preset, then closed in lock", band=band, hold=0,
-                                          vctrl=v_start),
+                                          vctrl=v_start, metered=True),
               save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
     try:
         edges, rises = run.crossings(OPEN_CROSSINGS, wait=blocks.START + blocks.EDGE_WAIT)
@@ -348,6 +378,7 @@ def inlock_run(setup, band, v_start, name):
                         " on the filter's C1: a /32 edge early must pull vctrl down, late up")
     return f_deck, {"name": name, "f_out": N_DIV * INLOCK_CYCLES / (window[1] - window[0]),
                     "power": vdd * -measure.mean_over(t, waves["i(vdd)"], *window), "correction": correction,
+                    "blocks": {block: vdd * measure.mean_over(t, waves[probe], *window) for block, probe in metered.items()},
                     "errors": errors, "seconds": seconds, "edges": edges}
 
 
@@ -444,6 +475,8 @@ def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, st
     print(f"fdeck_mhz = {f_deck / 1e6:.4f}  $ run inlock: transistors from the preset, pfd_en = 0, div's seventh to ninth crossing")
     print(f"inlock_fout_mhz = {inlock['f_out'] / 1e6:.4f}  $ run {closed}: transistors, {INLOCK_CYCLES} reference cycles in lock")
     print(f"power_mw = {inlock['power'] * 1e3:.4f}  $ run {closed}")
+    for block, power in inlock["blocks"].items():
+        print(f"power_{block}_mw = {power * 1e3:.4f}  $ run {closed}: the block's own supply current")
     print(f"inlock_correction_mv = {inlock['correction'] * 1e3:.4f}  $ run {closed}: change of the filter's C1 voltage, "
           f"first phase error {inlock['errors'][0] * 1e12:.1f} ps")
     print(f"div_rise_ps = {inlock['edges'][0] * 1e12:.2f}  $ run {closed}: div's 10-90 % rise at the detector, "

@@ -91,3 +91,25 @@ def test_drift_of_the_last_twenty_cycles():
     assert loop.drift_of(errors[::-1][:20][::-1]) == pytest.approx(-2e-12)
     rising_tail = np.r_[np.full(10, 1.0), np.full(10, 3.0)] * 1e-12
     assert loop.drift_of(rising_tail) == pytest.approx(2e-12)
+
+
+PARENT = """.subckt pll a b vdd vss
+xone a b vdd vss first
+xlpf b vss lpf
+.ends pll
+"""
+
+
+def test_metered_parent_feeds_each_block_on_vdd_through_its_own_source():
+    text, metered = loop.metered_parent(PARENT)
+    assert metered == [("xone", "first")]
+    assert "xone a b vdd_xone vss first" in text
+    assert "vm_xone vdd vdd_xone 0" in text
+    assert "xlpf b vss lpf" in text
+    assert text.index("vm_xone") < text.index(".ends")
+
+
+@pytest.mark.parametrize("text", ["", ".subckt pll a vss\nxlpf a vss lpf\n.ends pll\n", ".subckt pll a vdd\nxone a vdd first\n"])
+def test_metered_parent_without_a_block_on_vdd_or_an_end_fails(text):
+    with pytest.raises(ValueError):
+        loop.metered_parent(text)

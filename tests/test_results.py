@@ -1,0 +1,52 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import results  # noqa: E402
+
+CASES = ROOT / "tests/cases/results"
+
+
+def rows_of(text):
+    return {line.split(" | ")[0].lstrip("| "): line.split(" | ") for line in text.splitlines()[2:]}
+
+
+def test_each_corner_in_its_own_column_with_its_sign():
+    rows = rows_of(results.table(CASES / "config.toml", CASES / "values.csv"))
+    assert rows["gain"][3:6] == ["12.5", "−3.25", "40"]
+    assert rows["gain"][2] == "≥ 0 dB"
+
+
+def test_a_mismatch_row_gives_its_least_and_greatest_whichever_comes_first():
+    rows = rows_of(results.table(CASES / "config.toml", CASES / "values.csv"))
+    assert rows["spread"][3] == "47 to 52"
+    assert rows["spread"][4] == "—"
+    assert results.cell([52.0, 47.0]) == results.cell([47.0, 52.0]) == "47 to 52"
+
+
+def test_a_bench_holding_the_pump_names_it():
+    rows = rows_of(results.table(CASES / "config.toml", CASES / "values.csv"))
+    assert rows["gain"][6] == "schematic, pump extracted"
+
+
+def test_the_table_goes_between_its_markers(tmp_path):
+    document = tmp_path / "d.md"
+    document.write_text("head\n<!-- rows -->\nold\n<!-- end rows -->\ntail\n")
+    results.write_between(document, "rows", "new\n")
+    assert document.read_text() == "head\n<!-- rows -->\nnew\n<!-- end rows -->\ntail\n"
+
+
+@pytest.mark.parametrize("values", ["values_garbled.csv", "missing.csv"])
+def test_a_garbled_or_missing_values_file_fails(values):
+    with pytest.raises((ValueError, OSError)):
+        results.table(CASES / "config.toml", CASES / values)
+
+
+def test_a_document_without_markers_fails(tmp_path):
+    document = tmp_path / "d.md"
+    document.write_text("no markers\n")
+    with pytest.raises(ValueError):
+        results.write_between(document, "rows", "new\n")
