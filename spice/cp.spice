@@ -1,6 +1,4 @@
-* cp: charge pump, wiring only: two cp_drv, cp_core and the idle buffer cp_ugb
-* vco_vi sinks the pump's reference out of iref and the bias block sinks the buffer's out of iugb; the
-* loop filter is outside, on vctrl.
+* cp: charge pump, two cp_drv, cp_core and the idle buffer cp_ugb
 .subckt cp up dn vctrl iref iugb vdd vss
 xdrvu up upp upn vdd vss cp_drv
 xdrvd dn dnp dnn vdd vss cp_drv

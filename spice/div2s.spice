@@ -1,25 +1,25 @@
-* div2s: static divide-by-2 for the divider's late stages, a master-slave flop of transmission gates
-* with clocked feedback inverters, rising-edge triggered, its slave node fed back as d.
-* The late stages clock at 1/4 to 1/16 of the ring and hold each state for up to 40 ns at band 0's
-* bottom; TSPC nodes lost that state by leakage at ff, 125 C (below 460-600 MHz at the input).
+* div2s: static divide-by-2 for the divider's last three stages, a master-slave flop of transmission
+* gates with clocked keepers, its slave node fed back as d
+* those stages hold each state for up to 40 ns at band 0's bottom, longer than a TSPC node keeps it at
+* ff 125 C
 .subckt div2s clk q qb vdd vss
-* local clock: ckb while clk is low opens the master, ck while clk is high the slave
+* local clock
 XMNC1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one gate load on the previous stage's q
 XMPC1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 x Wn
-XMNC2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ four transmission gates and two clocked inverters, about 4 fF
+XMNC2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 4 fF of gates
 XMPC2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 x Wn
 * master: m follows s while clk is low
-XMNT1 s ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: m carries two gates
+XMNT1 s ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ m carries two gates
 XMPT1 s ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XMNI1 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XMPI1 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2 x Wn
 * master keeper, active while clk is high
-XMPF1 af1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: holds m, never fights the gate
+XMPF1 af1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds m, off while open
 XMPF2 m ckb af1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stacked, off while the master is open
 XMNF2 m ck bf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stacked, off while the master is open
 XMNF1 bf1 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 * slave: s takes mb while clk is high
-XMNT2 mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: s carries three gates
+XMNT2 mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ s carries three gates
 XMPT2 mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XMNI2 sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XMPI2 sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2 x Wn
@@ -28,8 +28,8 @@ XMPF3 af2 sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XMPF4 s ck af2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stacked, off while the slave is open
 XMNF4 s ckb bf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stacked, off while the slave is open
 XMNF3 bf2 sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-* outputs: q = not s drives the next stage's clock or retime, qb = not sb
-XMNQ q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ next stage's clock, about 8 fF with wire
+* outputs
+XMNQ q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ next stage's clock, about 8 fF
 XMPQ q s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 x Wn
 XMNQB qb sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unloaded output
 XMPQB qb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2 x Wn

@@ -1,6 +1,4 @@
-* divider: divclk, two TSPC div2 stages and three static div2s stages in ripple (/32), retime
-* clocked by divclk's output.
-* Wiring only; the leaves come from their own files.
+* divider: divide-by-32 ripple of two div2 and three div2s behind divclk, retimed on divclk's output
 .subckt divider in div vdd vss
 Xclk in ck vdd vss divclk
 Xd1 ck d1 d1b vdd vss div2

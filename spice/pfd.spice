@@ -1,10 +1,9 @@
 * pfd: tri-state phase-frequency detector, two TSPC flops with D = 1 and a delayed AND reset
-* An output with no reset yet falls with its own clock (b is a static NAND of a and clk), so the detector
-* is linear only while the leading clock is high: half a period each way at 50 % duty.
-* pfd_en = 0 holds both flops reset.
-* The logic is 6 x a minimum design because the ref/div and up/dn path mismatch sets the offset's sigma.
+* an output with no reset yet falls with its own clock (b is a static NAND of a and clk), so the
+* detector is linear only while the leading clock is high, half a period each way at 50 % duty
+* the logic is six times a minimum design because its path mismatch sets the offset's sigma
 .subckt pfd ref div pfd_en up dn vdd vss
-* matched input buffers (identical for ref and div)
+* matched input buffers
 XIR1n refb ref vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ input inverter, switching near Vtn: its delay hardly moves with the input's edge
 XIR1p refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ weak: only the falling input edge needs it
 XIR2n clkr refb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ drives the flop clock (4 gates)
@@ -13,7 +12,7 @@ XID1n divb div vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.923
 XID1p divb div vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ input inverter, same as ref
 XID2n clkd divb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ same as ref
 XID2p clkd divb vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74  $ same as ref
-* flop U: clk clkr -> up
+* flop U, clkr to up
 XMU1 xU rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ precharge a: series with clk
 XMU2 aU clkr xU vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ precharge a while clk low
 XMU3 aU rst vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ reset pulls a low (beats the weak high hold)
@@ -29,7 +28,7 @@ XMU12 up bU vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58
 CwaU aU vss 1f  $ local
 CwbU bU vss 1f  $ local
 Cwup up vss 3f  $ to cp_drv and reset NAND
-* flop D: clk clkd -> dn
+* flop D, clkd to dn
 XMD1 xD rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ precharge a: series with clk
 XMD2 aD clkd xD vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ precharge a while clk low
 XMD3 aD rst vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ reset pulls a low (beats the weak high hold)
@@ -45,7 +44,7 @@ XMD12 dn bD vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58
 CwaD aD vss 1f  $ local
 CwbD bD vss 1f  $ local
 Cwdn dn vss 3f  $ to cp_drv and reset NAND
-* reset: NAND(up, dn) -> delay -> NAND(.., pfd_en) = rst
+* reset: NAND(up, dn), delay, NAND with pfd_en
 XRN1 nd up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
 XRN2 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ NAND(up,dn)
 XRN3 nd up r1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NAND(up,dn): two stacks in opposite order load up and dn alike

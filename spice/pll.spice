@@ -1,6 +1,6 @@
 * pll: wharfclock top level, 20 MHz x 32 = 640 MHz charge-pump PLL
-* The pump's reference is vco_vi's copy of the ring's control current (iref), so the pump current
-* follows the oscillator's gain over corners and over the landing range.
+* the pump's reference is vco_vi's copy of the ring's control current (iref), so Icp follows the
+* oscillator's gain over corners and the landing range
 .subckt pll ref_in clk_out div en pfd_en hold b0 b1 b2 vlo vhi vdd vss
 xpfd  ref_in div pfd_en up dn vdd vss pfd
 xcp   up dn vctrl iref iugb vdd vss cp

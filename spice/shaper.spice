@@ -1,7 +1,6 @@
 * shaper: self-biased complementary differential to single-ended converter, out in phase with inp
-* Each output edge is the mean of a rising and a falling path (two amplifiers with swapped inputs,
-* blended by cross-coupled inverters as strong as the path inverters), so the duty follows the ring's
-* crossings only while the blend stays balanced. The NMOS pairs' area sets most of the duty's spread.
+* each output edge is the mean of a rising and a falling path, so the duty follows the ring's crossings
+* only while the blend of the two stays balanced. The NMOS pairs' area sets most of the duty's spread.
 .subckt shaper inp inn out vdd vss
 * amplifier A: oa follows inp
 XMNA1 vba inp nta vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS pair: the ring's high common mode favours it; 0.6 um2 against offset
@@ -17,23 +16,22 @@ XMPB1 vbb inn ptb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.7
 XMPB2 ob inp ptb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as MPA2
 XMNB3 ntb vbb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.3 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as MNA3
 XMPB3 ptb vbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as MPA3
-* one inverter on each path: ya = not oa, yb = not ob; P/N = 3 here (against 2 elsewhere) centres
-* the duty at clk_out: with 2, clk_out was 51-52 % at ff (scratch mismatch runs, sine drive)
+* path inverters, P/N = 3 to centre the duty at clk_out
 XMNA4 ya oa vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ small: light load on the amplifier's output, little crowbar current against the blend
 XMPA4 ya oa vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ 3 x Wn
 XMNB4 yb ob vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as MNA4
 XMPB4 yb ob vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as MPA4
-* cross-coupled blending inverters between ya and yb, as strong as the path inverters
+* blending inverters, as strong as the path inverters
 XMNX1 ya yb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ same strength as MNA4: the edge lands midway between the two paths
 XMPX1 ya yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ 3 x Wn
 XMNX2 yb ya vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as MNX1
 XMPX2 yb ya vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as MPX1
-* output inverter on ya (out follows inp) and an equal dummy on yb so that both nodes carry the same load
+* output inverter on ya, its equal dummy on yb
 XMNA5 out ya vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives outbuf's and divclk's inputs (about 10 fF with wire)
 XMPA5 out ya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 x Wn
 XMNB5 outd yb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy, as MNA5
 XMPB5 outd yb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ dummy, as MPA5
-* dummy load on outd, like outbuf's and divclk's first inverters (1/2 um each)
+* dummy load, as outbuf's and divclk's first inverters
 XMND6 ld outd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate area of the two 1 um NMOS on out
 XMPD6 ld outd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gate area of the two 2 um PMOS on out
 Cwvba vba vss 1f  $ local

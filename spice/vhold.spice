@@ -1,7 +1,7 @@
 * vhold: Vmid divider, window taps for vmon, hold switch onto vctrl
 .subckt vhold hold vctrl vmid tlo thi vdd vss
 * 36 equal units, taps at 23/36 (thi), 17/36 (vmid) and 11/36 (tlo) of vdd
-XR1 vdd t1 vss sky130_fd_pr__res_high_po w=1.41 l=2  $ w = 1.41 halves the unit to ~0.73 kohm, so hold settles onto a 250 pF filter well inside SETTLE
+XR1 vdd t1 vss sky130_fd_pr__res_high_po w=1.41 l=2  $ w = 1.41 halves the unit to ~0.73 kohm, for settling onto the filter inside SETTLE
 XR2 t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 XR3 t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=2
 XR4 t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=2
@@ -42,11 +42,11 @@ XR36 b16 vss vss sky130_fd_pr__res_high_po w=1.41 l=2
 XCM vss vmid vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 m=17 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ ~20 pF, lvt so the gate is inverted at 0.8 V
 
 * holdb
-XI1 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small inverter: drives only the PMOS gate
+XI1 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ only the PMOS gate
 XI2 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 x Wn
 
 * hold switch
-XTN vctrl hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt: still on near vmid at 1.71 V with body effect; ~33 pA off at 125 C
+XTN vctrl hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, on near vmid at 1.71 V with body effect
 XTP vctrl holdb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 x Wn
 
 Cwvm vmid vss 5f  $ vmid runs to vco_vi and to the hold switch
