@@ -60,8 +60,8 @@ XLL 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=252 ad=0.87 as=0.87 pd=6.58 
 * vctrl held at vmid by the meter source: its charge over a reference cycle is the pump's net charge
 vvc vctrl 0 {vcontrol}
 
-* the meter's current integrated on cmeter, whose voltage the time step control follows: integ() of
-* i(vvc) between the simulator's points moved the charge by 0.1 fC with the step
+* the meter's current is integrated on cmeter, whose voltage the time step control follows, because
+* integ() of i(vvc) between the simulator's points moved the charge with the step
 fmeter 0 qm vvc 1
 cmeter qm 0 1p
 rmeter qm 0 1g
@@ -80,7 +80,7 @@ let tq1 = tq0 + tperiod
 set tq0s = "$&tq0"
 set tq1s = "$&tq1"
 
-* charge at five skews 20 ps apart; then, in the bracket of its sign change, three false-position steps
+* five skews 20 ps apart, then three false-position steps in the sign change's bracket
 let grid = 5
 let steps = 3
 let sset = vector(grid + steps)

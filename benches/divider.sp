@@ -1,10 +1,4 @@
-* divider: highest input frequency that divclk + 2 x div2 + 3 x div2s + retime divide by 32 correctly (DR1)
-* The input is a full-swing clock from a pulse source through a kit-device inverter (real edges);
-* div is loaded by the PFD's input inverter (0.5/1 um, kit devices). Each frequency is a separate
-* transient; div must show two successive periods of 32 input periods (within 1 %) after settling.
-* Sweep: 200 MHz (below band 0's bottom at ss) to 6 GHz (DR1 asks 0.9 / 1.25 / 1.7 GHz at ss / tt / ff).
-* Prints div_fmax_mhz (top of the run of correct frequencies from the lowest correct one; the sweep's
-* top when everything divides) and div_fmin_mhz (lowest frequency of the sweep divided correctly).
+* divider: the input frequencies that the divider divides by 32 correctly
 .include ../spice/divclk.spice
 .include ../spice/div2.spice
 .include ../spice/div2s.spice
@@ -15,7 +9,7 @@
 .param tedge={0.08/fin}
 vdd vdd 0 {vdd}
 vsrc src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
-* drive stage: a kit inverter from the pulse source, like the shaper's output stage (2/4 um)
+* drive stage, as the shaper's output inverter
 XDN in src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP in src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwin in 0 5f
@@ -27,6 +21,7 @@ Cwl pfdin 0 2f
 .options method=trap
 
 .control
+* each frequency its own transient, judged on two /32 periods after settling
 set fmin = 0
 set fmax = 0
 set inrun = 1

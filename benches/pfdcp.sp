@@ -1,4 +1,4 @@
-pfdcp: PFD and charge pump on the oscillator's reference, offset, pointwise window, reset pulse
+pfdcp: detector and charge pump on the oscillator's reference
 .include ../spice/bias.spice
 .include ../spice/pfd.spice
 .include ../spice/cp_drv.spice
@@ -48,11 +48,9 @@ set vdds = "$&vddp"
 set vhs = "$&vh"
 set vmids = "$&vmid"
 
-* window: up held high (ref edge only), then dn held high (div edge only); the held clock stays
-* high because the detector's output falls with its clock when no reset comes. vctrl ramps slowly
-* from 0.3 to 1.4 V, so that the reference follows it and the filter draws under 0.1 % of Icp.
-* Steps longer than 50 us let a rejected step land the held flop in its other state, so the
-* held output is checked and the run prints nothing if it fell.
+* window: up held high, then dn held high, on a slow vctrl ramp that the reference follows
+* the held clock stays high because the detector's output falls with its clock when no reset comes.
+* Steps over 50 us let a rejected step flip the held flop, so a fallen output prints nothing.
 option reltol=1e-3
 alter @vvc[dc] = 0.3
 alter @vvc[pwl] = [ 0 0.3 20n 0.3 10.02m 1.4 ]
@@ -173,7 +171,7 @@ if q0 > 0
 end
 set s0 = "$&s0"
 
-* each current alone for 500 ps with vctrl at vlo, where Icp is lowest: time to 90 % of its value
+* each current alone for 500 ps at vlo, where Icp is lowest: time to 90 %
 set vlos = "$&vlo"
 alter @vvc[dc] = $vlos
 alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]

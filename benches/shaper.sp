@@ -1,4 +1,4 @@
-* shaper: duty cycle at the 0.5 pF load, ring at 640 MHz +- 5 % (DR11)
+* shaper: duty cycle at the 0.5 pF load with the ring at 640 MHz +- 5 %
 .include ../spice/vco_stage.spice
 .include ../spice/vco_vi.spice
 .include ../spice/vco.spice
@@ -61,13 +61,9 @@ set vdds = "$&vdv"
 let vm = 0.472*vddp
 set vms = "$&vm"
 
-* each run reads the ring's frequency from clk_out's rises after 6 ns (the ring starts from its DC
-* point within 3 ns). run 1 (16 ns, band 2 at vmid, which is nearly always more than 2.5 % off 640
-* MHz) reads only that; run 2 or 3 (23 ns), within 2.5 % of 640 MHz or the third within 5 %, gives
-* the figures over eight periods (the duty settles within the first period). run 2 takes the band and
-* vctrl that a ring current law f ~ ((24 + 9 band) units x (vctrl - 0.15 V))^0.45 puts at 640 MHz;
-* run 3 corrects vctrl by that law's slope, 0.55 f/(vctrl - 0.15 V) (the two bands' slope misleads
-* at ss, -40 C)
+* up to three runs, each read from clk_out after 6 ns: band 2 at vmid, then the band and vctrl that the
+* law f ~ ((24 + 9 band) (vctrl - 0.15 V))^0.45 puts at 640 MHz, then vctrl corrected along it
+* run 3 takes the law's slope because the slope between two bands misleads at ss -40 C
 set bb = 2
 set vcv = $vms
 foreach r 1 2 3
@@ -120,6 +116,7 @@ foreach r 1 2 3
   if $r eq 3
     let near = abs(fv - 640) le 32
   end
+  * duty over eight periods
   if near and ($nrises ge 10) and ($r gt 1)
     let tq = t0 - 50p
     set tqs = "$&tq"
@@ -139,6 +136,7 @@ foreach r 1 2 3
     echo duty_pct = $&dty
     break
   end
+  * next band and vctrl from the law
   if $r eq 1
     let ratio = (640/$fvs)^(1/0.45)
     let bx = ((24 + 9*$bb)*ratio - 24)/9

@@ -1,4 +1,4 @@
-* startup: the ring from its DC point with a 1 mV imbalance, every band, and from en 0 -> 1 (L3, V4)
+* startup: the ring from its DC point with a 1 mV imbalance in every band, and from en 0 -> 1
 .include ../spice/vco_stage.spice
 .include ../spice/vco_vi.spice
 .include ../spice/vco.spice
@@ -70,10 +70,8 @@ set allok = 1
 set worst = 0
 set worstcase = none
 
-* cases 0-15: band k/2, vctrl at vmid (held, k even) or at 0.5 V (k odd), 70 ns: the start must
-* come within 45 ns, tighter than the 100 ns required, to halve the bench's cost, and six cycles of
-* the slowest band follow; case 16: en 0 -> 1 at 10 ns in band 0 at vmid, 250 ns, start within
-* 220 ns. Steps of at most 40 ps, 25 a cycle of the fastest band.
+* cases 0-15: band k/2 at vmid (k even, held) or at 0.5 V; case 16: en 0 -> 1 in band 0 at vmid
+* cases 0-15 must start within 45 ns, tighter than the 100 ns required, to halve the bench's cost
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let kk = $k
   let bb = floor(kk/2)
@@ -143,8 +141,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let j = j + 1
   end
 
-  * started: six cycles or more, still running at the end; the start is the first of the unbroken
-  * run of cycles (no gap over twice the last period), at most tlim after the step
+  * started: six cycles or more, still running at the end, unbroken since the start
   let tst = -1
   if m ge 6
     if m le 400

@@ -1,4 +1,4 @@
-* vco, run bands: every band at the pump's window (run window) through the /32 output (DR1, DR3, DR4, S2)
+* vco, run bands: every band at the ends of the pump's window, read through the /32 output
 .include ../spice/vco_stage.spice
 .include ../spice/vco_vi.spice
 .include ../spice/vco.spice
@@ -66,11 +66,8 @@ let wh = whip
 set wlos = "$&wl"
 set whis = "$&wh"
 
-* ---- points 0-15: band k/2 at the window's low (k even) and high end. Each run starts from the DC
-* point and its kick and lasts until its /32 period is read, or at most 3 ns and 92 cycles at a fixed
-* lower bound on the point's frequency,
-* fl = 200 MHz (1 + 0.11 band) (vctrl/0.5 V)^0.75, a fifth under ss at -40 C, 1.71 V; steps of
-* 1/(104 fl), 40 or more a cycle.
+* points 0-15: band k/2 at the window's low end (k even) or high end, each from the DC point until its
+* /32 period is read, or for 3 ns and 92 cycles of fl, a lower bound a fifth under ss -40 C 1.71 V
 set flist = ( )
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let kk = $k
@@ -98,11 +95,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   tran $tmaxs $tstops 0 $tmaxs
   set tranplot = "$curplot"
 
-  * stop at each crossing of div; from the fifth on, the last two crossings but one and the last
-  * bound a /32 period (either edge may lead: the retimed rise and fall can split 15/17) and
-  * must hold exactly 32 rising zero crossings of the ring. The divider settles from its DC
-  * state over the first two to three crossings; the run ends with the first whole period
-  * found, or at the fixed bound
+  * a /32 period from the fifth crossing of div on, between crossings of the same edge, because the
+  * retimed rise and fall can split 15/17 and the divider settles over its first two or three
   let tc = vector(40)*0
   let ncr = 0
   let fv = 0
@@ -157,7 +151,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set flist = ( $flist $fvs )
 end
 
-* ---- figures from the band ends
+* figures from the band ends
 let f = vector(16)*0
 let allok = 1
 let j = 0

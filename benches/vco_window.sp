@@ -1,4 +1,4 @@
-* vco, run window: the pump's window on the oscillator's reference, where the bands are judged (DR4, S2)
+* vco, run window: the pump's window on the oscillator's reference, where the bands are judged
 .include ../spice/vco_stage.spice
 .include ../spice/vco_vi.spice
 .include ../spice/vco.spice

@@ -1,4 +1,4 @@
-* Behavioural stand-in for bias: its ports closed by resistors (the behavioural cp needs no bias).
+* bias: behavioural stand-in, its ports closed by resistors
 .subckt bias en iout_ugb vdd vss
 R2 iout_ugb vss 1e9
 R3 en vss 1e9

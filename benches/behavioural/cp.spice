@@ -1,5 +1,5 @@
-* Behavioural stand-in for cp: 10 x the reference current that the oscillator sinks out of iref,
-* out of vctrl's node while up, into it while dn.
+* cp: behavioural stand-in, 10 x the reference current that the oscillator sinks out of iref, out of
+* vctrl while up and into it while dn
 .subckt cp up dn vctrl iref iugb vdd vss
 Rref vdd iref 20k
 Rugb vdd iugb 20k

@@ -1,4 +1,4 @@
-* Behavioural stand-in for divider: divide by 32, output edge 50 ps after the input's.
+* divider: behavioural stand-in, divide by 32 with the output edge 50 ps after the input's
 .subckt divider in div vdd vss
 .model div_adc adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
 .model div_dac dac_bridge(out_low=0 out_high=1.8 t_rise=60p t_fall=60p)

@@ -1,13 +1,13 @@
-* Stand-in for the oscillator path (ring, shaper, outbuf, divider) in the loop bench's settling run,
-* fitted at the run's corner to the same bench's transistor runs: the lock band's f(vctrl) as the
-* quartic fa0 + fa1 v + ... + fa4 v^4 through the control path's pole (tlag), divided by 32 in one
-* oscillator, whose output ramps take the divider's 10-90 % edge times at the detector (trise, tfall).
-* The buffer keeps the lag's RC off vctrl.
+* osc_fit: stand-in for the ring, shaper, outbuf and divider in the loop bench's settling run, fitted at
+* the run's corner to the same bench's transistor runs
 .subckt osc_fit vctrl div vdd vss fa0=640e6 fa1=0 fa2=0 fa3=0 fa4=0 tlag=10n trise=60p tfall=60p
+* the control path's pole, buffered off vctrl
 Bu u0 vss V = v(vctrl,vss)
 Rlag u0 u 1k
 Clag u vss {tlag/1k}
+* the lock band's f(vctrl) as a quartic, over 32
 Bf f vss V = (fa0 + v(u,vss)*(fa1 + v(u,vss)*(fa2 + v(u,vss)*(fa3 + fa4*v(u,vss)))))/32
+* /32 output with the divider's edge times at the detector
 .model fit_osc d_osc(cntl_array=[1e6 1e8] freq_array=[1e6 1e8] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 .model fit_dac dac_bridge(out_low=0 out_high={vdd} t_rise={trise} t_fall={tfall})
 aosc f q fit_osc

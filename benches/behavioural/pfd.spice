@@ -1,4 +1,4 @@
-* Behavioural stand-in for pfd: two flip-flops with a delayed AND in their reset.
+* pfd: behavioural stand-in, two flip-flops with a delayed AND in their reset
 .subckt pfd ref div pfd_en up dn vdd vss
 .model pfd_adc adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
 .model pfd_dac dac_bridge(out_low=0 out_high=1.8 t_rise=40p t_fall=40p)

@@ -1,7 +1,5 @@
-* The pll of spice/pll.spice with its ring, shaper, outbuf and divider replaced by the fitted
-* stand-in osc_fit: the loop bench's settling run (DR9). Everything else is the transistors': pfd,
-* cp (drivers, core, buffer), bias, vco_vi feeding the pump's reference from vctrl, lpf, vhold, vmon.
-* Never a signed-off block.
+* pll_settle: the pll with its ring, shaper, outbuf and divider replaced by osc_fit, for the loop
+* bench's settling run; never a signed-off block
 .subckt pll_settle ref_in div en pfd_en hold vlo vhi vdd vss fa0=640e6 fa1=0 fa2=0 fa3=0 fa4=0 tlag=10n
 + trise=60p tfall=60p
 xpfd  ref_in div pfd_en up dn vdd vss pfd

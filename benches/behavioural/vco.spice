@@ -1,6 +1,5 @@
-* Behavioural stand-in for vco: controlled oscillator fitted to the transistor oscillator at tt
-* (the vco bench), f = 186.7 MHz x ((24 + 9 band) x (vctrl - 0.27 V))^0.405, and the pump's
-* reference sink iref, I_iref = 0.5 uA + 9.4 uA/V x vctrl.
+* vco: behavioural stand-in, a controlled oscillator fitted to the transistor ring at tt, and the pump's
+* reference sink iref
 .subckt vco vctrl en b0 b1 b2 iref outp outn vdd vss
 Bcode code vss V = 186.7e6*pwr((24 + 9*(floor(v(b0,vss)/1.8+0.5) + 2*floor(v(b1,vss)/1.8+0.5) + 4*floor(v(b2,vss)/1.8+0.5)))*max(v(vctrl,vss) - 0.27, 0.01), 0.405)
 Biref iref vss I = 0.5e-6 + 9.4e-6*v(vctrl,vss)

@@ -1,5 +1,5 @@
-* Behavioural stand-in for vhold: taps at 23/36 (thi), 17/36 (vmid) and 11/36 (tlo) of VDD, vmid switched
-* onto vctrl through 2 kohm while hold.
+* vhold: behavioural stand-in, taps at 23/36 (thi), 17/36 (vmid) and 11/36 (tlo) of vdd, vmid onto vctrl
+* through 2 kohm while hold
 .subckt vhold hold vctrl vmid tlo thi vdd vss
 Rt vdd thi 36.11k
 Rm thi vmid 16.67k
