@@ -1,7 +1,4 @@
-# wharfclock: build, simulate and sign off.
-#   make lock   the main job: the loop run at the typical corner, writing doc/plots/lock_tt.png
-#   make test   the tests, then signoff run whole on each configuration in signoff/
-# One target a bench runs it at the typical corner (CORNER=ss or ff for the others).
+# wharfclock: build, simulate and sign off
 
 CONFIG  ?= signoff/pll.toml
 CORNER  ?= tt
@@ -13,6 +10,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole \
         logic logic-reset logic-synth logic-bands layout layout-plot extracted
 
+# main job
 lock: extracted
 	$(SIM) loop --corner tt
 	cp build/signoff/pll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
@@ -36,36 +34,34 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@sed 's/^/  /' signoff/pending
 
+# one bench at one corner
 loop vco pfdcp shaper divider model edges: extracted
 	$(SIM) $@ --corner $(CORNER)
 
 cp: extracted
 	signoff sim signoff/cp.toml cp --corner $(CORNER)
 
-# Output phase noise by source at tt from a model bench run; the plot's title names the run.
+# phase noise plot at tt, its title naming the run
 phase-noise: extracted
 	$(SIM) model --corner tt
 	cp build/signoff/pll.sim.model/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
 
-# The first closed loop on stand-ins, then with each transistor block swapped in (standalone, tt).
+# loop on stand-ins, standalone at tt
 BEHAVIOURAL ?= pfd,cp,bias,lpf,vhold,vco,shaper,outbuf,divider
 behavioural:
 	$(PYTHON) benches/loop.py --standalone build/behavioural/$(subst $(comma),_,$(BEHAVIOURAL)) --behavioural $(BEHAVIOURAL)
 
 comma := ,
 
-# DR9: time 0.5 us of the whole transistor deck at tt.
+# 0.5 us of the whole transistor deck at tt
 timing:
 	$(PYTHON) benches/loop.py --standalone build/timing --timing
 
-# DR9: the whole loop on transistors from the 5 ns step (bench loop_whole); results go to doc/loop_whole.md.
+# whole transistor loop from the 5 ns step
 loop-whole: extracted
 	$(SIM) loop_whole --corner $(CORNER)
 
-# The control logic: its testbench and reset test (Icarus), a synthesis check, and the testbench
-# plant's band tables, pump law and lock band regenerated from the vco, pfdcp and model benches at
-# the three corners. The figures are the name = value lines of each run's log, because the printed
-# summary leaves out all but the first.
+# control logic
 logic:
 	$(SIM) logic --corner tt
 
@@ -75,6 +71,8 @@ logic-reset:
 logic-synth:
 	yosys -p "read_slang rtl/pll_ctrl_pkg.sv rtl/pll_ctrl.sv; synth -top pll_ctrl; check -assert; stat"
 
+# the plant's tables from the vco, pfdcp and model benches at three corners, taken from each run's
+# log because the printed summary leaves out all but the first figure
 logic-bands: extracted
 	@set -e; for corner in tt ss ff; do for bench in vco pfdcp model; do \
 	  $(SIM) $$bench --corner $$corner --samples 0 --out build/logic-bands/$$bench-$$corner; \
@@ -91,22 +89,19 @@ logic-bands: extracted
 	done
 	$(PYTHON) benches/logic/bands.py benches/logic/plant.toml -o benches/logic/bands.svh
 
-# The drawn pump: cp_drv, cp_core and cp_ugb as GDS in build/gds, checked by signoff/cp.toml. The
-# Python must have the klayout module ($PYTHON_EXE on the project's machines).
+# the drawn pump's GDS, with a Python that has the klayout module
 layout:
 	$(KLAYOUT_PYTHON) layout/cp.py build/gds
 
-# The pump's leaves extracted by signoff and their parallel fingers merged, as pll and crossings
-# simulate them.
+# the pump's leaves extracted, parallel fingers merged
 PUMP_LEAVES = cp_drv cp_core cp_ugb
-# cp.toml names the merged netlists as its extraction, so the extraction itself reads a copy without
-# them.
+# cp.toml names the merged netlists as its extraction, so the extraction reads a copy without them
 extracted: layout
 	@mkdir -p build
 	sed '/^extracted = /d' signoff/cp.toml > build/cp_extract.toml
 	signoff extract build/cp_extract.toml $(PUMP_LEAVES)
 	for cell in $(PUMP_LEAVES); do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
-# doc/plots/cp_layout.png from those GDS files; prints each leaf's area.
+# layout plot
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/cp.py --plot build/gds doc/plots/cp_layout.png

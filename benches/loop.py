@@ -1,35 +1,4 @@
-"""The model bench (--model) and the closed-loop bench on transistors, at one corner.
-
-The model bench measures the blocks and runs the phase-domain model on them (model/blocks.py names
-its runs: pump, pump_noise, lock, filter, window, bands, isf, ringnoise, divider, dividernoise). The
-loop bench measures only what its runs and the model's lock transient take (pump, lock, filter,
-bands, and the control path's pole in run controlpole); the band search and the lock band's f(vctrl)
-(run bands) give the band and the preset for 640 MHz. The loop bench then runs, each printed figure
-naming its run:
-
-1. inlock (whole pll deck), open part: from the preset with pfd_en = 0, the ring started from its
-   DC point with one stage 1 mV apart; the deck's own frequency (fdeck_mhz, DR8) over div's seventh
-   to ninth crossing, once the ring and ntail have settled, and the preset corrected to it along the
-   lock band's curve for the settling run and the model;
-2. inlock, closed part: when the deck is within PRESET_TOLERANCE of 640 MHz (else a second run,
-   inlock_corrected, from the corrected preset), the loop is closed in the same run on a /32 edge
-   predicted from the run's own edges, with the reference 50 ps off it in the direction that the
-   frequency error also pulls, for INLOCK_CYCLES reference cycles: 32 output cycles in every /32
-   period, a correction of the filter's C1 of the sign that the phase error asks for,
-   inlock_fout_mhz and power_mw;
-3. settle (transistors for pfd, cp, bias, vco_vi, lpf, vhold, vmon; the ring, shaper, output buffer
-   and divider a stand-in fitted at this corner, benches/behavioural/osc_fit.spice: the lock band's
-   f(vctrl) moved to the open part's frequency, through the control path's measured pole, with div's
-   10-90 % edges from the run in lock, div_rise_ps): the
-   reference 5 ns late, from SETTLE_CYCLES[0] reference cycles in steps of ten until the mean of
-   the last ten moves by at most SETTLE_DRIFT from the ten before, or SETTLE_CYCLES[1]; lock_err_ps,
-   spe_ps and fout_mhz over the last 20, and model_error_pct against the model started from the same preset.
-
-`--whole` (or LOOP_WHOLE=1) runs step 3 on the whole transistor deck instead. `--standalone FOLDER`
-runs outside signoff at tt with its own header; `--behavioural pfd,cp,...` then swaps in stand-ins
-from benches/behavioural/, leaves the model out, and takes the band and preset from its own search
-on the deck. Any ngspice failure or missing measurement exits non-zero.
-"""
+"""The model bench (--model) and the closed-loop bench on transistors, at one corner."""
 
 import argparse
 import os
@@ -47,7 +16,7 @@ from model.blocks import MeasurementFailed as RunFailed, pick_band  # noqa: E402
 
 LEAVES = cells.LEAVES
 PARENTS = cells.PARENTS
-# Which leaves each behavioural stand-in replaces (a parent stand-in takes its leaves with it).
+# the leaves that each stand-in replaces, a parent's with it
 REPLACES = {"cp": ["cp_drv", "cp_core", "cp_ugb"], "vco": ["vco_vi", "vco_stage"],
             "divider": ["divclk", "div2", "div2s", "retime"]}
 STAND_INS = ROOT / "benches/behavioural"
@@ -56,7 +25,7 @@ F_REF = 20e6            # reference, Hz
 T_REF = 1 / F_REF
 N_DIV = 32
 F_TARGET = N_DIV * F_REF
-REF_LATE = 5e-9         # the reference's step against the /32 edge when the loop closes (DR8)
+REF_LATE = 5e-9         # the reference's step against the /32 edge when the loop closes
 INLOCK_STEP = 50e-12    # the reference's offset in the run started in lock: within the 100 ps of lock
 INLOCK_CYCLES = 10      # reference cycles of the transistor run started in lock
 PRESET_TOLERANCE = 2e-4 # the preset's frequency error that closes the loop in the same run: 100 ps over ten cycles
@@ -64,7 +33,7 @@ OPEN_CROSSINGS = 9      # div's crossings in a run from the DC point before its 
 SETTLE_CYCLES = (100, 200)  # reference cycles after the 5 ns step, fewest and most
 SETTLE_DRIFT = 0.25e-12 # move of the last ten cycles' mean phase error that counts as settled
 LAST = 20               # reference cycles judged at the end
-STEPS_A_CYCLE = 50      # trap steps a 640 MHz cycle at the most (signoff-notes)
+STEPS_A_CYCLE = 50      # trap steps a 640 MHz cycle at the most
 SETTLE_STEP = 0.5e-9    # largest step of the settling run, whose fastest node is the pump's
 SEARCH_SPAN = 0.2       # the standalone search's preset points, V either side of Vmid
 RAMP_10_90 = 0.8        # 10-90 % of a linear ramp, as a share of the whole ramp
@@ -307,7 +276,7 @@ def frequency_of(edges, name):
 
 def inlock_run(setup, band, v_start, name):
     """Transistors alone from v_start: pfd_en = 0 until the deck's own frequency is read over div's
-    seventh to ninth crossing (DR8); then, if that is within PRESET_TOLERANCE of 640 MHz, the loop
+    seventh to ninth crossing; then, if that is within PRESET_TOLERANCE of 640 MHz, the loop
     closed in the same run for INLOCK_CYCLES reference cycles: count, sign of the correction, output
     frequency and power. Returns the deck's frequency and the results in lock (None when not closed)."""
     vdd = setup.corner["vdd"]
@@ -423,7 +392,7 @@ def run(setup, measured, whole=False):
     """The loop bench on the model's band and preset."""
     started = time.monotonic()
     band, curve, v640 = measured.bands.chosen, measured.oscillator, measured.v_lock
-    # the deck runs at f_deck from v640: the lock band's curve moved by the difference (DR8)
+    # the deck runs at f_deck from v640: the lock band's curve moved by the difference
     f_deck, vlock, inlock = started_in_lock(setup, band, v640,
                                             lambda v, f: curve.shifted(f - float(curve(v))).solve(F_TARGET))
     coefficients = curve.shifted(f_deck - float(curve(v640))).coefficients
@@ -457,8 +426,8 @@ def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, st
 
 
 def search(setup):
-    """The logic's band search (architecture section 4) on the deck with hold = 1, for standalone
-    runs without the model: each band from its own start, its frequency over div's third to fifth crossing."""
+    """The logic's band search on the deck with hold = 1, for standalone runs without the model: each
+    band from its own start, its frequency over div's third to fifth crossing."""
     counts = []
     for band in range(8):
         run = Run(setup, f"band{band}_hold", setup.pll_deck(f"band {band} at Vmid", band=band, hold=1), ["v(div)"],
@@ -515,7 +484,7 @@ def run_standalone(setup):
 
 
 def timing(setup):
-    """DR9: wall time of 0.5 us of the whole deck, loop closed at Vmid in band 3."""
+    """Wall time of 0.5 us of the whole deck, loop closed at Vmid in band 3."""
     vmid = VMID_RATIO * setup.corner["vdd"]
     run = Run(setup, "timing", setup.pll_deck("0.5 us of the whole deck", band=3, hold=0, vctrl=vmid), ["v(div)"],
               kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)

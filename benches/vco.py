@@ -1,7 +1,8 @@
-"""The vco bench at one corner: the pump's window (run window, benches/vco_window.sp), then every band
-at the window's ends, clipped to 0.5 .. 1.2 V, through the /32 output (run bands, benches/vco_bands.sp).
-The band runs leave the pump out: it would double their time, and the ring's reference output sees a
-diode like the pump's reference unit instead (the model's and the shaper's benches do the same)."""
+"""The vco bench at one corner: the pump's window (run window), then every band at its ends (run bands).
+
+The band runs load the ring's reference output with a diode like the pump's reference unit instead of
+the pump, which would double their time.
+"""
 
 import os
 import re

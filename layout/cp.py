@@ -1,3 +1,8 @@
+"""Layout of the pump's leaves cp_drv, cp_core and cp_ugb, drawn with klayout.db from the kit's layers.
+
+The kit's KLayout PCell library lacks its Python modules, so every device is drawn from layers here.
+"""
+
 import math
 import os
 import sys

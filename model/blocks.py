@@ -1,9 +1,4 @@
-"""Block measurements for the phase-domain model, simulated at the bench's corner.
-
-Every deck includes the corner's header and cell netlist and the parents it needs; instance lines
-and inner net names come from model/cells.py. Each result is simulated here, at this corner, in
-this run folder: nothing is read from another bench or an earlier run.
-"""
+"""Block measurements for the phase-domain model, simulated at the bench's corner in its own run folder."""
 
 import re
 from dataclasses import dataclass, field
@@ -26,10 +21,10 @@ STEPS_A_CYCLE = 50              # trap steps a 640 MHz cycle, for frequency
 ISF_STEPS_A_CYCLE = 100         # and for the kicks, whose phase shifts are a few ps
 NOISE_FREQUENCIES = "dec 4 1e3 1e8"
 
-# control voltages of the lock band's curve, as fractions of VDD (Vmid is measured in the search);
-# the ring's f(I) bends at its top at ss -40 C, which a cubic through five points missed by 0.8 MHz
+# control voltages of the lock band's curve, as fractions of VDD (Vmid is measured in the search)
+# the ring's f(I) bends at its top at ss -40 C, which a cubic through five points missed
 CURVE_POINTS = (0.35, 0.22, 0.60, 0.66, 0.72)
-CONTROL_SETTLE = 100e-9         # after a step of vctrl: six time constants of ntail at ss (9.3 MHz)
+CONTROL_SETTLE = 100e-9         # after a step of vctrl: six time constants of ntail at ss
 START = 45e-9                   # the ring's start from its DC point, at the latest (bench startup)
 EDGE_WAIT = 120e-9              # longest wait for a /32 edge: 16 cycles at 130 MHz
 ISF_START = 100e-9              # before the unperturbed cycles of the kick run: the start and ntail settled
@@ -44,7 +39,7 @@ POLE_BAND = (1e5, 1e9)          # the control path's AC response, Hz
 POLE_FIT = 5e6                  # fitted with a single pole up to here, past the loop's crossover
 
 PUMP_RAMP = (0.25, 1.55)        # the pump output's quasi-static ramp, V
-PUMP_RAMP_TIME = 2e-3           # the reference lags vctrl by up to 0.42 us: 0.3 mV on this ramp
+PUMP_RAMP_TIME = 2e-3           # slow, because the reference lags vctrl
 PUMP_RAMP_POINTS = 1000
 
 
@@ -252,7 +247,7 @@ def window_thresholds(bench):
     """vctrl where vmon asserts lo and hi: the voltages of vhold's taps tlo and thi.
 
     Each comparator asserts at its tap and releases inside the window (one-sided hysteresis); its
-    offset, under a millivolt in the vmon bench, is left out.
+    small offset is left out.
     """
     vdd = bench.corner.vdd
     lines = [f"vdd vdd 0 {vdd}", *drive("hold", "hold", 0), f"vc vctrl 0 {vdd / 2:.4f}", *cells.WINDOW]

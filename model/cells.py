@@ -1,8 +1,4 @@
-"""Instance lines and inner net names of the cells, for every deck of the model and loop benches.
-
-Everything here follows the cells' port lists and inner nets; the decks use only the bench nets
-named in the lines below (vdd, 0, en, up, dn, out, vctrl, vmid, iref, b0-b2, outp, outn, ck, div, ...).
-"""
+"""Instance lines and inner net names of the cells, for every deck of the model and loop benches."""
 
 LEAVES = ["pfd", "cp_drv", "cp_core", "cp_ugb", "lpf", "vhold", "bias", "vco_vi", "vco_stage",
           "shaper", "outbuf", "divclk", "div2", "div2s", "retime", "vmon"]

@@ -14,7 +14,7 @@ LOCK_HELD = 50                  # cycles at the end of a landing run that must a
 LANDING_PHASES = 8              # initial /32 phases of the landing runs, over one reference cycle
 AGREEMENT_CYCLES = 60
 CURVE_DEGREE = 4
-CURVE_RESIDUAL = 1e-3           # the fit's worst miss of a point, of 640 MHz: 0.34 MHz at ss -40 C in band 7
+CURVE_RESIDUAL = 1e-3           # the fit's worst miss of a point, as a share of 640 MHz
 
 
 @dataclass

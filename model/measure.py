@@ -1,9 +1,6 @@
 """Measurements on sampled waveforms for the PLL benches.
 
-Waveforms are (t, v) arrays as ngspice writes them: time non-decreasing,
-steps possibly non-uniform. Times are in seconds, frequencies in hertz,
-duty cycles in percent. Every function raises ValueError on input it
-cannot measure rather than returning a guess.
+Every function raises ValueError on input that it cannot measure, never returning a guess.
 """
 
 import numpy as np

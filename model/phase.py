@@ -1,7 +1,6 @@
 """Phase-domain model of the charge-pump PLL: loop gain, noise transfer, jitter, spur and lock transient.
 
-Units: seconds, hertz, volts, amperes, farads, ohms; Kv in Hz/V; phase noise as one-sided S_phi in
-rad^2/Hz of the 640 MHz output.
+Kv is in Hz/V, and phase noise is the one-sided S_phi in rad^2/Hz of the 640 MHz output.
 """
 
 import math

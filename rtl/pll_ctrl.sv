@@ -1,3 +1,4 @@
+// pll_ctrl: bias sequencer, band search, lock detector and registers of the PLL, clocked by clk_ref
 module pll_ctrl (
   input  logic       clk_ref,
   input  logic       rst_n,

@@ -1,3 +1,4 @@
+// pll_ctrl_pkg: register addresses of pll_ctrl
 package pll_ctrl_pkg;
 
   localparam logic [3:0] ADDR_CTRL       = 4'd0;

@@ -1,3 +1,4 @@
+// pll_plant: the PLL's analog blocks in reals, the plant that pll_ctrl_tb closes its loops through
 `timescale 1ns / 1ps
 
 module pll_plant (

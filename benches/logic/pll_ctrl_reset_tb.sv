@@ -1,3 +1,4 @@
+// pll_ctrl_reset_tb: reset test, every output of pll_ctrl known while rst_n is low and after release
 `timescale 1ns / 1ps
 
 module pll_ctrl_reset_tb;

@@ -1,3 +1,4 @@
+// pll_ctrl_tb: self-checking testbench of pll_ctrl, its loops closed through pll_plant
 `timescale 1ns / 1ps
 
 module pll_ctrl_tb;

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: run.sh pll_ctrl_tb | pll_ctrl_reset_tb (from the project's root; output in $SIGNOFF_DIR)
+# logic testbench: run.sh pll_ctrl_tb | pll_ctrl_reset_tb, from the project's root
 set -euo pipefail
 bench=$1
 out=${SIGNOFF_DIR:-build/logic}
