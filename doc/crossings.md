@@ -1,9 +1,9 @@
 # Crossings
 
-Before the corners count as closed, each block's shortest bench is run once, outside CI, at the
-crossings that the specification's ranges allow: slow and cold, fast and hot at low supply, and the
-passives against the transistors. The cases that failed there on the first cut are kept as rows of
-signoff/crossings.toml, each held at the crossing where it failed.
+The crossings are the four corners below, which the specification's ranges allow beyond tt, ss and
+ff: slow and cold, fast and hot at low supply, and the passives against the transistors. Each
+block's shortest bench runs once at each crossing, outside CI. The cases that failed there on the
+first cut are rows of signoff/crossings.toml, each held at the crossing where it failed.
 
 | corner | process | vdd | temperature | R and C |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ jitter estimate is over 15 ps at ff_hot_low (17.7 ps, the ring's own 15.7 ps) an
 623.4 MHz, 2.6 % low and inside the ± 5 % the bench allows. Every worst landing lies inside vmon's
 assert points with at least 0.12 V to spare (ff_hot_low, high side).
 
-Two findings stand in doc/failures.md (crossings): the start after en at ss_cold takes 105 ns, and
+Two failures are noted in doc/failures.md (crossings): the start after en at ss_cold takes 105 ns, and
 at ff_hot_low the divider divides by 32 only from 460 MHz up (a rerun of its deck in 20 MHz steps),
 about 11 % below band 0's low end there (518.3 MHz).
 
@@ -101,7 +101,7 @@ judged against the bench's own bound of 220 ns, since the logic waits SETTLE (40
 en before it counts.
 
 `signoff run signoff/crossings.toml` runs the vco bench at ff_hot_low and the startup bench at
-ss_cold alone. On this commit's blocks, with `-j 2`, it ended SIGNOFF PASS (2 passed) after 433 s,
+ss_cold alone. On the blocks of commit 71f15d2, with `-j 2`, it ended SIGNOFF PASS (2 passed) after 433 s,
 617 CPU seconds, with the figures of the table above.
 
 ## Temperature drift
@@ -133,7 +133,7 @@ there, 795.2 MHz at 0.64 of vdd.
 
 A die calibrated cold and heated to 125 °C stays in lock at every process, with vctrl above vlo.
 Calibrated hot and cooled to −40 °C, the tt and ss rings slow by more than the allowance, so vctrl
-reaches vhi and the logic recalibrates (DR5); the ff ring stays in lock. The drift is judged at
+reaches vhi and the logic recalibrates; the ff ring stays in lock. The drift is judged at
 vmid alone and taken as one factor at every vctrl.
 
 ## Beyond the four crossings

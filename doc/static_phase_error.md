@@ -21,7 +21,7 @@ The goal static_phase_error_ps adds three times the σ of the pfdcp bench's offs
 
 Every figure is from the schematic (ngspice with the kit's models) at the lock point's vctrl of the
 loop bench's preset: 0.7953 V (tt), 0.7853 V (ss) and 0.8303 V (ff). "Before" is the design of
-commit 5be898d, "after" the present one. The pump did not change, so its rows hold for both.
+commit 5be898d, "after" that of commit 3b9a0d2. The pump did not change, so its rows hold for both.
 
 | part | corner | before, ps | after, ps | run |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ against 310, 402 and 235 ps in lock).
 | spe_ps, before | 7.60 | 8.38 | 5.30 | loop bench, run settle, CI run of 5be898d |
 | not attributed, before | -1.18 | -0.40 | -0.63 | |
 | sum of the parts for the settling run, after | +0.64 | -1.07 | -0.74 | rows above |
-| spe_ps, after | +0.41 | -0.99 | -0.98 | loop bench, run settle, this design |
+| spe_ps, after | +0.41 | -0.99 | -0.98 | loop bench, run settle, commit 3b9a0d2 |
 | not attributed, after | -0.23 | +0.08 | -0.24 | |
 | estimate for the whole transistor loop, before | -21.6 | -35.1 | -14.5 | free-filter pump, retimer's delay difference, leakage |
 | estimate for the whole transistor loop, after | +1.36 | +0.56 | -0.23 | the same |
@@ -84,7 +84,7 @@ is not split further here.
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | spe_mismatch (σ of pfdcp.offset_ps, 30 samples), before | 3.69 | 4.52 | 3.07 | pfdcp, CI run of 31d8e20 (same blocks as 5be898d) |
-| spe_mismatch, after | 3.71 | 4.39 | 2.92 | pfdcp, 30 samples, this design |
+| spe_mismatch, after | 3.71 | 4.39 | 2.92 | pfdcp, 30 samples, commit 3b9a0d2 |
 | σ of dn's lead over up at the detector's outputs, ref and div driven alike, before | 1.29 | | | scratch deck, pfd loaded by cp_drv, 30 samples |
 | the same, after | 0.76 | | | the same |
 

@@ -1,82 +1,9 @@
-# Run cost of the whole transistor loop (DR9)
+# Run times
 
-## 0.5 µs of the whole deck at tt
+## CI
 
-`make timing` (benches/loop.py --timing, standalone at tt: the whole pll deck, 313 MOSFETs, loop
-closed at Vmid in band 3, trap with at most 31.25 ps steps, 50 a 640 MHz cycle) on this machine, 8
-cores with 4 to 7 other single-thread ngspice runs beside it:
-
-| run | reltol | simulated | wall time | time points | note |
-|---|---|---|---|---|---|
-| make timing, first cut of every block | 1e-4 | 0.5 µs | 237.5 s | 17,708 rows written | about 475 s a simulated µs |
-| the same deck, 0.1 µs, `rusage all` | 1e-4 | 0.1 µs | 101.6 s | 12,554 (3,822 rejected) | transient 77.6 s |
-| the same deck, 0.1 µs, `rusage all` | 1e-3 (ngspice's default) | 0.1 µs | 57.6 s | 3,971 (420 rejected) | transient 37.6 s, of which device load 28.4 s |
-
-At reltol 1e-3 the step is held by the 50-steps-a-cycle limit (35.5 accepted points a ns), so the
-tighter tolerance only added rejected steps; the configuration now leaves reltol at ngspice's
-default, and a bench that needs more sets its own. Device evaluation is three quarters of the time:
-about 7 ms a time point for 313 BSIM4 devices.
-
-The same deck on the present cells (proportional ring control, vco_vi feeding the pump's
-reference, vmon) ran 0.766 µs in 204 to 279 s at tt and 0.816 µs in 369 to 478 s at ff (loop bench,
-run inlock, with its DC point and start), about 0.27 to 0.36 s a simulated ns at tt and 0.45 to
-0.59 at ff.
-
-## What that means for the loop run
-
-A whole closed loop from the 5 ns step needs the ring's start and about 0.2 µs for the deck's own
-frequency, then 100 to 160 reference cycles to settle (5 to 8 µs, loop bench, run settle): about 30 to 55
-minutes a corner on transistors at the rates above. That is over the 30 minutes a corner that the specification allows,
-so the loop bench splits the run as the specification says (benches/loop.py, its docstring names
-each run): one transistor run from the model's preset that reads the deck's own frequency with
-pfd_en = 0 and then closes the loop for ten reference cycles, and a settling run whose ring, shaper,
-output buffer and divider are a stand-in fitted at the same corner. The band search and the preset
-come from the model's own oscillator runs in the same bench, so the whole deck runs no band search.
-The whole run stays a make target, `make loop-whole CORNER=tt`; its results are not recorded yet.
-
-## Loop bench run times
-
-`signoff sim signoff/pll.toml loop --corner X --out ...` on the schematic, three corners side by side
-with three to four other single-thread ngspice runs on the 8-core machine (load average 5 to 6).
-CPU seconds as `/usr/bin/time` reports them for the command and its ngspice runs; the parts are the
-wall seconds of each run as the bench prints them.
-
-| corner | model part | inlock (µs simulated) | settle (µs, cycles) | loop part | whole bench, CPU | wall |
-|---|---|---|---|---|---|---|
-| tt | 269 s | 279 s (0.766) | 147 s (6.2, 121) | 427 s | 700 s | 707 s |
-| ss | 295 s | 250 s (0.766) | 187 s (8.2, 161) | 437 s | 733 s | 744 s |
-| ff | 331 s | 478 s (0.816) | 149 s (5.2, 101) | 628 s | 956 s | 970 s |
-
-The same bench with the settling run fixed at 120 cycles, under less load (load average about 4),
-took 324 s (tt), 289 s (ss) and 535 s (ff) beyond its model part, and 573, 555 and 837 CPU
-seconds in all. The transistor run spends about 0.2 µs on the ring's start and on ntail settling
-before the deck's frequency is read (div's seventh to ninth crossing) and 0.53 µs in lock; the
-settling run's steps are at most 0.5 ns, since its fastest node is the pump's.
-
-## Model bench run times
-
-`signoff sim signoff/pll.toml model --corner X --out ...` (and `signoff/crossings.toml` for the
-crossings, run once outside CI), schematic blocks, CPU seconds of the command and its ngspice runs.
-
-| corner | bands read at Vmid (lock band) | bands and curve | isf | lock | CPU, load about 4 | CPU, load 5 to 6 |
-|---|---|---|---|---|---|---|
-| tt | 0-3 (2) | 183-237 s | 23-32 s | 11-13 s | 245 s | 305 s |
-| ss | 0-5 (4) | 154-260 s | 25-30 s | 10-11 s | 214 s | 324 s |
-| ff | 0-1 (0) | 169-294 s | 25-34 s | 9-10 s | 224 s | 363 s |
-| ss −40 °C 1.71 V | 0-7 (7) | 253 s | | | | 348 s |
-| ff 125 °C 1.71 V | 0-1 (0) | | | | | 183 s |
-| ss 125 °C 1.71 V low R, C | 0-3 (2) | | | | | 213 s |
-| ff −40 °C 1.89 V high R, C | 0-2 (1) | | | | | 343 s |
-
-The bands dominate: one transient steps through the bands at Vmid and the lock band's six control
-voltages, each point waiting 100 ns for ntail (the control path's pole, 6.4 to 10 MHz) before one /32
-period is read, at 50 steps a 640 MHz cycle. The first figures at tt, ss and ff (load about 4) were
-taken before the pll's wire loads and the sixth curve point entered the oscillator decks.
-
-## CI cost
-
-`bash .ci/run` in a fresh clone on the 8-core machine with nothing else running, the two
-configurations signed off side by side (pll: every bench at tt, ss and ff and the faults; crossings:
+Each row is one run of `bash .ci/run` in a fresh clone on the 8-core machine with nothing else
+running, the two configurations signed off side by side (pll: every bench at tt, ss and ff and the faults; crossings:
 the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user and system time of
 .ci/run and its children, as `times` and /usr/bin/time report it.
 
@@ -107,3 +34,77 @@ part), model 214 to 258 s a corner, vco 363 s (tt), shaper 337 to 388 s a corner
 215 s (tt, 30 samples), vmon 23 s, startup 177 s (tt), and 617 s for the crossings configuration.
 The CPU time of a whole CI run is about a third above the sum of such figures, since every core is
 busy and the runs slow each other.
+
+## Loop bench
+
+The loop bench ran as `signoff sim signoff/pll.toml loop --corner X --out ...` on the schematic,
+three corners side by side with three to four other single-thread ngspice runs on the 8-core
+machine (load average 5 to 6). CPU seconds are as `/usr/bin/time` reports them for the command and
+its ngspice runs, and the parts are the wall seconds of each run as the bench prints them.
+
+| corner | model part | inlock (µs simulated) | settle (µs, cycles) | loop part | whole bench, CPU | wall |
+|---|---|---|---|---|---|---|
+| tt | 269 s | 279 s (0.766) | 147 s (6.2, 121) | 427 s | 700 s | 707 s |
+| ss | 295 s | 250 s (0.766) | 187 s (8.2, 161) | 437 s | 733 s | 744 s |
+| ff | 331 s | 478 s (0.816) | 149 s (5.2, 101) | 628 s | 956 s | 970 s |
+
+The same bench with the settling run fixed at 120 cycles, under less load (load average about 4),
+took 324 s (tt), 289 s (ss) and 535 s (ff) beyond its model part, and 573, 555 and 837 CPU
+seconds in all. The transistor run spends about 0.2 µs on the ring's start and on ntail settling
+before the deck's frequency is read (div's seventh to ninth crossing) and 0.53 µs in lock; the
+settling run's steps are at most 0.5 ns, since its fastest node is the pump's.
+
+## Model bench
+
+The model bench ran as `signoff sim signoff/pll.toml model --corner X --out ...` (and with
+`signoff/crossings.toml` for the crossings, once outside CI) on the schematic blocks. CPU seconds
+are those of the command and its ngspice runs.
+
+| corner | bands read at Vmid (lock band) | bands and curve | isf | lock | CPU, load about 4 | CPU, load 5 to 6 |
+|---|---|---|---|---|---|---|
+| tt | 0-3 (2) | 183-237 s | 23-32 s | 11-13 s | 245 s | 305 s |
+| ss | 0-5 (4) | 154-260 s | 25-30 s | 10-11 s | 214 s | 324 s |
+| ff | 0-1 (0) | 169-294 s | 25-34 s | 9-10 s | 224 s | 363 s |
+| ss −40 °C 1.71 V | 0-7 (7) | 253 s | | | | 348 s |
+| ff 125 °C 1.71 V | 0-1 (0) | | | | | 183 s |
+| ss 125 °C 1.71 V low R, C | 0-3 (2) | | | | | 213 s |
+| ff −40 °C 1.89 V high R, C | 0-2 (1) | | | | | 343 s |
+
+The bands dominate: one transient steps through the bands at Vmid and the lock band's six control
+voltages, each point waiting 100 ns for ntail (the control path's pole, 6.4 to 10 MHz) before one /32
+period is read, at 50 steps a 640 MHz cycle. The first figures at tt, ss and ff (load about 4) were
+taken before the pll's wire loads and the sixth curve point entered the oscillator decks.
+
+## The whole transistor loop
+
+A whole closed loop from the 5 ns step needs the ring's start and about 0.2 µs for the deck's own
+frequency, then 100 to 160 reference cycles to settle (5 to 8 µs, loop bench, run settle). At the
+rates below that is about 30 to 55 minutes a corner on transistors, over the 30 minutes a corner
+that the specification allows. The loop bench therefore splits the run as the specification says,
+and benches/loop.py prints each figure with the run that made it. One transistor run starts from
+the model's preset, reads the deck's own frequency with pfd_en = 0 and then closes the loop for ten
+reference cycles. A settling run follows, whose ring, shaper, output buffer and divider are a
+stand-in fitted at the same corner. The band search and the preset come from the model's own
+oscillator runs in the same bench, so the whole deck runs no band search. The whole run stays a
+make target, `make loop-whole CORNER=tt`, and its results are not recorded yet.
+
+`make timing` runs 0.5 µs of the whole deck at tt (benches/loop.py --timing, standalone: the whole
+pll deck, 313 MOSFETs, loop closed at Vmid in band 3, trap with at most 31.25 ps steps, 50 a
+640 MHz cycle). It ran on this machine, 8 cores with 4 to 7 other single-thread ngspice runs beside
+it.
+
+| run | reltol | simulated | wall time | time points | note |
+|---|---|---|---|---|---|
+| make timing, first cut of every block | 1e-4 | 0.5 µs | 237.5 s | 17,708 rows written | about 475 s a simulated µs |
+| the same deck, 0.1 µs, `rusage all` | 1e-4 | 0.1 µs | 101.6 s | 12,554 (3,822 rejected) | transient 77.6 s |
+| the same deck, 0.1 µs, `rusage all` | 1e-3 (ngspice's default) | 0.1 µs | 57.6 s | 3,971 (420 rejected) | transient 37.6 s, of which device load 28.4 s |
+
+At reltol 1e-3 the step is held by the 50-steps-a-cycle limit (35.5 accepted points a ns), so the
+tighter tolerance only added rejected steps. The configuration leaves reltol at ngspice's default,
+and a bench that needs more sets its own. Device evaluation is three quarters of the time, about
+7 ms a time point for 313 BSIM4 devices.
+
+The same deck on the present cells (proportional ring control, vco_vi feeding the pump's
+reference, vmon) ran 0.766 µs in 204 to 279 s at tt and 0.816 µs in 369 to 478 s at ff (loop bench,
+run inlock, with its DC point and start), about 0.27 to 0.36 s a simulated ns at tt and 0.45 to
+0.59 at ff.

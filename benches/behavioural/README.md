@@ -1,14 +1,20 @@
 # Behavioural stand-ins
 
-Stand-ins for the first closed loop at the typical corner: each file defines a block with the ports
-of its transistor version in spice/, so that `python3 benches/loop.py --behavioural LIST` can swap
-them in one at a time. They are never part of a signed-off bench and never stand in spice/.
+Each file in this folder defines a block with the ports of its transistor version in spice/. A
+standalone loop run at the typical corner swaps in the stand-ins that it is given
+(`python3 benches/loop.py --standalone FOLDER --behavioural LIST`, or `make behavioural`), one
+block or several at a time. osc_fit.spice and pll_settle.spice form the loop bench's settling run.
+No stand-in is part of a signed-off block or kept in spice/.
 
 | file | stands for | form |
 |---|---|---|
 | pfd.spice | pfd | XSPICE flip-flops, AND with a 200 ps reset delay, bridges |
-| cp.spice | cp (drivers, core, buffer) | current of ±Icp into vctrl while up or dn is high |
+| cp.spice | cp (drivers, core, buffer) | current of 10 times the reference current sunk out of iref, out of vctrl while up and into it while dn |
 | bias.spice | bias | resistors that close its ports |
-| vco.spice | vco (stages and vco_vi) | XSPICE controlled oscillator, f = f0 + step·band + Kv·(vctrl − 0.5 V) |
-| shaper.spice, outbuf.spice | shaper, outbuf | comparators with 30 ps edges |
-| divider.spice | divider (divclk, div2, retime) | XSPICE divide-by-32 |
+| lpf.spice | lpf | ideal R, C1 and C2 at the filter's values at tt |
+| vhold.spice | vhold | resistor taps at 23/36, 17/36 and 11/36 of vdd, vmid onto vctrl through 2 kΩ while hold |
+| vco.spice | vco (stages and vco_vi) | XSPICE controlled oscillator, f = a·((24 + 9·band)·(vctrl − V0))^γ fitted to the transistor ring at tt, and a linear sink of the pump's reference on iref |
+| shaper.spice, outbuf.spice | shaper, outbuf | tanh comparators |
+| divider.spice | divider (divclk, div2, div2s, retime) | XSPICE divide-by-32 |
+| osc_fit.spice | ring, shaper, outbuf and divider | the lock band's f(vctrl) as a quartic through the control path's pole, divided by 32, with the transistor divider's edge times at the detector |
+| pll_settle.spice | pll | the pll with osc_fit in place of its oscillator path, for the settling run |
