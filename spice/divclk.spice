@@ -6,5 +6,5 @@ XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ div2's and retime's clocks, about 20 fF
 XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 x Wn
 Cwmid mid vss 1f  $ local
-Cwout out vss 5f  $ to the first div2 and to retime
+Cwout out vss 5f  $ to div2 and retime
 .ends divclk

@@ -49,8 +49,8 @@ XI2 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XTN vctrl hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, on near vmid at 1.71 V with body effect
 XTP vctrl holdb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 x Wn
 
-Cwvm vmid vss 5f  $ vmid runs to vco_vi and to the hold switch
-Cwtl tlo vss 3f  $ tlo and thi run to vmon
+Cwvm vmid vss 5f  $ to vco_vi and the switch
+Cwtl tlo vss 3f  $ to vmon
 Cwth thi vss 3f
 Cwhb holdb vss 1f  $ local
 .ends vhold
