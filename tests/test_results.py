@@ -50,3 +50,16 @@ def test_a_document_without_markers_fails(tmp_path):
     document.write_text("no markers\n")
     with pytest.raises(ValueError):
         results.write_between(document, "rows", "new\n")
+
+
+def test_the_summary_takes_the_figure_nearest_the_limit_in_either_order():
+    row = {"name": "gain", "min": 0, "max": 50}
+    assert results.worst(row, {"tt": [12.5], "ss": [-3.25], "ff": [40.0]}) == (-3.25, "ss")
+    assert results.worst(row, {"ff": [40.0], "ss": [49.0]}) == (49.0, "ss")
+    assert results.worst(row, {"ss": [49.0], "ff": [40.0]}) == (49.0, "ss")
+    assert results.worst({"max": 10}, {"tt": [1.0], "ff": [2.0]}) == (2.0, "ff")
+
+
+def test_the_summary_marks_a_row_not_measured():
+    text = results.summary(CASES / "config.toml", CASES / "values_one_row.csv")
+    assert "| spread | 45 to 55 | not measured |" in text
