@@ -823,7 +823,31 @@ signoff/cp.toml CELL` on the layout as it then stood.
   and 3.08 ps (30 samples); ff stays at -60 ps (signoff/pending, reset-margin). With the detector's
   later changes the CI run of commit 4c4b6e4 gives +37.5, +76.9 and -56.3 ps (means of 30 samples). A longer reset
   (XDL3 and XDL4 at l = 0.35 µm) gave +96 ps at tt and +22 ps at ff but moved the offset from -3.9
-  to -8.6 ps at tt, so it was not taken.
+  to -8.6 ps at tt, so it was not taken. The dip under 90 % is an undershoot of the meter's current at
+  the bench's coarse step (next note).
+
+### dn's rise at ff read from an undershoot of the meter
+- Symptom: at ff the pfdcp bench gives rise90_dn_ps 314.5 ps (no mismatch), and 283-318 ps in 24
+  of the 30 samples of the CI run of 4c4b6e4 against 221-237 ps in the other six. A change to the
+  detector's output inverters moved samples between the two groups.
+- Cause: the rise runs take steps of up to 50 ps once the edges have passed, and the meter's branch
+  current then alternates between 0.83 and 1.00 of its DC value about a settled 0.93, so the last
+  crossing of 90 % is a low sample. With the largest step at 10, 5 and 2 ps the same deck gives 229.5,
+  222.4 and 221.7 ps, a margin of +4.2 to +12.0 ps (scratch copies of the deck signoff wrote). The
+  settled 0.93 is real: dnn's fall kicks snk down by 61 mV, the kick pulls the sink cascodes' gate
+  ncas down by 7.7 mV through XMNOC, ncas is held only through RN, and while ns follows it down
+  (about 2 ns) the sink's current stays a few per cent low.
+- Fix: open (signoff/pending, reset-margin). The detector can lengthen the pulse at ff only with
+  tt and ss, and the sink's shortfall during the overlap then moves the offset by about -0.05 ps a
+  ps of pulse at ff in the loop bench (doc/attempts/reset-margin.md).
+
+### Scratch copies of a bench disagreed with the bench
+- Symptom: the run.sp and cells.spice that signoff wrote for pfdcp at ff, run again by hand, gave a
+  pulse of 236.0 ps and rise90_dn_ps 298.1 ps where the bench had printed 233.7 and 314.5 ps.
+- Cause: signoff starts ngspice with its own start-up file (set ngbehavior=hsa among others) through
+  SPICE_USERINIT_DIR, which a bare run does not read.
+- Fix: scratch runs set SPICE_USERINIT_DIR to the run's spice folder (build/signoff/NAME/spice) and
+  then repeat the bench's figures exactly.
 
 ## Design failures: the pump's own bench (cp)
 
