@@ -172,11 +172,12 @@ end
 set s0 = "$&s0"
 
 * each current alone for 500 ps at vlo, where Icp is lowest: time to 90 %
+* steps of at most 5 ps: at 50 ps the last rise through 90 % landed on the meter's step noise
 set vlos = "$&vlo"
 alter @vvc[dc] = $vlos
 alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]
 alter @vdiv[pulse] = [ 0 $vdds 0.5n 150p 150p 24.85n 50n ]
-tran 1p 2.5n 0 50p
+tran 1p 2.5n 0 5p
 meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
 meas tran tup when v(up)=$vhs rise=1 > /dev/null
 let idl = -i(vvc)
@@ -186,7 +187,7 @@ let rtmp = tdn90 - tdn
 set risedn = "$&rtmp"
 
 alter @vdiv[pulse] = [ 0 $vdds 1.5n 150p 150p 24.85n 50n ]
-tran 1p 2.5n 0 50p
+tran 1p 2.5n 0 5p
 meas tran tup when v(up)=$vhs rise=1 > /dev/null
 meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
 let iul = i(vvc)
