@@ -8,7 +8,7 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole \
-        logic logic-reset logic-synth logic-bands layout layout-plot extracted
+        logic logic-reset logic-synth logic-bands layout layout-plot extracted datasheet
 
 # main job
 lock: extracted
@@ -105,3 +105,11 @@ extracted: layout
 # layout plot
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/cp.py --plot build/gds doc/plots/cp_layout.png
+
+# results tables of the datasheet and the README from the last `signoff run` of each configuration
+RUN ?= the last signoff run in build/signoff
+datasheet:
+	$(PYTHON) tools/results.py signoff/pll.toml build/signoff/pll/spec/values.csv doc/datasheet.md --name "pll rows" --run "$(RUN)"
+	$(PYTHON) tools/results.py signoff/cp.toml build/signoff/cp/spec/values.csv doc/datasheet.md --name "cp rows" --run "$(RUN)"
+	$(PYTHON) tools/results.py signoff/crossings.toml build/signoff/crossings/spec/values.csv doc/datasheet.md --name "crossings rows" --run "$(RUN)"
+	$(PYTHON) tools/results.py signoff/pll.toml build/signoff/pll/spec/values.csv README.md --name "results" --summary --run "$(RUN)"
