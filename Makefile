@@ -11,7 +11,7 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole \
-        logic logic-reset logic-synth logic-bands layout layout-plot extracted
+        logic logic-reset logic-synth logic-bands layout layout-plot extracted tuning-plot
 
 lock: extracted
 	$(SIM) loop --corner tt
@@ -46,6 +46,19 @@ cp: extracted
 phase-noise: extracted
 	$(SIM) model --corner tt
 	cp build/signoff/pll.sim.model/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
+
+# doc/plots/tuning.png: f_out against vctrl in every band at tt, ss and ff (bench tuning, the three runs
+# side by side), each run's log printed once all have ended.
+TUNING_CORNERS = tt ss ff
+tuning-plot: extracted
+	@mkdir -p build/tuning; pids=""; \
+	for corner in $(TUNING_CORNERS); do \
+	  $(SIM) tuning --corner $$corner --out build/tuning/$$corner > build/tuning/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(TUNING_CORNERS); do cat build/tuning/$$corner.log; done; \
+	exit $$status
+	$(PYTHON) benches/tuning.py --plot doc/plots/tuning.png $(foreach corner,$(TUNING_CORNERS),build/tuning/$(corner)/spec/tuning/$(corner)/tuning_$(corner).txt)
 
 # The first closed loop on stand-ins, then with each transistor block swapped in (standalone, tt).
 BEHAVIOURAL ?= pfd,cp,bias,lpf,vhold,vco,shaper,outbuf,divider

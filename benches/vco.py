@@ -15,6 +15,7 @@ from model import cells, spice  # noqa: E402
 INCLUDE = re.compile(r"^\.include\s+\.\./spice/(\w+)\.spice\s*$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 WINDOW_PARAM = ".param wlo=0.5 whi=1.2"
+GRID_PARAM = ".param gridn=0 glo=0.4 ghi=1.3"
 WINDOW_FIGURES = ["iref_vlo_ua", "iref_vmid_ua", "iref_vhi_ua", "win_low_v", "win_high_v"]
 BAND_FIGURES = [f"f{b}_{end}_mhz" for b in range(8) for end in ("lo", "hi")] + ["band_low_mhz", "band_high_mhz", "overlap_pct"]
 
@@ -58,17 +59,32 @@ def with_window(text, low, high):
     return text.replace(WINDOW_PARAM, f".param wlo={low:.6g} whi={high:.6g}")
 
 
+def with_grid(text, count, low, high):
+    """The bands deck run on count evenly spaced vctrl points from low to high in every band."""
+    if count < 2 or not low < high:
+        raise ValueError(f"a grid needs two or more points from low to high, not {count} from {low} to {high}")
+    if text.count(GRID_PARAM) != 1:
+        raise ValueError(f"the bands deck needs one line `{GRID_PARAM}`")
+    return text.replace(GRID_PARAM, f".param gridn={count} glo={low:.6g} ghi={high:.6g}")
+
+
+def window(folder, header, netlist):
+    """Run window: its figures, or SimulationFailed when the pump has no window across vmid."""
+    log = spice.run(folder, "window", deck(ROOT / "benches/vco_window.sp", header, netlist))
+    print("\n".join(notes(log, "vco window:")))
+    found = figures(log, WINDOW_FIGURES)
+    if "win_low_v" not in found or "win_high_v" not in found:
+        raise spice.SimulationFailed("no pump window across vmid, so no band is judged")
+    return found
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        log = spice.run(folder, "window", deck(ROOT / "benches/vco_window.sp", header, netlist))
-        print("\n".join(notes(log, "vco window:")))
-        window = figures(log, WINDOW_FIGURES)
-        if "win_low_v" not in window or "win_high_v" not in window:
-            print("vco bench failed: no pump window across vmid, so no band is judged", file=sys.stderr)
-            return 1
-        text = with_window(deck(ROOT / "benches/vco_bands.sp", header, netlist), window["win_low_v"], window["win_high_v"])
+        window_figures = window(folder, header, netlist)
+        text = with_window(deck(ROOT / "benches/vco_bands.sp", header, netlist), window_figures["win_low_v"],
+                           window_figures["win_high_v"])
         log = spice.run(folder, "bands", text)
         print("\n".join(notes(log, "vco point")))
         bands = figures(log, BAND_FIGURES)
@@ -76,7 +92,7 @@ def main():
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
     for name in WINDOW_FIGURES:
-        print(f"{name} = {window[name]:.6g}  $ run window")
+        print(f"{name} = {window_figures[name]:.6g}  $ run window")
     for name in BAND_FIGURES:
         if name in bands:
             print(f"{name} = {bands[name]:.6g}  $ run bands")

@@ -12,11 +12,17 @@
 
 * the window's ends from run window, clipped to 0.5 .. 1.2 V
 .param wlo=0.5 whi=1.2
+* the tuning bench's grid: with gridn > 0, gridn points from glo to ghi in every band in place of the
+* window's ends
+.param gridn=0 glo=0.4 ghi=1.3
 * bench settings, changed between runs by alterparam
 .param vcv=0.85 b0v=0 b1v=0 b2v=0
 .csparam vddp={vdd}
 .csparam wlop={wlo}
 .csparam whip={whi}
+.csparam gridnp={gridn}
+.csparam glop={glo}
+.csparam ghip={ghi}
 
 vdd vdd 0 {vdd}
 * the ring and vco_vi on their own supply, for their power
@@ -65,19 +71,42 @@ let wl = wlop
 let wh = whip
 set wlos = "$&wl"
 set whis = "$&wh"
+let ng = gridnp
+let gl = glop
+let gh = ghip
+set ngs = "$&ng"
+set glos = "$&gl"
+set ghis = "$&gh"
+let npt = 16
+if ng gt 0
+  let npt = 8*ng
+end
+set klist = ( )
+let kp = 0
+while kp lt npt
+  set ks = "$&kp"
+  set klist = ( $klist $ks )
+  let kp = kp + 1
+end
 
-* ---- points 0-15: band k/2 at the window's low (k even) and high end. Each run starts from the DC
-* point and its kick and lasts until its /32 period is read, or at most 3 ns and 92 cycles at a fixed
-* lower bound on the point's frequency,
+* ---- points 0-15: band k/2 at the window's low (k even) and high end; on the grid, band k/gridn
+* at its point k mod gridn. Each run starts from the DC point and its kick and lasts until its /32
+* period is read, or at most 3 ns and 92 cycles at a fixed lower bound on the point's frequency,
 * fl = 200 MHz (1 + 0.11 band) (vctrl/0.5 V)^0.75, a fifth under ss at -40 C, 1.71 V; steps of
 * 1/(104 fl), 40 or more a cycle.
 set flist = ( )
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach k $klist
   let kk = $k
-  let bb = floor(kk/2)
-  let vc = $wlos
-  if kk - 2*bb gt 0.5
-    let vc = $whis
+  let ng = $ngs
+  if ng gt 0
+    let bb = floor(kk/ng + 0.001)
+    let vc = $glos + ($ghis - $glos)*(kk - ng*bb)/(ng - 1)
+  else
+    let bb = floor(kk/2)
+    let vc = $wlos
+    if kk - 2*bb gt 0.5
+      let vc = $whis
+    end
   end
   let v0 = $vdds*(bb - 2*floor(bb/2))
   let v1 = $vdds*(floor(bb/2) - 2*floor(bb/4))
@@ -157,54 +186,56 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set flist = ( $flist $fvs )
 end
 
-* ---- figures from the band ends
-let f = vector(16)*0
-let allok = 1
-let j = 0
-while j lt 16
-  let j1 = j + 1
-  set j1s = "$&j1"
-  let f[j] = $flist[$j1s]
-  if f[j] le 0
-    let allok = 0
-  end
-  let j = j + 1
-end
-foreach b 0 1 2 3 4 5 6 7
-  let x = f[2*$b]
-  if x gt 0
-    echo f{$b}_lo_mhz = $&x
-  end
-  let x = f[2*$b + 1]
-  if x gt 0
-    echo f{$b}_hi_mhz = $&x
-  end
-end
-if f[0] gt 0
-  let x = f[0]
-  echo band_low_mhz = $&x
-end
-if f[15] gt 0
-  let x = f[15]
-  echo band_high_mhz = $&x
-end
-if allok gt 0
-  let ovmin = 1e9
+* ---- figures from the band ends, not on the grid
+if $ngs eq 0
+  let f = vector(16)*0
+  let allok = 1
   let j = 0
-  while j lt 7
-    let span0 = f[2*j+1] - f[2*j]
-    let span1 = f[2*j+3] - f[2*j+2]
-    let spn = span0
-    if span1 lt span0
-      let spn = span1
-    end
-    let ov = 100*(f[2*j+1] - f[2*j+2])/spn
-    if ov lt ovmin
-      let ovmin = ov
+  while j lt 16
+    let j1 = j + 1
+    set j1s = "$&j1"
+    let f[j] = $flist[$j1s]
+    if f[j] le 0
+      let allok = 0
     end
     let j = j + 1
   end
-  echo overlap_pct = $&ovmin
+  foreach b 0 1 2 3 4 5 6 7
+    let x = f[2*$b]
+    if x gt 0
+      echo f{$b}_lo_mhz = $&x
+    end
+    let x = f[2*$b + 1]
+    if x gt 0
+      echo f{$b}_hi_mhz = $&x
+    end
+  end
+  if f[0] gt 0
+    let x = f[0]
+    echo band_low_mhz = $&x
+  end
+  if f[15] gt 0
+    let x = f[15]
+    echo band_high_mhz = $&x
+  end
+  if allok gt 0
+    let ovmin = 1e9
+    let j = 0
+    while j lt 7
+      let span0 = f[2*j+1] - f[2*j]
+      let span1 = f[2*j+3] - f[2*j+2]
+      let spn = span0
+      if span1 lt span0
+        let spn = span1
+      end
+      let ov = 100*(f[2*j+1] - f[2*j+2])/spn
+      if ov lt ovmin
+        let ovmin = ov
+      end
+      let j = j + 1
+    end
+    echo overlap_pct = $&ovmin
+  end
 end
 .endc
 .end
