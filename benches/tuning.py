@@ -15,7 +15,7 @@ import vco  # noqa: E402
 from vco import ROOT, spice  # noqa: E402
 
 BANDS = 8
-GRID = [round(0.4 + 0.1 * i, 2) for i in range(10)]
+GRID = [round(0.325 + 0.175 * i, 3) for i in range(7)]
 TARGET_MHZ = 640
 POINT = re.compile(r"^vco point (\S+): band (\S+) vctrl (\S+) V: (\S+) MHz")
 COLUMNS = ["band", "vctrl_v", "f_mhz"]
