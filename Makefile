@@ -11,7 +11,7 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole \
-        logic logic-reset logic-synth logic-bands layout layout-plot extracted
+        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted
 
 lock: extracted
 	$(SIM) loop --corner tt
@@ -71,6 +71,10 @@ logic:
 
 logic-reset:
 	$(SIM) logic_reset --corner tt
+
+# The logic's stock OpenROAD flow from scratch (bench flow); its work folders stay in the run's folder.
+flow:
+	$(SIM) flow
 
 logic-synth:
 	yosys -p "read_slang rtl/pll_ctrl_pkg.sv rtl/pll_ctrl.sv; synth -top pll_ctrl; check -assert; stat"
