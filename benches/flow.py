@@ -31,18 +31,25 @@ def read(path):
     return path.read_text(errors="replace")
 
 
-def last_count(text, pattern, what):
-    matches = re.findall(pattern, text, re.MULTILINE)
-    if not matches:
+def last_count(text, tag, pattern, what):
+    """The count on the last line that carries the tag; every such line must parse."""
+    counts = []
+    for line in text.splitlines():
+        if line.startswith(tag):
+            match = re.fullmatch(pattern, line)
+            if not match:
+                raise FlowError(f"unparsed line: {line}")
+            counts.append(int(match.group(1)))
+    if not counts:
         raise FlowError(f"no line with {what}")
-    return int(matches[-1])
+    return counts[-1]
 
 
 def drc_violations(route_log):
     """Violations left by the detailed router's last run (a rerun after antenna repair counts)."""
     if not re.search(r"^\[INFO DRT-0198\] Complete detail routing\.", route_log, re.MULTILINE):
         raise FlowError("the route log has no completed detailed routing")
-    return last_count(route_log, r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$",
+    return last_count(route_log, "[INFO DRT-0199]", r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*",
                       "the detailed router's violation count")
 
 
@@ -51,7 +58,7 @@ def antenna_violations(route_log):
     routed = route_log.rsplit("[INFO DRT-0198] Complete detail routing.", 1)
     if len(routed) != 2:
         raise FlowError("the route log has no completed detailed routing")
-    return last_count(routed[1], r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$",
+    return last_count(routed[1], "[INFO ANT-0002]", r"\[INFO ANT-0002\] Found (\d+) net violations\.\s*",
                       "check_antennas' net violations after detailed routing")
 
 

@@ -5,6 +5,10 @@ cd "$(dirname "$0")/.."
 work=$(realpath -m "${1:-build/flow}")
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 
+# yosys-abc can hang under a long TMPDIR when TERM is unset, as it is in CI
+export TMPDIR=/tmp
+[ -n "${PDK_ROOT:-}" ] || { echo "flow: PDK_ROOT is not set" >&2; exit 1; }
+
 rm -rf "$work"
 mkdir -p "$work"
 make -f "$flow_home/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" \

@@ -902,3 +902,47 @@ Figures are schematic runs at tt, ss and ff; doc/static_phase_error.md names eac
 - Cause: up drove the top NMOS of the reset NAND's stack and dn the bottom one, so the two outputs
   carried different loads.
 - Fix: two stacks of half width in opposite order: 0.00 ps at every corner.
+
+## flow
+
+Figures come from the logic's stock OpenROAD flow (flow/run.sh into build/flow, sky130hd, two
+threads), run by hand before the bench; the runs named here used flow/config.mk and
+flow/constraint.sdc as they stood before each fix.
+
+### Router left two met1 spacing faults at a222oi_1
+- Symptom: detailed routing came down from 508 violations to 2 within five iterations and then held
+  at 2 (met1 spacing between nets _0126_ and _0655_, both on pins B2 and B1 of one
+  sky130_fd_sc_hd__a222oi_1), while its stubborn-tile iterations took minutes each.
+- Cause: the cell's B1 and B2 pins sit side by side on li1, and the router found no pair of met1
+  landings on them that kept spacing.
+- Fix: sky130_fd_sc_hd__a222oi_1 is added to DONT_USE_CELLS.
+
+### Router left two met2 spacing faults at the top edge
+- Symptom: with a222oi_1 left out, the next run again held at 2 violations, now met2 spacing between
+  the output pin band[0] and VDD at the top edge of the core (y = 174.3 um).
+- Cause: the core sat 1 um inside the die, so the pin's met2 wire from the die's edge ran beside the
+  top row's supply vias.
+- Fix: CORE_MARGIN = 4. The next run routed with 0 violations after five iterations.
+
+### Pin access computed twice
+- Symptom: the route stage alone took 545 CPU-seconds in a 676 CPU-second run; global routing had
+  taken 265 CPU-seconds before that, of which pin access was 252.
+- Cause: the stock global-route step runs the detailed router's pin access (DRT-0165), and the
+  detailed router runs it again in full instead of reusing it, about four CPU-minutes each on this
+  machine.
+- Fix: flow/global_route.tcl (PRE_GLOBAL_ROUTE_TCL) turns the global router's pin_access call into
+  a no-op, so global routing works from the pin shapes; that step took 14 CPU-seconds.
+
+### Gray counters' registers unnamed after synthesis
+- Symptom: an SDC that named the counters' registers (gray_rise*, gray_fall*) matched only bit 0 of
+  each; bits 1 to 3 came out of yosys as _1843_ to _1848_ (their Q nets keep their names).
+- Cause: synthesis renames registers at will, so a register's name is no handle for a constraint.
+- Fix: the crossing is constrained from clock clk_div to clock clk_ref, which catches exactly the
+  counters' paths into the first synchroniser stage.
+
+### Inputs vlo and vhi reported unconstrained
+- Symptom: check_setup listed vlo, vhi and rst_n without input delay and vlo_sync[0]/D and
+  vhi_sync[0]/D as unconstrained endpoints, although set_max_delay bounded them.
+- Cause: the bounds alone give those inputs no clock.
+- Fix: they get an input delay of 0 on clk_ref; the max delays replace that clock's setup check and
+  their hold checks are cut.
