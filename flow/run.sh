@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 work=$(realpath -m "${1:-build/flow}")
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 
-# yosys-abc can hang under a long TMPDIR when TERM is unset, as it is in CI
+# yosys-abc can hang under a long TMPDIR where TERM is unset or dumb
 export TMPDIR=/tmp
 [ -n "${PDK_ROOT:-}" ] || { echo "flow: PDK_ROOT is not set" >&2; exit 1; }
 
