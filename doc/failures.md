@@ -925,8 +925,8 @@ flow/constraint.sdc as they stood before each fix.
 - Fix: CORE_MARGIN = 4. The next run routed with 0 violations after five iterations.
 
 ### Pin access computed twice
-- Symptom: the route stage alone took 545 CPU-seconds in a 676 CPU-second run; global routing had
-  taken 265 CPU-seconds before that, of which pin access was 252.
+- Symptom: in the first runs global routing took 265 CPU-seconds, 252 of them in pin access
+  (DRT-0165), and the detailed router's pin access then took 247 to 270 CPU-seconds again.
 - Cause: the stock global-route step runs the detailed router's pin access (DRT-0165), and the
   detailed router runs it again in full instead of reusing it, about four CPU-minutes each on this
   machine.
