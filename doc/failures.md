@@ -926,7 +926,7 @@ flow/constraint.sdc as they stood before each fix.
 
 ### Pin access computed twice
 - Symptom: in the first runs global routing took 265 CPU-seconds, 252 of them in pin access
-  (DRT-0165), and the detailed router's pin access then took 247 to 270 CPU-seconds again.
+  (DRT-0165), and the detailed router's pin access then took 252 to 270 CPU-seconds again.
 - Cause: the stock global-route step runs the detailed router's pin access (DRT-0165), and the
   detailed router runs it again in full instead of reusing it, about four CPU-minutes each on this
   machine.
