@@ -27,7 +27,7 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__a222oi_1
 export PRE_DETAIL_PLACE_TCL  = $(FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL           = $(FLOW_DIR)/padding.tcl
-export PRE_GLOBAL_ROUTE_TCL  = $(FLOW_DIR)/global_route.tcl
+export PRE_GLOBAL_ROUTE_TCL  = $(FLOW_DIR)/padding.tcl
 
 # the final report's per-corner slack, clocks and derates
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl

@@ -930,8 +930,9 @@ flow/constraint.sdc as they stood before each fix.
 - Cause: the stock global-route step runs the detailed router's pin access (DRT-0165), and the
   detailed router runs it again in full instead of reusing it, about four CPU-minutes each on this
   machine.
-- Fix: flow/global_route.tcl (PRE_GLOBAL_ROUTE_TCL) turns the global router's pin_access call into
-  a no-op, so global routing works from the pin shapes; that step took 14 CPU-seconds.
+- Fix: none kept. A hook that turned the global router's pin_access call into a no-op saved about
+  four CPU-minutes with the same figures, but it changed a stock step, so the flow runs both (15
+  CPU-minutes and 14 min wall for the bench on the loaded machine, commit 4397093 without the hook).
 
 ### Gray counters' registers unnamed after synthesis
 - Symptom: an SDC that named the counters' registers (gray_rise*, gray_fall*) matched only bit 0 of

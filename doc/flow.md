@@ -16,7 +16,7 @@ from scratch in its own run folder and reads its figures from the flow's logs an
 | placement | density 0.55; every conb_1 padded by one site on each side before each legalisation | PLACE_DENSITY, padding.tcl |
 | clock trees | one for clk_ref, one for clk_div | |
 | timing repair | setup and hold at the slow and fast corners, margins 0.2 ns and 0.1 ns | CORNERS, SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN |
-| global route | from the cells' pin shapes | global_route.tcl |
+| global route | the stock step, with its own pin access | |
 | detailed route | the router's own pin access, up to 64 iterations, antenna repair and check_antennas | |
 | final | extraction with the platform's OpenRCX rules, timing at both corners | final_report.tcl |
 
@@ -28,9 +28,7 @@ from scratch in its own run folder and reads its figures from the flow's logs an
 Both corners are loaded in every step, so the repair holds setup and hold at each. The conb_1
 padding avoids the kit's npc.2 fault that a tie cell can make beside some cells. That rule is not
 judged by the flow's router, so no figure here shows it. sky130_fd_sc_hd__a222oi_1 is left out of
-synthesis because the router could not land on its B1 and B2 pins with met1 spacing. The global
-router's pin access is turned into a no-op because the detailed router repeats it in full (four
-CPU-minutes each on this machine). doc/failures.md (section flow) has the runs behind these
+synthesis because the router could not land on its B1 and B2 pins with met1 spacing. doc/failures.md (section flow) has the runs behind these
 settings.
 
 ## Constraints
@@ -77,31 +75,7 @@ clk_ref tree adds about 1 ns at the slow corner, which is small against the 10 n
 A missing file, a missing line or one that does not parse stops the bench with a message and a
 non-zero exit. tests/test_flow.py holds the reader to excerpts of a run in tests/cases/flow.
 
-## Last run
+## Results
 
-`signoff sim signoff/pll.toml flow` on 2026-12-21 at commit 54d4b66, with an empty HOME and TERM
-unset, on the 8-core machine shared with other simulations. Figures are from the flow's routed
-layout, extracted by OpenRCX.
-
-| figure | value | limit |
-|---|---|---|
-| drc_violations | 0 | at most 0 |
-| antenna_violations | 0 | at most 0 |
-| setup_slack_slow_ns | 4.3873 | at least 0 |
-| hold_slack_slow_ns | 0.4666 | at least 0 |
-| setup_slack_fast_ns | 4.7413 | at least 0 |
-| hold_slack_fast_ns | 0.0884 | at least 0 |
-| derate_pct | 5 | at least 5 |
-| ref_period_ns | 50 | at most 50 |
-| div_period_ns | 20 | at most 25 |
-
-The least setup slack at each corner is on a 5 ns bound of an asynchronous input: vlo into
-vlo_sync[0] at the slow corner and rst_n into reset_sync[1] at the fast one. Between clk_ref
-registers the least setup slack is 24.18 ns (slow), and on the Gray crossing 15.26 ns (slow). The
-least hold slack is previous_count[8] back to itself at the fast corner.
-The detailed router went from 502 violations to 0 in five iterations. The block holds 170
-registers among 1,218 cells, besides 390 taps and the fill (13,041 um², 44 % of the core).
-
-The run took 6 min 35 s of wall time and 467 CPU-seconds (user and system, `/usr/bin/time` around
-the command). The detailed route step took 358 of them, 166 in its pin access, and every other step
-took 13 s or less.
+The flow's figures, with the run that made them, are in doc/datasheet.md (control logic
+implementation).
