@@ -815,8 +815,8 @@ signoff/cp.toml CELL` on the layout as it then stood.
   extracted pump (samples 0), against +49, +71 and +28 ps on the schematic; rise90_dn_ps is 315,
   373 and 291 ps.
 - Cause: the wiring slows both currents by about 50 ps (driver stages p3 and n3 carry 16 fF each,
-  src 41 fF and snk 16.5 fF), and at ff the dn current settles at 94 % of its DC value within the
-  pulse and dips back under 90 % at 275 ps, so its last crossing of 90 % comes at 291 ps although
+  src 41 fF and snk 16.5 fF), and at ff the dn current read as settling at 94 % of its DC value within the
+  pulse and dipping back under 90 % at 275 ps (the bench's 50 ps step, see below), so its last crossing of 90 % came at 291 ps although
   it passes 90 % near 200 ps (pfdcp deck at ff, vlo, its current written out).
 - Fix: in part. S3 and S4 at l = 0.35 µm (drawn so) give +28.6 and +42.6 ps at tt and ss and move
   the offset towards zero (-3.1, -3.4 and -2.8 ps at tt, ss and ff), with spe_mismatch 3.63, 4.47
@@ -837,9 +837,10 @@ signoff/cp.toml CELL` on the layout as it then stood.
   settled 0.93 is real: dnn's fall kicks snk down by 61 mV, the kick pulls the sink cascodes' gate
   ncas down by 7.7 mV through XMNOC, ncas is held only through RN, and while ns follows it down
   (about 2 ns) the sink's current stays a few per cent low.
-- Fix: open (signoff/pending, reset-margin). The detector can lengthen the pulse at ff only with
-  tt and ss, and the sink's shortfall during the overlap then moves the offset by about -0.05 ps a
-  ps of pulse at ff in the loop bench (doc/attempts/reset-margin.md).
+- Fix: the rise runs step at most 5 ps (benches/pfdcp.sp): at ff the margin is then +4.8 to +20.2 ps
+  over 30 samples. The shortfall itself stays: the detector can lengthen the pulse at ff only with
+  tt and ss, and the shortfall during the overlap then moves the offset by about -0.05 ps a ps of
+  pulse at ff in the loop bench (doc/attempts/reset-margin.md).
 
 ### Scratch copies of a bench disagreed with the bench
 - Symptom: the run.sp and cells.spice that signoff wrote for pfdcp at ff, run again by hand, gave a

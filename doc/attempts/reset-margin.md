@@ -108,3 +108,13 @@ were not run for these changes, since none was taken.
   pulse, and the pulse could then grow at ff.
 - The bench's rise runs at a largest step of 10 ps or less. They would read the true crossing
   (about 222 ps at ff, margin +11 to +12 ps without mismatch).
+
+## 4. The bench's rise runs at 5 ps
+
+The pfdcp deck's two rise runs now step at most 5 ps (they stepped at most 50 ps), a correction of
+the measurement, not of the design: the 10, 5 and 2 ps runs above agree within 0.7 ps. Bench pfdcp
+at ff with 30 samples (`signoff sim signoff/pll.toml pfdcp --corner ff`, commit of this change, the
+pump extracted): reset_margin_ps 4.76 to 20.25 ps over the samples (σ 3.11), rise90_dn_ps 213.9 to
+230.2 ps against a reset pulse of 231.7 to 235.1 ps, spe_mismatch 2.43 ps as before. The margin is
+positive in every sample but thin at ff, where the sink's current stays a few per cent low after
+the switch-over; the fix for that stays the one under "Left to try".
