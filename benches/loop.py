@@ -29,6 +29,7 @@ REF_LATE = 5e-9         # the reference's step against the /32 edge when the loo
 INLOCK_STEP = 50e-12    # the reference's offset in the run started in lock: within the 100 ps of lock
 INLOCK_CYCLES = 10      # reference cycles of the transistor run started in lock
 PRESET_TOLERANCE = 2e-4 # the preset's frequency error that closes the loop in the same run: 100 ps over ten cycles
+PRESET_HELD = 1e-3      # the filter's largest departure from the preset when the transient starts
 OPEN_CROSSINGS = 9      # div's crossings in a run from the DC point before its period is read (seventh to ninth)
 SETTLE_CYCLES = (100, 200)  # reference cycles after the 5 ns step, fewest and most
 SETTLE_DRIFT = 0.25e-12 # move of the last ten cycles' mean phase error that counts as settled
@@ -169,7 +170,8 @@ class Setup:
                       f".ic v({cells.PLL_VCTRL})={vctrl:.6f} v({cells.PLL_C1})={vctrl:.6f}"]
         if self.ring:
             lines += blocks.kick_lines(cells.PLL_RING_KICK)
-        return "\n".join(lines + [".options method=trap", ".end"]) + "\n"
+        # a shunt on every node, without which the transient op at ff failed and dropped the preset
+        return "\n".join(lines + [".options method=trap rshunt=1e12", ".end"]) + "\n"
 
     def settle_deck(self, title, *, band, vctrl, coefficients, lag, edges):
         """The settling deck: the pump side on transistors, the oscillator path the fitted stand-in,
@@ -209,12 +211,13 @@ class Run:
     """One transient of a loop deck in an ngspice session, stopped at div's crossings and changed
     between (the loop closed by moving pfd_en's and the reference's edges)."""
 
-    def __init__(self, setup, name, text, save, *, kick, step_max):
+    def __init__(self, setup, name, text, save, *, kick, step_max, preset=None):
         self.name = name
         self.vdd = setup.corner["vdd"]
         self.save = save
         self.started = time.monotonic()
-        probes = " ".join(save)
+        held = f"v({cells.PLL_C1})"
+        probes = " ".join(save + ([held] if preset is not None and held not in save else []))
         if kick:
             probes += " " + " ".join(f"v({net})" for net in cells.PLL_RING_KICK)
         body, end = text.rsplit(".end\n", 1)
@@ -226,6 +229,13 @@ class Run:
         step = 1 / F_TARGET / STEPS_A_CYCLE
         self.session.command(f"stop when time > 1e-12\ntran {min(step, step_max):.4e} 100u 0 {step_max:.4e}")
         self.count = 0
+        # ngspice's fallback for a transient op that fails to converge drops every .ic
+        if preset is not None:
+            start = self.session.value(f"{held}[0]")
+            if abs(start - preset) > PRESET_HELD:
+                self.session.close()
+                raise RunFailed(f"{name}: the transient starts with the filter at {start:.4f} V, not the preset "
+                                f"{preset:.4f} V")
 
     def now(self):
         return self.session.value("time[length(time)-1]")
@@ -314,7 +324,7 @@ def inlock_run(setup, band, v_start, name):
     save = ["v(ref_in)", "v(div)", "v(clk_out)", c1, "i(vdd)", *metered.values()]
     run = Run(setup, name, setup.pll_deck("open from the preset, then closed in lock", band=band, hold=0,
                                           vctrl=v_start, metered=True),
-              save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
+              save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE, preset=v_start)
     try:
         edges, rises = run.crossings(OPEN_CROSSINGS, wait=blocks.START + blocks.EDGE_WAIT)
         f_deck, f_before = frequency_of(edges, name), frequency_of(edges[:-2], name)
@@ -375,7 +385,7 @@ def settle_run(setup, band, vlock, coefficients, lag, whole, edges=None):
     name = "whole" if whole else "settle"
     if whole:
         text = setup.pll_deck("whole: closed, reference 5 ns late", band=band, hold=0, vctrl=vlock)
-        run = Run(setup, name, text, save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE)
+        run = Run(setup, name, text, save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE, preset=vlock)
         needed = OPEN_CROSSINGS
     else:
         text = setup.settle_deck("settle: closed, reference 5 ns late", band=band, vctrl=vlock,
