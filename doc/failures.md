@@ -972,3 +972,16 @@ flow/constraint.sdc as they stood before each fix.
 - Cause: the bounds alone give those inputs no clock.
 - Fix: they get an input delay of 0 on clk_ref; the max delays replace that clock's setup check and
   their hold checks are cut.
+
+## Design failures: the whole transistor loop
+
+### The transient op at ff dropped the preset
+- Symptom: `make loop-whole CORNER=ff` (commit cb5495f) stopped with 81 reference cycles paired with
+  /32 edges where 100 were needed; the loop ran at 466 to 560 MHz and never locked.
+- Cause: its filter started at 0.526 V, not the preset 0.830 V. With the preset's resistor opened
+  and the filter held by .ic, the transient's operating point failed every gmin and source stepping
+  (a singular matrix at a node inside vmon), and ngspice's pseudo-transient fallback ignores .ic.
+  The run in lock from a preset 0.13 mV apart had converged.
+- Fix: rshunt = 1e12 on the whole deck, with which a copy of the deck converges by gmin stepping and
+  starts at the preset; and a run whose filter starts more than 1 mV from the preset now fails with
+  that message (benches/loop.py).

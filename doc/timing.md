@@ -85,8 +85,9 @@ and benches/loop.py prints each figure with the run that made it. One transistor
 the model's preset, reads the deck's own frequency with pfd_en = 0 and then closes the loop for ten
 reference cycles. A settling run follows, whose ring, shaper, output buffer and divider are a
 stand-in fitted at the same corner. The band search and the preset come from the model's own
-oscillator runs in the same bench, so the whole deck runs no band search. The whole run stays a
-make target, `make loop-whole CORNER=tt`, and its results are not recorded yet.
+oscillator runs in the same bench, so the whole deck runs no band search. The whole run is a
+make target, `make loop-whole CORNER=tt` (bench loop_whole), and doc/loop_whole.md records its runs:
+1 h 28 min to 1 h 55 min wall a corner on the shared machine.
 
 `make timing` runs 0.5 µs of the whole deck at tt (benches/loop.py --timing, standalone: the whole
 pll deck, 313 MOSFETs, loop closed at Vmid in band 3, trap with at most 31.25 ps steps, 50 a
