@@ -311,6 +311,34 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
 - Fix: tail unit w = 3, l = 1.5 (same W/L): 9.3 MHz at ss, 12 tt, 15 ff. The pole stays in the
   loop's path (vctrl to ring current) and the model must carry it.
 
+### Control path's jitter 9.8 ps against its 4 ps share
+- Symptom: model bench at tt (CI run of 4c4b6e4): the control path, vco_vi as tail modulation,
+  adds 9.82 ps of random jitter (estimate from device noise), the tail diode XNT alone 8.36 ps and
+  the pmos mirror 3.5 ps a side; the ss stretch row was missed at 16.8 ps.
+- Cause: the whole control current, 62 µA at the tt lock point, passed through 8 tail units and a
+  mirror biased near weak inversion. The tail diode's flicker noise dominates ntail up to about
+  3 MHz, and its share of the current (noise power over the current squared) is fixed by the
+  units' geometry, which must match the ring's own tail units. A pole on ntail filters the control
+  signal with the noise: an extra pole at 5 MHz, scaled into the model's loop, gives 10.7 ps at
+  40.7° of phase margin (scratch .noise of vco_vi with the ring).
+- Fix: every part of the control path at seven times its current (follower, R_vi as seven
+  resistor units, enable switch, mirror, 56 tail units), the pump's reference unit left as one,
+  so the ring current, Icp and the loop gain stay as they were and the path's noise power relative
+  to its current falls sevenfold. The control pole rose from 8.0 to 24.9 MHz at tt: 3.59 ps of
+  control path and 9.33 ps in all at tt, 10.38 ps at ss (doc/attempts/jitter-budget.md). The
+  higher pole also lifts the phase margin at vhi at ss −40 °C 1.8 V with high R and C from 44.5°
+  to 48.8° (model bench, scratch corner).
+
+### Planted fault vco_vi_reference_short no longer trips the jitter row (open)
+- Symptom: tests/faults/vco_vi_reference_short.patch does not apply to vco_vi at 56 tail units
+  (`git apply --check`: patch failed at spice/vco_vi.spice:18). Applied by hand to a scratch copy
+  (XNT at w = 1, l = 0.5, m = 56), the model bench at tt gives 10.71 ps of random jitter, the
+  control path 5.44 ps, against the row's 15 ps, so the fault would go uncaught.
+- Cause: the patch was written against XNT at m = 8 and aimed at a design whose control path
+  already gave 9.8 ps; at seven times the current, a ninth of the diode's area no longer pushes the
+  total over 15 ps.
+- Status: open; the fault must be aimed anew at the present vco_vi.
+
 ### Band map from a full-rail kick 3 % off
 - Symptom: scratch band maps started from v(p2) = vdd, v(n2) = 0.6 vdd read band 2 at 0.85 V at
   654 MHz where the bench started from the DC point reads 675 MHz.
