@@ -90,16 +90,18 @@ build/logic-bands/model-ff). The ss stretch row (15 ps) is now met at 10.38 ps.
 
 ### Other benches
 
-Commit 2082d33, 2026-12-21, schematic with the pump as extracted, one nominal sample where the
-bench has samples (`--samples 0`). "Before" is the CI run of 4c4b6e4 unless named otherwise.
+Commit 2082d33, 2026-12-21, schematic with the pump as extracted. "Before" is the CI run of 4c4b6e4
+unless named otherwise.
 
 | bench | corner | before | after |
 |---|---|---|---|
 | vco | tt / ss / ff | band_low 371.3 / 333.7 / 450.5 MHz, band_high 1115.5 / 944.9 / 1366.1 MHz, overlap 78.2 / 72.3 / 80.8 % | band_low 371.2 / 333.6 / 450.5 MHz, band_high 1108.4 / 943.8 / 1359.7 MHz, overlap 78.3 / 72.3 / 80.8 % |
 | loop | tt / ss / ff | lock_err 0.405 / 1.214 / 1.773 ps, fout 640.0002 / 640.0003 / 640.0000 MHz, model_agreement 1.29 / 1.64 / 1.59 %, power 5.39 / 5.51 / 5.15 mW | lock_err 0.219 / 1.402 / 1.799 ps, fout 640.0003 / 640.0003 / 640.0001 MHz, model_agreement 1.37 / 1.39 / 1.92 %, power 6.68 / 6.59 / 6.81 mW |
-| pfdcp | tt / ss / ff | nominal sample of commit cb5495f (scratch copy) at tt and ff: every figure within 0.2 % of the after column | window 0.30–1.40 V, reset 311.6 / 402.4 / 233.7 ps, reset_margin 43.4 / 76.2 / −80.8 ps, Icp at vmid 81.5 / 69.0 / 99.9 µA |
+| pfdcp, 30 samples | tt / ss / ff | spe_mismatch 3.13 / 3.78 / 2.43 ps, reset_margin mean 37.5 / 76.9 / −56.3 ps, window 0.30–1.40 V | spe_mismatch 3.13 / 3.78 / 2.43 ps, reset_margin mean 37.9 / 76.9 / −56.3 ps, window 0.30–1.40 V |
+| pfdcp, nominal sample | tt / ff | commit cb5495f (scratch copy): every figure within 0.2 % of the after column | reset 311.6 / 233.7 ps, reset_margin 43.4 / −80.8 ps, Icp at vmid 81.5 / 99.9 µA |
 | cp (signoff/cp.toml) | tt / ss / ff | cp_offset −2.447 / −2.888 / −2.668 ps | the same |
-| shaper | tt / ss / ff | nominal sample of commit cb5495f (scratch copy): duty 49.69 / 48.78 / 50.46 % | duty 49.72 / 48.78 / 50.58 % |
+| shaper, 30 samples | tt / ss / ff | duty, mean ± 3σ, from 45.81 (ss) to 52.96 % (ff) | duty, mean ± 3σ, 46.95–52.05 / 45.82–51.34 / 47.66–52.99 % |
+| shaper, nominal sample | tt / ss / ff | commit cb5495f (scratch copy): duty 49.69 / 48.78 / 50.46 % | duty 49.72 / 48.78 / 50.58 % |
 | logic | tt | failures 0, 25 cases | failures 0, 25 cases, on band tables regenerated from this commit's vco, pfdcp and model runs |
 
 At the four crossings (a scratch copy of signoff/crossings.toml with the model bench added):
@@ -116,11 +118,10 @@ At the four crossings (a scratch copy of signoff/crossings.toml with the model b
 The case beyond the crossings, ss −40 °C 1.8 V with high R and C, gave a phase margin of 48.8° at vhi
 (44.5° before) and 51.4° at the lock point.
 
-Every row of signoff/pll.limits.toml that was met stays met on these runs. The static phase error
-of the settling run moved from 0.13 / −1.02 / −1.58 ps to −0.08 / −1.22 / −1.64 ps. The pfdcp and
-shaper benches were run with one nominal sample, not the rows' 30, because the change leaves the
-nominal figures of both within 0.2 % (pfdcp) and 0.12 % of duty (shaper) of the same nominal sample
-before, and vco_vi's devices only grew; the 30-sample spreads were not rerun.
+Every row of signoff/pll.limits.toml that was met stays met on these runs, and the reset
+pulse's margin (a budget not yet met) is where it was. The static phase error of the settling run moved from 0.13 / −1.02 /
+−1.58 ps to −0.08 / −1.22 / −1.64 ps, so the goal static_phase_error_ps (max |spe_loop| + 3 max
+spe_mismatch) moves from 12.92 to 12.98 ps.
 
 Decision: taken. The band tables of the logic's plant were regenerated (benches/logic/*_tt.txt,
 *_ss.txt, *_ff.txt and bands.svh, with the recipe of `make logic-bands` on the runs above) and the
