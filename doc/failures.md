@@ -329,7 +329,7 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   higher pole also lifts the phase margin at vhi at ss −40 °C 1.8 V with high R and C from 44.5°
   to 48.8° (model bench, scratch corner).
 
-### Planted fault vco_vi_reference_short no longer trips the jitter row (open)
+### Planted fault vco_vi_reference_short no longer trips the jitter row
 - Symptom: tests/faults/vco_vi_reference_short.patch does not apply to vco_vi at 56 tail units
   (`git apply --check`: patch failed at spice/vco_vi.spice:18). Applied by hand to a scratch copy
   (XNT at w = 1, l = 0.5, m = 56), the model bench at tt gives 10.71 ps of random jitter, the
@@ -337,7 +337,10 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
 - Cause: the patch was written against XNT at m = 8 and aimed at a design whose control path
   already gave 9.8 ps; at seven times the current, a ninth of the diode's area no longer pushes the
   total over 15 ps.
-- Status: open; the fault must be aimed anew at the present vco_vi.
+- Fix: the fault is replaced by vco_vi_reference_scaled, the slip this change invites: the pump's
+  reference unit XNI scaled by seven with the rest of the path. On a patched copy the model bench at
+  tt gives a crossover of 2.28 to 2.76 MHz and a phase margin of 15.2 to 25.0° (rows crossover and
+  phase_margin), so the fault names row crossover.
 
 ### Band map from a full-rail kick 3 % off
 - Symptom: scratch band maps started from v(p2) = vdd, v(n2) = 0.6 vdd read band 2 at 0.85 V at
