@@ -6,28 +6,28 @@
 * amplifier A: oa follows inp
 XMNA1 vba inp nta vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS pair: the ring's high common mode favours it; 0.6 um2 against offset
 XMNA2 oa inn nta vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to MNA1
-XMPA1 vba inp pta vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ PMOS pair, lvt at its minimum L: only 0.6-0.7 V of gate drive at the ring's low level
-XMPA2 oa inn pta vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matched to MPA1
+XMPA1 vba inp pta vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ PMOS pair, lvt at its minimum L: only 0.6-0.7 V of gate drive at the ring's low level; 7 um2 because its threshold set half the duty's spread at 2.1 um2
+XMPA2 oa inn pta vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matched to MPA1
 XMNA3 nta vba vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.3 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ NMOS tail, gated by the self-bias node vba; narrower than the pair to hold the current down
 XMPA3 pta vba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS tail
 * amplifier B: the same with inp and inn swapped, ob follows inn
 XMNB1 vbb inn ntb vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as MNA1
 XMNB2 ob inp ntb vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as MNA2
-XMPB1 vbb inn ptb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as MPA1
-XMPB2 ob inp ptb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as MPA2
+XMPB1 vbb inn ptb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as MPA1
+XMPB2 ob inp ptb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as MPA2
 XMNB3 ntb vbb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.3 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as MNA3
 XMPB3 ptb vbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as MPA3
 * one inverter on each path: ya = not oa, yb = not ob; P/N = 3 here (against 2 elsewhere) centres
 * the duty at clk_out: with 2, clk_out was 51-52 % at ff (scratch mismatch runs, sine drive)
-XMNA4 ya oa vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ small: light load on the amplifier's output, little crowbar current against the blend
-XMPA4 ya oa vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ 3 x Wn
-XMNB4 yb ob vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as MNA4
-XMPB4 yb ob vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as MPA4
+XMNA4 ya oa vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 1.2 um: at 0.6 um its threshold (35 mV sigma) made a quarter of the duty's spread
+XMPA4 ya oa vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3 x Wn
+XMNB4 yb ob vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as MNA4
+XMPB4 yb ob vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ as MPA4
 * cross-coupled blending inverters between ya and yb, as strong as the path inverters
-XMNX1 ya yb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ same strength as MNA4: the edge lands midway between the two paths
-XMPX1 ya yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ 3 x Wn
-XMNX2 yb ya vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as MNX1
-XMPX2 yb ya vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ as MPX1
+XMNX1 ya yb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ same strength as MNA4: the edge lands midway between the two paths
+XMPX1 ya yb vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 3 x Wn
+XMNX2 yb ya vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as MNX1
+XMPX2 yb ya vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ as MPX1
 * output inverter on ya (out follows inp) and an equal dummy on yb so that both nodes carry the same load
 XMNA5 out ya vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives outbuf's and divclk's inputs (about 10 fF with wire)
 XMPA5 out ya vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 x Wn

@@ -474,6 +474,17 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   operating point is the plain one; the frequency is read from clk_out in every run, and a run within
   2.5 % of 640 MHz gives the figures, so most samples take two runs of 23 ns.
 
+### Duty spread over mismatch led by the PMOS pairs and the small inverters
+- Symptom: the CI run of commit 4c4b6e4 gave a 3 sigma duty spread of 2.57, 2.77 and 2.67 % at tt, ss
+  and ff (30 samples) against the 1.5 % budget.
+- Cause: the PMOS pairs run near their threshold at the ring's common mode and carry most of the
+  amplifiers' gain, and the kit scales nfet_01v8's threshold mismatch up for small devices (35 mV
+  sigma at 0.6/0.15 um). Each device's threshold moved by 1 sigma at tt (scratch decks): the PMOS
+  pairs made 54 % of the variance, the path and blending inverters' NMOS 35 %, the NMOS pairs under 1 %.
+- Fix (partial): inverters 1.2/3.6 um and PMOS pairs w = 20 um: 1.46, 1.60 and 1.84 % (shaper bench,
+  30 samples). At ff the ring's own offsets (last stage's diode loads above all) are about two thirds
+  of what is left (doc/attempts/shaper-mismatch.md).
+
 ## Design failures: control logic (pll_ctrl) and its testbench
 
 Figures come from the logic's testbench (benches/logic/pll_ctrl_tb.sv in Icarus, with the plant of
