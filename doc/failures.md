@@ -485,6 +485,16 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   30 samples). At ff the ring's own offsets (last stage's diode loads above all) are about two thirds
   of what is left (doc/attempts/shaper-mismatch.md).
 
+### make logic-bands stopped after the model bench at ss
+- Symptom: `make logic-bands` ended with Error 1 right after `signoff sim ... model --corner ss`,
+  before it wrote ss's band files; the run printed the row jitter (a tt row) as missed at ss
+  (16.23 ps) and no other error.
+- Cause: with --corner ss every row is judged at ss, so the tt-only jitter row counts as missed
+  there; the recipe's `set -e` then stops on the command's status (read from the log, not tested
+  further).
+- Fix (for this regeneration): ff's three runs and the recipe's file-writing and bands.py steps were
+  run by hand with the recipe's own commands; the recipe itself is unchanged.
+
 ## Design failures: control logic (pll_ctrl) and its testbench
 
 Figures come from the logic's testbench (benches/logic/pll_ctrl_tb.sv in Icarus, with the plant of
