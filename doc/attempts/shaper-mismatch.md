@@ -1,9 +1,9 @@
 # The duty cycle's spread over mismatch
 
 The block's budget is a 3σ spread of at most 1.5 % on the duty at clk_out (the locked row duty,
-45-55 % for mean ± 3σ, is met with room). Every figure here is from the schematic (the benches that hold the
-pump use it as extracted); the duty is from the shaper bench (30 samples, ngspice, the kit's threshold mismatch); "spread" is
-3σ, half the distance between mean − 3σ and mean + 3σ.
+45-55 % for mean ± 3σ, is met with room). Every figure here is from the schematic (the benches that
+hold the pump use it as extracted); the duty is from the shaper bench (30 samples, ngspice, the
+kit's threshold mismatch); "spread" is 3σ, half the distance between mean − 3σ and mean + 3σ.
 
 | attempt | change | spread tt / ss / ff, % | mean tt / ss / ff, % | shaper power at tt, mW | runs |
 |---|---|---|---|---|---|
