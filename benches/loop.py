@@ -170,8 +170,7 @@ class Setup:
                       f".ic v({cells.PLL_VCTRL})={vctrl:.6f} v({cells.PLL_C1})={vctrl:.6f}"]
         if self.ring:
             lines += blocks.kick_lines(cells.PLL_RING_KICK)
-        # a shunt on every node, without which the transient op at ff failed and dropped the preset
-        return "\n".join(lines + [".options method=trap rshunt=1e12", ".end"]) + "\n"
+        return "\n".join(lines + [".options method=trap", ".end"]) + "\n"
 
     def settle_deck(self, title, *, band, vctrl, coefficients, lag, edges):
         """The settling deck: the pump side on transistors, the oscillator path the fitted stand-in,

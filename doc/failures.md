@@ -1034,6 +1034,9 @@ flow/constraint.sdc as they stood before each fix.
   and the filter held by .ic, the transient's operating point failed every gmin and source stepping
   (a singular matrix at a node inside vmon), and ngspice's pseudo-transient fallback ignores .ic.
   The run in lock from a preset 0.13 mV apart had converged.
-- Fix: rshunt = 1e12 on the whole deck, with which a copy of the deck converges by gmin stepping and
-  starts at the preset; and a run whose filter starts more than 1 mV from the preset now fails with
-  that message (benches/loop.py).
+- Fix: a run whose filter starts more than 1 mV from the preset now fails with that message
+  (benches/loop.py). The ff run was repeated with rshunt = 1e12 on the whole deck, with which a copy
+  of the deck converged by gmin stepping (commit 6f5aacd). On the final blocks the shunt did the
+  opposite: the loop bench's first op at ff (rpre = 10 kohm) failed every stepping, and its
+  pseudo-transient fallback ran for over 20 minutes in a CI run (commit faadf78), while the same
+  deck without the shunt converged by source stepping in 31 s. The shunt is gone; the guard stays.
