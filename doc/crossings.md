@@ -14,6 +14,11 @@ first cut are rows of signoff/crossings.toml, each held at the crossing where it
 
 ## Figures at the crossings
 
+Two later resizes were run at the crossings on the benches they move: the control path at seven
+times its current (vco, startup and model benches, commit 2082d33, doc/attempts/jitter-budget.md)
+and the shaper's pairs and inverters (vco and startup benches, doc/attempts/shaper-mismatch.md).
+The table below is the full set on the blocks before both.
+
 Every figure is from the schematic (ngspice with the kit's models, the blocks of commit 71f15d2),
 one run a bench and corner: `signoff sim CONFIG BENCH --corner NAME`, where CONFIG holds the four
 corners above and the benches of signoff/pll.toml, and shaper and pfdcp run with `--samples 0` (one
