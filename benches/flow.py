@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""The logic's stock OpenROAD flow (flow/run.sh) run from scratch, then its figures read from the flow's
-own logs and reports: the router's and the antenna checker's violations after detailed routing, the
-worst setup and hold slack at each corner after the final extraction, and the derate and clock
-periods that the final stage timed with.
-
-    python3 benches/flow.py [WORK]        run into WORK ($SIGNOFF_DIR/flow, else build/flow)
-    python3 benches/flow.py --read WORK   read a finished run only
-"""
+"""The logic's stock OpenROAD flow run from scratch, its figures read from the flow's own logs and
+reports."""
 
 import os
 import re

@@ -1,6 +1,4 @@
-"""The tuning bench at one corner: f_out against vctrl in every band on a fixed grid, read through the
-/32 output on the vco bench's bands deck, with the pump's window from the vco bench's run window.
-`--plot PNG TABLE...` draws the tables of several corners side by side."""
+"""The tuning bench at one corner: f_out against vctrl in every band, read through the /32 output."""
 
 import math
 import os
