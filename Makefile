@@ -20,11 +20,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# configurations side by side, each log printed whole once all have ended
+# configurations side by side, each log printed whole once all have ended; with the release bars,
+# so that nothing may stand open (RELEASE= for a plain run)
+RELEASE ?= --release
 signoff: pending extracted
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $(RELEASE) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \

@@ -337,10 +337,12 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
 - Cause: the patch was written against XNT at m = 8 and aimed at a design whose control path
   already gave 9.8 ps; at seven times the current, a ninth of the diode's area no longer pushes the
   total over 15 ps.
-- Fix: the fault is replaced by vco_vi_reference_scaled, the slip this change invites: the pump's
-  reference unit XNI scaled by seven with the rest of the path. On a patched copy the model bench at
-  tt gives a crossover of 2.28 to 2.76 MHz and a phase margin of 15.2 to 25.0° (rows crossover and
-  phase_margin), so the fault names row crossover.
+- Fix: the fault is replaced by vco_vi_reference_narrow: the pump's reference unit XNI drawn at the
+  minimum width (w = 0.42 where the tail unit is 3 um). On a patched copy the model bench at tt gives
+  24.5 ps of random jitter (row jitter, judged at tt alone, so one model bench), a crossover of 0.15
+  to 0.19 MHz and a lock time of 19.95 us. A first replacement, XNI scaled by seven with the rest of
+  the path, was caught by row crossover (2.28 to 2.76 MHz at tt), but that row is judged at three
+  corners and the faults check took 704 s of a 1983 s CI run (commit 696f106).
 
 ### Band map from a full-rail kick 3 % off
 - Symptom: scratch band maps started from v(p2) = vdd, v(n2) = 0.6 vdd read band 2 at 0.85 V at

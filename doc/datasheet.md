@@ -1,0 +1,358 @@
+# wharfclock: 640 MHz integer-N clock multiplier
+
+wharfclock multiplies a 20 MHz reference by 32 to 640 MHz for the digital back end and the LVDS
+serializer of a microbolometer readout chip in SKY130 (sky130A, 1.8 V devices). It runs from
+1.8 V ± 5 % over −40 to 125 °C and drives 0.5 pF. The IP is the analog PLL (spice/pll.spice) and
+its control logic (rtl/pll_ctrl.sv), which starts the bias, picks one of eight oscillator bands by
+counting, closes the loop and watches lock.
+
+```
+ref_in ─► pfd ─up/dn─► cp ─► vctrl ─┬─► vco (vco_vi, 4 × vco_stage) ═► shaper ─► outbuf ─► clk_out
+ div ───►  ▲ pfd_en        ▲ iref    │      ▲ b0..b2                   └─► divider (/32) ─► div
+           │              bias      lpf, vhold, vmon ─► vlo, vhi
+pll_ctrl (clk_ref = ref_in, clk_div = div): en, pfd_en, hold, band ─► pll; vlo, vhi ─► pll_ctrl
+```
+
+## Pins
+
+The analog PLL (subcircuit pll):
+
+| pin | direction | level | function |
+|---|---|---|---|
+| ref_in | in | CMOS, 1.8 V | 20 MHz reference, also the logic's clk_ref |
+| clk_out | out | CMOS, 1.8 V | 640 MHz output, up to 0.5 pF |
+| div | out | CMOS, 1.8 V | clk_out divided by 32, retimed; the logic's clk_div |
+| en | in | CMOS | bias and oscillator enable |
+| pfd_en | in | CMOS | detector enable; low holds up and dn off |
+| hold | in | CMOS | holds vctrl at Vmid (0.472 VDD) during the search |
+| b0, b1, b2 | in | CMOS | band code |
+| vlo, vhi | out | CMOS | vctrl below 0.31 VDD or above 0.64 VDD (vmon) |
+| vdd, vss | supply | 1.71 to 1.89 V | one supply for every block |
+
+The control logic (module pll_ctrl), whose outputs drive the PLL's inputs of the same names:
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk_ref | in | 1 | reference clock, the logic's clock |
+| rst_n | in | 1 | asynchronous reset, asserted low |
+| clk_div | in | 1 | the divider's output; drives only two Gray counters |
+| vlo, vhi | in | 1 | vmon's flags, synchronised |
+| reg_addr | in | 4 | register address, also selects reg_rdata |
+| reg_wdata | in | 8 | write data |
+| reg_we | in | 1 | write strobe, sampled on clk_ref |
+| reg_rdata | out | 8 | read data of reg_addr (combinational) |
+| en, pfd_en, hold | out | 1 | to the PLL |
+| band | out | 3 | band code b2..b0 |
+| locked | out | 1 | lock detector's verdict |
+| cal_done | out | 1 | the last search picked a band |
+| cal_fail | out | 1 | the search failed twice (sticky) |
+
+reg_addr, reg_wdata and reg_we must be synchronous to clk_ref. A write in the two cycles after rst_n
+rises is lost, because the registers are still held by the reset synchroniser.
+
+## Registers
+
+| addr | name | bits | reset | function |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] auto_recal, [2] force_band | 0x03 | enable 0 holds the logic in OFF; force_band skips the search and uses BAND_SET |
+| 1 | BAND_SET | [2:0] band | 0x00 | band used with force_band |
+| 2 | STATUS | [0] locked, [1] cal_done, [2] cal_fail, [3] searching, [6:4] band | 0x00 | read only |
+| 3 | COUNT_LOW | [7:0] last count [7:0] | 0x00 | read only, updated at the end of every count |
+| 4 | COUNT_HIGH | [1:0] last count [9:8], [6:4] its band | 0x00 | read only; the count saturates at 1023 |
+| 5 | SETTLE | [7:0] settle time in units of 8 reference cycles | 100 (40 µs) | wait after en and after each band change in the search |
+| 6 | LOCK_CFG | [2:0] lock windows − 1, [7:3] acquisition time less the lock windows, in units of 32 cycles | 0x53 (4 windows, 16 µs + 6.4 µs) | the lock window is 32 cycles long |
+| 7 | CAL_TOL | [3:0] margin in counts, [7:4] floor in units of 16 counts | 0x44 (margin 4, floor 64) | a count must exceed the band below's by more than the margin; a count below the floor (160 MHz) is a dead band |
+
+Addresses 8 to 15 read 0 and ignore writes. A write to CTRL or BAND_SET, and any write while
+cal_fail is set, restarts the sequence from OFF and clears cal_done and cal_fail.
+
+## Operating sequence
+
+After rst_n rises the logic starts on its own with the reset values; no register write is needed.
+
+| state | en | hold | pfd_en | band | leaves when |
+|---|---|---|---|---|---|
+| OFF | 0 | 1 | 0 | 0 | 32 cycles have passed with CTRL.enable = 1 |
+| BIAS | 1 | 1 | 0 | 0, or BAND_SET with force_band | SETTLE has passed: to SEARCH, or to TRACK with force_band |
+| SEARCH | 1 | 1 | 0 | the band being counted | a band is picked (TRACK), or the search fails (OFF once, then TRACK with cal_fail) |
+| TRACK | 1 | 0 | 1 | the picked band | loss of lock with auto_recal and no cal_fail (BIAS) |
+
+1. In BIAS the bias and the ring start and vctrl is held at Vmid by vhold.
+2. The search counts div's rising edges over 256 reference cycles in each band from band 0, each
+   after its own SETTLE time, stops at the first count above 256 and keeps the nearer to 256 of that
+   band and the band below. A full search with the reset values takes at most 422 µs.
+3. In TRACK hold falls and pfd_en rises, so the loop pulls in from Vmid. locked rises after four
+   lock windows without a slipped cycle, within the acquisition time (22.4 µs with the reset values).
+4. Once locked, a slipped cycle, vlo or vhi is loss of lock. With auto_recal the logic
+   recalibrates from BIAS, so a die that drifts out of its band after calibration returns to lock
+   in a new band; clk_out is not valid until locked rises again.
+
+cal_fail means two searches found no band (a dead or stuck oscillator); the logic then stays in
+TRACK in the band whose count was nearest 256.
+
+## Electrical characteristics
+
+Every row of the specification at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, R and C high) and ff
+(1.89 V, −40 °C, R and C low), from ngspice with the kit's models. The pump's three leaves are
+simulated as extracted from their layout (capacitance only, parallel fingers merged), every other
+block as its schematic. A dash marks a corner at which the specification does not judge the row. A
+range is the least and greatest of the figures the bench prints at that corner (the model bench
+judges the loop at vlo, the lock point and vhi), or mean ± 3σ over 30 mismatch samples. Random
+jitter is an estimate from device noise (.noise and the ring's impulse sensitivity), not a
+transient figure.
+
+<!-- pll rows -->
+Generated by tools/results.py from the CI run of commit 696f106 (bash .ci/run in a fresh clone, 2026-12-21).
+
+| row | what | limit | tt | ss | ff | source | bench |
+|---|---|---|---|---|---|---|---|
+| band_low | bands reach down to 600 MHz: lowest band at the window's low end | ≤ 600 MHz | 362.12 | 323.22 | 440.41 | schematic, pump extracted | vco |
+| band_high | bands reach up to 680 MHz: highest band at the window's high end | ≥ 680 MHz | 1085.5 | 921.32 | 1330.3 | schematic, pump extracted | vco |
+| band_overlap | least overlap of adjacent bands, as a share of the narrower band's span | ≥ 25 % | 77.385 | 71.671 | 79.696 | schematic, pump extracted | vco |
+| spe_loop | systematic static phase error at the PFD inputs, in lock, before any trim | −30 to 30 ps | −0.417 | −1.633 | −1.357 | schematic, pump extracted | loop |
+| spe_mismatch | sigma of the PFD-pump offset over mismatch (sigma of 30) | ≤ 10 ps | 3.1339 | 3.7793 | 2.4333 | schematic, pump extracted | pfdcp |
+| duty | duty cycle at the 0.5 pF load, mean +- 3 sigma over mismatch (3sigma of 30) | 45 to 55 % | 48.05 to 50.97 | 47.384 to 50.586 | 48.06 to 51.745 | schematic | shaper |
+| crossover | open-loop crossover | 0.5 to 1.25 MHz | 0.6653 to 0.9257 | 0.6088 to 0.7935 | 0.7094 to 0.9908 | schematic, pump extracted | model |
+| phase_margin | phase margin, including the detector's sampling delay | ≥ 45 deg | 51.991 to 54.582 | 52.378 to 55.361 | 51.78 to 52.637 | schematic, pump extracted | model |
+| lock_time | end of band search to within 100 ps of phase error | ≤ 15 us | 3.45 | 4.7 | 2.15 | schematic, pump extracted | model |
+| ref_spur | reference spur, from the pump bench's ripple and the oscillator gain | ≤ −35 dBc | −85.784 | −93.483 | −88.553 | schematic, pump extracted | model |
+| jitter | random jitter, rms over 10 kHz to 10 MHz, estimated from device noise | ≤ 15 ps | 9.2745 | — | — | schematic, pump extracted | model |
+| jitter_slow | random jitter at the slow corner (stretch) | ≤ 15 ps | — | 10.286 | — | schematic, pump extracted | model |
+| locked_tt | largest phase error over the last 20 reference cycles, at the typical corner | ≤ 100 ps | 0.531 | — | — | schematic, pump extracted | loop |
+| locked_tt_freq | output frequency over the last 20 reference cycles, at the typical corner | 639.8 to 640.2 MHz | 640 | — | — | schematic, pump extracted | loop |
+| locked | largest phase error over the last 20 reference cycles | ≤ 100 ps | 0.531 | 1.758 | 1.441 | schematic, pump extracted | loop |
+| locked_freq | output frequency over the last 20 reference cycles | 639.8 to 640.2 MHz | 640 | 640 | 640 | schematic, pump extracted | loop |
+| model_agreement | model against transistors on the phase-step response, as a share of the step | ≤ 20 % | 1.619 | 1.321 | 1.935 | schematic, pump extracted | loop |
+| power | supply power of the locked loop with its 0.5 pF load | ≤ 36 mW | 6.9258 | — | — | schematic, pump extracted | loop |
+| logic_failures | failed checks of the self-checking bench, loops closed around the model | ≤ 0 | 0 | — | — | RTL (Icarus) | logic |
+| logic_cases | cases run, one of them a calibration that can't succeed | ≥ 5 | 25 | — | — | RTL (Icarus) | logic |
+| logic_reset | output bits unknown after reset | ≤ 0 | 0 | — | — | RTL (Icarus) | logic_reset |
+| logic_reset_checked | output bits that the reset test checked | ≥ 8 | 17 | — | — | RTL (Icarus) | logic_reset |
+| flow_drc | router violations after detailed routing | ≤ 0 | 0 | — | — | routed logic (OpenROAD) | flow |
+| flow_antenna | antenna violations on the routed wires | ≤ 0 | 0 | — | — | routed logic (OpenROAD) | flow |
+| flow_setup_slow | worst setup slack at the slow corner, 5 % derate | ≥ 0 ns | 4.3897 | — | — | routed logic (OpenROAD) | flow |
+| flow_hold_slow | worst hold slack at the slow corner, 5 % derate | ≥ 0 ns | 0.4563 | — | — | routed logic (OpenROAD) | flow |
+| flow_setup_fast | worst setup slack at the fast corner, 5 % derate | ≥ 0 ns | 4.7396 | — | — | routed logic (OpenROAD) | flow |
+| flow_hold_fast | worst hold slack at the fast corner, 5 % derate | ≥ 0 ns | 0.0906 | — | — | routed logic (OpenROAD) | flow |
+| flow_derate | on-chip variation derate, early and late, applied in that timing | ≥ 5 % | 5 | — | — | routed logic (OpenROAD) | flow |
+| flow_ref_period | reference clock period timed: 20 MHz | ≤ 50 ns | 50 | — | — | routed logic (OpenROAD) | flow |
+| flow_div_period | divided clock period timed: the fastest band's output over 32, 40 MHz | ≤ 25 ns | 20 | — | — | routed logic (OpenROAD) | flow |
+| vmon_low | vctrl at which vlo asserts as vctrl falls, as a share of VDD | 0.29 to 0.33 | 0.30537 | 0.30545 | 0.30539 | schematic | vmon |
+| vmon_high | vctrl at which vhi asserts as vctrl rises, as a share of VDD | 0.62 to 0.66 | 0.63911 | 0.63888 | 0.63901 | schematic | vmon |
+| vmon_low_hysteresis | vlo's release on the rising ramp above its assert point on the falling one | ≥ 5 mV | 14.01 | 12.227 | 13.347 | schematic | vmon |
+| vmon_high_hysteresis | vhi's assert point on the rising ramp above its release on the falling one | ≥ 5 mV | 14.329 | 15.596 | 12.759 | schematic | vmon |
+<!-- end pll rows -->
+
+The drawn pump's own row (signoff/cp.toml):
+
+<!-- cp rows -->
+Generated by tools/results.py from the CI run of commit 696f106 (bash .ci/run in a fresh clone, 2026-12-21).
+
+| row | what | limit | tt | ss | ff | source | bench |
+|---|---|---|---|---|---|---|---|
+| cp_offset | skew of dn's leading edge against up's at which the drawn pump's net charge a reference cycle is zero, both pulses ending together, vctrl held at Vmid | −10 to 10 ps | −2.4473 | −2.8879 | −2.6675 | extracted layout | cp |
+<!-- end cp rows -->
+
+## Loop parameters
+
+The model bench measures every block at its corner and runs the phase-domain model on them
+(CI run of 696f106, schematic with the pump extracted):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| band picked at Vmid (the logic's rule) | 2 | 4 | 0 |
+| vctrl at 640 MHz, V | 0.820 | 0.818 | 0.860 |
+| Kv at the lock point, MHz/V | 493.1 | 433.4 | 499.9 |
+| Icp at the lock point, µA | 78.8 | 69.8 | 96.5 |
+| R, C1, C2 (kΩ, pF, pF) | 4.46, 178.2, 11.27 | 5.34, 199.9, 12.65 | 3.74, 157.6, 9.97 |
+| control path pole (vctrl to ntail), MHz | 25.3 | 20.0 | 32.6 |
+| reset pulse in lock, ps | 317 | 406 | 240 |
+| band step below / above at Vmid, MHz | 60.7 / 49.1 | 39.4 / 36.5 | none / 106.2 |
+| worst landing, half a band step off, V | 0.789 to 0.901 | 0.763 to 0.850 | 0.788 to 1.004 |
+
+The pump's current is a copy of the ring's control current, so Icp follows Kv over the corners and
+the landing range, and the filter's R is the same resistor unit as vco_vi's degeneration. The
+crossover stays within 0.61 to 0.99 MHz and the phase margin above 51.7° at vlo, the lock point
+and vhi at every corner (rows crossover and phase_margin).
+
+## Power by block
+
+The loop bench's run in lock meters each block's supply through its own 0 V source (CI run of
+696f106, schematic with the pump extracted, 0.5 pF on clk_out, ten reference cycles in lock):
+
+| block | tt, mW | ss, mW | ff, mW |
+|---|---|---|---|
+| vco (vco_vi and the ring) | 3.969 | 4.164 | 3.795 |
+| outbuf (0.5 pF at 640 MHz) | 1.640 | 1.501 | 1.789 |
+| cp | 0.483 | 0.443 | 0.559 |
+| shaper | 0.434 | 0.392 | 0.508 |
+| divider | 0.179 | 0.168 | 0.193 |
+| vhold | 0.122 | 0.094 | 0.158 |
+| pfd | 0.044 | 0.042 | 0.047 |
+| bias | 0.037 | 0.036 | 0.041 |
+| vmon | 0.017 | 0.013 | 0.022 |
+| all (row power, at tt) | 6.926 | 6.852 | 7.112 |
+
+vco_vi draws its control current twice (the follower's branch and the tail diode's), 1.34 mW of the
+vco's figure at tt, since the control path runs at seven times the ring's reference for its noise
+(doc/attempts/jitter-budget.md). The blocks' sum equals the supply's figure within 0.3 µW.
+
+## Jitter and phase noise
+
+Random jitter and phase noise are estimates from device noise: .noise of each block at its bias
+points and the ring's impulse sensitivity, shaped by the loop's transfer functions at the corner
+(model bench, CI run of 696f106). They are not figures of a transient.
+
+| source, ps rms over 10 kHz to 10 MHz | tt | ss | ff |
+|---|---|---|---|
+| ring (vco_stage) | 8.40 | 9.28 | 11.53 |
+| control path (vco_vi, as tail modulation) | 3.49 | 3.87 | 3.01 |
+| control path through the pump's reference | 0.13 | 0.18 | 0.20 |
+| pump | 0.89 | 1.18 | 0.59 |
+| filter resistor | 1.59 | 1.81 | 1.28 |
+| divider and retimer | 0.16 | 0.18 | 0.15 |
+| total (rss) | 9.27 | 10.29 | 12.00 |
+
+The budget's shares at tt (ring 9 ps, control path 4 ps, pump and R 2 ps, retimer 1 ps) are met.
+
+![phase noise by source at tt](plots/phase_noise_tt.png)
+
+doc/plots/phase_noise_tt.png is drawn by `make phase-noise` (model bench at tt; the plot is from the CI run of 696f106). The ss total is the
+stretch row jitter_slow, met.
+
+## Tuning and lock
+
+![tuning curves](plots/tuning.png)
+
+doc/plots/tuning.png (`make tuning-plot`, bench tuning at tt, ss and ff, commit 290e6f3) gives
+f_out against vctrl in every band, read through the /32 output on a grid of seven points from 0.325
+to 1.375 V, with the window that the vco bench judges (0.5 to 1.2 V) shaded. The pump's own window
+is wider than the bench's 0.3 to 1.4 V ramp at every corner. The plot's blocks predate the last two
+resizes: the control path's moved the band ends by less than 0.7 % and the shaper's made the ring
+about 2.5 % slower (vco bench, doc/attempts/jitter-budget.md and doc/attempts/shaper-mismatch.md);
+the rows band_low, band_high and band_overlap above are from the final blocks.
+
+![lock transient at tt](plots/lock_tt.png)
+
+doc/plots/lock_tt.png (`make lock`, loop bench at tt, run settle; from the CI run of 696f106) shows vctrl and the phase error at
+the detector's inputs after the reference steps 5 ns late: the pump side on transistors and the
+oscillator path a stand-in fitted at the corner. doc/plots/lock_whole_tt.png is the same step on the whole transistor deck (`make loop-whole`,
+bench loop_whole at tt, blocks of commit cb5495f, before the last two resizes); doc/loop_whole.md
+records the whole runs at tt, ss and ff with their run times and compares them with the settling
+run and the model.
+
+![whole transistor loop at tt](plots/lock_whole_tt.png)
+
+## Crossings
+
+Before the corners count as closed, each block's shortest bench ran at four crossings of the
+specification's ranges (doc/crossings.md): ss −40 °C 1.71 V (ss_cold), ff 125 °C 1.71 V
+(ff_hot_low), ss 125 °C 1.71 V with low R and C (ss_hot_lowrc) and ff −40 °C 1.89 V with high R and
+C (ff_cold_highrc). The cases that failed there on the first cut are rows of signoff/crossings.toml:
+
+<!-- crossings rows -->
+Generated by tools/results.py from the CI run of commit 696f106 (bash .ci/run in a fresh clone, 2026-12-21).
+
+| row | what | limit | ss_cold | ff_hot_low | ss_hot_lowrc | ff_cold_highrc | source | bench |
+|---|---|---|---|---|---|---|---|---|
+| band_overlap_fast_hot | least overlap of adjacent bands, of the narrower span; the first cut's ring gave 18.8 % here | ≥ 30 % | — | 60.881 | — | — | schematic, pump extracted | vco |
+| start_dc_slow_cold | latest start from the DC point with a 1 mV imbalance, every band at vmid and at 0.5 V; the first cut gave no /32 edge here | ≤ 100 ns | 3 | — | — | — | schematic | startup |
+| start_en_slow_cold | start after en rises, band 0 at vmid, vco_vi from off; the logic waits SETTLE (40 us) after en, and the bench reads up to 220 ns | ≤ 220 ns | 45.8 | — | — | — | schematic | startup |
+<!-- end crossings rows -->
+
+At the crossings, on the schematic blocks of commit 71f15d2 (one run a bench and corner, the pump
+as its schematic, doc/crossings.md), no row of the specification is missed:
+
+| figure | limit | ss_cold | ff_hot_low | ss_hot_lowrc | ff_cold_highrc |
+|---|---|---|---|---|---|
+| band 0 at 0.5 V / band 7 at 1.2 V, MHz | ≤ 600 / ≥ 680 | 249.7 / 903.0 | 518.3 / 1272.2 | 389.2 / 1061.1 | 379.6 / 1154.3 |
+| least overlap of adjacent bands, % | ≥ 25 | 90.6 | 61.6 | 72.6 | 81.0 |
+| duty at 0.5 pF, one sample, % | 45 to 55 | 49.69 | 50.06 | 48.75 | 50.51 |
+| crossover at the lock point / vlo / vhi, MHz | 0.5 to 1.25 | 0.894 / 0.658 / 0.972 | 0.646 / 0.561 / 0.690 | 0.725 / 0.624 / 0.775 | 0.862 / 0.698 / 0.998 |
+| phase margin at the same points, ° | ≥ 45 | 49.0 / 51.9 / 47.7 | 51.1 / 51.7 / 50.5 | 48.7 / 48.9 / 48.4 | 48.5 / 51.8 / 45.3 |
+| lock time, µs | ≤ 15 | 3.25 | 3.25 | 2.75 | 4.65 |
+| reference spur, dBc | ≤ −35 | −77.4 | −86.6 | −78.3 | −84.6 |
+| random jitter, estimate from device noise, ps | (≤ 15 at tt) | 15.10 | 17.72 | 14.32 | 14.05 |
+| vlo / vhi assert point over vdd | 0.29 to 0.33 / 0.62 to 0.66 | 0.3052 / 0.6390 | 0.3063 / 0.6382 | 0.3055 / 0.6389 | 0.3053 / 0.6392 |
+
+The thinnest margins were the phase margin at vhi at ff_cold_highrc and the crossover at vlo at
+ff_hot_low. With the control path at seven times its current (commit 2082d33, the pump extracted),
+the model bench at the four crossings gives a crossover of 0.564 to 1.003 MHz, a phase margin of
+at least 49.5° (ff_cold_highrc, vhi) and random jitter of 7.36, 15.38, 10.24 and 10.53 ps at
+ss_cold, ff_hot_low, ss_hot_lowrc and ff_cold_highrc (estimates from device noise; the
+specification bounds the jitter at tt only), and the start after en at ss_cold falls to 45.8 ns
+(doc/attempts/jitter-budget.md). The shaper's later resize was not run at the crossings beyond the
+rows of signoff/crossings.toml.
+
+## Temperature drift after calibration
+
+A band is picked at calibration, and the loop then holds 640 MHz as the ring drifts with
+temperature until vctrl reaches vlo or vhi, when the logic recalibrates (with auto_recal). The model
+bench gives how far the ring may drift from the lock point before that happens, at the corner's
+temperature (drift_down_pct, drift_up_pct; CI run of 696f106):
+
+| corner | slower, % | faster, % |
+|---|---|---|
+| tt | 19.0 | 28.8 |
+| ss | 14.6 | 27.8 |
+| ff | 19.8 | 31.6 |
+
+The vco bench over the whole temperature range (schematic, blocks of commit 71f15d2, doc/crossings.md)
+gives the drift of the band picked at one end when the die moves to the other, at 1.8 V:
+
+| process | calibrated at −40 °C, heated to 125 °C | allowance faster | calibrated at 125 °C, cooled to −40 °C | allowance slower |
+|---|---|---|---|---|
+| tt | +22.2 % | 38.9 % | −17.2 % | 16.4 % |
+| ss | +23.7 % | 45.3 % | −22.2 % | 15.0 % |
+| ff | +9.0 % | 36.2 % | −8.3 % | 19.5 % |
+
+A die calibrated cold holds lock up to 125 °C at every process. Calibrated hot and cooled to −40 °C,
+the tt and ss rings slow by more than the allowance, so vctrl reaches vhi and the logic recalibrates;
+the ff ring stays in lock.
+
+## Block figures
+
+Figures of single blocks that no row judges, each with the run that made it (schematic):
+
+| block | figure | run |
+|---|---|---|
+| divider | divides by 32 from 200 MHz (the sweep's bottom) up to 4000 to 6000 MHz at tt, ss, ff and the crossings | divider bench, blocks of 71f15d2 with the last three stages static (doc/crossings.md) |
+| retime | the ripple output settles 0.71 ns (ff) to 1.36 ns (ss) after its launching edge, so the next rising edge at 640 MHz samples it with 0.24 ns of setup at ss and 0.62 ns of hold at ff | transients of the divider after the static stages went in (doc/failures.md, divider) |
+| vhold | vctrl from 0 V onto the filter: time constant 1.9 to 2.8 µs, within 1 mV in 12 to 17.5 µs | vmon bench at the crossings, blocks of 71f15d2 |
+| vhold, vmon | leakage into vctrl at most 37 pA (vhold at 125 °C), 0.0 pA (vmon) | vmon bench at the crossings, blocks of 71f15d2 |
+| pump window | \|Iup − Idn\| within 5 % of the mean over the whole 0.3 to 1.4 V ramp at tt, ss and ff, so the window is at least that wide | pfdcp bench (window_low_v, window_high_v) |
+
+## Drawn pump
+
+The pump's three leaves are drawn by layout/cp.py with klayout.db on the kit's layers (`make layout`;
+`make layout-plot` draws doc/plots/cp_layout.png from the GDS). The matched devices stand
+common-centroid or interdigitated with a dummy at each end of every row, inside guard rings, and
+RN and RP are one straight segment each. signoff/cp.toml finds no DRC violation in the kit's
+KLayout deck or Magic's full rules (antenna rules are not run) and matches each leaf by LVS (CI run
+of 696f106, SIGNOFF PASS).
+
+| leaf | size | area | devices, ports (LVS) | wiring capacitance (extracted) |
+|---|---|---|---|---|
+| cp_drv | 31.18 × 14.43 µm | 450 µm² | 20, 5 | 90.0 fF |
+| cp_ugb | 86.53 × 57.70 µm | 4993 µm² | 10, 5 | 559.3 fF |
+| cp_core | 202.65 × 124.04 µm | 25137 µm² | 16, 9 | 3084.5 fF |
+
+The pump (two cp_drv, cp_core and cp_ugb) covers 31030 µm² of drawn leaves. Every configuration
+simulates the leaves as Magic extracts them (capacitance only), with their parallel fingers merged
+into one device of m fingers and mult = m, so that the kit's mismatch is drawn for all the
+fingers' area (layout/fingers.py, `make extracted`).
+
+![drawn pump](plots/cp_layout.png)
+
+## Control logic implementation
+
+rtl/pll_ctrl.sv is synthesisable SystemVerilog on clk_ref, with two 4-bit Gray counters on clk_div
+as its only other domain. It goes from RTL to a routed sky130hd block through the kit's stock
+OpenROAD flow by one script (flow/run.sh, flow/config.mk, flow/constraint.sdc; doc/flow.md), timed
+and repaired at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a
+5 % derate early and late, clk_ref at 50 ns and clk_div at 20 ns. The rows flow_* above come from
+the flow's own reports (bench flow). In the bench's run of 2026-12-21 on the logic of this release
+(`signoff sim signoff/pll.toml flow`, the flow at commit 54d4b66), the block holds 170 registers
+among 1,218 cells besides taps and fill, on 13,041 µm² of cells (44 % of the core). The logic's
+testbench and reset test (rows logic_*) run the RTL in Icarus against a phase-domain plant of the
+PLL (doc/blocks.md).
