@@ -78,15 +78,17 @@ the runs.
      - medium
      - the specification's split (ten cycles in lock on transistors, the settling run on a stand-in
        fitted at the corner), each figure naming its run; the whole run as ``make loop-whole``
-     - bench loop_whole (make loop-whole) at tt and ss, doc/loop_whole.md: lock_err 7.23 and
-       7.27 ps, model_error 1.75 and 1.64 %. Built; the ff run FF_STATUS
+     - bench loop_whole (make loop-whole) at tt, ss and ff, doc/loop_whole.md: lock_err 7.23, 7.27
+       and 5.18 ps, model_error 1.75, 1.64 and 1.37 % (blocks of cb5495f; the first ff run lost its
+       preset and failed, the bench now fails such a start at once). Met
    * - DR10
      - jitter budget of the ring; bias noise missing
      - high
      - jitter by source in the model, with the control path (vco_vi) as tail modulation
      - rows jitter (tt) and jitter_slow (ss, stretch), model bench. With the control path at seven
        times its current (doc/attempts/jitter-budget.md) every share is met at tt and the stretch
-       at ss: JITTER_FIGURES. Met
+       at ss: 9.27 ps at tt (ring 8.40, control path 3.49) and 10.29 ps at ss, CI run of 696f106.
+       Met
    * - DR11
      - shaper bias port, divclk cell, duty judged on a partial load
      - medium
@@ -182,8 +184,9 @@ the runs.
      - ten cycles in lock and the open run in one transistor run; the shaper's mismatch samples in
        two short runs; the vco bench's band runs without the pump; the loop bench measures only
        what its runs take. The model-moving fault now names row crossover, judged at three corners
-     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): CI_FIGURES,
-       within 30 minutes and 150 CPU-minutes. Met
+     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1693 s and
+       153.7 CPU-minutes (commit b4f9124), within 30 minutes and 3.7 CPU-minutes over 150. Open
+       (signoff/pending ci-cost, doc/attempts/ci-cost.md)
    * - L10
      - drift after calibration unmeasured
      - medium

@@ -14,6 +14,8 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-21, commit 31d8e20 | 1557 s | 162.8 min | 1316 s | 225 s |
 | 2026-12-21, commit 5be898d | 1416 s | 127.6 min | 1166 s | 234 s |
 | 2026-12-21, commit 4c4b6e4 | 1188 s | 116.7 min | 966 s | 201 s |
+| 2026-12-21, commit 696f106 | 1983 s | 147.9 min | 1254 s | 704 s |
+| 2026-12-21, commit b4f9124, with the release bars | 1693 s | 153.7 min | 1328 s | 339 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -26,7 +28,13 @@ the loop bench makes only the block measurements that its runs take (doc/attempt
 other work started on the machine during that run's second half. The fifth run adds the drawn pump
 (`make layout` and `make extracted`, then signoff/cp.toml: 20 s of DRC, LVS and extraction, 106 s
 of its bench at three corners, 8 s for its fault) and simulates the pump's leaves as extracted with
-their fingers merged, with nothing else on the machine.
+their fingers merged, with nothing else on the machine. The sixth adds the logic's flow (about
+15 CPU-minutes on two threads, with the stock global route and its own pin access), the control
+path at seven times its current and the larger shaper; its fault on vco_vi named row crossover,
+judged at three corners, so the faults check ran the model bench three times (704 s). The seventh
+names row jitter instead, judged at tt alone (339 s), but its CPU time is 3.7 minutes over the
+150 that CI may take (doc/attempts/ci-cost.md). The flow bench starts about 12 minutes into the
+spec check, whatever its place in signoff/pll.toml.
 
 CPU seconds of single benches on the same blocks (`signoff sim ... --corner X`, schematic, with five
 to eight other runs on the machine): loop 517, 705 and 969 s (tt, ss, ff, each with its own model

@@ -24,3 +24,15 @@ time of one with it (10.6 and 18.1 s for the same point), the frequencies within
 pump's second reference copy on the ring's reference node, band 7 at 1.2 V reads 1.7 % lower at ff
 (1364.5 MHz where it read 1388.3); the model bench's oscillator deck, which has the same diode, put
 ff's lock point within 0.005 % of the whole pll deck's own frequency (loop bench, run inlock).
+
+## 5. After the flow and the last resizes
+
+The CI run of commit b4f9124 took 1693 s and 153.7 CPU-minutes (user 151 min 52 s, system 1 min
+49 s), with nothing else on the machine: the wall time is met and the CPU time is 3.7 minutes over.
+Since the run of 4c4b6e4 (116.7 CPU-minutes) the flow came in at about 15 CPU-minutes (its global
+route runs the stock pin access, about 4 CPU-minutes that the detailed router repeats), and the
+control path at seven times its current and the larger shaper came in with no change of run
+length. The fault that names row jitter runs one model bench where row crossover ran three. Not
+run yet: the split of those 37 CPU-minutes by bench, which the next attempt needs before it picks
+what to shorten (the loop bench's band session at ff read 549 s in the run of 696f106, about twice
+the figure of earlier runs).
