@@ -85,7 +85,7 @@ static_phase_error_ps, |spe_loop| + 3 × spe_mismatch at the worst corners, is 1
 On a fresh machine two commands do all set-up:
 
     make lock     # the main job: the loop bench at tt, which writes doc/plots/lock_tt.png
-    make test     # the tests (pytest), then `signoff run` whole on each configuration in signoff/
+    make test     # the tests (pytest), then `signoff run --release` whole on each configuration
 
 `bash .ci/run` installs the Python packages (requirements.txt) and runs `make test`.
 
@@ -95,8 +95,9 @@ The project needs the sign-off command `signoff` (installed on the project's mac
 help`). It judges every locked row from the project's benches (signoff/pll.toml), the drawn pump's
 DRC, LVS and row cp_offset (signoff/cp.toml), and the project's own rows at the crossings
 (signoff/crossings.toml); the project writes no check of its own for what it judges. Its last line
-is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending, which CI prints on every run.
+is the verdict, and only **SIGNOFF PASS** is signed off. `make test` runs it with the release bars,
+under which nothing may stand open; `make test RELEASE=` runs it plain, where SIGNOFF OPEN means
+that everything that failed is listed in signoff/pending, which CI prints on every run.
 
 ## Make targets
 
