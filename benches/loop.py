@@ -591,7 +591,7 @@ def main():
             model_bench(files, setup.corner, folder)
         else:
             run(setup, loop_measurements(files, setup.corner, folder),
-                whole=args.whole or os.environ.get("LOOP_WHOLE") == "1")
+                whole=args.whole)
     except (RunFailed, spice.SimulationFailed, ValueError) as error:
         print(f"{'model' if args.model else 'loop'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
