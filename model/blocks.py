@@ -24,7 +24,7 @@ NOISE_FREQUENCIES = "dec 4 1e3 1e8"
 # control voltages of the lock band's curve, as fractions of VDD (Vmid is measured in the search)
 # the ring's f(I) bends at its top at ss -40 C, which a cubic through five points missed
 CURVE_POINTS = (0.35, 0.22, 0.60, 0.66, 0.72)
-CONTROL_SETTLE = 100e-9         # after a step of vctrl: six time constants of ntail at ss
+CONTROL_SETTLE = 50e-9          # after a step of vctrl: six time constants of ntail at ss (pole 20 MHz)
 START = 45e-9                   # the ring's start from its DC point, at the latest (bench startup)
 EDGE_WAIT = 120e-9              # longest wait for a /32 edge: 16 cycles at 130 MHz
 ISF_START = 100e-9              # before the unperturbed cycles of the kick run: the start and ntail settled
