@@ -183,10 +183,11 @@ the runs.
      - medium
      - ten cycles in lock and the open run in one transistor run; the shaper's mismatch samples in
        two short runs; the vco bench's band runs without the pump; the loop bench measures only
-       what its runs take. The model-moving fault now names row crossover, judged at three corners
-     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 1693 s and
-       153.7 CPU-minutes (commit b4f9124), within 30 minutes and 3.7 CPU-minutes over 150. Open
-       (signoff/pending ci-cost, doc/attempts/ci-cost.md)
+       what its runs take; the oscillator band runs wait six time constants of the control path's
+       pole. The model-moving fault names row jitter, judged at tt alone
+     - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 919 s and
+       80.8 CPU-minutes (commit 98d959a, with the oscillator band runs' wait halved, on the machine
+       named there), within 30 minutes and 150 CPU-minutes. Met
    * - L10
      - drift after calibration unmeasured
      - medium

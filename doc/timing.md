@@ -16,6 +16,7 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-21, commit 4c4b6e4 | 1188 s | 116.7 min | 966 s | 201 s |
 | 2026-12-21, commit 696f106 | 1983 s | 147.9 min | 1254 s | 704 s |
 | 2026-12-21, commit b4f9124, with the release bars | 1693 s | 153.7 min | 1328 s | 339 s |
+| 2026-12-21, commit 98d959a, with the release bars, machine named below | 919 s | 80.8 min | 721 s | 183 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -35,6 +36,26 @@ judged at three corners, so the faults check ran the model bench three times (70
 names row jitter instead, judged at tt alone (339 s), but its CPU time is 3.7 minutes over the
 150 that CI may take (doc/attempts/ci-cost.md). The flow bench starts about 12 minutes into the
 spec check, whatever its place in signoff/pll.toml.
+
+The eighth run halves the oscillator band runs' wait after each change of band or vctrl (model
+and loop benches, below), which takes about 55 CPU seconds from each of the seven band sessions
+that CI runs. It ran on an 8-core KVM guest whose processor reports itself as AMD EPYC (family 25,
+model 1), with 23 GiB of memory and nothing else running: 919 s of wall time and 80.8
+CPU-minutes (user 79 min 24 s, system 1 min 24 s), SIGNOFF PASS on pll, cp and crossings with the
+release bars. The earlier rows name no processor. The single-run figures recorded with them are
+1.0 (model) to 1.6 (vco) times those of the same benches on this machine, and a fresh-clone run of
+4be5bbb, which differs from b4f9124 only in documents and a bench that CI does not run, took
+1156 s and 99.6 CPU-minutes during the third design review. The 153.7 CPU-minutes of b4f9124
+therefore say more about the machine it ran on than about the project.
+
+Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, CPU seconds from
+/usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
+98d959a, three side by side; the model bench 177, 170 and 201 s on 98d959a, five runs side by
+side; vco 230 s, pfdcp 189 s and shaper 253 s at tt (30 samples each for pfdcp and shaper), side
+by side with one loop bench. Taking the tt figures for ss and ff too, the flow, the benches at
+three corners and the faults' model run add up to 75 CPU-minutes, and the rest of the eighth run
+(crossings, cp, vmon, logic, layout and pytest) comes to about 6 by difference: here a whole CI
+run costs about the sum of its single runs, where the earlier CI runs came to a third above theirs.
 
 CPU seconds of single benches on the same blocks (`signoff sim ... --corner X`, schematic, with five
 to eight other runs on the machine): loop 517, 705 and 969 s (tt, ss, ff, each with its own model
@@ -79,9 +100,22 @@ are those of the command and its ngspice runs.
 | ff −40 °C 1.89 V high R, C | 0-2 (1) | | | | | 343 s |
 
 The bands dominate: one transient steps through the bands at Vmid and the lock band's six control
-voltages, each point waiting 100 ns for ntail (the control path's pole, 6.4 to 10 MHz) before one /32
-period is read, at 50 steps a 640 MHz cycle. The first figures at tt, ss and ff (load about 4) were
-taken before the pll's wire loads and the sixth curve point entered the oscillator decks.
+voltages, each point waiting for ntail before one /32 period is read, at 50 steps a 640 MHz cycle.
+The wait was 100 ns while the control path's pole sat at 6.4 to 10 MHz. With the control path at
+seven times its current the pole is 20.0 (ss), 25.3 (tt) and 32.6 MHz (ff), so the wait is now
+50 ns, six time constants at ss. The first figures at tt, ss and ff (load about 4) were taken
+before the pll's wire loads and the sixth curve point entered the oscillator decks.
+
+The wait was halved on commit 98d959a after runs of the model bench on the same blocks at both
+waits, five runs side by side on the 8-core machine (2026-12-21, schematic with the pump as
+extracted). Every band frequency agreed within 0.025 % and every printed figure within 0.9 %
+(random jitter 9.27 against 9.29 ps at tt, an estimate from device noise).
+
+| corner | CPU, 100 ns | CPU, 50 ns | largest band difference |
+|---|---|---|---|
+| tt | 231 s | 177 s | 0.006 % |
+| ss | 220 s | 170 s | 0.012 % |
+| ff | 259 s | 201 s | 0.024 % |
 
 ## The whole transistor loop
 

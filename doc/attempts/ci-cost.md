@@ -10,6 +10,7 @@ its children) and 30 minutes of wall time on the 8-core machine.
 | | the same code with the logic's register addresses in one package | 1557 s | 162.8 min | fresh clone of commit 31d8e20, 2026-12-21 |
 | 3 | the shaper's time step at 40 ps where it is 20 ps (scratch runs at tt, ss and ff, one sample): 5 to 15 % less CPU and a duty 0.04 to 0.12 % apart | not taken | | scratch runs, 2026-12-21 |
 | 4 | the vco bench's band runs without the pump (a command, benches/vco.py: the pump's window deck, then the bands deck, the ring's reference into a diode like the pump's reference unit), its sixteen band-end points only, each started by a kick instead of a second operating point; the loop bench's block measurements limited to filter, pump, bands, the detector in lock and the control path's pole; the shaper's first run 16 ns | 1416 s | 127.6 min | fresh clone of commit 5be898d, 2026-12-21 |
+| 6 | the oscillator band runs of the model and loop benches wait 50 ns after each change, six time constants of the control path's pole at ss, where they waited 100 ns | 919 s | 80.8 min | fresh clone of commit 98d959a, 2026-12-21, on the machine named in section 6 |
 
 Where the time goes: in the second run the loop bench's runs in lock took 385, 322 and 559 s and
 its settling runs 169, 195 and 137 s of wall time (tt, ss, ff), and before them each corner repeats
@@ -36,3 +37,20 @@ length. The fault that names row jitter runs one model bench where row crossover
 run yet: the split of those 37 CPU-minutes by bench, which the next attempt needs before it picks
 what to shorten (the loop bench's band session at ff read 549 s in the run of 696f106, about twice
 the figure of earlier runs).
+
+## 6. The band runs' wait, on a named machine
+
+The model and loop benches read every band through one oscillator transient that waits after each
+change of band or vctrl for ntail to settle. The wait was 100 ns, six time constants of the control
+path's pole at ss when that pole sat near 10 MHz. With the control path at seven times its current
+the pole is 20.0 MHz at ss, 25.3 at tt and 32.6 at ff (model bench, run ringnoise), so 50 ns is
+six time constants. Model bench runs at both waits on the same blocks agreed within 0.025 % on
+every band frequency and within 0.9 % on every printed figure (doc/timing.md), and the band session
+of each run fell by about 55 CPU seconds: 7 sessions in CI (model and loop at three corners, and
+the fault vco_vi_reference_narrow's model run at tt).
+
+The fresh-clone CI run of commit 98d959a took 919 s and 80.8 CPU-minutes (user 79 min 24 s,
+system 1 min 24 s), SIGNOFF PASS on pll, cp and crossings with the release bars, on an 8-core KVM
+guest whose processor reports itself as AMD EPYC (family 25, model 1), with nothing else running.
+Both bounds are met. The wait accounts for about 6.5 of the 73 CPU-minutes between this run and
+the one of b4f9124; the rest is the machine (doc/timing.md).
