@@ -48,11 +48,11 @@ release bars. The earlier rows name no processor. The single-run figures recorde
 1156 s and 99.6 CPU-minutes during the third design review. The 153.7 CPU-minutes of b4f9124
 therefore say more about the machine it ran on than about the project.
 
-Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, CPU seconds from
-/usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
+Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, schematic with the pump
+as extracted, CPU seconds from /usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
 98d959a, three side by side; the model bench 177, 170 and 201 s on 98d959a, five runs side by
-side; vco 230 s, pfdcp 189 s and shaper 253 s at tt (30 samples each for pfdcp and shaper), side
-by side with one loop bench. Taking the tt figures for ss and ff too, the flow, the benches at
+side; vco 230 s, pfdcp 189 s and shaper 253 s at tt (30 samples each for pfdcp and shaper), all
+three side by side with one loop bench, the samples eight at a time. Taking the tt figures for ss and ff too, the flow, the benches at
 three corners and the faults' model run add up to 75 CPU-minutes, and the rest of the eighth run
 (crossings, cp, vmon, logic, layout and pytest) comes to about 6 by difference: here a whole CI
 run costs about the sum of its single runs, where the earlier CI runs came to a third above theirs.
@@ -107,8 +107,8 @@ seven times its current the pole is 20.0 (ss), 25.3 (tt) and 32.6 MHz (ff), so t
 before the pll's wire loads and the sixth curve point entered the oscillator decks.
 
 The wait was halved on commit 98d959a after runs of the model bench on the same blocks at both
-waits, five runs side by side on the 8-core machine (2026-12-21, schematic with the pump as
-extracted). Every band frequency agreed within 0.025 % and every printed figure within 0.9 %
+waits (2026-12-21, schematic with the pump as extracted): the run at tt with 100 ns beside one
+loop bench, the other five side by side on the 8-core machine. Every band frequency agreed within 0.025 % and every printed figure within 0.9 %
 (random jitter 9.27 against 9.29 ps at tt, an estimate from device noise).
 
 | corner | CPU, 100 ns | CPU, 50 ns | largest band difference |

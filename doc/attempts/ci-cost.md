@@ -44,7 +44,8 @@ The model and loop benches read every band through one oscillator transient that
 change of band or vctrl for ntail to settle. The wait was 100 ns, six time constants of the control
 path's pole at ss when that pole sat near 10 MHz. With the control path at seven times its current
 the pole is 20.0 MHz at ss, 25.3 at tt and 32.6 at ff (model bench, run ringnoise), so 50 ns is
-six time constants. Model bench runs at both waits on the same blocks agreed within 0.025 % on
+six time constants. Model bench runs at both waits on the same blocks (schematic with the pump as
+extracted) agreed within 0.025 % on
 every band frequency and within 0.9 % on every printed figure (doc/timing.md), and the band session
 of each run fell by about 55 CPU seconds: 7 sessions in CI (model and loop at three corners, and
 the fault vco_vi_reference_narrow's model run at tt).
