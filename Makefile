@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole \
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole acquire \
         logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet tuning-plot
 
 # main job
@@ -74,6 +74,11 @@ timing:
 # whole transistor loop from the 5 ns step
 loop-whole: extracted
 	$(SIM) loop_whole --corner $(CORNER)
+
+# acquisition on the loop bench's settling deck from every start, with its plot
+acquire: extracted
+	$(SIM) acquire --corner $(CORNER)
+	cp build/signoff/pll.sim.acquire/spec/acquire/$(CORNER)/acquire.png doc/plots/acquire_$(CORNER).png
 
 # control logic
 logic:

@@ -7,7 +7,8 @@ edges: the detector's delay from ref and from div at VDD/2 to up and dn, div fro
 .csparam vddp={vdd}
 
 vdd vdd 0 {vdd}
-vpe pes 0 {vdd}
+* pfd_en rises after the DC point: with it high there, the detector's state is undefined
+vpe pes 0 pulse(0 {vdd} 0.5n 100p 100p 1 2)
 rpe pes pfd_en 1k
 
 * the reference as the loop bench drives it: 100 ps edges through 200 ohm

@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -37,6 +38,12 @@ LAST = 20               # reference cycles judged at the end
 STEPS_A_CYCLE = 50      # trap steps a 640 MHz cycle at the most
 SETTLE_STEP = 0.5e-9    # largest step of the settling run, whose fastest node is the pump's
 SEARCH_SPAN = 0.2       # the standalone search's preset points, V either side of Vmid
+ACQUIRE_FIRST = 100     # reference cycles of an acquisition run before its first look
+ACQUIRE_MORE = 20       # and between looks, up to the model's LOCK_CYCLES
+ACQUIRE_ALIGNED = 0.2e-9  # the first phase error of an acquisition run at the most
+FREQUENCY_STARTS = 0.05 # the further starts of make acquire: 640 MHz less and more this share
+OSC_CONTROL = "xpll.xosc.u"    # the stand-in's control input, vctrl through the control path's pole
+OSC_FREQUENCY = "xpll.xosc.f"  # and its frequency over 32, in volts
 RAMP_10_90 = 0.8        # 10-90 % of a linear ramp, as a share of the whole ramp
 R_SOURCE = blocks.R_SOURCE
 R_CONTROL = blocks.R_CONTROL
@@ -418,6 +425,146 @@ def settle_run(setup, band, vlock, coefficients, lag, whole, edges=None):
     return errors, f_out, seconds
 
 
+@dataclass
+class Start:
+    """Where an acquisition run starts: vctrl on both capacitors, and the lock band's curve moved by
+    offset beyond the deck's own frequency."""
+    name: str
+    vctrl: float
+    offset: float
+    what: str
+
+
+def acquisition_starts(measured, shift, every_start):
+    """vlo's and vhi's trip points in the lock band; with every_start also the search's worst landings
+    (Vmid, the band half a step off) and 640 MHz less and more FREQUENCY_STARTS."""
+    vdd = measured.corner.vdd
+    curve = measured.oscillator.shifted(shift)
+    starts = []
+    for name, v, flag in zip(("low", "high"), measured.thresholds, ("vlo", "vhi")):
+        if not curve.low <= v <= curve.high:
+            raise RunFailed(f"{flag}'s trip point {v:.3f} V lies outside the lock band's fit, {curve.low:.3f} to "
+                            f"{curve.high:.3f} V: measure the curve further out")
+        starts.append(Start(name, v, 0.0, f"{flag}'s trip point {v:.3f} V ({v / vdd:.4f} VDD), {float(curve(v)) / 1e6:.1f} MHz"))
+    if every_start:
+        vmid = measured.bands.vmid
+        for name, offset, _ in figures.landings(measured):
+            f_start = float(curve(vmid)) + offset
+            starts.append(Start(f"landing_{name}", vmid, offset, f"Vmid {vmid:.3f} V in the band half a step off, {f_start / 1e6:.1f} MHz"))
+        for name, sign in (("minus5", -1), ("plus5", 1)):
+            v = curve.solve(F_TARGET * (1 + sign * FREQUENCY_STARTS))
+            starts.append(Start(name, v, 0.0, f"{v:.3f} V, {F_TARGET * (1 + sign * FREQUENCY_STARTS) / 1e6:.1f} MHz"))
+    return starts
+
+
+def acquire_run(setup, band, start, curve, lag, edges):
+    """The settling deck from start.vctrl on both capacitors, the loop closed with the reference edge
+    on the predicted /32 edge, on until the phase error has stayed within LOCK_TOLERANCE for
+    LOCK_HELD reference cycles or LOCK_CYCLES have passed. The stand-in's control input must stay
+    inside the fit's measured range."""
+    vdd = setup.corner["vdd"]
+    name = f"acquire_{start.name}"
+    vctrl, control, frequency = f"v({cells.PLL_VCTRL})", f"v({OSC_CONTROL})", f"v({OSC_FREQUENCY})"
+    text = setup.settle_deck(f"{name}: closed from {start.what}, reference edge on the /32 edge", band=band,
+                             vctrl=start.vctrl, coefficients=curve.coefficients, lag=lag, edges=edges)
+    run = Run(setup, name, text, ["v(ref_in)", "v(div)", vctrl, control, frequency], kick=False,
+              step_max=SETTLE_STEP, preset=start.vctrl)
+    try:
+        crossed, rises = run.crossings(5, wait=blocks.START + blocks.EDGE_WAIT)
+        target = run.close_loop(crossed, rises, 0.0)
+        cycles = ACQUIRE_FIRST
+        while True:
+            run.until(target + (cycles - 0.4) * T_REF)
+            t, waves = run.waves()
+            ref = rising(t, waves["v(ref_in)"], vdd, target - T_REF / 4)[:cycles]
+            div = rising(t, waves["v(div)"], vdd, target - T_REF / 4)
+            acquired = measure.acquisition_time(ref, div, figures.LOCK_TOLERANCE, figures.LOCK_HELD)
+            if acquired is not None or cycles >= figures.LOCK_CYCLES:
+                break
+            cycles = min(cycles + ACQUIRE_MORE, figures.LOCK_CYCLES)
+    finally:
+        seconds = run.finish()
+    if len(ref) < cycles:
+        raise RunFailed(f"{name}: {len(ref)} reference edges after the closing, {cycles} run")
+    errors = measure.phase_errors(ref, div)
+    if not abs(div[0] - ref[0]) <= ACQUIRE_ALIGNED:
+        raise RunFailed(f"{name}: the first /32 edge is {(div[0] - ref[0]) * 1e9:.3f} ns from the first reference edge, "
+                        "not on it")
+    span = (float(np.min(waves[control])), float(np.max(waves[control])))
+    if span[0] < curve.low or span[1] > curve.high:
+        raise RunFailed(f"{name}: the stand-in's control input spans {span[0]:.3f} to {span[1]:.3f} V, beyond the "
+                        f"lock band's fit, {curve.low:.3f} to {curve.high:.3f} V: measure the curve further out")
+    counted = div[div < ref[-1] + T_REF / 2]
+    np.savetxt(setup.folder / f"{name}_phase_errors.txt", errors,
+               header=f"{name}: phase error at the PFD inputs (s) of the paired reference cycles")
+    after = t >= target - T_REF
+    return {"start": start, "name": name, "time": acquired, "cycles": cycles, "seconds": seconds, "span": span,
+            "closing": float(np.interp(target, t, waves[vctrl])),
+            "vctrl": (float(np.min(waves[vctrl][after])), float(np.max(waves[vctrl][after]))),
+            "first": div[0] - ref[0], "slips": len(counted) - len(ref), "ref": ref - target, "errors": errors,
+            "unwrapped": div[:len(ref)] - ref[:len(div)], "t": t[after] - target,
+            "f": N_DIV * waves[frequency][after]}
+
+
+def acquisitions(setup, measured, band, starts, shift, edges, workers):
+    """An acquisition run from each start on the settling deck, `workers` ngspice runs at a time, and
+    the model from the same start beside each."""
+    lag = figures.control_tau(measured)
+    curves = {start.name: measured.oscillator.shifted(shift + start.offset) for start in starts}
+    with ThreadPoolExecutor(workers) as pool:
+        running = [pool.submit(acquire_run, setup, band, start, curves[start.name], lag, edges) for start in starts]
+        models = [figures.acquisition(measured, curves[start.name], start.vctrl) for start in starts]
+        results = [job.result() for job in running]
+    for result, (acquired, _, _, span) in zip(results, models):
+        result["model"], result["model_span"] = acquired, span
+    return results
+
+
+def microseconds(seconds):
+    return "not_reached" if seconds is None else f"{seconds * 1e6:.4f}"
+
+
+def report_acquisitions(results, every_start):
+    """acquire_<start>_us beside the model's time from the same start and their difference; without
+    every_start, acquire_us and acquire_model_us, the longer of the two trip points'."""
+    held = f"to within {figures.LOCK_TOLERANCE * 1e12:.0f} ps held {figures.LOCK_HELD} reference cycles"
+    budget = f"not {held} in {figures.LOCK_CYCLES} reference cycles"
+    for result in results:
+        name, start, own, model = result["start"].name, result["start"], result["time"], result["model"]
+        low, high = result["span"]
+        print(f"acquire_{name}_us = {microseconds(own)}  $ run {result['name']}: from {start.what} ({result['closing']:.4f} V "
+              f"at the closing), first /32 edge "
+              f"{result['first'] * 1e12:+.1f} ps from the first reference edge; {held if own is not None else budget}; "
+              f"{len(result['ref']) + result['slips']} /32 edges against {len(result['ref'])} reference edges; vctrl {result['vctrl'][0]:.3f} "
+              f"to {result['vctrl'][1]:.3f} V, the stand-in's control input {low:.3f} to {high:.3f} V")
+        print(f"acquire_model_{name}_us = {microseconds(model)}  $ model from the same vctrl, band and aligned edge; "
+              + (held if model is not None else budget)
+              + f"; vctrl {result['model_span'][0]:.3f} to {result['model_span'][1]:.3f} V")
+        difference = "not_reached" if own is None or model is None or model == 0 else f"{round(100 * (own / model - 1), 2) + 0.0:.2f}"
+        print(f"acquire_{name}_vs_model_pct = {difference}  $ 100 (run / model - 1); within 20 % is the aim once the detector is tri-state")
+    if every_start:
+        print_acquisition_table(results)
+        return
+    own = [result["time"] for result in results]
+    model = [result["model"] for result in results]
+    print(f"acquire_us = {microseconds(None if None in own else max(own))}  $ runs "
+          + " and ".join(result["name"] for result in results)
+          + ": settling run (detector, pump and filter on transistors, oscillator path a stand-in fitted at the corner)"
+          " from vlo's and vhi's trip points, the longer")
+    print(f"acquire_model_us = {microseconds(None if None in model else max(model))}  $ model from the same starts, the longer")
+
+
+def print_acquisition_table(results):
+    print("# | start | vctrl (V) | f at the start (MHz) | run (us) | model (us) | run / model | /32 edges less reference edges | ngspice (s) |")
+    print("# |---|---|---|---|---|---|---|---|---|")
+    for result in results:
+        own, model = result["time"], result["model"]
+        ratio = "—" if own is None or not model else f"{own / model:.2f}"
+        print(f"# | {result['start'].name} | {result['start'].vctrl:.3f} | {result['f'][0] / 1e6:.1f} | "
+              f"{'not reached' if own is None else f'{own * 1e6:.2f}'} | {'not reached' if model is None else f'{model * 1e6:.2f}'} | "
+              f"{ratio} | {result['slips']:+d} | {result['seconds']:.0f} |")
+
+
 def drift_of(errors):
     """The mean of the last ten phase errors less the mean of the ten before."""
     return float(np.mean(errors[-LAST // 2:]) - np.mean(errors[-LAST:-LAST // 2]))
@@ -428,20 +575,27 @@ def rising(t, wave, vdd, start):
     return edges[edges >= start]
 
 
-def run(setup, measured, whole=False):
-    """The loop bench on the model's band and preset."""
+def run(setup, measured, whole=False, every_start=False):
+    """The loop bench on the model's band and preset. On the stand-in it also acquires from vmon's
+    trip points; every_start (make acquire) acquires from the further starts too, without the step."""
     started = time.monotonic()
     band, curve, v640 = measured.bands.chosen, measured.oscillator, measured.v_lock
     # the deck runs at f_deck from v640: the lock band's curve moved by the difference
     f_deck, vlock, inlock = started_in_lock(setup, band, v640,
                                             lambda v, f: curve.shifted(f - float(curve(v))).solve(F_TARGET))
-    coefficients = curve.shifted(f_deck - float(curve(v640))).coefficients
-    errors, f_out, seconds = settle_run(setup, band, vlock, coefficients, figures.control_tau(measured), whole,
-                                        inlock["edges"])
-    report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started)
-    error = figures.model_error(measured, band, v640, f_deck, vlock, errors)
-    print(f"model_error_pct = {error:.3f}  $ model against run {'whole' if whole else 'settle'}: first "
-          f"{figures.AGREEMENT_CYCLES} reference cycles after the 5 ns step, from the same preset and the open part's frequency")
+    shift = f_deck - float(curve(v640))
+    if not every_start:
+        errors, f_out, seconds = settle_run(setup, band, vlock, curve.shifted(shift).coefficients,
+                                            figures.control_tau(measured), whole, inlock["edges"])
+        report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started)
+        error = figures.model_error(measured, band, v640, f_deck, vlock, errors)
+        print(f"model_error_pct = {error:.3f}  $ model against run {'whole' if whole else 'settle'}: first "
+              f"{figures.AGREEMENT_CYCLES} reference cycles after the 5 ns step, from the same preset and the open part's frequency")
+    if not whole:
+        starts = acquisition_starts(measured, shift, every_start)
+        results = acquisitions(setup, measured, band, starts, shift, inlock["edges"], 3 if every_start else 2)
+        report_acquisitions(results, every_start)
+        plot_acquisitions(setup.folder, results, setup.corner, "acquire" if every_start else "loop")
 
 
 def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started):
@@ -556,12 +710,37 @@ def plot(folder, t, vctrl, ref, errors, c, name, what):
     plt.close(fig)
 
 
+def plot_acquisitions(folder, results, c, bench):
+    """Frequency and phase error against time from the closing, every acquisition run overlaid."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for result in results:
+        label = f"{result['start'].name}: " + ("not reached" if result["time"] is None else f"{result['time'] * 1e6:.2f} us")
+        line, = top.plot(result["t"] * 1e6, result["f"] / 1e6, lw=0.7, label=label)
+        unwrapped = result["unwrapped"]
+        bottom.plot(result["ref"][:len(unwrapped)] * 1e6, unwrapped * 1e9, lw=0.6, color=line.get_color())
+    top.set_ylabel("f_out (MHz)")
+    top.legend(fontsize=6, ncol=2)
+    # the k-th /32 edge against the k-th reference edge: a tri-state detector's error, unwrapped
+    bottom.set_ylabel("phase error (ns)")
+    bottom.set_xlabel("time from the closing (us)")
+    top.set_title(f"{bench} bench at {c['name']}: acquisition, detector, pump and filter on transistors,\n"
+                  "oscillator path a stand-in fitted at the corner", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(folder / "acquire.png", dpi=80)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--model", action="store_true", help="the model bench: block measurements and the model only")
     parser.add_argument("--standalone", metavar="FOLDER", help="run outside signoff, at tt, in this folder")
     parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck (about an hour)")
     parser.add_argument("--timing", action="store_true", help="only time 0.5 us of the whole deck (DR9)")
+    parser.add_argument("--acquire", action="store_true",
+                        help="acquisition from every start on the settling deck, without the 5 ns step (make acquire)")
     parser.add_argument("--behavioural", default="", help="comma-separated stand-ins from benches/behavioural")
     args = parser.parse_args()
     behavioural = [name for name in args.behavioural.split(",") if name]
@@ -569,6 +748,8 @@ def main():
         parser.error("stand-ins are for standalone runs only")
     if behavioural and args.model:
         parser.error("the model measures the transistor blocks, never stand-ins")
+    if args.acquire and (args.whole or args.model or args.standalone):
+        parser.error("acquisition runs on the settling deck of the loop bench under signoff")
     if args.standalone:
         folder = Path(args.standalone).resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -591,7 +772,7 @@ def main():
             model_bench(files, setup.corner, folder)
         else:
             run(setup, loop_measurements(files, setup.corner, folder),
-                whole=args.whole)
+                whole=args.whole, every_start=args.acquire)
     except (RunFailed, spice.SimulationFailed, ValueError) as error:
         print(f"{'model' if args.model else 'loop'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -48,22 +48,25 @@ set vdds = "$&vddp"
 set vhs = "$&vh"
 set vmids = "$&vmid"
 
-* window: up held high, then dn held high, on a slow vctrl ramp that the reference follows
-* the held clock stays high because the detector's output falls with its clock when no reset comes.
-* Steps over 50 us let a rejected step flip the held flop, so a fallen output prints nothing.
+* window: up held by one ref cycle with div silent, then dn by one div cycle with ref silent, on a
+* slow vctrl ramp that the reference follows
+* pfd_en rises 100 ps into this and every later run: the held flops have no defined DC state while
+* it is high. Steps over 50 us let a rejected step flip a held flop, so a fallen output prints nothing.
 option reltol=1e-3
+alter @vpe[dc] = 0
+alter @vpe[pulse] = [ 0 $vdds 0 100p 100p 1 2 ]
 alter @vvc[dc] = 0.3
 alter @vvc[pwl] = [ 0 0.3 20n 0.3 10.02m 1.4 ]
-alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
-alter @vdiv[pulse] = [ 0 $vdds 1 150p 150p 1 2 ]
+alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 2 ]
+alter @vdiv[pulse] = [ 0 $vdds 1 150p 150p 24.85n 2 ]
 tran 10u 10.02m 0 50u
 meas tran holdu min v(up) from=10n to=10.02m > /dev/null
 set holdu = "$&holdu"
 linearize v(vctrl) i(vvc)
 let iu = i(vvc)
 set upplot = "$curplot"
-alter @vref[pulse] = [ 0 $vdds 1 150p 150p 1 2 ]
-alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
+alter @vref[pulse] = [ 0 $vdds 1 150p 150p 24.85n 2 ]
+alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 2 ]
 tran 10u 10.02m 0 50u
 meas tran holdd min v(dn) from=10n to=10.02m > /dev/null
 set holdd = "$&holdd"
@@ -196,6 +199,76 @@ meas tran tup90 when iul=$&ith rise=last from=$&tup to=$&tdn > /dev/null
 let rtmp = tup90 - tup
 set riseup = "$&rtmp"
 
+* hold: ref clocked with div silent, then div clocked with ref silent, vctrl at vmid; each output
+* from the edge that sets it, over two reference periods
+alter @vvc[dc] = $vmids
+alter @vvc[pwl] = [ 0 $vmids 1 $vmids ]
+alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
+alter @vdiv[pulse] = [ 0 $vdds 1 150p 150p 24.85n 50n ]
+tran 10p 102n 0 100p
+meas tran tsetu when v(up)=$vhs rise=1 > /dev/null
+let tfall = vecmin(time + 1 - (v(up) lt $vhs) * (time gt tsetu))
+let rtmp = tfall - tsetu
+if rtmp > 100n
+  let rtmp = 100n
+end
+set holdup = "$&rtmp"
+alter @vref[pulse] = [ 0 $vdds 1 150p 150p 24.85n 50n ]
+alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
+tran 10p 102n 0 100p
+meas tran tsetd when v(dn)=$vhs rise=1 > /dev/null
+let tfall = vecmin(time + 1 - (v(dn) lt $vhs) * (time gt tsetd))
+let rtmp = tfall - tsetd
+if rtmp > 100n
+  let rtmp = 100n
+end
+if rtmp > $holdup
+  let rtmp = $holdup
+end
+set holdmin = "$&rtmp"
+
+* idle against vctrl pinned at vhi through a held 25 ns up pulse, then at vlo through a held dn
+* pulse: ref and div rise 25 ns apart and stay high, and idle is read as the later pulse's driver
+* turns the pump's switches (dnp or upp through VDD/2)
+set vhis = "$&vhi"
+alter @vvc[dc] = $vhis
+alter @vvc[pwl] = [ 0 $vhis 1 $vhis ]
+alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
+alter @vdiv[pulse] = [ 0 $vdds 26n 150p 150p 1 2 ]
+tran 10p 28n 0 10p
+let tlead = -1
+let tturn = -1
+let tclear = -1
+meas tran tlead when v(xcp.upn)=$vhs fall=1 > /dev/null
+meas tran tturn when v(xcp.dnp)=$vhs rise=1 > /dev/null
+meas tran tclear when v(xcp.upn)=$vhs rise=1 > /dev/null
+set idleup = -1
+if (tlead > 0) & (tturn - tlead > 20n) & (tclear > tturn)
+  meas tran vidle find v(xcp.idle) at=$&tturn > /dev/null
+  meas tran vpin find v(vctrl) at=$&tturn > /dev/null
+  let rtmp = abs(vidle - vpin) * 1e3
+  set idleup = "$&rtmp"
+end
+set vlos = "$&vlo"
+alter @vvc[dc] = $vlos
+alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]
+alter @vref[pulse] = [ 0 $vdds 26n 150p 150p 1 2 ]
+alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
+tran 10p 28n 0 10p
+let tlead = -1
+let tturn = -1
+let tclear = -1
+meas tran tlead when v(xcp.dnp)=$vhs rise=1 > /dev/null
+meas tran tturn when v(xcp.upp)=$vhs rise=1 > /dev/null
+meas tran tclear when v(xcp.dnp)=$vhs fall=1 > /dev/null
+set idledn = -1
+if (tlead > 0) & (tturn - tlead > 20n) & (tclear > tturn)
+  meas tran vidle find v(xcp.idle) at=$&tturn > /dev/null
+  meas tran vpin find v(vctrl) at=$&tturn > /dev/null
+  let rtmp = abs(vidle - vpin) * 1e3
+  set idledn = "$&rtmp"
+end
+
 let offset_ps = $s0 * 1e12
 let reset_ps = $rst * 1e12
 let rise90_up_ps = $riseup * 1e12
@@ -208,6 +281,8 @@ let icp_vlo_ua = $icplo * 1e6
 let icp_ua = $icpmid * 1e6
 let icp_vhi_ua = $icphi * 1e6
 let updn_mismatch_pct = $dmax
+let hold_ns = $holdmin * 1e9
+print hold_ns
 set held = 0
 if $holdu gt $vhs
   if $holdd gt $vhs
@@ -234,6 +309,19 @@ if $held gt 0
   end
 else
   echo pfdcp: a held output fell during the window ramp, so no figure is printed
+end
+if ($idleup ge 0) & ($idledn ge 0)
+  let idle_err_up_mv = $idleup
+  let idle_err_dn_mv = $idledn
+  let idle_err_mv = idle_err_up_mv
+  if idle_err_dn_mv > idle_err_up_mv
+    let idle_err_mv = idle_err_dn_mv
+  end
+  print idle_err_mv
+  print idle_err_up_mv
+  print idle_err_dn_mv
+else
+  echo pfdcp: a 25 ns pulse was not held until the other input's switches turned, so no idle error is printed
 end
 .endc
 .end

@@ -41,8 +41,8 @@ xsh outp outn sh vdds 0 shaper
 xob sh clk_out vdd 0 outbuf
 cload clk_out 0 0.5p
 xdiv sh div vdd 0 divider
-xln pfdin div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlp pfdin div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln pfdin div 0 0 sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=1 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+xlp pfdin div vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Cwl pfdin 0 2f
 
 * the ring leaves its DC point on a kick of 30 aC into outp (about 1 mV); a stage pinned 1 mV

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit (DR1-DR12), again on paper (S1-S4), after the first closed
-loop (L1-L10) and after its revision (V1-V5). Each case below has the fix that was built, or the
+loop (L1-L10), after its revision (V1-V5) and after the first release (R1-R13, with W1-W4 on the
+plan's answer to them). The idle buffer's new bias was reviewed on paper against the requirements
+and the plan before it was built (C1-C11). Each case below has the fix that was built, or the
 reason for none, and the test or run that shows where it stands. Severity is high where the case
 stops the PLL from locking or calibrating at some corner, medium where a row or a figure would be
 wrong without it, and low for documentation and code structure. Figures stand once, in the README
@@ -222,3 +224,96 @@ the runs.
      - medium
      - cal_fail sticky; auto_recal suspended until a register write or rst_n
      - logic cases calibration_cannot_succeed_tt, _ss. Met
+   * - R1
+     - the detector is not a tri-state PFD: an output with no reset fell with its own clock, so the
+       range wrapped at half a period and no frequency was detected
+     - high
+     - each TSPC flop's b has no clocked pull-up: it falls at the clock's rising edge, rises only
+       with reset, and a weak keeper from the output holds it; the reset's middle delay stages at
+       L = 0.24 (the pulse outlasted the sink's rise at vlo by 9 ps at ff); pfdcp and edges start
+       with pfd_en low, since the flops' state at the DC point is undefined
+     - row pfd_hold (pfdcp.hold_ns): 100 ns at tt, ss and ff, against 25.2 ns before; fault
+       pfd_output_follows_clock puts the clocked pull-up back. Row acquire (loop.acquire_us, the
+       settling run from vctrl at vlo's and vhi's trip points): 3.9, 5.4 and 2.6 µs at tt, ss and
+       ff, within -16 to +19 % of the model from the same starts, no slipped cycle; 6.3, 10.9 and
+       4.85 µs with up to 19 slips on the old detector. Figures in the README. Met
+   * - R5
+     - the idle buffer's source current did not follow the pump, so idle sagged through a long up
+       pulse at vhi
+     - high
+     - cp_core sinks a copy of its own reference (ibuf, two sink units, 2 I_iref) from cp_ugb's
+       diode; the output's pull-up mirrors it to 2 Icp
+     - row idle_hold (pfdcp.idle_err_mv, held 25 ns pulses, vctrl pinned at vhi and vlo): 3.2, 5.8
+       and 2.5 mV at tt, ss and ff, against 142, 102 and 267 mV before; 6.1 and 5.0 mV at ss_cold
+       and ff_hot_low from a scratch configuration (not a row). Met
+   * - W3
+     - an output that follows Icp alone leaves the first stage too slow through a held pulse
+     - high
+     - the first stage's tail is 2 I_iref from the same copy plus a standing 2.5 µA from the
+       constant-gm bias; 5 kOhm in series with the Miller capacitor and the mirror at 8/4 for
+       phase margin, since the first stage's gm now grows with Icp
+     - row idle_hold as R5. Met
+   * - C1
+     - a 1.6 Icp pull-up leaves too little source margin after mismatch, channel-length modulation
+       at vhi and 1.71 V, and the NMOS floor
+     - medium
+     - pull-up at 2 Icp: 2.08-2.15 x Icp at vhi at tt, ss and ff, 2.00 at ss_cold (schematic)
+     - row idle_hold at vhi. Met; the source current's ratio itself is not printed by a bench
+   * - C2
+     - "1.3 x the largest Icp" read as a fixed current asks 176 µA where Icp is 40 µA
+     - low
+     - read as 1.3 x the larger of Iup and Idn at the same vctrl, corner and crossing
+     - read
+   * - C3
+     - the buffer's power passes the plan's 0.3 mW line
+     - low
+     - accepted: cp_ugb draws 0.30, 0.41 and 0.51 mW at vlo, Vmid and vhi at tt (schematic), the
+       pump with its drivers and buffer 0.62 mW in the loop bench at tt, the PLL 7.07 mW
+     - row power (loop.power_mw). Met; the plan's lines of 0.3 and 0.6 mW are passed
+   * - C4
+     - a large constant-gm share would stop the tail from scaling with Icp
+     - low
+     - standing share 2.5 µA against 2 I_iref (14-20 µA at Vmid at ss, tt and ff)
+     - read. Met
+   * - C5
+     - the class-A stage's gm falls while it sources, just when the held pulse is judged
+     - medium
+     - the Miller resistor and mirror of W3
+     - scratch loop-gain decks of the extracted buffer: 67-71 deg sourcing 1.3 Icp at vhi and 81-84
+       deg sinking 1.3 Icp at vlo at tt, ss, ff, ss_cold and ff_hot_low (doc/failures.md). Met, no
+       bench in CI
+   * - C6
+     - a PMOS input pair loses its tail at vhi at ss, -40 C, 1.71 V
+     - medium
+     - input pair pfet_01v8_lvt at 320/1 (160/2 starved the tail there)
+     - pfdcp at ss_cold: idle_err_mv 6.1, though the tail gives only 7.5 of its 18.6 µA there
+       (schematic), so the input range's top of 1.25 V is not held at that crossing; vhi (1.09 V)
+       is. Open for the range's top
+   * - C7
+     - a second copy on ntail would carry idle's steps into every tail leg
+     - medium
+     - avoided: the copy comes from cp_core's reference (C8), so nothing new hangs on ntail
+     - read
+   * - C8
+     - the copy is simpler and tracks better from cp_core's own reference
+     - medium
+     - built so; vco_vi, vco and pll are unchanged
+     - signoff/cp.toml (DRC, LVS, pex clean); cp_offset -2.62, -2.99 and -3.04 ps at tt, ss and ff.
+       Met
+   * - C9
+     - the buffer's offset becomes static phase error, worst at the lowest Icp
+     - medium
+     - XM5 sized on the extracted buffer
+     - systematic offset within 0.19 mV at vlo, Vmid and vhi at tt, ss and ff and within 1.6 mV at
+       the crossings; sigma 1.0 mV (30 seeds, scratch deck); pfdcp.offset_ps -3.12, -2.64 and
+       -3.78 ps (row spe_mismatch). Met
+   * - C10
+     - at en 0 -> 1 the buffer follows the leg filter
+     - low
+     - none
+     - not run: en 0 -> 1 from vctrl = 0 with hold, idle against vctrl before pfd_en rises. Open
+   * - C11
+     - the drawn pump gains a pin, so its checks must run again
+     - medium
+     - layout/cp.py redraws cp_core's two units and cp_ugb
+     - signoff/cp.toml, as C8. Met

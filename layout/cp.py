@@ -359,9 +359,9 @@ def cp_core(layout):
     c = Cell(layout, "cp_core")
     above = 0.5 + 0.5 + 0.5 + 0.68
 
-    # sink: NMOS units, cascodes and S3/S4 in the substrate ring
-    units = paired("ooooo2ooooo", {"o": "ns", "2": "n2"}, {"o": "top:nb", "2": "top:nb"}, "vss")
-    d = centred_row(c, "nfet", 8, 16, [units], 0.0, straps=["vss", "ns", "n2"])
+    # sink: NMOS units (the buffer's two copies beside XMN2), cascodes and S3/S4 in the substrate ring
+    units = paired("oooooB2Booooo", {"o": "ns", "2": "n2", "B": "ibuf"}, {key: "top:nb" for key in "o2B"}, "vss")
+    d = centred_row(c, "nfet", 8, 16, [units], 0.0, straps=["vss", "ns", "n2", "ibuf"])
     sub_x = (grid(d.x1 - 1.5), grid(d.x2 + 1.5))
     tap_strip(c, "p", *sub_x, grid(d.top + 0.5))
     gates = {"o": "top:ncas", "2": "top:ncas"}
@@ -448,6 +448,9 @@ def cp_core(layout):
     e.drop("nb", 16.5)
     d.drop_gate("nb", 16.5)
     c.column(16.5, d.bars["nb"], ends["nb"])
+    d.drop("ibuf", 8.0)
+    c.column(8.0, d.straps["ibuf"] - 0.2, d.straps["ibuf"] + 0.2)
+    port(c, "ibuf", 8.0, d.straps["ibuf"])
 
     # cascodes, switches and outputs
     for net, x, upper, lower in (("src", -2.0, b, s), ("out", -1.0, s, f), ("idle", 1.0, s, f),
@@ -469,29 +472,33 @@ def cp_ugb(layout):
 
     # mirror XM3/XM4 in two rows, crossed; XM5 above them
     drains, gates = {"A": "a", "B": "b"}, {"A": "top:a", "B": "top:a"}
-    m3 = centred_row(c, "nfet_lvt", 8, 2, [paired("AB", drains, gates, "vss")], 0.0, straps=["vss", "a", "b"])
-    m4 = centred_row(c, "nfet_lvt", 8, 2, [paired("BA", drains, gates, "vss")], grid(m3.top + 1.2 + 0.68),
+    m3 = centred_row(c, "nfet_lvt", 4, 2, [paired("AB", drains, gates, "vss")], 0.0, straps=["vss", "a", "b"])
+    m4 = centred_row(c, "nfet_lvt", 4, 2, [paired("BA", drains, gates, "vss")], grid(m3.top + 1.2 + 0.68),
                      straps=["vss", "a", "b"])
-    m5 = centred_row(c, "nfet_lvt", 1, 10, [paired("55", {"5": "out"}, {"5": "top:b"}, "vss")],
+    m5 = centred_row(c, "nfet_lvt", 1, 6, [paired("5555", {"5": "out"}, {"5": "top:b"}, "vss")],
                      grid(m4.top + 1.2 + 0.68), straps=["vss", "out"])
     sub = (grid(m3.x1 - 1.5), grid(m3.bottom - 1.5), grid(m3.x2 + 1.5), grid(m5.top + 1.5))
     tap_ring(c, "p", *sub)
 
-    # bias row and the input pair, ABBA twice
+    # bias row: pull-up, the copy's diode and the tail on icopy, the bias block's diode and the tail's
+    # standing share on ibias; then the input pair, ABBA four times
     well_bottom = grid(sub[3] + 1.5)
-    drains = {"o": "out", "B": "ibias", "T": "tail"}
-    gates = {key: "top:ibias" for key in drains}
-    bias = centred_row(c, "pfet_lvt", 1, 5, [paired("ooooooBToooooo", drains, gates, "vdd")],
-                       grid(well_bottom + 0.5 + 1.0 + 0.68), straps=["vdd", "out", "ibias", "tail"])
-    pair = centred_row(c, "pfet_lvt", 2, 20, [paired("ABBAABBA", {"A": "a", "B": "b"},
+    drains = {"o": "out", "C": "icopy", "T": "tail", "B": "ibias", "S": "tail"}
+    gates = {"o": "top:icopy", "C": "top:icopy", "T": "top:icopy", "B": "bottom:ibias", "S": "bottom:ibias"}
+    bias = centred_row(c, "pfet_lvt", 1, 10, [paired("ooooooooooCTBBSBBTCoooooooooo", drains, gates, "vdd")],
+                       grid(well_bottom + 0.5 + 1.0 + 0.68), straps=["vdd", "out", "ibias", "tail", "icopy"])
+    pair = centred_row(c, "pfet_lvt", 1, 20, [paired("ABBA" * 4, {"A": "a", "B": "b"},
                                                         {"A": "top:out", "B": "bottom:inp"}, "tail")],
                        grid(bias.top + 2.18), straps=["tail", "a", "b"])
-    well = (sub[0], well_bottom, sub[2], grid(pair.top + 1.5))
+    well = (grid(bias.x1 - 1.5), well_bottom, grid(bias.x2 + 1.5), grid(pair.top + 1.5))
     tap_ring(c, "n", *well)
     tap_strip(c, "n", well[0], well[2], grid(pair.bottom - 1.0))
 
-    # capacitors beside the rows: CO below, CC above
-    cx = grid(well[2] + 3.0)
+    # RZ between the rings and the capacitors; CO below, CC above
+    out_y = grid(sub[1] + 38.0)
+    rz_x = grid(well[2] + 3.0 + 2.08)
+    rz = resistor(c, rz_x, grid(out_y - 0.345), 9.5)
+    cx = grid(rz_x + 9.5 + 2.08 + 3.0)
     mim(c, cx, sub[1], 30, 30)
     cc_y = grid(sub[1] + 30 + 3.0)
     mim(c, cx, cc_y, 22, 22)
@@ -509,6 +516,16 @@ def cp_ugb(layout):
     c.column(-11.0, well[1] + 0.25, bias.straps["vdd"])
     port(c, "vdd", -11.0, well[1] + 0.25)
 
+    # bias lines
+    bias.drop("icopy", 7.0)
+    bias.drop_gate("icopy", 7.0)
+    c.column(7.0, bias.straps["icopy"], bias.bars["icopy"])
+    port(c, "icopy", 7.0, bias.bars["icopy"])
+    bias.drop("ibias", -7.0)
+    bias.drop_gate("ibias", -7.0)
+    c.column(-7.0, bias.bars["ibias"], bias.straps["ibias"])
+    port(c, "ibias", -7.0, bias.bars["ibias"])
+
     # first stage
     for row in (m3, m4):
         row.drop("a", -1.0)
@@ -524,20 +541,18 @@ def cp_ugb(layout):
     for row in (bias, pair):
         row.drop("tail", -5.0)
     c.column(-5.0, bias.straps["tail"], pair.straps["tail"])
-    bias.drop("ibias", -7.0)
-    bias.drop_gate("ibias", -7.0)
-    c.column(-7.0, bias.straps["ibias"], bias.bars["ibias"])
-    port(c, "ibias", -7.0, bias.bars["ibias"])
     stack(c, -9.0, pair.bars["inp"])
     port(c, "inp", -9.0, pair.bars["inp"])
 
-    # output: XM5, XM6, XM1's gate, CC's bottom plate and CO's top plate
+    # output: XM5, XM6, XM1's gate, RZ to CC's bottom plate, and CO's top plate
     for row in (m5, bias):
         row.drop("out", 3.0)
     pair.drop_gate("out", 3.0)
-    out_y = grid(cc_y + 5.0)
     c.column(3.0, m5.straps["out"], pair.bars["out"])
-    c.box("m3", 3.0, out_y - 0.5, cx, out_y + 0.5)
+    for (hx, hy), x1, x2 in ((rz[0], 3.0, rz[0][0]), (rz[1], rz[1][0], cx)):
+        li_to_m2(c, hx, hy)
+        c.via2(hx, hy)
+        c.box("m3", x1, out_y - 0.5, x2, out_y + 0.5)
     co_y = grid(sub[1] + 25.0)
     c.via3(3.0, co_y)
     c.box("m4", 3.0, co_y - 0.5, cx + 1.0, co_y + 0.5)

@@ -31,8 +31,8 @@ FILTER = ["xlpf vctrl 0 lpf"]
 FILTER_C1 = "xlpf.nz"
 
 # the PFD's div input inverter, as the load of the /32 output
-DIV_LOAD = ["xloadn divb div 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",
-            "xloadp divb div vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66",
+DIV_LOAD = ["xloadn divb div 0 0 sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74",
+            "xloadp divb div vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
             "cwload divb 0 2f"]
 
 # the oscillator's iref into a diode like the pump's reference unit, as in the start-up bench

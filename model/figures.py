@@ -6,7 +6,7 @@ import numpy as np
 
 from model import blocks, cells, phase
 from model.blocks import F_REF, F_TARGET, N_DIV, MeasurementFailed
-from model.measure import phase_errors
+from model.measure import acquisition_time, phase_errors
 
 LOCK_TOLERANCE = 100e-12        # phase error that counts as locked
 LOCK_CYCLES = 400               # reference cycles of each landing run (20 us)
@@ -63,10 +63,12 @@ def measure(bench):
 
 
 def measure_loop(bench):
-    """What the loop bench's runs take: filter, pump, bands, the detector in lock and the control
-    path's pole, without the noise runs and vmon's thresholds."""
+    """What the loop bench's runs take: vmon's thresholds, filter, pump, bands, the detector in lock
+    and the control path's pole, without the noise runs."""
+    thresholds = blocks.window_thresholds(bench)
     parts = _loop_parts(bench)
-    return Measured(**parts, control_pole=blocks.control_pole(bench, parts["bands"].chosen, parts["v_lock"]))
+    return Measured(**parts, control_pole=blocks.control_pole(bench, parts["bands"].chosen, parts["v_lock"]),
+                    thresholds=thresholds)
 
 
 def loop_at(measured, v):
@@ -128,12 +130,21 @@ def lock_time(measured):
                                                               k / LANDING_PHASES / F_REF, LOCK_CYCLES, N_DIV, F_REF,
                                                               control_tau=control_tau(measured))
             span = [min(span[0], low), max(span[1], high)]
-            time = phase.lock_time(refs, divs, LOCK_TOLERANCE, LOCK_HELD)
+            time = acquisition_time(refs, divs, LOCK_TOLERANCE, LOCK_HELD)
             if time is None:
                 held = False
                 time = refs[-1]
             worst = max(worst, time)
     return worst, held, span
+
+
+def acquisition(measured, oscillator, v_start):
+    """The model from v_start on both capacitors, its first /32 edge on the first reference edge, over
+    LOCK_CYCLES: the time to within 100 ps held LOCK_HELD cycles (None if not reached), the
+    reference and /32 edges, and the span of vctrl."""
+    refs, divs, _, span = phase.lock_transient(measured.pump, oscillator, measured.lpf, v_start, 0.0, LOCK_CYCLES,
+                                               N_DIV, F_REF, control_tau=control_tau(measured))
+    return acquisition_time(refs, divs, LOCK_TOLERANCE, LOCK_HELD), refs, divs, span
 
 
 def spur(measured):

@@ -184,6 +184,41 @@ def phase_errors(t_ref, t_div, period=None):
     return np.asarray(t_div, dtype=float)[i_div] - np.asarray(t_ref, dtype=float)[i_ref]
 
 
+def acquisition_time(t_ref, t_div, tolerance, held):
+    """Time from the first reference edge to the first one after which every phase error stays within
+    tolerance: the edge after the last miss.
+
+    A reference edge with no div edge within half a period is a miss. None when any of the last
+    `held` reference edges misses, so that the run has not shown acquisition.
+    """
+    t_ref = _edges(t_ref, "t_ref")
+    t_div = _edges(t_div, "t_div")
+    if not (np.isfinite(tolerance) and tolerance > 0):
+        raise ValueError(f"tolerance must be positive, got {tolerance}")
+    if int(held) != held or held < 1:
+        raise ValueError(f"held must be a positive integer, got {held}")
+    if t_ref.size < held + 1:
+        raise ValueError(f"{t_ref.size} reference edges, more than {int(held)} needed")
+    if t_div.size == 0:
+        raise ValueError("no div edges")
+    spacing = np.diff(t_ref)
+    period = float(np.median(spacing))
+    if np.any(np.abs(spacing - period) > 0.01 * period):
+        raise ValueError("the reference edges are not evenly spaced: one is missing or stray")
+    within = np.zeros(t_ref.size, dtype=bool)
+    j = np.searchsorted(t_div, t_ref)
+    nearest = np.minimum(np.abs(t_div[np.clip(j - 1, 0, t_div.size - 1)] - t_ref),
+                         np.abs(t_div[np.clip(j, 0, t_div.size - 1)] - t_ref))
+    # pair_edges refuses a sequence with no pair at all, which here is a run never acquired
+    if np.any(nearest < period / 2):
+        i_ref, i_div = pair_edges(t_ref, t_div, period)
+        within[i_ref] = np.abs(t_div[i_div] - t_ref[i_ref]) <= tolerance
+    if not within[-int(held):].all():
+        return None
+    outside = np.flatnonzero(~within)
+    return float(t_ref[outside[-1] + 1] - t_ref[0]) if outside.size else 0.0
+
+
 def _last(errors, last):
     """The last N of a phase-error sequence; fewer than N is an error."""
     errors = np.asarray(errors, dtype=float)

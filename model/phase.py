@@ -9,8 +9,6 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from model.measure import pair_edges
-
 BOLTZMANN = 1.380649e-23
 
 
@@ -332,24 +330,6 @@ class Curve:
         moved.coefficients = self.coefficients + np.r_[np.zeros(self.coefficients.size - 1), offset]
         moved._cache()
         return moved
-
-
-def lock_time(refs, divs, tolerance, held):
-    """Time of the first reference edge from which every phase error stays within tolerance.
-
-    A reference edge with no /n edge within half a period counts as out of lock. None when the last
-    `held` reference edges are not all within tolerance.
-    """
-    refs = np.asarray(refs, dtype=float)
-    if refs.size < held + 1:
-        raise ValueError(f"{refs.size} reference edges, more than {held} needed")
-    within = np.zeros(refs.size, dtype=bool)
-    i_ref, i_div = pair_edges(refs, divs, refs[1] - refs[0])
-    within[i_ref] = np.abs(np.asarray(divs, dtype=float)[i_div] - refs[i_ref]) <= tolerance
-    if not within[-held:].all():
-        return None
-    outside = np.flatnonzero(~within)
-    return float(refs[outside[-1] + 1] - refs[0]) if outside.size else 0.0
 
 
 class Sampled:

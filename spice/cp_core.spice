@@ -1,7 +1,7 @@
 * cp_core: cascoded source and sink, always on, steered by S1-S4 to out or to idle
 * the units' large gates make the reference lag vctrl, the sink's copy more than the source's, so Iup
 * and Idn differ while vctrl moves fast. Benches must ramp vctrl slowly.
-.subckt cp_core upp upn dnp dnn out idle iref vdd vss
+.subckt cp_core upp upn dnp dnn out idle ibuf iref vdd vss
 
 * source reference
 XMP1 p1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ area for matching, W/L 20 for Vdsat
@@ -14,6 +14,7 @@ XMP2C ncas iref p2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 XRN ncas nb vss sky130_fd_pr__res_high_po w=0.69 l=68  $ balances XMN2 at 4 uA and XMN2C at 14 uA
 XMN2C nb ncas n2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, Vds for XMN2
 XMN2 n2 nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ area for matching
+XMNB ibuf nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ two XMN2 units, 2 x I_iref: the idle buffer's currents follow Icp
 
 * outputs, Icp = 10 x I_iref
 XMPO ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 m=10 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 10 PMOS units

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, figures, phase, spice
+from model import blocks, figures, measure, phase, spice
 
 CASES = Path(__file__).parent / "cases"
 F_OSC = 640e6
@@ -168,6 +168,22 @@ def test_lock_time_of_the_worst_landing():
     assert held
     assert 1e-6 < worst < 15e-6
     assert span[0] < 0.85 - 60e6 / 230e6 < 0.85 < span[1]
+
+
+def test_model_acquisition_from_lock_and_from_a_trip_point():
+    measured = measured_stand_in()
+    acquired, refs, divs, _ = figures.acquisition(measured, measured.oscillator, measured.v_lock)
+    assert acquired == 0.0
+    acquired, refs, divs, (low, high) = figures.acquisition(measured, measured.oscillator, 0.55)
+    assert 0.5e-6 < acquired < 15e-6
+    assert acquired == measure.acquisition_time(refs, divs, 100e-12, figures.LOCK_HELD)
+    assert refs.size == figures.LOCK_CYCLES and low == pytest.approx(0.55) and high > measured.v_lock
+    # the pump swapped: the loop runs away and never acquires
+    swapped = measured_stand_in()
+    up, down = swapped.pump.up, swapped.pump.down
+    swapped.pump = phase.Pump(phase.Sampled(up.volts, -up.values, "up"), phase.Sampled(down.volts, -down.values, "dn"),
+                              swapped.pump.reset)
+    assert figures.acquisition(swapped, swapped.oscillator, 0.55)[0] is None
 
 
 def test_model_against_a_run_of_itself_agrees():

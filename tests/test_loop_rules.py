@@ -113,3 +113,50 @@ def test_metered_parent_feeds_each_block_on_vdd_through_its_own_source():
 def test_metered_parent_without_a_block_on_vdd_or_an_end_fails(text):
     with pytest.raises(ValueError):
         loop.metered_parent(text)
+
+
+def test_acquisition_starts_at_the_trip_points_and_the_further_starts():
+    from test_blocks import measured_stand_in
+    measured = measured_stand_in()
+    # f = 624 MHz + 230 MHz/V (v - 0.85 V), the deck 10 MHz faster than the curve
+    starts = loop.acquisition_starts(measured, 10e6, False)
+    assert [(start.name, start.vctrl, start.offset) for start in starts] == [("low", 0.55, 0.0), ("high", 1.15, 0.0)]
+    starts = {start.name: start for start in loop.acquisition_starts(measured, 10e6, True)}
+    assert list(starts) == ["low", "high", "landing_low", "landing_high", "minus5", "plus5"]
+    assert starts["landing_low"].vctrl == starts["landing_high"].vctrl == 0.85
+    assert starts["landing_low"].offset == pytest.approx(640e6 + 60e6 - 624e6)
+    assert starts["landing_high"].offset == pytest.approx(640e6 - 45e6 - 624e6)
+    assert starts["minus5"].vctrl == pytest.approx(0.85 + (608e6 - 634e6) / 230e6, abs=1e-6)
+    assert starts["plus5"].vctrl == pytest.approx(0.85 + (672e6 - 634e6) / 230e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("thresholds", [(0.35, 1.15), (0.55, 1.35)])
+def test_a_trip_point_beyond_the_fitted_curve_fails(thresholds):
+    from test_blocks import measured_stand_in
+    measured = measured_stand_in()
+    measured.thresholds = thresholds
+    with pytest.raises(loop.RunFailed):
+        loop.acquisition_starts(measured, 0.0, False)
+
+
+def acquired(name, own, model):
+    start = loop.Start(name, 0.5, 0.0, name)
+    return {"start": start, "name": f"acquire_{name}", "time": own, "model": model, "first": 1e-12, "slips": 0, "closing": 0.5,
+            "ref": np.zeros(3), "vctrl": (0.5, 0.9), "span": (0.5, 0.9), "model_span": (0.5, 0.9)}
+
+
+def figures_printed(text):
+    return {line.split(" = ")[0]: line.split(" = ")[1].split()[0] for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_acquire_us_is_the_longer_side_or_not_reached(capsys, order):
+    loop.report_acquisitions([acquired("low", 6.25e-6, 5e-6), acquired("high", 3.1e-6, 3.2e-6)][::order], False)
+    printed = figures_printed(capsys.readouterr().out)
+    assert printed["acquire_us"] == "6.2500"
+    assert printed["acquire_model_us"] == "5.0000"
+    assert printed["acquire_low_vs_model_pct"] == "25.00"
+    loop.report_acquisitions([acquired("low", None, 5e-6), acquired("high", 3.1e-6, 3.2e-6)][::order], False)
+    printed = figures_printed(capsys.readouterr().out)
+    assert printed["acquire_us"] == printed["acquire_low_us"] == printed["acquire_low_vs_model_pct"] == "not_reached"
+    assert printed["acquire_high_us"] == "3.1000"

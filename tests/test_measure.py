@@ -7,7 +7,7 @@ import pytest
 
 from model import measure
 from model.measure import (
-    crossings, duty, frequency, lock_error, pair_edges, phase_errors,
+    acquisition_time, crossings, duty, frequency, lock_error, pair_edges, phase_errors,
     read_wrdata, static_phase_error,
 )
 
@@ -203,6 +203,80 @@ def test_last_n_rejects_short_or_bad(fn):
         fn(np.r_[np.zeros(19), np.nan], last=20)
     with pytest.raises(ValueError, match="positive"):
         fn(np.zeros(5), last=0)
+
+
+# acquisition time
+
+F_REF = 20e6
+
+
+def ringing(cycles=120, first=5e-9, ratio=-0.8, start=3.3e-6):
+    """Reference edges from start and /32 edges whose error rings down by ratio each cycle."""
+    refs = start + np.arange(cycles) / F_REF
+    return refs, refs + first * ratio ** np.arange(cycles)
+
+
+def test_acquisition_at_the_edge_after_the_last_miss():
+    # 5 ns x 0.8^k is 112.6 ps at k = 17 and 90.1 ps at k = 18: acquired at the 19th edge, 0.9 us
+    refs, divs = ringing()
+    assert acquisition_time(refs, divs, 100e-12, 50) == pytest.approx(18 / F_REF, abs=1e-15)
+    refs, divs = ringing(ratio=0.8)
+    assert acquisition_time(refs, divs, 100e-12, 50) == pytest.approx(18 / F_REF, abs=1e-15)
+    assert acquisition_time(refs, divs, 200e-12, 50) == pytest.approx(15 / F_REF, abs=1e-15)
+
+
+@pytest.mark.parametrize("excursion", [150e-12, -150e-12])
+def test_acquisition_after_a_late_excursion(excursion):
+    refs, divs = ringing()
+    divs[90] = refs[90] + excursion
+    assert acquisition_time(refs, divs, 100e-12, 20) == pytest.approx(91 / F_REF, abs=1e-15)
+
+
+def test_acquisition_from_the_start_is_zero():
+    refs = np.arange(60) / F_REF
+    assert acquisition_time(refs, refs + 50e-12, 100e-12, 20) == 0.0
+
+
+def test_a_missing_div_edge_counts_as_a_miss():
+    refs = np.arange(60) / F_REF
+    divs = np.delete(refs + 20e-12, 10)
+    assert acquisition_time(refs, divs, 100e-12, 20) == pytest.approx(11 / F_REF)
+
+
+def test_never_acquired_is_not_reached():
+    refs, divs = ringing(ratio=-0.99)
+    assert acquisition_time(refs, divs, 100e-12, 50) is None
+    refs = np.arange(200) / F_REF
+    assert acquisition_time(refs, refs + 2e-9, 100e-12, 50) is None
+    # slipping: /32 edges 10 % fast, never a half period from the reference for long
+    assert acquisition_time(refs, np.arange(220) / (1.1 * F_REF), 100e-12, 50) is None
+    # /32 edges all half a period off: nothing pairs
+    assert acquisition_time(refs, refs + 0.5 / F_REF, 100e-12, 50) is None
+
+
+def test_a_miss_among_the_last_held_is_not_reached():
+    refs, divs = ringing()
+    divs[-50] = refs[-50] + 120e-12
+    assert acquisition_time(refs, divs, 100e-12, 50) is None
+    assert acquisition_time(refs, divs, 100e-12, 49) == pytest.approx(71 / F_REF, abs=1e-15)
+
+
+@pytest.mark.parametrize("refs, divs, tolerance, held", [
+    (np.r_[np.arange(59) / F_REF, np.nan], np.arange(60) / F_REF, 100e-12, 20),
+    (np.arange(60) / F_REF, np.r_[np.nan, np.arange(1, 60) / F_REF], 100e-12, 20),
+    (np.arange(60)[::-1] / F_REF, np.arange(60) / F_REF, 100e-12, 20),
+    (np.delete(np.arange(60), 30) / F_REF, np.arange(60) / F_REF, 100e-12, 20),
+    (np.arange(60) / F_REF, np.array([]), 100e-12, 20),
+    (np.arange(20) / F_REF, np.arange(20) / F_REF, 100e-12, 20),
+    (np.arange(60) / F_REF, np.arange(60) / F_REF, 0.0, 20),
+    (np.arange(60) / F_REF, np.arange(60) / F_REF, np.nan, 20),
+    (np.arange(60) / F_REF, np.arange(60) / F_REF, 100e-12, 0),
+    (np.arange(60) / F_REF, np.arange(60) / F_REF, 100e-12, 2.5),
+    (np.ones((2, 30)), np.arange(60) / F_REF, 100e-12, 20),
+])
+def test_acquisition_of_missing_or_garbled_edges_fails(refs, divs, tolerance, held):
+    with pytest.raises(ValueError):
+        acquisition_time(refs, divs, tolerance, held)
 
 
 # read_wrdata

@@ -176,25 +176,6 @@ def test_event_driven_loop_with_a_swapped_pump_runs_away():
     assert high - low > 0.5
 
 
-def test_lock_time_is_the_first_edge_after_the_last_miss():
-    refs = np.arange(100) / F_REF
-    errors = np.full(100, 50e-12)
-    errors[3] = 2e-9
-    errors[7] = -150e-12
-    assert phase.lock_time(refs, refs + errors, 100e-12, 20) == pytest.approx(8 / F_REF)
-    errors[3], errors[7] = -150e-12, 2e-9
-    assert phase.lock_time(refs, refs + errors, 100e-12, 20) == pytest.approx(8 / F_REF)
-    assert phase.lock_time(refs, refs + 50e-12, 100e-12, 20) == 0.0
-    errors[95] = 120e-12
-    assert phase.lock_time(refs, refs + errors, 100e-12, 20) is None
-
-
-def test_lock_time_counts_a_missing_edge_as_out_of_lock():
-    refs = np.arange(60) / F_REF
-    divs = np.delete(refs + 20e-12, 10)
-    assert phase.lock_time(refs, divs, 100e-12, 20) == pytest.approx(11 / F_REF)
-
-
 def test_spur_of_a_known_ripple():
     loop = design()
     z = abs(loop.filter.z(2j * math.pi * F_REF))

@@ -32,6 +32,16 @@ def test_a_bench_holding_the_pump_names_it():
     assert rows["gain"][6] == "schematic, pump extracted"
 
 
+def test_a_figure_from_the_settling_run_names_its_stand_in():
+    label = "settling run: detector, pump and filter on transistors, oscillator path a stand-in fitted at the corner"
+    rows = rows_of(results.table(CASES / "config.toml", CASES / "values.csv"))
+    assert rows["acquire"][3] == "6.1"
+    assert rows["acquire"][6] == label
+    assert rows["gain"][6] == "schematic, pump extracted"
+    summary = rows_of(results.summary(CASES / "config.toml", CASES / "values.csv"))
+    assert summary["acquire"][2:5] == ["6.1", "tt", label + " |"]
+
+
 def test_the_table_goes_between_its_markers(tmp_path):
     document = tmp_path / "d.md"
     document.write_text("head\n<!-- rows -->\nold\n<!-- end rows -->\ntail\n")

@@ -11,6 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PUMP = "cp_core"
 SOURCES = {"logic": "RTL (Icarus)", "logic_reset": "RTL (Icarus)", "flow": "routed logic (OpenROAD)"}
+# figures from a run whose oscillator path is a stand-in, though their bench holds every leaf
+FIGURES = {"loop.acquire_us": "settling run: detector, pump and filter on transistors, oscillator path a stand-in "
+                              "fitted at the corner"}
 
 
 def configuration(path):
@@ -72,6 +75,11 @@ def source(bench):
     return "schematic, pump extracted" if pump else "schematic"
 
 
+def label(row, bench):
+    """What a row's figure comes from: its own run where FIGURES names it, else its bench's blocks."""
+    return FIGURES.get(row["figure"]) or source(bench)
+
+
 def worst(row, found):
     """The figure nearest its limit over every corner, and its corner."""
     margins = []
@@ -98,7 +106,7 @@ def summary(config, values_path):
         found = worst(row, values.get(row["name"], {}))
         figure, corner = (number(found[0]), found[1]) if found else ("not measured", "")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {figure} | {corner} | {source(benches[bench_name])} |")
+        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {figure} | {corner} | {label(row, benches[bench_name])} |")
     return "\n".join(lines) + "\n"
 
 
@@ -117,7 +125,7 @@ def table(config, values_path):
         stretch = " (stretch)" if row.get("stretch") and "stretch" not in row.get("about", "") else ""
         cells = [cell(found.get(corner, [])) for corner in corners]
         lines.append(f"| {row['name']} | {row.get('about', '')}{statistic}{stretch} | {limit(row)} | "
-                     f"{' | '.join(cells)} | {'extracted layout' if drawn else source(benches[bench_name])} | {bench_name} |")
+                     f"{' | '.join(cells)} | {'extracted layout' if drawn else label(row, benches[bench_name])} | {bench_name} |")
     return "\n".join(lines) + "\n"
 
 

@@ -38,3 +38,15 @@ statistic = "3sigma"
 corners = ["tt"]
 reason = "one corner"
 about = "duty"
+
+[[bench]]
+name = "loop"
+command = "true"
+cell = ["cp_core"]
+
+[[spec]]
+name = "acquire"
+figure = "loop.acquire_us"
+max = 15
+unit = "us"
+about = "acquisition"

@@ -106,6 +106,7 @@ that everything that failed is listed in signoff/pending, which CI prints on eve
 | `make vco`, `pfdcp`, `shaper`, `divider`, `model`, `loop`, `edges` | one bench at one corner (CORNER=tt, ss or ff) |
 | `make cp` | the drawn pump's own bench |
 | `make loop-whole` | the loop bench's settling run on the whole transistor deck (bench loop_whole; results in doc/loop_whole.md) |
+| `make acquire` | acquisition on the loop bench's settling deck from vmon's trip points, the worst landings and ±5 %, beside the model (bench acquire; CORNER=tt, ss or ff), and doc/plots/acquire_CORNER.png |
 | `make flow` | the control logic through the stock OpenROAD flow (bench flow) |
 | `make logic`, `logic-reset`, `logic-synth` | the logic's testbench, its reset test, a yosys synthesis |
 | `make logic-bands` | reruns vco, pfdcp and model at tt, ss and ff and regenerates the testbench plant's tables |

@@ -243,6 +243,34 @@ run and the model.
 
 ![whole transistor loop at tt](plots/lock_whole_tt.png)
 
+![acquisition at tt](plots/acquire_tt.png)
+
+doc/plots/acquire_tt.png (`make acquire`, bench acquire at tt) shows the output frequency and the
+phase error (the k-th /32 edge against the k-th reference edge) after the loop closes with the
+reference edge on the /32 edge. The detector, pump and filter are transistors and the oscillator
+path is the stand-in fitted at the corner. The starts are vctrl at vlo's and at vhi's trip point in
+the lock band (row acquire, the farthest the loop can start in its band), Vmid in the band half a
+step off 640 MHz each side (the search's worst landings), and 640 MHz less and more 5 %. The
+table gives the time to within 100 ps, held 50 reference cycles, in µs, beside the model's from the
+same start (bench acquire at tt, ss and ff, the blocks of this release). No run slipped a cycle:
+at tt the phase error peaks at 43 ns from vlo's trip point and at −33 ns from vhi's, inside the
+detector's range of one reference period each way.
+
+| start | tt | ss | ff |
+|---|---|---|---|
+| vlo's trip point (row acquire) | 3.10 (model 3.70) | 5.10 (5.35) | 2.60 (2.25) |
+| vhi's trip point (row acquire) | 3.90 (3.80) | 5.40 (5.30) | 2.50 (2.10) |
+| landing, band below 640 MHz at Vmid | 2.50 (2.80) | 3.55 (3.75) | 1.60 (2.10) |
+| landing, band above 640 MHz at Vmid | 2.90 (2.90) | 3.85 (3.85) | 2.05 (1.95) |
+| 640 MHz less 5 % | 2.55 (2.95) | 3.90 (4.20) | 1.90 (1.90) |
+| 640 MHz more 5 % | 2.95 (2.95) | 4.30 (4.25) | 1.90 (1.90) |
+
+From the trip points the runs and the model agree within 19 %. The largest difference is the
+landing below at ff (1.60 against 2.10 µs). The detector holds each output until reset, so the pump
+drives one way for as long as the phase error lasts. On the previous detector, whose outputs fell
+with their own clocks, the trip-point starts slipped up to 19 cycles and took 6.30, 10.90 and
+4.85 µs at tt, ss and ff.
+
 ## Crossings
 
 Before the corners count as closed, each block's shortest bench ran at four crossings of the

@@ -172,13 +172,23 @@ with vco_vi as the reference and the idle node tied to out, and from benches/pfd
 - Fix: a 10 ms ramp from 0.3 to 1.4 V (the filter draws about 20 nA); the run keeps its step count,
   so its cost did not change.
 
-### pfdcp bench: a held pulse that would not hold
-- Symptom: the first window run on the new deck ran for over 12 minutes.
-- Cause: up was held by a ref edge with no div edge, but the detector's output falls with its clock
-  when no reset comes (pfd's b is a static NAND of a and clk), so up toggled every 25 ns over a 10 ms
-  ramp.
-- Fix: the held clock stays high for the whole ramp. The same property limits the detector's linear
-  range to the time its leading clock is high (half a period at 50 % duty); not changed.
+### pfd: a held pulse that would not hold
+- Symptom: the first window run on the new deck ran for over 12 minutes, as up toggled every 25 ns
+  over the 10 ms ramp. With ref clocked and div silent, up stayed high 25.2 ns (pfdcp hold_ns at tt),
+  and a div edge 30 ns late gave a 20.3 ns dn pulse where a tri-state detector gives up for 30 ns.
+- Cause: each TSPC flop's b was a static NAND of a and clk, so an output with no reset fell with its
+  own clock. The detector's range was half a period each way, and it detected no frequency.
+- Fix: b has no clocked pull-up. It falls at the clock's rising edge, rises only when reset takes a
+  low, and a weak keeper from the output holds it in between. hold_ns is 100 (held over the whole
+  two periods) at tt, ss and ff, and the window run holds each output after one cycle of its input.
+  The reset's middle delay stages went from L = 0.18 to 0.24, since the pulse outlasted the sink's
+  rise at vlo by only 9 ps at ff (4.8 ps in the worst of 30 mismatch samples). reset_margin_ps is
+  now 68, 117 and 40 ps at tt, ss and ff, and at least 38 ps over 30 mismatch samples at ff. The
+  longer pulse raises the offset's sigma by about 10 % (3.44, 4.33 and 2.70 ps). Figures are from
+  pfdcp through `signoff sim` (pfd schematic, pump extracted).
+- With pfd_en high the flops' state at the DC point is undefined: a scratch deck at tt landed midway
+  (up and dn at 0.9 V), and bench edges at ss started with up high. pfdcp and edges now start with
+  pfd_en low, as the loop bench does.
 
 ### pfdcp bench: held output lost on a long step
 - Symptom: in 3 of 30 mismatch samples at tt the window printed Icp of 0 and the offset came out at
@@ -213,6 +223,40 @@ with vco_vi as the reference and the idle node tied to out, and from benches/pfd
   two inverters long.
 - Fix: two more delay inverters at L = 0.18: the reset pulse is 227-394 ps and outlasts both rises
   by 28-84 ps at tt, ss, ff and the four crossings.
+
+### cp_ugb on the pump's reference: 37° of phase margin while sourcing at vhi
+- Symptom: with the tail at 2 I_iref and the pull-up at 2 Icp, both from cp_core's copy, and the
+  rest of the buffer unchanged, the loop gain had 37-38° of phase margin at vhi while the buffer
+  sourced 1.3 Icp, at tt, ss and ff (scratch loop-gain decks of cp_ugb, cp_core, vco_vi and bias,
+  schematic).
+- Cause: the tail now follows Icp, so the first stage's gm rose about 2.5 times. gm1/gm5 put the
+  Miller capacitor's right-half-plane zero near crossover, and the 8/8 mirror's gates put a pole near
+  20 MHz. A larger Miller capacitor alone reached 60° only at 40 × 40 µm, with crossover down to
+  4-10 MHz, too slow to settle within a 25 ns pulse.
+- Fix: 5 kΩ of res_high_po in series with the Miller capacitor, and the mirror at 8/4. On the
+  extracted buffer the margin is 67-71° sourcing 1.3 Icp at vhi and 81-84° sinking 1.3 Icp at vlo, at
+  tt, ss, ff, ss_cold and ff_hot_low, with crossover at 11-45 MHz. The offset's sigma stays 1.0 mV
+  (30 seeds at tt, scratch deck with the mirror and XM5 as drawn).
+
+### cp_ugb: first stage starved at vhi at ss, −40 °C, 1.71 V
+- Symptom: at ss_cold idle was 31.5 mV below vctrl at the end of the held up pulse at vhi, with
+  crossover at 4 MHz (scratch deck, schematic).
+- Cause: the 160/2 input pair needs a Vsg of 0.69 V there, against vdd − vhi = 0.62 V, so the tail's
+  Vsd fell to 10 mV and its current to 2.7 µA.
+- Fix: the pair at 320/1, the same area. idle_err_mv is 6.1 mV at ss_cold (pfdcp, pump extracted),
+  though the tail still gives only 7.5 of its 18.6 µA there (schematic). A 640/0.5 pair fed the tail fully, but
+  at ff, 125 °C, 1.71 V it left saturation at vlo and the systematic offset reached −21 mV.
+
+### cp_ugb: systematic offset set by XM5's drawn fingers
+- Symptom: XM5 at 28/1 left idle 1.6 mV above vctrl and moved pfdcp's offset_ps by −3.4 ps at tt.
+  XM5 at 56/1, zero on the schematic, left the extracted buffer 0.35, 0.50 and 0.24 mV below vctrl at
+  tt, ss and ff.
+- Cause: the offset follows XM5's current density against the mirror's, and the layout draws XM3
+  and XM4 as 2 µm fingers, which the models bin apart from the schematic's single 8 µm devices.
+- Fix: XM5 at 48/1, drawn as eight 6 µm fingers and sized on the extracted netlist: idle within
+  0.2 mV of vctrl at vlo, Vmid and vhi at tt, ss and ff. cp.offset_ps is −2.62, −2.99 and −3.04 ps
+  (signoff/cp.toml, −2.45, −2.89 and −2.67 ps before). The 56/1 buffer gave −2.06, −2.28 and −2.51 ps,
+  a trim by offset that was not kept.
 
 ## Oscillator (vco_stage, vco_vi, vhold, vco, bench vco): design failures
 
@@ -250,6 +294,15 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   start-up.
 - Cause: the edge count was mean(x)*length(x) = 2.9999999, tested with `ge 3`.
 - Fix: test the count with `gt 2.5`.
+
+### Benches: the /32 output loaded by a smaller inverter than the detector's
+- Symptom: the vco, shaper, startup and divider benches and the model's decks loaded div with an
+  inverter of 0.5/1 µm (2.52/5.04 µm in the model) that they named the detector's input inverter.
+- Cause: the detector's div input inverter is 10.08/1.26 µm, sized for its delay's insensitivity to
+  the input edge, and the loads were not updated with it.
+- Fix: every bench loads div with the detector's own input inverter. The vco bench's band ends moved
+  by at most 0.2 MHz at tt, ss and ff (`make logic-bands`, with the pump's new buffer in the same
+  run), and the shaper's duty at tt is 49.66 % (shaper bench, nominal sample).
 
 ### Bench: power figure never measured
 - Symptom: `&pv: no such variable` at every point.

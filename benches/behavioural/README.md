@@ -3,8 +3,10 @@
 Each file in this folder defines a block with the ports of its transistor version in spice/. A
 standalone loop run at the typical corner swaps in the stand-ins that it is given
 (`python3 benches/loop.py --standalone FOLDER --behavioural LIST`, or `make behavioural`), one
-block or several at a time. osc_fit.spice and pll_settle.spice form the loop bench's settling run.
-No stand-in is part of a signed-off block or kept in spice/.
+block or several at a time. osc_fit.spice and pll_settle.spice form the deck of the loop bench's
+settling and acquisition runs, and an acquisition run fails if the stand-in's control input leaves
+the range over which its quartic was fitted. No stand-in is part of a signed-off block or kept in
+spice/.
 
 | file | stands for | form |
 |---|---|---|
