@@ -229,13 +229,14 @@ the runs.
        range wrapped at half a period and no frequency was detected
      - high
      - each TSPC flop's b has no clocked pull-up: it falls at the clock's rising edge, rises only
-       with reset, and a weak keeper from the output holds it; the reset's middle delay stages at
-       L = 0.24 (the pulse outlasted the sink's rise at vlo by 9 ps at ff); pfdcp and edges start
-       with pfd_en low, since the flops' state at the DC point is undefined
+       with reset, and a weak keeper from the output holds it; the reset delay re-checked against
+       both pump currents' rise at vlo and kept, since a longer pulse lost the static phase error's
+       stretch (doc/failures.md); pfdcp and edges start with pfd_en low, since the flops' state at
+       the DC point is undefined
      - row pfd_hold (pfdcp.hold_ns): 100 ns at tt, ss and ff, against 25.2 ns before; fault
        pfd_output_follows_clock puts the clocked pull-up back. Row acquire (loop.acquire_us, the
        settling run from vctrl at vlo's and vhi's trip points): 3.9, 5.4 and 2.6 µs at tt, ss and
-       ff, within -16 to +19 % of the model from the same starts, no slipped cycle; 6.3, 10.9 and
+       ff, within -15 to +19 % of the model from the same starts, no slipped cycle; 6.3, 10.9 and
        4.85 µs with up to 19 slips on the old detector. Figures in the README. Met
    * - R5
      - the idle buffer's source current did not follow the pump, so idle sagged through a long up

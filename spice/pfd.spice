@@ -57,11 +57,11 @@ XRN6 r3 up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 XDL1n dl1 nd vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay: the pulse must outlast both pump currents' rise to 90 % at vlo
 XDL1p dl1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
 Cwdl1 dl1 vss 2f  $ local
-XDL3n dl2 dl1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.24 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage; L trims the pulse
-XDL3p dl2 dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.24 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
+XDL3n dl2 dl1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage; L trims the pulse, whose length adds to the static phase error
+XDL3p dl2 dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
 Cwdl2 dl2 vss 2f  $ local
-XDL4n dl3 dl2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.24 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage
-XDL4p dl3 dl2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.24 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
+XDL4n dl3 dl2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage
+XDL4p dl3 dl2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage
 Cwdl3 dl3 vss 2f  $ local
 XDL2n ndd dl3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ reset delay stage
 XDL2p ndd dl3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ reset delay stage

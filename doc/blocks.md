@@ -118,7 +118,7 @@ gives 170 flip-flops and no latch.
 ### Testbench
 
 benches/logic/pll_ctrl_tb.sv closes the loop around pll_ctrl with a plant in SystemVerilog reals
-(benches/logic/plant.sv). The plant holds a tri-state PFD with a 347 ps reset delay on clk_ref and
+(benches/logic/plant.sv). The plant holds a tri-state PFD with a 312 ps reset delay on clk_ref and
 div, a pump of Icp into the series R–C1 with shunt C2, updated exactly between events, the ring's
 phase integrated from f(band, vctrl) over the exact mean of vctrl in each interval, and a /32
 divider whose edges fall at the computed times. Icp follows vctrl, as the pump's reference is a

@@ -258,15 +258,16 @@ detector's range of one reference period each way.
 
 | start | tt | ss | ff |
 |---|---|---|---|
-| vlo's trip point (row acquire) | 3.10 (model 3.70) | 5.10 (5.35) | 2.60 (2.25) |
+| vlo's trip point (row acquire) | 3.15 (model 3.70) | 5.00 (5.35) | 2.60 (2.25) |
 | vhi's trip point (row acquire) | 3.90 (3.80) | 5.40 (5.30) | 2.50 (2.10) |
-| landing, band below 640 MHz at Vmid | 2.50 (2.80) | 3.55 (3.75) | 1.60 (2.10) |
+| landing, band below 640 MHz at Vmid | 2.45 (2.80) | 3.55 (3.75) | 1.60 (2.10) |
 | landing, band above 640 MHz at Vmid | 2.90 (2.90) | 3.85 (3.85) | 2.05 (1.95) |
-| 640 MHz less 5 % | 2.55 (2.95) | 3.90 (4.20) | 1.90 (1.90) |
+| 640 MHz less 5 % | 2.50 (2.95) | 3.95 (4.20) | 1.45 (1.90) |
 | 640 MHz more 5 % | 2.95 (2.95) | 4.30 (4.25) | 1.90 (1.90) |
 
-From the trip points the runs and the model agree within 19 %. The largest difference is the
-landing below at ff (1.60 against 2.10 µs). The detector holds each output until reset, so the pump
+From the trip points the runs and the model agree within 19 %. The largest differences are the
+landing below 640 MHz and the start 5 % low at ff (1.60 against 2.10 µs and 1.45 against 1.90 µs),
+where the transistors acquire faster than the model. The detector holds each output until reset, so the pump
 drives one way for as long as the phase error lasts. On the previous detector, whose outputs fell
 with their own clocks, the trip-point starts slipped up to 19 cycles and took 6.30, 10.90 and
 4.85 µs at tt, ss and ff.

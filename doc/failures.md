@@ -181,14 +181,24 @@ with vco_vi as the reference and the idle node tied to out, and from benches/pfd
 - Fix: b has no clocked pull-up. It falls at the clock's rising edge, rises only when reset takes a
   low, and a weak keeper from the output holds it in between. hold_ns is 100 (held over the whole
   two periods) at tt, ss and ff, and the window run holds each output after one cycle of its input.
-  The reset's middle delay stages went from L = 0.18 to 0.24, since the pulse outlasted the sink's
-  rise at vlo by only 9 ps at ff (4.8 ps in the worst of 30 mismatch samples). reset_margin_ps is
-  now 68, 117 and 40 ps at tt, ss and ff, and at least 38 ps over 30 mismatch samples at ff. The
-  longer pulse raises the offset's sigma by about 10 % (3.44, 4.33 and 2.70 ps). Figures are from
-  pfdcp through `signoff sim` (pfd schematic, pump extracted).
+  Figures are from pfdcp through `signoff sim` (pfd schematic, pump extracted).
 - With pfd_en high the flops' state at the DC point is undefined: a scratch deck at tt landed midway
   (up and dn at 0.9 V), and bench edges at ss started with up high. pfdcp and edges now start with
   pfd_en low, as the loop bench does.
+
+### pfd: a longer reset pulse lost the static phase error's stretch
+- Symptom: with the reset's middle delay stages at L = 0.24 (for 40 ps of reset margin at ff, where
+  0.18 had given 9 ps on the old buffer), the fresh-clone CI run of c96263a gave a static phase error
+  of 16.35 ps (spe_loop −3.87 ps and spe_mismatch sigma 4.16 ps at ss) against the 15 ps stretch.
+- Cause: both the loop's systematic error and the offset's sigma grow with the reset pulse, since
+  the pump's two currents flow together for its whole length. At ss the pulse (445 ps) was far
+  longer than the sink's rise at vlo (317 ps), because the inverter chain slows more with the
+  process than the pump does.
+- Fix: the stages back at L = 0.18 (reset pulse 312, 402 and 234 ps at tt, ss and ff). The new
+  buffer turns the sink on faster, so the margin at ff is 17 ps, and 12 ps in the worst of 30
+  mismatch samples (pfdcp). The loop bench gives spe_loop −0.43, −1.74 and −1.52 ps and pfdcp's
+  sigma is 3.16, 3.83 and 2.49 ps at tt, ss and ff, so the stretch's figure is 13.2 ps (single runs of
+  L = 0.18, 0.21 and 0.24 at ss and ff: sigma at ss 3.83, 3.90 and 4.16 ps).
 
 ### pfdcp bench: held output lost on a long step
 - Symptom: in 3 of 30 mismatch samples at tt the window printed Icp of 0 and the offset came out at
