@@ -244,8 +244,8 @@ the runs.
      - high
      - cp_core sinks a copy of its own reference (ibuf, two sink units, 2 I_iref) from cp_ugb's
        diode; the output's pull-up mirrors it to 2 Icp
-     - row idle_hold (pfdcp.idle_err_mv, held 25 ns pulses, vctrl pinned at vhi and vlo): 3.2, 5.8
-       and 2.5 mV at tt, ss and ff, against 142, 102 and 267 mV before; 6.1 and 5.0 mV at ss_cold
+     - row idle_hold (pfdcp.idle_err_mv, held 25 ns pulses, vctrl pinned at vhi and vlo): 3.3, 5.8
+       and 2.5 mV at tt, ss and ff (CI run of 5862210), against 142, 102 and 267 mV before; 6.1 and 5.0 mV at ss_cold
        and ff_hot_low from a scratch configuration (not a row). Met
    * - W3
      - an output that follows Icp alone leaves the first stage too slow through a held pulse
@@ -306,8 +306,9 @@ the runs.
      - medium
      - XM5 sized on the extracted buffer
      - systematic offset within 0.19 mV at vlo, Vmid and vhi at tt, ss and ff and within 1.6 mV at
-       the crossings; sigma 1.0 mV (30 seeds, scratch deck); pfdcp.offset_ps -3.12, -2.64 and
-       -3.78 ps (row spe_mismatch). Met
+       the crossings; sigma 1.0 mV (30 seeds, scratch deck); pfdcp.offset_ps -2.13, -2.09 and
+       -3.14 ps at the nominal sample, sigma 3.16, 3.83 and 2.49 ps (row spe_mismatch); the static
+       phase error's goal 13.25 ps (CI run of 5862210). Met
    * - C10
      - at en 0 -> 1 the buffer follows the leg filter
      - low

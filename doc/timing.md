@@ -17,6 +17,8 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-21, commit 696f106 | 1983 s | 147.9 min | 1254 s | 704 s |
 | 2026-12-21, commit b4f9124, with the release bars | 1693 s | 153.7 min | 1328 s | 339 s |
 | 2026-12-21, commit 98d959a, with the release bars, machine named below | 919 s | 80.8 min | 721 s | 183 s |
+| 2026-12-21, commit c96263a, with the release bars, same machine | 818 s | 80.5 min | not kept | 110 s |
+| 2026-12-21, commit 5862210, with the release bars, same machine | 785 s | 77.2 min | 666 s | 107 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -47,6 +49,14 @@ release bars. The earlier rows name no processor. The single-run figures recorde
 4be5bbb, which differs from b4f9124 only in documents and a bench that CI does not run, took
 1156 s and 99.6 CPU-minutes during the third design review. The 153.7 CPU-minutes of b4f9124
 therefore say more about the machine it ran on than about the project.
+
+The ninth and tenth runs add the tri-state detector, the idle buffer on the pump's reference and
+two acquisition runs in the loop bench at each corner, side by side on the settling deck (60 to 92
+ngspice seconds each in the acquire bench), and the detector's fault, which reruns the pfdcp bench at three corners. The
+loop bench took 444 and 471 CPU seconds at tt and ss on c96263a, three corners side by side with
+`make logic-bands`, against 374 and 379 s on 98d959a. The whole run nevertheless cost 3.6
+CPU-minutes less than the eighth; where the difference comes from was not traced. The tenth run's
+77.2 CPU-minutes are user 76 min 5 s and system 1 min 9 s.
 
 Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, schematic with the pump
 as extracted, CPU seconds from /usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
