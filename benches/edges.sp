@@ -17,13 +17,18 @@ rref1 refs ref1 200
 rref2 refs ref2 200
 
 * div from the retimer, clocked through divclk from a 640 MHz edge; d5 rises between two clock edges
+* of its first flop, whose clock runs here at divclk's rate and as late as d1, so that its first edge
+* clears the flop before d5 rises
 vck cks 0 pulse(0 {vdd} 1.8n 60p 60p 0.72n 1.5625n)
 rck cks cki 100
 xclk cki ck vdd 0 divclk
 Cwdivider ck 0 20f  $ the first div2's clock
-vd5 d5s 0 pulse(0 {vdd} 2.5n 100p 100p 24.9n 50n)
+vhalf halfs 0 pulse(0 {vdd} 0.47n 60p 60p 0.72n 1.5625n)
+rhalf halfs half 100
+Cwhalf half 0 2f  $ as d1
+vd5 d5s 0 pulse(0 {vdd} 1n 100p 100p 24.9n 50n)
 rd5 d5s d5 1k
-xrt d5 ck div1 vdd 0 retime
+xrt d5 half ck div1 vdd 0 retime
 Cwdiv1 div1 0 10f  $ route to the detector, as in pll
 
 * div driven and loaded as ref: the detector's own path mismatch

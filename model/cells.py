@@ -83,7 +83,7 @@ TAIL_NET = "xvco.ntail"
 DIVIDER = ["xdiv in div vdd 0 divider", *DIV_LOAD]
 DIVIDER_PATH = ["xdiv.xclk.mid", "xdiv.ck", "xdiv.xrt.ckb", "xdiv.xrt.ck", "xdiv.xrt.x3", "xdiv.xrt.o1",
                 "xdiv.xrt.o2", "div"]
-DIVIDER_HELD = ["xdiv.xrt.x1", "xdiv.xrt.x2", "xdiv.d5"]
+DIVIDER_HELD = ["xdiv.xrt.x1", "xdiv.xrt.x2", "xdiv.xrt.sampled"]
 DIVIDER_DEVICES = ("xdiv.",)
 
 # the logic's synchroniser on vlo and vhi: the D pin of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1)
