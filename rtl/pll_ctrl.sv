@@ -192,16 +192,21 @@ module pll_ctrl (
   logic signed [6:0] deviation, deviation_low, deviation_high, deviation_next, low_next, high_next;
   logic       [8:0] stable;
   logic             acquiring, moved, window_end, keep_lock, lock_next, acquisition_over, loss;
+  logic       [1:0] failed_tracks;
+  logic             give_up;
 
   assign deviation_next   = deviation + $signed({2'b00, edge_delta}) - 7'sd2;
   assign low_next         = deviation_next < deviation_low ? deviation_next : deviation_low;
   assign high_next        = deviation_next > deviation_high ? deviation_next : deviation_high;
   assign moved            = high_next - low_next >= 7'sd2;
   assign window_end       = vlo_sync[1] || vhi_sync[1];
-  assign keep_lock        = !moved && (acquiring || !window_end);
-  assign lock_next        = keep_lock && (locked || stable >= lock_cycles - 9'd1);
+  assign keep_lock        = !moved && (!window_end || (acquiring && !locked));
+  assign lock_next        = keep_lock && (locked || (stable >= lock_cycles - 9'd1 && !window_end));
   assign acquisition_over = acquiring && timer >= acquisition_cycles - 11'd1;
   assign loss             = state == TRACK && (acquiring ? acquisition_over && !lock_next : locked && !lock_next);
+
+  // the third TRACK in a row that ends its acquisition time without lock sets cal_fail
+  assign give_up          = loss && acquiring && failed_tracks == 2'd2;
 
   // sequence
   always_comb begin
@@ -214,7 +219,7 @@ module pll_ctrl (
               end
       SEARCH: if (search_found || (search_failed && retried)) state_next = TRACK;
               else if (search_failed)                         state_next = OFF;
-      TRACK:  if (loss && auto_recal && !cal_fail) state_next = BIAS;
+      TRACK:  if (loss && auto_recal && !cal_fail && !give_up) state_next = BIAS;
     endcase
     if (restart || !enable) state_next = OFF;
   end
@@ -244,6 +249,7 @@ module pll_ctrl (
       deviation_low  <= 7'sd0;
       deviation_high <= 7'sd0;
       stable         <= 9'd0;
+      failed_tracks  <= 2'd0;
     end else begin
       state  <= state_next;
       en     <= state_next != OFF;
@@ -343,13 +349,24 @@ module pll_ctrl (
           stable <= 9'd0;
         else if (stable != 9'h1ff)
           stable <= stable + 9'd1;
+
+        // failed acquisitions
+        if (locked && !acquiring)
+          failed_tracks <= 2'd0;
+        else if (loss && acquiring && failed_tracks != 2'd2)
+          failed_tracks <= failed_tracks + 2'd1;
+        if (give_up) begin
+          cal_done <= 1'b0;
+          cal_fail <= 1'b1;
+        end
       end
 
       // a register write starts over
       if (restart) begin
-        cal_done <= 1'b0;
-        cal_fail <= 1'b0;
-        retried  <= 1'b0;
+        cal_done      <= 1'b0;
+        cal_fail      <= 1'b0;
+        retried       <= 1'b0;
+        failed_tracks <= 2'd0;
       end
     end
 

@@ -27,6 +27,8 @@ module pll_plant (
   bit  divider_stopped;
   bit  rephase_on_track;
   real scale_on_track;
+  bit  vlo_stuck;
+  bit  vhi_stuck;
 
   // state
   real vctrl, vzero, phase_left, t_last, t_running;
@@ -41,8 +43,8 @@ module pll_plant (
 
   event pfd_reset, wake;
 
-  assign #(VMON_DELAY_S * 1e9) vlo = below_low;
-  assign #(VMON_DELAY_S * 1e9) vhi = above_high;
+  assign #(VMON_DELAY_S * 1e9) vlo = below_low || vlo_stuck;
+  assign #(VMON_DELAY_S * 1e9) vhi = above_high || vhi_stuck;
 
   function automatic real vdd();
     return corner_vdd[corner];
@@ -203,6 +205,8 @@ module pll_plant (
     divider_stopped = 0;
     rephase_on_track = 0;
     scale_on_track = 0.0;
+    vlo_stuck = 0;
+    vhi_stuck = 0;
     phase_error = 0.0;
     phase_error_max = 0.0;
     ref_rises = 0;

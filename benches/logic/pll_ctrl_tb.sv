@@ -281,8 +281,9 @@ module pll_ctrl_tb;
 
   // register reset values, read and write, enable off and on
   task automatic case_registers();
-    logic [7:0] value;
+    logic [7:0] value, status_locked;
     bit pass, seen;
+    int searches_before, falls_before;
     string detail;
     logic [7:0] reset_values [0:15];
     pass = 1'b1;
@@ -313,12 +314,6 @@ module pll_ctrl_tb;
       $sformat(detail, "%s BAND_SET reads %h;", detail, value);
     end
     write_register(ADDR_BAND_SET, 8'h00);
-    write_register(ADDR_STATUS, 8'hff);
-    read_register(ADDR_STATUS, value);
-    if (value[2:0] !== 3'b000) begin
-      pass = 1'b0;
-      $sformat(detail, "%s STATUS took a write (%h);", detail, value);
-    end
 
     // enable off: en falls and stays low
     run_us(100.0);
@@ -351,7 +346,28 @@ module pll_ctrl_tb;
       pass = 1'b0;
       $sformat(detail, "%s last count's band %0d with band %0d;", detail, value[6:4], band);
     end
-    if (pass) detail = "reset values, read and write, STATUS read-only, enable off and on";
+
+    // in lock, writes to STATUS and to 8-15 change no register and start nothing
+    read_register(ADDR_STATUS, status_locked);
+    searches_before = searches;
+    falls_before = en_falls;
+    write_register(ADDR_STATUS, 8'hff);
+    for (int a = 8; a < 16; a++) write_register(4'(a), 8'hff);
+    for (int a = 0; a < 16; a++) begin
+      read_register(4'(a), value);
+      if (a != ADDR_COUNT_LOW && a != ADDR_COUNT_HIGH &&
+          value !== (a == ADDR_STATUS ? status_locked : reset_values[a])) begin
+        pass = 1'b0;
+        $sformat(detail, "%s reg %0d reads %h after writes to STATUS and 8-15;", detail, a, value);
+      end
+    end
+    run_us(100.0);
+    if (searches != searches_before || en_falls != falls_before || locked !== 1'b1) begin
+      pass = 1'b0;
+      $sformat(detail, "%s %0d searches and %0d en falls after writes to STATUS and 8-15, locked %b;", detail,
+               searches - searches_before, en_falls - falls_before, locked);
+    end
+    if (pass) detail = "reset values, read and write, enable off and on; in lock, 0xff to STATUS and 8-15 changed no register and started no search or en fall in 100 us";
     end_case(pass, detail);
   endtask
 
@@ -513,7 +529,9 @@ module pll_ctrl_tb;
   endtask
 
   // a loop railed before its first lock is left alone for the whole acquisition time; the ring
-  // slows on entering TRACK so that the picked band stays 10 % short of 640 MHz at the rail
+  // slows on entering TRACK so that the picked band stays 10 % short of 640 MHz at the rail, and
+  // then no band reaches 640 MHz at vmid: band 7, kept with cal_fail, settles past vhi and is
+  // never declared locked
   task automatic case_rail_before_lock();
     logic [7:0] bands_ok;
     int expected;
@@ -525,11 +543,70 @@ module pll_ctrl_tb;
     wait_searches(1, SEARCH_CYCLES, seen);
     @(negedge pfd_en);
     #1 track_us = (t_track_exit - t_track) * 1e-3;
+    wait_fail(2 * SEARCH_CYCLES, seen);
+    run_us(100.0);
+    pass = seen && vhi_cycles > 0 && lock_rises == 0 && searches == 3 && band == 3'd7 && vhi === 1'b1 &&
+           pfd_en === 1'b1 && track_us >= ACQUISITION_CYCLES * 0.05 && track_us <= (ACQUISITION_CYCLES + 3) * 0.05;
+    end_case(pass, $sformatf("TRACK left after %.2f us (acquisition %.1f us), then cal_fail %b after %0d searches, band %0d, vctrl %.3f V with vhi = %b 100 us on, rises of locked %0d",
+                             track_us, ACQUISITION_CYCLES * 0.05, cal_fail, searches, band, plant.vctrl, vhi,
+                             lock_rises));
+  endtask
+
+  // vmon's flag window_end ("vhi" or "vlo") stuck high 30 us after the first lock: lock falls, and
+  // every later TRACK ends its acquisition time without lock, so the third of them sets cal_fail and
+  // the logic stays in TRACK
+  task automatic case_stuck_flag(int corner, string window_end);
+    logic [7:0] bands_ok;
+    int expected, stuck_band;
+    bit seen, pass;
+    real t_stuck;
+    string detail;
+    begin_case({window_end, "_stuck_", plant.corner_name[corner]}, corner);
+    expected_band(expected, bands_ok);
     wait_lock(2 * SEARCH_CYCLES, seen);
-    pass = seen && vhi_cycles > 0 && lock_rises == 1 &&
-           track_us >= ACQUISITION_CYCLES * 0.05 && track_us <= (ACQUISITION_CYCLES + 3) * 0.05;
-    end_case(pass, $sformatf("vhi high %0d cycles, TRACK left after %.2f us (acquisition %.1f us), then locked %b in band %0d after %0d searches",
-                             vhi_cycles, track_us, ACQUISITION_CYCLES * 0.05, locked, band, searches));
+    if (!seen) begin
+      end_case(1'b0, "no first lock");
+      return;
+    end
+    run_us(30.0);
+    @(negedge clk_ref);
+    t_stuck = $realtime;
+    if (window_end == "vhi") plant.vhi_stuck = 1;
+    else                     plant.vlo_stuck = 1;
+
+    // one loss of lock, then three TRACKs without lock
+    wait_fail(3 * (SEARCH_CYCLES + ACQUISITION_CYCLES), seen);
+    repeat (4) @(posedge clk_ref);
+    stuck_band = band;
+    pass = seen && searches == 4 && lock_rises == 1 && lock_falls == 1 && track_entries == 4 && en_falls == 0 &&
+           bands_ok[band] && locked === 1'b0 && cal_done === 1'b0 && pfd_en === 1'b1 && hold === 1'b0;
+    detail = $sformatf("cal_fail %b %.1f us after the flag stuck; searches %0d, rises of locked %0d, entries into TRACK %0d; band %0d",
+                       cal_fail, ($realtime - t_stuck) * 1e-3, searches, lock_rises, track_entries, band);
+
+    // nothing moves for 1 ms
+    clear_events();
+    run_us(1000.0);
+    if (searches != 0 || en_falls != 0 || track_exits != 0 || lock_rises != 0 || band_changes_in_track != 0 ||
+        band !== stuck_band || cal_fail !== 1'b1 || locked !== 1'b0) begin
+      pass = 1'b0;
+      detail = $sformatf("%s; then searches %0d, rises of locked %0d, exits from TRACK %0d, band %0d, cal_fail %b",
+                         detail, searches, lock_rises, track_exits, band, cal_fail);
+    end else begin
+      detail = {detail, "; no search, rise of locked or exit from TRACK in the next 1 ms"};
+    end
+
+    // the flag released, a register write starts again and the loop locks
+    plant.vhi_stuck = 0;
+    plant.vlo_stuck = 0;
+    write_register(ADDR_SETTLE, 8'd100);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen || cal_fail !== 1'b0 || searches != 1) begin
+      pass = 1'b0;
+      detail = {detail, "; no lock after the flag was released and a register written"};
+    end else begin
+      detail = {detail, "; released, a register write searched once and locked"};
+    end
+    end_case(pass, detail);
   endtask
 
   // the first comparison a deep DN, the ring scaled so that the picked band locks 30 mV inside
@@ -677,7 +754,8 @@ module pll_ctrl_tb;
                              quiet, detail, searches));
   endtask
 
-  // force_band: no search; a band that can't reach 640 MHz is kept, never searched away
+  // force_band: no search; a band that can't reach 640 MHz is kept, never searched away, and the
+  // third acquisition time without lock sets cal_fail
   task automatic case_force_band();
     logic [7:0] bands_ok;
     int expected;
@@ -701,9 +779,10 @@ module pll_ctrl_tb;
     write_register(ADDR_BAND_SET, 8'd7);
     clear_events();
     run_us(1000.0);
-    pass = pass && searches == 0 && lock_rises == 0 && band == 3'd7 && track_entries >= 2;
-    end_case(pass, $sformatf("%s; band 7 forced: %0d searches, %0d entries into TRACK in 1 ms, locked %b",
-                             detail, searches, track_entries, locked));
+    pass = pass && searches == 0 && lock_rises == 0 && band == 3'd7 && track_entries == 3 && cal_fail === 1'b1 &&
+           pfd_en === 1'b1;
+    end_case(pass, $sformatf("%s; band 7 forced: %0d searches, %0d entries into TRACK in 1 ms, locked %b, cal_fail %b",
+                             detail, searches, track_entries, locked, cal_fail));
   endtask
 
   // auto_recal = 0: loss of lock leaves the band alone and the detector locks again
@@ -760,6 +839,12 @@ module pll_ctrl_tb;
     if (wanted("warm_up_ff")) case_drift("warm_up_ff", 2, "vhi", -0.03, 600.0);
     if (wanted("rail_before_first_lock")) case_rail_before_lock();
     if (wanted("deep_first_dn")) case_deep_first_dn();
+    if (wanted("vhi_stuck_tt")) case_stuck_flag(0, "vhi");
+    if (wanted("vlo_stuck_tt")) case_stuck_flag(0, "vlo");
+    if (wanted("vhi_stuck_ss")) case_stuck_flag(1, "vhi");
+    if (wanted("vlo_stuck_ss")) case_stuck_flag(1, "vlo");
+    if (wanted("vhi_stuck_ff")) case_stuck_flag(2, "vhi");
+    if (wanted("vlo_stuck_ff")) case_stuck_flag(2, "vlo");
     if (wanted("frequency_error_0.5_pct")) case_frequency_error(0.5);
     if (wanted("frequency_error_2.0_pct")) case_frequency_error(2.0);
     if (wanted("frequency_error_5.0_pct")) case_frequency_error(5.0);
