@@ -44,6 +44,8 @@ ACQUIRE_ALIGNED = 0.2e-9  # the first phase error of an acquisition run at the m
 FREQUENCY_STARTS = 0.05 # the further starts of make acquire: 640 MHz less and more this share
 OSC_CONTROL = "xpll.xosc.u"    # the stand-in's control input, vctrl through the control path's pole
 OSC_FREQUENCY = "xpll.xosc.f"  # and its frequency over 32, in volts
+OSC_TABLE_STEPS = 100   # the stand-in's table of the lock band's curve: steps across each measured interval
+OSC_TABLE_MARGIN = 0.1  # and a point this far beyond each end on the end slope, V
 RAMP_10_90 = 0.8        # 10-90 % of a linear ramp, as a share of the whole ramp
 R_SOURCE = blocks.R_SOURCE
 R_CONTROL = blocks.R_CONTROL
@@ -179,18 +181,28 @@ class Setup:
             lines += blocks.kick_lines(cells.PLL_RING_KICK)
         return "\n".join(lines + [".options method=trap", ".end"]) + "\n"
 
-    def settle_deck(self, title, *, band, vctrl, coefficients, lag, edges):
-        """The settling deck: the pump side on transistors, the oscillator path the fitted stand-in,
-        whose div edges take the 10-90 % times of the transistor divider's (edges: rise, fall)."""
+    def settle_deck(self, title, *, band, vctrl, curve, lag, edges):
+        """The settling deck: the pump side on transistors, the oscillator path the stand-in on a table
+        of the lock band's curve, whose div edges take the 10-90 % times of the transistor divider's
+        (edges: rise, fall)."""
         files = [*self.files[:3], STAND_INS / "osc_fit.spice", STAND_INS / "pll_settle.spice"]
-        fit = " ".join(f"fa{k}={value:.9e}" for k, value in enumerate(coefficients[::-1]))
+        volts, freqs = curve.table(OSC_TABLE_STEPS, OSC_TABLE_MARGIN)
         ramps = " ".join(f"{name}={seconds / RAMP_10_90:.4e}" for name, seconds in zip(("trise", "tfall"), edges))
         lines = [f"* wharfclock loop run: {title}", *(f'.include "{path}"' for path in files),
-                 *drives(self.corner, band=band, hold=0),
-                 f"{cells.PLL_SETTLE} {fit} tlag={lag:.4e} {ramps}", *cells.SYNCHRONISER,
+                 *drives(self.corner, band=band, hold=0), *pwl_model("osc_curve", volts, freqs / N_DIV),
+                 f"{cells.PLL_SETTLE} tlag={lag:.4e} {ramps}", *cells.SYNCHRONISER,
                  f".ic v({cells.PLL_VCTRL})={vctrl:.6f} v({cells.PLL_C1})={vctrl:.6f}",
                  ".options method=trap", ".end"]
         return "\n".join(lines) + "\n"
+
+
+def pwl_model(name, x, y):
+    """An XSPICE pwl model of y(x), eight numbers a line."""
+    lines = [f".model {name} pwl("]
+    for key, values in (("x_array", x), ("y_array", y)):
+        words = [f"{value:.9e}" for value in values]
+        lines += [f"+ {key}=["] + [f"+ {' '.join(words[k:k + 8])}" for k in range(0, len(words), 8)] + ["+ ]"]
+    return lines + ["+ )"]
 
 
 def metered_parent(text):
@@ -382,9 +394,9 @@ def started_in_lock(setup, band, v640, move):
     return f_deck, vlock, inlock
 
 
-def settle_run(setup, band, vlock, coefficients, lag, whole, edges=None):
-    """From the 5 ns step until settled (SETTLE_CYCLES, SETTLE_DRIFT): on the fitted stand-in, with
-    div's 10-90 % edges of the transistor divider, or with whole on transistors."""
+def settle_run(setup, band, vlock, curve, lag, whole, edges=None):
+    """From the 5 ns step until settled (SETTLE_CYCLES, SETTLE_DRIFT): on the stand-in with the lock
+    band's curve, with div's 10-90 % edges of the transistor divider, or with whole on transistors."""
     vdd = setup.corner["vdd"]
     vctrl = f"v({cells.PLL_VCTRL})"
     save = ["v(ref_in)", "v(div)", vctrl]
@@ -395,7 +407,7 @@ def settle_run(setup, band, vlock, coefficients, lag, whole, edges=None):
         needed = OPEN_CROSSINGS
     else:
         text = setup.settle_deck("settle: closed, reference 5 ns late", band=band, vctrl=vlock,
-                                 coefficients=coefficients, lag=lag, edges=edges)
+                                 curve=curve, lag=lag, edges=edges)
         run = Run(setup, name, text, save, kick=False, step_max=SETTLE_STEP)
         needed = 5
     try:
@@ -443,7 +455,7 @@ def acquisition_starts(measured, shift, every_start):
     starts = []
     for name, v, flag in zip(("low", "high"), measured.thresholds, ("vlo", "vhi")):
         if not curve.low <= v <= curve.high:
-            raise RunFailed(f"{flag}'s trip point {v:.3f} V lies outside the lock band's fit, {curve.low:.3f} to "
+            raise RunFailed(f"{flag}'s trip point {v:.3f} V lies outside the lock band's measured {curve.low:.3f} to "
                             f"{curve.high:.3f} V: measure the curve further out")
         starts.append(Start(name, v, 0.0, f"{flag}'s trip point {v:.3f} V ({v / vdd:.4f} VDD), {float(curve(v)) / 1e6:.1f} MHz"))
     if every_start:
@@ -461,12 +473,12 @@ def acquire_run(setup, band, start, curve, lag, edges):
     """The settling deck from start.vctrl on both capacitors, the loop closed with the reference edge
     on the predicted /32 edge, on until the phase error has stayed within LOCK_TOLERANCE for
     LOCK_HELD reference cycles or LOCK_CYCLES have passed. The stand-in's control input must stay
-    inside the fit's measured range."""
+    inside the curve's measured range."""
     vdd = setup.corner["vdd"]
     name = f"acquire_{start.name}"
     vctrl, control, frequency = f"v({cells.PLL_VCTRL})", f"v({OSC_CONTROL})", f"v({OSC_FREQUENCY})"
     text = setup.settle_deck(f"{name}: closed from {start.what}, reference edge on the /32 edge", band=band,
-                             vctrl=start.vctrl, coefficients=curve.coefficients, lag=lag, edges=edges)
+                             vctrl=start.vctrl, curve=curve, lag=lag, edges=edges)
     run = Run(setup, name, text, ["v(ref_in)", "v(div)", vctrl, control, frequency], kick=False,
               step_max=SETTLE_STEP, preset=start.vctrl)
     try:
@@ -493,7 +505,7 @@ def acquire_run(setup, band, start, curve, lag, edges):
     span = (float(np.min(waves[control])), float(np.max(waves[control])))
     if span[0] < curve.low or span[1] > curve.high:
         raise RunFailed(f"{name}: the stand-in's control input spans {span[0]:.3f} to {span[1]:.3f} V, beyond the "
-                        f"lock band's fit, {curve.low:.3f} to {curve.high:.3f} V: measure the curve further out")
+                        f"lock band's measured {curve.low:.3f} to {curve.high:.3f} V: measure the curve further out")
     counted = div[div < ref[-1] + T_REF / 2]
     np.savetxt(setup.folder / f"{name}_phase_errors.txt", errors,
                header=f"{name}: phase error at the PFD inputs (s) of the paired reference cycles")
@@ -585,7 +597,7 @@ def run(setup, measured, whole=False, every_start=False):
                                             lambda v, f: curve.shifted(f - float(curve(v))).solve(F_TARGET))
     shift = f_deck - float(curve(v640))
     if not every_start:
-        errors, f_out, seconds = settle_run(setup, band, vlock, curve.shifted(shift).coefficients,
+        errors, f_out, seconds = settle_run(setup, band, vlock, curve.shifted(shift),
                                             figures.control_tau(measured), whole, inlock["edges"])
         report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started)
         error = figures.model_error(measured, band, v640, f_deck, vlock, errors)

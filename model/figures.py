@@ -13,8 +13,6 @@ LOCK_CYCLES = 400               # reference cycles of each landing run (20 us)
 LOCK_HELD = 50                  # cycles at the end of a landing run that must all be locked
 LANDING_PHASES = 8              # initial /32 phases of the landing runs, over one reference cycle
 AGREEMENT_CYCLES = 60
-CURVE_DEGREE = 4
-CURVE_RESIDUAL = 1e-3           # the fit's worst miss of a point, as a share of 640 MHz
 
 
 @dataclass
@@ -40,9 +38,7 @@ def _loop_parts(bench):
     up, down = blocks.pump_currents(bench)
     bands = blocks.bands(bench)
     volts, freqs = np.array(bands.curve).T
-    oscillator = phase.Curve(volts, freqs, CURVE_DEGREE, f"f(vctrl) of band {bands.chosen}")
-    if oscillator.residual > CURVE_RESIDUAL * F_TARGET:
-        raise MeasurementFailed(f"f(vctrl) of band {bands.chosen}: the fit misses a point by {oscillator.residual / 1e6:.3f} MHz")
+    oscillator = phase.Curve(volts, freqs, f"f(vctrl) of band {bands.chosen}")
     v_lock = oscillator.solve(F_TARGET)
     lock = blocks.lock_ripple(bench, v_lock)
     return dict(corner=bench.corner, lpf=lpf, pump=phase.Pump(up, down, lock.reset), bands=bands,
@@ -306,7 +302,8 @@ def parameters(measured):
     rows = [
         ("band", measured.bands.chosen, "the logic's rule at Vmid (run bands)"),
         ("vmid_v", measured.bands.vmid, "run bands"),
-        ("vlock_v", measured.v_lock, f"f(vctrl) of the band = 640 MHz (run bands, degree {CURVE_DEGREE} through {len(measured.bands.curve)} points)"),
+        ("vlock_v", measured.v_lock,
+         f"f(vctrl) of the band = 640 MHz (run bands, the monotone cubic through {len(measured.bands.curve)} points)"),
         ("kv_lock_mhz_per_v", loop.kv / 1e6, "run bands"),
         ("icp_lock_ua", loop.icp * 1e6, "run pump"),
         ("control_pole_mhz", measured.control_pole / 1e6, "vctrl to ntail, single pole fitted up to 5 MHz, "
@@ -335,9 +332,9 @@ def lock_band(measured):
     return [
         ("band_vmid", band, "run bands: the logic's band at Vmid"),
         ("v_vlo", low, "vmon's low threshold (run window)"),
-        ("f_vlo_mhz", float(curve(low)) / 1e6, f"band {band} there, on the fit through run bands"),
+        ("f_vlo_mhz", float(curve(low)) / 1e6, f"band {band} there, on the monotone cubic through run bands"),
         ("v_vmid", vmid, "run bands"),
         ("f_vmid_mhz", measured.bands.at_vmid[band] / 1e6, f"band {band} there, run bands"),
         ("v_vhi", high, "vmon's high threshold (run window)"),
-        ("f_vhi_mhz", float(curve(high)) / 1e6, f"band {band} there, on the fit through run bands"),
+        ("f_vhi_mhz", float(curve(high)) / 1e6, f"band {band} there, on the monotone cubic through run bands"),
     ]

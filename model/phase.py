@@ -3,10 +3,12 @@
 Kv is in Hz/V, and phase noise is the one-sided S_phi in rad^2/Hz of the 640 MHz output.
 """
 
+import bisect
 import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicHermiteSpline, CubicSpline
 from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
@@ -258,23 +260,40 @@ def spur(loop, ripple_current):
 
 
 class Curve:
-    """A measured curve y(v) as a polynomial least-squares fit over its sampled range."""
+    """A measured rising curve y(v) through its points, continued along its end slopes outside them.
 
-    def __init__(self, volts, values, degree, name):
+    Between points it is the cubic Hermite interpolant with the not-a-knot spline's slopes, each held
+    between zero and three times the smaller neighbouring secant: that keeps it rising wherever the
+    points rise (Fritsch and Carlson's condition), and leaves the spline, exact on cubics, wherever the
+    curve is smooth on the points' spacing.
+    """
+
+    def __init__(self, volts, values, name):
         volts = np.asarray(volts, dtype=float)
         values = np.asarray(values, dtype=float)
-        if volts.ndim != 1 or volts.shape != values.shape or volts.size < degree + 2:
-            raise ValueError(f"{name}: {volts.size} points, need {degree + 2} or more, one value each")
+        if volts.ndim != 1 or volts.shape != values.shape or volts.size < 4:
+            raise ValueError(f"{name}: {volts.size} points, need 4 or more, one value each")
         if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(values))):
             raise ValueError(f"{name}: NaN or infinity in the points")
         order = np.argsort(volts)
         self.volts, self.values = volts[order], values[order]
         if np.any(np.diff(self.volts) <= 0):
             raise ValueError(f"{name}: repeated voltages")
+        secants = np.diff(self.values) / np.diff(self.volts)
+        if np.any(secants <= 0):
+            k = int(np.argmax(secants <= 0))
+            raise ValueError(f"{name}: does not rise from {self.volts[k]:.3f} to {self.volts[k + 1]:.3f} V "
+                             f"({self.values[k]:.6g} to {self.values[k + 1]:.6g})")
         self.name = name
-        self.coefficients = np.polyfit(self.volts, self.values, degree)
-        self.residual = float(np.max(np.abs(np.polyval(self.coefficients, self.volts) - self.values)))
-        self._cache()
+        bound = 3 * np.minimum(np.r_[secants[0], secants], np.r_[secants, secants[-1]])
+        slopes = np.clip(CubicSpline(self.volts, self.values).derivative()(self.volts), 0, bound)
+        self._cubic = CubicHermiteSpline(self.volts, self.values, slopes, extrapolate=False)
+        self._slope = self._cubic.derivative()
+        self.end_slopes = (float(slopes[0]), float(slopes[-1]))
+
+        # plain floats for extended, which the lock transient calls in its inner loop
+        self._knots = [float(v) for v in self.volts]
+        self._pieces = [[float(c) for c in self._cubic.c[:, k]] for k in range(self.volts.size - 1)]
 
     @property
     def low(self):
@@ -288,48 +307,42 @@ class Curve:
         v = np.asarray(v, dtype=float)
         if np.any(v < self.low - 1e-9) or np.any(v > self.high + 1e-9):
             raise ValueError(f"{self.name}: {v} V is outside the measured {self.low:.3f} to {self.high:.3f} V")
-        return v
+        return np.clip(v, self.low, self.high)
 
     def __call__(self, v):
-        return np.polyval(self.coefficients, self._inside(v))
+        return self._cubic(self._inside(v))
 
     def slope(self, v):
-        return np.polyval(np.polyder(self.coefficients), self._inside(v))
+        return self._slope(self._inside(v))
 
     def extended(self, v):
-        """The fit inside the measured range, continued along the end slopes outside it."""
-        end = self.low if v < self.low else self.high if v > self.high else v
-        value = 0.0
-        for coefficient in self._plain:
-            value = value * end + coefficient
-        if end != v:
-            slope = 0.0
-            for coefficient in self._plain_slope:
-                slope = slope * end + coefficient
-            value += slope * (v - end)
-        return value
-
-    def _cache(self):
-        self._plain = [float(c) for c in self.coefficients]
-        self._plain_slope = [float(c) for c in np.polyder(self.coefficients)]
+        """The curve inside the measured range, continued along the end slopes outside it."""
+        knots = self._knots
+        if v <= knots[0]:
+            return float(self.values[0]) + self.end_slopes[0] * (v - knots[0])
+        if v >= knots[-1]:
+            return float(self.values[-1]) + self.end_slopes[1] * (v - knots[-1])
+        k = bisect.bisect_right(knots, v) - 1
+        a, b, c, d = self._pieces[k]
+        dv = v - knots[k]
+        return ((a * dv + b) * dv + c) * dv + d
 
     def solve(self, value):
-        """The voltage in the measured range where the curve takes value (it must be monotonic there)."""
-        grid = np.linspace(self.low, self.high, 400)
-        if np.any(np.diff(np.polyval(self.coefficients, grid)) <= 0):
-            raise ValueError(f"{self.name} does not rise over its measured range")
-        if not self(self.low) <= value <= self(self.high):
+        """The voltage in the measured range where the curve takes value."""
+        if not self.values[0] <= value <= self.values[-1]:
             raise ValueError(f"{self.name} does not reach {value:.6g} between {self.low:.3f} and {self.high:.3f} V")
-        return float(brentq(lambda v: np.polyval(self.coefficients, v) - value, self.low, self.high, xtol=1e-9))
+        return float(brentq(lambda v: float(self._cubic(v)) - value, self.low, self.high, xtol=1e-12))
 
     def shifted(self, offset):
         """The same curve moved by a constant."""
-        moved = Curve.__new__(Curve)
-        moved.__dict__.update(self.__dict__)
-        moved.values = self.values + offset
-        moved.coefficients = self.coefficients + np.r_[np.zeros(self.coefficients.size - 1), offset]
-        moved._cache()
-        return moved
+        return Curve(self.volts, self.values + offset, self.name)
+
+    def table(self, steps, margin):
+        """Samples (v, y) for a piecewise-linear copy: `steps` equal steps across each measured
+        interval, and one point `margin` beyond each end on the end slope."""
+        inside = [np.linspace(a, b, steps + 1)[:-1] for a, b in zip(self.volts[:-1], self.volts[1:])]
+        volts = np.r_[self.low - margin, np.concatenate(inside), self.high, self.high + margin]
+        return volts, np.array([self.extended(float(v)) for v in volts])
 
 
 class Sampled:

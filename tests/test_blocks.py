@@ -131,7 +131,7 @@ def measured_stand_in(f_mid=624e6, steps=(120e6, 90e6), chosen=1, pole=10e6):
     """Measured parameters of known value, for the figures (no simulation)."""
     volts = np.linspace(0.4, 1.3, 5)
     kv = 230e6
-    curve = phase.Curve(volts, f_mid + kv * (volts - 0.85), 3, "f")
+    curve = phase.Curve(volts, f_mid + kv * (volts - 0.85), "f")
     pump_volts = np.linspace(0.25, 1.55, 14)
     pump = phase.Pump(phase.Sampled(pump_volts, np.full(14, 100e-6), "up"),
                       phase.Sampled(pump_volts, np.full(14, 100e-6), "dn"), 230e-12)

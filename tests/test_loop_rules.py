@@ -1,10 +1,13 @@
-"""The loop bench's band rule and preset solve (benches/loop.py), on counts and fits of known answer."""
+"""The loop bench's band rule, preset solve and oscillator stand-in (benches/loop.py), on known answers."""
 
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from model import phase
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
@@ -160,3 +163,27 @@ def test_acquire_us_is_the_longer_side_or_not_reached(capsys, order):
     printed = figures_printed(capsys.readouterr().out)
     assert printed["acquire_us"] == printed["acquire_low_us"] == printed["acquire_low_vs_model_pct"] == "not_reached"
     assert printed["acquire_high_us"] == "3.1000"
+
+
+def stand_in_deck(curve, start, stop):
+    """osc_fit with the settling deck's table of curve, vctrl swept from start to stop."""
+    volts, freqs = curve.table(loop.OSC_TABLE_STEPS, loop.OSC_TABLE_MARGIN)
+    return "\n".join(["osc_fit on a table", ".param vdd=1.8", f'.include "{loop.STAND_INS / "osc_fit.spice"}"',
+                      *loop.pwl_model("osc_curve", volts, freqs / loop.N_DIV),
+                      "vdd vdd 0 1.8", "vc vctrl 0 0", "xosc vctrl div vdd 0 osc_fit",
+                      ".control", f"dc vc {start} {stop} 0.005", "wrdata stand_in.txt v(xosc.f)", ".endc",
+                      ".end"]) + "\n"
+
+
+def test_stand_in_takes_the_curve_and_its_end_slopes(tmp_path):
+    # a ring's f(vctrl) that flattens, measured from 0.5 to 1.2 V; the sweep runs 0.3 V beyond each end
+    volts = np.linspace(0.5, 1.2, 6)
+    curve = phase.Curve(volts, 850e6 * (1 - np.exp(-(volts - 0.4) / 0.2)), "f")
+    (tmp_path / "stand_in.sp").write_text(stand_in_deck(curve, 0.2, 1.5))
+    done = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    sweep = np.loadtxt(tmp_path / "stand_in.txt")
+    vctrl, frequency = sweep[:, 0], loop.N_DIV * sweep[:, 1]
+    assert vctrl[0] == pytest.approx(0.2) and vctrl[-1] == pytest.approx(1.5)
+    expected = np.array([curve.extended(v) for v in vctrl])
+    assert np.max(np.abs(frequency - expected)) < 1e-5 * loop.F_TARGET

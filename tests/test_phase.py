@@ -99,7 +99,7 @@ def flat_pump(icp=ICP, reset=230e-12):
 
 def linear_oscillator(kv=KV, v0=0.9):
     volts = np.linspace(0.4, 1.4, 6)
-    return phase.Curve(volts, N * F_REF + kv * (volts - v0), 3, "f")
+    return phase.Curve(volts, N * F_REF + kv * (volts - v0), "f")
 
 
 def test_event_driven_loop_settles_like_the_linear_loop():
@@ -295,10 +295,10 @@ def test_resistor_noise():
         phase.resistor_noise(-1, 27)
 
 
-def test_curve_fit_solve_slope_and_extension():
+def test_curve_through_a_quadratic_solve_slope_and_extension():
     volts = np.linspace(0.5, 1.2, 5)
     freqs = 400e6 + 300e6 * volts - 50e6 * volts ** 2
-    curve = phase.Curve(volts, freqs, 3, "f")
+    curve = phase.Curve(volts, freqs, "f")
     assert curve.solve(640e6) == pytest.approx(np.roots([-50e6, 300e6, 400e6 - 640e6]).real.min(), abs=1e-9)
     assert curve.slope(0.9) == pytest.approx(300e6 - 100e6 * 0.9, rel=1e-9)
     assert curve.extended(1.3) == pytest.approx(curve(1.2) + curve.slope(1.2) * 0.1, rel=1e-12)
@@ -309,20 +309,78 @@ def test_curve_fit_solve_slope_and_extension():
         curve.solve(2e9)
 
 
+def test_curve_on_a_line():
+    # 600 MHz at 0.5 V and 400 MHz/V, on unequal steps: 640 MHz at 0.6 V
+    volts = np.array([0.4, 0.55, 0.85, 1.0, 1.1, 1.3])
+    curve = phase.Curve(volts, 600e6 + 400e6 * (volts - 0.5), "f")
+    assert curve.solve(640e6) == pytest.approx(0.6, abs=1e-9)
+    assert curve.slope(0.77) == pytest.approx(400e6, rel=1e-9)
+    assert curve(0.95) == pytest.approx(780e6, rel=1e-12)
+    assert curve.extended(1.5) == pytest.approx(1000e6, rel=1e-12)
+    assert curve.extended(0.2) == pytest.approx(480e6, rel=1e-12)
+    assert curve.shifted(-40e6).solve(640e6) == pytest.approx(0.7, abs=1e-9)
+    # points in any order
+    backwards = phase.Curve(volts[::-1], 600e6 + 400e6 * (volts[::-1] - 0.5), "f")
+    assert backwards.solve(640e6) == pytest.approx(0.6, abs=1e-9)
+
+
+def flattening(v):
+    """A ring's f(vctrl) that rises steeply and flattens: 850 MHz (1 - exp(-(v - 0.4 V) / 0.2 V))."""
+    return 850e6 * (1 - np.exp(-(np.asarray(v) - 0.4) / 0.2))
+
+
+def test_curve_of_a_ring_that_flattens():
+    volts = np.linspace(0.5, 1.2, 6)
+    freqs = flattening(volts)
+    # a quartic least-squares fit misses a point of this curve by 0.66 MHz, over 0.1 % of 640 MHz
+    quartic = np.polyfit(volts, freqs, 4)
+    assert np.max(np.abs(np.polyval(quartic, volts) - freqs)) > 1e-3 * 640e6
+
+    curve = phase.Curve(volts, freqs, "f")
+    assert curve(volts) == pytest.approx(freqs, rel=1e-12)
+    grid = np.linspace(0.5, 1.2, 2001)
+    assert np.all(np.diff(curve(grid)) > 0)
+    assert np.max(np.abs(curve(grid) - flattening(grid))) < 2e6
+    # the slope, which sets Kv, within 3 % between the second and fifth points
+    inner = np.linspace(volts[1], volts[-2], 500)
+    true_slope = 850e6 / 0.2 * np.exp(-(inner - 0.4) / 0.2)
+    assert np.max(np.abs(curve.slope(inner) / true_slope - 1)) < 0.03
+    # 640 MHz at 0.4 - 0.2 ln(1 - 640/850) = 0.67963 V
+    assert curve.solve(640e6) == pytest.approx(0.4 - 0.2 * math.log(1 - 640 / 850), abs=1e-3)
+
+
+def test_curve_table_is_the_curve_with_its_end_slopes():
+    volts = np.linspace(0.5, 1.2, 6)
+    curve = phase.Curve(volts, flattening(volts), "f")
+    x, y = curve.table(100, 0.1)
+    assert x.size == 5 * 100 + 3 and np.all(np.diff(x) > 0)
+    assert (x[0], x[-1]) == pytest.approx((0.4, 1.3))
+    assert np.all(np.isin(volts, x))
+    grid = np.linspace(0.45, 1.25, 4001)
+    copy = np.interp(grid, x, y)
+    assert np.max(np.abs(copy - [curve.extended(v) for v in grid])) < 1e-5 * 640e6
+    assert (y[1] - y[0]) / (x[1] - x[0]) == pytest.approx(curve.end_slopes[0], rel=1e-9)
+    assert (y[-1] - y[-2]) / (x[-1] - x[-2]) == pytest.approx(curve.end_slopes[1], rel=1e-9)
+
+
 @pytest.mark.parametrize("volts, values", [
-    ([0.5, 0.6, 0.7, 0.8], [1, 2, 3, 4]),
+    ([0.5, 0.6, 0.7], [1, 2, 3]),
     ([0.5, 0.6, 0.7, 0.8, 0.9], [1, 2, np.nan, 4, 5]),
     ([0.5, 0.6, 0.6, 0.8, 0.9], [1, 2, 3, 4, 5]),
+    ([0.5, 0.6, 0.7, 0.8, 0.9], [1, 2, 3, 4]),
+    ([0.5, 0.6, 0.7, 0.8, 0.9], [1, 2, 1.9, 4, 5]),
+    ([0.5, 0.6, 0.7, 0.8, 0.9], [1, 2, 2, 4, 5]),
+    ([[0.5, 0.6], [0.7, 0.8]], [[1, 2], [3, 4]]),
 ])
 def test_curve_rejects_garbled_points(volts, values):
     with pytest.raises(ValueError):
-        phase.Curve(volts, values, 3, "f")
+        phase.Curve(volts, values, "f")
 
 
-def test_curve_that_falls_cannot_be_solved():
+def test_curve_that_falls_is_refused():
     volts = np.linspace(0.5, 1.2, 5)
-    with pytest.raises(ValueError):
-        phase.Curve(volts, 900e6 - 200e6 * volts, 3, "f").solve(700e6)
+    with pytest.raises(ValueError, match="does not rise from 0.500"):
+        phase.Curve(volts, 900e6 - 200e6 * volts, "f")
 
 
 @pytest.mark.parametrize("arguments", [(-1, 1e-10, 1e-11), (1e4, np.nan, 1e-11), (1e4, 1e-10, 0)])

@@ -1,6 +1,6 @@
 * pll_settle: the pll with its ring, shaper, outbuf and divider replaced by osc_fit, for the loop
 * bench's settling run; never a signed-off block
-.subckt pll_settle ref_in div en pfd_en hold vlo vhi vdd vss fa0=640e6 fa1=0 fa2=0 fa3=0 fa4=0 tlag=10n
+.subckt pll_settle ref_in div en pfd_en hold vlo vhi vdd vss tlag=10n
 + trise=60p tfall=60p
 xpfd  ref_in div pfd_en up dn vdd vss pfd
 xcp   up dn vctrl iref iugb vdd vss cp
@@ -9,7 +9,7 @@ xlpf  vctrl vss lpf
 xhold hold vctrl vmid tlo thi vdd vss vhold
 xvmon vctrl tlo thi vlo vhi vdd vss vmon
 xvi   vctrl en ntail iref vdd vss vco_vi
-xosc  vctrl div vdd vss osc_fit fa0={fa0} fa1={fa1} fa2={fa2} fa3={fa3} fa4={fa4} tlag={tlag}
+xosc  vctrl div vdd vss osc_fit tlag={tlag}
 + trise={trise} tfall={tfall}
 
 * ntail loaded as by the ring's four stages in band 0: the always-on tails into diode loads, the legs'
