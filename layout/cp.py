@@ -25,6 +25,7 @@ BAR_GAP = 0.35
 BAR = 0.33
 STRAP = 0.30
 COLUMN = 0.40
+RISER = 1.0
 
 
 def um(value):
@@ -89,8 +90,8 @@ class Cell:
         self.centred("m3", x, y, 0.50, 0.50)
         self.centred("m4", x, y, 0.50, 0.50)
 
-    def column(self, x, y1, y2):
-        self.box("m3", grid(x - COLUMN / 2), min(y1, y2) - 0.2, grid(x - COLUMN / 2) + COLUMN, max(y1, y2) + 0.2)
+    def column(self, x, y1, y2, width=COLUMN):
+        self.box("m3", grid(x - width / 2), min(y1, y2) - 0.2, grid(x - width / 2) + width, max(y1, y2) + 0.2)
 
     def poly_contact(self, x1, y1, x2, y2, metal=True):
         """Licons along a poly region, with li, npc and (metal) mcons and metal 1 over them."""
@@ -153,10 +154,11 @@ class Row:
     islands is a list of (gates, strips): gates holds each finger's gate ('top:NET' or 'bottom:NET' for
     the gate bar it joins, or 'dummy'), strips each source/drain strip's net. A dummy's gate is tied
     through li to the strip on its outer side, so LVS drops it. Each net has one metal 2 strap along
-    the row, at the heights given by straps (nets from the bottom)."""
+    the row, at the heights given by straps (nets from the bottom), STRAP wide unless widths says."""
 
-    def __init__(self, cell, kind, length, width, islands, x, y, gap=1.0, straps=None):
+    def __init__(self, cell, kind, length, width, islands, x, y, gap=1.0, straps=None, widths=None):
         self.cell, self.kind, self.length, self.width = cell, kind, length, width
+        self.widths = widths or {}
         cell.rows.append(self)
         self.reach = {}
         self.x1, self.y1, self.y2 = x, y, y + width
@@ -194,8 +196,9 @@ class Row:
         order = straps or sorted(self.strips)
         self.straps = {}
         step = width / len(order)
-        if step < 0.45:
-            raise ValueError(f"row of width {width} too narrow for {len(order)} straps")
+        for lower, upper in zip(order, order[1:]):
+            if step - (self.strap(lower) + self.strap(upper)) / 2 < 0.15:
+                raise ValueError(f"row of width {width} too narrow for straps {lower} and {upper}")
         for k, net in enumerate(order):
             sy = grid(y + step * (k + 0.5))
             self.straps[net] = sy
@@ -252,10 +255,22 @@ class Row:
         span = self.reach.setdefault(key, [x, x])
         span[0], span[1] = min(span[0], x), max(span[1], x)
 
+    def strap(self, net):
+        return self.widths.get(net, STRAP)
+
     def drop(self, net, x):
         """Via 2 from this row's strap of net at x."""
         self._reach(("strap", net), x)
         self.cell.via2(x, self.straps[net])
+
+    def feed(self, net, x, width=RISER):
+        """Via 2 across this row's strap of net from a metal 3 riser of the given width at x."""
+        sy, half = self.straps[net], self.strap(net) / 2
+        self._reach(("strap", net), grid(x - width / 2))
+        self._reach(("strap", net), grid(x + width / 2))
+        self.cell.cuts("via2", 0.20, 0.40, x - width / 2 + 0.1, sy - half + 0.1,
+                       x + width / 2 - 0.1, sy + half - 0.1)
+        self.cell.box("m3", grid(x - width / 2), grid(sy - half), grid(x + width / 2), grid(sy + half))
 
     def drop_gate(self, net, x):
         """Via 1 and via 2 from this row's gate bar of net at x."""
@@ -274,8 +289,8 @@ class Row:
         """Straps and gate bars, each as long as its vias need."""
         for (kind, net), (x1, x2) in self.reach.items():
             if kind == "strap":
-                sy = self.straps[net]
-                self.cell.box("m2", grid(x1 - 0.2), sy - STRAP / 2, grid(x2 + 0.2), sy + STRAP / 2)
+                sy, half = self.straps[net], self.strap(net) / 2
+                self.cell.box("m2", grid(x1 - 0.2), grid(sy - half), grid(x2 + 0.2), grid(sy + half))
             else:
                 by = self.bars[net]
                 self.cell.box("m1", grid(x1 - 0.2), by - BAR / 2, grid(x2 + 0.2), by + BAR / 2)
@@ -334,9 +349,9 @@ def row_width(length, islands, gap=1.0):
     return sum(len(gates) * length + (len(gates) + 1) * SD for gates, _ in islands) + gap * (len(islands) - 1)
 
 
-def centred_row(cell, kind, length, width, islands, y, straps=None, gap=1.0):
+def centred_row(cell, kind, length, width, islands, y, straps=None, gap=1.0, widths=None):
     x = grid(-row_width(length, islands, gap) / 2)
-    return Row(cell, kind, length, width, islands, x, y, gap=gap, straps=straps)
+    return Row(cell, kind, length, width, islands, x, y, gap=gap, straps=straps, widths=widths)
 
 
 def stack(cell, x, y):
@@ -361,7 +376,8 @@ def cp_core(layout):
 
     # sink: NMOS units (the buffer's two copies beside XMN2), cascodes and S3/S4 in the substrate ring
     units = paired("oooooB2Booooo", {"o": "ns", "2": "n2", "B": "ibuf"}, {key: "top:nb" for key in "o2B"}, "vss")
-    d = centred_row(c, "nfet", 8, 16, [units], 0.0, straps=["vss", "ns", "n2", "ibuf"])
+    d = centred_row(c, "nfet", 8, 16, [units], 0.0, straps=["vss", "ns", "n2", "ibuf"],
+                    widths={"vss": 2.0})
     sub_x = (grid(d.x1 - 1.5), grid(d.x2 + 1.5))
     tap_strip(c, "p", *sub_x, grid(d.top + 0.5))
     gates = {"o": "top:ncas", "2": "top:ncas"}
@@ -405,7 +421,7 @@ def cp_core(layout):
     mirrors, below = [], b
     for pattern in ("ooooo12ooooo", "ooooo21ooooo", "ooooo21ooooo", "ooooo12ooooo"):
         row = centred_row(c, "pfet", 6, 15, [paired(pattern, drains, gates, "vdd")], grid(below.top + above),
-                          straps=["vdd", "ps", "p1", "p2"])
+                          straps=["vdd", "ps", "p1", "p2"], widths={"vdd": 2.0})
         mirrors.append(row)
         below = row
     well = (sub[0], well_bottom, sub[2], grid(below.top + 1.0 + 0.5))
@@ -414,15 +430,22 @@ def cp_core(layout):
         tap_strip(c, "n", well[0], well[2], grid(row.bottom - 1.0))
     highest = mirrors[-1]
 
-    # supplies
-    stack(c, -95.0, sub[1] + 0.25)
-    d.drop("vss", -95.0)
-    c.column(-95.0, sub[1] + 0.25, d.straps["vss"])
+    # supplies, each strap fed near both ends of its row
+    for x in (-95.0, 95.0):
+        stack(c, x, sub[1] + 0.25)
+        d.feed("vss", x)
+        c.column(x, sub[1] + 0.25, d.straps["vss"], RISER)
+    c.box("m3", -95.5, sub[1], 95.5, sub[1] + 2.0)
     port(c, "vss", -95.0, sub[1] + 0.25)
-    stack(c, -75.0, well[1] + 0.25)
-    for row in mirrors:
-        row.drop("vdd", -75.0)
-    c.column(-75.0, well[1] + 0.25, highest.straps["vdd"])
+
+    # the output and bias columns cross the well's bottom in metal 3, so vdd's risers are joined in metal 4
+    for x in (-75.0, 75.0):
+        stack(c, x, well[1] + 0.25)
+        for row in mirrors:
+            row.feed("vdd", x)
+        c.column(x, well[1] + 0.2, highest.straps["vdd"], RISER)
+        c.cuts("via3", 0.20, 0.40, x - 0.4, well[1] + 0.1, x + 0.4, well[1] + 1.9)
+    c.box("m4", -75.5, well[1], 75.5, well[1] + 2.0)
     port(c, "vdd", -75.0, well[1] + 0.25)
 
     # mirror drains to the cascodes
@@ -472,11 +495,12 @@ def cp_ugb(layout):
 
     # mirror XM3/XM4 in two rows, crossed; XM5 above them
     drains, gates = {"A": "a", "B": "b"}, {"A": "top:a", "B": "top:a"}
-    m3 = centred_row(c, "nfet_lvt", 4, 2, [paired("AB", drains, gates, "vss")], 0.0, straps=["vss", "a", "b"])
+    m3 = centred_row(c, "nfet_lvt", 4, 2, [paired("AB", drains, gates, "vss")], 0.0, straps=["vss", "a", "b"],
+                     widths={"vss": 0.6})
     m4 = centred_row(c, "nfet_lvt", 4, 2, [paired("BA", drains, gates, "vss")], grid(m3.top + 1.2 + 0.68),
-                     straps=["vss", "a", "b"])
+                     straps=["vss", "a", "b"], widths={"vss": 0.6})
     m5 = centred_row(c, "nfet_lvt", 1, 6, [paired("5555", {"5": "out"}, {"5": "top:b"}, "vss")],
-                     grid(m4.top + 1.2 + 0.68), straps=["vss", "out"])
+                     grid(m4.top + 1.2 + 0.68), straps=["vss", "out"], widths={"vss": 2.0})
     sub = (grid(m3.x1 - 1.5), grid(m3.bottom - 1.5), grid(m3.x2 + 1.5), grid(m5.top + 1.5))
     tap_ring(c, "p", *sub)
 
@@ -486,7 +510,8 @@ def cp_ugb(layout):
     drains = {"o": "out", "C": "icopy", "T": "tail", "B": "ibias", "S": "tail"}
     gates = {"o": "top:icopy", "C": "top:icopy", "T": "top:icopy", "B": "bottom:ibias", "S": "bottom:ibias"}
     bias = centred_row(c, "pfet_lvt", 1, 10, [paired("ooooooooooCTBBSBBTCoooooooooo", drains, gates, "vdd")],
-                       grid(well_bottom + 0.5 + 1.0 + 0.68), straps=["vdd", "out", "ibias", "tail", "icopy"])
+                       grid(well_bottom + 0.5 + 1.0 + 0.68), straps=["vdd", "out", "ibias", "tail", "icopy"],
+                       widths={"vdd": 1.4})
     pair = centred_row(c, "pfet_lvt", 1, 20, [paired("ABBA" * 4, {"A": "a", "B": "b"},
                                                         {"A": "top:out", "B": "bottom:inp"}, "tail")],
                        grid(bias.top + 2.18), straps=["tail", "a", "b"])
@@ -503,17 +528,24 @@ def cp_ugb(layout):
     cc_y = grid(sub[1] + 30 + 3.0)
     mim(c, cx, cc_y, 22, 22)
 
-    # supplies
-    stack(c, -3.0, sub[1] + 0.25)
-    for row in (m3, m4, m5):
-        row.drop("vss", -3.0)
-    c.column(-3.0, sub[1] + 0.25, m5.straps["vss"])
+    # supplies, each strap fed on both sides of its row's centre
+    for x in (-3.0, 3.0):
+        stack(c, x, sub[1] + 0.25)
+        for row in (m3, m4, m5):
+            row.feed("vss", x)
+        c.column(x, sub[1] + 0.25, m5.straps["vss"], RISER)
+    c.box("m3", -3.5, sub[1], 3.5, sub[1] + 1.0)
     port(c, "vss", -3.0, sub[1] + 0.25)
     stack(c, sub[2] - 0.25, sub[1] + 15.0)
     c.box("m3", sub[2] - 0.5, sub[1] + 14.75, cx, sub[1] + 15.25)
-    stack(c, -11.0, well[1] + 0.25)
-    bias.drop("vdd", -11.0)
-    c.column(-11.0, well[1] + 0.25, bias.straps["vdd"])
+
+    # vdd's risers are joined in metal 4 under the columns of a, b and out
+    for x in (-11.0, 11.0):
+        stack(c, x, well[1] + 0.25)
+        bias.feed("vdd", x)
+        c.column(x, well[1] + 0.2, bias.straps["vdd"], RISER)
+        c.cuts("via3", 0.20, 0.40, x - 0.4, well[1] + 0.1, x + 0.4, well[1] + 1.9)
+    c.box("m4", -11.5, well[1], 11.5, well[1] + 2.0)
     port(c, "vdd", -11.0, well[1] + 0.25)
 
     # bias lines
