@@ -8,7 +8,7 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole acquire \
-        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet tuning-plot
+        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet tuning-plot drift wires3
 
 # main job
 lock: extracted
@@ -79,6 +79,29 @@ loop-whole: extracted
 acquire: extracted
 	$(SIM) acquire --corner $(CORNER)
 	cp build/signoff/pll.sim.acquire/spec/acquire/$(CORNER)/acquire.png doc/plots/acquire_$(CORNER).png
+
+# every band at vmon's thresholds and at Vmid at both ends of the temperature range (benches/drift.toml),
+# and the drift table of doc/crossings.md from them; outside CI
+DRIFT_CORNERS = tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
+JOBS ?= 6
+DRIFT_RUN ?= make drift at commit $(shell git rev-parse --short HEAD) (bench drift, schematic, pump extracted)
+drift: extracted
+	@mkdir -p build/drift
+	printf '%s\n' $(DRIFT_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+	  'signoff sim benches/drift.toml drift --corner {} --out build/drift/{} > build/drift/{}.log 2>&1 || { cat build/drift/{}.log; exit 1; }'
+	$(PYTHON) tools/drift.py build/drift doc/crossings.md --run "$(DRIFT_RUN)"
+
+# the high-speed path's wire loads times 3 in a copy of the project (build/wires3), its benches at ss
+# and ff on the nominal sample; outside CI
+WIRE_CELLS = vco_stage shaper divclk div2 div2s retime pfd
+WIRE_BENCHES = vco shaper divider pfdcp
+wires3: extracted
+	rm -rf build/wires3; mkdir -p build/wires3/project/build build/wires3/runs
+	rsync -a --exclude build --exclude .git ./ build/wires3/project/
+	cp -r build/gds build/merged build/wires3/project/build/
+	$(PYTHON) tools/wires.py 3 $(foreach cell,$(WIRE_CELLS),build/wires3/project/spice/$(cell).spice)
+	for corner in ss ff; do for bench in $(WIRE_BENCHES); do echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
+	  'cd build/wires3/project && signoff sim signoff/pll.toml $$0 --corner $$1 --samples 0 --out ../runs/$$0-$$1 > ../runs/$$0-$$1.log 2>&1 || echo "wires3: $$0 at $$1 missed a row, its figures are still read"'
 
 # control logic
 logic:

@@ -73,3 +73,15 @@ def test_the_summary_takes_the_figure_nearest_the_limit_in_either_order():
 def test_the_summary_marks_a_row_not_measured():
     text = results.summary(CASES / "config.toml", CASES / "values_one_row.csv")
     assert "| spread | 45 to 55 | not measured |" in text
+
+
+@pytest.mark.parametrize("figure", ["loop.spe_ps", "loop.lock_err_ps", "loop.fout_mhz", "loop.model_error_pct",
+                                    "loop.acquire_us"])
+def test_every_figure_of_the_settling_run_names_its_stand_in(figure):
+    bench = {"name": "loop", "cell": ["pfd", "cp_core", "vco_stage"]}
+    assert results.label({"figure": figure}, bench).startswith("settling run: ")
+
+
+def test_the_run_in_lock_on_transistors_keeps_its_blocks():
+    bench = {"name": "loop", "cell": ["pfd", "cp_core", "vco_stage"]}
+    assert results.label({"figure": "loop.power_mw"}, bench) == "schematic, pump extracted"

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 PUMP = "cp_core"
 SOURCES = {"logic": "RTL (Icarus)", "logic_reset": "RTL (Icarus)", "flow": "routed logic (OpenROAD)"}
 # figures from a run whose oscillator path is a stand-in, though their bench holds every leaf
-FIGURES = {"loop.acquire_us": "settling run: detector, pump and filter on transistors, oscillator path a stand-in "
-                              "fitted at the corner"}
+SETTLING_RUN = "settling run: detector, pump and filter on transistors, oscillator path a stand-in fitted at the corner"
+FIGURES = {f"loop.{name}": SETTLING_RUN for name in ("spe_ps", "lock_err_ps", "fout_mhz", "model_error_pct", "acquire_us")}
 
 
 def configuration(path):

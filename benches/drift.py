@@ -1,0 +1,75 @@
+"""The drift bench at one corner: every band at vmon's two thresholds and at Vmid, and the band the
+logic's search picks there (make drift, at both ends of the temperature range)."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import blocks, cells, spice  # noqa: E402
+
+BANDS = 8
+POINTS = ("vlo", "vmid", "vhi")
+
+
+def bench():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = blocks.Corner(os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ.get("SIGNOFF_VDD", 1.8)),
+                           float(os.environ.get("SIGNOFF_TEMP", 27)))
+    parents = [ROOT / "spice" / f"{name}.spice" for name in cells.PARENTS if name != "pll"]
+    return blocks.Bench(folder, corner, [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], *parents])
+
+
+def measure(setup):
+    """f at each point of each band, band 0 upward, in one oscillator run; a point with no /32 period
+    is None."""
+    low, high = blocks.window_thresholds(setup)
+    oscillator = blocks.Oscillator(setup, 0, cells.VMID_RATIO * setup.corner.vdd)
+    volts = {"vlo": low, "vmid": oscillator.vmid, "vhi": high}
+    found = {}
+    try:
+        for band in range(BANDS):
+            for point in POINTS:
+                try:
+                    found[band, point] = oscillator.frequency(band, volts[point])
+                except blocks.MeasurementFailed as error:
+                    print(f"# {error}")
+                    found[band, point] = None
+    finally:
+        oscillator.close()
+    return volts, found
+
+
+def search(found):
+    """The logic's band at Vmid from the counts, band 0 upward."""
+    counts = []
+    for band in range(BANDS):
+        if found[band, "vmid"] is None:
+            raise blocks.MeasurementFailed(f"band {band} has no /32 period at Vmid, so the search fails there")
+        counts.append(blocks.count(found[band, "vmid"]))
+        chosen = blocks.pick_band(counts)
+        if chosen is not None:
+            return chosen
+    raise blocks.MeasurementFailed("the search ran past band 7")
+
+
+def main():
+    try:
+        setup = bench()
+        volts, found = measure(setup)
+        chosen = search(found)
+    except (blocks.MeasurementFailed, spice.SimulationFailed, ValueError, OSError) as error:
+        print(f"drift bench failed: {error}", file=sys.stderr)
+        return 1
+    for point in POINTS:
+        print(f"v_{point} = {volts[point]:.6g}")
+    for (band, point), f in found.items():
+        if f is not None:
+            print(f"f{band}_{point}_mhz = {f / 1e6:.6g}")
+    print(f"band_vmid = {chosen}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
