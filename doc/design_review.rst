@@ -56,7 +56,10 @@ the runs.
      - vmon on taps of vhold's string flags vctrl at a window end; the logic recalibrates
      - bench vmon with the project's rows vmon_low, vmon_high and the hysteresis rows; logic cases
        recalibration_from_vhi, _vlo, warm_up_ss, cool_down_ss, warm_up_ff; drift record in
-       doc/crossings.md. Met; the ring's temperature coefficient at Vmid stays large (doc/failures.md)
+       doc/crossings.md. Open: calibrated at 125 °C and cooled to −40 °C, the tt and ss rings leave
+       the band's span, so vctrl reaches vhi and the logic searches again while clk_out runs
+       (doc/crossings.md, temperature drift); one calibration that holds over −40 to 125 °C is the
+       plan's aim for the oscillator (§8)
    * - DR6
      - lock detector blind to small errors and slow slips
      - high
@@ -120,8 +123,9 @@ the runs.
    * - S3
      - loss of lock undefined before the first lock
      - high
-     - vlo, vhi and D ignored for 448 reference cycles after TRACK begins; no lock at its end is
-       loss of lock
+     - no loss of lock is counted for 448 reference cycles after TRACK begins, and no lock at its
+       end is loss of lock; a move of D restarts the windows, and a high vlo or vhi holds locked low
+       (R11)
      - logic cases rail_before_first_lock and deep_first_dn. Met
    * - S4
      - CTRL.enable without a reset value
@@ -238,6 +242,33 @@ the runs.
        settling run from vctrl at vlo's and vhi's trip points): 3.9, 5.4 and 2.6 µs at tt, ss and
        ff, within -15 to +19 % of the model from the same starts, no slipped cycle; 6.3, 10.9 and
        4.85 µs with up to 19 slips on the old detector. Figures in the README. Met
+   * - R2
+     - loop rows labelled as schematic came from the settling run, whose oscillator path is a fitted
+       stand-in
+     - medium
+     - tools/results.py labels every figure of the settling run (spe_ps, lock_err_ps, fout_mhz,
+       model_error_pct, acquire_us) "settling run: detector, pump and filter on transistors,
+       oscillator path a stand-in fitted at the corner"; the README and the datasheet say so beside
+       the tables and name doc/loop_whole.md as the transistor evidence
+     - pytest tests/test_results.py (each settling-run figure, and power from the run in lock,
+       which keeps its blocks); read. Done
+   * - R3
+     - the retime's sampling margin was unguarded
+     - high
+     - the divider bench prints retime's setup and hold margin at 600 and 680 MHz
+     - rows retime_setup and retime_hold (divider.retime_setup_ps, divider.retime_hold_ps) at tt,
+       ss and ff; crossings in doc/crossings.md. Met: least setup 514 ps (ss, the divclk flop) and least hold 508 ps (ff, the first flop)
+       at tt, ss and ff, 570 / 858 ps at ss_cold and 760 / 612 ps at ff_hot_low (schematic);
+       fault retime_chain_long caught with 29 ps of setup at ss. Measured against its own
+       buffered clock, the single-edge retime had 203 ps of setup at ss and 680 MHz, so it met
+       150 ps as well; with the wire loads tripled it kept 134 ps of hold, where the two steps
+       keep 312 ps of setup (doc/failures.md)
+   * - R4
+     - the static phase error's stretch was claimed on the stand-in alone
+     - medium
+     - the README states both runs: the goal on the settling run, and 16.6 ps on the whole loop at
+       ss (blocks of cb5495f), over the stretch and within the limit
+     - read. Done; the whole loop is not rerun on the current blocks
    * - R5
      - the idle buffer's source current did not follow the pump, so idle sagged through a long up
        pulse at vhi
@@ -247,6 +278,84 @@ the runs.
      - row idle_hold (pfdcp.idle_err_mv, held 25 ns pulses, vctrl pinned at vhi and vlo): 3.3, 5.8
        and 2.5 mV at tt, ss and ff (CI run of 5862210), against 142, 102 and 267 mV before; 6.1 and 5.0 mV at ss_cold
        and ff_hot_low from a scratch configuration (not a row). Met
+   * - R6
+     - a die calibrated hot and cooled can leave its band, and clk_out then sweeps the bands
+     - high
+     - record now (`make drift`, every band at vmon's thresholds and Vmid at −40 and 125 °C); one
+       calibration over the whole range is the oscillator's next change (plan §8); the datasheet
+       states the outage a recalibration causes (up to 485 µs, clk_out stepping through the bands)
+     - doc/crossings.md, temperature drift: calibrated at 125 °C and cooled, the ss band leaves its
+       span by 1.9 %; tt and ff hold, by 6.2 and 15.9 %; heated, every process holds, tt by 1.4 %.
+       Open (rows hold_margin_mv in the temperature configuration to come)
+   * - R7
+     - the oscillator path's parasitics are guessed
+     - medium
+     - a record with the high-speed path's wire loads three times (`make wires3`: vco_stage,
+       shaper, divclk, div2, pfd); the drawn oscillator comes next (plan §8)
+     - doc/crossings.md, wire loads three times. band_high 881.3 and 1274.0 MHz at ss and ff (921.3 and 1330.4 as
+       drawn), duty 48.68 and 49.76 %, retime setup 312 ps at ss, reset margin 138 and 50 ps; every
+       row of the vco, shaper, divider and pfdcp benches holds. Open until the oscillator is drawn
+   * - R8
+     - jitter passes 15 ps away from tt
+     - high
+     - record now: the model bench at the four crossings (signoff/crossings.toml, bench model, no
+       row); the ring's noise at its lowest current when hot is the oscillator's next change
+     - doc/crossings.md, jitter by source: 15.00 ps at ff_hot_low (ring 14.67 ps), 7.29, 10.06 and 10.80 ps at
+       ss_cold, ss_hot_lowrc and ff_cold_highrc (model bench, commit f8be997). Open (rows jitter_fast, jitter_cold and
+       jitter_hot to come)
+   * - R9
+     - the model bench stopped at a legal corner on its own curve-fit check
+     - high
+     - the lock band's f(vctrl) is a monotone cubic through the measured points (slopes of the
+       not-a-knot spline clamped to keep it rising), checked only for rising points; the settling
+       deck's stand-in reads the same curve as a table
+     - pytest tests/test_phase.py (a flattening curve on which the old quartic misses a point by
+       0.66 MHz; a line with unequal steps; falling, flat, NaN and short inputs fail) and
+       tests/test_loop_rules.py (the stand-in's table in ngspice against the curve); the model bench
+       at sf (1.8 V, 27 °C, scratch configuration), where the quartic stopped on a 0.668 MHz miss,
+       runs: crossover 0.68-0.86 MHz, phase margin 53.1-54.7 deg. Met
+   * - R10
+     - small untruths in the docs
+     - low
+     - doc/blocks.md gives g/56; the README and datasheet name the 3.3 V native nfet_03v3_nvt in
+       vco_vi
+     - read. Done
+   * - R11
+     - a stuck window flag tore the clock down for ever, with locked pulsing
+     - high
+     - locked rises only with vlo and vhi low; a TRACK whose acquisition time ends without lock is
+       counted, and the third in a row sets cal_fail with the logic staying in TRACK
+     - logic cases vhi_stuck and vlo_stuck at tt, ss and ff: cal_fail after 4 searches and one rise
+       of locked, then 1 ms with no search, rise of locked or en fall; fault
+       logic_lock_ignores_window. Met
+   * - R12
+     - a register check that could not fail
+     - medium
+     - the registers case writes 0xff to STATUS and to 8-15 in lock, reads back CTRL, BAND_SET and
+       5-7, and checks 100 µs for a search or an en fall
+     - logic case registers (a copy whose writes to 8-15 land on 0-7 fails it on five registers).
+       Met
+   * - R13
+     - the datasheet overstated the drawn pump, and one strap fed each row from one end
+     - low
+     - every supply strap of cp_core and cp_ugb widened and fed at two points either side of the
+       row's centre (cp_core's sink row 92 to 4.9 Ohm estimated, port to the farthest strip); the
+       datasheet's table says what each leaf has, cp_drv with no dummy or guard ring
+     - signoff/cp.toml: DRC, LVS and pex clean, cp_offset within −3.1 ps at tt, ss and ff. Met
+   * - W1
+     - the band rows are judged outside vmon's window and at the ring's mild ends
+     - high
+     - usable coverage judged at vlo + 50 mV and vhi − 50 mV at the corners where each end is
+       tightest, and the hold bench judges the worst landing
+     - not built here: rows usable_top_mhz and usable_bottom_mhz in the temperature configuration
+       and ring_top and ring_bottom in the oscillator's configuration come with the next two
+       changes (plan §8). Open
+   * - W2
+     - no single divclk edge gives the retime 150 ps at 680 MHz
+     - high
+     - retime in two steps: a flop on the first div2's /2 output samples the ripple, and the
+       divclk flop samples its output
+     - rows retime_setup and retime_hold, as R3
    * - W3
      - an output that follows Icp alone leaves the first stage too slow through a held pulse
      - high
@@ -254,6 +363,13 @@ the runs.
        constant-gm bias; 5 kOhm in series with the Miller capacitor and the mirror at 8/4 for
        phase margin, since the first stage's gm now grows with Icp
      - row idle_hold as R5. Met
+   * - W4
+     - the plan's vco_vi budget was left from before proportional control
+     - low
+     - the plan's budget is g'·R_vi within ±15 % and Icp·R·Kv within 0.75-1.35 times
+     - the model bench's crossover and phase margin at vlo, the lock point and vhi at every corner
+       and crossing (rows crossover, phase_margin); the loop-gain spread stands in signoff/pending
+       (kv-spread) with its figures. Open for the budget, met for the rows
    * - C1
      - a 1.6 Icp pull-up leaves too little source margin after mismatch, channel-length modulation
        at vhi and 1.71 V, and the NMOS floor

@@ -109,37 +109,112 @@ en before it counts.
 ss_cold alone. On the blocks of commit 71f15d2, with `-j 2`, it ended SIGNOFF PASS (2 passed) after 433 s,
 617 CPU seconds, with the figures of the table above.
 
+## The model bench on the current blocks
+
+signoff/crossings.toml holds the model bench (as in signoff/pll.toml, no row reads it there), run
+once at each crossing on commit f8be997 (`signoff sim signoff/crossings.toml model --corner NAME`;
+schematic, the pump extracted from its drawn layout; 95 to 162 s a corner, four side by side). The
+jitter figures are estimates from device noise (.noise at the ring's bias points and its impulse
+sensitivity, shaped by the loop at the corner), not figures of a transient.
+
+| figure | ss_cold | ff_hot_low | ss_hot_lowrc | ff_cold_highrc |
+|---|---|---|---|---|
+| band picked at Vmid, vctrl at 640 MHz (V) | 7, 0.812 | 0, 0.921 | 2, 0.814 | 1, 0.881 |
+| Kv, MHz/V, and Icp, µA, at the lock point | 668, 67.5 | 301, 94.3 | 421, 88.2 | 491, 77.1 |
+| crossover over vlo, the lock point and vhi, MHz | 0.650 to 0.950 | 0.546 to 0.673 | 0.617 to 0.763 | 0.686 to 0.975 |
+| phase margin at the same points, ° | 52.1 to 54.7 | 54.6 to 54.9 | 52.4 to 52.7 | 50.1 to 55.0 |
+| lock time, µs | 3.25 | 3.20 | 3.05 | 4.70 |
+| reference spur, dBc | −78.6 | −85.8 | −90.9 | −87.5 |
+| random jitter, ps | 7.29 | 15.00 | 10.06 | 10.80 |
+| of it: ring (vco_stage) | 5.65 | 14.67 | 9.25 | 10.15 |
+| control path (vco_vi, as tail modulation) | 4.06 | 2.78 | 3.39 | 3.35 |
+| control path through the pump's reference | 0.11 | 0.13 | 0.14 | 0.18 |
+| pump | 1.24 | 0.70 | 1.23 | 0.65 |
+| filter resistor | 1.78 | 1.28 | 1.59 | 1.42 |
+| divider and retimer | 0.18 | 0.19 | 0.19 | 0.15 |
+| largest single devices, ps | vco_vi's tail mirror xnt 3.52, ring load xl2 3.23 | ring tail xmt 9.70, input pair xm1 and xm2 5.9 each | ring tail xmt 5.54, load xl1 4.76 | ring tail xmt 7.05, load xl0 4.31 |
+
+The jitter at ff_hot_low, where the ring runs at its lowest current for 640 MHz, is 15.00 ps, on
+the 15 ps that the specification sets at tt; the ring's tail and input pair give most of it. Every
+crossover and phase margin lies inside its row's limits.
+
+## Retime at the crossings
+
+The divider bench's retime margins (its flops' data edges against their own buffered clocks at 600
+and 680 MHz, rising and falling data; schematic, scratch configuration with the divider bench and
+the two rows added to signoff/crossings.toml):
+
+| figure | ss_cold | ff_hot_low | ss_hot_lowrc | ff_cold_highrc |
+|---|---|---|---|---|
+| least setup, ps (row retime_setup ≥ 150 at tt, ss, ff) | 570 | 760 | 514 | 930 |
+| least hold, ps (row retime_hold ≥ 150) | 858 | 612 | 933 | 508 |
+| lowest / highest input divided by 32, MHz | 200 / 4000 | 200 / 6000 | 200 / 4000 | 200 / 6000 |
+
+The divider holds no resistor or capacitor of the kit, so the passives' crossings give the ss and
+ff figures.
+
+## Wire loads three times
+
+`make wires3` copies the project, multiplies every estimated wire load (Cw*) of vco_stage, shaper,
+divclk, div2, div2s, retime and pfd by three (tools/wires.py), and runs the vco, shaper, divider and
+pfdcp benches at ss and ff on the nominal sample (commit f8be997, schematic, the pump extracted).
+The pump's leaves keep their extracted capacitance. The "as drawn" column is the same bench on the
+project's own loads: vco and pfdcp from `make logic-bands` on the same blocks, shaper and divider
+from single runs.
+
+| figure | ss as drawn | ss, wires × 3 | ff as drawn | ff, wires × 3 |
+|---|---|---|---|---|
+| band_high: band 7 at 1.2 V, MHz (≥ 680) | 921.3 | 881.3 | 1330.4 | 1274.0 |
+| band_low: band 0 at 0.5 V, MHz (≤ 600) | 323.2 | 305.0 | 440.4 | 412.8 |
+| least overlap of adjacent bands, % | 71.7 | 70.9 | 79.7 | 78.7 |
+| duty at the 0.5 pF load, one sample, % | 49.08 | 48.68 | 49.99 | 49.76 |
+| retime setup / hold, least, ps | 514 / 933 | 312 / 1142 | 930 / 508 | 802 / 635 |
+| reset pulse, ps | 402 | 456 | 234 | 267 |
+| reset pulse beyond the later current's rise at vlo, ps | 86 | 138 | 17 | 50 |
+
+Three times the wires slow the ring by about 4 % at the top of band 7 and 6 % at the bottom of band
+0, so the bands keep their reach; every row of these benches still holds. The reset pulse lengthens
+with its own delay chain's wires, which widens its margin. The oscillator's parasitics stay
+estimates until its leaves are drawn.
+
 ## Temperature drift
 
 The ring runs faster when hot at every process (doc/failures.md, oscillator: the cross-coupled
-loads switch fully, and the swing falls with the load's threshold). The table gives the band nearest
-640 MHz at vmid at one end of the temperature range and that band's frequency at vmid at both ends,
-at 1.8 V, with R and C as in the sign-off corner of the same process (typical at tt, high at ss, low
-at ff). The model bench's search, by the logic's rule, picks the same band at the five corners where
-it ran. The
-frequencies are from the vco bench (schematic) at those six corners; a band that the bench did not
-pick was read in a copy of its deck with every band at vmid, which reproduces the bench's own points
-exactly.
+loads switch fully, and the swing falls with the load's threshold). A die calibrated at one end of
+the temperature range keeps its band as it moves to the other, and the loop holds 640 MHz as long
+as 640 MHz stays inside the band's span between vmon's two thresholds, where the logic would
+declare loss of lock and search again.
 
-| process | band at −40 °C | its f at vmid, −40 → 125 °C | drift | allowance faster, at −40 °C | band at 125 °C | its f at vmid, 125 → −40 °C | drift | allowance slower, at 125 °C |
+`make drift` runs the drift bench (benches/drift.py, configuration benches/drift.toml) at tt, ss
+and ff at −40 and 125 °C, 1.8 V, with R and C as in the sign-off corner of the same process
+(typical at tt, high at ss, low at ff). At each corner one oscillator transient reads every band at
+vmon's two thresholds (vlo 0.55 V, vhi 1.15 V) and at Vmid through the /32 output, and the logic's
+rule on the counts at Vmid gives the band that a calibration there picks. tools/drift.py writes the
+table below from the six logs. For the band picked at one end it gives the band's frequency at
+Vmid at both ends, how far 640 MHz lies inside the band's span at the end where it was picked, and
+the same at the other end: the lesser of 640 MHz / f(vlo) − 1 and 1 − 640 MHz / f(vhi), so the
+share by which the ring may still slow down or speed up before vctrl reaches a threshold. A
+negative figure means the loop cannot hold 640 MHz in that band.
+
+<!-- drift -->
+Generated by tools/drift.py from make drift on the blocks of commit b285f79 with the two-step retime (bench drift, schematic, pump extracted; the divider's retime does not enter a frequency read through the /32 output).
+
+| process | calibrated at | band | its f at Vmid, there → at the other end | drift | 640 MHz inside its vlo-vhi span there | its span at the other end | 640 MHz inside it | lock held |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 652.9 → 797.8 MHz | +22.2 % | 38.9 % | 1 | 667.2 → 552.3 MHz | −17.2 % | 16.4 % |
-| ss | 7 | 649.5 → 803.6 MHz | +23.7 % | 45.3 % | 3 | 642.3 → 499.6 MHz | −22.2 % | 15.0 % |
-| ff | 0 | 640.6 → 698.4 MHz | +9.0 % | 36.2 % | 0 | 698.4 → 640.6 MHz | −8.3 % | 19.5 % |
+| tt | −40 °C | 3 | 640.8 → 770.5 MHz | +20.2 % | 20.3 % | 631.1 to 887.0 MHz | 1.4 % | yes |
+| tt | 125 °C | 1 | 642.2 → 545.5 MHz | −15.1 % | 13.7 % | 388.2 to 682.5 MHz | 6.2 % | yes |
+| ss | −40 °C | 7 | 625.6 → 777.2 MHz | +24.2 % | 20.1 % | 606.9 to 919.5 MHz | 5.5 % | yes |
+| ss | 125 °C | 3 | 623.6 → 490.5 MHz | −21.3 % | 12.9 % | 336.2 to 628.2 MHz | −1.9 % | no |
+| ff | −40 °C | 0 | 623.2 → 667.2 MHz | +7.1 % | 15.9 % | 556.6 to 759.1 MHz | 15.0 % | yes |
+| ff | 125 °C | 0 | 667.2 → 623.2 MHz | −6.6 % | 15.0 % | 459.8 to 761.4 MHz | 15.9 % | yes |
+<!-- end drift -->
 
-The allowances are the model bench's drift_up_pct (at −40 °C) and drift_down_pct (at 125 °C) at the
-same corner. On the lock band's f(vctrl), as measured at calibration (run bands), drift_up_pct is
-100 (640 MHz / f(vlo) − 1): how much faster the ring may become, by the same factor at every vctrl,
-before the loop must take vctrl down to vlo's threshold (0.3056 of vdd) to hold 640 MHz.
-drift_down_pct is 100 (1 − 640 MHz / f(vhi)), the same towards vhi's threshold (0.6389 of vdd).
-The model bench stopped at ff 125 °C 1.8 V (a /32 reading of 1635 MHz at 0.396 V, from the divider
-below), so the ff allowance at 125 °C comes from the same formula on the vco bench's lock band
-there, 795.2 MHz at 0.64 of vdd.
-
-A die calibrated cold and heated to 125 °C stays in lock at every process, with vctrl above vlo.
-Calibrated hot and cooled to −40 °C, the tt and ss rings slow by more than the allowance, so vctrl
-reaches vhi and the logic recalibrates; the ff ring stays in lock. The drift is judged at
-vmid alone and taken as one factor at every vctrl.
+Calibrated cold and heated, the band holds at every process, by 1.4 % at tt. Calibrated hot and
+cooled, the ss ring slows by more than its band's span allows, so vctrl reaches vhi and the logic
+searches again; tt and ff hold. The figures are of the schematic oscillator at fixed vctrl, with
+vctrl judged at vmon's thresholds as computed from vhold's taps (the comparators' offsets are left
+out). The record on the blocks of commit 71f15d2 gave a band change on cooling at tt as well; the
+ring has changed since (doc/failures.md, oscillator).
 
 ## Beyond the four crossings
 

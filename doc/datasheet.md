@@ -1,7 +1,7 @@
 # wharfclock: 640 MHz integer-N clock multiplier
 
 wharfclock multiplies a 20 MHz reference by 32 to 640 MHz for the digital back end and the LVDS
-serializer of a microbolometer readout chip in SKY130 (sky130A, 1.8 V devices). It runs from
+serializer of a microbolometer readout chip in SKY130 (sky130A; 1.8 V devices, with the 3.3 V native nfet_03v3_nvt as vco_vi's follower). It runs from
 1.8 V ± 5 % over −40 to 125 °C and drives 0.5 pF. The IP is the analog PLL (spice/pll.spice) and
 its control logic (rtl/pll_ctrl.sv), which starts the bias, picks one of eight oscillator bands by
 counting, closes the loop and watches lock.
@@ -45,7 +45,7 @@ The control logic (module pll_ctrl), whose outputs drive the PLL's inputs of the
 | band | out | 3 | band code b2..b0 |
 | locked | out | 1 | lock detector's verdict |
 | cal_done | out | 1 | the last search picked a band |
-| cal_fail | out | 1 | the search failed twice (sticky) |
+| cal_fail | out | 1 | the search failed twice, or three acquisitions in a row ended without lock (sticky) |
 
 reg_addr, reg_wdata and reg_we must be synchronous to clk_ref. A write in the two cycles after rst_n
 rises is lost, because the registers are still held by the reset synchroniser.
@@ -82,20 +82,37 @@ After rst_n rises the logic starts on its own with the reset values; no register
    after its own SETTLE time, stops at the first count above 256 and keeps the nearer to 256 of that
    band and the band below. A full search with the reset values takes at most 422 µs.
 3. In TRACK hold falls and pfd_en rises, so the loop pulls in from Vmid. locked rises after four
-   lock windows without a slipped cycle, within the acquisition time (22.4 µs with the reset values).
+   lock windows without a slipped cycle, with vlo and vhi low, within the acquisition time (22.4 µs
+   with the reset values). If it has not risen by then, that is loss of lock.
 4. Once locked, a slipped cycle, vlo or vhi is loss of lock. With auto_recal the logic
    recalibrates from BIAS, so a die that drifts out of its band after calibration returns to lock
    in a new band; clk_out is not valid until locked rises again.
 
-cal_fail means two searches found no band (a dead or stuck oscillator); the logic then stays in
-TRACK in the band whose count was nearest 256.
+A recalibration is an outage of clk_out. It follows a loss of lock: a slipped cycle, or vctrl at
+vlo or vhi after the ring has drifted with temperature or supply beyond the band's span (see
+Temperature drift after calibration). With the reset values it lasts up to 485 µs: SETTLE in BIAS
+(40 µs), a search of up to eight bands (52.8 µs each) and the acquisition time (22.4 µs). Through
+the search vctrl is held at Vmid, so clk_out keeps running but steps through the bands' frequencies
+at Vmid from band 0 upward (band 0 at 510 MHz at tt, model bench in the CI run of 5862210), and locked stays low until the loop has
+locked again in the new band.
+
+cal_fail means that two searches found no band (a dead or stuck oscillator), or that three TRACKs
+in a row ended their acquisition time without lock (vlo or vhi stuck high, or a forced band that
+cannot reach 640 MHz). The logic then stays in TRACK, in the band whose count was nearest 256 or
+in the band it was tracking, until a register write or rst_n. A lock held past the acquisition
+time clears the count of failed acquisitions.
 
 ## Electrical characteristics
 
 Every row of the specification at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, R and C high) and ff
 (1.89 V, −40 °C, R and C low), from ngspice with the kit's models. The pump's three leaves are
 simulated as extracted from their layout (capacitance only, parallel fingers merged), every other
-block as its schematic. A dash marks a corner at which the specification does not judge the row. A
+block as its schematic. The rows of the loop bench's settling run (spe_loop, locked_tt,
+locked_tt_freq, locked, locked_freq, model_agreement and acquire) have the detector, pump and filter
+on transistors and the oscillator path (ring, shaper, output buffer and divider) a stand-in fitted
+at the corner to the same bench's transistor runs. Their transistor evidence is the whole loop's
+settling run (doc/loop_whole.md), and power comes from the run in lock on the whole transistor deck.
+A dash marks a corner at which the specification does not judge the row. A
 range is the least and greatest of the figures the bench prints at that corner (the model bench
 judges the loop at vlo, the lock point and vhi), or mean ± 3σ over 30 mismatch samples. Random
 jitter is an estimate from device noise (.noise and the ring's impulse sensitivity), not a
@@ -330,18 +347,19 @@ temperature (drift_down_pct, drift_up_pct; CI run of b4f9124):
 | ss | 14.6 | 27.8 |
 | ff | 19.8 | 31.6 |
 
-The vco bench over the whole temperature range (schematic, blocks of commit 71f15d2, doc/crossings.md)
-gives the drift of the band picked at one end when the die moves to the other, at 1.8 V:
+`make drift` (bench drift on commit f8be997, schematic; doc/crossings.md) reads every band at
+vmon's thresholds and at Vmid at −40 and 125 °C, 1.8 V, and judges the band picked at one end at the
+other: how far 640 MHz lies inside that band's span between the thresholds there.
 
-| process | calibrated at −40 °C, heated to 125 °C | allowance faster | calibrated at 125 °C, cooled to −40 °C | allowance slower |
-|---|---|---|---|---|
-| tt | +22.2 % | 38.9 % | −17.2 % | 16.4 % |
-| ss | +23.7 % | 45.3 % | −22.2 % | 15.0 % |
-| ff | +9.0 % | 36.2 % | −8.3 % | 19.5 % |
+| process | calibrated at −40 °C, heated to 125 °C | calibrated at 125 °C, cooled to −40 °C |
+|---|---|---|
+| tt | band 3, 640 MHz 1.4 % inside the span | band 1, 6.2 % inside |
+| ss | band 7, 5.5 % inside | band 3, 1.9 % outside: vctrl reaches vhi |
+| ff | band 0, 15.0 % inside | band 0, 15.9 % inside |
 
-A die calibrated cold holds lock up to 125 °C at every process. Calibrated hot and cooled to −40 °C,
-the tt and ss rings slow by more than the allowance, so vctrl reaches vhi and the logic recalibrates;
-the ff ring stays in lock.
+A die calibrated cold holds lock up to 125 °C at every process. Calibrated hot and cooled to
+−40 °C, the ss ring slows past its band's span, so vctrl reaches vhi and the logic recalibrates,
+an outage of up to 485 µs (Operating sequence); tt and ff hold.
 
 ## Block figures
 
@@ -350,7 +368,7 @@ Figures of single blocks that no row judges, each with the run that made it (sch
 | block | figure | run |
 |---|---|---|
 | divider | divides by 32 from 200 MHz (the sweep's bottom) up to 4000 to 6000 MHz at tt, ss, ff and the crossings | divider bench, blocks of 71f15d2 with the last three stages static (doc/crossings.md) |
-| retime | the ripple output settles 0.71 ns (ff) to 1.36 ns (ss) after its launching edge, so the next rising edge at 640 MHz samples it with 0.24 ns of setup at ss and 0.62 ns of hold at ff | transients of the divider after the static stages went in (doc/failures.md, divider) |
+| retime | the ripple output settles 0.73 ns (ff) to 1.37 ns (ss) after its launching edge; sampled first on the /2 output and then on divclk's, it keeps at least 514 ps of setup (ss) and 508 ps of hold (ff) at 600 and 680 MHz at tt, ss, ff and the four crossings (rows retime_setup and retime_hold at tt, ss, ff) | divider bench (schematic) at the three corners and, from a copy of signoff/crossings.toml with the divider bench added, at the crossings (doc/failures.md, retime) |
 | vhold | vctrl from 0 V onto the filter: time constant 1.9 to 2.8 µs, within 1 mV in 12 to 17.5 µs | vmon bench at the crossings, blocks of 71f15d2 |
 | vhold, vmon | leakage into vctrl at most 37 pA (vhold at 125 °C), 0.0 pA (vmon) | vmon bench at the crossings, blocks of 71f15d2 |
 | pfd | reset pulse 312, 402 and 234 ps at tt, ss and ff, outlasting the slower pump current's rise to 90 % at vlo by 41, 86 and 17 ps, and by at least 12 ps over 30 mismatch samples at ff | pfdcp bench (pfd schematic, pump extracted), CI run of 5862210 (nominal sample); the 30 samples from `signoff sim ... pfdcp --corner ff` on the same blocks (doc/failures.md) |
@@ -360,9 +378,18 @@ Figures of single blocks that no row judges, each with the run that made it (sch
 ## Drawn pump
 
 The pump's three leaves are drawn by layout/cp.py with klayout.db on the kit's layers (`make layout`;
-`make layout-plot` draws doc/plots/cp_layout.png from the GDS). The matched devices stand
-common-centroid or interdigitated with a dummy at each end of every row, inside guard rings, and
-RN and RP are one straight segment each. signoff/cp.toml finds no DRC violation in the kit's
+`make layout-plot` draws doc/plots/cp_layout.png from the GDS).
+
+| leaf | matching | dummies and rings | supply straps |
+|---|---|---|---|
+| cp_core | sink row `ooooo B 2 B ooooo` about the reference XMN2, the buffer's two units beside it; the four PMOS mirror rows common-centroid for p1 and p2 (`ooooo12ooooo`, `ooooo21ooooo`, `ooooo21ooooo`, `ooooo12ooooo`); switches `1221` and `3443` | a dummy at each end of every row and of every cascode island; the NMOS rows, RN and RP inside a substrate guard ring, the PMOS rows inside an n-well guard ring | 2.0 µm, each fed at two points either side of the row's centre and joined by a bus (metal 3 for vss, metal 4 for vdd) |
+| cp_ugb | input pair `ABBA` four times, interdigitated and common-centroid; mirror XM3/XM4 crossed over two rows; the bias row symmetric about its centre | a dummy at each end of every row, inside substrate and n-well guard rings; RZ and the two MIM capacitors outside the rings | 0.6 to 2.0 µm, each fed at two points either side of the row's centre |
+| cp_drv | the true and the complement chain side by side, mirrored about the cell's centre line, not interleaved | none: no dummy and no guard ring; tap rails under the NMOS and over the PMOS row | the tap rails themselves, 0.7 µm of metal 1 across the cell |
+
+RN and RP are one straight segment each. The estimated resistance from a supply port to the
+farthest strip of a row, metal 2 at its typical 0.125 Ω per square with the risers and vias, is
+at most 4.9 Ω (cp_core's sink row, 92 Ω when it was one 0.30 µm strap fed at one end). The
+extraction is capacitance only, so no bench sees these resistances. signoff/cp.toml finds no DRC violation in the kit's
 KLayout deck or Magic's full rules (antenna rules are not run) and matches each leaf by LVS (CI run
 of 5862210, SIGNOFF PASS).
 

@@ -559,6 +559,21 @@ Each entry: symptom, cause, fix. Figures are from the schematic (ngspice, SKY130
   edge grew from 1.08 to 1.36 ns at ss and from 0.67 to 0.71 ns at ff (scratch transients at
   640 MHz), which leaves retime 0.24 ns of setup at ss at 640 MHz.
 
+### Retime on a single divclk edge
+- Symptom: with d5 sampled by the divclk-clocked flop on the rising edge after the one that launched
+  the ripple, d5's falling edge came 203 ps before that flop's clock (after its local buffer) at ss
+  and 680 MHz, and with every wire load of divclk, div2, div2s and retime tripled it came after the
+  edge, leaving 134 ps of hold (scratch transients of the divider).
+- Cause: the ripple from divclk's rising edge to d5 takes 0.73 ns at ff and 1.37 ns at ss, close to
+  a whole 680 MHz period (1.47 ns), and one divclk edge has to sample both ends.
+- Fix: retime takes the /2 output d1 as well. A first flop samples d5 on d1's rising edge, two
+  periods after the launch, and three inverters at l = 0.5 (0.3 to 0.4 ns at ff, 0.6 to 0.65 ns at
+  ss) bring its output to the divclk flop near the middle of divclk's cycle. Divider bench at 600 and
+  680 MHz: at least 514 ps of setup (ss, the divclk flop) and 508 ps of hold (ff, the first flop) at
+  tt, ss and ff, and the same least figures at the four crossings; with the wire loads tripled,
+  312 ps of setup at ss (scratch). The single-edge retime still meets the rows' 150 ps on the
+  schematic, so the planted fault retime_chain_long lengthens the chain instead (29 ps of setup at ss).
+
 ### shaper bench: mismatch samples stuck in the transient operating point
 - Symptom: in a CI run 13 of the 90 shaper samples gave no duty, and in later runs at ss and ff
   single samples sat for over 15 minutes in ngspice's transient fallback for the operating point.
@@ -686,6 +701,16 @@ pump's law from the pfdcp bench, for the notes after it.
   the search predicts it: cal_fail after the retry, with band 7 kept. The ring's reach above
   640 MHz at ss is open for the oscillator.
 
+### A stuck window flag tore the clock down for ever
+- Symptom: with vhi forced high 30 µs after the first lock at tt (a copy of the logic bench), 3 ms
+  gave 17 searches and 16 rises of locked, each held about 16 µs, and cal_fail never set.
+- Cause: vlo and vhi were ignored through the acquisition time, so lock was declared with a flag
+  high and lost as soon as the acquisition time ended, and every search found the same band.
+- Fix: locked rises only with both flags low, and a TRACK whose acquisition time ends without lock
+  is counted; the third in a row sets cal_fail and the logic stays in TRACK. Logic cases
+  vhi_stuck and vlo_stuck at tt, ss and ff; the old logic fails vhi_stuck_tt with 9 searches in
+  1.46 ms.
+
 ## Design failures: the phase-domain model and its bench
 
 Each entry: symptom, cause, fix. Figures are from the model bench (`signoff sim signoff/pll.toml
@@ -751,6 +776,21 @@ model`, schematic blocks) unless a scratch run is named.
   points from 0.38 to 1.23 V.
 - Fix: a sixth point at 0.66 VDD and a quartic fit; its worst miss is 0.34 MHz there and 0.06 MHz
   at tt, held to 0.1 % of 640 MHz (the cubic's bound was 0.05 %).
+
+### Quartic through six points misses band 2 at sf
+- Symptom: at sf, 1.8 V and 27 °C, a process corner outside the configurations, the model bench
+  stopped with "f(vctrl) of band 2: the fit misses a point by 0.668 MHz" against its bound of 0.1 %
+  of 640 MHz (scratch configuration with sf and fs added, schematic, the pump as extracted).
+- Cause: the ring's f(vctrl) flattens at its top there, 554, 491, 435, 378 and 275 MHz/V between
+  the curve's six points from 0.40 to 1.30 V. The points are smooth and rising, and the bound judged
+  the quartic's shape rather than the measurement.
+- Fix: the curve passes through its points as a cubic Hermite interpolant with the not-a-knot
+  spline's slopes, each held between zero and three times the smaller neighbouring secant, so that it
+  rises wherever the points rise (model/phase.py). The only check left is that the points rise. The
+  settling deck's stand-in takes the same curve as a pwl table, its end segments on the end slopes.
+  At sf the model bench then ran (crossover 0.68 to 0.86 MHz, margin 53.1° at least). At tt vlock
+  moved 0.13 mV lower, Kv and the crossovers by under 0.5 % and the jitter estimate from 9.34 to
+  9.40 ps (model bench, schematic, the pump as extracted); the loop bench's rows still passed there.
 
 ### The model's oscillator ran faster than the pll
 - Symptom: from the model's preset for 640 MHz the whole pll deck ran at 637.68 MHz at tt (loop
