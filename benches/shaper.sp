@@ -49,9 +49,9 @@ Cwl pfdin 0 2f
 * apart by .ic sent some mismatch samples' operating points into ngspice's slow transient fallback
 ikick 0 outp pulse(0 1u 0.1n 10p 10p 20p 1)
 * rshunt: with mismatch at ff, -40 C some DC points fail gmin and source stepping and ngspice
-* crawls through its transient op for tens of minutes; 1e12 ohm on every node (about 1 pA)
-* lets dynamic gmin stepping converge
-.options method=trap rshunt=1e12
+* crawls through its transient op for tens of minutes; 1e11 ohm on every node (about 10 pA) lets
+* dynamic gmin stepping converge
+.options method=trap rshunt=1e11
 
 .control
 let vh = vddp/2

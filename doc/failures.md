@@ -701,6 +701,18 @@ pump's law from the pfdcp bench, for the notes after it.
   the search predicts it: cal_fail after the retry, with band 7 kept. The ring's reach above
   640 MHz at ss is open for the oscillator.
 
+### Shaper bench: one mismatch sample's DC point fell into the transient op
+- Symptom: in the CI run of 03986f1 the shaper bench's ff_sample_30 ran for over 16 minutes; its
+  second operating point (band 0, vctrl 0.78 V) failed dynamic and true gmin stepping and source
+  stepping, and ngspice crawled through its transient op.
+- Cause: the retime's first flop and delay chain add nodes whose DC state the ripple divider's
+  loops leave loosely defined, and with that sample's mismatch the shunt of 1e12 ohm on every node
+  was too weak to carry gmin stepping through. The same sample converged on the single-flop retime;
+  1000 Newton iterations a step instead of 100 did not help.
+- Fix: the shunt is 1e11 ohm (about 10 pA a node). The same deck then converged by dynamic gmin
+  stepping and ran in 8 s; 1e10 and 1e9 ohm gave the same duty within 0.001 % (scratch copies with
+  the bench's ngspice settings).
+
 ### A stuck window flag tore the clock down for ever
 - Symptom: with vhi forced high 30 µs after the first lock at tt (a copy of the logic bench), 3 ms
   gave 17 searches and 16 rises of locked, each held about 16 µs, and cal_fail never set.
