@@ -8,7 +8,7 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole acquire \
-        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet tuning-plot drift wires3
+        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet tuning-plot drift wires3 divider-range
 
 # main job
 lock: extracted
@@ -39,6 +39,10 @@ pending:
 # one bench at one corner
 loop vco pfdcp shaper divider model edges: extracted
 	$(SIM) $@ --corner $(CORNER)
+
+# lowest and highest input divided by 32
+divider-range:
+	$(SIM) divider_range --corner $(CORNER)
 
 cp: extracted
 	signoff sim signoff/cp.toml cp --corner $(CORNER)

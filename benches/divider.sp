@@ -1,4 +1,4 @@
-* divider: the input frequencies that the divider divides by 32 correctly, and retime's margins
+* divider: retime's setup and hold margins at 600 and 680 MHz
 .include ../spice/divclk.spice
 .include ../spice/div2.spice
 .include ../spice/div2s.spice
@@ -21,59 +21,6 @@ Cwl pfdin 0 2f
 .options method=trap
 
 .control
-* each frequency its own transient, judged on two /32 periods after settling
-set fmin = 0
-set fmax = 0
-set inrun = 1
-foreach f 200 300 400 600 800 1000 1250 1500 1750 2000 2500 3000 3500 4000 5000 6000
-  alterparam fin = {$f*1e6}
-  reset
-  let tstep = 1/($f*1e6)/50
-  let tstop = 32*5.5/($f*1e6)
-  set tsteps = "$&tstep"
-  set tstops = "$&tstop"
-  tran $tsteps $tstops
-  let vh = mean(v(vdd))/2
-  set vhs = "$&vh"
-  linearize v(div)
-  let b = v(div) gt $vhs
-  let n = length(b)
-  set nm1 = "$&n"
-  let n = n - 1
-  set nm1 = "$&n"
-  let n = n - 1
-  set nm2 = "$&n"
-  let rr = (b[1,$nm1] - b[0,$nm2]) gt 0.5
-  let nrise = mean(rr)*length(rr)
-  let ok = 0
-  if nrise ge 5
-    meas tran ta when v(div)=$vhs rise=3 > /dev/null
-    meas tran tb when v(div)=$vhs rise=4 > /dev/null
-    meas tran tc when v(div)=$vhs rise=5 > /dev/null
-    let e1 = abs((tb - ta)*$f*1e6/32 - 1)
-    let e2 = abs((tc - tb)*$f*1e6/32 - 1)
-    if e1 lt 0.01
-      if e2 lt 0.01
-        let ok = 1
-      end
-    end
-  end
-  echo divider sweep: $f MHz, $&nrise rising edges of div, correct $&ok
-  if ok eq 1
-    if $fmin eq 0
-      set fmin = $f
-    end
-    if $inrun eq 1
-      set fmax = $f
-    end
-  else
-    if $fmin gt 0
-      set inrun = 0
-    end
-  end
-  destroy all
-end
-
 * retime's margins at 600 and 680 MHz: each flop's data edge at its input against the rising edges of
 * its clock on either side, after the local buffer, for a rising and a falling data edge in the fourth
 * /32 period
@@ -175,8 +122,5 @@ if $retime_ok eq 1
 else
   echo retime: a data or clock edge missing or out of period, no margin printed
 end
-
-echo div_fmax_mhz = $fmax
-echo div_fmin_mhz = $fmin
 .endc
 .end

@@ -17,12 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/divider.sp"
 STAND_IN = ROOT / "tests/cases/retime_ideal.spice"
 START = "* retime's margins"
-END = "echo div_fmax_mhz"
+END = ".endc"
 T600, T680 = 1 / 600e6, 1 / 680e6
 
 
 def control():
-    """The bench's retime part: from its comment to the sweep's figures."""
+    """The bench's control block from its first comment, without its end."""
     text = BENCH.read_text()
     start, end = text.index(START), text.index(END)
     return text[start:end]

@@ -141,8 +141,9 @@ crossover and phase margin lies inside its row's limits.
 ## Retime at the crossings
 
 The divider bench's retime margins (its flops' data edges against their own buffered clocks at 600
-and 680 MHz, rising and falling data; schematic, scratch configuration with the divider bench and
-the two rows added to signoff/crossings.toml):
+and 680 MHz, rising and falling data) and the divider's range (now bench divider_range, then part
+of the divider bench); schematic, scratch configuration with the bench and the two rows added to
+signoff/crossings.toml:
 
 | figure | ss_cold | ff_hot_low | ss_hot_lowrc | ff_cold_highrc |
 |---|---|---|---|---|

@@ -367,7 +367,7 @@ Figures of single blocks that no row judges, each with the run that made it (sch
 
 | block | figure | run |
 |---|---|---|
-| divider | divides by 32 from 200 MHz (the sweep's bottom) up to 4000 to 6000 MHz at tt, ss, ff and the crossings | divider bench, blocks of 71f15d2 with the last three stages static (doc/crossings.md) |
+| divider | divides by 32 from 200 MHz (the sweep's bottom) up to 6000 MHz at tt and ff and 4000 MHz at ss, the same at the crossings | the sweep on the two-step retime (bench divider_range, `make divider-range`, schematic; the crossings from a scratch configuration, when the sweep was part of the divider bench) |
 | retime | the ripple output settles 0.73 ns (ff) to 1.37 ns (ss) after its launching edge; sampled first on the /2 output and then on divclk's, it keeps at least 514 ps of setup (ss) and 508 ps of hold (ff) at 600 and 680 MHz at tt, ss, ff and the four crossings (rows retime_setup and retime_hold at tt, ss, ff) | divider bench (schematic) at the three corners and, from a copy of signoff/crossings.toml with the divider bench added, at the crossings (doc/failures.md, retime) |
 | vhold | vctrl from 0 V onto the filter: time constant 1.9 to 2.8 µs, within 1 mV in 12 to 17.5 µs | vmon bench at the crossings, blocks of 71f15d2 |
 | vhold, vmon | leakage into vctrl at most 37 pA (vhold at 125 °C), 0.0 pA (vmon) | vmon bench at the crossings, blocks of 71f15d2 |
