@@ -341,7 +341,8 @@ the runs.
      - every supply strap of cp_core and cp_ugb widened and fed at two points either side of the
        row's centre (cp_core's sink row 92 to 4.9 Ohm estimated, port to the farthest strip); the
        datasheet's table says what each leaf has, cp_drv with no dummy or guard ring
-     - signoff/cp.toml: DRC, LVS and pex clean, cp_offset within −3.1 ps at tt, ss and ff. Met
+     - signoff/cp.toml: DRC, LVS and pex clean, cp_offset −2.46, −2.86 and −3.00 ps at tt, ss
+       and ff (CI run of f870ef1). Met
    * - W1
      - the band rows are judged outside vmon's window and at the ring's mild ends
      - high

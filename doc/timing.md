@@ -19,6 +19,9 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-21, commit 98d959a, with the release bars, machine named below | 919 s | 80.8 min | 721 s | 183 s |
 | 2026-12-21, commit c96263a, with the release bars, same machine | 818 s | 80.5 min | not kept | 110 s |
 | 2026-12-21, commit 5862210, with the release bars, same machine | 785 s | 77.2 min | 666 s | 107 s |
+| 2026-12-22, commit 03986f1, with the release bars, same machine | stopped after 27 min | | | |
+| 2026-12-22, commit 08553a9, with the release bars, same machine | 1491 s | 108.9 min | 808 s | 671 s |
+| 2026-12-22, commit f870ef1, with the release bars, same machine | 775 s | 84.2 min | 644 s | 119 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -57,6 +60,16 @@ loop bench took 444 and 471 CPU seconds at tt and ss on c96263a, three corners s
 `make logic-bands`, against 374 and 379 s on 98d959a. The whole run nevertheless cost 3.6
 CPU-minutes less than the eighth; where the difference comes from was not traced. The tenth run's
 77.2 CPU-minutes are user 76 min 5 s and system 1 min 9 s.
+
+The eleventh run was stopped: one shaper mismatch sample at ff ran for over 16 minutes in
+ngspice's transient op after its operating point failed (doc/failures.md, shaper bench). The twelfth
+passed but took 1491 s and 108.9 CPU-minutes. Its divider bench then held the range sweep (16
+input frequencies) beside retime's margins, 3.5 minutes a corner, and the new fault retime_chain_long
+reran it at tt, ss and ff one after the other, so the faults check took 671 s. The sweep is now
+bench divider_range, which no row reads and CI does not run, and the divider bench takes 36 s at
+ss. The thirteenth run (f870ef1) took 775 s and 84.2 CPU-minutes (user 82 min 59 s, system 1 min
+11 s); against the tenth it adds the divider bench at three corners, two faults, six logic cases
+and the model at the crossings' configuration, which no row reads there and CI does not run.
 
 Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, schematic with the pump
 as extracted, CPU seconds from /usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
