@@ -5,8 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop import PARENTS, ROOT, block_bench, corner  # noqa: E402
 from model import blocks, cells, spice  # noqa: E402
 
 BANDS = 8
@@ -14,11 +14,9 @@ POINTS = ("vlo", "vmid", "vhi")
 
 
 def bench():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = blocks.Corner(os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ.get("SIGNOFF_VDD", 1.8)),
-                           float(os.environ.get("SIGNOFF_TEMP", 27)))
-    parents = [ROOT / "spice" / f"{name}.spice" for name in cells.PARENTS if name != "pll"]
-    return blocks.Bench(folder, corner, [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], *parents])
+    files = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+             *(ROOT / "spice" / f"{name}.spice" for name in PARENTS)]
+    return block_bench(files, corner(), Path(os.environ["SIGNOFF_DIR"]))
 
 
 def measure(setup):

@@ -140,6 +140,12 @@ module pll_ctrl_tb;
     end
   endtask
 
+  // the first lock of a case, or the case ends failed with why
+  task automatic first_lock(string why, output bit seen);
+    wait_lock(2 * SEARCH_CYCLES, seen);
+    if (!seen) end_case(1'b0, why);
+  endtask
+
   task automatic wait_unlock(int max_cycles, output bit seen);
     seen = 1'b0;
     for (int i = 0; i < max_cycles && !seen; i++) begin
@@ -451,11 +457,8 @@ module pll_ctrl_tb;
     real t_stop;
     int fall_cycles;
     begin_case("clk_div_stops_in_track", 0);
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no lock before the divider stopped");
-      return;
-    end
+    first_lock("no lock before the divider stopped", seen);
+    if (!seen) return;
     run_us(50.0);
     @(negedge clk_ref);
     t_stop = $realtime;
@@ -479,11 +482,8 @@ module pll_ctrl_tb;
     real v_at_fall, scale_end;
     string detail;
     begin_case(name, corner);
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no first lock");
-      return;
-    end
+    first_lock("no first lock", seen);
+    if (!seen) return;
     run_us(30.0);
     first_band = band;
     scale_end = scale_for(band, window_end == "vhi" ? trip_v("vhi") + beyond_v : trip_v("vlo") - beyond_v);
@@ -563,11 +563,8 @@ module pll_ctrl_tb;
     string detail;
     begin_case({window_end, "_stuck_", plant.corner_name[corner]}, corner);
     expected_band(expected, bands_ok);
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no first lock");
-      return;
-    end
+    first_lock("no first lock", seen);
+    if (!seen) return;
     run_us(30.0);
     @(negedge clk_ref);
     t_stuck = $realtime;
@@ -627,11 +624,8 @@ module pll_ctrl_tb;
     end
     expected_band(expected, bands_ok);
     plant.rephase_on_track = 1;
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no lock");
-      return;
-    end
+    first_lock("no lock", seen);
+    if (!seen) return;
     check_lock(bands_ok, 1000, pass, detail);
     pass = pass && vlo_cycles > 0 && searches == 1 && track_exits == 0;
     end_case(pass, $sformatf("vlo high %0d cycles in acquisition; locked %.1f us into TRACK; %s",
@@ -643,11 +637,8 @@ module pll_ctrl_tb;
     bit seen, pass;
     real t_open, bound_us;
     begin_case($sformatf("frequency_error_%.1f_pct", error_pct), 0);
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no lock");
-      return;
-    end
+    first_lock("no lock", seen);
+    if (!seen) return;
     run_us(30.0);
     vlo_cycles = 0;
     vhi_cycles = 0;
@@ -667,11 +658,8 @@ module pll_ctrl_tb;
     bit seen, pass;
     real t_slip;
     begin_case("single_slip", 0);
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no lock");
-      return;
-    end
+    first_lock("no lock", seen);
+    if (!seen) return;
     run_us(30.0);
     plant.advance();
     plant.pump_open = 1;
@@ -743,11 +731,8 @@ module pll_ctrl_tb;
     status = reg_rdata;
     run_us(3.0);
     rst_n = 1'b1;
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no lock after the reset");
-      return;
-    end
+    first_lock("no lock after the reset", seen);
+    if (!seen) return;
     check_lock(bands_ok, 1000, pass, detail);
     pass = pass && quiet && status === 8'h00 && searches == 2;
     end_case(pass, $sformatf("outputs at reset values 1 ns after rst_n fell (%b); %s after %0d searches",
@@ -766,11 +751,8 @@ module pll_ctrl_tb;
     run_us(1.0);
     write_register(ADDR_BAND_SET, 8'(expected));
     write_register(ADDR_CTRL, 8'h07);
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no lock in the forced band");
-      return;
-    end
+    first_lock("no lock in the forced band", seen);
+    if (!seen) return;
     check_lock(bands_ok, 1000, pass, detail);
     pass = pass && searches == 0;
     // band 7 slowed so that it stays 10 % short of 640 MHz at the rail
@@ -792,11 +774,8 @@ module pll_ctrl_tb;
     begin_case("auto_recal_off", 0);
     run_us(1.0);
     write_register(ADDR_CTRL, 8'h01);
-    wait_lock(2 * SEARCH_CYCLES, seen);
-    if (!seen) begin
-      end_case(1'b0, "no lock");
-      return;
-    end
+    first_lock("no lock", seen);
+    if (!seen) return;
     run_us(30.0);
     first_band = band;
     plant.advance();
