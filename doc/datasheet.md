@@ -349,7 +349,7 @@ temperature (drift_down_pct, drift_up_pct; CI run of b4f9124):
 | ss | 14.6 | 27.8 |
 | ff | 19.8 | 31.6 |
 
-`make drift` (bench drift on commit f8be997, schematic; doc/crossings.md) reads every band at
+`make drift` (bench drift at commit eb4e460, schematic; doc/crossings.md) reads every band at
 vmon's thresholds and at Vmid at −40 and 125 °C, 1.8 V, and judges the band picked at one end at the
 other: how far 640 MHz lies inside that band's span between the thresholds there.
 
