@@ -170,7 +170,9 @@ That CI run took 775 s of wall time and 84.2 CPU-minutes (user and system time o
 children), within the 30 minutes and 150 CPU-minutes that CI may take, on an 8-core KVM guest whose
 processor reports itself as AMD EPYC (family 25, model 1), with nothing else running. CPU time
 differs by machine: the run of b4f9124 took 1693 s and 153.7 CPU-minutes on a machine that was not
-named. doc/timing.md gives the split and doc/attempts/ci-cost.md the attempts.
+named. A later run in a fresh clone, of commit 97bf490 (the logic testbench's shared first-lock
+task, the drift bench and documents changed), took 759 s and 81.9 CPU-minutes with the same
+verdicts. doc/timing.md gives the split and doc/attempts/ci-cost.md the attempts.
 
 ### Open items
 

@@ -22,6 +22,7 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-22, commit 03986f1, with the release bars, same machine | stopped after 27 min | | | |
 | 2026-12-22, commit 08553a9, with the release bars, same machine | 1491 s | 108.9 min | 808 s | 671 s |
 | 2026-12-22, commit f870ef1, with the release bars, same machine | 775 s | 84.2 min | 644 s | 119 s |
+| 2026-12-22, commit 97bf490, with the release bars, same machine | 759 s | 81.9 min | 630 s | 118 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -69,7 +70,9 @@ reran it at tt, ss and ff one after the other, so the faults check took 671 s. T
 bench divider_range, which no row reads and CI does not run, and the divider bench takes 36 s at
 ss. The thirteenth run (f870ef1) took 775 s and 84.2 CPU-minutes (user 82 min 59 s, system 1 min
 11 s); against the tenth it adds the divider bench at three corners, two faults, six logic cases
-and the model at the crossings' configuration, which no row reads there and CI does not run.
+and the model at the crossings' configuration, which no row reads there and CI does not run. The
+fourteenth (97bf490) differs from it in the logic testbench's shared first-lock task, the drift
+bench and documents; it took 759 s and 81.9 CPU-minutes (user 80 min 48 s, system 1 min 8 s).
 
 Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, schematic with the pump
 as extracted, CPU seconds from /usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
