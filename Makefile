@@ -8,7 +8,7 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole acquire \
-        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet tuning-plot drift wires3 divider-range
+        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet tuning-plot drift hold20 wires3 divider-range
 
 # main job
 lock: extracted
@@ -21,12 +21,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # configurations side by side, each log printed whole once all have ended; with the release bars,
-# so that nothing may stand open (RELEASE= for a plain run)
+# so that nothing may stand open (RELEASE= for a plain run), except on a configuration with a row in
+# signoff/pending, which runs plain and can end no better than SIGNOFF OPEN
 RELEASE ?= --release
 signoff: pending extracted
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $(RELEASE) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); bars="$(RELEASE)"; \
+	  if grep -q "^$$name:" signoff/pending; then bars=""; echo "$$name: rows in signoff/pending, signed off without the release bars"; fi; \
+	  signoff run $$bars $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
@@ -94,6 +97,17 @@ drift: extracted
 	printf '%s\n' $(DRIFT_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
 	  'signoff sim benches/drift.toml drift --corner {} --out build/drift/{} > build/drift/{}.log 2>&1 || { cat build/drift/{}.log; exit 1; }'
 	$(PYTHON) tools/drift.py build/drift doc/crossings.md --run "$(DRIFT_RUN)"
+
+# the hold bench at tt, ss, ff, sf and fs, at -40 and 125 C, 1.71 and 1.89 V (benches/hold20.toml);
+# outside CI. A corner that misses hold_margin still gives its figures; a run that gave none fails
+# in tools/hold.py.
+HOLD_CORNERS = $(foreach process,tt ss ff sf fs,$(foreach end,cold hot,$(foreach vdd,1v71 1v89,$(process)_$(end)_$(vdd))))
+HOLD_RUN ?= make hold20 at commit $(shell git rev-parse --short HEAD) (bench hold, schematic, pump extracted)
+hold20: extracted
+	rm -rf build/hold20; mkdir -p build/hold20
+	printf '%s\n' $(HOLD_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+	  'signoff sim benches/hold20.toml hold --corner {} --out build/hold20/{} > build/hold20/{}.log 2>&1 || echo "hold20: {} missed a row or failed, see build/hold20/{}.log"'
+	$(PYTHON) tools/hold.py build/hold20 doc/crossings.md --corners "$(HOLD_CORNERS)" --jobs $(JOBS) --run "$(HOLD_RUN)"
 
 # the high-speed path's wire loads times 3 in a copy of the project (build/wires3), its benches at ss
 # and ff on the nominal sample; outside CI

@@ -13,30 +13,44 @@ BANDS = 8
 POINTS = ("vlo", "vmid", "vhi")
 
 
-def bench():
-    files = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+def bench(header=None, folder=None, **changes):
+    """The block bench at signoff's corner; a bench at another temperature passes its own copy of the
+    header, its own folder and the corner's changes (temp)."""
+    files = [header or os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
              *(ROOT / "spice" / f"{name}.spice" for name in PARENTS)]
-    return block_bench(files, corner(), Path(os.environ["SIGNOFF_DIR"]))
+    return block_bench(files, {**corner(), **changes}, Path(folder or os.environ["SIGNOFF_DIR"]))
 
 
-def measure(setup):
+def measure(setup, points=POINTS):
     """f at each point of each band, band 0 upward, in one oscillator run; a point with no /32 period
     is None."""
-    low, high = blocks.window_thresholds(setup)
-    oscillator = blocks.Oscillator(setup, 0, cells.VMID_RATIO * setup.corner.vdd)
-    volts = {"vlo": low, "vmid": oscillator.vmid, "vhi": high}
-    found = {}
+    volts = {}
+    if {"vlo", "vhi"} & set(points):
+        volts["vlo"], volts["vhi"] = blocks.window_thresholds(setup)
+    oscillator = start(setup)
     try:
-        for band in range(BANDS):
-            for point in POINTS:
-                try:
-                    found[band, point] = oscillator.frequency(band, volts[point])
-                except blocks.MeasurementFailed as error:
-                    print(f"# {error}")
-                    found[band, point] = None
+        volts["vmid"] = oscillator.vmid
+        found = read(oscillator, [((band, point), band, volts[point]) for band in range(BANDS) for point in points])
     finally:
         oscillator.close()
     return volts, found
+
+
+def start(setup):
+    """The oscillator path in band 0 near Vmid, from its DC point."""
+    return blocks.Oscillator(setup, 0, cells.VMID_RATIO * setup.corner.vdd)
+
+
+def read(oscillator, requests):
+    """key -> f for each (key, band, vctrl) in order; a point with no /32 period is None."""
+    found = {}
+    for key, band, vctrl in requests:
+        try:
+            found[key] = oscillator.frequency(band, vctrl)
+        except blocks.MeasurementFailed as error:
+            print(f"# {error}")
+            found[key] = None
+    return found
 
 
 def search(found):

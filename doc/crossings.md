@@ -217,6 +217,18 @@ vctrl judged at vmon's thresholds as computed from vhold's taps (the comparators
 out). The record on the blocks of commit 71f15d2 gave a band change on cooling at tt as well; the
 ring has changed since (doc/failures.md, oscillator).
 
+## Hold over temperature
+
+The hold bench (benches/hold.py, rows in signoff/temperature.toml) runs the logic's band search at
+one end of the temperature range, through its own copy of the corner's header with only the
+temperature changed, and finds where vctrl settles at the other end for a die that landed half the
+largest band step above or below 640 MHz at Vmid; hold_margin_mv is the distance from the nearer of
+vmon's trip points. `make hold20` runs it at the 20 corners of benches/hold20.toml.
+
+<!-- hold -->
+No run recorded yet; `make hold20` writes the table here.
+<!-- end hold -->
+
 ## Beyond the four crossings
 
 The drift runs and one more corner showed two cases that no corner or crossing of the configurations
