@@ -270,3 +270,19 @@ def test_the_table_goes_between_its_markers(tmp_path):
     text = document.read_text()
     assert "stale" not in text and text.startswith("before\n") and text.endswith("after\n")
     assert text.count("| ss_") == 2
+
+
+def test_a_failed_corner_keeps_its_figures_and_reason():
+    log, seconds = table.read_log(CASES / "failed.log")
+    assert seconds is None
+    row = table.row("sf_cold_1v71", log).split(" | ")
+    assert row == ["| sf_cold_1v71", "2", "19.3 %", "−15.2 %", "0.522 to 1.093 V", "—", "—", "—", "887.7", "358.0 |"]
+    whole, _ = table.read_log(CASES / "ss_cold.log")
+    text = table.table([("ss_cold_1v71", whole), ("sf_cold_1v71", log)])
+    assert text.count("the bench failed") == 1
+    assert "- sf_cold_1v71: the bench failed: 711.94 MHz lies beyond the curve" in text
+
+
+def test_a_failure_after_every_figure_fails():
+    with pytest.raises(ValueError):
+        table.read_log(CASES / "failed_and_whole.log")

@@ -12,13 +12,16 @@ from results import write_between  # noqa: E402
 BANDS = 8
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 TIME = re.compile(r"^# hold bench: (\d+) s\s*$")
+FAILED = re.compile(r"^hold bench failed: (.+)$")
 NEEDED = ("band_other", "step_largest", "drift_vmid_pct", "v_trip_lo", "v_trip_hi", "v_lock_slow", "v_lock_fast",
           "hold_margin_mv", "usable_top_mhz", "usable_bottom_mhz")
 
 
 def read_log(path):
     """name -> value from a hold bench's `name = value` lines, and its run time in seconds (None
-    where the log has none); a garbled number or a missing figure fails."""
+    where the log has none). A log that ends in the bench's own failure gives its reason under
+    "failed" with the figures printed before it; a garbled number, or a missing figure in a log
+    with no failure, fails."""
     found = {}
     seconds = None
     for line in Path(path).read_text().splitlines():
@@ -30,11 +33,15 @@ def read_log(path):
                 raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
         elif TIME.match(line.strip()):
             seconds = int(TIME.match(line.strip()).group(1))
+        elif FAILED.match(line.strip()):
+            found["failed"] = FAILED.match(line.strip()).group(1)
     missing = [name for name in NEEDED if name not in found]
-    if missing:
+    if missing and "failed" not in found:
         raise ValueError(f"{path}: no {', '.join(missing)}")
-    band = found["band_other"]
-    if band != int(band) or not 0 <= band < BANDS:
+    if "failed" in found and not missing:
+        raise ValueError(f"{path}: every figure and a failure")
+    band = found.get("band_other")
+    if band is not None and (band != int(band) or not 0 <= band < BANDS):
         raise ValueError(f"{path}: band {band:g} is no band")
     return found, seconds
 
@@ -44,18 +51,31 @@ def signed(value, sign=""):
 
 
 def row(corner, log):
-    return (f"| {corner} | {int(log['band_other'])} | {signed(100 * (log['step_largest'] - 1))} % | "
-            f"{signed(log['drift_vmid_pct'], '+')} % | {log['v_trip_lo']:.3f} to {log['v_trip_hi']:.3f} V | "
-            f"{log['v_lock_slow']:.3f} V | {log['v_lock_fast']:.3f} V | "
-            f"{signed(log['hold_margin_mv'])} | {log['usable_top_mhz']:.1f} | {log['usable_bottom_mhz']:.1f} |")
+    """One corner's row; a figure that a failed bench did not print reads as a dash."""
+    def shown(name, text):
+        return text(log[name]) if name in log else "—"
+
+    trips = f"{log['v_trip_lo']:.3f} to {log['v_trip_hi']:.3f} V" if {"v_trip_lo", "v_trip_hi"} <= set(log) else "—"
+    cells = [corner, shown("band_other", lambda v: str(int(v))),
+             shown("step_largest", lambda v: f"{signed(100 * (v - 1))} %"),
+             shown("drift_vmid_pct", lambda v: f"{signed(v, '+')} %"), trips,
+             shown("v_lock_slow", lambda v: f"{v:.3f} V"), shown("v_lock_fast", lambda v: f"{v:.3f} V"),
+             shown("hold_margin_mv", signed), shown("usable_top_mhz", lambda v: f"{v:.1f}"),
+             shown("usable_bottom_mhz", lambda v: f"{v:.1f}")]
+    return "| " + " | ".join(cells) + " |"
 
 
 def table(logs):
-    """logs: (corner, read log) pairs in the table's order."""
+    """logs: (corner, read log) pairs in the table's order; each corner whose bench failed is listed
+    below the table with its reason."""
     head = ["| corner | band searched at the other end | largest step | drift of that band at Vmid | "
             "vmon's trip points | lock point, slow landing | lock point, fast landing | hold_margin_mv | usable_top_mhz | usable_bottom_mhz |",
             "|---|---|---|---|---|---|---|---|---|---|"]
-    return "\n".join(head + [row(corner, log) for corner, log in logs]) + "\n"
+    failed = [f"- {corner}: the bench failed: {log['failed']}." for corner, log in logs if "failed" in log]
+    text = "\n".join(head + [row(corner, log) for corner, log in logs]) + "\n"
+    if failed:
+        text += "\nNo figure is given where a bench failed before printing it:\n\n" + "\n".join(failed) + "\n"
+    return text
 
 
 def times(seconds, jobs):
