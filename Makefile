@@ -8,7 +8,7 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole acquire \
-        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet tuning-plot drift hold20 wires3 divider-range
+        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet jitter-table tuning-plot drift hold20 wires3 divider-range
 
 # main job
 lock: extracted
@@ -182,3 +182,8 @@ datasheet:
 	$(PYTHON) tools/results.py signoff/cp.toml build/signoff/cp/spec/values.csv doc/datasheet.md --name "cp rows" --run "$(RUN)"
 	$(PYTHON) tools/results.py signoff/crossings.toml build/signoff/crossings/spec/values.csv doc/datasheet.md --name "crossings rows" --run "$(RUN)"
 	$(PYTHON) tools/results.py signoff/pll.toml build/signoff/pll/spec/values.csv README.md --name "results" --summary --run "$(RUN)"
+	$(PYTHON) tools/jitter.py build/signoff/pll build/signoff/crossings doc/datasheet.md --run "$(RUN)"
+
+# jitter by source at every corner and crossing from the model bench's logs, with the figure of merit at tt
+jitter-table:
+	$(PYTHON) tools/jitter.py build/signoff/pll build/signoff/crossings doc/datasheet.md --run "$(RUN)"

@@ -224,19 +224,16 @@ pump's share includes its idle buffer, whose output pull-up carries twice Icp an
 
 Random jitter and phase noise are estimates from device noise: .noise of each block at its bias
 points and the ring's impulse sensitivity, shaped by the loop's transfer functions at the corner
-(model bench, CI run of f870ef1). They are not figures of a transient.
+(model bench). They are not figures of a transient. The table gives each source's share at every
+corner and crossing, and below it the jitter-power figure of merit at tt from the total and the
+row power.
 
-| source, ps rms over 10 kHz to 10 MHz | tt | ss | ff |
-|---|---|---|---|
-| ring (vco_stage) | 8.54 | 9.23 | 11.44 |
-| control path (vco_vi, as tail modulation) | 3.49 | 3.86 | 3.01 |
-| control path through the pump's reference | 0.11 | 0.18 | 0.19 |
-| pump | 0.92 | 1.20 | 0.61 |
-| filter resistor | 1.59 | 1.81 | 1.28 |
-| divider and retimer | 0.16 | 0.18 | 0.15 |
-| total (rss) | 9.40 | 10.24 | 11.91 |
+<!-- jitter by source -->
+The table is written by `make jitter-table` from a whole run of signoff/pll.toml and signoff/crossings.toml.
+<!-- end jitter by source -->
 
-The budget's shares at tt (ring 9 ps, control path 4 ps, pump and R 2 ps, retimer 1 ps) are met.
+The budget's shares at tt (ring 9 ps, control path 4 ps, pump and R 2 ps, retimer 1 ps) were met
+in the CI run of f870ef1.
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
