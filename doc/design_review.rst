@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit (DR1-DR12), again on paper (S1-S4), after the first closed
 loop (L1-L10), after its revision (V1-V5) and after the first release (R1-R13, with W1-W4 on the
 plan's answer to them). The idle buffer's new bias was reviewed on paper against the requirements
-and the plan before it was built (C1-C11). Each case below has the fix that was built, or the
+and the plan before it was built (C1-C11), and the temperature compensation of the ring's control
+current likewise (H1-H7). Each case below has the fix that was built, or the
 reason for none, and the test or run that shows where it stands. Severity is high where the case
 stops the PLL from locking or calibrating at some corner, medium where a row or a figure would be
 wrong without it, and low for documentation and code structure. Figures stand once, in the README
@@ -436,3 +437,49 @@ the runs.
      - medium
      - layout/cp.py redraws cp_core's two units and cp_ugb
      - signoff/cp.toml, as C8. Met
+
+   * - H1
+     - a fixed current x taken from the control current g is an offset: the tail current and the
+       pump's reference reach zero inside vmon's window, or the ring stalls
+     - high
+     - the bias-derived sink was tried (doc/attempts/temperature-hold.md, attempt 2) and dropped; the
+       threshold replica of attempt 3 tracks g's own resistor and native
+     - vco bench at 0.5 V in every band at tt, ss, ff on each attempt (attempt 2: no /32 period in
+       bands 0-2 at ss); startup bench at ss_cold. Open with the ring
+   * - H2
+     - the pump's current range widens with x
+     - medium
+     - none built; attempt 3 keeps Icp·Kv and takes Icp down to 17 uA at vlo at ss
+     - vco bench iref_vlo_ua on attempt 3 (1.71 uA at ss, so Icp 17 uA); pfdcp not run on it. Open
+   * - H3
+     - jitter at ff 125 C 1.71 V is at its limit, and x raises the control path's share
+     - high
+     - x filtered by 2 us in attempts 2 and 3; the control path still rose to 6.5 ps on attempt 3
+     - model bench at ff_hot_low: 15.00 ps on the committed blocks (row jitter_hot, met at the
+       limit), 16.3 ps on attempt 3, 14.06 and 13.31 ps with narrower loads (attempt 1). Open
+   * - H4
+     - the hold bench's worst landing took half the largest step geometrically, where the search
+       keeps the nearer of two linear counts and rounds by one count
+     - medium
+     - landing at 640 MHz (1 +- (s - 1)/(s + 1)) +- one count (benches/hold.py)
+     - tests/test_hold.py (both sides, a garbled step). Met
+   * - H5
+     - the search runs only at the ends, but a die calibrated at 27 C meets about half the drift
+       each way and the drift can bow
+     - medium
+     - none yet
+     - not run. Open
+   * - H6
+     - a bias-derived x goes as 1/R squared and g as 1/R, so the resistor corner flips the worst case;
+       the ff rows run only at 1.89 V
+     - high
+     - attempt 3's replica goes as 1/R like g; make hold20 runs ff and ss at 1.71 and 1.89 V
+     - scratch decks at tt with R high and low: attempt 2 +5.9 and -9.4 %, attempt 3 +0.8 and
+       -2.7 % at Vmid; doc/crossings.md, hold over temperature. Open with the ring
+   * - H7
+     - an unsigned margin passes a lock point outside the window, and a target beyond the curve has
+       no lock point
+     - medium
+     - signed margin min(v - vlo, vhi - v); a target beyond the measured curve by more than one
+       interval fails the bench
+     - tests/test_hold.py. Met

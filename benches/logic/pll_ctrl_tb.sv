@@ -15,6 +15,9 @@ module pll_ctrl_tb;
   localparam int COUNT_MARGIN       = 4;
   localparam real F_TARGET          = 640e6;
 
+  // a ramp across -40 to 125 C, slow against the loop (crossover near 1 MHz)
+  localparam int FULL_RANGE_RAMP_CYCLES = 8000;
+
   logic       clk_ref = 1'b0;
   logic       rst_n;
   logic [3:0] reg_addr = ADDR_STATUS;
@@ -101,7 +104,17 @@ module pll_ctrl_tb;
   string case_name;
   real   t_release;
   int    failures = 0;
+  int    misses = 0;
   int    cases = 0;
+
+  // cases expected to miss, each with its reason; the ring, not the logic, is short there
+  function automatic string listed_miss(string name);
+    if (name == "warm_up_full_range_ss")
+      return "ring short, band 7 at 580.5 MHz at Vmid at -40 C and hold_margin -48.9 mV at ss_hot_1v71 on the hold bench";
+    if (name == "cool_down_full_range_ss")
+      return "ring short, hold_margin -195.8 mV at ss_cold_1v71 on the hold bench";
+    return "";
+  endfunction
 
   task automatic begin_case(string name, int corner);
     case_name = name;
@@ -119,9 +132,19 @@ module pll_ctrl_tb;
   endtask
 
   task automatic end_case(bit pass, string detail);
+    string reason;
+    reason = listed_miss(case_name);
     cases++;
-    if (!pass) failures++;
-    $display("case %s: %s (%s)", case_name, pass ? "pass" : "FAIL", detail);
+    if (reason == "") begin
+      if (!pass) failures++;
+      $display("case %s: %s (%s)", case_name, pass ? "pass" : "FAIL", detail);
+    end else if (!pass) begin
+      misses++;
+      $display("case %s: miss (listed: %s; %s)", case_name, reason, detail);
+    end else begin
+      failures++;
+      $display("case %s: FAIL (listed as a miss but passed, so the list must be updated; %s)", case_name, detail);
+    end
   endtask
 
   function automatic real us();
@@ -528,6 +551,46 @@ module pll_ctrl_tb;
                              first_band, detail, searches));
   endtask
 
+  // the ring's drift over -40 to 125 C, the hold bench's drift_vmid_pct (make hold20 at 80a614b,
+  // schematic, pump extracted): the band searched at one end, its f at Vmid at the other over its f at
+  // the first, less 1. The plant scales every band and every vctrl by one factor, while the hold
+  // bench measures the searched band at Vmid alone, and the cases inherit that approximation.
+  localparam real SS_WARMING_PCT = 27.046;   // ss_hot_1v71, searched at -40 C
+  localparam real SS_COOLING_PCT = -23.0033;  // ss_cold_1v71, searched at 125 C
+  localparam real FF_WARMING_PCT = 5.00469;   // ff_hot_1v89, searched at -40 C
+  localparam real FF_COOLING_PCT = -4.7777;   // ff_cold_1v89, searched at 125 C
+
+  // one calibration with the ring at start_scale, then a ramp to end_scale: lock holds throughout,
+  // with no second search
+  task automatic case_full_range(string name, int corner, real start_scale, real end_scale);
+    logic [7:0] bands_ok;
+    int expected, first_band;
+    bit seen, pass;
+    real v_start;
+    string detail;
+    begin_case(name, corner);
+    plant.ring_scale = start_scale;
+    expected_band(expected, bands_ok);
+    first_lock("no first lock", seen);
+    if (!seen) return;
+    run_us(30.0);
+    first_band = band;
+    v_start = plant.vctrl;
+    plant.advance();
+    plant.scale_end = end_scale;
+    plant.scale_rate = (end_scale - start_scale) / (FULL_RANGE_RAMP_CYCLES * 50e-9);
+    while (plant.scale_rate != 0.0) @(posedge clk_ref);
+    run_us(30.0);
+    check_lock(bands_ok, 2000, pass, detail);
+    pass = pass && lock_falls == 0 && searches == 1;
+    if (lock_falls > 0)
+      detail = $sformatf("first loss of lock at vctrl %.3f V with vlo = %b, vhi = %b; %s", vctrl_at_fall,
+                         vlo_at_fall, vhi_at_fall, detail);
+    end_case(pass, $sformatf("ring %+.2f %% over %0d cycles from band %0d (by the search rule %0d) at vctrl %.3f V: %0d loss of lock, %0d search, cal_fail %b; %s",
+                             100.0 * (end_scale / start_scale - 1.0), FULL_RANGE_RAMP_CYCLES, first_band, expected,
+                             v_start, lock_falls, searches, cal_fail, detail));
+  endtask
+
   // a loop railed before its first lock is left alone for the whole acquisition time; the ring
   // slows on entering TRACK so that the picked band stays 10 % short of 640 MHz at the rail, and
   // then no band reaches 640 MHz at vmid: band 7, kept with cal_fail, settles past vhi and is
@@ -688,14 +751,23 @@ module pll_ctrl_tb;
       end_case(1'b0, "locked held after one slipped cycle");
   endtask
 
-  // the divider's first stage skips above drop_hz
+  // the slowest band above 640 MHz at vmid, at the plant's corner
+  function automatic real first_band_above_hz();
+    for (int b = 0; b < 8; b++)
+      if (plant.band_hz(b, plant.vmid()) > F_TARGET)
+        return plant.band_hz(b, plant.vmid());
+    $fatal(1, "no band of the plant runs above 640 MHz at vmid");
+  endfunction
+
+  // the divider's first stage skips above drop_hz; at drop_hz 0 the skip point lies midway between
+  // 640 MHz and the slowest band above it, so that it falls inside the search whatever the tables
   task automatic case_divider_drops(string name, int corner, real drop_hz, bit expect_lock);
     logic [7:0] bands_ok;
     int expected;
     bit seen, pass;
     string detail;
     begin_case(name, corner);
-    plant.drop_above_hz = drop_hz;
+    plant.drop_above_hz = drop_hz > 0.0 ? drop_hz : 0.5 * (F_TARGET + first_band_above_hz());
     expected_band(expected, bands_ok);
     if (expect_lock) begin
       wait_lock(2 * SEARCH_CYCLES, seen);
@@ -705,13 +777,13 @@ module pll_ctrl_tb;
       end
       check_lock(bands_ok, 1000, pass, detail);
       pass = pass && expected >= 0 && searches == 1;
-      end_case(pass, $sformatf("skips above %.0f MHz: %s", drop_hz * 1e-6, detail));
+      end_case(pass, $sformatf("skips above %.0f MHz: %s", plant.drop_above_hz * 1e-6, detail));
     end else begin
       wait_fail(3 * SEARCH_CYCLES, seen);
       repeat (4) @(posedge clk_ref);
       pass = seen && expected < 0 && cal_done === 1'b0 && searches == 2;
       end_case(pass, $sformatf("skips above %.0f MHz: count not above the band below, cal_fail %b after %0d searches, band %0d",
-                               drop_hz * 1e-6, cal_fail, searches, band));
+                               plant.drop_above_hz * 1e-6, cal_fail, searches, band));
     end
   endtask
 
@@ -816,6 +888,14 @@ module pll_ctrl_tb;
     if (wanted("warm_up_ss")) case_drift("warm_up_ss", 1, "vhi", 0.03, 600.0);
     if (wanted("cool_down_ss")) case_drift("cool_down_ss", 1, "vlo", 0.03, 600.0);
     if (wanted("warm_up_ff")) case_drift("warm_up_ff", 2, "vhi", -0.03, 600.0);
+    if (wanted("warm_up_full_range_ss"))
+      case_full_range("warm_up_full_range_ss", 1, 1.0 / (1.0 + SS_WARMING_PCT / 100.0), 1.0);
+    if (wanted("cool_down_full_range_ss"))
+      case_full_range("cool_down_full_range_ss", 1, 1.0, 1.0 + SS_COOLING_PCT / 100.0);
+    if (wanted("warm_up_full_range_ff"))
+      case_full_range("warm_up_full_range_ff", 2, 1.0, 1.0 + FF_WARMING_PCT / 100.0);
+    if (wanted("cool_down_full_range_ff"))
+      case_full_range("cool_down_full_range_ff", 2, 1.0 / (1.0 + FF_COOLING_PCT / 100.0), 1.0);
     if (wanted("rail_before_first_lock")) case_rail_before_lock();
     if (wanted("deep_first_dn")) case_deep_first_dn();
     if (wanted("vhi_stuck_tt")) case_stuck_flag(0, "vhi");
@@ -829,11 +909,12 @@ module pll_ctrl_tb;
     if (wanted("frequency_error_5.0_pct")) case_frequency_error(5.0);
     if (wanted("single_slip")) case_single_slip();
     if (wanted("divider_skips_above_search_ff")) case_divider_drops("divider_skips_above_search_ff", 2, 1.1e9, 1'b1);
-    if (wanted("divider_skips_in_search")) case_divider_drops("divider_skips_in_search", 0, 650e6, 1'b0);
+    if (wanted("divider_skips_in_search")) case_divider_drops("divider_skips_in_search", 0, 0.0, 1'b0);
     if (wanted("rst_n_mid_search")) case_reset_mid_search();
     if (wanted("force_band")) case_force_band();
     if (wanted("auto_recal_off")) case_no_auto_recal();
     $display("failures = %0d", failures);
+    $display("misses = %0d", misses);
     $display("cases = %0d", cases);
     $finish;
   end

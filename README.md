@@ -108,11 +108,17 @@ On a fresh machine two commands do all set-up:
 
 The project needs the sign-off command `signoff` (installed on the project's machines; `signoff
 help`). It judges every locked row from the project's benches (signoff/pll.toml), the drawn pump's
-DRC, LVS and row cp_offset (signoff/cp.toml), and the project's own rows at the crossings
-(signoff/crossings.toml); the project writes no check of its own for what it judges. Its last line
-is the verdict, and only **SIGNOFF PASS** is signed off. `make test` runs it with the release bars,
-under which nothing may stand open; `make test RELEASE=` runs it plain, where SIGNOFF OPEN means
-that everything that failed is listed in signoff/pending, which CI prints on every run.
+DRC, LVS and row cp_offset (signoff/cp.toml), the project's own rows at the crossings
+(signoff/crossings.toml, with random jitter at ss −40 °C 1.71 V and ff 125 °C 1.71 V), and the
+project's rows on temperature (signoff/temperature.toml: one band search at either end of −40 to
+125 °C holds lock at the other end, and the bands reach 8 % of drift where the product runs); the
+project writes no check of its own for what it judges. Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off. `make test` runs it with the release bars, under which nothing may
+stand open, on every configuration with no row in signoff/pending, and plain on the others, where
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints on
+every run. signoff/temperature.toml ends SIGNOFF OPEN: its row hold_margin is missed at ss, where
+the searched band runs 23 to 27 % faster at 125 °C than at −40 °C at fixed vctrl, and met at ff
+(doc/attempts/temperature-hold.md records three designs that were tried).
 
 ## Make targets
 
@@ -122,6 +128,7 @@ that everything that failed is listed in signoff/pending, which CI prints on eve
 | `make cp` | the drawn pump's own bench |
 | `make divider-range` | the lowest and highest input the divider divides by 32 (bench divider_range) |
 | `make drift` | every band at vmon's thresholds and Vmid at −40 and 125 °C, and the drift table of doc/crossings.md |
+| `make hold20` | the hold bench at tt, ss, ff, sf and fs, −40 and 125 °C, 1.71 and 1.89 V (benches/hold20.toml), and the hold table of doc/crossings.md |
 | `make wires3` | the vco, shaper, divider and pfdcp benches at ss and ff with the high-speed path's wire loads three times (doc/crossings.md) |
 | `make loop-whole` | the loop bench's settling run on the whole transistor deck (bench loop_whole; results in doc/loop_whole.md) |
 | `make acquire` | acquisition on the loop bench's settling deck from vmon's trip points, the worst landings and ±5 %, beside the model (bench acquire; CORNER=tt, ss or ff), and doc/plots/acquire_CORNER.png |
@@ -195,14 +202,14 @@ idle_hold at tt, ss and ff.
 | folder | what |
 |---|---|
 | spice/ | one block a file; parents cp, vco, divider, pll wire the leaves |
-| benches/ | ngspice decks and the command benches (vco.py, loop.py, tuning.py, drift.py, flow); drift.toml, the drift bench at both ends of the temperature range |
+| benches/ | ngspice decks and the command benches (vco.py, loop.py, tuning.py, drift.py, hold.py, flow); drift.toml and hold20.toml, the drift and hold benches outside CI |
 | benches/behavioural/ | stand-ins: the settling run's oscillator path (osc_fit, pll_settle) and the first closed loop's blocks |
 | benches/logic/ | the logic's testbench, plant, reset test and band-table generator |
 | rtl/ | the control logic (pll_ctrl.sv; register addresses in pll_ctrl_pkg.sv) |
 | flow/ | the logic's OpenROAD flow: config.mk, constraint.sdc |
 | model/ | the phase-domain model, its block measurements, figures, ngspice runs and waveform measurements |
 | layout/ | the drawn pump's leaves (cp.py, klayout.db) and the merge of their extracted fingers (fingers.py) |
-| tools/ | the generators of the results tables (results.py) and the drift table (drift.py), and the wire-load scaling of make wires3 (wires.py) |
+| tools/ | the generators of the results tables (results.py), the drift table (drift.py) and the hold table (hold.py), and the wire-load scaling of make wires3 (wires.py) |
 | tests/ | pytest; tests/cases/ holds inputs the project wrote, tests/faults/ the planted faults |
-| signoff/ | the configurations (pll, crossings, cp), the locked limits, the pending list |
+| signoff/ | the configurations (pll, crossings, temperature, cp), the locked limits, the pending list |
 | doc/ | datasheet, blocks, design review, crossings, failures, attempts, timing, plots |

@@ -1157,3 +1157,36 @@ flow/constraint.sdc as they stood before each fix.
   opposite: the loop bench's first op at ff (rpre = 10 kohm) failed every stepping, and its
   pseudo-transient fallback ran for over 20 minutes in a CI run (commit faadf78), while the same
   deck without the shunt converged by source stepping in 31 s. The shunt is gone; the guard stays.
+
+## Design failures: the ring over temperature (schematic, ngspice)
+
+Trials of doc/attempts/temperature-hold.md; none of these circuits is in the blocks.
+
+### Narrow diode loads stop the ring at high current
+- Symptom: with the loads at 6 µm or less, band 7 does not start within 45 ns at ss −40 °C 1.71 V
+  (startup bench); at 7.5 µm band 7 stops above 1.07 V there once vco_vi gives it more current.
+- Cause: the larger overdrive pulls the outputs' common mode to about 0.8 V, the tails drop to
+  about 50 mV and the DC point of the ring is no longer unstable; a large kick still oscillates.
+- Fix: none kept; 15 µm loads start in every band.
+
+### A bias-derived sink compensates one resistor corner only
+- Symptom: 14 copies of the constant-gm unit sunk from ntail took tt's drift at Vmid to +0.4 %,
+  but +5.9 % with R high and −9.4 % with R low.
+- Cause: the copy goes as 1/(µ·R²), the control current as 1/R.
+- Fix: the threshold replica (attempt 3), whose every term goes as 1/R_vi.
+
+### A ring that holds its speed cold outruns the divider at ss −40 °C
+- Symptom: with attempt 3, bands 4 and 5 give no /32 edge above about 1.17 V at ss −40 °C 1.71 V,
+  so the model and hold benches fail there.
+- Cause: the ring no longer slows when cold, and the first divide-by-2 stage's limit there is near
+  0.9 GHz.
+- Fix: open: a faster first stage, or the top bands' range lowered.
+
+### Band 0 reached above 640 / 1.08 MHz at ff 125 °C 1.89 V
+- Symptom: usable_bottom 593.2 MHz at ff 125 °C 1.89 V, R and C low (row at most 593 MHz; hold
+  bench, CI run of 7415708).
+- Cause: the always-on tail of 24 units had been sized for 640 MHz below Vmid in band 0 at ff
+  −40 °C 1.89 V, and the ring runs faster hot for the same current.
+- Fix: the always-on tail at 23 units, so every band runs one unit of current lower: 580.2 MHz
+  there (make hold20 at 80a614b, ff_hot_1v89), with usable_top 716.4 MHz at ss −40 °C 1.71 V
+  (720.9 before).
