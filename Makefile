@@ -181,9 +181,17 @@ datasheet:
 	$(PYTHON) tools/results.py signoff/pll.toml build/signoff/pll/spec/values.csv doc/datasheet.md --name "pll rows" --run "$(RUN)"
 	$(PYTHON) tools/results.py signoff/cp.toml build/signoff/cp/spec/values.csv doc/datasheet.md --name "cp rows" --run "$(RUN)"
 	$(PYTHON) tools/results.py signoff/crossings.toml build/signoff/crossings/spec/values.csv doc/datasheet.md --name "crossings rows" --run "$(RUN)"
+	$(PYTHON) tools/results.py signoff/temperature.toml build/signoff/temperature/spec/values.csv doc/datasheet.md --name "temperature rows" --run "$(RUN)"
 	$(PYTHON) tools/results.py signoff/pll.toml build/signoff/pll/spec/values.csv README.md --name "results" --summary --run "$(RUN)"
-	$(PYTHON) tools/jitter.py build/signoff/pll build/signoff/crossings doc/datasheet.md --run "$(RUN)"
 
-# jitter by source at every corner and crossing from the model bench's logs, with the figure of merit at tt
-jitter-table:
-	$(PYTHON) tools/jitter.py build/signoff/pll build/signoff/crossings doc/datasheet.md --run "$(RUN)"
+# jitter by source at every corner and crossing, with the figure of merit at tt: tt, ss and ff and the
+# power from a whole run of signoff/pll.toml (build/signoff/pll), the four crossings from the model
+# bench run here at each, since signoff/crossings.toml runs it only where a row reads it; outside CI
+CROSSINGS = ss_cold ff_hot_low ss_hot_lowrc ff_cold_highrc
+jitter-table: extracted
+	rm -rf build/jitter; mkdir -p build/jitter/crossings/spec/model
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml model --corner $$corner --out build/jitter/$$corner > build/jitter/$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(CROSSINGS); do cp -r build/jitter/$$corner/spec/model/$$corner build/jitter/crossings/spec/model/ || exit 1; done
+	$(PYTHON) tools/jitter.py build/signoff/pll build/jitter/crossings doc/datasheet.md --run "$(RUN)"

@@ -23,6 +23,8 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-22, commit 08553a9, with the release bars, same machine | 1491 s | 108.9 min | 808 s | 671 s |
 | 2026-12-22, commit f870ef1, with the release bars, same machine | 775 s | 84.2 min | 644 s | 119 s |
 | 2026-12-22, commit 97bf490, with the release bars, same machine | 759 s | 81.9 min | 630 s | 118 s |
+| 2026-12-22, commit 7415708, with the release bars, same machine | failed after 1102 s | | | |
+| 2026-12-22, commit e7e6461, with the release bars (temperature plain), same machine | 1151 s | 130.4 min | 1012 s | 127 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -73,6 +75,14 @@ ss. The thirteenth run (f870ef1) took 775 s and 84.2 CPU-minutes (user 82 min 59
 and the model at the crossings' configuration, which no row reads there and CI does not run. The
 fourteenth (97bf490) differs from it in the logic testbench's shared first-lock task, the drift
 bench and documents; it took 759 s and 81.9 CPU-minutes (user 80 min 48 s, system 1 min 8 s).
+
+The fifteenth run (7415708) failed: the locked limits had gained five rows that signoff/pll.toml
+still held, and the temperature configuration had no pending row. The sixteenth (e7e6461) adds the
+hold bench at the four corners of signoff/temperature.toml (827 s of spec check, side by side with
+pll's 1012 s), the model bench at ss_cold and ff_hot_low in signoff/crossings.toml (rows jitter_cold
+and jitter_hot) and four logic cases; it took 1151 s and 130.4 CPU-minutes (user 128 min 47 s,
+system 1 min 34 s), SIGNOFF PASS on pll, cp and crossings with the release bars and SIGNOFF OPEN on
+temperature.
 
 Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, schematic with the pump
 as extracted, CPU seconds from /usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
