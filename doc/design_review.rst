@@ -455,8 +455,9 @@ the runs.
      - jitter at ff 125 C 1.71 V is at its limit, and x raises the control path's share
      - high
      - x filtered by 2 us in attempts 2 and 3; the control path still rose to 6.5 ps on attempt 3
-     - model bench at ff_hot_low: 15.00 ps on the committed blocks (row jitter_hot, met at the
-       limit), 16.3 ps on attempt 3, 14.06 and 13.31 ps with narrower loads (attempt 1). Open
+     - model bench at ff_hot_low: 14.95 ps on the blocks of e7e6461 (CI run, row jitter_hot, met
+       by 0.05 ps; 15.00 ps before the always-on tail went to 23 units), 16.3 ps on attempt 3, 14.06
+       and 13.31 ps with narrower loads (attempt 1). Open
    * - H4
      - the hold bench's worst landing took half the largest step geometrically, where the search
        keeps the nearer of two linear counts and rounds by one count

@@ -131,6 +131,7 @@ the searched band runs 23 to 27 % faster at 125 °C than at −40 °C at fixed v
 | `make cp` | the drawn pump's own bench |
 | `make divider-range` | the lowest and highest input the divider divides by 32 (bench divider_range) |
 | `make drift` | every band at vmon's thresholds and Vmid at −40 and 125 °C, and the drift table of doc/crossings.md |
+| `make jitter-table` | the model bench at the four crossings, and the datasheet's jitter by source at every corner and crossing with the figure of merit at tt, from them and the last whole run of signoff/pll.toml (RUN names the runs) |
 | `make hold20` | the hold bench at tt, ss, ff, sf and fs, −40 and 125 °C, 1.71 and 1.89 V (benches/hold20.toml), and the hold table of doc/crossings.md |
 | `make wires3` | the vco, shaper, divider and pfdcp benches at ss and ff with the high-speed path's wire loads three times (doc/crossings.md) |
 | `make loop-whole` | the loop bench's settling run on the whole transistor deck (bench loop_whole; results in doc/loop_whole.md) |

@@ -723,6 +723,14 @@ pump's law from the pfdcp bench, for the notes after it.
   vhi_stuck and vlo_stuck at tt, ss and ff; the old logic fails vhi_stuck_tt with 9 searches in
   1.46 ms.
 
+### A divider skip fixed at 650 MHz fell outside the search
+- Symptom: after the band tables were regenerated on the 23-unit ring (8c1eafe), case
+  divider_skips_in_search ended with band 2 and cal_fail 0 after one search.
+- Cause: the case made the divider skip above a fixed 650 MHz, and band 2 at Vmid at tt now runs
+  647.1 MHz, so no count in the search was halved.
+- Fix: the skip point lies midway between 640 MHz and the slowest band above it at Vmid, from the
+  plant's own curves (644 MHz on these tables): cal_fail 1 after 2 searches, band 1.
+
 ## Design failures: the phase-domain model and its bench
 
 Each entry: symptom, cause, fix. Figures are from the model bench (`signoff sim signoff/pll.toml

@@ -6,7 +6,7 @@ usable_bottom in signoff/temperature.toml), and random jitter must stay within 1
 the crossings (rows jitter_fast, jitter_cold and jitter_hot). On the blocks as committed the ring
 runs 17 to 24 % faster at 125 °C than at −40 °C at fixed vctrl (the drift table in
 doc/crossings.md), so the hold rows are missed at ss, and jitter at ff 125 °C 1.71 V sits at the
-limit. Three designs were tried. None of them is in the blocks: each missed rows that the
+limit (15.00 ps on the CI record of those blocks, 14.95 ps in the CI run of e7e6461). Three designs were tried. None of them is in the blocks: each missed rows that the
 committed blocks meet, and the last one needs more work than was done on it.
 
 Figures are from ngspice on the schematic. "Scratch deck" means the ring with vco_vi alone, band 3,
