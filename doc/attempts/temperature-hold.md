@@ -49,6 +49,20 @@ corner once vco_vi is changed as in attempt 2. At 7.5 µm the model bench gave 9
 at tt, ss and ff and 8.54 ps at ss −40 °C 1.71 V, with crossover and phase margin met. The drift
 alone is still 2 to 4 times the aim of ±4 %.
 
+The 7.5 / 3.25 µm loads were tried again alone on the 23-unit tail (commit 363534d's blocks
+otherwise; signoff sim at one corner each, schematic, pump extracted): band rows met at tt, ss and
+ff (band_low 376.8 / 337.5 / 456.7 MHz, band_high 1285.8 / 986.6 / 1659.9 MHz, overlap at least
+76.6 %), duty met (46.01 % at ss, 3σ of 30 samples), start at ss_cold 9.84 ns from DC and 43.5 ns
+after en, and jitter 13.85 ps at ff 125 °C 1.71 V; but on the hold bench at ss −40 °C 1.71 V band 7
+gave no reading 50 mV below vhi (1.04 V), so usable_top had no figure there.
+
+Loads of 15 / 6.5 µm on the same blocks made the ring faster for its current: hold_margin at ss
+−40 °C 1.71 V rose to −74.0 mV (−195.8 on the blocks) and usable_top there to 837.3 MHz, but
+usable_bottom at ff 125 °C 1.89 V rose to 641.3 MHz (at most 593) and jitter at ff 125 °C 1.71 V
+to 15.14 ps, since the ring then runs less current for 640 MHz. Duty (46.95 % at ss), the band rows
+at ss, start at ss_cold and the model bench's rows at tt were met. Taking the bands back down needs
+fewer tail units, which lowers the current further, so the loads stay at 30 / 13 µm.
+
 ## Attempt 2: a copy of the constant-gm current taken from the tail diode
 
 With the loads at 7.5 µm, vco_vi's native at 4 of its 14 fingers (higher current density, so its
