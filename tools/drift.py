@@ -2,30 +2,21 @@
 written into a document between its two marker lines."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import write_between  # noqa: E402
+from results import bench_figures, write_between  # noqa: E402
 
 F_TARGET_MHZ = 640.0
 BANDS = 8
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 ENDS = (("cold", "−40 °C"), ("hot", "125 °C"))
 
 
 def read_log(path):
     """name -> value from a drift bench's `name = value` lines; a garbled number or a log without its
     thresholds and band fails."""
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
+    found = dict(bench_figures(path))
     missing = [name for name in ("v_vlo", "v_vmid", "v_vhi", "band_vmid") if name not in found]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")

@@ -7,10 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import write_between  # noqa: E402
+from results import bench_figures, write_between  # noqa: E402
 
 BANDS = 8
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 TIME = re.compile(r"^# hold bench: (\d+) s\s*$")
 FAILED = re.compile(r"^hold bench failed: (.+)$")
 NEEDED = ("band_other", "step_largest", "drift_vmid_pct", "v_trip_lo", "v_trip_hi", "v_lock_slow", "v_lock_fast",
@@ -22,16 +21,10 @@ def read_log(path):
     where the log has none). A log that ends in the bench's own failure gives its reason under
     "failed" with the figures printed before it; a garbled number, or a missing figure in a log
     with no failure, fails."""
-    found = {}
+    found = dict(bench_figures(path))
     seconds = None
     for line in Path(path).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
-        elif TIME.match(line.strip()):
+        if TIME.match(line.strip()):
             seconds = int(TIME.match(line.strip()).group(1))
         elif FAILED.match(line.strip()):
             found["failed"] = FAILED.match(line.strip()).group(1)

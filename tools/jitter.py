@@ -4,12 +4,11 @@ marker lines."""
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import read_values, write_between  # noqa: E402
+from results import bench_figures, read_values, write_between  # noqa: E402
 
 MARKER = "jitter by source"
 SOURCES = (
@@ -24,24 +23,15 @@ TOTAL = ("total (rss)", "rj_ps")
 RUNS = (("pll", ("tt", "ss", "ff")), ("crossings", ("ss_cold", "ff_hot_low", "ss_hot_lowrc", "ff_cold_highrc")))
 POWER_ROW = "power"
 RSS_TOLERANCE = 0.01
-FIGURE = re.compile(r"^(rj_\w*)\s*=(.*)$")
 
 
 def read_log(path):
     """rj name -> ps from the model bench's `rj_... = value  $ note` lines; a missing line, a name
     printed twice, or a value that is not a positive number fails."""
     found = {}
-    for line in Path(path).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.group(1), match.group(2).split("$")[0].strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
+    for name, value in bench_figures(path, lambda name: name.startswith("rj_")):
         if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{path}: {line.strip()!r} is not a positive number")
+            raise ValueError(f"{path}: {name} = {value:g} is not a positive number")
         if name in found:
             raise ValueError(f"{path}: {name} printed twice")
         found[name] = value

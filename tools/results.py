@@ -129,6 +129,23 @@ def table(config, values_path):
     return "\n".join(lines) + "\n"
 
 
+BENCH_FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*(?:\$.*)?$")
+
+
+def bench_figures(path, wanted=lambda name: True):
+    """(name, value) pairs, in order, from a bench log's `name = value` lines, a `$ note` allowed
+    after the value; a wanted name whose value is not a number fails."""
+    pairs = []
+    for line in Path(path).read_text().splitlines():
+        match = BENCH_FIGURE.match(line.strip())
+        if match and wanted(match.group(1)):
+            try:
+                pairs.append((match.group(1), float(match.group(2))))
+            except ValueError:
+                raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
+    return pairs
+
+
 def write_between(document, name, text):
     """Replace what lies between `<!-- NAME -->` and `<!-- end NAME -->` in the document."""
     pattern = re.compile(rf"(<!-- {re.escape(name)} -->\n).*?(<!-- end {re.escape(name)} -->)", re.S)
