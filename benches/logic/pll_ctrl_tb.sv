@@ -494,6 +494,13 @@ module pll_ctrl_tb;
                              fall_cycles, cal_fail, ($realtime - t_stop) * 1e-3, searches));
   endtask
 
+  // the ring's scale moves from from_scale to to_scale over seconds, starting now
+  task automatic ramp_ring(real from_scale, real to_scale, real seconds);
+    plant.advance();
+    plant.scale_end = to_scale;
+    plant.scale_rate = (to_scale - from_scale) / seconds;
+  endtask
+
   // a drift of the ring walks the lock point to beyond_v past vmon's trip point at window_end
   // ("vhi" or "vlo"); past it lock is lost and a new search finds a band that holds, or, when no
   // band of the drifted ring is above 640 MHz at vmid, cal_fail rises after the retry with band 7
@@ -510,9 +517,7 @@ module pll_ctrl_tb;
     run_us(30.0);
     first_band = band;
     scale_end = scale_for(band, window_end == "vhi" ? trip_v("vhi") + beyond_v : trip_v("vlo") - beyond_v);
-    plant.advance();
-    plant.scale_end = scale_end;
-    plant.scale_rate = (scale_end - 1.0) / (ramp_us * 1e-6);
+    ramp_ring(1.0, scale_end, ramp_us * 1e-6);
     if (beyond_v < 0.0) begin
       while (plant.scale_rate != 0.0) @(posedge clk_ref);
       run_us(30.0);
@@ -576,9 +581,7 @@ module pll_ctrl_tb;
     run_us(30.0);
     first_band = band;
     v_start = plant.vctrl;
-    plant.advance();
-    plant.scale_end = end_scale;
-    plant.scale_rate = (end_scale - start_scale) / (FULL_RANGE_RAMP_CYCLES * 50e-9);
+    ramp_ring(start_scale, end_scale, FULL_RANGE_RAMP_CYCLES * 50e-9);
     while (plant.scale_rate != 0.0) @(posedge clk_ref);
     run_us(30.0);
     check_lock(bands_ok, 2000, pass, detail);
@@ -850,15 +853,11 @@ module pll_ctrl_tb;
     if (!seen) return;
     run_us(30.0);
     first_band = band;
-    plant.advance();
-    plant.scale_end = scale_for(band, trip_v("vhi") + 0.03);
-    plant.scale_rate = (plant.scale_end - 1.0) / 100e-6;
+    ramp_ring(1.0, scale_for(band, trip_v("vhi") + 0.03), 100e-6);
     wait_unlock(4000, seen);
     pass = seen;
     run_us(100.0);
-    plant.advance();
-    plant.scale_rate = (1.0 - plant.ring_scale) / 100e-6;
-    plant.scale_end = 1.0;
+    ramp_ring(plant.ring_scale, 1.0, 100e-6);
     wait_lock(4000, seen);
     pass = pass && seen && searches == 1 && band == first_band && lock_falls == 1;
     end_case(pass, $sformatf("lost at vctrl window end, stayed in band %0d, locked again %b, %0d search",
