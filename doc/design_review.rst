@@ -349,9 +349,12 @@ the runs.
      - high
      - usable coverage judged at vlo + 50 mV and vhi − 50 mV at the corners where each end is
        tightest, and the hold bench judges the worst landing
-     - not built here: rows usable_top_mhz and usable_bottom_mhz in the temperature configuration
-       and ring_top and ring_bottom in the oscillator's configuration come with the next two
-       changes (plan §8). Open
+     - rows usable_top and usable_bottom in signoff/temperature.toml (bench hold, schematic, pump
+       extracted): usable_top 716.4 and 848.6 MHz at ss −40 and 125 °C 1.71 V (at least 691),
+       usable_bottom 502.7 and 580.2 MHz at ff −40 and 125 °C 1.89 V (at most 593), CI run of
+       e7e6461; at least 716.4 and at most 580.2 MHz over the 20 corners of make hold20 at 80a614b
+       (doc/crossings.md). Met there. ring_top and ring_bottom in the oscillator's configuration
+       are not built (plan §8). Open
    * - W2
      - no single divclk edge gives the retime 150 ps at 680 MHz
      - high

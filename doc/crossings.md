@@ -256,7 +256,8 @@ No figure is given where a bench failed before printing it:
 - sf_cold_1v71: the bench failed: 706.90 MHz lies beyond the curve (244.73 to 697.85 MHz over 0.273 to 1.373 V) by more than one interval.
 <!-- end hold -->
 
-hold_margin_mv reaches 50 mV at ff 1.89 V alone (111.5 mV cold, 78.7 mV hot). Everywhere else a die
+In that run (schematic, pump extracted), hold_margin_mv reaches 50 mV at ff 1.89 V alone (111.5 mV
+cold, 78.7 mV hot). Everywhere else a die
 at one of its worst landings leaves vmon's window after the move to the other end, and the logic
 searches again: the searched band drifts by 7.8 to 27.0 % at tt, ss, sf and fs (4.8 to 10.2 % at
 ff), more than the band's span between vmon's trip points leaves beyond a landing. At sf −40 °C 1.71 V the slow landing's lock point lies above 1.373 V,

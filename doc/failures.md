@@ -725,7 +725,8 @@ pump's law from the pfdcp bench, for the notes after it.
 
 ### A divider skip fixed at 650 MHz fell outside the search
 - Symptom: after the band tables were regenerated on the 23-unit ring (8c1eafe), case
-  divider_skips_in_search ended with band 2 and cal_fail 0 after one search.
+  divider_skips_in_search of the logic testbench (RTL in Icarus) ended with band 2 and cal_fail 0
+  after one search.
 - Cause: the case made the divider skip above a fixed 650 MHz, and band 2 at Vmid at tt now runs
   647.1 MHz, so no count in the search was halved.
 - Fix: the skip point lies midway between 640 MHz and the slowest band above it at Vmid, from the
@@ -1189,6 +1190,17 @@ Trials of doc/attempts/temperature-hold.md; none of these circuits is in the blo
 - Cause: the ring no longer slows when cold, and the first divide-by-2 stage's limit there is near
   0.9 GHz.
 - Fix: open: a faster first stage, or the top bands' range lowered.
+
+### The search at ss −40 °C 1.71 V finds no band at 640 MHz
+- Symptom: on the hold bench at ss 125 °C 1.71 V (make hold20 at 80a614b, schematic), the search
+  run at −40 °C reads band 7 at 580.5 MHz at Vmid, so the logic keeps band 7 with cal_fail set
+  and auto_recal suspended; the loop still locks in band 7 above Vmid. The logic testbench's case
+  warm_up_full_range_ss (RTL in Icarus, on those figures) shows the same.
+- Cause: the top leg's (XL2) comment gave band 7 at 640 MHz at that corner, but the search judges
+  the band at Vmid, where it is 9 % short. The shaper's resize (about 2.5 %) and the 23-unit tail
+  (about 0.8 %) explain a small part; whether the leg was ever sized at Vmid was not traced. No
+  row judges the search at a crossing.
+- Fix: open (signoff/pending, search-ss-cold).
 
 ### Band 0 reached above 640 / 1.08 MHz at ff 125 °C 1.89 V
 - Symptom: usable_bottom 593.2 MHz at ff 125 °C 1.89 V, R and C low (row at most 593 MHz; hold
