@@ -610,6 +610,23 @@ def run(setup, measured, whole=False, every_start=False):
         plot_acquisitions(setup.folder, results, setup.corner, "acquire" if every_start else "loop")
 
 
+def inlock_only(setup, measured):
+    """The run started in lock on the model's band and preset, with its count and correction."""
+    band, curve, v640 = measured.bands.chosen, measured.oscillator, measured.v_lock
+    f_deck, vlock, inlock = started_in_lock(setup, band, v640,
+                                            lambda v, f: curve.shifted(f - float(curve(v))).solve(F_TARGET))
+    closed = inlock["name"]
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vlock:.4f}")
+    print(f"fdeck_mhz = {f_deck / 1e6:.4f}  $ run inlock: transistors from the preset, pfd_en = 0")
+    print(f"inlock_fout_mhz = {inlock['f_out'] / 1e6:.4f}  $ run {closed}: {INLOCK_CYCLES} reference cycles in lock, "
+          f"{N_DIV} output cycles in each /32 period")
+    print(f"inlock_correction_mv = {inlock['correction'] * 1e3:.4f}  $ run {closed}: change of the filter's C1 voltage, "
+          f"first phase error {inlock['errors'][0] * 1e12:.1f} ps")
+    print(f"power_mw = {inlock['power'] * 1e3:.4f}  $ run {closed}")
+    print(f"inlock_run_s = {inlock['seconds']:.1f}")
+
+
 def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started):
     run_name = "whole" if whole else "settle"
     print(f"# whole bench {time.monotonic() - started:.0f} s")
@@ -751,6 +768,8 @@ def main():
     parser.add_argument("--standalone", metavar="FOLDER", help="run outside signoff, at tt, in this folder")
     parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck (about an hour)")
     parser.add_argument("--timing", action="store_true", help="only time 0.5 us of the whole deck (DR9)")
+    parser.add_argument("--inlock", action="store_true",
+                        help="the model bench, then only the run started in lock on transistors (make corners20)")
     parser.add_argument("--acquire", action="store_true",
                         help="acquisition from every start on the settling deck, without the 5 ns step (make acquire)")
     parser.add_argument("--behavioural", default="", help="comma-separated stand-ins from benches/behavioural")
@@ -760,6 +779,8 @@ def main():
         parser.error("stand-ins are for standalone runs only")
     if behavioural and args.model:
         parser.error("the model measures the transistor blocks, never stand-ins")
+    if args.inlock and (args.whole or args.model or args.acquire or args.standalone):
+        parser.error("the run in lock follows the model bench under signoff, alone")
     if args.acquire and (args.whole or args.model or args.standalone):
         parser.error("acquisition runs on the settling deck of the loop bench under signoff")
     if args.standalone:
@@ -782,6 +803,8 @@ def main():
             run_standalone(setup)
         elif args.model:
             model_bench(files, setup.corner, folder)
+        elif args.inlock:
+            inlock_only(setup, model_bench(files, setup.corner, folder))
         else:
             run(setup, loop_measurements(files, setup.corner, folder),
                 whole=args.whole, every_start=args.acquire)

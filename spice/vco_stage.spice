@@ -23,8 +23,4 @@ XS1 tl b1 l1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8
 XL1 l1 ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=18 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 2 x XL0
 XS2 tl b2 l2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 x XS0
 XL2 l2 ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=36 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ band 7 reaches 640 MHz inside vmon's window at ss -40 C 1.71 V, though not at vmid
-
-Cwp outp vss 4f  $ next stage and shaper
-Cwn outn vss 4f  $ next stage and shaper
-Cwt tl vss 3f  $ tail node across the legs
 .ends vco_stage
