@@ -8,7 +8,8 @@ SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole acquire \
-        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet jitter-table tuning-plot drift hold20 wires3 divider-range
+        logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet jitter-table tuning-plot drift hold20 corners20 wires3 \
+        divider-range
 
 # main job
 lock: extracted
@@ -109,6 +110,17 @@ hold20: extracted
 	  'signoff sim benches/hold20.toml hold --corner {} --out build/hold20/{} > build/hold20/{}.log 2>&1 || echo "hold20: {} missed a row or failed, see build/hold20/{}.log"'
 	$(PYTHON) tools/hold.py build/hold20 doc/crossings.md --corners "$(HOLD_CORNERS)" --jobs $(JOBS) --run "$(HOLD_RUN)"
 
+# the model bench and the run in lock at the twenty corners of hold20 (benches/corners20.toml), and
+# their table in doc/crossings.md; outside CI. A corner whose bench fails is listed with its reason in
+# tools/corners.py, which fails on a log that gives neither its figures nor a failure.
+CORNERS20 = $(HOLD_CORNERS)
+CORNERS_RUN ?= make corners20 at commit $(shell git rev-parse --short HEAD) (bench inlock, schematic, pump and ring extracted)
+corners20: extracted
+	rm -rf build/corners20; mkdir -p build/corners20
+	printf '%s\n' $(CORNERS20) | xargs -P $(JOBS) -I{} sh -c \
+	  'signoff sim benches/corners20.toml inlock --corner {} --out build/corners20/{} > build/corners20/{}.log 2>&1 || echo "corners20: {} failed, see build/corners20/{}.log"'
+	$(PYTHON) tools/corners.py build/corners20 doc/crossings.md --corners "$(CORNERS20)" --jobs $(JOBS) --run "$(CORNERS_RUN)"
+
 # the high-speed path's wire loads times 3 in a copy of the project (build/wires3), its benches at ss
 # and ff on the nominal sample; outside CI
 WIRE_CELLS = vco_stage shaper divclk div2 div2s retime pfd
@@ -158,18 +170,24 @@ logic-bands: extracted
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	$(PYTHON) benches/logic/bands.py benches/logic/plant.toml -o benches/logic/bands.svh
 
-# the drawn pump's GDS, with a Python that has the klayout module
+# the drawn leaves' GDS, with a Python that has the klayout module
 layout:
 	$(KLAYOUT_PYTHON) layout/cp.py build/gds
+	$(KLAYOUT_PYTHON) layout/vco_stage.py build/gds
+	$(KLAYOUT_PYTHON) layout/vco_vi.py build/gds
 
-# the pump's leaves extracted, parallel fingers merged
+# the drawn leaves extracted, parallel fingers merged
 PUMP_LEAVES = cp_drv cp_core cp_ugb
-# cp.toml names the merged netlists as its extraction, so the extraction reads a copy without them
+RING_LEAVES = vco_stage vco_vi
+# cp.toml and vco.toml name the merged netlists as their extraction, so the extraction reads copies
+# without them
 extracted: layout
 	@mkdir -p build
 	sed '/^extracted = /d' signoff/cp.toml > build/cp_extract.toml
+	sed '/^extracted = /d' signoff/vco.toml > build/vco_extract.toml
 	signoff extract build/cp_extract.toml $(PUMP_LEAVES)
-	for cell in $(PUMP_LEAVES); do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	signoff extract build/vco_extract.toml $(RING_LEAVES)
+	for cell in $(PUMP_LEAVES) $(RING_LEAVES); do $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # layout plot
 layout-plot: layout

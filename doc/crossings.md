@@ -287,3 +287,14 @@ sweep's bottom) at tt, ss, ff, ss_cold, ff_hot_low and at ff 125 °C 1.89 V with
 high R and C, and the vco bench at ff 125 °C 1.89 V with high R and C gives band_low 501.4 MHz,
 band_high 1238.2 MHz and an overlap of 60.3 % (schematic, `signoff sim` with those corners added to
 a scratch copy of signoff/crossings.toml).
+
+## Twenty corners
+
+`make corners20` runs the model bench and then the loop bench's run started in lock (ten reference
+cycles closed on transistors from the model's band and preset) at the 20 corners of
+benches/corners20.toml, the corners of `make hold20`. Crossover and phase margin are given as their
+range over the lock point and vmon's two trip points, and a corner whose bench failed is listed
+below the table with its reason.
+
+<!-- corners20 -->
+<!-- end corners20 -->
