@@ -92,7 +92,7 @@ acquire: extracted
 # and the drift table of doc/crossings.md from them; outside CI
 DRIFT_CORNERS = tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 JOBS ?= 6
-DRIFT_RUN ?= make drift at commit $(shell git rev-parse --short HEAD) (bench drift, schematic, pump extracted)
+DRIFT_RUN ?= make drift at commit $(shell git rev-parse --short HEAD) (bench drift, schematic, pump and ring extracted)
 drift: extracted
 	@mkdir -p build/drift
 	printf '%s\n' $(DRIFT_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
@@ -103,7 +103,7 @@ drift: extracted
 # outside CI. A corner that misses hold_margin still gives its figures; a run that gave none fails
 # in tools/hold.py.
 HOLD_CORNERS = $(foreach process,tt ss ff sf fs,$(foreach end,cold hot,$(foreach vdd,1v71 1v89,$(process)_$(end)_$(vdd))))
-HOLD_RUN ?= make hold20 at commit $(shell git rev-parse --short HEAD) (bench hold, schematic, pump extracted)
+HOLD_RUN ?= make hold20 at commit $(shell git rev-parse --short HEAD) (bench hold, schematic, pump and ring extracted)
 hold20: extracted
 	rm -rf build/hold20; mkdir -p build/hold20
 	printf '%s\n' $(HOLD_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
@@ -123,7 +123,7 @@ corners20: extracted
 
 # the high-speed path's wire loads times 3 in a copy of the project (build/wires3), its benches at ss
 # and ff on the nominal sample; outside CI
-WIRE_CELLS = vco_stage shaper divclk div2 div2s retime pfd
+WIRE_CELLS = vco shaper divclk div2 div2s retime pfd
 WIRE_BENCHES = vco shaper divider pfdcp
 wires3: extracted
 	rm -rf build/wires3; mkdir -p build/wires3/project/build build/wires3/runs

@@ -29,9 +29,9 @@ xlpf vctrl 0 lpf
 xvi vctrl en ntail iref vdd 0 vco_vi
 
 * ntail loaded as by the ring's four stages in band 0: tails into the diode loads, band legs off
-XLT ltl ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=96 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLT ltl ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=112 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLD ltl ltl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 m=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XLL 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=252 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLL 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=364 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * vctrl held by the meter source: its charge a cycle is the pump's net charge
 vvc vctrl 0 {0.472*vdd}

@@ -8,9 +8,9 @@ VMID_RATIO = 17 / 36        # vhold's tap: 17 of 36 equal units
 
 # ntail loaded as by the ring's four stages in band 0: the always-on tails into diode loads, the
 # legs' gates with their switches off
-TAIL_LOAD = ["xtl tl ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=96 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+TAIL_LOAD = ["xtl tl ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=112 ad=0.87 as=0.87 pd=6.58 ps=6.58",
              "xtd tl tl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 m=4 ad=8.7 as=8.7 pd=60.58 ps=60.58",
-             "xtg 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=252 ad=0.87 as=0.87 pd=6.58 ps=6.58"]
+             "xtg 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=364 ad=0.87 as=0.87 pd=6.58 ps=6.58"]
 
 # pump with its reference: vco_vi on the pump's output sinks the reference out of iref
 PUMP = ["xbias en iugb vdd 0 bias",

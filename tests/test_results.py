@@ -84,4 +84,23 @@ def test_every_figure_of_the_settling_run_names_its_stand_in(figure):
 
 def test_the_run_in_lock_on_transistors_keeps_its_blocks():
     bench = {"name": "loop", "cell": ["pfd", "cp_core", "vco_stage"]}
-    assert results.label({"figure": "loop.power_mw"}, bench) == "schematic, pump extracted"
+    assert results.label({"figure": "loop.power_mw"}, bench) == "schematic, pump and ring extracted"
+
+
+@pytest.mark.parametrize("cells, expected", [(["cp_core", "vco_stage"], "schematic, pump and ring extracted"),
+                                             (["vco_stage", "cp_core"], "schematic, pump and ring extracted"),
+                                             (["vco_vi", "vco_stage"], "schematic, ring extracted"),
+                                             (["cp_core", "vco_vi"], "schematic, pump extracted"),
+                                             (["pfd", "shaper"], "schematic")])
+def test_a_command_bench_names_each_drawn_part_it_holds(cells, expected):
+    assert results.source({"name": "any", "command": "true", "cell": cells}) == expected
+
+
+def test_a_deck_names_the_drawn_parts_it_includes(tmp_path, monkeypatch):
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    (tmp_path / "both.sp").write_text("* both\n.include ../spice/cp.spice\n.include ../spice/vco.spice\n")
+    (tmp_path / "ring.sp").write_text("* ring\n.include ../spice/vco_stage.spice\n.include ../spice/vco_stage_x.spice\n")
+    (tmp_path / "none.sp").write_text("* none\n.include ../spice/vcop.spice\n* .include ../spice/cp.spice\n")
+    assert results.source({"name": "a", "deck": "both.sp"}) == "schematic, pump and ring extracted"
+    assert results.source({"name": "b", "deck": "ring.sp"}) == "schematic, ring extracted"
+    assert results.source({"name": "c", "deck": "none.sp"}) == "schematic"

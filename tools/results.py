@@ -9,7 +9,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PUMP = "cp_core"
+# the drawn parts, each by the leaves and parents whose presence means its extracted netlists
+DRAWN = {"pump": ("cp_core", "cp"), "ring": ("vco_stage", "vco")}
 SOURCES = {"logic": "RTL (Icarus)", "logic_reset": "RTL (Icarus)", "flow": "routed logic (OpenROAD)"}
 # figures from a run whose oscillator path is a stand-in, though their bench holds every leaf
 SETTLING_RUN = "settling run: detector, pump and filter on transistors, oscillator path a stand-in fitted at the corner"
@@ -64,15 +65,20 @@ def limit(row):
 
 
 def source(bench):
-    """What a bench simulates: a deck holds the pump if it includes it or its parent."""
+    """What a bench simulates: a deck holds a drawn part if it includes its leaf or its parent, a
+    command bench if its cells hold the leaf."""
     if bench.get("name") in SOURCES:
         return SOURCES[bench["name"]]
-    if "deck" in bench:
-        text = (ROOT / bench["deck"]).read_text()
-        pump = re.search(rf"^\.include\s+\S*/(cp|{PUMP})\.spice\s*$", text, re.M) is not None
-    else:
-        pump = PUMP in bench.get("cell", [])
-    return "schematic, pump extracted" if pump else "schematic"
+    held = []
+    for part, (leaf, parent) in DRAWN.items():
+        if "deck" in bench:
+            text = (ROOT / bench["deck"]).read_text()
+            found = re.search(rf"^\.include\s+\S*/({parent}|{leaf})\.spice\s*$", text, re.M) is not None
+        else:
+            found = leaf in bench.get("cell", [])
+        if found:
+            held.append(part)
+    return f"schematic, {' and '.join(held)} extracted" if held else "schematic"
 
 
 def label(row, bench):

@@ -14,9 +14,9 @@ xosc  vctrl div vdd vss osc_fit tlag={tlag}
 
 * ntail loaded as by the ring's four stages in band 0: the always-on tails into diode loads, the legs'
 * gates with their switches off
-xtl tl ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=96 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtl tl ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=112 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtd tl tl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 m=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xtg vss ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=252 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtg vss ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 m=364 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * wire loads as in pll
 Cwup  up  vss 5f
