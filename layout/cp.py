@@ -721,17 +721,18 @@ def build(folder):
 PLOT = [("nwell", 0xd8c890), ("diff", 0x3f9f3f), ("tap", 0x1f6f1f), ("poly", 0xd0342c), ("polyres", 0x7a1010),
         ("m1", 0x2f5fd0), ("m2", 0x9a4fc0), ("m3", 0xe08a1e), ("capm", 0x505050), ("m4", 0xa0a0a0)]
 SCALE = (200, 0)
+THICK_OXIDE = (75, 20)
 
 
-def plot(folder, png):
-    """The three leaves side by side from their GDS, with a 10 um bar; prints each leaf's area."""
+def plot(folder, png, names=("cp_drv", "cp_ugb", "cp_core")):
+    """The leaves side by side from their GDS, with a 20 um bar; prints each leaf's area."""
     import klayout.lay as lay
 
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("cp_leaves")
+    top = layout.create_cell("leaves")
     x = height = 0.0
-    for name in ("cp_drv", "cp_ugb", "cp_core"):
+    for name in names:
         part = db.Layout()
         part.read(os.path.join(folder, name + ".gds"))
         cell = layout.create_cell(name)
@@ -751,26 +752,26 @@ def plot(folder, png):
     view.load_layout_object = None
     index = view.create_layout(True)
     view.cellview(index).layout().assign(layout)
-    view.cellview(index).cell = view.cellview(index).layout().cell("cp_leaves")
-    for layer, colour in PLOT + [("scale", 0x000000)]:
-        number, datatype = SCALE if layer == "scale" else LAYERS[layer]
+    view.cellview(index).cell = view.cellview(index).layout().cell("leaves")
+    for layer, colour in PLOT + [("hvi", 0xc000c0), ("scale", 0x000000)]:
+        number, datatype = {"scale": SCALE, "hvi": THICK_OXIDE}.get(layer) or LAYERS[layer]
         properties = lay.LayerPropertiesNode()
         properties.source = f"{number}/{datatype}@1"
         properties.fill_color = properties.frame_color = colour
-        properties.dither_pattern = 0 if layer in ("diff", "tap", "polyres", "capm", "scale") else 5
-        properties.width = 1
+        properties.dither_pattern = 0 if layer in ("diff", "tap", "polyres", "capm", "scale") else 1 if layer == "hvi" else 5
+        properties.width = 2 if layer == "hvi" else 1
         view.insert_layer(view.end_layers(), properties)
     for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "true"),
                        ("text-color", "#000000"), ("text-font", "1"), ("default-text-size", "4")):
         view.set_config(key, value)
     view.max_hier()
     view.zoom_box(db.DBox(-4, -20, x - 26, height + 3))
-    view.save_image(png, 1500, 620)
+    view.save_image(png, 1500, round(1500 * (height + 23) / (x - 22)))
 
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
     if arguments[:1] == ["--plot"]:
-        plot(arguments[1], arguments[2])
+        plot(arguments[1], arguments[2], *([arguments[3:]] if arguments[3:] else []))
     else:
         build(arguments[0] if arguments else "build/gds")

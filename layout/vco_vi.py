@@ -10,8 +10,8 @@ import sys
 
 import klayout.db as db
 
-from cp import (BAR, BAR_GAP, ENDCAP, LAYERS, PLOT, RISER, SCALE, SD, Cell, Row, centred_row, contacts, grid, paired,
-                port, stack, tap_ring, tap_strip, um)
+from cp import (BAR, BAR_GAP, ENDCAP, RISER, SD, Cell, Row, centred_row, contacts, grid, paired, port, stack, tap_ring,
+                tap_strip, um)
 
 MARKERS = {"hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60)}
 R_WIDTH = 1.41
@@ -256,42 +256,5 @@ def build(folder):
     layout.write(os.path.join(folder, "vco_vi.gds"))
 
 
-def plot(folder, png):
-    """The leaf from its GDS with a 20 um bar and the thick-oxide island outlined; prints its area."""
-    import klayout.lay as lay
-
-    layout = db.Layout()
-    layout.read(os.path.join(folder, "vco_vi.gds"))
-    top = layout.top_cell()
-    box = top.dbbox()
-    print(f"vco_vi: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
-    scale = layout.layer(*SCALE)
-    top.shapes(scale).insert(db.DBox(box.left, box.bottom - 6, box.left + 20, box.bottom - 5))
-    top.shapes(scale).insert(db.DText("20 um", db.DTrans(box.left + 23, box.bottom - 6.5)))
-
-    view = lay.LayoutView()
-    index = view.create_layout(True)
-    view.cellview(index).layout().assign(layout)
-    view.cellview(index).cell = view.cellview(index).layout().cell("vco_vi")
-    for layer, colour in PLOT + [("hvi", 0xc000c0), ("scale", 0x000000)]:
-        number, datatype = {"scale": SCALE, "hvi": MARKERS["hvi"]}.get(layer) or LAYERS[layer]
-        properties = lay.LayerPropertiesNode()
-        properties.source = f"{number}/{datatype}@1"
-        properties.fill_color = properties.frame_color = colour
-        properties.dither_pattern = 0 if layer in ("diff", "tap", "polyres", "scale") else 1 if layer == "hvi" else 5
-        properties.width = 2 if layer == "hvi" else 1
-        view.insert_layer(view.end_layers(), properties)
-    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "true"),
-                       ("text-color", "#000000"), ("text-font", "1"), ("default-text-size", "3")):
-        view.set_config(key, value)
-    view.max_hier()
-    view.zoom_box(db.DBox(box.left - 3, box.bottom - 9, box.right + 8, box.top + 3))
-    view.save_image(png, 1000, 1000)
-
-
 if __name__ == "__main__":
-    arguments = sys.argv[1:]
-    if arguments[:1] == ["--plot"]:
-        plot(arguments[1], arguments[2])
-    else:
-        build(arguments[0] if arguments else "build/gds")
+    build(sys.argv[1] if sys.argv[1:] else "build/gds")

@@ -1210,3 +1210,21 @@ Trials of doc/attempts/temperature-hold.md; none of these circuits is in the blo
 - Fix: the always-on tail at 23 units, so every band runs one unit of current lower: 580.2 MHz
   there (make hold20 at 80a614b, ff_hot_1v89), with usable_top 716.4 MHz at ss −40 °C 1.71 V
   (720.9 before).
+
+### The drawn ring ran at 0.8 of its schematic frequency, and band 1 barely above band 0
+- Symptom: on the ring bench at tt (signoff/vco.toml, first drawing, both leaves extracted) every
+  band ran at 0.73 to 0.82 of the schematic's frequency at Vmid, and b0's leg raised the frequency
+  by 9 % in band 1 and 2 % in band 3 (17 % and 8 % on the schematic), though its DC current was the
+  schematic's within 0.3 %.
+- Cause: the tail units sit near triode at tl of about 0.2 V, so capacitance on tl and on the legs'
+  nodes slows the ring. The first drawing hung a dummy at every odd-numbered island's end, three of
+  them with gate and diffusion on l0 and one each on tl, and Magic writes a shorted dummy's whole
+  node diffusion onto it as well as onto the devices, so l0 and tl carried about twice their drawn
+  junction area. The outputs carried 23 fF of wiring each (estimated 4 fF), tl 36 fF (3 fF).
+  Dropping the l0 dummies alone gave band 1 602 MHz against 553, tl's wiring alone 7 %, the
+  outputs' wiring alone 15 % (scratch decks on the extracted ring at tt).
+- Fix: the band legs and the always-on tail drawn without dummies, the switches above their legs'
+  columns, one 0.4 µm tl strap, and the load rows without vdd straps (outputs 19.6 and 18.6 fF,
+  tl 28.7 fF); the tail and legs grow from 23, 9, 18 and 36 units to 28, 13, 26 and 52 for the
+  remaining wiring. The pair's dummies keep their gates on tl, since LVS counts a dummy gated from
+  vss as a device, so tl's junction is still counted about twice in the extracted netlist.
