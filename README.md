@@ -10,7 +10,7 @@ detector is a tri-state PFD whose outputs hold until reset, and the pump's idle 
 currents from the pump's own reference, so the loop pulls in from either end of vmon's window
 without slipping a cycle. The control logic (rtl/pll_ctrl.sv) starts the bias, picks the band by counting, closes the loop and
 watches lock, and recalibrates when vctrl leaves its window. Every analog block is a hand-written
-SPICE subcircuit in spice/; the charge pump is drawn (layout/cp.py).
+SPICE subcircuit in spice/; the charge pump and the oscillator's leaves are drawn (layout/).
 
 ```
 ref_in ─► pfd ─up/dn─► cp (2 × cp_drv, cp_core, cp_ugb) ─► vctrl ─┬─► vco (vco_vi, 4 × vco_stage) ═► shaper ─► outbuf ─► clk_out (0.5 pF)
@@ -21,7 +21,7 @@ pll_ctrl (clk_ref = ref_in, clk_div = div): en, pfd_en, hold, band ─► pll;  
 
 doc/datasheet.md is the IP's reference manual: pins, registers, the operating sequence, every row
 at tt, ss and ff, power by block, jitter by source, the crossings, the temperature drift and the
-drawn pump. Blocks and their design: doc/blocks.md. Design review: doc/design_review.rst.
+drawn pump and oscillator. Blocks and their design: doc/blocks.md. Design review: doc/design_review.rst.
 
 ## Results
 
@@ -29,8 +29,9 @@ The table gives every row of the specification (signoff/pll.limits.toml) and of 
 configuration (signoff/pll.toml) with the figure nearest
 its limit over tt, ss and ff, from the CI run of `bash .ci/run` in a fresh clone on 2026-12-22
 (commit f870ef1; `signoff run --release signoff/pll.toml`, verdict SIGNOFF PASS). The source column says what
-ngspice simulated: every block as its schematic except the charge pump's three leaves, which are
-drawn and simulated as extracted (capacitance only, parallel fingers merged). The loop bench's
+ngspice simulated: every block as its schematic except the charge pump's three leaves and the
+oscillator's two (vco_stage and vco_vi), which are drawn and simulated as extracted (capacitance
+only, parallel fingers merged). The loop bench's
 settling run has the detector, pump and filter on transistors and the oscillator path a stand-in
 fitted at the corner, and its rows say so; doc/loop_whole.md gives the same run on the whole
 transistor deck. The logic's rows run
@@ -111,7 +112,8 @@ On a fresh machine two commands do all set-up:
 
 The project needs the sign-off command `signoff` (installed on the project's machines; `signoff
 help`). It judges every locked row from the project's benches (signoff/pll.toml), the drawn pump's
-DRC, LVS and row cp_offset (signoff/cp.toml), the project's own rows at the crossings
+DRC, LVS and row cp_offset (signoff/cp.toml), the drawn oscillator's DRC, LVS and the ring's usable
+coverage on its extracted leaves (signoff/vco.toml), the project's own rows at the crossings
 (signoff/crossings.toml, with random jitter at ss −40 °C 1.71 V and ff 125 °C 1.71 V), and the
 project's rows on temperature (signoff/temperature.toml: one band search at either end of −40 to
 125 °C holds lock at the other end, and the bands reach 8 % of drift where the product runs); the
@@ -120,8 +122,9 @@ project writes no check of its own for what it judges. Its last line is the verd
 stand open, on every configuration with no row in signoff/pending, and plain on the others, where
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints on
 every run. signoff/temperature.toml ends SIGNOFF OPEN: its row hold_margin is missed at ss, where
-the searched band runs 23 to 27 % faster at 125 °C than at −40 °C at fixed vctrl, and met at ff
-(doc/attempts/temperature-hold.md records three designs that were tried).
+the searched band runs 21 to 24 % faster at 125 °C than at −40 °C at fixed vctrl, and at ff, where
+it had been met on the schematic ring (doc/attempts/temperature-hold.md records three designs that
+were tried).
 
 ## Make targets
 
@@ -139,7 +142,8 @@ the searched band runs 23 to 27 % faster at 125 °C than at −40 °C at fixed v
 | `make flow` | the control logic through the stock OpenROAD flow (bench flow) |
 | `make logic`, `logic-reset`, `logic-synth` | the logic's testbench, its reset test, a yosys synthesis |
 | `make logic-bands` | reruns vco, pfdcp and model at tt, ss and ff and regenerates the testbench plant's tables |
-| `make layout`, `extracted`, `layout-plot` | the pump's GDS, its extraction with merged fingers, doc/plots/cp_layout.png |
+| `make layout`, `extracted`, `layout-plot` | the drawn leaves' GDS (pump and oscillator), their extraction with merged fingers, doc/plots/cp_layout.png and vco_layout.png |
+| `make corners20` | the model bench and the run in lock at tt, ss, ff, sf and fs, −40 and 125 °C, 1.71 and 1.89 V (benches/corners20.toml), and the table of doc/crossings.md |
 | `make tuning-plot`, `phase-noise`, `lock` | doc/plots/tuning.png, phase_noise_tt.png, lock_tt.png |
 | `make behavioural`, `timing` | the loop on stand-ins; 0.5 µs of the whole deck timed |
 | `make datasheet` | the results tables of doc/datasheet.md and this file from the last `signoff run` |
@@ -212,8 +216,8 @@ idle_hold at tt, ss and ff.
 | rtl/ | the control logic (pll_ctrl.sv; register addresses in pll_ctrl_pkg.sv) |
 | flow/ | the logic's OpenROAD flow: config.mk, constraint.sdc |
 | model/ | the phase-domain model, its block measurements, figures, ngspice runs and waveform measurements |
-| layout/ | the drawn pump's leaves (cp.py, klayout.db) and the merge of their extracted fingers (fingers.py) |
-| tools/ | the generators of the results tables (results.py), the drift table (drift.py) and the hold table (hold.py), and the wire-load scaling of make wires3 (wires.py) |
+| layout/ | the drawn leaves (cp.py for the pump, with the drawing primitives and the plot; vco_stage.py and vco_vi.py for the oscillator; klayout.db) and the merge of their extracted fingers (fingers.py) |
+| tools/ | the generators of the results tables (results.py), the drift table (drift.py) and the hold table (hold.py), the twenty corners' table (corners.py), the jitter table (jitter.py), and the wire-load scaling of make wires3 (wires.py) |
 | tests/ | pytest; tests/cases/ holds inputs the project wrote, tests/faults/ the planted faults |
 | signoff/ | the configurations (pll, crossings, temperature, cp), the locked limits, the pending list |
 | doc/ | datasheet, blocks, design review, crossings, failures, attempts, timing, plots |

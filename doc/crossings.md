@@ -175,8 +175,32 @@ from single runs.
 
 Three times the wires slow the ring by about 4 % at the top of band 7 and 6 % at the bottom of band
 0, so the bands keep their reach; every row of these benches still holds. The reset pulse lengthens
-with its own delay chain's wires, which widens its margin. The oscillator's parasitics stay
-estimates until its leaves are drawn.
+with its own delay chain's wires, which widens its margin. That run predates the drawn oscillator.
+Since then vco_stage carries no estimated loads and `make wires3` scales the wires between the
+stages in spice/vco.spice instead; it has not been run since.
+
+## The drawn oscillator against its schematic
+
+The ring bench of signoff/vco.toml (the four stages with vco_vi, the shaper, the output buffer and
+the /32 divider, every band at Vmid and the usable coverage) ran at each corner of that
+configuration on the extracted leaves and, with `--schematic`, on their schematics, both at commit
+c93f0c5 with the parent's estimated wires in both. The table gives the extracted frequency over the
+schematic's, band by band at Vmid, and for f_top (band 7, 50 mV below vhi's assert point) and
+f_bottom (band 0, 50 mV above vlo's).
+
+| corner | band 0 | band 1 | band 2 | band 3 | band 4 | band 5 | band 6 | band 7 | f_top | f_bottom |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.823 | 0.829 | 0.842 | 0.847 | 0.857 | 0.858 | 0.862 | 0.861 | 0.859 | 0.821 |
+| ss −40 °C 1.71 V | 0.783 | 0.818 | 0.841 | 0.849 | 0.861 | 0.861 | 0.864 | 0.864 | 0.860 | 0.773 |
+| ss 125 °C 1.71 V | 0.839 | 0.843 | 0.852 | 0.856 | 0.864 | 0.864 | 0.865 | 0.864 | 0.860 | 0.839 |
+| ff −40 °C 1.89 V | 0.813 | 0.817 | 0.829 | 0.835 | 0.846 | 0.848 | 0.852 | 0.853 | 0.853 | 0.808 |
+| ff 125 °C 1.89 V | 0.861 | 0.858 | 0.860 | 0.861 | 0.865 | 0.866 | 0.868 | 0.868 | 0.869 | 0.860 |
+
+The low bands lose most, because their tails run the least current into the same wiring. The first
+drawing ran at 0.73 to 0.82 of its schematic at tt and gave b0 almost no step (doc/failures.md);
+the tail and legs were then enlarged from 23, 9, 18 and 36 units to 28, 13, 26 and 52 so that the
+drawn ring covers what the schematic covered: f_top 742.5 MHz at ss −40 °C 1.71 V (at least 691) and
+f_bottom 560.2 MHz at ff 125 °C 1.89 V (at most 593).
 
 ## Temperature drift
 

@@ -105,9 +105,9 @@ time clears the count of failed acquisitions.
 ## Electrical characteristics
 
 Every row of the specification at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, R and C high) and ff
-(1.89 V, −40 °C, R and C low), from ngspice with the kit's models. The pump's three leaves are
-simulated as extracted from their layout (capacitance only, parallel fingers merged), every other
-block as its schematic. The rows of the loop bench's settling run (spe_loop, locked_tt,
+(1.89 V, −40 °C, R and C low), from ngspice with the kit's models. The pump's three leaves and
+the oscillator's two (vco_stage and vco_vi) are simulated as extracted from their layout
+(capacitance only, parallel fingers merged), every other block as its schematic. The rows of the loop bench's settling run (spe_loop, locked_tt,
 locked_tt_freq, locked, locked_freq, model_agreement and acquire) have the detector, pump and filter
 on transistors and the oscillator path (ring, shaper, output buffer and divider) a stand-in fitted
 at the corner to the same bench's transistor runs. Their transistor evidence is the whole loop's
@@ -434,6 +434,38 @@ into one device of m fingers and mult = m, so that the kit's mismatch is drawn f
 fingers' area (layout/fingers.py, `make extracted`).
 
 ![drawn pump](plots/cp_layout.png)
+
+## Drawn oscillator
+
+vco_stage and vco_vi are drawn by layout/vco_stage.py and layout/vco_vi.py with the pump's drawing
+primitives (`make layout`; `make layout-plot` draws doc/plots/vco_layout.png from the GDS). The
+ring's parent (four stages and vco_vi) is not drawn: the stages are meant to be placed two over two,
+x1 and x2 abutting above x4 and x3, and spice/vco.spice carries the estimated wires between them
+(4.6 fF on each of the two nets that run one stage's height, 6.3 fF on ntail).
+
+| leaf | matching | dummies and rings | notes |
+|---|---|---|---|
+| vco_stage | input pair `BAAB` with XM2 outside; diode loads `ABBAABBA` and cross-coupled loads `DCCD` in the n-well | dummies at the pair's and the loads' row ends; none on the always-on tail or the band legs, whose units are coarse current steps; substrate ring round the NMOS, n-well ring round the loads | the band legs stand in three columns with each switch above its own leg; one 0.4 µm tl strap; inputs on the left and outputs on the right edge, ntail and b0 to b2 on metal 4 lines across the cell, so stages abut |
+| vco_vi | PMOS mirror XP1/XP2 interleaved in pairs over seven rows, the order reversed from row to row; the pump's reference unit XNI in the middle of the 56 tail-diode units | dummies at every row end; the seven R_vi units side by side with a dummy resistor above and below; the native follower in its own thick-oxide island and substrate ring | ntail and iref leave on the left, vctrl and en on the right |
+
+signoff/vco.toml finds no DRC violation in the kit's KLayout deck or Magic's full rules (antenna
+rules are not run) and matches both leaves by LVS, and its ring bench judges the ring's usable
+coverage on the extracted leaves (signoff run at c93f0c5, SIGNOFF PASS): band 7 50 mV below vhi's
+assert point at least 742.5 MHz (ss −40 °C 1.71 V, row ring_top ≥ 691 MHz) and band 0 50 mV above
+vlo's at most 560.2 MHz (ff 125 °C 1.89 V, row ring_bottom ≤ 593 MHz).
+
+| leaf | size | area | devices, ports (LVS) | wiring capacitance (extracted) |
+|---|---|---|---|---|
+| vco_stage | 61.43 × 55.23 µm | 3393 µm² | 13, 10 | 295 fF |
+| vco_vi | 119.64 × 123.88 µm | 14821 µm² | 11, 6 | 2489 fF |
+
+The oscillator (four vco_stage and vco_vi) covers 28392 µm² of drawn leaves. Every configuration
+simulates both leaves as extracted, parallel fingers merged, so every figure of a bench that holds
+the ring (the source column's "ring extracted") comes from the extracted oscillator with the
+parent's estimated wires. Two known errors of the extraction remain. Magic writes the whole of a
+net's diffusion onto a shorted dummy as well as onto the devices on that net, so tl carries about
+twice its drawn junction area (22.7 µm²), and the merge keeps the pair's dummies with their gates
+on tl; both make the simulated ring slightly slow.
 
 ## Control logic implementation
 
