@@ -707,9 +707,10 @@ def cp_drv(layout):
     return c
 
 
-def build(folder):
+def build(folder, draws=(cp_drv, cp_core, cp_ugb)):
+    """Each drawing as its own top cell in FOLDER/CELL.gds."""
     os.makedirs(folder, exist_ok=True)
-    for draw in (cp_drv, cp_core, cp_ugb):
+    for draw in draws:
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

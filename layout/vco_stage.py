@@ -5,12 +5,9 @@ tail runs in one row under the input pair, and the loads sit in the n-well above
 the band lines cross the whole cell in metal 4 so that four stages abut in a row.
 """
 
-import os
 import sys
 
-import klayout.db as db
-
-from cp import SD, Cell, Row, centred_row, grid, paired, port, row_width, stack, tap_ring, tap_strip
+from cp import SD, Cell, Row, build, centred_row, grid, paired, port, row_width, stack, tap_ring, tap_strip
 
 # units of XMT, XL0, XL1 and XL2, and fingers of XS0, XS1 and XS2, as m in the schematic
 XMT = 28
@@ -269,14 +266,5 @@ def vco_stage(layout):
     return c
 
 
-def build(folder):
-    os.makedirs(folder, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = vco_stage(layout)
-    cell.finish()
-    layout.write(os.path.join(folder, "vco_stage.gds"))
-
-
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    build(sys.argv[1] if sys.argv[1:] else "build/gds", [vco_stage])

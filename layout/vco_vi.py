@@ -5,12 +5,11 @@ bottom band holds the enable switch, the resistor units, the native follower in 
 enable logic. ntail and iref leave on the left, vctrl and en on the right.
 """
 
-import os
 import sys
 
 import klayout.db as db
 
-from cp import (BAR, BAR_GAP, ENDCAP, RISER, SD, Cell, Row, centred_row, contacts, grid, paired, port, stack, tap_ring,
+from cp import (BAR, BAR_GAP, ENDCAP, RISER, SD, Cell, Row, build, centred_row, contacts, grid, paired, port, stack, tap_ring,
                 tap_strip, um)
 
 MARKERS = {"hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60)}
@@ -247,14 +246,5 @@ def vco_vi(layout):
     return c
 
 
-def build(folder):
-    os.makedirs(folder, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = vco_vi(layout)
-    cell.finish()
-    layout.write(os.path.join(folder, "vco_vi.gds"))
-
-
 if __name__ == "__main__":
-    build(sys.argv[1] if sys.argv[1:] else "build/gds")
+    build(sys.argv[1] if sys.argv[1:] else "build/gds", [vco_vi])

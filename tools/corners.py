@@ -1,13 +1,12 @@
 """The table of the model bench and the run in lock at each corner, from the inlock bench's logs,
 written into a document between its two marker lines."""
 
-import argparse
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import bench_figures, write_between  # noqa: E402
+from results import bench_figures, corner_table_arguments, write_between  # noqa: E402
 
 BANDS = 8
 F_TARGET_MHZ = 640
@@ -157,13 +156,7 @@ def times(logs, jobs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("folder", help="the runs' folder: FOLDER/CORNER, each a signoff sim --out")
-    parser.add_argument("document")
-    parser.add_argument("--corners", required=True, help="the corners in the table's order, separated by spaces")
-    parser.add_argument("--jobs", required=True, help="runs side by side")
-    parser.add_argument("--run", required=True, help="the run, as the table's first line names it")
-    args = parser.parse_args()
+    args = corner_table_arguments(__doc__.split("\n")[0])
     try:
         corners = args.corners.split()
         if not corners:

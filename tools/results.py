@@ -152,6 +152,17 @@ def bench_figures(path, wanted=lambda name: True):
     return pairs
 
 
+def corner_table_arguments(description):
+    """The arguments of a table written from one bench's runs at listed corners (make hold20, corners20)."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", help="the runs' folder: FOLDER/CORNER, each a signoff sim --out")
+    parser.add_argument("document")
+    parser.add_argument("--corners", required=True, help="the corners in the table's order, separated by spaces")
+    parser.add_argument("--jobs", required=True, help="runs side by side")
+    parser.add_argument("--run", required=True, help="the run, as the table's first line names it")
+    return parser.parse_args()
+
+
 def write_between(document, name, text):
     """Replace what lies between `<!-- NAME -->` and `<!-- end NAME -->` in the document."""
     pattern = re.compile(rf"(<!-- {re.escape(name)} -->\n).*?(<!-- end {re.escape(name)} -->)", re.S)
