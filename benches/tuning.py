@@ -79,7 +79,7 @@ def band_figures(grid, curves, low, high):
 
 
 def write_table(path, corner, grid, curves, low, high):
-    lines = [f"# tuning bench at {corner}: f_out as 32 x the /32 output, oscillator and divider from the schematic",
+    lines = [f"# tuning bench at {corner}: f_out as 32 x the /32 output, ring extracted, shaper and divider from the schematic",
              f"# window {low:.6g} {high:.6g}", " ".join(COLUMNS)]
     lines += [f"{band} {v:.6g} {f:.6g}" for band, f_band in enumerate(curves) for v, f in zip(grid, f_band)]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -145,7 +145,7 @@ def plot(png, tables):
     axes[0][0].set_ylabel("f_out (MHz)", fontsize=8)
     axes[0][0].legend(fontsize=6, ncol=2, loc="upper left")
     corners = ", ".join(corner for corner, *_ in read)
-    fig.suptitle(f"bench tuning at {corners}, {run_name()}: oscillator and divider from the schematic;\n"
+    fig.suptitle(f"bench tuning at {corners}, {run_name()}: ring (vco_stage, vco_vi) extracted, shaper and divider from the schematic;\n"
                  f"shaded, the pump's window (extracted pump) as the vco bench judges the bands; dashed, 640 MHz",
                  fontsize=8)
     fig.tight_layout()
