@@ -31,6 +31,7 @@ INLOCK_STEP = 50e-12    # the reference's offset in the run started in lock: wit
 INLOCK_CYCLES = 10      # reference cycles of the transistor run started in lock
 PRESET_TOLERANCE = 2e-4 # the preset's frequency error that closes the loop in the same run: 100 ps over ten cycles
 PRESET_HELD = 1e-3      # the filter's largest departure from the preset when the transient starts
+PRESET_RETRY = ".options gminsteps=200 itl1=1000\n"  # the second start when the first drops the preset
 OPEN_CROSSINGS = 9      # div's crossings in a run from the DC point before its period is read (seventh to ninth)
 SETTLE_CYCLES = (100, 200)  # reference cycles after the 5 ns step, fewest and most
 SETTLE_DRIFT = 0.25e-12 # move of the last ten cycles' mean phase error that counts as settled
@@ -239,21 +240,27 @@ class Run:
         if kick:
             probes += " " + " ".join(f"v({net})" for net in cells.PLL_RING_KICK)
         body, end = text.rsplit(".end\n", 1)
-        text = f"{body}.save {probes}\n.end\n{end}"
-        self.session = spice.Session(setup.folder, name, text)
-        if kick:
-            self.session.command("op")
-            self.session.command("\n".join(blocks.kick_commands(cells.PLL_RING_KICK, ["alterparam rpre = 1e12"])))
-        step = 1 / F_TARGET / STEPS_A_CYCLE
-        self.session.command(f"stop when time > 1e-12\ntran {min(step, step_max):.4e} 100u 0 {step_max:.4e}")
-        self.count = 0
-        # ngspice's fallback for a transient op that fails to converge drops every .ic
-        if preset is not None:
+        # ngspice's fallback for a transient op that fails to converge drops every .ic, so a run whose
+        # filter starts off the preset is started again once with longer gmin and source stepping
+        for options in ("", PRESET_RETRY):
+            self.session = spice.Session(setup.folder, name, f"{body}.save {probes}\n{options}.end\n{end}")
+            if kick:
+                self.session.command("op")
+                self.session.command("\n".join(blocks.kick_commands(cells.PLL_RING_KICK, ["alterparam rpre = 1e12"])))
+            step = 1 / F_TARGET / STEPS_A_CYCLE
+            self.session.command(f"stop when time > 1e-12\ntran {min(step, step_max):.4e} 100u 0 {step_max:.4e}")
+            self.count = 0
+            if preset is None:
+                break
             start = self.session.value(f"{held}[0]")
-            if abs(start - preset) > PRESET_HELD:
-                self.session.close()
-                raise RunFailed(f"{name}: the transient starts with the filter at {start:.4f} V, not the preset "
-                                f"{preset:.4f} V")
+            if abs(start - preset) <= PRESET_HELD:
+                if options:
+                    print(f"# run {name}: started again with {options.strip()}, the first transient op having dropped the preset")
+                break
+            self.session.close()
+        else:
+            raise RunFailed(f"{name}: the transient starts with the filter at {start:.4f} V, not the preset "
+                            f"{preset:.4f} V")
 
     def now(self):
         return self.session.value("time[length(time)-1]")

@@ -256,13 +256,12 @@ stretch row jitter_slow, met.
 
 ![tuning curves](plots/tuning.png)
 
-doc/plots/tuning.png (`make tuning-plot`, bench tuning at tt, ss and ff, commit 290e6f3) gives
-f_out against vctrl in every band, read through the /32 output on a grid of seven points from 0.325
-to 1.375 V, with the window that the vco bench judges (0.5 to 1.2 V) shaded. The pump's own window
-is wider than the bench's 0.3 to 1.4 V ramp at every corner. The plot's blocks predate the last two
-resizes: the control path's moved the band ends by less than 0.7 % and the shaper's made the ring
-about 2.5 % slower (vco bench, doc/attempts/jitter-budget.md and doc/attempts/shaper-mismatch.md);
-the rows band_low, band_high and band_overlap above are from the final blocks.
+doc/plots/tuning.png (`make tuning-plot`, bench tuning at tt, ss and ff at commit ee66a3d, the plot
+redrawn from those runs at 2cb79a0 with the same blocks) gives f_out against vctrl in every band,
+read through the /32 output on a grid of seven points from 0.325 to 1.375 V, with the window that
+the vco bench judges (0.5 to 1.2 V) shaded. The ring's two leaves are extracted from their layout,
+the pump too; the shaper and the divider are schematics. The pump's own window is wider than the
+bench's 0.3 to 1.4 V ramp at every corner.
 
 ![lock transient at tt](plots/lock_tt.png)
 
@@ -284,7 +283,8 @@ path is the stand-in fitted at the corner. The starts are vctrl at vlo's and at 
 the lock band (row acquire, the farthest the loop can start in its band), Vmid in the band half a
 step off 640 MHz each side (the search's worst landings), and 640 MHz less and more 5 %. The
 table gives the time to within 100 ps, held 50 reference cycles, in µs, beside the model's from the
-same start (bench acquire at tt, ss and ff, the blocks of this release). No run slipped a cycle:
+same start (bench acquire at tt, ss and ff, on the schematic ring before the oscillator was drawn;
+not rerun since). No run slipped a cycle:
 at tt the phase error peaks at 43 ns from vlo's trip point and at −33 ns from vhi's, inside the
 detector's range of one reference period each way.
 
