@@ -201,6 +201,7 @@ datasheet:
 	$(PYTHON) tools/results.py signoff/cp.toml build/signoff/cp/spec/values.csv doc/datasheet.md --name "cp rows" --run "$(RUN)"
 	$(PYTHON) tools/results.py signoff/crossings.toml build/signoff/crossings/spec/values.csv doc/datasheet.md --name "crossings rows" --run "$(RUN)"
 	$(PYTHON) tools/results.py signoff/temperature.toml build/signoff/temperature/spec/values.csv doc/datasheet.md --name "temperature rows" --run "$(RUN)"
+	$(PYTHON) tools/results.py signoff/vco.toml build/signoff/vco/spec/values.csv doc/datasheet.md --name "vco rows" --run "$(RUN)"
 	$(PYTHON) tools/results.py signoff/pll.toml build/signoff/pll/spec/values.csv README.md --name "results" --summary --run "$(RUN)"
 
 # jitter by source at every corner and crossing, with the figure of merit at tt: tt, ss and ff and the

@@ -1,6 +1,8 @@
-"""The ring bench at one corner: the four stages with vco_vi, loaded by the shaper as in the pll, in
-every band at Vmid and the usable coverage inside vmon's trip points, read through the /32 output."""
+"""The ring bench at one corner: the four stages with vco_vi, loaded by the shaper as in the pll, and
+the usable coverage inside vmon's trip points (with --bands, every band at Vmid too), read through
+the /32 output."""
 
+import argparse
 import os
 import re
 import sys
@@ -29,6 +31,9 @@ def includes(netlist_text, leaves=cells.LEAVES):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--bands", action="store_true", help="every band at Vmid as well (bench ring_bands)")
+    bands = range(BANDS) if parser.parse_args().bands else range(0)
     started = time.monotonic()
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -41,7 +46,7 @@ def main():
         try:
             vmid = oscillator.vmid
             requests = [("top", 7, high - USABLE_INSET), ("bottom", 0, low + USABLE_INSET),
-                        *((band, band, vmid) for band in range(BANDS))]
+                        *((band, band, vmid) for band in bands)]
             read = drift.read(oscillator, requests)
         finally:
             oscillator.close()
@@ -50,7 +55,7 @@ def main():
             if read[key] is None:
                 raise blocks.MeasurementFailed(f"no reading for {label}")
             print(f"{label} = {read[key] / 1e6:.6g}")
-        for band in range(BANDS):
+        for band in bands:
             if read[band] is not None:
                 print(f"f{band}_vmid_mhz = {read[band] / 1e6:.6g}")
     except (blocks.MeasurementFailed, spice.SimulationFailed, ValueError, KeyError, OSError) as error:

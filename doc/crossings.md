@@ -182,9 +182,9 @@ stages in spice/vco.spice instead; it has not been run since.
 ## The drawn oscillator against its schematic
 
 The ring bench of signoff/vco.toml (the four stages with vco_vi, the shaper, the output buffer and
-the /32 divider, every band at Vmid and the usable coverage) ran at each corner of that
-configuration on the extracted leaves and, with `--schematic`, on their schematics, both at commit
-c93f0c5 with the parent's estimated wires in both. The table gives the extracted frequency over the
+the /32 divider, the usable coverage, and at commit c93f0c5 every band at Vmid too, as bench
+ring_bands now reads them) ran at each corner of that configuration on the extracted leaves and,
+with `--schematic`, on their schematics, both at c93f0c5 with the parent's estimated wires in both. The table gives the extracted frequency over the
 schematic's, band by band at Vmid, and for f_top (band 7, 50 mV below vhi's assert point) and
 f_bottom (band 0, 50 mV above vlo's).
 
