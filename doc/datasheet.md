@@ -454,6 +454,9 @@ coverage on the extracted leaves (signoff run at c93f0c5, SIGNOFF PASS): band 7 
 assert point at least 742.5 MHz (ss −40 °C 1.71 V, row ring_top ≥ 691 MHz) and band 0 50 mV above
 vlo's at most 560.2 MHz (ff 125 °C 1.89 V, row ring_bottom ≤ 593 MHz).
 
+<!-- vco rows -->
+<!-- end vco rows -->
+
 | leaf | size | area | devices, ports (LVS) | wiring capacitance (extracted) |
 |---|---|---|---|---|
 | vco_stage | 61.43 × 55.23 µm | 3393 µm² | 13, 10 | 295 fF |
