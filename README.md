@@ -188,7 +188,9 @@ processor reports itself as AMD EPYC (family 25, model 1), with nothing else run
 differs by machine: the run of b4f9124 took 1693 s and 153.7 CPU-minutes on a machine that was not
 named. A later run in a fresh clone, of commit 97bf490 (the logic testbench's shared first-lock
 task, the drift bench and documents changed), took 759 s and 81.9 CPU-minutes with the same
-verdicts. doc/timing.md gives the split and doc/attempts/ci-cost.md the attempts.
+verdicts. Since the oscillator was drawn, CI is over its CPU budget: the run of cb95fab took 1626 s
+and 151.2 CPU-minutes, and that of 9b238a3 1745 s and 169.1 CPU-minutes, on the same machine (signoff/pending,
+ci-cost). doc/timing.md gives the split and doc/attempts/ci-cost.md the attempts.
 
 ### Open items
 

@@ -25,6 +25,8 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-22, commit 97bf490, with the release bars, same machine | 759 s | 81.9 min | 630 s | 118 s |
 | 2026-12-22, commit 7415708, with the release bars, same machine | failed after 1102 s | | | |
 | 2026-12-22, commit e7e6461, with the release bars (temperature plain), same machine | 1151 s | 130.4 min | 1012 s | 127 s |
+| 2026-12-22, commit cb95fab, with the release bars (temperature plain), same machine | 1626 s | 151.2 min | 1113 s | 497 s |
+| 2026-12-22, commit 9b238a3, with the release bars (temperature plain), same machine | 1745 s | 169.1 min | 1246 s | 474 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -83,6 +85,14 @@ pll's 1012 s), the model bench at ss_cold and ff_hot_low in signoff/crossings.to
 and jitter_hot) and four logic cases; it took 1151 s and 130.4 CPU-minutes (user 128 min 47 s,
 system 1 min 34 s), SIGNOFF PASS on pll, cp and crossings with the release bars and SIGNOFF OPEN on
 temperature.
+
+The seventeenth (cb95fab) simulates the oscillator's two leaves extracted in every configuration and adds
+signoff/vco.toml (DRC, LVS and the ring bench at five corners); the pump-reference fault now reruns the
+model bench at tt, ss and ff for row crossover. It took 1626 s and 151.2 CPU-minutes (user 149 min 19 s,
+system 1 min 51 s), over the 150 CPU-minutes that CI may take. The eighteenth (9b238a3) reads the ring
+bench's coverage alone (23 s a corner at tt against about 90 s) and took 1745 s and 169.1 CPU-minutes
+(user 166 min 56 s, system 2 min 7 s) on the same machine with nothing else running, so the two runs
+differ by more than that change; which checks grew was not traced. Both ended with the same verdicts.
 
 Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, schematic with the pump
 as extracted, CPU seconds from /usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
