@@ -353,8 +353,10 @@ the runs.
        extracted): usable_top 716.4 and 848.6 MHz at ss −40 and 125 °C 1.71 V (at least 691),
        usable_bottom 502.7 and 580.2 MHz at ff −40 and 125 °C 1.89 V (at most 593), CI run of
        e7e6461; at least 716.4 and at most 580.2 MHz over the 20 corners of make hold20 at 80a614b
-       (doc/crossings.md). Met there. ring_top and ring_bottom in the oscillator's configuration
-       are not built (plan §8). Open
+       (doc/crossings.md). Met there. On the drawn oscillator (CI run of cb95fab, pump and ring
+       extracted) usable_top 742.5 and 857.2 MHz, usable_bottom 465.0 and 560.2 MHz; rows
+       ring_top (742.5 MHz at ss −40 °C 1.71 V) and ring_bottom (560.2 MHz at ff 125 °C 1.89 V) in
+       signoff/vco.toml, bench ring on the extracted leaves, same run. Met
    * - W2
      - no single divclk edge gives the retime 150 ps at 680 MHz
      - high
