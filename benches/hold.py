@@ -19,7 +19,7 @@ from model import blocks, spice  # noqa: E402
 BANDS = drift.BANDS
 F_TARGET = blocks.F_TARGET
 ENDS = {-40.0: "cold", 125.0: "hot"}
-GRID_STEP = 0.05        # V between the points of the band's curve here
+GRID_STEP = 0.1         # V between the points of the band's curve here; 0.05 moved no lock point over 4.3 mV (doc/attempts/ci-cost.md)
 GRID_REACH = 0.25       # and how far the curve reaches beyond each trip point, V
 USABLE_INSET = 0.05     # the usable coverage is read this far inside the trip points, V
 FEWEST_POINTS = 3

@@ -9,6 +9,8 @@ pfdcp: detector and charge pump on the oscillator's reference
 .include ../spice/vco_vi.spice
 
 .csparam vddp={vdd}
+* a mismatch sample reads the window and the offset alone: spe_mismatch is the one row over samples
+.csparam mismatch={MC_MM_SWITCH}
 
 vdd vdd 0 {vdd}
 ven ens 0 {vdd}
@@ -174,115 +176,121 @@ if q0 > 0
 end
 set s0 = "$&s0"
 
-* each current alone for 500 ps at vlo, where Icp is lowest: time to 90 %
-* steps of at most 5 ps: at 50 ps the last rise through 90 % landed on the meter's step noise
-set vlos = "$&vlo"
-alter @vvc[dc] = $vlos
-alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]
-alter @vdiv[pulse] = [ 0 $vdds 0.5n 150p 150p 24.85n 50n ]
-tran 1p 2.5n 0 5p
-meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
-meas tran tup when v(up)=$vhs rise=1 > /dev/null
-let idl = -i(vvc)
-let ith = 0.9 * $idnlo
-meas tran tdn90 when idl=$&ith rise=last from=$&tdn to=$&tup > /dev/null
-let rtmp = tdn90 - tdn
-set risedn = "$&rtmp"
+if mismatch eq 0
 
-alter @vdiv[pulse] = [ 0 $vdds 1.5n 150p 150p 24.85n 50n ]
-tran 1p 2.5n 0 5p
-meas tran tup when v(up)=$vhs rise=1 > /dev/null
-meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
-let iul = i(vvc)
-let ith = 0.9 * $iuplo
-meas tran tup90 when iul=$&ith rise=last from=$&tup to=$&tdn > /dev/null
-let rtmp = tup90 - tup
-set riseup = "$&rtmp"
+  * each current alone for 500 ps at vlo, where Icp is lowest: time to 90 %
+  * steps of at most 5 ps: at 50 ps the last rise through 90 % landed on the meter's step noise
+  set vlos = "$&vlo"
+  alter @vvc[dc] = $vlos
+  alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]
+  alter @vdiv[pulse] = [ 0 $vdds 0.5n 150p 150p 24.85n 50n ]
+  tran 1p 2.5n 0 5p
+  meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
+  meas tran tup when v(up)=$vhs rise=1 > /dev/null
+  let idl = -i(vvc)
+  let ith = 0.9 * $idnlo
+  meas tran tdn90 when idl=$&ith rise=last from=$&tdn to=$&tup > /dev/null
+  let rtmp = tdn90 - tdn
+  set risedn = "$&rtmp"
 
-* hold: ref clocked with div silent, then div clocked with ref silent, vctrl at vmid; each output
-* from the edge that sets it, over two reference periods
-alter @vvc[dc] = $vmids
-alter @vvc[pwl] = [ 0 $vmids 1 $vmids ]
-alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
-alter @vdiv[pulse] = [ 0 $vdds 1 150p 150p 24.85n 50n ]
-tran 10p 102n 0 100p
-meas tran tsetu when v(up)=$vhs rise=1 > /dev/null
-let tfall = vecmin(time + 1 - (v(up) lt $vhs) * (time gt tsetu))
-let rtmp = tfall - tsetu
-if rtmp > 100n
-  let rtmp = 100n
-end
-set holdup = "$&rtmp"
-alter @vref[pulse] = [ 0 $vdds 1 150p 150p 24.85n 50n ]
-alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
-tran 10p 102n 0 100p
-meas tran tsetd when v(dn)=$vhs rise=1 > /dev/null
-let tfall = vecmin(time + 1 - (v(dn) lt $vhs) * (time gt tsetd))
-let rtmp = tfall - tsetd
-if rtmp > 100n
-  let rtmp = 100n
-end
-if rtmp > $holdup
-  let rtmp = $holdup
-end
-set holdmin = "$&rtmp"
+  alter @vdiv[pulse] = [ 0 $vdds 1.5n 150p 150p 24.85n 50n ]
+  tran 1p 2.5n 0 5p
+  meas tran tup when v(up)=$vhs rise=1 > /dev/null
+  meas tran tdn when v(dn)=$vhs rise=1 > /dev/null
+  let iul = i(vvc)
+  let ith = 0.9 * $iuplo
+  meas tran tup90 when iul=$&ith rise=last from=$&tup to=$&tdn > /dev/null
+  let rtmp = tup90 - tup
+  set riseup = "$&rtmp"
 
-* idle against vctrl pinned at vhi through a held 25 ns up pulse, then at vlo through a held dn
-* pulse: ref and div rise 25 ns apart and stay high, and idle is read as the later pulse's driver
-* turns the pump's switches (dnp or upp through VDD/2)
-set vhis = "$&vhi"
-alter @vvc[dc] = $vhis
-alter @vvc[pwl] = [ 0 $vhis 1 $vhis ]
-alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
-alter @vdiv[pulse] = [ 0 $vdds 26n 150p 150p 1 2 ]
-tran 10p 28n 0 10p
-let tlead = -1
-let tturn = -1
-let tclear = -1
-meas tran tlead when v(xcp.upn)=$vhs fall=1 > /dev/null
-meas tran tturn when v(xcp.dnp)=$vhs rise=1 > /dev/null
-meas tran tclear when v(xcp.upn)=$vhs rise=1 > /dev/null
-set idleup = -1
-if (tlead > 0) & (tturn - tlead > 20n) & (tclear > tturn)
-  meas tran vidle find v(xcp.idle) at=$&tturn > /dev/null
-  meas tran vpin find v(vctrl) at=$&tturn > /dev/null
-  let rtmp = abs(vidle - vpin) * 1e3
-  set idleup = "$&rtmp"
-end
-set vlos = "$&vlo"
-alter @vvc[dc] = $vlos
-alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]
-alter @vref[pulse] = [ 0 $vdds 26n 150p 150p 1 2 ]
-alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
-tran 10p 28n 0 10p
-let tlead = -1
-let tturn = -1
-let tclear = -1
-meas tran tlead when v(xcp.dnp)=$vhs rise=1 > /dev/null
-meas tran tturn when v(xcp.upp)=$vhs rise=1 > /dev/null
-meas tran tclear when v(xcp.dnp)=$vhs fall=1 > /dev/null
-set idledn = -1
-if (tlead > 0) & (tturn - tlead > 20n) & (tclear > tturn)
-  meas tran vidle find v(xcp.idle) at=$&tturn > /dev/null
-  meas tran vpin find v(vctrl) at=$&tturn > /dev/null
-  let rtmp = abs(vidle - vpin) * 1e3
-  set idledn = "$&rtmp"
+  * hold: ref clocked with div silent, then div clocked with ref silent, vctrl at vmid; each output
+  * from the edge that sets it, over two reference periods
+  alter @vvc[dc] = $vmids
+  alter @vvc[pwl] = [ 0 $vmids 1 $vmids ]
+  alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
+  alter @vdiv[pulse] = [ 0 $vdds 1 150p 150p 24.85n 50n ]
+  tran 10p 102n 0 100p
+  meas tran tsetu when v(up)=$vhs rise=1 > /dev/null
+  let tfall = vecmin(time + 1 - (v(up) lt $vhs) * (time gt tsetu))
+  let rtmp = tfall - tsetu
+  if rtmp > 100n
+    let rtmp = 100n
+  end
+  set holdup = "$&rtmp"
+  alter @vref[pulse] = [ 0 $vdds 1 150p 150p 24.85n 50n ]
+  alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 24.85n 50n ]
+  tran 10p 102n 0 100p
+  meas tran tsetd when v(dn)=$vhs rise=1 > /dev/null
+  let tfall = vecmin(time + 1 - (v(dn) lt $vhs) * (time gt tsetd))
+  let rtmp = tfall - tsetd
+  if rtmp > 100n
+    let rtmp = 100n
+  end
+  if rtmp > $holdup
+    let rtmp = $holdup
+  end
+  set holdmin = "$&rtmp"
+
+  * idle against vctrl pinned at vhi through a held 25 ns up pulse, then at vlo through a held dn
+  * pulse: ref and div rise 25 ns apart and stay high, and idle is read as the later pulse's driver
+  * turns the pump's switches (dnp or upp through VDD/2)
+  set vhis = "$&vhi"
+  alter @vvc[dc] = $vhis
+  alter @vvc[pwl] = [ 0 $vhis 1 $vhis ]
+  alter @vref[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
+  alter @vdiv[pulse] = [ 0 $vdds 26n 150p 150p 1 2 ]
+  tran 10p 28n 0 10p
+  let tlead = -1
+  let tturn = -1
+  let tclear = -1
+  meas tran tlead when v(xcp.upn)=$vhs fall=1 > /dev/null
+  meas tran tturn when v(xcp.dnp)=$vhs rise=1 > /dev/null
+  meas tran tclear when v(xcp.upn)=$vhs rise=1 > /dev/null
+  set idleup = -1
+  if (tlead > 0) & (tturn - tlead > 20n) & (tclear > tturn)
+    meas tran vidle find v(xcp.idle) at=$&tturn > /dev/null
+    meas tran vpin find v(vctrl) at=$&tturn > /dev/null
+    let rtmp = abs(vidle - vpin) * 1e3
+    set idleup = "$&rtmp"
+  end
+  set vlos = "$&vlo"
+  alter @vvc[dc] = $vlos
+  alter @vvc[pwl] = [ 0 $vlos 1 $vlos ]
+  alter @vref[pulse] = [ 0 $vdds 26n 150p 150p 1 2 ]
+  alter @vdiv[pulse] = [ 0 $vdds 1n 150p 150p 1 2 ]
+  tran 10p 28n 0 10p
+  let tlead = -1
+  let tturn = -1
+  let tclear = -1
+  meas tran tlead when v(xcp.dnp)=$vhs rise=1 > /dev/null
+  meas tran tturn when v(xcp.upp)=$vhs rise=1 > /dev/null
+  meas tran tclear when v(xcp.dnp)=$vhs fall=1 > /dev/null
+  set idledn = -1
+  if (tlead > 0) & (tturn - tlead > 20n) & (tclear > tturn)
+    meas tran vidle find v(xcp.idle) at=$&tturn > /dev/null
+    meas tran vpin find v(vctrl) at=$&tturn > /dev/null
+    let rtmp = abs(vidle - vpin) * 1e3
+    set idledn = "$&rtmp"
+  end
+
 end
 
 let offset_ps = $s0 * 1e12
 let reset_ps = $rst * 1e12
-let rise90_up_ps = $riseup * 1e12
-let rise90_dn_ps = $risedn * 1e12
-let reset_margin_ps = reset_ps - rise90_up_ps
-if rise90_dn_ps > rise90_up_ps
-  let reset_margin_ps = reset_ps - rise90_dn_ps
+if mismatch eq 0
+  let rise90_up_ps = $riseup * 1e12
+  let rise90_dn_ps = $risedn * 1e12
+  let reset_margin_ps = reset_ps - rise90_up_ps
+  if rise90_dn_ps > rise90_up_ps
+    let reset_margin_ps = reset_ps - rise90_dn_ps
+  end
+  let icp_vlo_ua = $icplo * 1e6
+  let icp_ua = $icpmid * 1e6
+  let icp_vhi_ua = $icphi * 1e6
+  let updn_mismatch_pct = $dmax
+  let hold_ns = $holdmin * 1e9
+  print hold_ns
 end
-let icp_vlo_ua = $icplo * 1e6
-let icp_ua = $icpmid * 1e6
-let icp_vhi_ua = $icphi * 1e6
-let updn_mismatch_pct = $dmax
-let hold_ns = $holdmin * 1e9
-print hold_ns
 set held = 0
 if $holdu gt $vhs
   if $holdd gt $vhs
@@ -291,37 +299,41 @@ if $holdu gt $vhs
 end
 if $held gt 0
   print offset_ps
-  print reset_ps
-  print rise90_up_ps
-  print rise90_dn_ps
-  print reset_margin_ps
-  print icp_vlo_ua
-  print icp_ua
-  print icp_vhi_ua
-  print updn_mismatch_pct
-  if $winok gt 0
-    let window_low_v = $wlo
-    let window_high_v = $whi
-    print window_low_v
-    print window_high_v
-  else
-    echo pfdcp: no window, since |Iup - Idn| exceeds 5 % of Icp at vmid
+  if mismatch eq 0
+    print reset_ps
+    print rise90_up_ps
+    print rise90_dn_ps
+    print reset_margin_ps
+    print icp_vlo_ua
+    print icp_ua
+    print icp_vhi_ua
+    print updn_mismatch_pct
+    if $winok gt 0
+      let window_low_v = $wlo
+      let window_high_v = $whi
+      print window_low_v
+      print window_high_v
+    else
+      echo pfdcp: no window, since |Iup - Idn| exceeds 5 % of Icp at vmid
+    end
   end
 else
   echo pfdcp: a held output fell during the window ramp, so no figure is printed
 end
-if ($idleup ge 0) & ($idledn ge 0)
-  let idle_err_up_mv = $idleup
-  let idle_err_dn_mv = $idledn
-  let idle_err_mv = idle_err_up_mv
-  if idle_err_dn_mv > idle_err_up_mv
-    let idle_err_mv = idle_err_dn_mv
+if mismatch eq 0
+  if ($idleup ge 0) & ($idledn ge 0)
+    let idle_err_up_mv = $idleup
+    let idle_err_dn_mv = $idledn
+    let idle_err_mv = idle_err_up_mv
+    if idle_err_dn_mv > idle_err_up_mv
+      let idle_err_mv = idle_err_dn_mv
+    end
+    print idle_err_mv
+    print idle_err_up_mv
+    print idle_err_dn_mv
+  else
+    echo pfdcp: a 25 ns pulse was not held until the other input's switches turned, so no idle error is printed
   end
-  print idle_err_mv
-  print idle_err_up_mv
-  print idle_err_dn_mv
-else
-  echo pfdcp: a 25 ns pulse was not held until the other input's switches turned, so no idle error is printed
 end
 .endc
 .end

@@ -126,10 +126,10 @@ VOLTS = [0.4 + 0.05 * k for k in range(17)]
 def test_the_grid_reaches_past_both_trip_points():
     points = hold.grid(0.55, 1.1)
     assert points[0] == pytest.approx(0.30)
-    assert points[-1] == pytest.approx(1.35)
-    assert len(points) == 22
-    assert hold.grid(0.55, 1.12)[-1] == pytest.approx(1.40)
-    assert np.allclose(np.diff(points), 0.05)
+    assert points[-1] == pytest.approx(1.40)
+    assert len(points) == 12
+    assert hold.grid(0.55, 1.16)[-1] == pytest.approx(1.50)
+    assert np.allclose(np.diff(points), 0.1)
 
 
 def test_trip_points_out_of_order_fail_the_grid():

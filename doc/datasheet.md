@@ -405,7 +405,7 @@ Figures of single blocks that no row judges, each with the run that made it (sch
 | retime | the ripple output settles 0.73 ns (ff) to 1.37 ns (ss) after its launching edge; sampled first on the /2 output and then on divclk's, it keeps at least 514 ps of setup (ss) and 508 ps of hold (ff) at 600 and 680 MHz at tt, ss, ff and the four crossings (rows retime_setup and retime_hold at tt, ss, ff) | divider bench (schematic) at the three corners and, from a copy of signoff/crossings.toml with the divider bench added, at the crossings (doc/failures.md, retime) |
 | vhold | vctrl from 0 V onto the filter: time constant 1.9 to 2.8 µs, within 1 mV in 12 to 17.5 µs | vmon bench at the crossings, blocks of 71f15d2 |
 | vhold, vmon | leakage into vctrl at most 37 pA (vhold at 125 °C), 0.0 pA (vmon) | vmon bench at the crossings, blocks of 71f15d2 |
-| pfd | reset pulse 312, 402 and 234 ps at tt, ss and ff, outlasting the slower pump current's rise to 90 % at vlo by 41, 86 and 17 ps, and by at least 12 ps over 30 mismatch samples at ff | pfdcp bench (pfd schematic, pump extracted), CI runs of 5862210 and f870ef1 (nominal sample, the same figures); the 30 samples from `signoff sim ... pfdcp --corner ff` on the same blocks (doc/failures.md) |
+| pfd | reset pulse 312, 402 and 234 ps at tt, ss and ff, outlasting the slower pump current's rise to 90 % at vlo by 41, 86 and 17 ps, and by at least 12 ps over 30 mismatch samples at ff | pfdcp bench (pfd schematic, pump extracted), CI runs of 5862210 and f870ef1 (nominal sample, the same figures); the 30 samples from `signoff sim ... pfdcp --corner ff` on the same blocks, when every sample still read every figure (doc/failures.md); the samples now read the window and the offset alone |
 | cp_ugb | idle within 3.3, 5.8 and 2.5 mV of vctrl as the switches change at the end of a held 25 ns up pulse at vhi or dn pulse at vlo (row idle_hold); output pull-up twice Icp, first stage's tail 2 I_iref with a standing 2.5 µA; 0.30, 0.41 and 0.51 mW at vlo, Vmid and vhi at tt | pfdcp bench (pump extracted), CI runs of 5862210 and f870ef1; currents and power from the schematic (doc/failures.md) |
 | pump window | \|Iup − Idn\| within 5 % of the mean over the whole 0.3 to 1.4 V ramp at tt, ss and ff, so the window is at least that wide | pfdcp bench (window_low_v, window_high_v) |
 

@@ -55,3 +55,26 @@ system 1 min 24 s), SIGNOFF PASS on pll, cp and crossings with the release bars,
 guest whose processor reports itself as AMD EPYC (family 25, model 1), with nothing else running.
 Both bounds are met. The wait accounts for about 6.5 of the 73 CPU-minutes between this run and
 the one of b4f9124; the rest is the machine (doc/timing.md).
+
+## 7. The drawn oscillator's cost
+
+With both drawn leaves extracted in every configuration, the CI runs of cb95fab and 9b238a3 took
+151.2 and 169.1 CPU-minutes (doc/timing.md). Single benches at one corner, run side by side with at
+most eight at once on the same quiet machine (`signoff sim`, GNU time, user and system, commit
+c80777e): the loop bench 500 CPU seconds at tt, the hold bench 391 at ss -40 C 1.71 V (four
+corners in CI), the vco bench 169 at tt, the model bench 140 at tt, the startup bench 117 at ss
+-40 C 1.71 V, the ring bench 28 at tt, and the pfdcp bench 343 at tt with its 30 mismatch samples
+(11 s a sample).
+
+Two cuts, neither touching a row's bar:
+- **The pfdcp bench's samples.** Every sample ran the whole deck: the window ramps, the net charge,
+  the two rise runs, the two hold runs and the two idle runs. Row spe_mismatch is the one row over
+  samples, and it reads the offset, which needs the window ramps and the net charge alone. A
+  sample (the kit's MC_MM_SWITCH = 1) now stops there; the nominal run reads every figure. At tt
+  the bench took 70.6 CPU seconds where it took 343, with the same offset over the 30 samples
+  (-8.43 to 4.70 ps, sigma 3.22 ps).
+- **The hold bench's grid.** The band's curve at this end was read 0.05 V apart, 24 points at ff
+  -40 C. Read 0.1 V apart, from every other point of the CI run of 9b238a3 at each of the four
+  corners (both choices of the points), the lock points moved by 4.3 mV at most (ss -40 C, the
+  slow landing at 1.29 V, beyond vhi) and by 0.3 mV at most elsewhere; the margins by 4.3, 0.1,
+  0.3 and 0.1 mV. The bench reads 0.1 V apart now.
