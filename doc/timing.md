@@ -27,6 +27,7 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-22, commit e7e6461, with the release bars (temperature plain), same machine | 1151 s | 130.4 min | 1012 s | 127 s |
 | 2026-12-22, commit cb95fab, with the release bars (temperature plain), same machine | 1626 s | 151.2 min | 1113 s | 497 s |
 | 2026-12-22, commit 9b238a3, with the release bars (temperature plain), same machine | 1745 s | 169.1 min | 1246 s | 474 s |
+| 2026-12-22, commit 77c2d1a, with the release bars (temperature plain), same machine | 1169 s | 107.7 min | 758 s | 396 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -93,6 +94,15 @@ system 1 min 51 s), over the 150 CPU-minutes that CI may take. The eighteenth (9
 bench's coverage alone (23 s a corner at tt against about 90 s) and took 1745 s and 169.1 CPU-minutes
 (user 166 min 56 s, system 2 min 7 s) on the same machine with nothing else running, so the two runs
 differ by more than that change; which checks grew was not traced. Both ended with the same verdicts.
+
+The nineteenth (77c2d1a) reads only the window and the offset in the pfdcp bench's mismatch samples
+and the hold bench's curve 0.1 V apart (doc/attempts/ci-cost.md, section 7). It took 1169 s and
+107.7 CPU-minutes (user 106 min 13 s, system 1 min 31 s) on the same machine with nothing else
+running, with the same verdicts; the temperature configuration's spec check took 556 s where it
+took 1055 s. The single runs before the change (commit c80777e, at most eight side by side): loop
+500, hold 391 (ss -40 C 1.71 V), vco 169, model 140, startup 117 (ss -40 C 1.71 V), ring 28 CPU
+seconds at tt unless named, and pfdcp 343 with its 30 samples; after it, pfdcp 70.6 and hold 266
+(ff 125 C 1.89 V).
 
 Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, schematic with the pump
 as extracted, CPU seconds from /usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit

@@ -78,3 +78,7 @@ Two cuts, neither touching a row's bar:
   corners (both choices of the points), the lock points moved by 4.3 mV at most (ss -40 C, the
   slow landing at 1.29 V, beyond vhi) and by 0.3 mV at most elsewhere; the margins by 4.3, 0.1,
   0.3 and 0.1 mV. The bench reads 0.1 V apart now.
+
+The fresh-clone CI run of 77c2d1a, with both cuts, took 1169 s and 107.7 CPU-minutes on the same
+machine with nothing else running (doc/timing.md): within both bounds, with the verdicts of the
+two runs before it.
