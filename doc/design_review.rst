@@ -191,10 +191,13 @@ the runs.
      - ten cycles in lock and the open run in one transistor run; the shaper's mismatch samples in
        two short runs; the vco bench's band runs without the pump; the loop bench measures only
        what its runs take; the oscillator band runs wait six time constants of the control path's
-       pole. The model-moving fault names row jitter, judged at tt alone
+       pole. The model-moving fault named row jitter, judged at tt alone, until the drawn
+       oscillator: its successor (vco_vi_reference_fourfold) names row crossover, three model runs
      - CI's wall and CPU time, measured by .ci/run in a fresh clone (doc/timing.md): 919 s and
        80.8 CPU-minutes (commit 98d959a, with the oscillator band runs' wait halved, on the machine
-       named there), within 30 minutes and 150 CPU-minutes. Met
+       named there), within 30 minutes and 150 CPU-minutes. On the drawn oscillator the pfdcp
+       bench's mismatch samples read the window and the offset alone and the hold bench reads its
+       curve 0.1 V apart: 1169 s and 107.7 CPU-minutes (CI run of 77c2d1a). Met
    * - L10
      - drift after calibration unmeasured
      - medium

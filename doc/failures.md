@@ -1151,6 +1151,17 @@ flow/constraint.sdc as they stood before each fix.
 - Fix: they get an input delay of 0 on clk_ref; the max delays replace that clock's setup check and
   their hold checks are cut.
 
+### CI over its CPU budget on the drawn oscillator
+- Symptom: with both oscillator leaves extracted in every configuration, the fresh-clone CI runs of
+  cb95fab and 9b238a3 took 151.2 and 169.1 CPU-minutes, against 150 (doc/timing.md).
+- Cause: every mismatch sample of the pfdcp bench ran the whole deck (343 CPU seconds at tt for 30
+  samples, 11 s a sample), though only the offset is judged over samples; the hold bench read its
+  band's curve 0.05 V apart (391 CPU seconds at ss -40 °C 1.71 V, four corners in CI). Single runs
+  at commit c80777e, pump and ring extracted.
+- Fix: a mismatch sample reads the window and the offset alone (70.6 CPU seconds at tt, the same
+  offset over the samples), and the hold bench reads its curve 0.1 V apart (lock points within
+  4.3 mV of the 0.05 V grid's). The CI run of 77c2d1a took 107.7 CPU-minutes and 1169 s.
+
 ## Design failures: the whole transistor loop
 
 ### The transient op at ff dropped the preset
@@ -1166,6 +1177,17 @@ flow/constraint.sdc as they stood before each fix.
   opposite: the loop bench's first op at ff (rpre = 10 kohm) failed every stepping, and its
   pseudo-transient fallback ran for over 20 minutes in a CI run (commit faadf78), while the same
   deck without the shunt converged by source stepping in 31 s. The shunt is gone; the guard stays.
+
+### The run in lock at -40 °C 1.71 V lost the preset at tt and sf
+- Symptom: make corners20 at 6e9fc87 gave no count or correction at tt and sf, -40 °C 1.71 V: the
+  run started in lock began with the filter at 0.298 and 0.186 V, against the presets 0.813 and
+  0.825 V (pump and ring extracted).
+- Cause: as at ff above, the transient's operating point with the filter held by .ic fails its
+  stepping, and the pseudo-transient fallback drops .ic.
+- Fix: none yet. A second start with `.options gminsteps=200 itl1=1000` (benches/loop.py) held the
+  preset in a scratch deck at tt, but in the rerun of both corners at 30eaa56 the first start again
+  dropped the preset after about 9 minutes and the second start's operating point ran 19
+  CPU-minutes without ending, and was stopped (signoff/pending, corners20-cold-1v71).
 
 ## Design failures: the ring over temperature (schematic, ngspice)
 

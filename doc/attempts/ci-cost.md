@@ -72,10 +72,11 @@ Two cuts, neither touching a row's bar:
   samples, and it reads the offset, which needs the window ramps and the net charge alone. A
   sample (the kit's MC_MM_SWITCH = 1) now stops there; the nominal run reads every figure. At tt
   the bench took 70.6 CPU seconds where it took 343, with the same offset over the 30 samples
-  (-8.43 to 4.70 ps, sigma 3.22 ps).
+  (-8.43 to 4.70 ps, sigma 3.22 ps; `signoff sim` at commit 30eaa56 against c80777e, detector and
+  filter schematic, pump and vco_vi extracted).
 - **The hold bench's grid.** The band's curve at this end was read 0.05 V apart, 24 points at ff
   -40 C. Read 0.1 V apart, from every other point of the CI run of 9b238a3 at each of the four
-  corners (both choices of the points), the lock points moved by 4.3 mV at most (ss -40 C, the
+  corners (hold bench, pump and ring extracted) (both choices of the points), the lock points moved by 4.3 mV at most (ss -40 C, the
   slow landing at 1.29 V, beyond vhi) and by 0.3 mV at most elsewhere; the margins by 4.3, 0.1,
   0.3 and 0.1 mV. The bench reads 0.1 V apart now.
 
