@@ -11,6 +11,7 @@ from model import blocks, cells, spice  # noqa: E402
 
 BANDS = 8
 POINTS = ("vlo", "vmid", "vhi")
+USABLE_INSET = 0.05     # the usable coverage is read this far inside vmon's trip points, V
 
 
 def bench(header=None, folder=None, **changes):
@@ -51,6 +52,21 @@ def read(oscillator, requests):
             print(f"# {error}")
             found[key] = None
     return found
+
+
+def usable(setup, more):
+    """vmon's trip points, Vmid, and in one oscillator run the usable coverage ("top": band 7 at the
+    upper trip point less USABLE_INSET; "bottom": band 0 at the lower one plus USABLE_INSET), then the
+    requests that more(vmid, low, high) returns."""
+    low, high = blocks.window_thresholds(setup)
+    oscillator = start(setup)
+    try:
+        vmid = oscillator.vmid
+        found = read(oscillator, [("top", 7, high - USABLE_INSET), ("bottom", 0, low + USABLE_INSET),
+                                  *more(vmid, low, high)])
+    finally:
+        oscillator.close()
+    return low, high, vmid, found
 
 
 def search(found):

@@ -21,7 +21,6 @@ F_TARGET = blocks.F_TARGET
 ENDS = {-40.0: "cold", 125.0: "hot"}
 GRID_STEP = 0.1         # V between the points of the band's curve here; 0.05 moved no lock point over 4.3 mV (doc/attempts/ci-cost.md)
 GRID_REACH = 0.25       # and how far the curve reaches beyond each trip point, V
-USABLE_INSET = 0.05     # the usable coverage is read this far inside the trip points, V
 FEWEST_POINTS = 3
 
 
@@ -164,19 +163,14 @@ def main():
             targets[name] = drifted_target(f_other[band], landing)
 
         # this end
-        setup = drift.bench()
-        low, high = blocks.window_thresholds(setup)
+        def this_end(vmid, low, high):
+            points = grid(low, high)
+            return [("vmid", band, vmid), *((k, band, points[k]) for k in reversed(range(len(points))))]
+
+        low, high, vmid, read = drift.usable(drift.bench(), this_end)
+        volts = grid(low, high)
         figure("v_trip_lo", low)
         figure("v_trip_hi", high)
-        volts = grid(low, high)
-        oscillator = drift.start(setup)
-        try:
-            vmid = oscillator.vmid
-            requests = [("top", 7, high - USABLE_INSET), ("bottom", 0, low + USABLE_INSET), ("vmid", band, vmid),
-                        *((k, band, volts[k]) for k in reversed(range(len(volts))))]
-            read = drift.read(oscillator, requests)
-        finally:
-            oscillator.close()
         figure("v_vmid", vmid)
         for name, label in (("top", "usable_top_mhz"), ("bottom", "usable_bottom_mhz"), ("vmid", "f_vmid_mhz")):
             if read[name] is None:

@@ -15,7 +15,6 @@ from loop import PARENTS, ROOT, block_bench, corner  # noqa: E402
 from model import blocks, cells, spice  # noqa: E402
 
 BANDS = drift.BANDS
-USABLE_INSET = 0.05     # the usable coverage is read this far inside the trip points, V
 
 
 def defined(text):
@@ -39,17 +38,9 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         files = [os.environ["SIGNOFF_HEADER"], netlist, *includes(netlist.read_text())]
         setup = block_bench(files, corner(), Path(os.environ["SIGNOFF_DIR"]))
-        low, high = blocks.window_thresholds(setup)
+        low, high, vmid, read = drift.usable(setup, lambda vmid, low, high: [(band, band, vmid) for band in bands])
         print(f"v_trip_lo = {low:.6g}")
         print(f"v_trip_hi = {high:.6g}")
-        oscillator = drift.start(setup)
-        try:
-            vmid = oscillator.vmid
-            requests = [("top", 7, high - USABLE_INSET), ("bottom", 0, low + USABLE_INSET),
-                        *((band, band, vmid) for band in bands)]
-            read = drift.read(oscillator, requests)
-        finally:
-            oscillator.close()
         print(f"v_vmid = {vmid:.6g}")
         for key, label in (("top", "f_top_mhz"), ("bottom", "f_bottom_mhz")):
             if read[key] is None:
