@@ -187,7 +187,8 @@ GNU time around .ci/run), within the 30 minutes and 150 CPU-minutes that CI may 
 KVM guest whose processor reports itself as AMD EPYC (family 25, model 1), with nothing else
 running. The two runs before it, of cb95fab and 9b238a3 on the same machine, took 151.2 and 169.1
 CPU-minutes; since then the pfdcp bench's mismatch samples read the window and the offset alone
-and the hold bench reads its band's curve 0.1 V apart. doc/timing.md gives the runs and
+and the hold bench reads its band's curve 0.1 V apart. A run of c6d5db7, whose figures were
+the same in every configuration, took 1311 s and 122.8 CPU-minutes. doc/timing.md gives the runs and
 doc/attempts/ci-cost.md the attempts.
 
 ### Open items

@@ -28,6 +28,7 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-22, commit cb95fab, with the release bars (temperature plain), same machine | 1626 s | 151.2 min | 1113 s | 497 s |
 | 2026-12-22, commit 9b238a3, with the release bars (temperature plain), same machine | 1745 s | 169.1 min | 1246 s | 474 s |
 | 2026-12-22, commit 77c2d1a, with the release bars (temperature plain), same machine | 1169 s | 107.7 min | 758 s | 396 s |
+| 2026-12-22, commit c6d5db7, with the release bars (temperature plain), same machine | 1311 s | 122.8 min | 869 s | 426 s |
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -103,6 +104,12 @@ took 1055 s. The single runs before the change (commit c80777e, at most eight si
 500, hold 391 (ss -40 C 1.71 V), vco 169, model 140, startup 117 (ss -40 C 1.71 V), ring 28 CPU
 seconds at tt unless named, and pfdcp 343 with its 30 samples; after it, pfdcp 70.6 and hold 266
 (ff 125 C 1.89 V).
+
+The twentieth (c6d5db7) reads the usable coverage through one function shared by the ring and hold
+benches and gave every row's figure of the nineteenth in every configuration (values.csv equal). It
+took 1311 s and 122.8 CPU-minutes (user 121 min 10 s, system 1 min 40 s) on the same machine with
+nothing else running: 14 % more CPU time for the same simulations, so runs of one commit on this
+machine differ by that much.
 
 Single runs on that machine, 2026-12-21 (`signoff sim ... --corner X`, schematic with the pump
 as extracted, CPU seconds from /usr/bin/time): the flow 532 s alone; the loop bench 374, 379 and 476 s at tt, ss and ff on commit
