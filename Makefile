@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIM      = signoff sim $(CONFIG)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole acquire \
+.PHONY: lock test pytest signoff pending loop vco pfdcp shaper divider model edges cp phase-noise behavioural timing loop-whole settle acquire \
         logic logic-reset logic-synth flow logic-bands layout layout-plot extracted datasheet jitter-table tuning-plot drift hold20 corners20 wires3 \
         divider-range
 
@@ -21,18 +21,31 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# configurations side by side, each log printed whole once all have ended; with the release bars,
-# so that nothing may stand open (RELEASE= for a plain run), except on a configuration with a row in
-# signoff/pending, which runs plain and can end no better than SIGNOFF OPEN
-RELEASE ?= --release
+# Every configuration through a pool of CORES, so that no more simulations run at once than there
+# are cores (signoff's -j counts its benches, and each bench runs one ngspice at a time): from
+# SPLIT_FROM cores up, pll on all but SIDE_CORES beside the other configurations one after another on
+# SIDE_CORES; below it, each configuration in turn with every core. Each log is printed whole once all
+# have ended. The release bars (RELEASE= for a plain run) hold on every configuration with no row in
+# signoff/pending; one with a row there runs plain and can end no better than SIGNOFF OPEN.
+CORES      ?= $(shell nproc)
+SIDE_CORES  = 2
+SPLIT_FROM  = 6
+RELEASE    ?= --release
 signoff: pending extracted
-	@mkdir -p build/logs; pids=""; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); bars="$(RELEASE)"; \
+	@mkdir -p build/logs; \
+	run() { name=$$(basename $$1 .toml); bars="$(RELEASE)"; \
 	  if grep -q "^$$name:" signoff/pending; then bars=""; echo "$$name: rows in signoff/pending, signed off without the release bars"; fi; \
-	  signoff run $$bars $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	  echo "$$name: signoff run -j $$2 $$bars, started $$(date +%T)"; \
+	  signoff run -j $$2 $$bars $$1 > build/logs/$$name.log 2>&1; }; \
+	in_turn() { cores=$$1; shift; status=0; for config in "$$@"; do run $$config $$cores || status=1; done; return $$status; }; \
+	status=0; \
+	if [ $(CORES) -ge $(SPLIT_FROM) ]; then \
+	  run signoff/pll.toml $$(( $(CORES) - $(SIDE_CORES) )) & main=$$!; \
+	  in_turn $(SIDE_CORES) $(filter-out signoff/pll.toml,$(CONFIGS)) & side=$$!; \
+	  wait $$main || status=1; wait $$side || status=1; \
+	else \
+	  in_turn $(CORES) signoff/pll.toml $(filter-out signoff/pll.toml,$(CONFIGS)) || status=1; \
+	fi; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
@@ -79,9 +92,13 @@ comma := ,
 timing:
 	$(PYTHON) benches/loop.py --standalone build/timing --timing
 
-# whole transistor loop from the 5 ns step
+# whole transistor loop from the 5 ns step, without the acquisitions
 loop-whole: extracted
 	$(SIM) loop_whole --corner $(CORNER)
+
+# the run in lock and the settling run on the stand-in, with the acquisitions
+settle: extracted
+	$(SIM) loop_settle --corner $(CORNER)
 
 # acquisition on the loop bench's settling deck from every start, with its plot
 acquire: extracted

@@ -23,8 +23,8 @@ def bench(header=None, folder=None, **changes):
 
 
 def measure(setup, points=POINTS):
-    """f at each point of each band, band 0 upward, in one oscillator run; a point with no /32 period
-    is None."""
+    """f at each point of each band, band 0 upward, in one oscillator run; a point whose divider gives
+    no edge within the wait is None."""
     volts = {}
     if {"vlo", "vhi"} & set(points):
         volts["vlo"], volts["vhi"] = blocks.window_thresholds(setup)
@@ -43,7 +43,8 @@ def start(setup):
 
 
 def read(oscillator, requests):
-    """key -> f for each (key, band, vctrl) in order; a point with no /32 period is None."""
+    """key -> f for each (key, band, vctrl) in order; a point whose divider gives no edge within the
+    wait is None."""
     found = {}
     for key, band, vctrl in requests:
         try:
@@ -56,14 +57,21 @@ def read(oscillator, requests):
 
 def usable(setup, more):
     """vmon's trip points, Vmid, and in one oscillator run the usable coverage ("top": band 7 at the
-    upper trip point less USABLE_INSET; "bottom": band 0 at the lower one plus USABLE_INSET), then the
-    requests that more(vmid, low, high) returns."""
+    upper trip point less USABLE_INSET; "bottom": band 0 at the lower one plus USABLE_INSET), then
+    what more(vmid, low, high, take) reads, where take(requests) reads further requests in the same
+    run and returns their f as read() does."""
     low, high = blocks.window_thresholds(setup)
     oscillator = start(setup)
     try:
         vmid = oscillator.vmid
-        found = read(oscillator, [("top", 7, high - USABLE_INSET), ("bottom", 0, low + USABLE_INSET),
-                                  *more(vmid, low, high)])
+        found = read(oscillator, [("top", 7, high - USABLE_INSET), ("bottom", 0, low + USABLE_INSET)])
+
+        def take(requests):
+            taken = read(oscillator, requests)
+            found.update(taken)
+            return taken
+
+        more(vmid, low, high, take)
     finally:
         oscillator.close()
     return low, high, vmid, found
@@ -74,7 +82,7 @@ def search(found):
     counts = []
     for band in range(BANDS):
         if found[band, "vmid"] is None:
-            raise blocks.MeasurementFailed(f"band {band} has no /32 period at Vmid, so the search fails there")
+            raise blocks.MeasurementFailed(f"band {band} has no reading at Vmid, so the search fails there")
         counts.append(blocks.count(found[band, "vmid"]))
         chosen = blocks.pick_band(counts)
         if chosen is not None:

@@ -80,9 +80,38 @@ def grid(low, high):
     return [low - GRID_REACH + k * GRID_STEP for k in range(count + 1)]
 
 
+def walk(count, targets, f_vmid, read):
+    """The grid's points that the lock points need, index -> f as read(index) gives it (None where a
+    point has no reading), one grid step at a time in one direction.
+
+    The lock point of a target between the readings at k and k + 1 depends on the points k - 1 to
+    k + 2 alone (PCHIP), so the walk goes down from the top and stops one point past the first
+    reading at or under the lower target, or up from the bottom and stops one point past the first
+    reading over the upper target. It starts at the end nearer the lock points: the grid reaches
+    equally far beyond both trip points, which lie about Vmid, so it goes up when the targets' mean
+    lies below f at Vmid. Either way it reads FEWEST_POINTS or more, and after a point with no
+    reading it reads the rest, so that readable() judges the curve as if all of it had been read."""
+    low, high = min(targets), max(targets)
+    upward = (low + high) / 2 < f_vmid
+    found = {}
+    gap = False
+    for k in (range(count) if upward else reversed(range(count))):
+        found[k] = read(k)
+        if found[k] is None:
+            gap = gap or not upward or any(f is not None for f in found.values())
+            continue
+        before = found.get(k - 1 if upward else k + 1)
+        enough = sum(f is not None for f in found.values()) >= FEWEST_POINTS
+        if gap or before is None or not enough:
+            continue
+        if (before > high) if upward else (before <= low):
+            break
+    return found
+
+
 def readable(volts, freqs, low):
     """The points that have a reading. Readings may be missing at the slow end alone, below the lower
-    trip point, where a /32 half period can outlast the edge wait."""
+    trip point, where the divider's edges can come further apart than the edge wait."""
     missing = [f is None or not math.isfinite(f) for f in freqs]
     if all(missing):
         raise blocks.MeasurementFailed("no point of the band's curve has a reading")
@@ -163,12 +192,16 @@ def main():
             targets[name] = drifted_target(f_other[band], landing)
 
         # this end
-        def this_end(vmid, low, high):
+        def this_end(vmid, low, high, take):
             points = grid(low, high)
-            return [("vmid", band, vmid), *((k, band, points[k]) for k in reversed(range(len(points))))]
+            f_vmid = take([("vmid", band, vmid)])["vmid"]
+            if f_vmid is None:
+                return {}
+            return walk(len(points), targets.values(), f_vmid, lambda k: take([(k, band, points[k])])[k])
 
         low, high, vmid, read = drift.usable(drift.bench(), this_end)
         volts = grid(low, high)
+        walked = sorted(k for k in read if isinstance(k, int))
         figure("v_trip_lo", low)
         figure("v_trip_hi", high)
         figure("v_vmid", vmid)
@@ -177,7 +210,7 @@ def main():
                 raise blocks.MeasurementFailed(f"no reading for {label}")
             figure(label, read[name] / 1e6)
         figure("drift_vmid_pct", 100 * (read["vmid"] / f_other[band] - 1))
-        curve = readable(volts, [read[k] for k in range(len(volts))], low)
+        curve = readable([volts[k] for k in walked], [read[k] for k in walked], low)
         locks = {}
         for name, target in targets.items():
             locks[name] = lock_point(*curve, target)

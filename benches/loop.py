@@ -35,6 +35,9 @@ PRESET_RETRY = ".options gminsteps=200 itl1=1000\n"  # the second start when the
 OPEN_CROSSINGS = 9      # div's crossings in a run from the DC point before its period is read (seventh to ninth)
 SETTLE_CYCLES = (100, 200)  # reference cycles after the 5 ns step, fewest and most
 SETTLE_DRIFT = 0.25e-12 # move of the last ten cycles' mean phase error that counts as settled
+# the whole deck's phase error moves by several ps from cycle to cycle, which leaves about 1 ps of
+# wander in a ten-cycle mean, so its run counts as settled at a move of 1 ps
+WHOLE_DRIFT = 1e-12
 LAST = 20               # reference cycles judged at the end
 STEPS_A_CYCLE = 50      # trap steps a 640 MHz cycle at the most
 SETTLE_STEP = 0.5e-9    # largest step of the settling run, whose fastest node is the pump's
@@ -401,47 +404,94 @@ def started_in_lock(setup, band, v640, move):
     return f_deck, vlock, inlock
 
 
-def settle_run(setup, band, vlock, curve, lag, whole, edges=None):
-    """From the 5 ns step until settled (SETTLE_CYCLES, SETTLE_DRIFT): on the stand-in with the lock
-    band's curve, with div's 10-90 % edges of the transistor divider, or with whole on transistors."""
-    vdd = setup.corner["vdd"]
-    vctrl = f"v({cells.PLL_VCTRL})"
-    save = ["v(ref_in)", "v(div)", vctrl]
-    name = "whole" if whole else "settle"
-    if whole:
-        text = setup.pll_deck("whole: closed, reference 5 ns late", band=band, hold=0, vctrl=vlock)
-        run = Run(setup, name, text, save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE, preset=vlock)
-        needed = OPEN_CROSSINGS
-    else:
-        text = setup.settle_deck("settle: closed, reference 5 ns late", band=band, vctrl=vlock,
-                                 curve=curve, lag=lag, edges=edges)
-        run = Run(setup, name, text, save, kick=False, step_max=SETTLE_STEP)
-        needed = 5
-    try:
-        edges, rises = run.crossings(needed, wait=blocks.START + blocks.EDGE_WAIT)
-        target = run.close_loop(edges, rises, REF_LATE)
-        cycles = SETTLE_CYCLES[0]
-        while True:
-            run.until(target + (cycles + 0.6) * T_REF)
-            t, waves = run.waves()
-            ref = rising(t, waves["v(ref_in)"], vdd, target - T_REF / 4)
-            div = rising(t, waves["v(div)"], vdd, target - T_REF / 4)
-            errors = measure.phase_errors(ref, div)
-            if len(errors) < cycles:
-                raise RunFailed(f"{name}: {len(errors)} reference cycles paired with /32 edges, {cycles} needed")
-            if abs(drift_of(errors)) <= SETTLE_DRIFT or cycles >= SETTLE_CYCLES[1]:
-                break
-            cycles += 10
-    finally:
-        seconds = run.finish()
+def settled(run, target, name, drift):
+    """Run on from the closing at `target` until settled (SETTLE_CYCLES, and the last ten cycles' mean
+    within `drift` of the ten before); return the saved waves, the reference and /32 rising edges from
+    the closing, and the phase errors."""
+    vdd = run.vdd
+    cycles = SETTLE_CYCLES[0]
+    while True:
+        run.until(target + (cycles + 0.6) * T_REF)
+        t, waves = run.waves()
+        ref = rising(t, waves["v(ref_in)"], vdd, target - T_REF / 4)
+        div = rising(t, waves["v(div)"], vdd, target - T_REF / 4)
+        errors = measure.phase_errors(ref, div)
+        if len(errors) < cycles:
+            raise RunFailed(f"{name}: {len(errors)} reference cycles paired with /32 edges, {cycles} needed")
+        if abs(drift_of(errors)) <= drift or cycles >= SETTLE_CYCLES[1]:
+            return t, waves, ref, div, errors
+        cycles += 10
+
+
+def stepped(setup, name, errors, t, vctrl, ref, what):
+    """The step's first error, the phase errors kept beside the run, and the lock plot."""
     if not errors[0] < -0.8 * REF_LATE:  # the reference late is the /32 edge early: e = t_div - t_ref < 0
         raise RunFailed(f"{name}: the first phase error is {errors[0] * 1e9:.3f} ns, not the -5 ns step")
     np.savetxt(setup.folder / f"{name}_phase_errors.txt", errors,
                header=f"{name}: phase error at the PFD inputs (s), one a reference cycle")
-    what = setup.source if whole else "pump side on transistors, oscillator fitted"
-    plot(setup.folder, t, waves[vctrl], ref, errors, setup.corner, name, what)
-    f_out = N_DIV * LAST / (div[-1] - div[-1 - LAST])
-    return errors, f_out, seconds
+    plot(setup.folder, t, vctrl, ref, errors, setup.corner, name, what)
+
+
+def settle_run(setup, band, vlock, curve, lag, edges):
+    """From the 5 ns step until settled on the stand-in with the lock band's curve, with div's
+    10-90 % edges of the transistor divider."""
+    vctrl = f"v({cells.PLL_VCTRL})"
+    text = setup.settle_deck("settle: closed, reference 5 ns late", band=band, vctrl=vlock,
+                             curve=curve, lag=lag, edges=edges)
+    run = Run(setup, "settle", text, ["v(ref_in)", "v(div)", vctrl], kick=False, step_max=SETTLE_STEP)
+    try:
+        crossed, rises = run.crossings(5, wait=blocks.START + blocks.EDGE_WAIT)
+        target = run.close_loop(crossed, rises, REF_LATE)
+        t, waves, ref, div, errors = settled(run, target, "settle", SETTLE_DRIFT)
+    finally:
+        seconds = run.finish()
+    stepped(setup, "settle", errors, t, waves[vctrl], ref, "pump side on transistors, oscillator fitted")
+    return errors, N_DIV * LAST / (div[-1] - div[-1 - LAST]), seconds
+
+
+def whole_run(setup, band, v640, move, opened=None):
+    """The settling run on the whole transistor deck, each block's supply metered: pfd_en = 0 from the
+    preset until the deck's own frequency is read over div's seventh to ninth crossing, started once
+    more from the preset corrected by move(v640, f_deck) if that is more than PRESET_TOLERANCE from
+    640 MHz; then the loop closed with the reference 5 ns late and run until settled. Power is the
+    mean over the last LAST reference cycles, and div's 10-90 % edges are read in the open part, where
+    opened(f_deck, edges) is called."""
+    vdd = setup.corner["vdd"]
+    vctrl = f"v({cells.PLL_VCTRL})"
+    metered = {cell: f"i(v.xpll.vm_{name})" for name, cell in metered_parent((ROOT / "spice/pll.spice").read_text())[1]}
+    save = ["v(ref_in)", "v(div)", vctrl, "i(vdd)", *metered.values()]
+    v_start, f_deck = v640, None
+    for name in ("whole", "whole_corrected"):
+        text = setup.pll_deck("whole: open from the preset, then closed with the reference 5 ns late", band=band,
+                              hold=0, vctrl=v_start, metered=True)
+        run = Run(setup, name, text, save, kick=setup.ring, step_max=1 / F_TARGET / STEPS_A_CYCLE, preset=v_start)
+        try:
+            crossed, rises = run.crossings(OPEN_CROSSINGS, wait=blocks.START + blocks.EDGE_WAIT)
+            f_open = frequency_of(crossed, name)
+            print(f"# run {name}: {f_open / 1e6:.4f} MHz over div's seventh to ninth crossing from {v_start:.4f} V, pfd_en = 0")
+            f_deck = f_deck or f_open
+            if abs(f_open / F_TARGET - 1) > PRESET_TOLERANCE:
+                if name == "whole_corrected":
+                    raise RunFailed(f"{name}: {f_open / 1e6:.4f} MHz from the corrected preset, more than "
+                                    f"{100 * PRESET_TOLERANCE:.2f} % from 640 MHz")
+                v_start = move(v640, f_open)
+                continue
+            t, waves = run.waves(["v(div)"])
+            window = (crossed[1], crossed[-1])
+            edges = [measure.transition(t, waves["v(div)"], 0.1 * vdd, 0.9 * vdd, edge, *window) for edge in ("rise", "fall")]
+            if opened:
+                opened(f_deck, edges)
+            target = run.close_loop(crossed, rises, REF_LATE)
+            t, waves, ref, div, errors = settled(run, target, name, WHOLE_DRIFT)
+            break
+        finally:
+            seconds = run.finish()
+    stepped(setup, name, errors, t, waves[vctrl], ref, setup.source)
+    window = (div[-1 - LAST], div[-1])
+    return {"name": name, "v_start": v_start, "f_open": f_open, "f_deck": f_deck, "edges": edges, "errors": errors,
+            "f_out": N_DIV * LAST / (window[1] - window[0]), "seconds": seconds,
+            "power": vdd * -measure.mean_over(t, waves["i(vdd)"], *window),
+            "blocks": {block: vdd * measure.mean_over(t, waves[probe], *window) for block, probe in metered.items()}}
 
 
 @dataclass
@@ -594,25 +644,45 @@ def rising(t, wave, vdd, start):
     return edges[edges >= start]
 
 
-def run(setup, measured, whole=False, every_start=False):
-    """The loop bench on the model's band and preset. On the stand-in it also acquires from vmon's
-    trip points; every_start (make acquire) acquires from the further starts too, without the step."""
+def run(setup, measured, whole=False, every_start=False, acquire=True):
+    """The loop bench on the model's band and preset. whole: the settling run on the whole transistor
+    deck, with the acquisitions beside it from its open part on; else the run started in lock on
+    transistors, then the settling run and the acquisitions on the stand-in. The acquisitions start
+    from vmon's trip points; every_start (make acquire) acquires from the further starts too, without
+    the step."""
     started = time.monotonic()
     band, curve, v640 = measured.bands.chosen, measured.oscillator, measured.v_lock
     # the deck runs at f_deck from v640: the lock band's curve moved by the difference
-    f_deck, vlock, inlock = started_in_lock(setup, band, v640,
-                                            lambda v, f: curve.shifted(f - float(curve(v))).solve(F_TARGET))
-    shift = f_deck - float(curve(v640))
-    if not every_start:
-        errors, f_out, seconds = settle_run(setup, band, vlock, curve.shifted(shift),
-                                            figures.control_tau(measured), whole, inlock["edges"])
-        report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started)
-        error = figures.model_error(measured, band, v640, f_deck, vlock, errors)
-        print(f"model_error_pct = {error:.3f}  $ model against run {'whole' if whole else 'settle'}: first "
-              f"{figures.AGREEMENT_CYCLES} reference cycles after the 5 ns step, from the same preset and the open part's frequency")
-    if not whole:
+    move = lambda v, f: curve.shifted(f - float(curve(v))).solve(F_TARGET)  # noqa: E731
+
+    def acquired(f_deck, edges):
+        shift = f_deck - float(curve(v640))
         starts = acquisition_starts(measured, shift, every_start)
-        results = acquisitions(setup, measured, band, starts, shift, inlock["edges"], 3 if every_start else 2)
+        return acquisitions(setup, measured, band, starts, shift, edges, 3 if every_start else 1)
+
+    if whole:
+        # one acquisition at a time beside the whole run, so the bench runs two ngspice at the most
+        with ThreadPoolExecutor(1) as beside:
+            acquiring = []
+            settling = whole_run(setup, band, v640, move,
+                                 opened=lambda f, edges: acquiring.append(beside.submit(acquired, f, edges)) if acquire else None)
+            results = acquiring[0].result() if acquire else None
+        report_whole(band, settling, started)
+        name, v_open, v_start, f_open = settling["name"], settling["v_start"], settling["v_start"], settling["f_open"]
+        errors = settling["errors"]
+    else:
+        f_deck, vlock, inlock = started_in_lock(setup, band, v640, move)
+        if not every_start:
+            errors, f_out, seconds = settle_run(setup, band, vlock, curve.shifted(f_deck - float(curve(v640))),
+                                                figures.control_tau(measured), inlock["edges"])
+            report(band, vlock, f_deck, inlock, errors, f_out, seconds, started)
+            name, v_open, v_start, f_open = "settle", v640, vlock, f_deck
+        results = acquired(f_deck, inlock["edges"]) if acquire else None
+    if not every_start:
+        error = figures.model_error(measured, band, v_open, f_open, v_start, errors)
+        print(f"model_error_pct = {error:.3f}  $ model against run {name}: first {figures.AGREEMENT_CYCLES} reference "
+              "cycles after the 5 ns step, from the same preset and the open part's frequency")
+    if results is not None:
         report_acquisitions(results, every_start)
         plot_acquisitions(setup.folder, results, setup.corner, "acquire" if every_start else "loop")
 
@@ -634,27 +704,47 @@ def inlock_only(setup, measured):
     print(f"inlock_run_s = {inlock['seconds']:.1f}")
 
 
-def report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, whole, started):
-    run_name = "whole" if whole else "settle"
+def report(band, vlock, f_deck, inlock, errors, f_out, seconds, started):
     print(f"# whole bench {time.monotonic() - started:.0f} s")
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vlock:.4f}")
     closed = inlock["name"]
     print(f"fdeck_mhz = {f_deck / 1e6:.4f}  $ run inlock: transistors from the preset, pfd_en = 0, div's seventh to ninth crossing")
     print(f"inlock_fout_mhz = {inlock['f_out'] / 1e6:.4f}  $ run {closed}: transistors, {INLOCK_CYCLES} reference cycles in lock")
-    print(f"power_mw = {inlock['power'] * 1e3:.4f}  $ run {closed}")
-    for block, power in inlock["blocks"].items():
-        print(f"power_{block}_mw = {power * 1e3:.4f}  $ run {closed}: the block's own supply current")
+    print_power(inlock, f"run {closed}")
     print(f"inlock_correction_mv = {inlock['correction'] * 1e3:.4f}  $ run {closed}: change of the filter's C1 voltage, "
           f"first phase error {inlock['errors'][0] * 1e12:.1f} ps")
     print(f"div_rise_ps = {inlock['edges'][0] * 1e12:.2f}  $ run {closed}: div's 10-90 % rise at the detector, "
           f"{inlock['edges'][1] * 1e12:.2f} ps fall; the settling run's stand-in takes both")
-    print(f"fout_mhz = {f_out / 1e6:.4f}  $ run {run_name}: last 20 reference cycles")
-    print(f"lock_err_ps = {measure.lock_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: last 20 reference cycles")
-    print(f"spe_ps = {measure.static_phase_error(errors, LAST) * 1e12:.3f}  $ run {run_name}: mean of the last 20")
-    print(f"settle_cycles = {len(errors)}  $ run {run_name}: reference cycles after the step")
-    print(f"settle_drift_ps = {drift_of(errors) * 1e12:.3f}  $ run {run_name}: mean of the last 10 less the mean of the 10 before")
-    print(f"{run_name}_run_s = {seconds:.1f}")
+    print_settled("settle", errors, f_out, seconds)
+
+
+def report_whole(band, settling, started):
+    name = settling["name"]
+    print(f"# whole bench {time.monotonic() - started:.0f} s")
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {settling['v_start']:.4f}")
+    print(f"fdeck_mhz = {settling['f_open'] / 1e6:.4f}  $ run {name}: whole transistor deck from the preset, pfd_en = 0, "
+          "div's seventh to ninth crossing")
+    print_power(settling, f"run {name}, last {LAST} reference cycles")
+    print(f"div_rise_ps = {settling['edges'][0] * 1e12:.2f}  $ run {name}: div's 10-90 % rise at the detector with "
+          f"pfd_en = 0, {settling['edges'][1] * 1e12:.2f} ps fall; the acquisitions' stand-in takes both")
+    print_settled(name, settling["errors"], settling["f_out"], settling["seconds"])
+
+
+def print_power(result, where):
+    print(f"power_mw = {result['power'] * 1e3:.4f}  $ {where}")
+    for block, power in result["blocks"].items():
+        print(f"power_{block}_mw = {power * 1e3:.4f}  $ {where}: the block's own supply current")
+
+
+def print_settled(name, errors, f_out, seconds):
+    print(f"fout_mhz = {f_out / 1e6:.4f}  $ run {name}: last {LAST} reference cycles")
+    print(f"lock_err_ps = {measure.lock_error(errors, LAST) * 1e12:.3f}  $ run {name}: last {LAST} reference cycles")
+    print(f"spe_ps = {measure.static_phase_error(errors, LAST) * 1e12:.3f}  $ run {name}: mean of the last {LAST}")
+    print(f"settle_cycles = {len(errors)}  $ run {name}: reference cycles after the step")
+    print(f"settle_drift_ps = {drift_of(errors) * 1e12:.3f}  $ run {name}: mean of the last 10 less the mean of the 10 before")
+    print(f"{name.split('_')[0]}_run_s = {seconds:.1f}")
 
 
 def search(setup):
@@ -709,10 +799,8 @@ def run_standalone(setup):
     started = time.monotonic()
     band, counts = search(setup)
     fit, v640 = preset(setup, band, counts)
-    f_deck, vlock, inlock = started_in_lock(setup, band, v640,
-                                            lambda v, f: solve(fit, np.polyval(fit, v) - (f - F_TARGET), v))
-    errors, f_out, seconds = settle_run(setup, band, vlock, None, 0.0, whole=True)
-    report(setup, band, vlock, f_deck, inlock, errors, f_out, seconds, True, started)
+    settling = whole_run(setup, band, v640, lambda v, f: solve(fit, np.polyval(fit, v) - (f - F_TARGET), v))
+    report_whole(band, settling, started)
 
 
 def timing(setup):
@@ -773,7 +861,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--model", action="store_true", help="the model bench: block measurements and the model only")
     parser.add_argument("--standalone", metavar="FOLDER", help="run outside signoff, at tt, in this folder")
-    parser.add_argument("--whole", action="store_true", help="settle on the whole transistor deck (about an hour)")
+    parser.add_argument("--whole", action="store_true",
+                        help="settle on the whole transistor deck, without the acquisitions (make loop-whole)")
+    parser.add_argument("--whole-at", default="", metavar="CORNERS",
+                        help="comma-separated corners whose settling run is on the whole transistor deck")
     parser.add_argument("--timing", action="store_true", help="only time 0.5 us of the whole deck (DR9)")
     parser.add_argument("--inlock", action="store_true",
                         help="the model bench, then only the run started in lock on transistors (make corners20)")
@@ -790,6 +881,9 @@ def main():
         parser.error("the run in lock follows the model bench under signoff, alone")
     if args.acquire and (args.whole or args.model or args.standalone):
         parser.error("acquisition runs on the settling deck of the loop bench under signoff")
+    whole_at = [name for name in args.whole_at.split(",") if name]
+    if whole_at and (args.whole or args.model or args.inlock or args.acquire or args.standalone):
+        parser.error("--whole-at chooses the settling run of the loop bench under signoff")
     if args.standalone:
         folder = Path(args.standalone).resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -813,8 +907,8 @@ def main():
         elif args.inlock:
             inlock_only(setup, model_bench(files, setup.corner, folder))
         else:
-            run(setup, loop_measurements(files, setup.corner, folder),
-                whole=args.whole, every_start=args.acquire)
+            run(setup, loop_measurements(files, setup.corner, folder), whole=args.whole or setup.corner["name"] in whole_at,
+                every_start=args.acquire, acquire=not args.whole)
     except (RunFailed, spice.SimulationFailed, ValueError) as error:
         print(f"{'model' if args.model else 'loop'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

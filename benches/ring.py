@@ -1,6 +1,6 @@
 """The ring bench at one corner: the four stages with vco_vi, loaded by the shaper as in the pll, and
 the usable coverage inside vmon's trip points (with --bands, every band at Vmid too), read through
-the /32 output."""
+the divider."""
 
 import argparse
 import os
@@ -38,7 +38,7 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         files = [os.environ["SIGNOFF_HEADER"], netlist, *includes(netlist.read_text())]
         setup = block_bench(files, corner(), Path(os.environ["SIGNOFF_DIR"]))
-        low, high, vmid, read = drift.usable(setup, lambda vmid, low, high: [(band, band, vmid) for band in bands])
+        low, high, vmid, read = drift.usable(setup, lambda vmid, low, high, take: take([(band, band, vmid) for band in bands]))
         print(f"v_trip_lo = {low:.6g}")
         print(f"v_trip_hi = {high:.6g}")
         print(f"v_vmid = {vmid:.6g}")

@@ -72,12 +72,15 @@ set worstcase = none
 
 * cases 0-15: band k/2 at vmid (k even, held) or at 0.5 V; case 16: en 0 -> 1 in band 0 at vmid
 * cases 0-15 must start within 45 ns, tighter than the 100 ns required, to halve the bench's cost
+* each case runs to tfirst, and again to tstop only when no start shows by then; at ss_cold, the
+* slowest corner, the sixth cycle came by 27.24 ns (band 0 at 0.5 V) and 80.48 ns (en), commit 0bf76a5
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let kk = $k
   let bb = floor(kk/2)
   let pt = kk - 2*bb
   let en0 = $vdds
   let t0 = 0
+  let tfirst = 30e-9
   let tstop = 70e-9
   let tlim = 45
   if kk gt 15
@@ -85,6 +88,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let pt = 0
     let en0 = 0
     let t0 = 10e-9
+    let tfirst = 100e-9
     let tstop = 250e-9
     let tlim = 220
   end
@@ -96,6 +100,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   set bbs = "$&bb"
   set pts = "$&pt"
   set t0s = "$&t0"
+  set tfirsts = "$&tfirst"
   set tstops = "$&tstop"
   set tlims = "$&tlim"
   alterparam enlo = $&en0
@@ -112,60 +117,65 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let vn = v(xvco.n2) - 0.5e-3
   alterparam icp = $&vp
   alterparam icn = $&vn
-  reset
-  tran 40p $tstops 0 40p
-  set tranplot = "$curplot"
-  linearize v(sh)
+  set tsts = -1
+  foreach tend $tfirsts $tstops
+    if $tsts lt 0
+      reset
+      tran 40p $tend 0 40p
+      set tranplot = "$curplot"
+      linearize v(sh)
 
-  * full-swing cycles: entries above 90 % of vdd that follow a dip below 10 %
-  let x = v(sh)
-  let tt = time
-  let n = length(x)
-  let ev = vector(400)
-  let m = 0
-  let st = 1
-  let j = 0
-  while j lt n
-    if x[j] lt $vls
-      let st = 0
-    end
-    if x[j] gt $vhs
-      if st eq 0
-        if m lt 400
-          let ev[m] = tt[j]
-        end
-        let m = m + 1
-      end
+      * full-swing cycles: entries above 90 % of vdd that follow a dip below 10 %
+      let x = v(sh)
+      let tt = time
+      let n = length(x)
+      let ev = vector(400)
+      let m = 0
       let st = 1
-    end
-    let j = j + 1
-  end
-
-  * started: six cycles or more, still running at the end, unbroken since the start
-  let tst = -1
-  if m ge 6
-    if m le 400
-      let tlast = ev[m-1] - ev[m-2]
-      if tt[n-1] - ev[m-1] lt 3*tlast
-        let i = m - 1
-        while i gt 0
-          if ev[i] - ev[i-1] gt 2*tlast
-            break
-          end
-          let i = i - 1
+      let j = 0
+      while j lt n
+        if x[j] lt $vls
+          let st = 0
         end
-        if m - i ge 6
-          let tst = (ev[i] - $t0s)*1e9
+        if x[j] gt $vhs
+          if st eq 0
+            if m lt 400
+              let ev[m] = tt[j]
+            end
+            let m = m + 1
+          end
+          let st = 1
+        end
+        let j = j + 1
+      end
+
+      * started: six cycles or more, still running at the end, unbroken since the start
+      let tst = -1
+      if m ge 6
+        if m le 400
+          let tlast = ev[m-1] - ev[m-2]
+          if tt[n-1] - ev[m-1] lt 3*tlast
+            let i = m - 1
+            while i gt 0
+              if ev[i] - ev[i-1] gt 2*tlast
+                break
+              end
+              let i = i - 1
+            end
+            if m - i ge 6
+              let tst = (ev[i] - $t0s)*1e9
+            end
+          end
         end
       end
+      if tst gt $tlims
+        let tst = -1
+      end
+      set tsts = "$&tst"
+      setplot const
+      destroy all
     end
   end
-  if tst gt $tlims
-    let tst = -1
-  end
-  set tsts = "$&tst"
-  setplot const
-  destroy all
   if $tsts lt 0
     set allok = 0
     echo startup: case $k (band $bbs, point $pts) does not start within $tlims ns

@@ -259,3 +259,81 @@ def test_drift_follows_measured_thresholds():
     lowered.thresholds = (0.50, 1.15)
     assert figures.drift(lowered)[1] > figures.drift(measured)[1]
     assert figures.drift(lowered)[0] == pytest.approx(figures.drift(measured)[0])
+
+
+# the oscillator session's reading
+
+class RingSession:
+    """A stand-in for the ngspice session: the ring's phase in cycles advances at f each step, div is
+    high over the first half of every 32 cycles and the /8 stage over the first half of every 8;
+    band bit b0 sets f."""
+
+    def __init__(self, frequencies, step=31.25e-12, vdd=1.8):
+        self.frequencies = frequencies
+        self.step = step
+        self.vdd = vdd
+        self.f = frequencies[0]
+        self.t = [0.0]
+        self.phase = [0.3]
+
+    def level(self, net, k):
+        ratio = 32 if net == "div" else 8
+        return self.vdd * ((self.phase[k] % ratio) < ratio / 2)
+
+    def command(self, text):
+        if text.startswith("alter vb0"):
+            self.f = self.frequencies[int(float(text.split("=")[1]) > 0)]
+
+    def value(self, expression):
+        if expression == "length(time)":
+            return len(self.t)
+        if expression == "time[length(time)-1]":
+            return self.t[-1]
+        net = expression[2:expression.index(")")]
+        return self.level(net, -1)
+
+    def until(self, condition, limit):
+        name, sign, level = condition.split()
+        while self.t[-1] <= limit:
+            self.t.append(self.t[-1] + self.step)
+            self.phase.append(self.phase[-1] + self.f * self.step)
+            value = self.t[-1] if name == "time" else self.level(name[2:-1], -1)
+            if (value > float(level)) if sign == ">" else (value < float(level)):
+                return True
+        return False
+
+    def vectors(self, names, first=0):
+        net = names[0][2:-1]
+        return (np.array(self.t[first:]), {names[0]: np.array([self.level(net, k) for k in range(first, len(self.t))])},
+                len(self.t))
+
+
+def oscillator(session):
+    found = blocks.Oscillator.__new__(blocks.Oscillator)
+    found.vdd, found.band, found.vctrl, found.session, found.first = session.vdd, 0, 0.85, session, True
+    return found
+
+
+def test_the_oscillator_reads_32_ring_cycles_after_each_change():
+    session = RingSession([640e6, 700e6])
+    ring = oscillator(session)
+    assert ring.frequency(0, 0.85) == pytest.approx(640e6, rel=2e-4)
+    changed = session.t[-1]
+    assert ring.frequency(1, 0.85) == pytest.approx(700e6, rel=2e-4)
+    # the read starts after the wait, within four cycles, and takes 32 cycles
+    spent = session.t[-1] - changed
+    assert blocks.CONTROL_SETTLE + 32 / 700e6 < spent < blocks.CONTROL_SETTLE + 36 / 700e6 + 1e-10
+    assert ring.frequency(0, 0.9) == pytest.approx(640e6, rel=2e-4)
+
+
+def test_a_ring_too_slow_for_the_edge_wait_has_no_reading():
+    # EDGE_WAIT holds 16 cycles at 133 MHz, so the /8 stage's half period (four cycles) at 140 MHz
+    # passes and at 120 MHz does not
+    for f, read in ((140e6, True), (120e6, False)):
+        ring = oscillator(RingSession([640e6, f]))
+        ring.frequency(0, 0.85)
+        if read:
+            assert ring.frequency(1, 0.85) == pytest.approx(f, rel=2e-4)
+        else:
+            with pytest.raises(blocks.MeasurementFailed):
+                ring.frequency(1, 0.85)

@@ -178,6 +178,88 @@ def test_a_garbled_curve_fails_the_lock_point():
         hold.lock_point(VOLTS, freqs, math.nan)
 
 
+# the walk over the grid
+
+GRID = hold.grid(0.5225, 1.0925)
+BENT = lambda v: 900 * MHZ * (1 - np.exp(-1.5 * np.asarray(v, dtype=float)))
+
+
+def walked(targets, f_vmid, curve=BENT, dead=()):
+    order = []
+
+    def read(k):
+        order.append(k)
+        return None if k in dead else float(curve(GRID[k]))
+
+    found = hold.walk(len(GRID), targets, f_vmid, read)
+    assert sorted(found) == sorted(order) and len(set(order)) == len(order)
+    return order, found
+
+
+def locks_from(found, targets):
+    keys = sorted(found)
+    volts, freqs = hold.readable([GRID[k] for k in keys], [found[k] for k in keys], 0.5225)
+    return [hold.lock_point(volts, freqs, target) for target in targets]
+
+
+@pytest.mark.parametrize("targets", [(580 * MHZ, 700 * MHZ), (700 * MHZ, 580 * MHZ), (650 * MHZ, 660 * MHZ),
+                                     (780 * MHZ, 790 * MHZ), (300 * MHZ, 340 * MHZ), (340 * MHZ, 300 * MHZ),
+                                     (400 * MHZ, 600 * MHZ), (300 * MHZ, 310 * MHZ)])
+def test_the_walk_gives_the_lock_points_of_the_whole_grid(targets):
+    whole = locks_from({k: float(BENT(v)) for k, v in enumerate(GRID)}, targets)
+    _, found = walked(targets, float(BENT(0.8075)))
+    assert locks_from(found, targets) == whole
+
+
+def test_the_walk_goes_down_from_the_top_to_one_point_past_the_lower_target():
+    # 620 MHz lies between 0.7725 and 0.8725 V on this curve (617.5 and 656.9 MHz): the walk stops
+    # at 0.6725 V
+    order, _ = walked((700 * MHZ, 620 * MHZ), float(BENT(0.8075)))
+    assert [round(GRID[k], 4) for k in order] == [1.3725, 1.2725, 1.1725, 1.0725, 0.9725, 0.8725, 0.7725, 0.6725]
+
+
+def test_the_walk_goes_up_from_the_bottom_when_both_targets_lie_below_vmid():
+    # 340 MHz lies between 0.2725 and 0.3725 V (302.0 and 385.3 MHz): the walk stops at 0.4725 V
+    order, _ = walked((300 * MHZ, 340 * MHZ), float(BENT(0.8075)))
+    assert [round(GRID[k], 4) for k in order] == [0.2725, 0.3725, 0.4725]
+    order, _ = walked((390 * MHZ, 380 * MHZ), float(BENT(0.8075)))
+    assert [round(GRID[k], 4) for k in order] == [0.2725, 0.3725, 0.4725, 0.5725]
+
+
+def test_the_walk_starts_at_the_end_nearer_the_targets_mean():
+    # f at Vmid 632.0 MHz: 545 and 650 MHz (mean 597.5) below it, 610 and 700 MHz (mean 655) above
+    vmid = float(BENT(0.8075))
+    for targets, first, last in (((545 * MHZ, 650 * MHZ), 0.2725, 0.9725), ((650 * MHZ, 545 * MHZ), 0.2725, 0.9725),
+                                 ((610 * MHZ, 700 * MHZ), 1.3725, 0.5725), ((700 * MHZ, 610 * MHZ), 1.3725, 0.5725)):
+        order, found = walked(targets, vmid)
+        assert (round(GRID[order[0]], 4), round(GRID[order[-1]], 4)) == (first, last)
+        assert locks_from(found, targets) == locks_from({k: float(BENT(v)) for k, v in enumerate(GRID)}, targets)
+
+
+def test_the_walk_reads_fewest_points_or_more_beyond_the_curve():
+    order, found = walked((900 * MHZ, 950 * MHZ), float(BENT(0.8075)))
+    assert len(order) == hold.FEWEST_POINTS
+    with pytest.raises(blocks.MeasurementFailed):
+        locks_from(found, (950 * MHZ,))
+
+
+def test_after_a_point_without_a_reading_the_walk_reads_the_rest():
+    order, found = walked((700 * MHZ, 680 * MHZ), float(BENT(0.8075)), dead={10})
+    assert len(order) == len(GRID)
+    with pytest.raises(blocks.MeasurementFailed):
+        locks_from(found, (700 * MHZ,))
+    order, found = walked((300 * MHZ, 340 * MHZ), float(BENT(0.8075)), dead={0, 3})
+    assert len(order) == len(GRID)
+    with pytest.raises(blocks.MeasurementFailed):
+        locks_from(found, (340 * MHZ,))
+
+
+def test_missing_readings_below_the_window_lead_the_upward_walk():
+    order, found = walked((370 * MHZ, 380 * MHZ), float(BENT(0.8075)), dead={0})
+    assert [round(GRID[k], 4) for k in order] == [0.2725, 0.3725, 0.4725, 0.5725]
+    assert locks_from(found, (370 * MHZ,))[0] < GRID[1]
+
+
 def test_readings_may_be_missing_at_the_slow_end_below_the_window_alone():
     freqs = line(VOLTS)
     volts, kept = hold.readable(VOLTS, [None, None, *freqs[2:]], 0.52)
@@ -237,6 +319,41 @@ class Oscillator:
 def test_a_point_with_no_period_reads_none_and_the_rest_go_on():
     found = drift_bench.read(Oscillator({(2, 0.4)}), [("a", 1, 0.5), ("b", 2, 0.4), ("c", 3, 0.9)])
     assert found == {"a": 200.5e6, "b": None, "c": 400.9e6}
+
+
+class Session(Oscillator):
+    vmid = 0.85
+
+    def __init__(self, dead):
+        super().__init__(dead)
+        self.order = []
+        self.closed = False
+
+    def frequency(self, band, vctrl):
+        self.order.append((band, vctrl))
+        return super().frequency(band, vctrl)
+
+    def close(self):
+        self.closed = True
+
+
+def test_the_usable_coverage_comes_first_and_further_requests_follow_in_the_same_run(monkeypatch):
+    session = Session({(3, 0.85)})
+    monkeypatch.setattr(drift_bench.blocks, "window_thresholds", lambda setup: (0.55, 1.15))
+    monkeypatch.setattr(drift_bench, "start", lambda setup: session)
+    taken = []
+
+    def more(vmid, low, high, take):
+        taken.append(take([("mid", 2, vmid)]))
+        taken.append(take([("k", 3, vmid), ("j", 2, low)]))
+
+    low, high, vmid, found = drift_bench.usable(None, more)
+    assert (low, high, vmid) == (0.55, 1.15, 0.85)
+    assert [(band, round(v, 6)) for band, v in session.order] == [(7, 1.1), (0, 0.6), (2, 0.85), (3, 0.85), (2, 0.55)]
+    assert session.closed
+    assert taken == [{"mid": 300.85e6}, {"k": None, "j": 300.55e6}]
+    assert list(found) == ["top", "bottom", "mid", "k", "j"] and found["k"] is None
+    assert [round(found[key] / 1e6, 6) for key in ("top", "bottom", "mid", "j")] == [801.1, 100.6, 300.85, 300.55]
 
 
 # the table

@@ -187,3 +187,52 @@ def test_stand_in_takes_the_curve_and_its_end_slopes(tmp_path):
     assert vctrl[0] == pytest.approx(0.2) and vctrl[-1] == pytest.approx(1.5)
     expected = np.array([curve.extended(v) for v in vctrl])
     assert np.max(np.abs(frequency - expected)) < 1e-5 * loop.F_TARGET
+
+
+class FakeRun:
+    """A run whose phase error at reference cycle k is errors(k): reference edges every T_REF from the
+    closing, each /32 edge that much later, both square waves with 20 ps edges."""
+
+    def __init__(self, errors, vdd=1.8, stopped=None):
+        self.vdd, self.errors, self.now, self.stopped = vdd, errors, 0.0, stopped
+
+    def until(self, moment):
+        self.now = moment
+
+    def square(self, rises):
+        corners = [(when + shift, level) for when in rises
+                   for shift, level in ((-20e-12, 0.0), (0.0, self.vdd), (loop.T_REF / 2 - 20e-12, self.vdd), (loop.T_REF / 2, 0.0))]
+        return np.array(corners).T
+
+    def waves(self):
+        ref = np.arange(int(self.now / loop.T_REF) + 1) * loop.T_REF
+        ref = ref[ref <= self.now]
+        div = (ref + np.array([self.errors(k) for k in range(ref.size)]))[:self.stopped]
+        t = np.union1d(*(self.square(edges)[0] for edges in (ref, div)))
+        return t, {name: np.interp(t, *self.square(edges)) for name, edges in (("v(ref_in)", ref), ("v(div)", div))}
+
+
+def decaying(tau, wander=0.0):
+    return lambda k: -5e-9 * np.exp(-k / tau) + wander * (-1) ** (k // 10)
+
+
+# e(k) = -5 ns exp(-k / 12): the last ten cycles' mean moves from the ten before by 2.34 ps at 100
+# cycles, 1.02 at 110, 0.44 at 120 and 0.19 at 130
+@pytest.mark.parametrize("drift, stops", [(loop.SETTLE_DRIFT, 130), (loop.WHOLE_DRIFT, 120)])
+def test_the_settling_run_stops_at_the_first_ten_cycles_within_its_drift(drift, stops):
+    _, _, ref, _, errors = loop.settled(FakeRun(decaying(12)), 0.0, "fake", drift)
+    assert len(errors) == stops + 1
+    assert errors[0] == pytest.approx(-5e-9, abs=1e-13)
+    assert ref[0] == pytest.approx(-10e-12, abs=1e-13)
+
+
+# a wander of 3 ps that changes sign every ten cycles moves the ten-cycle means by about 5 ps
+def test_a_run_that_never_settles_stops_at_the_most_cycles():
+    _, _, _, _, errors = loop.settled(FakeRun(decaying(12, wander=3e-12)), 0.0, "fake", loop.WHOLE_DRIFT)
+    assert len(errors) == loop.SETTLE_CYCLES[1] + 1
+
+
+def test_a_run_whose_divider_stops_fails():
+    run = FakeRun(decaying(12), stopped=60)
+    with pytest.raises(loop.RunFailed, match="60 reference cycles paired"):
+        loop.settled(run, 0.0, "fake", loop.WHOLE_DRIFT)

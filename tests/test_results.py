@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import results  # noqa: E402
 
 CASES = ROOT / "tests/cases/results"
+SETTLING_RUN = "settling run: detector, pump and filter on transistors, oscillator path a stand-in fitted at the corner"
 
 
 def rows_of(text):
@@ -33,7 +34,7 @@ def test_a_bench_holding_the_pump_names_it():
 
 
 def test_a_figure_from_the_settling_run_names_its_stand_in():
-    label = "settling run: detector, pump and filter on transistors, oscillator path a stand-in fitted at the corner"
+    label = SETTLING_RUN
     rows = rows_of(results.table(CASES / "config.toml", CASES / "values.csv"))
     assert rows["acquire"][3] == "6.1"
     assert rows["acquire"][6] == label
@@ -78,13 +79,35 @@ def test_the_summary_marks_a_row_not_measured():
 @pytest.mark.parametrize("figure", ["loop.spe_ps", "loop.lock_err_ps", "loop.fout_mhz", "loop.model_error_pct",
                                     "loop.acquire_us"])
 def test_every_figure_of_the_settling_run_names_its_stand_in(figure):
-    bench = {"name": "loop", "cell": ["pfd", "cp_core", "vco_stage"]}
-    assert results.label({"figure": figure}, bench).startswith("settling run: ")
+    bench = {"name": "loop", "command": "python3 benches/loop.py", "cell": ["pfd", "cp_core", "vco_stage"]}
+    assert results.label({"figure": figure}, bench, ["tt", "ss", "ff"]) == SETTLING_RUN
+
+
+WHOLE_AT_TT_SS = {"name": "loop", "command": "python3 benches/loop.py --whole-at tt,ss", "cell": ["pfd", "cp_core", "vco_stage"]}
+WHOLE = "whole transistor deck (schematic, pump and ring extracted)"
+
+
+@pytest.mark.parametrize("corners, expected", [(["tt"], WHOLE), (["ss"], WHOLE), (["ff"], SETTLING_RUN),
+                                               (["tt", "ss", "ff"], f"tt, ss: {WHOLE}; ff: {SETTLING_RUN}"),
+                                               (["ff", "ss"], f"ss: {WHOLE}; ff: {SETTLING_RUN}")])
+def test_a_settling_figure_names_the_whole_deck_at_the_corners_that_run_it(corners, expected):
+    assert results.label({"figure": "loop.spe_ps"}, WHOLE_AT_TT_SS, corners) == expected
+
+
+def test_the_acquisitions_name_the_stand_in_at_a_whole_corner_too():
+    assert results.label({"figure": "loop.acquire_us"}, WHOLE_AT_TT_SS, ["tt"]) == SETTLING_RUN
+
+
+def test_the_summary_names_the_run_of_the_corner_nearest_the_limit():
+    summary = rows_of(results.summary(CASES / "config.toml", CASES / "values.csv"))
+    assert summary["locked"][2:5] == ["9.5", "ss", "whole transistor deck (schematic, pump extracted) |"]
+    rows = rows_of(results.table(CASES / "config.toml", CASES / "values.csv"))
+    assert rows["locked"][3:6] == ["6", "9.5", "1.8"]
+    assert rows["locked"][6] == f"tt, ss: whole transistor deck (schematic, pump extracted); ff: {SETTLING_RUN}"
 
 
 def test_the_run_in_lock_on_transistors_keeps_its_blocks():
-    bench = {"name": "loop", "cell": ["pfd", "cp_core", "vco_stage"]}
-    assert results.label({"figure": "loop.power_mw"}, bench) == "schematic, pump and ring extracted"
+    assert results.label({"figure": "loop.power_mw"}, WHOLE_AT_TT_SS, ["tt"]) == "schematic, pump and ring extracted"
 
 
 @pytest.mark.parametrize("cells, expected", [(["cp_core", "vco_stage"], "schematic, pump and ring extracted"),

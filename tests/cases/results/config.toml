@@ -41,7 +41,7 @@ about = "duty"
 
 [[bench]]
 name = "loop"
-command = "true"
+command = "true --whole-at tt,ss"
 cell = ["cp_core"]
 
 [[spec]]
@@ -50,3 +50,10 @@ figure = "loop.acquire_us"
 max = 15
 unit = "us"
 about = "acquisition"
+
+[[spec]]
+name = "locked"
+figure = "loop.lock_err_ps"
+max = 100
+unit = "ps"
+about = "phase error in lock"
