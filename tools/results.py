@@ -12,9 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 # the drawn parts, each by the leaves and parents whose presence means its extracted netlists
 DRAWN = {"pump": ("cp_core", "cp"), "ring": ("vco_stage", "vco")}
 SOURCES = {"logic": "RTL (Icarus)", "logic_reset": "RTL (Icarus)", "flow": "routed logic (OpenROAD)"}
-# figures from a run whose oscillator path is a stand-in, though their bench holds every leaf
+# figures from a run whose oscillator path is a stand-in, though their bench holds every leaf: the
+# acquisitions at every corner, and the settling run's figures where the bench's --whole-at does not
+# name the corner
 SETTLING_RUN = "settling run: detector, pump and filter on transistors, oscillator path a stand-in fitted at the corner"
-FIGURES = {f"loop.{name}": SETTLING_RUN for name in ("spe_ps", "lock_err_ps", "fout_mhz", "model_error_pct", "acquire_us")}
+ACQUISITIONS = {"loop.acquire_us"}
+SETTLING = {f"loop.{name}" for name in ("spe_ps", "lock_err_ps", "fout_mhz", "model_error_pct")}
+WHOLE_AT = re.compile(r"--whole-at[ =](\S+)")
 
 
 def configuration(path):
@@ -81,9 +85,32 @@ def source(bench):
     return f"schematic, {' and '.join(held)} extracted" if held else "schematic"
 
 
-def label(row, bench):
-    """What a row's figure comes from: its own run where FIGURES names it, else its bench's blocks."""
-    return FIGURES.get(row["figure"]) or source(bench)
+def whole_corners(bench):
+    """The corners whose settling run is on the whole transistor deck (the loop bench's --whole-at)."""
+    found = WHOLE_AT.search(bench.get("command", ""))
+    return found.group(1).split(",") if found else []
+
+
+def label(row, bench, corners):
+    """What a row's figure comes from at these corners: the stand-in's run for the acquisitions and, at
+    a corner whose settling run is not whole, for the settling run's figures; else the bench's blocks,
+    named as the whole deck where the settling run is whole."""
+    blocks = source(bench)
+    if row["figure"] in ACQUISITIONS:
+        return SETTLING_RUN
+    if row["figure"] not in SETTLING:
+        return blocks
+    whole = [corner for corner in corners if corner in whole_corners(bench)]
+    stand_in = [corner for corner in corners if corner not in whole]
+    parts = [f"whole transistor deck ({blocks})" if whole else "", SETTLING_RUN if stand_in else ""]
+    if whole and stand_in:
+        parts = [f"{', '.join(whole)}: {parts[0]}", f"{', '.join(stand_in)}: {parts[1]}"]
+    return "; ".join(part for part in parts if part)
+
+
+def row_corners(row, corners):
+    """The corners a row is judged at."""
+    return row.get("corners", corners)
 
 
 def worst(row, found):
@@ -102,7 +129,7 @@ def worst(row, found):
 
 def summary(config, values_path):
     """One line a row: its limit and the figure nearest it over the corners."""
-    rows, _, benches = configuration(config)
+    rows, corners, benches = configuration(config)
     values = read_values(values_path)
     lines = ["| row | limit | nearest the limit | at | source |", "|---|---|---|---|---|"]
     for row in rows:
@@ -112,7 +139,8 @@ def summary(config, values_path):
         found = worst(row, values.get(row["name"], {}))
         figure, corner = (number(found[0]), found[1]) if found else ("not measured", "")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {figure} | {corner} | {label(row, benches[bench_name])} |")
+        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {figure} | {corner} | "
+                     f"{label(row, benches[bench_name], [corner] if found else row_corners(row, corners))} |")
     return "\n".join(lines) + "\n"
 
 
@@ -131,7 +159,8 @@ def table(config, values_path):
         stretch = " (stretch)" if row.get("stretch") and "stretch" not in row.get("about", "") else ""
         cells = [cell(found.get(corner, [])) for corner in corners]
         lines.append(f"| {row['name']} | {row.get('about', '')}{statistic}{stretch} | {limit(row)} | "
-                     f"{' | '.join(cells)} | {'extracted layout' if drawn else label(row, benches[bench_name])} | {bench_name} |")
+                     f"{' | '.join(cells)} | {'extracted layout' if drawn else label(row, benches[bench_name], row_corners(row, corners))} "
+                     f"| {bench_name} |")
     return "\n".join(lines) + "\n"
 
 
