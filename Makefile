@@ -23,13 +23,16 @@ pytest:
 
 # Every configuration through a pool of CORES, so that no more simulations run at once than there
 # are cores (signoff's -j counts its benches, and each bench runs one ngspice at a time): from
-# SPLIT_FROM cores up, pll on all but SIDE_CORES beside the other configurations one after another on
-# SIDE_CORES; below it, each configuration in turn with every core. Each log is printed whole once all
-# have ended. The release bars (RELEASE= for a plain run) hold on every configuration with no row in
-# signoff/pending; one with a row there runs plain and can end no better than SIGNOFF OPEN.
+# SPLIT_FROM cores up, pll on all but SIDE_CORES + 1 beside the other configurations one after another
+# on SIDE_CORES, and the last core for the loop bench at BESIDE_AT, whose whole run is the longest
+# and whose acquisitions then run beside it (LOOP_ACQUIRE_BESIDE); below SPLIT_FROM, each
+# configuration in turn with every core. Each log is printed whole once all have ended. The release
+# bars (RELEASE= for a plain run) hold on every configuration with no row in signoff/pending; one
+# with a row there runs plain and can end no better than SIGNOFF OPEN.
 CORES      ?= $(shell nproc)
 SIDE_CORES  = 2
 SPLIT_FROM  = 6
+BESIDE_AT   = ss
 RELEASE    ?= --release
 signoff: pending extracted
 	@mkdir -p build/logs; \
@@ -40,7 +43,7 @@ signoff: pending extracted
 	in_turn() { cores=$$1; shift; status=0; for config in "$$@"; do run $$config $$cores || status=1; done; return $$status; }; \
 	status=0; \
 	if [ $(CORES) -ge $(SPLIT_FROM) ]; then \
-	  run signoff/pll.toml $$(( $(CORES) - $(SIDE_CORES) )) & main=$$!; \
+	  LOOP_ACQUIRE_BESIDE=$(BESIDE_AT) run signoff/pll.toml $$(( $(CORES) - $(SIDE_CORES) - 1 )) & main=$$!; \
 	  in_turn $(SIDE_CORES) $(filter-out signoff/pll.toml,$(CONFIGS)) & side=$$!; \
 	  wait $$main || status=1; wait $$side || status=1; \
 	else \

@@ -646,7 +646,7 @@ def rising(t, wave, vdd, start):
 
 def run(setup, measured, whole=False, every_start=False, acquire=True):
     """The loop bench on the model's band and preset. whole: the settling run on the whole transistor
-    deck, with the acquisitions beside it from its open part on; else the run started in lock on
+    deck, with the acquisitions from its open part's frequency and edges; else the run started in lock on
     transistors, then the settling run and the acquisitions on the stand-in. The acquisitions start
     from vmon's trip points; every_start (make acquire) acquires from the further starts too, without
     the step."""
@@ -661,12 +661,16 @@ def run(setup, measured, whole=False, every_start=False, acquire=True):
         return acquisitions(setup, measured, band, starts, shift, edges, 3 if every_start else 1)
 
     if whole:
-        # one acquisition at a time beside the whole run, so the bench runs two ngspice at the most
-        with ThreadPoolExecutor(1) as beside:
+        # the acquisitions one at a time beside the whole run, where make test leaves the bench a second
+        # core (LOOP_ACQUIRE_BESIDE names the corners), else after it; the same runs either way
+        with ThreadPoolExecutor(1) as pool:
             acquiring = []
+            early = acquire and setup.corner["name"] in os.environ.get("LOOP_ACQUIRE_BESIDE", "").split(",")
             settling = whole_run(setup, band, v640, move,
-                                 opened=lambda f, edges: acquiring.append(beside.submit(acquired, f, edges)) if acquire else None)
-            results = acquiring[0].result() if acquire else None
+                                 opened=lambda f, edges: acquiring.append(pool.submit(acquired, f, edges)) if early else None)
+            results = acquiring[0].result() if early else None
+        if acquire and not early:
+            results = acquired(settling["f_deck"], settling["edges"])
         report_whole(band, settling, started)
         name, v_open, v_start, f_open = settling["name"], settling["v_start"], settling["v_start"], settling["f_open"]
         errors = settling["errors"]

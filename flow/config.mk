@@ -29,6 +29,12 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL           = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL  = $(FLOW_DIR)/padding.tcl
 
+# the router reuses the pin access that global routing computed and saved, where it would compute
+# it again. DETAILED_ROUTE_ARGS replaces the stock arguments, so they are repeated. Should antenna
+# repair after routing ever insert diodes, the router's next pass stops with DRT-0218, because the
+# new diodes get no pin access: drop -no_pin_access then.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 # the final report's per-corner slack, clocks and derates
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl
 

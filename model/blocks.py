@@ -307,16 +307,12 @@ KICK_PARAMETERS = kick_lines()
 
 class Oscillator:
     """The oscillator path in one transient from its DC point, stopped and changed between bands and
-    control voltages; every frequency is read over 32 ring cycles.
+    control voltages; every frequency is one /32 period read at div.
 
     The first period is read from div's third crossing to its fifth, because the divider starts from
     its DC state and miscounts over its first one or two edges; the ring's start from a 1 mV
-    imbalance takes at most START. After each change the run waits CONTROL_SETTLE, for ntail, and
-    then reads four periods of the divider's /8 stage, whose first edge comes within four ring
-    cycles where div's can take sixteen.
+    imbalance takes at most START. After each change the run waits CONTROL_SETTLE, for ntail.
     """
-
-    EIGHTH = cells.DIVIDER_EIGHTH
 
     def __init__(self, bench, band, vctrl):
         vdd = bench.corner.vdd
@@ -324,8 +320,7 @@ class Oscillator:
         self.band = band
         self.vctrl = vctrl
         lines = [*oscillator_lines(bench, band, vctrl), *cells.OSCILLATOR, *KICK_PARAMETERS,
-                 ".options method=trap",
-                 f".save v(div) v({self.EIGHTH}) v(vmid) {' '.join(f'v({net})' for net in cells.RING_KICK)}"]
+                 ".options method=trap", f".save v(div) v(vmid) {' '.join(f'v({net})' for net in cells.RING_KICK)}"]
         self.session = spice.Session(bench.folder, "bands",
                                      bench.deck("oscillator bands through the /32 output", lines, []))
         self.session.command("op")
@@ -338,20 +333,16 @@ class Oscillator:
     def now(self):
         return self.session.value("time[length(time)-1]")
 
-    def wait_crossings(self, count, net="div", ratio=N_DIV):
-        """count crossings of the divider's /ratio node, each within the wait that EDGE_WAIT gives a /32
-        edge, scaled to the node."""
+    def wait_crossings(self, count):
         level = self.vdd / 2
-        wait = EDGE_WAIT * ratio / N_DIV
         for _ in range(count):
-            high = self.session.value(f"v({net})[length(v({net}))-1]") > level
-            limit = self.now() + wait
-            if not self.session.until(f"v({net}) {'<' if high else '>'} {level:.6f}", limit):
-                raise MeasurementFailed(f"band {self.band}: no /{ratio} edge within {wait * 1e9:.0f} ns at {limit:.4e} s")
+            high = self.session.value("v(div)[length(v(div))-1]") > level
+            limit = self.now() + EDGE_WAIT
+            if not self.session.until(f"v(div) {'<' if high else '>'} {level:.6f}", limit):
+                raise MeasurementFailed(f"band {self.band}: no /32 edge within {EDGE_WAIT * 1e9:.0f} ns at {limit:.4e} s")
 
     def frequency(self, band, vctrl):
-        """f in band at vctrl over 32 ring cycles: one period of div in the first reading, four of the
-        /8 stage after it."""
+        """f in band at vctrl from one /32 period (three crossings of div): 32 output cycles."""
         if band != self.band:
             for k in range(3):
                 self.session.command(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1):g}")
@@ -360,21 +351,20 @@ class Oscillator:
             self.session.command(f"alter vctl dc = {vctrl:.6f}")
             self.vctrl = vctrl
         if self.first:
-            first, needed, net, ratio = 0, 5, "div", N_DIV
+            first, needed = 0, 5
             self.until(START)
             t, waves, _ = self.session.vectors(["v(div)"])
             self.wait_crossings(needed - len(crossings(t, waves["v(div)"], self.vdd / 2, "both")))
             self.first = False
         else:
-            net, ratio = self.EIGHTH, N_DIV // 4
             self.until(self.now() + CONTROL_SETTLE)
-            first, needed = int(self.session.value("length(time)")) - 1, 9
-            self.wait_crossings(needed, net, ratio)
-        t, waves, _ = self.session.vectors([f"v({net})"], first)
-        edges = crossings(t, waves[f"v({net})"], self.vdd / 2, "both")
+            first, needed = int(self.session.value("length(time)")) - 1, 3
+            self.wait_crossings(needed)
+        t, waves, _ = self.session.vectors(["v(div)"], first)
+        edges = crossings(t, waves["v(div)"], self.vdd / 2, "both")
         if len(edges) < needed:
-            raise MeasurementFailed(f"band {band}: {len(edges)} /{ratio} crossings where {needed} were waited for")
-        f = N_DIV / (edges[needed - 1] - edges[needed - 1 - 2 * N_DIV // ratio])
+            raise MeasurementFailed(f"band {band}: {len(edges)} /32 crossings where {needed} were waited for")
+        f = N_DIV / (edges[needed - 1] - edges[needed - 3])
         print(f"# band {band} at {vctrl:.4f} V: {f / 1e6:.3f} MHz")
         return f
 

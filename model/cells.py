@@ -81,7 +81,6 @@ TAIL_NET = "xvco.ntail"
 
 # divider with its clock inverters; the retimer's clock-to-output path, in order
 DIVIDER = ["xdiv in div vdd 0 divider", *DIV_LOAD]
-DIVIDER_EIGHTH = "xdiv.d3"      # the third stage's output, at an eighth of the ring
 DIVIDER_PATH = ["xdiv.xclk.mid", "xdiv.ck", "xdiv.xrt.ckb", "xdiv.xrt.ck", "xdiv.xrt.x3", "xdiv.xrt.o1",
                 "xdiv.xrt.o2", "div"]
 DIVIDER_HELD = ["xdiv.xrt.x1", "xdiv.xrt.x2", "xdiv.xrt.sampled"]

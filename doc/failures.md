@@ -1133,9 +1133,13 @@ flow/constraint.sdc as they stood before each fix.
 - Cause: the stock global-route step runs the detailed router's pin access (DRT-0165), and the
   detailed router runs it again in full instead of reusing it, about four CPU-minutes each on this
   machine.
-- Fix: none kept. A hook that turned the global router's pin_access call into a no-op saved about
-  four CPU-minutes with the same figures, but it changed a stock step, so the flow runs both (15
-  CPU-minutes and 14 min wall for the bench on the loaded machine, commit 4397093 without the hook).
+- Fix: a hook that turned the global router's pin_access call into a no-op saved about four
+  CPU-minutes with the same figures, but it changed a stock step, and was not kept. The stock
+  detailed router's own argument -no_pin_access (flow/config.mk, DETAILED_ROUTE_ARGS) reuses the
+  pin access that global routing saved: 248 CPU-seconds and 167 s wall for the bench where the
+  stock arguments took 335 and 211 (quiet machine, working tree against commit 0bf76a5), every
+  figure and the final DEF, corners report and SDC equal. Antenna repair after routing would stop
+  the router with DRT-0218 if it ever inserted diodes, which it does not in this design.
 
 ### Gray counters' registers unnamed after synthesis
 - Symptom: an SDC that named the counters' registers (gray_rise*, gray_fall*) matched only bit 0 of
@@ -1188,6 +1192,19 @@ flow/constraint.sdc as they stood before each fix.
   preset in a scratch deck at tt, but in the rerun of both corners at 30eaa56 the first start again
   dropped the preset after about 9 minutes and the second start's operating point ran 19
   CPU-minutes without ending, and was stopped (signoff/pending, corners20-cold-1v71).
+
+### The whole run at ss never met the settling criterion
+- Symptom: the loop bench's whole run at ss (`signoff sim signoff/pll.toml loop --corner ss`, commit
+  0bf76a5 with the whole run at tt and ss, pump and ring extracted) ran to its limit of 200
+  reference cycles (10.3 µs, 1834 s of ngspice), its last drift 0.886 ps.
+- Cause: the criterion (the last ten cycles' mean within 0.25 ps of the ten before) was set for the
+  stand-in, whose phase error settles to a fraction of a picosecond. On the whole deck the error
+  moves by several picoseconds from cycle to cycle (lock_err 4.6 to 5.5 ps at tt and ss), and the
+  ten-cycle means of that run kept moving by 0.4 to 1.1 ps from 130 cycles to 200 while the mean of
+  the last 20 stayed within 2.9 to 3.8 ps.
+- Fix: the whole deck counts as settled at a move of 1 ps (WHOLE_DRIFT in benches/loop.py); the
+  stand-in keeps 0.25 ps. The same run would have stopped at 130 cycles with spe 3.79 ps against
+  3.34 ps at 200; the next run at ss stopped at 131 cycles (6.78 µs, 1015 s) with spe 3.47 ps.
 
 ## Design failures: the ring over temperature (schematic, ngspice)
 

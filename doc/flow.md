@@ -17,7 +17,7 @@ from scratch in its own run folder and reads its figures from the flow's logs an
 | clock trees | one for clk_ref, one for clk_div | |
 | timing repair | setup and hold at the slow and fast corners, margins 0.2 ns and 0.1 ns | CORNERS, SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN |
 | global route | the stock step, with its own pin access | |
-| detailed route | the router's own pin access, up to 64 iterations, antenna repair and check_antennas | |
+| detailed route | global routing's saved pin access (-no_pin_access), up to 64 iterations, antenna repair and check_antennas | |
 | final | extraction with the platform's OpenRCX rules, timing at both corners | final_report.tcl |
 
 | corner | Liberty |
