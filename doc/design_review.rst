@@ -5,7 +5,9 @@ The plan was reviewed before any circuit (DR1-DR12), again on paper (S1-S4), aft
 loop (L1-L10), after its revision (V1-V5) and after the first release (R1-R13, with W1-W4 on the
 plan's answer to them). The idle buffer's new bias was reviewed on paper against the requirements
 and the plan before it was built (C1-C11), and the temperature compensation of the ring's control
-current likewise (H1-H7). Each case below has the fix that was built, or the
+current likewise (H1-H7). Later reviews of the built design gave T7 (the split of the closed loop),
+U1 and U4 (CI's cost on a slower host, and two crossings that ran nothing) and X5 (CI's budget).
+Each case below has the fix that was built, or the
 reason for none, and the test or run that shows where it stands. Severity is high where the case
 stops the PLL from locking or calibrating at some corner, medium where a row or a figure would be
 wrong without it, and low for documentation and code structure. Figures stand once, in the README
@@ -492,3 +494,40 @@ the runs.
      - signed margin min(v - vlo, vhi - v); a target beyond the measured curve by more than one
        interval fails the bench
      - tests/test_hold.py. Met
+
+   * - T7
+     - the split of the closed loop into a settling run with the oscillator path as a stand-in and ten
+       cycles on transistors is allowed only where the whole run passes 30 minutes a corner; on a
+       host 1.4 times slower per core than this one the whole settling run took 1166 s at tt, 1255 s
+       at ss and 1864 s at ff
+     - high
+     - the loop bench's settling run is on the whole transistor deck at tt and ss (--whole-at in
+       signoff/pll.toml), from the model's preset with pfd_en = 0 until the deck's frequency is read,
+       then closed with the reference 5 ns late until settled; ff keeps the two runs; the stand-in
+       keeps the acquisitions, and its own settling run is make settle
+     - rows spe_loop, locked, locked_freq, locked_tt, locked_tt_freq and model_agreement on the whole
+       run at tt and ss (CI run of 405de15: lock_err 4.585 and 5.082 ps, spe 2.102 and 3.794 ps, model_error 1.563 and 2.393 %, settling runs of 959 and 1074 s); doc/loop_whole.md, doc/timing.md. Met
+   * - U1
+     - CI's cost depends on the host: the same commit took 2945 s and 310.7 CPU-minutes on an older
+       8-core host, and under two CPUs there the hold bench passed its 30 minutes with five
+       configurations side by side, so signoff/temperature.toml failed
+     - high
+     - make test schedules the configurations by cores (pll on all but three cores beside the others
+       in turn on two, below six cores each in turn with every core), so that no more simulations run
+       at once than there are cores; the costliest runs cut (doc/attempts/ci-cost.md, section 8)
+     - .ci/run of 405de15 on 8 cores: 1388 s and 136.9 CPU-minutes; under taskset -c 0,1: 4609 s and 146.6 CPU-minutes, green in both (doc/timing.md). Open: the CPU-minutes on 8 cores and the two-CPU run's 75 minutes are missed (signoff/pending, ci-cost)
+   * - U4
+     - two corners of signoff/crossings.toml (ss_hot_lowrc, ff_cold_highrc) ran nothing; the phase
+       margin at ff_cold_highrc, 48.7 degrees at vhi, is the thinnest of any corner run
+     - medium
+     - rows crossover_passives and phase_margin_passives there, locked in
+       signoff/crossings.limits.toml; the model bench runs at both
+     - CI run of 405de15: crossover 0.596 and 0.694 MHz, phase margin 51.95 and 48.72 degrees at the lowest. Met
+   * - X5
+     - CI's budget did not close on the two-core host: 2.5 to 2.9 times between hosts, and the whole
+       loop adds about 50 CPU-minutes there
+     - high
+     - the budget from the landing rule: at most 120 CPU-minutes and 25 minutes on this 8-core host,
+       and 75 minutes under two CPUs, so that the older host's two cores finish within CI's 120
+       minutes; ff keeps the split, since its whole run passed 30 minutes there; cuts first
+     - the two-CPU run of 405de15, 4609 s against 75 minutes (doc/timing.md). Open (signoff/pending, ci-cost)

@@ -1206,6 +1206,21 @@ flow/constraint.sdc as they stood before each fix.
   stand-in keeps 0.25 ps. The same run would have stopped at 130 cycles with spe 3.79 ps against
   3.34 ps at 200; the next run at ss stopped at 131 cycles (6.78 µs, 1015 s) with spe 3.47 ps.
 
+### The run in lock at ff missed its preset after the band session read sooner
+- Symptom: in the CI run of 17a18c7 the loop bench failed at ff with "inlock_corrected: 640.1745
+  MHz from the corrected preset, more than 0.02 % from 640 MHz", so every loop row at ff gave no
+  value.
+- Cause: the band session had been changed to read four periods of the divider's /8 stage after
+  each change, which come sooner after the 50 ns wait than a whole /32 period. At ff (−40 °C,
+  1.89 V) the ring was still settling then, so the lock band's curve read about 0.02 % low and the
+  preset moved by 0.2 mV. From that preset the run in lock read 640.13 MHz over div's fifth to
+  seventh crossing and 639.83 MHz over the seventh to ninth, and the correction from the second
+  overshot.
+- Fix: the band session reads one /32 period again, and the ff run in lock reads 639.92 and 639.94
+  MHz from the preset 1.0009 V, as before (CI run of 405de15). From the preset of the failed run
+  the open part's reading moved by 0.05 % between consecutive /32 periods, against a tolerance of
+  0.02 %, where from the usual preset it moves by 0.004 %; nothing guards that margin yet.
+
 ## Design failures: the ring over temperature (schematic, ngspice)
 
 Trials of doc/attempts/temperature-hold.md; none of these circuits is in the blocks.

@@ -29,6 +29,17 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-22, commit 9b238a3, with the release bars (temperature plain), same machine | 1745 s | 169.1 min | 1246 s | 474 s |
 | 2026-12-22, commit 77c2d1a, with the release bars (temperature plain), same machine | 1169 s | 107.7 min | 758 s | 396 s |
 | 2026-12-22, commit c6d5db7, with the release bars (temperature plain), same machine | 1311 s | 122.8 min | 869 s | 426 s |
+| 2026-12-23, commit 17a18c7, scheduled by cores, same machine | failed after 1380 s, 128.4 min | | 1216 s | 141 s |
+| 2026-12-23, commit 405de15, scheduled by cores, same machine | 1388 s | 136.9 min | 1250 s | 120 s |
+| 2026-12-23, commit 405de15, scheduled by cores, `taskset -c 0,1`, same machine | 4609 s | 146.6 min | 3057 s | 210 s |
+
+From commit 17a18c7 on, make test schedules the configurations by cores (the Makefile's signoff
+target) where they ran side by side, the spec and faults checks are pll's, and the settling rows read
+the whole transistor deck at tt and ss. The run of 17a18c7 failed at ff's loop bench
+(doc/failures.md). The runs of 405de15 (user 135 min 12 s and system 1 min 44 s on 8 cores; user
+144 min 49 s and system 1 min 47 s under two CPUs) met 25 minutes on 8 cores but neither 120
+CPU-minutes nor 75 minutes under two CPUs (doc/attempts/ci-cost.md, section 8). Under two CPUs pll
+took 54.5 minutes, cp 1.0, crossings 11.5, temperature 8.1 and vco 2.8, one after another.
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
@@ -129,6 +140,18 @@ busy and the runs slow each other.
 
 ## Loop bench
 
+In the CI run of 405de15 (8-core machine, the configurations scheduled as make test does) the loop
+bench's parts took these ngspice wall seconds, as the bench prints them. At tt and ss the settling
+run is on the whole transistor deck; at ss the acquisitions ran beside it, from its open part on.
+
+| corner | block measurements | run in lock | settling run (µs simulated, cycles) | acquisitions, vlo and vhi | sessions in all |
+|---|---|---|---|---|---|
+| tt | 100 s | — | 959 s, whole (5.27, 101) | 88 and 97 s, after the whole run | 1244 s |
+| ss | 115 s | — | 1074 s, whole (6.80, 131) | 96 and 114 s, beside it | 1399 s |
+| ff | 114 s | 213 s | 71 s, stand-in (5.21, 101) | 96 and 88 s | 582 s |
+
+The earlier split, below, ran the run in lock and the stand-in at every corner.
+
 The loop bench ran as `signoff sim signoff/pll.toml loop --corner X --out ...` on the schematic,
 three corners side by side with three to four other single-thread ngspice runs on the 8-core
 machine (load average 5 to 6). CPU seconds are as `/usr/bin/time` reports them for the command and
@@ -183,16 +206,15 @@ loop bench, the other five side by side on the 8-core machine. Every band freque
 ## The whole transistor loop
 
 A whole closed loop from the 5 ns step needs the ring's start and about 0.2 µs for the deck's own
-frequency, then 100 to 160 reference cycles to settle (5 to 8 µs, loop bench, run settle). At the
-rates below that is about 30 to 55 minutes a corner on transistors, over the 30 minutes a corner
-that the specification allows. The loop bench therefore splits the run as the specification says,
-and benches/loop.py prints each figure with the run that made it. One transistor run starts from
-the model's preset, reads the deck's own frequency with pfd_en = 0 and then closes the loop for ten
-reference cycles. A settling run follows, whose ring, shaper, output buffer and divider are a
-stand-in fitted at the same corner. The band search and the preset come from the model's own
-oscillator runs in the same bench, so the whole deck runs no band search. The whole run is a
-make target, `make loop-whole CORNER=tt` (bench loop_whole), and doc/loop_whole.md records its runs:
-1 h 28 min to 1 h 55 min wall a corner on the shared machine.
+frequency, then 100 to 130 reference cycles to settle (5.3 to 6.8 µs). On this machine that is 959 s
+at tt and 1074 s at ss (CI run of 405de15, the settling run alone, doc/loop_whole.md), about 160 to
+180 s a simulated µs with the other configurations beside it and 150 s with two to three runs
+beside it (bench loop at ss on the working tree, 1015 s for 6.78 µs). On the host 1.4 times slower
+per core the same run at ff took 1864 s, over the 30 minutes a corner that the specification allows
+for the whole run, so the loop bench keeps the two runs there (signoff/pll.toml, bench loop): ten
+reference cycles on the whole deck started in lock (213 s of ngspice at ff, CI run of 405de15) and
+the settling run on the stand-in. The band search and the preset come
+from the model's own oscillator runs in the same bench, so the whole deck runs no band search.
 
 `make timing` runs 0.5 µs of the whole deck at tt (benches/loop.py --timing, standalone: the whole
 pll deck, 313 MOSFETs, loop closed at Vmid in band 3, trap with at most 31.25 ps steps, 50 a

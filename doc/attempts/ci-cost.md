@@ -1,7 +1,10 @@
 # CI's CPU time
 
-The bound is 150 CPU-minutes for a fresh-clone `bash .ci/run` (user and system time of .ci/run and
-its children) and 30 minutes of wall time on the 8-core machine.
+The bound is 120 CPU-minutes and 25 minutes of wall time for a fresh-clone `bash .ci/run` (user and
+system time of .ci/run and its children) on the 8-core machine, and 75 minutes under two CPUs
+(`taskset -c 0,1 bash .ci/run`), so that a host 1.6 times slower per core finishes within CI's 120
+minutes on two cores. Sections 1 to 7 were made against the earlier bound of 150 CPU-minutes and 30
+minutes.
 
 | attempt | change | wall | CPU | run |
 |---|---|---|---|---|
@@ -83,3 +86,71 @@ Two cuts, neither touching a row's bar:
 The fresh-clone CI run of 77c2d1a, with both cuts, took 1169 s and 107.7 CPU-minutes on the same
 machine with nothing else running (doc/timing.md): within both bounds, with the verdicts of the
 two runs before it.
+
+## 8. Two cores, and the whole loop at tt and ss
+
+The settling rows now read the whole transistor deck at tt and ss (doc/loop_whole.md), which adds
+about 30 CPU-minutes against the run in lock and the stand-in's settling run it replaces there. The
+configurations ran side by side, so on two CPUs five benches shared two cores and the hold bench
+passed its 30 minutes. make test now schedules them by cores (the Makefile's signoff target): from
+six cores up, pll on all but three cores beside the other configurations one after another on two,
+and the last core for the loop bench at ss, whose acquisitions then run beside its whole run; below
+six cores, each configuration in turn with every core.
+
+Every cut below was measured old against new, side by side on the same machine (user and system
+CPU seconds, GNU time), the old code a clone of commit 0bf76a5. No row's limit or corners moved.
+
+| cut | CPU before → after | figures | runs |
+|---|---|---|---|
+| the logic testbench's plant: corner and band constants kept across restarts, the divider's edge handled in the step, one waiting block in place of two forked threads a step, no plant update at a reference edge while the detector is off | 124.0 → 60.5 and 137.9 → 71.3 s; three runs a CI (the bench and its two faults) | every case line, failures = 0, misses = 2 and cases = 35 equal; both faults fail with the same counts (1 and 7) | bench logic, two pairs run side by side |
+| the hold bench reads only the grid points its lock points use (benches/hold.py, walk), from the end nearer the targets, and the rest of the grid once a point has no reading | 318.4 → 242.5 (ss_cold), 290.7 → 223.9 (ss_hot), 357.5 → 295.6 s (ff_cold) | equal at ss_cold and ff_cold; at ss_hot the lock points −0.07 and +0.05 mV, hold_margin −61.890 → −61.844 mV | bench hold, signoff/temperature.toml |
+| the startup bench's cases first run to 30 ns (the en case to 100 ns), and on to 70 and 250 ns only when no start shows by then | 128.5 → 64.9 s at ss_cold | en_start_ns 53.72 and start_worst_ns 3.44, every case note equal | bench startup, signoff/crossings.toml |
+| the detailed router reuses global routing's pin access (flow/config.mk, -no_pin_access) | 335 → 248 s (quiet), 427 → 308 s (loaded) | every flow figure equal, final DEF, corners report and SDC equal | bench flow |
+| the pump-reference fault in signoff/crossings.toml, caught by crossover_passives at two corners, where it reran the model bench at three | three model runs → two | crossover 1.65 to 1.94 MHz at ss_hot_lowrc with the fault | model bench at ss_hot_lowrc on the patched copy |
+| the whole deck counts as settled at a move of 1 ps of the ten-cycle mean (doc/failures.md) | ss: 201 cycles in 1834 s → 131 cycles in 1015 s | spe 3.34 → 3.47 ps, lock_err 5.54 → 5.17 ps | bench loop at ss with the whole run, the working tree before and after the change |
+
+Not taken:
+- **The vco bench's /32 period from the fourth crossing of div**, where it is read from the fifth:
+  35 to 56 CPU seconds a corner, but at ss band 7 at 0.5 V reads 585.50 MHz there against 583.90
+  to 583.95 over the next five periods (0.27 % high), so the fifth crossing is what the slowest
+  corner needs.
+- **The band session's reads on the divider's /8 stage** after the first, four periods where it
+  waits for a whole /32 period: 9 to 10 % of the session, band frequencies within 0.056 %. At ff
+  the curve read 0.02 % low (the reads come sooner after the 50 ns wait), the run in lock's preset
+  moved by 0.2 mV, and its corrected preset then read 640.1745 MHz, more than the 0.02 % tolerance,
+  so the loop bench failed at ff (CI run of 17a18c7). Taken out again.
+- **The shaper's window from 4 ns**, where it is 6 ns: 10 % less simulated time, 5 to 14 % less CPU
+  at tt and none at ss; the duty's 3 sigma limits moved by up to 0.03 %, and at ss the ring runs
+  steadily only from about 3.5 ns.
+- **The whole deck at 40 trap steps a cycle**, where it is 50: 883 s for the settling run at tt
+  against 1098 s, but lock_err 8.80 ps against 4.59, spe 1.64 against 2.10 ps and model_error 2.05
+  against 1.56 %; the deck's open frequency read 639.29 MHz against 640.05 (numerical dispersion),
+  so the run needed the corrected preset. At 32 steps the corrected preset read 640.19 MHz, over
+  the tolerance. Runs: bench loop_whole at tt on copies of the working tree with the step changed.
+- **NUM_CORES = 1 for the flow**: 6 % less CPU, about the run-to-run spread, and 30 % more wall time.
+
+Fresh-clone runs of `bash .ci/run` on the machine of section 6 (8-core KVM guest, AMD EPYC family
+25, 23 GiB), GNU time, nothing else running:
+
+| run | wall | CPU | verdicts |
+|---|---|---|---|
+| commit 17a18c7, 8 cores (pll on six beside the rest on two) | 1380 s | 128.4 min | SIGNOFF FAIL on pll: the loop bench at ff (doc/failures.md) |
+| commit 405de15, 8 cores (pll on five) | 1388 s | 136.9 min | SIGNOFF PASS on pll, cp, crossings and vco with the release bars, OPEN on temperature |
+| commit 405de15, `taskset -c 0,1` | 4609 s | 146.6 min | the same verdicts and the same figures |
+
+**Neither CPU bound is met.** The 25 minutes on 8 cores are met (23.1 minutes). The 120
+CPU-minutes on 8 cores are missed by 16.9, and the 75 minutes under two CPUs by 1.8. On two cores
+every configuration runs in turn with both cores, so the wall time is about half the CPU time, and
+the CPU time is no lower than on eight cores.
+
+Where the 8-core run's time goes (ngspice wall seconds as the command benches print them): the
+loop bench 1244 s at tt, 1399 s at ss and 582 s at ff, 53.8 minutes in all, of which the two whole
+settling runs take 33.9, the six acquisitions 9.7 and the block measurements 5.5; the model bench
+1026 s over its seven runs in pll and crossings, and about 300 s more in the pump-reference fault;
+the hold bench 931 s over its four corners. The rest, about 45 minutes, is the vco, shaper, pfdcp,
+divider, vmon, startup, logic, flow and ring benches, the drawn blocks' checks and the faults.
+
+The next cuts to weigh, each with the same bars: the model bench without its noise runs at the two
+crossings that judge only crossover and phase margin (about 30 s of each of four runs), the band
+session (about two thirds of every model, loop and hold bench's block measurements), and the
+acquisitions' looks every ten reference cycles where they are every twenty.
