@@ -1194,8 +1194,8 @@ flow/constraint.sdc as they stood before each fix.
   CPU-minutes without ending, and was stopped (signoff/pending, corners20-cold-1v71).
 
 ### The whole run at ss never met the settling criterion
-- Symptom: the loop bench's whole run at ss (`signoff sim signoff/pll.toml loop --corner ss`, commit
-  0bf76a5 with the whole run at tt and ss, pump and ring extracted) ran to its limit of 200
+- Symptom: the loop bench's whole run at ss (`signoff sim signoff/pll.toml loop --corner ss`, the
+  working tree on 0bf76a5 with the whole run at tt and ss, pump and ring extracted) ran to its limit of 200
   reference cycles (10.3 µs, 1834 s of ngspice), its last drift 0.886 ps.
 - Cause: the criterion (the last ten cycles' mean within 0.25 ps of the ten before) was set for the
   stand-in, whose phase error settles to a fraction of a picosecond. On the whole deck the error

@@ -41,8 +41,9 @@ configurations running beside it.
 Both runs meet the rows with wide margins (locked: at most 100 ps; locked_freq: 639.8 to
 640.2 MHz; model_agreement: at most 20 %). The phase error falls from −5 ns through an overshoot
 of about 1 ns at 0.8 µs and is within 20 ps after 60 cycles at tt and 80 at ss. At ss the mean of
-the last 20 cycles stays within 2.9 to 3.8 ps from cycle 130 to 200 (an earlier run of the same
-deck to 200 cycles), so spe_ps at ss carries about 1 ps of the run's own wander.
+the last 20 cycles stays within 2.9 to 3.8 ps from cycle 130 to 200 (loop bench at ss on the
+working tree before the 1 ps criterion, which ran to 200 cycles, doc/failures.md), so spe_ps at ss
+carries about 1 ps of the run's own wander.
 
 ![whole loop at tt](plots/lock_tt.png)
 
