@@ -561,6 +561,13 @@ def control_pole(bench, band, v_lock):
     return control_pole_from(bench.folder)
 
 
+def tail_noise(net, plot):
+    """.noise of net from vctl as the deck's plot-th noise run, written to tail.raw, and net's gain from
+    vctrl at the lowest frequency, printed as gain."""
+    return [f"noise v({net}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}", "write tail.raw",
+            "let gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])", "print gain"]
+
+
 def ring_noise(bench, band, v_lock, bias):
     """.noise with the ring nets held at each bias point; then the tail bias net's noise, its gain
     from vctrl and the control path's pole."""
@@ -576,10 +583,7 @@ def ring_noise(bench, band, v_lock, bias):
             plot += 1
             control += [f"noise v({mode}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
                         f"write ring_{mode}_{m}.raw"]
-    plot += 1
-    control += [f"noise v({cells.TAIL_NET}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
-                "write tail.raw", "let gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])", "print gain",
-                *CONTROL_AC]
+    control += [*tail_noise(cells.TAIL_NET, plot + 1), *CONTROL_AC]
     log = spice.run(bench.folder, "ringnoise", bench.deck("ring noise at the cycle's bias points", lines, control))
     spectra = {}
     frequency = None

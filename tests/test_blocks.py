@@ -201,6 +201,16 @@ def test_model_against_a_run_of_itself_agrees():
         figures.model_error(measured, 1, v, 640e6, v, errors[:30])
 
 
+@pytest.mark.parametrize("top, bottom", [(9e3, 1e3), (1e3, 3e3)])
+def test_tail_gain_of_a_divider(tmp_path, top, bottom):
+    """The ring noise deck's gain read, on a resistive divider from vctrl to the sensed net."""
+    bench = blocks.Bench(tmp_path, blocks.Corner("tt", 1.8, 27), [])
+    lines = ["vctl vctrl 0 dc 0.9 ac 1", f"rtop vctrl ntail {top:g}", f"rbottom ntail 0 {bottom:g}"]
+    log = spice.run(tmp_path, "tailgain", bench.deck("divider", lines, ["set filetype=ascii",
+                                                                         *blocks.tail_noise("ntail", 1)]))
+    assert spice.printed(log, "gain") == pytest.approx(bottom / (top + bottom), rel=0.01)
+
+
 def test_fit_pole_of_one_and_of_two_poles():
     f = np.geomspace(1e5, 1e9, 41)
     one = 0.8 / (1 + 1j * f / 7.9e6)
