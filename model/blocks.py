@@ -563,9 +563,10 @@ def control_pole(bench, band, v_lock):
 
 def tail_noise(net, plot):
     """.noise of net from vctl as the deck's plot-th noise run, written to tail.raw, and net's gain from
-    vctrl at the lowest frequency, printed as gain."""
+    vctrl at the lowest frequency, printed as gain: both spectra are densities in V/sqrt(Hz), so their
+    ratio is the gain."""
     return [f"noise v({net}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}", "write tail.raw",
-            "let gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])", "print gain"]
+            "let gain = onoise_spectrum[0] / inoise_spectrum[0]", "print gain"]
 
 
 def ring_noise(bench, band, v_lock, bias):
