@@ -6,7 +6,8 @@ loop (L1-L10), after its revision (V1-V5) and after the first release (R1-R13, w
 plan's answer to them). The idle buffer's new bias was reviewed on paper against the requirements
 and the plan before it was built (C1-C11), and the temperature compensation of the ring's control
 current likewise (H1-H7). Later reviews of the built design gave T7 (the split of the closed loop),
-U1 and U4 (CI's cost on a slower host, and two crossings that ran nothing) and X5 (CI's budget).
+U1 and U4 (CI's cost on a slower host, and two crossings that ran nothing), X5 (CI's budget) and Y1
+(a measurement of the model).
 Each case below has the fix that was built, or the
 reason for none, and the test or run that shows where it stands. Severity is high where the case
 stops the PLL from locking or calibrating at some corner, medium where a row or a figure would be
@@ -93,10 +94,10 @@ the runs.
      - jitter budget of the ring; bias noise missing
      - high
      - jitter by source in the model, with the control path (vco_vi) as tail modulation
-     - rows jitter (tt) and jitter_slow (ss, stretch), model bench. With the control path at seven
-       times its current (doc/attempts/jitter-budget.md) every share is met at tt and the stretch
-       at ss: 9.27 ps at tt (ring 8.40, control path 3.49) and 10.29 ps at ss, CI run of 696f106.
-       Met
+     - rows jitter (tt) and jitter_slow (ss, stretch), model bench at 48bc782: 12.23 ps at tt and
+       13.87 ps at ss, both met. The budget's control path share (4 ps) is missed at 10.11 ps and its
+       total (10 ps) at 12.23 ps, with the control path at seven times its current
+       (doc/attempts/jitter-budget.md; signoff/pending, jitter-budget). Open
    * - DR11
      - shaper bias port, divclk cell, duty judged on a partial load
      - medium
@@ -306,9 +307,9 @@ the runs.
      - high
      - record now: the model bench at the four crossings (signoff/crossings.toml, bench model, no
        row); the ring's noise at its lowest current when hot is the oscillator's next change
-     - doc/crossings.md, jitter by source: 15.00 ps at ff_hot_low (ring 14.67 ps), 7.29, 10.06 and 10.80 ps at
-       ss_cold, ss_hot_lowrc and ff_cold_highrc (model bench, commit f8be997). Open (rows jitter_fast, jitter_cold and
-       jitter_hot to come)
+     - rows jitter_fast (ff), jitter_cold (ss_cold) and jitter_hot (ff_hot_low), model bench at
+       48bc782 (doc/crossings.md, the model bench on the current blocks): jitter_hot missed at
+       15.18 ps (signoff/pending). Open
    * - R9
      - the model bench stopped at a legal corner on its own curve-fit check
      - high
@@ -465,9 +466,9 @@ the runs.
      - jitter at ff 125 C 1.71 V is at its limit, and x raises the control path's share
      - high
      - x filtered by 2 us in attempts 2 and 3; the control path still rose to 6.5 ps on attempt 3
-     - model bench at ff_hot_low: 14.95 ps on the blocks of e7e6461 (CI run, row jitter_hot, met
-       by 0.05 ps; 15.00 ps before the always-on tail went to 23 units), 16.3 ps on attempt 3, 14.06
-       and 13.31 ps with narrower loads (attempt 1). Open
+     - model bench at ff_hot_low at 48bc782: 15.18 ps (row jitter_hot, missed; signoff/pending).
+       The attempts' figures (16.3 ps on attempt 3, 14.06 and 13.31 ps with narrower loads) were
+       printed with the control path at √gain of its value (doc/failures.md). Open
    * - H4
      - the hold bench's worst landing took half the largest step geometrically, where the search
        keeps the nearer of two linear counts and rounds by one count
@@ -531,3 +532,9 @@ the runs.
        and 75 minutes under two CPUs, so that the older host's two cores finish within CI's 120
        minutes; ff keeps the split, since its whole run passed 30 minutes there; cuts first
      - the two-CPU run of 405de15, 4609 s against 75 minutes (doc/timing.md). Open (signoff/pending, ci-cost)
+   * - Y1
+     - the ringnoise deck took the square root of ntail's gain, so the control path's jitter read
+       √gain (0.33) of its value
+     - medium
+     - the gain as the ratio of the two noise densities; a divider test
+     - tests/test_blocks.py; model bench at 48bc782. Met

@@ -22,7 +22,9 @@ The table below is the full set on the blocks before both.
 Every figure is from the schematic (ngspice with the kit's models, the blocks of commit 71f15d2),
 one run a bench and corner: `signoff sim CONFIG BENCH --corner NAME`, where CONFIG holds the four
 corners above and the benches of signoff/pll.toml, and shaper and pfdcp run with `--samples 0` (one
-nominal sample). A limit names its row in signoff/pll.limits.toml. Those rows are judged at tt, ss
+nominal sample). The jitter rows are the model bench rerun on a copy of 71f15d2 with ntail's gain
+read as it is since 48bc782 (doc/failures.md, the phase-domain model); the others are the first
+runs, which the reruns repeat. A limit names its row in signoff/pll.limits.toml. Those rows are judged at tt, ss
 and ff, so at a crossing they are a measure of margin; the jitter row holds at tt alone.
 
 | figure | limit (row) | ss_cold | ff_hot_low | ss_hot_lowrc | ff_cold_highrc | bench |
@@ -72,16 +74,16 @@ and ff, so at a crossing they are a measure of margin; the jitter row holds at t
 | phase margin at the same points, ° | ≥ 45 (phase_margin) | 49.0 / 51.9 / 47.7 | 51.1 / 51.7 / 50.5 | 48.7 / 48.9 / 48.4 | 48.5 / 51.8 / 45.3 | model |
 | lock time, µs | ≤ 15 (lock_time) | 3.25 | 3.25 | 2.75 | 4.65 | model |
 | reference spur, dBc | ≤ −35 (ref_spur) | −77.4 | −86.6 | −78.3 | −84.6 | model |
-| random jitter, estimate from device noise, ps | ≤ 15 at tt (jitter) | 15.10 | 17.72 | 14.32 | 14.05 | model |
-| of it: ring / control path / pump / R, ps | | 9.74 / 11.31 / 1.34 / 1.89 | 15.69 / 8.08 / 0.79 / 1.44 | 10.37 / 9.63 / 1.36 / 1.73 | 10.32 / 9.38 / 0.67 / 1.52 | model |
+| random jitter, estimate from device noise, ps | ≤ 15 at tt (jitter) | 35.94 | 28.59 | 28.23 | 32.84 | model |
+| of it: ring / control path / pump / R, ps | | 9.74 / 34.52 / 1.34 / 1.89 | 15.69 / 23.84 / 0.79 / 1.44 | 10.37 / 26.17 / 1.36 / 1.73 | 10.33 / 31.13 / 0.67 / 1.52 | model |
 | of it: control path through the pump / divider, ps | | 0.09 / 0.18 | 0.14 / 0.20 | 0.11 / 0.19 | 0.22 / 0.16 | model |
 | worst landing, half a step low / high, V | | 0.783 / 0.833 | 0.659 / 0.971 | 0.737 / 0.869 | 0.805 / 0.955 | model |
 | drift allowance, slower / faster, % | | 22.5 / 43.8 | 10.7 / 21.9 | 16.2 / 23.9 | 20.4 / 31.7 | model |
 
 Nothing misses a row of signoff/pll.limits.toml at a crossing. The thinnest margins are the phase
 margin at vhi at ff_cold_highrc (45.3°) and the crossover at vlo at ff_hot_low (0.561 MHz). The
-jitter estimate is over 15 ps at ff_hot_low (17.7 ps, the ring's own 15.7 ps) and at ss_cold
-(15.1 ps), where the specification sets no bound. At ss_cold the shaper bench sets the ring to
+jitter estimate is over 15 ps at every crossing (28.2 to 35.9 ps, of which the control path gives
+23.8 to 34.5 ps), where the specification sets no bound. At ss_cold the shaper bench sets the ring to
 623.4 MHz, 2.6 % low and inside the ± 5 % the bench allows. Every worst landing lies inside vmon's
 assert points with at least 0.12 V to spare (ff_hot_low, high side).
 
@@ -111,32 +113,31 @@ ss_cold alone. On the blocks of commit 71f15d2, with `-j 2`, it ended SIGNOFF PA
 
 ## The model bench on the current blocks
 
-signoff/crossings.toml holds the model bench (as in signoff/pll.toml, no row reads it there), run
-once at each crossing on commit f8be997 (`signoff sim signoff/crossings.toml model --corner NAME`;
-schematic, the pump extracted from its drawn layout; 95 to 162 s a corner, four side by side). The
-jitter figures are estimates from device noise (.noise at the ring's bias points and its impulse
-sensitivity, shaped by the loop at the corner), not figures of a transient.
+signoff/crossings.toml holds the model bench (as in signoff/pll.toml; rows jitter_cold and
+jitter_hot, crossover_passives and phase_margin_passives read it), run once at each crossing on
+commit 48bc782 (`signoff sim signoff/crossings.toml model --corner NAME`; schematic, the pump and
+the ring's leaves extracted from their drawn layouts; four side by side with three other model
+benches). The jitter figures are estimates from device noise (.noise at the ring's bias points and
+its impulse sensitivity, shaped by the loop at the corner), not figures of a transient.
 
 | figure | ss_cold | ff_hot_low | ss_hot_lowrc | ff_cold_highrc |
 |---|---|---|---|---|
-| band picked at Vmid, vctrl at 640 MHz (V) | 7, 0.812 | 0, 0.921 | 2, 0.814 | 1, 0.881 |
-| Kv, MHz/V, and Icp, µA, at the lock point | 668, 67.5 | 301, 94.3 | 421, 88.2 | 491, 77.1 |
-| crossover over vlo, the lock point and vhi, MHz | 0.650 to 0.950 | 0.546 to 0.673 | 0.617 to 0.763 | 0.686 to 0.975 |
-| phase margin at the same points, ° | 52.1 to 54.7 | 54.6 to 54.9 | 52.4 to 52.7 | 50.1 to 55.0 |
-| lock time, µs | 3.25 | 3.20 | 3.05 | 4.70 |
-| reference spur, dBc | −78.6 | −85.8 | −90.9 | −87.5 |
-| random jitter, ps | 7.29 | 15.00 | 10.06 | 10.80 |
-| of it: ring (vco_stage) | 5.65 | 14.67 | 9.25 | 10.15 |
-| control path (vco_vi, as tail modulation) | 4.06 | 2.78 | 3.39 | 3.35 |
-| control path through the pump's reference | 0.11 | 0.13 | 0.14 | 0.18 |
-| pump | 1.24 | 0.70 | 1.23 | 0.65 |
-| filter resistor | 1.78 | 1.28 | 1.59 | 1.42 |
-| divider and retimer | 0.18 | 0.19 | 0.19 | 0.15 |
-| largest single devices, ps | vco_vi's tail mirror xnt 3.52, ring load xl2 3.23 | ring tail xmt 9.70, input pair xm1 and xm2 5.9 each | ring tail xmt 5.54, load xl1 4.76 | ring tail xmt 7.05, load xl0 4.31 |
+| band picked at Vmid, vctrl at 640 MHz (V) | 6, 0.831 | 1, 0.703 | 2, 0.868 | 2, 0.844 |
+| Kv, MHz/V, and Icp, µA, at the lock point | 614, 69.2 | 364, 75.8 | 384, 93.4 | 512, 74.0 |
+| crossover over vlo, the lock point and vhi, MHz | 0.635 to 0.855 | 0.575 to 0.707 | 0.596 to 0.704 | 0.694 to 1.019 |
+| phase margin at the same points, ° | 53.0 to 54.5 | 53.7 to 54.4 | 52.0 to 52.5 | 48.7 to 54.6 |
+| lock time, µs | 3.30 | 3.35 | 3.25 | 4.60 |
+| reference spur, dBc | −79.2 | −91.2 | −106.8 | −85.8 |
+| random jitter, ps | 13.18 | 15.18 | 11.91 | 13.45 |
+| largest single devices, ps | vco_vi's tail diode xnt 10.46, its mirror 4.06 and 4.04 | xnt 7.78, ring tail xmt 7.04, leg xl0 4.77 | xnt 7.28, ring tail xmt 4.50, leg xl1 4.27 | xnt 10.03, ring tail xmt 4.26, leg xl1 4.09 |
 
-The jitter at ff_hot_low, where the ring runs at its lowest current for 640 MHz, is 15.00 ps, on
-the 15 ps that the specification sets at tt; the ring's tail and input pair give most of it. Every
-crossover and phase margin lies inside its row's limits.
+The jitter at ff_hot_low, where the ring runs at its lowest current for 640 MHz, is 15.18 ps,
+over row jitter_hot's 15 ps (signoff/pending): the ring 11.82 ps and the control path 9.34 ps.
+vco_vi's tail diode is the largest single device at every crossing. Every crossover and phase
+margin lies inside its row's limits. The jitter by source at each crossing is in doc/datasheet.md
+(jitter and phase noise). A ring device's figure is the sum over
+the four stages; the bench's log names the devices by their extracted instances: vco_vi's x1 (xnt)
+and the ring's x10 (xmt), x1 (xl0) and x3 (xl1).
 
 ## Retime at the crossings
 

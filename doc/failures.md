@@ -829,6 +829,26 @@ model`, schematic blocks) unless a scratch run is named.
   and the transistor runs share the error (about 0.3 % low), and the loop bench's open part
   measures the deck's own frequency at that step.
 
+### The control path's jitter read a third of its value
+- Symptom: the ringnoise deck's gain read gave 0.316 on a resistive divider of 0.1 from vctrl and
+  0.866 on one of 0.75 (tests/test_blocks.py at c6b858f); at tt ntail's gain from vctrl is 0.107
+  (the same deck's two densities at 1 kHz, model bench at 48bc782).
+- Cause: ngspice gives onoise_spectrum and inoise_spectrum both as densities in V/√Hz, so their
+  ratio is already the gain; the deck took its square root. The model divides Kv by that gain, so
+  the control path's phase noise came out gain times its value and its jitter √gain times (0.33 at
+  tt). No test ran the deck on a network of known gain.
+- Fix: the gain is the ratio of the two densities at the lowest frequency (model/blocks.py,
+  tail_noise), with a test on resistive dividers of 0.1 and 0.75 (tests/test_blocks.py). Random
+  jitter before (the datasheet's jitter by source from the CI run and make jitter-table of cb95fab,
+  whose totals the CI run of 405de15 repeats at tt, ss, ff, ss_cold and ff_hot_low) and after (model
+  bench at 48bc782), estimates from device noise: total 7.64 → 12.23 ps at tt, 8.99 → 13.87 at ss,
+  8.77 → 12.05 at ff, 6.66 → 13.18 at ss_cold, 12.40 → 15.18 at ff_hot_low (row jitter_hot missed),
+  8.55 → 11.91 at ss_hot_lowrc and 7.88 → 13.45 at ff_cold_highrc; the control path 3.30 → 10.11 ps
+  at tt, over its 4 ps share (signoff/pending). doc/attempts/jitter-budget.md and doc/crossings.md
+  carry reruns of the older commits they cite. Figures printed before 48bc782 and kept as records
+  elsewhere (earlier entries here, doc/attempts/temperature-hold.md, shaper-mismatch.md,
+  static-phase-error.md, doc/timing.md) carry the control path at √gain of its value.
+
 ## Window monitor (vhold, vmon, bench vmon): design failures
 
 ### Hold too slow onto a 250 pF filter

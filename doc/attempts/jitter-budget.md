@@ -3,14 +3,22 @@
 The architecture splits the random jitter at tt (10 kHz to 10 MHz) into shares: the ring 9 ps, tail
 and leg bias (the control path, vco_vi as tail modulation) 4 ps, pump and filter R 2 ps, retimer
 1 ps, 10 ps rss. Every figure here is from the model bench (`signoff sim signoff/pll.toml model`,
-schematic with the pump as extracted, one run a corner) and is an estimate from device noise.
+schematic with the pump as extracted, one run a corner) and is an estimate from device noise. The
+jitter figures come from reruns on copies of the commits named below with the model's one line
+that reads ntail's gain from vctrl as it is since 48bc782 (the ratio of the two noise densities);
+the figures the same commits printed before took the square root of that gain, 0.112 here, and gave
+the control path a third of its value (doc/failures.md, the phase-domain model). Figures other than
+jitter are the same in both.
 
 | attempt | change | ring / control path / pump + R / divider at tt, ps | rj at tt / ss / ff, ps | runs |
 |---|---|---|---|---|
-| before | | 9.08 / 9.82 / 1.97 / 0.17 | 13.52 / 16.81 / 14.51 | model bench, CI run of 4c4b6e4 |
-| 1 | every part of vco_vi's control path at seven times its current, the pump's reference unit left as one | 8.40 / 3.59 / 1.89 / 0.16 | 9.33 / 10.38 / 11.83 | model bench at tt, ss and ff, commit 2082d33, 2026-12-21 |
+| before | | 9.08 / 29.30 / 1.97 / 0.17 | 30.74 / 34.20 / 28.74 | model bench at tt, ss and ff on 4c4b6e4 |
+| 1 | every part of vco_vi's control path at seven times its current, the pump's reference unit left as one | 8.40 / 10.70 / 1.89 / 0.16 | 13.74 / 15.03 / 14.91 | model bench at tt, ss and ff on 2082d33 |
 
-Attempt 1 meets every share at tt and is taken.
+Attempt 1 was taken on the figures its commit printed, which met every share. With the gain
+mended it takes the total at tt within the row's 15 ps, and the control path's 4 ps share, the
+10 ps total and the ss stretch row stay missed. On the blocks of 48bc782
+the control path gives 10.11 ps and the total 12.23 ps at tt (signoff/pending, jitter-budget).
 
 ## What makes the control path's noise
 
@@ -18,18 +26,21 @@ A .noise run of vco_vi with its ring in band 2 at the tt lock point (0.795 V), t
 ntail as the model bench does, with the ring nets held at the last bias point of the CI run's
 ringnoise deck (scratch copy of that deck), gave the control path's jitter by device through the
 model's own loop (Kv 512.7 MHz/V, Icp 76.6 µA, the filter of run filter, the control pole of
-7.96 MHz):
+7.96 MHz). The rerun of the model bench at tt on 4c4b6e4 prints the four largest (its eight
+devices that add most); XN1 and XS1 are the scratch run's figures times the factor by which the
+rerun's control path exceeds the scratch run's (29.30 / 9.82 = 2.983), since the gain scales every
+device of the path alike:
 
 | device | role | jitter, ps |
 |---|---|---|
-| XNT | tail reference diode, 8 units of w = 3, l = 1.5 | 8.36 |
-| XP1, XP2 | pmos mirror, 30 x w = 10, l = 1.5 | 3.52, 3.51 |
-| XR1 | R_vi | 1.19 |
-| XN1 | native follower | 0.64 |
-| XS1 | enable switch | 0.09 |
-| all | | 9.82 |
+| XNT | tail reference diode, 8 units of w = 3, l = 1.5 | 24.95 |
+| XP1, XP2 | pmos mirror, 30 x w = 10, l = 1.5 | 10.50, 10.47 |
+| XR1 | R_vi | 3.55 |
+| XN1 | native follower | 1.9 (scaled) |
+| XS1 | enable switch | 0.3 (scaled) |
+| all | | 29.30 |
 
-The figure reproduces the CI run's rj_control_ps (9.8206 ps). The control current at the lock point
+The control current at the lock point
 is 62 µA. XNT's noise at ntail falls as 1/f from 1 kHz up to about 3 MHz, so its flicker noise
 dominates where the loop's high pass lets the control path through (around the 0.8 MHz crossover).
 The mirror sits near weak inversion (Vsg − |Vth| = 79 mV, gm/I = 12.5 /V).
@@ -41,14 +52,15 @@ device of the path falls only with its current, as 1/I in power, if every part i
 
 A pole on ntail filters the control signal and the noise alike, so it cuts only the noise above
 itself and costs phase in the loop. The same .noise spectra with an extra pole carried into the
-model's loop (one pole of equal phase at 0.8 MHz) gave:
+model's loop (one pole of equal phase at 0.8 MHz) gave the figures below, the control path's
+scaled by 2.983 as above (the scratch model was not rerun):
 
 | extra pole on ntail | phase margin at the lock point | control path, ps |
 |---|---|---|
-| none | 49.4° | 9.82 |
-| 5 MHz | 40.7° | 10.68 |
-| 3 MHz | 35.5° | 11.19 |
-| 1 MHz | 17.3° | 14.49 |
+| none | 49.4° | 29.30 |
+| 5 MHz | 40.7° | 31.9 |
+| 3 MHz | 35.5° | 33.4 |
+| 1 MHz | 17.3° | 43.2 |
 
 The loop's peaking rises faster than the filter removes noise, so a filter is no remedy here.
 Source degeneration of the tail diode would need the same degeneration in every tail unit of the
@@ -61,8 +73,9 @@ R_vi as k units of the filter's resistor in parallel (XR1 m = k), the enable swi
 its share of R_vi is unchanged), the mirror XP1 and XP2 (m = 30k) and the tail diode XNT (m = 8k).
 The pump's reference XNI stays one tail unit, so I_iref = g / 8k is the same current as before.
 The ring current, Kv and Icp are unchanged, and each device's noise power relative to the current
-falls as 1/k. The same scratch .noise gave 9.82 ps at k = 1, 4.79 at k = 4, 3.88 at k = 6 and
-3.59 at k = 7; k = 7 leaves margin for the full run. The larger diode also drives the ring's tail
+falls as 1/k. The model bench at tt gives 29.30 ps at k = 1 (4c4b6e4), 14.23 at k = 4, 11.57 at
+k = 6 (copies of 2082d33 with vco_vi's multipliers set for k) and 10.70 at k = 7 (2082d33); on
+the 1/√k these runs follow, the share of 4 ps would need about k = 50. The larger diode also drives the ring's tail
 gates harder, so the control pole moved from 8.0 to 24.9 MHz at tt, which raised the phase margin
 and lowered the ring's own share through less peaking of the loop's high pass.
 
@@ -75,9 +88,9 @@ w = 10, l = 1.5.
 
 | figure | tt before / after | ss before / after | ff before / after |
 |---|---|---|---|
-| rj, ps | 13.52 / 9.33 | 16.81 / 10.38 | 14.51 / 11.83 |
-| of it: ring, ps | 9.08 / 8.40 | 12.54 / 9.31 | 11.66 / 11.32 |
-| of it: control path, ps | 9.82 / 3.59 | 10.94 / 4.00 | 8.49 / 3.11 |
+| rj, ps | 30.74 / 13.74 | 34.20 / 15.03 | 28.74 / 14.91 |
+| of it: ring, ps | 9.08 / 8.40 | 12.54 / 9.31 | 11.67 / 11.32 |
+| of it: control path, ps | 29.30 / 10.70 | 31.73 / 11.59 | 26.22 / 9.60 |
 | of it: pump / filter R / divider, ps | 0.96 / 1.71 / 0.17 → 0.93 / 1.65 / 0.16 | 1.27 / 1.97 / 0.19 → 1.22 / 1.88 / 0.18 | 0.64 / 1.39 / 0.16 → 0.62 / 1.34 / 0.16 |
 | control pole, MHz | 7.96 / 24.94 | 6.36 / 19.56 | 10.01 / 32.02 |
 | crossover, lock point / vlo / vhi, MHz | 0.816 / 0.677 / 0.941 → 0.820 / 0.680 / 0.947 | 0.737 / 0.615 / 0.805 → 0.742 / 0.621 / 0.810 | 0.873 / 0.725 / 1.015 → 0.876 / 0.726 / 1.019 |
@@ -85,8 +98,10 @@ w = 10, l = 1.5.
 | lock time, µs | 3.45 / 3.45 | 4.70 / 4.70 | 2.20 / 2.20 |
 | reference spur, dBc | −84.0 / −84.1 | −89.6 / −89.7 | −81.6 / −81.7 |
 
-"Before" is the CI run of 4c4b6e4; "after" is commit 2082d33 (build/run/model_tt, model_ss and
-build/logic-bands/model-ff). The ss stretch row (15 ps) is now met at 10.38 ps.
+"Before" is 4c4b6e4 and "after" 2082d33, each rerun with the gain as above; the rows other than
+jitter are those of the CI run of 4c4b6e4 and of commit 2082d33 (build/run/model_tt, model_ss and
+build/logic-bands/model-ff), which the reruns repeat. Row jitter at tt, missed before at 30.74 ps,
+is met after at 13.74 ps; the ss stretch row (15 ps) is missed by 0.03 ps.
 
 ### Other benches
 
@@ -104,7 +119,9 @@ unless named otherwise.
 | shaper, nominal sample | tt / ss / ff | commit cb5495f (scratch copy): duty 49.69 / 48.78 / 50.46 % | duty 49.72 / 48.78 / 50.58 % |
 | logic | tt | failures 0, 25 cases | failures 0, 25 cases, on band tables regenerated from this commit's vco, pfdcp and model runs |
 
-At the four crossings (a scratch copy of signoff/crossings.toml with the model bench added):
+At the four crossings (a scratch copy of signoff/crossings.toml with the model bench added; the
+jitter before is the model bench on 71f15d2, the blocks of doc/crossings.md's first table, and
+after on 2082d33, both rerun with the gain as above):
 
 | bench | figure | before (doc/crossings.md) | after |
 |---|---|---|---|
@@ -113,12 +130,12 @@ At the four crossings (a scratch copy of signoff/crossings.toml with the model b
 | startup | start after en at ss_cold (row ≤ 220 ns) | 105.24 ns | 45.76 ns |
 | model | crossover, least / greatest | 0.561 / 0.998 MHz | 0.564 / 1.003 MHz |
 | model | phase margin, least | 45.3° (ff_cold_highrc, vhi) | 49.5° (ff_cold_highrc, vhi) |
-| model | random jitter ss_cold / ff_hot_low / ss_hot_lowrc / ff_cold_highrc | 15.10 / 17.72 / 14.32 / 14.05 ps | 7.36 / 15.38 / 10.24 / 10.53 ps |
+| model | random jitter ss_cold / ff_hot_low / ss_hot_lowrc / ff_cold_highrc | 35.94 / 28.59 / 28.23 / 32.84 ps | 14.01 / 17.45 / 13.56 / 15.13 ps |
 
 The case beyond the crossings, ss −40 °C 1.8 V with high R and C, gave a phase margin of 48.8° at vhi
 (44.5° before) and 51.4° at the lock point.
 
-Every row of signoff/pll.limits.toml that was met stays met on these runs, and the reset
+Every row of signoff/pll.limits.toml other than jitter that was met stays met on these runs, and the reset
 pulse's margin (a budget not yet met) is where it was. The static phase error of the settling run moved from 0.13 / −1.02 /
 −1.58 ps to −0.08 / −1.22 / −1.64 ps, so the goal static_phase_error_ps (max |spe_loop| + 3 max
 spe_mismatch) moves from 12.92 to 12.98 ps.
