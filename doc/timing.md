@@ -32,6 +32,7 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-23, commit 17a18c7, scheduled by cores, same machine | failed after 1380 s, 128.4 min | | 1216 s | 141 s |
 | 2026-12-23, commit 405de15, scheduled by cores, same machine | 1388 s | 136.9 min | 1250 s | 120 s |
 | 2026-12-23, commit 405de15, scheduled by cores, `taskset -c 0,1`, same machine | 4609 s | 146.6 min | 3057 s | 210 s |
+| 2026-12-23, commit b4d2427, scheduled by cores (crossings and temperature plain), another machine | 1178 s | 114.4 min | 1059 s | 104 s |
 
 From commit 17a18c7 on, make test schedules the configurations by cores (the Makefile's signoff
 target) where they ran side by side, the spec and faults checks are pll's, and the settling rows read
@@ -40,6 +41,8 @@ the whole transistor deck at tt and ss. The run of 17a18c7 failed at ff's loop b
 144 min 49 s and system 1 min 47 s under two CPUs) met 25 minutes on 8 cores but neither 120
 CPU-minutes nor 75 minutes under two CPUs (doc/attempts/ci-cost.md, section 8). Under two CPUs pll
 took 54.5 minutes, cp 1.0, crossings 11.5, temperature 8.1 and vco 2.8, one after another.
+The run of b4d2427 ran on another 8-core machine (Intel Xeon at 2.60 GHz, 24 GiB; user 113 min
+33 s, system 53 s), so it is not compared with the rows above, and it was not run under two CPUs.
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
