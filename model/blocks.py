@@ -47,6 +47,11 @@ class MeasurementFailed(Exception):
     pass
 
 
+def noise_run(output, source, plot, raw):
+    """.noise of v(output) from source as the deck's plot-th noise run, its spectra written to raw."""
+    return [f"noise v({output}) {source} {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}", f"write {raw}"]
+
+
 @dataclass
 class Corner:
     name: str
@@ -136,8 +141,7 @@ def pump_noise(bench, v_lock):
     lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vup up 0 {vdd}", f"vdn dn 0 {vdd}",
              f"vw w 0 dc {v_lock:.6f} ac 1", "vmeter w out 0", "hsense sense 0 vmeter 1", *cells.PUMP,
              ".options sparse"]
-    control = ["set filetype=ascii", f"noise v(sense) vw {NOISE_FREQUENCIES} 1", "setplot noise1",
-               "write pump_noise.raw"]
+    control = ["set filetype=ascii", *noise_run("sense", "vw", 1, "pump_noise.raw")]
     spice.run(bench.folder, "pump_noise", bench.deck("pump noise in its on state", lines, control))
     frequency, _, devices = noise_spectra(bench.folder / "pump_noise.raw", cells.PUMP_DEVICES + cells.REFERENCE_DEVICES)
     return PumpNoise(frequency, *split_devices(devices, cells.PUMP_DEVICES, cells.REFERENCE_DEVICES))
@@ -565,8 +569,8 @@ def tail_noise(net, plot):
     """.noise of net from vctl as the deck's plot-th noise run, written to tail.raw, and net's gain from
     vctrl at the lowest frequency, printed as gain: both spectra are densities in V/sqrt(Hz), so their
     ratio is the gain."""
-    return [f"noise v({net}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}", "write tail.raw",
-            "let gain = onoise_spectrum[0] / inoise_spectrum[0]", "print gain"]
+    return [*noise_run(net, "vctl", plot, "tail.raw"), "let gain = onoise_spectrum[0] / inoise_spectrum[0]",
+            "print gain"]
 
 
 def ring_noise(bench, band, v_lock, bias):
@@ -582,8 +586,7 @@ def ring_noise(bench, band, v_lock, bias):
         control += [f"alter vforce{k} dc = {bias[m, k]:.6f}" for k in range(len(cells.RING_NETS))]
         for mode in ("dm", "cm"):
             plot += 1
-            control += [f"noise v({mode}) vctl {NOISE_FREQUENCIES} 1", f"setplot noise{2 * plot - 1}",
-                        f"write ring_{mode}_{m}.raw"]
+            control += noise_run(mode, "vctl", plot, f"ring_{mode}_{m}.raw")
     control += [*tail_noise(cells.TAIL_NET, plot + 1), *CONTROL_AC]
     log = spice.run(bench.folder, "ringnoise", bench.deck("ring noise at the cycle's bias points", lines, control))
     spectra = {}
@@ -674,8 +677,7 @@ def divider_noise(bench, f_osc):
     for k, node in enumerate(cells.DIVIDER_PATH):
         j = held.index(node)
         control += [f"alter vhold{i} dc = {states[k, i]:.6f}" for i in range(len(held))]
-        control += ["op", f"print i(vhold{j})", f"noise v(sense{j}) vhold0 {NOISE_FREQUENCIES} 1",
-                    f"setplot noise{2 * k + 1}", f"write divider_{k}.raw"]
+        control += ["op", f"print i(vhold{j})", *noise_run(f"sense{j}", "vhold0", k + 1, f"divider_{k}.raw")]
     log = spice.run(bench.folder, "dividernoise", bench.deck("divider noise at its switching points", lines, control))
     currents = [float(value) for value in re.findall(r"^i\(vhold\d+\)\s*=\s*(\S+)", log, flags=re.MULTILINE)]
     if len(currents) != len(cells.DIVIDER_PATH):
