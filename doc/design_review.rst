@@ -94,9 +94,10 @@ the runs.
      - jitter budget of the ring; bias noise missing
      - high
      - jitter by source in the model, with the control path (vco_vi) as tail modulation
-     - rows jitter (tt) and jitter_slow (ss, stretch), model bench at 48bc782: 12.23 ps at tt and
-       13.87 ps at ss, both met. The budget's control path share (4 ps) is missed at 10.11 ps and its
-       total (10 ps) at 12.23 ps, with the control path at seven times its current
+     - rows jitter (tt) and jitter_slow (ss, stretch), model bench at 48bc782 (schematic, pump and
+       ring extracted): 12.23 ps at tt and 13.87 ps at ss, both met. The budget's control path share
+       (4 ps) is missed at 10.11 ps and its total (10 ps) at 12.23 ps, with the control path at seven
+       times its current
        (doc/attempts/jitter-budget.md; signoff/pending, jitter-budget). Open
    * - DR11
      - shaper bias port, divclk cell, duty judged on a partial load

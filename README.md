@@ -94,7 +94,8 @@ The same run gave SIGNOFF PASS for the drawn pump (signoff/cp.toml: DRC, LVS and
 and for the drawn oscillator (signoff/vco.toml: DRC, LVS and rows ring_top and ring_bottom), each
 with the release bars (`signoff run --release`), under which nothing may stand open, and SIGNOFF
 OPEN for the project's rows at the crossings (signoff/crossings.toml), whose row jitter_hot stands
-in signoff/pending (15.18 ps at ff 125 °C 1.71 V against 15 ps, an estimate from device noise),
+in signoff/pending (15.18 ps at ff 125 °C 1.71 V against 15 ps, an estimate from device noise on
+the model bench, schematic with the pump and ring extracted),
 and for the rows on temperature (signoff/temperature.toml), whose row hold_margin stands there too
 (−201.8 mV at ss −40 °C 1.71 V). The goal static_phase_error_ps, |spe_loop| + 3 × spe_mismatch at the worst corners, is
 15.43 ps (limit 30 ps): 3.79 ps from the whole transistor run at ss and three times the pump's

@@ -841,7 +841,7 @@ model`, schematic blocks) unless a scratch run is named.
   tail_noise), with a test on resistive dividers of 0.1 and 0.75 (tests/test_blocks.py). Random
   jitter before (the datasheet's jitter by source from the CI run and make jitter-table of cb95fab,
   whose totals the CI run of 405de15 repeats at tt, ss, ff, ss_cold and ff_hot_low) and after (model
-  bench at 48bc782), estimates from device noise: total 7.64 → 12.23 ps at tt, 8.99 → 13.87 at ss,
+  bench at 48bc782), estimates from device noise on the schematic with the pump and ring extracted: total 7.64 → 12.23 ps at tt, 8.99 → 13.87 at ss,
   8.77 → 12.05 at ff, 6.66 → 13.18 at ss_cold, 12.40 → 15.18 at ff_hot_low (row jitter_hot missed),
   8.55 → 11.91 at ss_hot_lowrc and 7.88 → 13.45 at ff_cold_highrc; the control path 3.30 → 10.11 ps
   at tt, over its 4 ps share (signoff/pending). doc/attempts/jitter-budget.md and doc/crossings.md
@@ -1211,7 +1211,9 @@ flow/constraint.sdc as they stood before each fix.
 - Fix: none yet. A second start with `.options gminsteps=200 itl1=1000` (benches/loop.py) held the
   preset in a scratch deck at tt, but in the rerun of both corners at 30eaa56 the first start again
   dropped the preset after about 9 minutes and the second start's operating point ran 19
-  CPU-minutes without ending, and was stopped (signoff/pending, corners20-cold-1v71).
+  CPU-minutes without ending, and was stopped (signoff/pending, corners20-cold-1v71). In make
+  corners20 at 7e290c2 the first start ended after 1077 s (tt) and 1177 s (sf), and the second
+  start ran 1046 s and 500 s without ending and was stopped by hand.
 
 ### The whole run at ss never met the settling criterion
 - Symptom: the loop bench's whole run at ss (`signoff sim signoff/pll.toml loop --corner ss`, the
