@@ -33,6 +33,7 @@ the vco bench at ff_hot_low and the startup bench at ss_cold). CPU is the user a
 | 2026-12-23, commit 405de15, scheduled by cores, same machine | 1388 s | 136.9 min | 1250 s | 120 s |
 | 2026-12-23, commit 405de15, scheduled by cores, `taskset -c 0,1`, same machine | 4609 s | 146.6 min | 3057 s | 210 s |
 | 2026-12-23, commit b4d2427, scheduled by cores (crossings and temperature plain), another machine | 1178 s | 114.4 min | 1059 s | 104 s |
+| 2026-12-23, commit 257d582, scheduled by cores (crossings and temperature plain), the same other machine | 1159 s | 112.5 min | not kept | not kept |
 
 From commit 17a18c7 on, make test schedules the configurations by cores (the Makefile's signoff
 target) where they ran side by side, the spec and faults checks are pll's, and the settling rows read
@@ -43,6 +44,9 @@ CPU-minutes nor 75 minutes under two CPUs (doc/attempts/ci-cost.md, section 8). 
 took 54.5 minutes, cp 1.0, crossings 11.5, temperature 8.1 and vco 2.8, one after another.
 The run of b4d2427 ran on another 8-core machine (Intel Xeon at 2.60 GHz, 24 GiB; user 113 min
 33 s, system 53 s), so it is not compared with the rows above, and it was not run under two CPUs.
+Its clone stood where ../shared was missing, so signoff's lock check had nothing to compare (N/A);
+the run of 257d582 (user 111 min 39 s, system 53 s) stood beside the project and passed the lock
+check in every configuration, with the same verdicts.
 
 The first run's faults check reran the model bench at tt, ss and ff for the filter-resistor fault,
 two runs at a time, so that check alone took 709 s; the fault on vco_vi's reference diode fails the
